@@ -1,7 +1,8 @@
 * divider_speed: highest input frequency at which the divider counts all eight ratios (16..30)
 *
 * Supplied around this deck: the corner's models and .param vdd, and the cells div2,
-* div23_dcvsl, div23_c2mos and divider.
+* div23_dcvsl and div23_c2mos (signoff sim signoff/unaring.toml divider_speed --corner ss);
+* the deck includes their parent, blocks/divider.spice, itself.
 *
 * Method. One divider is driven from a pair of 1.8 V inverters (pfet 2/0.15, nfet 1/0.15) fed
 * by ideal complementary pulses with 40 ps edges whose frequency sweeps geometrically (a chirp;
@@ -22,6 +23,7 @@
 * fmax_all_ratios_ghz is the lowest, over the eight ratios, of the highest frequency at which
 * each counted correctly within that run (each ratio is shown to count at or above it).
 
+.include blocks/divider.spice
 .option method=trap
 Vdd vdd 0 {vdd}
 

@@ -11,7 +11,9 @@ in $SIGNOFF_DIR. Two simulations, both in this run:
    band (quadratic through the three points), the oscillator gain there, and the pump code that
    holds fc near 2 MHz with that gain.
 2. The closed loop: every block, the kit's cells in the PFD and gate, 100 fF on CLK_OUT with the
-   gate open, VCTRL started at that point, for LOOP_TSTOP (default 8 us, at most 10 us).
+   gate open, VCTRL started at that point and REF's first edge placed where FB's first edge is due
+   after the divider's reset (the latency counted in step 1), for LOOP_TSTOP (default 2.5 us, at
+   most 10 us).
 
 It prints, from the simulated edges: freq_error_ppm (mean CLK_OUT frequency over the last
 microsecond against 1 GHz), power_mw (mean supply power over that microsecond), duty_pct at
@@ -44,6 +46,7 @@ C1_FILTER = 131e-12
 C2_FILTER = 5.45e-12
 ICP_CODES = [40e-6, 53.3e-6, 66.7e-6, 80e-6]   # the pump's IC[1:0] steps (blocks/cp.spice)
 WINDOW_FLOOR = 0.8        # the plan's VCTRL window: 0.8 V to VDD - 0.6 V
+RELEASE = 10.05e-9        # the divider's (and gate's) reset ends here, once the ring runs
 
 
 def fail(message):
@@ -93,10 +96,16 @@ def ngspice(deck, name, folder):
     return log
 
 
-def ring_frequencies(folder, name, preamble, vdd, cases, ideal):
+def ring_frequencies(folder, name, preamble, vdd, cases, ideal, divided=None):
     """Regulator + ring + level restorer, one copy a case (band, VCTRL), each from an ideal VCTRL and
-    a 10 uA bias sink; returns the counted frequency of each case at CK (nan where it does not run)."""
+    a 10 uA bias sink; returns the counted frequency of each case at CK (nan where it does not run).
+    With divided = k, case k also drives a divider at N = 20 released from reset at RELEASE, and the
+    second value returned is its latency: input periods from the release to FB's first rising edge."""
     lines = [preamble, "Vdd vdd 0 {vdd}", "Vpre vpre 0 1.0", "Vlo lo 0 0"]
+    if divided is not None:
+        lines += [*(f"Vn{bit} n{bit} 0 {vdd * ((RATIO_CODE >> bit) & 1):g}" for bit in range(3)),
+                  f"Vdivrst div_rst 0 pwl(0 {{vdd}} {RELEASE - 50e-12:.5g} {{vdd}} {RELEASE:.5g} 0)",
+                  f"Xdiv ck{divided} ckb{divided} div_rst n0 n1 n2 fb vdd 0 divider", "Cfb fb 0 3f"]
     for k, (band, volts) in enumerate(cases):
         lines += [*(f"Vb{k}_{bit} b{k}_{bit} 0 {vdd * ((band >> bit) & 1):g}" for bit in range(3)),
                   f"Vc{k} vc{k} 0 {volts:.4f}", f"Iib{k} ib{k} 0 10u",
@@ -105,8 +114,8 @@ def ring_frequencies(folder, name, preamble, vdd, cases, ideal):
                   f"Xlvl{k} ro{k} ck{k} ckb{k} vreg{k} vdd 0 lvl",
                   f"Cck{k} ck{k} 0 25f", f"Cckb{k} ckb{k} 0 25f"]
     lines.append(".ic " + " ".join(f"v(ro{k})=0" for k in range(len(cases))))
-    probes = " ".join(f"v(ck{k})" for k in range(len(cases)))
-    lines += [".option method=trap", f".save {probes}", ".control", "set filetype=binary", "tran 20p 100n 0 20p",
+    probes = " ".join(f"v(ck{k})" for k in range(len(cases))) + (" v(fb)" if divided is not None else "")
+    lines += [".option method=trap", f".save {probes}", ".control", "set filetype=binary", "tran 20p 102.01n 0 19.7p",
               f"write {name}.raw {probes}", ".endc", ".end"]
     ngspice(behavioural("\n".join(lines), ideal), name, folder)
     wave = rawfile.read(folder / f"{name}.raw")
@@ -115,22 +124,28 @@ def ring_frequencies(folder, name, preamble, vdd, cases, ideal):
         rises = rawfile.crossings(wave["time"], wave[f"v(ck{k})"], vdd / 2)
         rises = rises[rises >= 40e-9]
         found.append((rises.size - 1) / (rises[-1] - rises[0]) if rises.size >= 20 else math.nan)
-    return found
+    if divided is None:
+        return found, None
+    first = rawfile.crossings(wave["time"], wave["v(fb)"], vdd / 2)
+    first = first[first > RELEASE]
+    if first.size == 0:
+        fail(f"{name}: the divider gave no FB edge after its reset was released")
+    return found, (first[0] - RELEASE) * found[divided]
 
 
 def ring_step(folder, preamble, vdd, ideal):
     """The band nearest 1 GHz at the window's middle, then that band at three VCTRL points: returns
-    (band, VCTRL of 1 GHz, Kvco there in Hz/V, the middle's frequency of every band, the points and
-    their frequencies)."""
+    (band, VCTRL of 1 GHz, Kvco there in Hz/V, the middle's frequency of every band, the points, their
+    frequencies, and the divider's latency in input periods from its reset)."""
     ceiling = vdd - 0.6
     middle = (WINDOW_FLOOR + ceiling) / 2
-    bands = ring_frequencies(folder, "bands", preamble, vdd, [(band, middle) for band in range(8)], ideal)
+    bands, _ = ring_frequencies(folder, "bands", preamble, vdd, [(band, middle) for band in range(8)], ideal)
     running = [band for band in range(8) if not math.isnan(bands[band])]
     if not running:
         fail("no band of the ring runs at the window's middle")
     band = min(running, key=lambda b: abs(math.log(bands[b] / F_TARGET)))
     points = [WINDOW_FLOOR + 0.05, middle, ceiling - 0.05]
-    freqs = ring_frequencies(folder, "points", preamble, vdd, [(band, volts) for volts in points], ideal)
+    freqs, latency = ring_frequencies(folder, "points", preamble, vdd, [(band, volts) for volts in points], ideal, divided=1)
     if any(math.isnan(f) for f in freqs) or not min(freqs) <= F_TARGET <= max(freqs):
         fail(f"band {band} does not hold 1 GHz inside the window: " + ", ".join(f"{f / 1e9:.3f} GHz at {v:.3f} V" for f, v in zip(freqs, points)))
     fit = np.polyfit(points, freqs, 2)
@@ -138,7 +153,7 @@ def ring_step(folder, preamble, vdd, ideal):
     if not roots:
         fail(f"band {band}: no VCTRL of 1 GHz on the fitted curve")
     vctrl = roots[0]
-    return band, vctrl, float(np.polyval(np.polyder(fit), vctrl)), bands, points, freqs
+    return band, vctrl, float(np.polyval(np.polyder(fit), vctrl)), bands, points, freqs, latency
 
 
 def linear_loop(kvco, icp, ratio):
@@ -161,16 +176,16 @@ def mean(time, wave):
     return float(np.sum(0.5 * (wave[1:] + wave[:-1]) * np.diff(time)) / (time[-1] - time[0]))
 
 
-def loop_step(folder, preamble, parents, vdd, band, vctrl, code, tstop, ideal):
+def loop_step(folder, preamble, vdd, band, vctrl, code, latency, tstop, ideal):
     bits = {f"b{k}": (band >> k) & 1 for k in range(3)} | {f"n{k}": (RATIO_CODE >> k) & 1 for k in range(3)}
     bits |= {"ic0": code & 1, "ic1": (code >> 1) & 1}
+    first_ref = RELEASE + latency / F_TARGET     # REF's first edge where FB's first edge is due
     lines = [preamble,
-             *(path.read_text() for path in parents),
              "Vdd vdd 0 {vdd}",
-             f"Vref ref 0 pulse(0 {{vdd}} 3n 50p 50p {0.5 / F_REF - 50e-12:.5g} {1 / F_REF:.5g})",
+             f"Vref ref 0 pulse(0 {{vdd}} {first_ref - 25e-12:.6g} 50p 50p {0.5 / F_REF - 50e-12:.5g} {1 / F_REF:.5g})",
              *(f"V{name} {name} 0 {vdd * value:g}" for name, value in bits.items()),
-             "Vdivrst div_rst 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)",
-             "Vgaterst gate_rst 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)",
+             f"Vdivrst div_rst 0 pwl(0 {{vdd}} {RELEASE - 50e-12:.5g} {{vdd}} {RELEASE:.5g} 0)",
+             f"Vgaterst gate_rst 0 pwl(0 {{vdd}} {RELEASE - 50e-12:.5g} {{vdd}} {RELEASE:.5g} 0)",
              "Vpre pre 0 0", "Vcpen cp_en 0 {vdd}", "Vgateen gate_en 0 {vdd}",
              "Xpll ref clk_out b0 b1 b2 n0 n1 n2 ic0 ic1 div_rst pre cp_en gate_en gate_rst closed fb up dn vctrl vreg vdd 0 unaring_pll",
              "Cload clk_out 0 100f",
@@ -178,7 +193,7 @@ def loop_step(folder, preamble, parents, vdd, band, vctrl, code, tstop, ideal):
              ".option method=trap",
              ".save v(clk_out) v(fb) v(ref) v(vctrl) v(vreg) i(vdd) v(up) v(dn)",
              ".control", "set filetype=binary",
-             f"tran 20p {tstop:.4g} 0 20p",
+             f"tran 20p {tstop + 13e-12:.6g} 0 19.7p",   # a stop off the step grid: ngspice can fail on a last sliver of step
              "write loop.raw v(clk_out) v(fb) v(ref) v(vctrl) v(vreg) i(vdd) v(up) v(dn)",
              ".endc", ".end"]
     ngspice(behavioural("\n".join(lines), ideal), "loop", folder)
@@ -188,7 +203,7 @@ def loop_step(folder, preamble, parents, vdd, band, vctrl, code, tstop, ideal):
 def main():
     header, netlist, folder = need("SIGNOFF_HEADER"), need("SIGNOFF_NETLIST"), Path(need("SIGNOFF_DIR"))
     vdd = float(need("SIGNOFF_VDD"))
-    tstop = float(os.environ.get("LOOP_TSTOP", "8e-6"))
+    tstop = float(os.environ.get("LOOP_TSTOP", "2.5e-6"))
     if not 2e-6 <= tstop <= 10e-6:
         fail(f"LOOP_TSTOP = {tstop} is outside 2 to 10 us")
     words = [word.strip().lower() for word in os.environ.get("LOOP_IDEAL", "").split(",") if word.strip()]
@@ -199,9 +214,9 @@ def main():
     parents = [ROOT / "blocks" / name for name in (["unaring_pll.spice"] if "divider" in ideal else ["divider.spice", "unaring_pll.spice"])]
     (folder / "kit_cells.spice").write_text(kit_cells([cells, *(path.read_text() for path in parents)]))
     preamble = "\n".join(["* unaring loop bench", f'.include "{header}"', f'.include "{netlist}"', '.include "kit_cells.spice"',
-                          *([f'.include "{ROOT}/benches/ideal.spice"'] if ideal else [])])
+                          *([f'.include "{ROOT}/benches/ideal.spice"'] if ideal else []), *(path.read_text() for path in parents)])
 
-    band, vctrl, kvco, bands, points, freqs = ring_step(folder, preamble, vdd, ideal)
+    band, vctrl, kvco, bands, points, freqs, latency = ring_step(folder, preamble, vdd, ideal)
     icp_wanted = 2 * math.pi * FC * 2 * (8 + RATIO_CODE) / (kvco * R_FILTER)
     code = min(range(4), key=lambda k: abs(math.log(ICP_CODES[k] / icp_wanted)))
     for b in range(8):
@@ -212,11 +227,12 @@ def main():
     print(f"vctrl_start_v = {vctrl:.4f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     print(f"ic_code = {code}")
+    print(f"divider_latency_periods = {latency:.3f}")
     fc, margin = linear_loop(kvco, ICP_CODES[code], 2 * (8 + RATIO_CODE))
     print(f"fc_mhz = {fc / 1e6:.3f}")
     print(f"phase_margin_deg = {margin:.2f}")
 
-    wave = loop_step(folder, preamble, parents, vdd, band, vctrl, code, tstop, ideal)
+    wave = loop_step(folder, preamble, vdd, band, vctrl, code, latency, tstop, ideal)
     time = wave["time"]
     last = time >= time[-1] - 1e-6
     rises = rawfile.crossings(time, wave["v(clk_out)"], vdd / 2)

@@ -2,7 +2,7 @@
 * Two-flop synchroniser of EN on CK's rising edge, a latch open while CK is low, NAND with CK,
 * three inverters tapered into the ADC's 100 fF clock load. CLOSED is a third flop that samples
 * the latch's complement (lb) on CK's rising edge, half a period after the last pulse has left OUT.
-* CK     in  1.8 V ring clock from the level restorer, 0.8 to 1.3 GHz, duty 45 to 55 %; about 8 fF.
+* CK     in  1.8 V ring clock from the level restorer, 0.8 to 1.3 GHz, duty 45 to 55 %; ~11.5 fF.
 * EN     in  1.8 V level, asynchronous to CK, 1 = gate open (gate_en from the logic).
 * RST    in  1.8 V, active high, asynchronous: clears the first synchroniser stage at once, the
 *            second at the next CK rise; the latch takes the 0 in the CK-low phase after that, so
@@ -23,7 +23,8 @@ Xcki1p ckn CK VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15  $ 2x n; its rise op
 Xs1 CK EN rstb VSS VSS VDD VDD q1 sky130_fd_sc_hd__dfrtp_1  $ first stage, may go metastable
 Xs2 CK q1 VSS VSS VDD VDD q2 sky130_fd_sc_hd__dfxtp_1       $ second stage, a full period to resolve
 * latch open while CK is low (own transistors: the kit latch's D-to-Q, ~350 ps at ss, is too slow).
-* Its stacks are sized so that CK fall -> lat is ~100 ps at ss: lat must settle before CK rises.
+* lat must settle before CK rises: stacks sized for CK fall -> lat ~190 ps at ss, which leaves
+* >= 126 ps to the next CK rise at 1.3 GHz, 55 % high, ss_cold (0.5 um n stack: ~60 ps at ss).
 * clocked inverter q2 -> lb while CK low, inverter lb -> lat, clocked keeper lat -> lb while CK high
 Xlf1 lfp q2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15     $ forward pull-up, data device
 Xlf2 lb CK lfp VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15      $ forward pull-up, open while CK low
@@ -42,7 +43,8 @@ Xnan1 gn CK nx VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15      $ series pair at 2x
 Xnan2 nx lat VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15     $ static input, bottom of the stack
 Xnap1 gn CK VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15     $ 1.2: sets the duty error to ~0 (1.0: +23 ps)
 Xnap2 gn lat VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15     $ holds gn high while closed; as Xnap1
-* tapered buffer, fanout about 3.5 a stage into 100 fF; the p/n ratios set the duty error
+* tapered buffer, fanout about 3.5 a stage into 100 fF; NAND and buffer p/n ratios set the duty
+* error (all 2:1 gave +15 ps; these give -4 to +1 ps over the five corners)
 Xb1n b1 gn VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15      $ stage 1, load ~ stage 2 gate (16 fF)
 Xb1p b1 gn VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15      $ p = 2x n for equal edges
 Xb2n b2 b1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15      $ stage 2, load ~ stage 3 gate (45 fF)

@@ -1,11 +1,11 @@
 * lvl: level restorer, ring swing (0..VREG) to a complementary 1.8 V clock pair.
 * IN    ring node OUT (0..VREG, 0.18-2.8 GHz). Loaded by the coupling capacitor in series with
-*       the first stage's input (about 7 fF); no DC path.
-* CK    1.8 V clock, in phase with IN (CK rises about 0.2-0.4 ns after IN rises); drives ~30 fF.
+*       the first stage's input: 5.2 fF at 1 GHz (tt); no DC path.
+* CK    1.8 V clock, in phase with IN (CK rises 0.43 ns after IN rises, tt); drives ~30 fF.
 * CKB   1.8 V clock, complement of CK (crossings within about 10 ps of CK's); drives ~30 fF.
 * VREG  ring rail: not used by this version (the coupling capacitor takes the ring swing
 *       directly; kept for the plan's port list).
-* VDD   1.8 V supply (about 0.3 mA at 1 GHz with 25 fF on each output). VSS ground.
+* VDD   1.8 V supply (0.37 mA at tt with 25 fF on each output). VSS ground.
 * Chain: MIM coupling capacitor -> self-biased inverter (a linear feedback resistor holds its
 * input at its own trip point, so any swing toggles it and the duty is kept) -> two restoring
 * inverters (full swing; the first trims the duty) -> splitter: three inverters to CK;

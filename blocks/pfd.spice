@@ -23,11 +23,11 @@ XPa r qu VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 XPb r qd VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 * reset delay: high-po resistor (about 3 kohm with its heads) into an NMOS gate capacitor
 * (2 x 2 um, about 30 fF); an RC spreads less over corners (1.15x) than gates (1.8-2x)
-XR r rc VSS sky130_fd_pr__res_high_po_0p35 l=1.5
+XR r rc VSS sky130_fd_pr__res_high_po_0p35 l=1.0
 XC rc VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2
 * rcb = not rc: restores the slow RC edge; 2:1 p:n for a mid-rail threshold
-XD1n rcb rc VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XD1p rcb rc VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15
+XD1n rcb rc VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XD1p rcb rc VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
 * rcd = delayed reset for the output gates (drives two NAND inputs: strong)
 XD2n rcd rcb VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 XD2p rcd rcb VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15

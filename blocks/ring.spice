@@ -1,7 +1,8 @@
 * ring: three-stage inverter ring oscillator on the regulated rail, 8 bands.
 * VREG  supply of the ring (0.8 V .. VDD-0.6 V from the regulator; tunes the frequency;
-*       the ring's only supply, mean current about 0.3-1.5 mA).
-* OUT   ring node 3, swings 0..VREG; drives the level restorer lvl (keep its load small).
+*       the ring's only supply). Mean current 0.12 mA (ss_cold, 0.8 V) to 1.75 mA (ff, 1.29 V);
+*       0.4-0.85 mA at 1 GHz. Kvco at 1 GHz 1.75-2.6 GHz/V over tt/ss/ff/ff_hot.
+* OUT   ring node 3, swings 0..VREG, 0.19-2.7 GHz; drives the level restorer lvl (about 5 fF).
 * B0 B1 B2  band bits, 1.8 V logic, 1 = that bank capacitance in (weights 1, 2, 4);
 *       band b = B0 + 2*B1 + 4*B2, band 0 fastest, band 7 slowest. Gates only, no DC current.
 * VSS   ground.

@@ -26,3 +26,51 @@ A few lines each: symptom, cause, fix. The block and the run where it was met co
   undersized beta multiplier and IB diode. Fix: resized both (9.8 µA at tt, IB pin 0.66 V).
 - An apparent 4 % drift between two equal bias outputs in a transient. Cause: a measuring voltage
   source's current carries capacitor ringing under trap integration. Fix: measure device currents.
+
+## ring and lvl (level restorer), first cut
+- lvl duty 70 % at tt. Cause: the self-biased input inverter's feedback was a long NMOS, which
+  conducts one way only as a source follower, so the input sat 0.25 V off its trip point. Fix: a
+  linear res_high_po feedback resistor (about 50 kΩ).
+- CKB 30 to 50 ps late. Cause: the CKB path's first inverter drove the transmission gate and the
+  driver but was sized like the lightly loaded CK-path inverter. Fix: upsized it PMOS-heavy and made
+  the cross-coupled pair as strong as the stage it ties to (skew now 2 to 10 ps).
+- lvl broke at ss_cold (duty 57 to 61 %, skew up to 128 ps). Cause: a small input inverter on VREG
+  swung only 0.24 V at VREG = 0.8 V, and that partial swing met splitter inverters with different
+  trip points. Fix: AC-couple the ring node directly, with two restoring inverters before the
+  splitter (lvl's VREG port is now unused inside the cell).
+- Duty sat at 52 to 55 %. Cause: restoring inverters' PMOS too strong. Fix: 2 to 1.5 µm (48.5 to
+  53 % now).
+
+## divider, first cut
+- div2 stuck at mid-level after reset. Cause: a clock footer shared by both branches shorted the
+  two latch nodes together while both inputs were high. Fix: one footer per branch.
+- div2 failed 1.8 GHz at ss. Cause: a 0.55 µm PMOS load gave a 200 ps DCVSL rise. Fix: PMOS 1.2 µm
+  against NMOS 2.0 µm (1.0 µm had failed 2.6 GHz at ss).
+- The divider stalled after an overspeed (at 4 GHz, tt, div2 sat with both nodes low and gave no FB
+  even once the input fell back to 2 GHz). Cause: inverters between the latches let "both nodes low"
+  sustain itself around the loop. Fix: drive each latch straight from the other latch's nodes, as
+  the published divider does. This is the overspeed case of design-review finding DR8.
+- The C2MOS cell's MO buffer formed a latch and MO never rose. Cause: an internal net `mo` and the
+  port `MO` are one node, since SPICE ignores case. Fix: renamed the internal net.
+- At ss, 1.8 GHz, P0 was applied to the wrong cycle on a ratio change. Cause: the second cell's MO
+  arrived one input period after its output rose and raced the first cell's sampling edge. Fix:
+  re-time MO on the falling clock edge in the C2MOS cells (2 to 3 periods of margin).
+- A first re-time moved the whole MO flip-flop to the falling edge, and P1 and P2 then did nothing.
+  Cause: the swallow term was high only around the edge where O falls. Fix: keep the flip-flop on
+  the rising edge and add the re-time latch.
+
+## gate (clock gate and buffer), first cut
+- OUT followed EN within one cycle, with runts down to 99 ps. Cause: an internal net `en` was the
+  port EN, since SPICE ignores case, so the synchroniser was bypassed. Fix: internal nets renamed.
+- The first pulse was 260 ps at ss, 1.3 GHz, 45 % duty. Cause: the kit latch (dlxbn_1) takes about
+  350 ps from D to Q at ss, and a two-inverter local clock for the flops added about 190 ps, so
+  the latch output arrived after CK rose. Fix: flops clocked from CK directly, and an own
+  transistor-level latch.
+- RST narrowed a pulse by 16 ps, a latch hold race that could have become a runt at a finer phase.
+  Cause: RST cleared the second synchroniser flop asynchronously just as the latch shut. Fix: RST
+  clears only the first flop; the second is a plain flop.
+- Duty error +15 ps and a slow OUT rise with 2:1 PMOS/NMOS ratios everywhere. Fix: NAND PMOS
+  1.2 µm and buffer stages 3.5/7 and 9/20 µm (duty error now −3.7 to +1.1 ps).
+- CLOSED fell a cycle late: the latch output had only 60 ps left before CK rose (ss, 1.3 GHz,
+  55 %). Cause: a weak 0.5 µm stack in the latch. Fix: 1.0 and 1.5 µm stacks and a stronger local
+  CK inverter (136 ps left now).
