@@ -4,7 +4,8 @@
 
 PYTHON ?= python3
 CONFIG := signoff/unaring.toml
-LOOP_RUN := build/signoff/unaring.sim.loop/spec
+# The folder of the typical loop run that `make plots` draws (make loop leaves it here).
+LOOP_RUN ?= build/signoff/unaring.sim.loop/spec/loop/tt
 
 .PHONY: setup loop test swaps plots clean
 
@@ -41,7 +42,7 @@ swaps: setup
 
 # The lock transient of the last typical loop run (make loop first).
 plots: setup
-	$(PYTHON) benches/plot_lock.py $$(ls -d $(LOOP_RUN)/*tt* | head -n 1) docs/plots/lock_tt.png "unaring transistor loop, tt (make loop)"
+	$(PYTHON) benches/plot_lock.py $(LOOP_RUN) docs/plots/lock_tt.png "unaring transistor loop, tt (loop bench)"
 
 clean:
 	rm -rf build
