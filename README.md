@@ -19,20 +19,30 @@ devices under `blocks/`; this first cut has no layout, logic or loop model yet.
 
 ## Results
 
-Figures from the project's own runs; each names its run. Limits are the specification's.
+Figures from the project's own runs; each names its run. "make test of 1fb1d73" is one
+`signoff run signoff/unaring.toml` (the CI command) on a clean clone of that commit; "swap k" is
+one run of the loop bench at tt with LOOP_IDEAL set (see `make swaps`), at 2 µs. Limits are the
+specification's.
 
 | what | limit | figure | run |
 |---|---|---|---|
-| transistor loop at tt, frequency error over the last µs | ≤ 100 ppm | see below | `make loop` (loop bench, tt) |
-| power at 1 GHz into 100 fF, tt | ≤ 16 mW | see below | `make loop` |
-| duty at CLK_OUT, tt (ring, restorer, gate, buffer) | — | see below | `make loop` |
-| ring Kvco at 1 GHz, tt (band 3) | — | 2.40 GHz/V | loop bench ring step, tt |
-| loop fc and phase margin at tt (from that Kvco, Icp = 40 µA, filter design values, PFD delay) | fc 2 MHz ± 30 %, ≥ 55° | 1.93 MHz, 60.1° | loop bench, tt |
-| divider's highest input frequency, schematic with wire loads, ss | target 1.8 GHz | 2.08 GHz | `signoff sim signoff/unaring.toml divider_speed --corner ss` |
-| the other corners (ss, ff, ff_hot, ss_cold) | ≤ 100 ppm | see below | `make test` |
+| transistor loop at tt: CLK_OUT frequency error over the last µs | ≤ 100 ppm | 1.75 ppm | loop bench, tt, make test of 1fb1d73 |
+| power at 1 GHz into 100 fF, tt | ≤ 16 mW | 4.77 mW | same run |
+| duty at CLK_OUT, tt (real ring, restorer, gate and buffer) | — | 51.2 % | same run |
+| VCTRL in lock, and VREG − VCTRL, tt | window 0.8 to 1.2 V, ≤ 10 mV | 1.005 V, −1.3 mV | same run |
+| ring Kvco at 1 GHz, tt (band 3); pump code | — | 2.41 GHz/V; IC = 0 (40 µA) | same run, ring step |
+| fc and phase margin at tt (linear loop: that Kvco, 40 µA, the filter's design values, the PFD's sampling delay; the regulator's pole left out) | fc 2 MHz ± 30 %, ≥ 55° | 1.93 MHz, 60.1° | same run |
+| loop at ss / ff / ff_hot / ss_cold: frequency error | ≤ 100 ppm | 39.5 / 0.26 / 0.16 / 5.5 ppm | same run |
+| power at ss / ff / ff_hot / ss_cold (not a row there) | — | 4.40 / 5.33 / 6.70 / 3.48 mW | same run |
+| divider's highest input frequency counting all ratios, schematic with wire loads, ss | target 1.8 GHz | 2.08 GHz | `signoff sim signoff/unaring.toml divider_speed --corner ss` |
+| swaps at tt (behavioural blocks: all; then lpf, gate, divider, lvl, ring, reg, cp, pfd swapped in, in that order) | ≤ 100 ppm | swap 0: 10.1; 1: 1.9; 2: 7.8; 4: 2.5; 6: 10.3; 8: 7.2 ppm | swap runs (3, 5 and 7 not run) |
 
-Everything not met or not built yet is listed, with its reason, in `signoff/pending`, which CI
-prints.
+![lock at tt](docs/plots/lock_tt.png)
+
+The lock transient above is the tt run of make test of 1fb1d73 (`benches/plot_lock.py`).
+That run ended in SIGNOFF OPEN: loop_lock_typical, loop_lock (every corner) and power are met;
+everything not met or not built yet is listed, with its reason, in `signoff/pending`, which CI
+prints. It took 3651 s on this 8-core machine, with other runs beside it.
 
 ## Commands
 
@@ -60,4 +70,5 @@ more at a time, at tt), `make plots` (the lock transient of the last `make loop`
 | `benches/divider_speed.sp` | the divider's highest counting frequency (design review DR11) |
 | `benches/ideal.spice` | behavioural stand-ins, used only by the swap runs |
 | `signoff/` | the configuration (`unaring.toml`), the locked limits, and `pending` |
-| `docs/` | failures met (`failures.md`), the review table (`review.md`), plots |
+| `docs/` | failures met (`failures.md`), the review table of the first review (`review.md`), plots |
+| `doc/design_review.rst` | the second review's cases and what was done |

@@ -74,3 +74,23 @@ A few lines each: symptom, cause, fix. The block and the run where it was met co
 - CLOSED fell a cycle late: the latch output had only 60 ps left before CK rose (ss, 1.3 GHz,
   55 %). Cause: a weak 0.5 µm stack in the latch. Fix: 1.0 and 1.5 µm stacks and a stronger local
   CK inverter (136 ps left now).
+
+## The loop bench
+- The behavioural loop stopped with "timestep too small" near 4 ns. Cause: the behavioural ring's
+  phase integrator (a current into a capacitor) has no DC solution, so the operating point left
+  it undefined. Fix: an initial condition of zero on that node inside the stand-in.
+- A first ring step (every band at three VCTRL points, 24 copies of regulator, ring and restorer)
+  ran for over 16 minutes. Cause: each copy forces the smallest time step on all. Fix: every band
+  at the window's middle (8 copies), then only the chosen band at three points.
+- The transistor loop's frequency error was still 212 ppm after 2 µs in the behavioural loop, and
+  the transistor loop was slower still to lock. Cause: REF's first edge fell about 5 ns from FB's
+  first edge, and the filter zero's slow tail carried that phase error for microseconds. Fix: the
+  ring step also counts the divider's latency from reset, and REF's first edge is placed where
+  FB's first edge is due (10 ppm at 2 µs behavioural, 1.75 ppm at 2.5 µs on transistors).
+- The ring step failed with "timestep too small" at exactly its stop time. Cause: a stop time on an
+  exact multiple of the maximum step leaves ngspice a last sliver of step of about 1e-23 s. Fix: a
+  maximum step of 19.7 ps and stop times off that grid.
+- The first CI check failed: the loop bench timed out after 60 minutes at tt, ff and ff_hot.
+  Cause: 2.5 µs of the whole loop (about 500 transistors with the kit's cells) takes about an hour
+  on one thread, longer on a machine loaded with other runs. Fix: the bench's time-out is 110
+  minutes; the loop stays at 2.5 µs.

@@ -23,9 +23,5 @@ rows stand in signoff/pending.
 
 ## Second review (cases 1 to 4)
 
-| case | failing case (short) | what was done | status today |
-|---|---|---|---|
-| 1 | a binary band search can settle on a band that misses the target when a band spans 1.25 steps | the rule goes into the band search's description: after the binary search, count the two bands either side of the target at VPRE and keep the one with the smaller error; the logic bench sweeps the target across a whole band step | not built yet (logic); listed in signoff/pending |
-| 2 | after a long reference loss the ring stops and the ring-clocked logic can never restart it | the rule goes into the logic's description: a REF-domain watchdog of ring-clock activity clears the ring-domain latches asynchronously and goes to Reset | not built yet (logic); listed in signoff/pending |
-| 3 | no bench covers slow silicon when cold | a supplementary corner ss_cold (ss, 1.71 V, −40 °C, high R and C) in signoff/unaring.toml: every row is held there too, so the loop bench runs there now, and the vco, divider, gate and pump benches will when they are built. Block runs on scratch decks at ss_cold: the ring with its restorer holds 1.0 GHz in band 0 at VREG = 0.974 V and toggles at the 0.8 V floor in every band; the divider counts every ratio up to 2.57 GHz (the ring's ceiling there is 1.48 GHz); the gate's narrowest pulse at 1 GHz, 50 % duty, is 491 ps; the regulator tracks within 6 mV up to 1 mA of load but not above VCTRL = 1.02 V at 3 mA (the ring takes 0.39 mA at 1 GHz there), with 50.8° of margin at 0.8 V | corner added; loop bench result at ss_cold in the closing note; the block benches there are a later issue |
-| 4 | no transistor bench powers up the bias or the preset | start-up runs of bias and regulator on scratch decks (VDD ramped from 0 in 1 µs and in 100 µs at tt, ss, ff and ff_hot; then PRE stepped with VCTRL on 100 pF): the bias started every time, both currents within 20 % 0.19 to 0.28 µs after VDD reaches 1.71 V (1 µs ramp), VPRE within 1 mV in 0.21 to 0.32 µs, VCTRL preset to within 10 mV of VPRE in 0.40 to 0.52 µs from 0 V | the project's start-up bench at every corner, and the Settle count it feeds to the model, are not built yet (listed in signoff/pending) |
+The four cases of the second review of the plan, each with what was done and its status, are in
+doc/design_review.rst, as that review asked.
