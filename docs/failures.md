@@ -94,3 +94,19 @@ A few lines each: symptom, cause, fix. The block and the run where it was met co
   Cause: 2.5 µs of the whole loop (about 500 transistors with the kit's cells) takes about an hour
   on one thread, longer on a machine loaded with other runs. Fix: the bench's time-out is 110
   minutes; the loop stays at 2.5 µs.
+
+## pfd and cp (phase detector and pump), first cut
+- Reset pulse 280 to 505 ps with the usual flop-reset loop. Cause: the kit flop's reset-to-Q is
+  slow. Fix: the outputs are gated by an own delayed reset.
+- The delay of a gate-only reset path spread about 2× from ff to ss_cold, worse with an NMOS-cap RC.
+  Fix: a small poly resistor sets the delay (1.64× spread now).
+- The pulse width was the shorter of two race paths (flops cleared by the undelayed reset). Fix:
+  flops cleared by the delayed reset.
+- Pump currents came out 10/20/20/30 µA. Cause: the kit's `mult=` does not scale a device's
+  current. Fix: `m=`.
+- The replica follower's node collapsed to 0.07 V. Cause: an internal net `dn` was the port DN
+  (SPICE ignores case). Fix: renamed.
+- A later revision of both blocks, not yet run in the loop and so not in the project, met three
+  more: a static phase offset of −11 to −25 ps (unequal loads on the PFD outputs), 10 to 38 ps of
+  pulse distortion in a pass-gate output path, and 150 to 250 ns of wrong-sign pump current after
+  EN rose (clamped source gates sharing charge with the bias node).
