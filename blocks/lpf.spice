@@ -4,7 +4,7 @@
 * Sized from the ring's measured gain at typical (loop bench, ring step: Kvco = 2.40 GHz/V in
 * band 3 at VCTRL = 1.00 V) with Icp = 40 uA (IC = 0) and N = 20, for fc = 2 MHz:
 *   R = 2*pi*fc*N / (Kvco*Icp) = 2.6 kOhm; zero 1/(2*pi*R*C1) = 0.47 MHz (fc/4.2);
-*   pole 1/(2*pi*R*C1*C2/(C1+C2)) = 11.6 MHz (5.8 fc). The band search's IC code holds fc where
+*   pole 1/(2*pi*R*C1*C2/(C1+C2)) = 11.8 MHz (5.9 fc). The band search's IC code holds fc where
 *   Kvco is lower (IC steps 40 to 80 uA).
 .subckt lpf VCTRL VSS
 * R: high-resistance poly, 1.41 um wide, 10 um long: 2.58 kOhm at tt (about 7 squares; 1.41 um
