@@ -6,7 +6,8 @@
 * IBREG    : sinks 10 uA the same way, for the regulator's diode-connected PMOS.
 * VPRE     : preset level for VCTRL, 5/9 of VDD (1.00 V at 1.80 V, 0.95 V at 1.71 V, 1.05 V at 1.89 V);
 *            high impedance (about 90 kOhm), to a follower's gate only.
-.subckt bias VDD VSS IBCP IBREG VPRE
+* PHI: interim port (not yet connected inside): 1 will raise VPRE to its upper level
+.subckt bias VDD VSS IBCP IBREG VPRE PHI
 * ---- core: I = n Vt ln(K) / R with K = 4 (moderate inversion); PTAT, so it rises with temperature
 XM1 VNG VNG VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 m=16  ; reference diode, W/L = 20 (moderate inversion), L = 4: outputs copy it to a few %
 XM2 VPG VNG NS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 m=64  ; K = 4 times M1

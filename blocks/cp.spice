@@ -14,7 +14,8 @@
 *   VDD, VSS       1.8 V supply, ground
 * Unit device: PMOS 8/2 um (3.33 uA, Vov about 0.15 V), NMOS 4/2 um (3.33 uA); L = 2 um keeps
 * the UP/DN mismatch within 5 % across VCTRL = 0.8 V .. VDD - 0.6 V. Multiples are m=.
-.subckt cp UP UPB DN DNB EN IC0 IC1 IB VCTRL VDD VSS
+* LIM, IC2: interim ports (not yet connected inside): the limiter and the third code bit come next
+.subckt cp UP UPB DN DNB EN LIM IC0 IC1 IC2 IB VCTRL VDD VSS
 * ---- bias
 * IB diode: 3 units carry the 10 uA from the bias block
 XPB IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 m=3

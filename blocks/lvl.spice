@@ -3,14 +3,12 @@
 *       the first stage's input: 5.2 fF at 1 GHz (tt); no DC path.
 * CK    1.8 V clock, in phase with IN (CK rises 0.43 ns after IN rises, tt); drives ~30 fF.
 * CKB   1.8 V clock, complement of CK (crossings within about 10 ps of CK's); drives ~30 fF.
-* VREG  ring rail: not used by this version (the coupling capacitor takes the ring swing
-*       directly; kept for the plan's port list).
 * VDD   1.8 V supply (0.37 mA at tt with 25 fF on each output). VSS ground.
 * Chain: MIM coupling capacitor -> self-biased inverter (a linear feedback resistor holds its
 * input at its own trip point, so any swing toggles it and the duty is kept) -> two restoring
 * inverters (full swing; the first trims the duty) -> splitter: three inverters to CK;
 * inverter, always-on transmission gate, inverter to CKB; a cross-coupled pair aligns the phases.
-.subckt lvl IN CK CKB VREG VDD VSS
+.subckt lvl IN CK CKB VDD VSS
 
 * coupling capacitor 3 x 3 um (about 20 fF): twice the self-biased node's load (about 10 fF),
 * so g swings about 0.65 x VREG; small enough that the ring node sees only about 7 fF
