@@ -1,25 +1,35 @@
-# unaring: the PLL's main jobs. signoff (on this machine's PATH) runs every bench; ngspice runs
-# the simulations. `make loop` locks the transistor loop at typical; `make test` runs the whole
-# sign-off and prints what stays pending.
+# unaring: the PLL's main jobs. signoff (on this machine's PATH) runs every bench; ngspice runs the
+# simulations and Icarus (through cocotb) the controller's RTL.
+#   make loop    the whole transistor loop from the preset with a phase error, at tt, then every corner
+#   make test    the whole sign-off (every bench at every corner), then what stays pending
+#   make safety  the logic bench around the model, then the gate and divider benches on transistors
 
 PYTHON ?= python3
 CONFIG := signoff/unaring.toml
-# The folder of the typical loop run that `make plots` draws (make loop leaves it here).
-LOOP_RUN ?= build/signoff/unaring.sim.loop/spec/loop/tt
+CORNERS := tt ss ff ff_hot ss_cold
+# How many corners run at once (one ngspice thread each).
+JOBS ?= 5
 
-.PHONY: setup loop test swaps plots clean
+.PHONY: setup loop test safety plots clean
 
-# What the project needs on a fresh machine: the Python packages its scripts import; signoff and
-# ngspice come with the machine, and their absence stops here.
+# What the project needs on a fresh machine: the Python packages its scripts import (requirements.txt);
+# signoff, ngspice and iverilog come with the machine, and their absence stops here.
 setup:
-	@command -v signoff >/dev/null || { echo "setup: signoff is not on PATH; this project needs it"; exit 1; }
-	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH; this project needs it"; exit 1; }
+	@for tool in signoff ngspice iverilog; do command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH; this project needs it"; exit 1; }; done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A" || { echo "setup: PDK_ROOT does not hold sky130A"; exit 1; }
-	@$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@$(PYTHON) -c "import numpy, matplotlib, scipy, cocotb" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@$(PYTHON) -c "import numpy, matplotlib, scipy, cocotb" || { echo "setup: the Python packages did not install"; exit 1; }
 
-# The whole transistor loop at the typical corner: its lock and power.
+# The whole transistor loop (every block on transistors) from the preset with a phase error of at
+# least 2 ns: typical first, then the other corners side by side. Each corner's log is build/loop/CORNER.log.
 loop: setup
-	signoff sim $(CONFIG) loop --corner tt
+	@mkdir -p build/loop
+	LOOP_WHOLE=1 signoff sim $(CONFIG) loop --corner tt --out build/loop/tt 2>&1 | tee build/loop/tt.log
+	@echo $(filter-out tt,$(CORNERS)) | tr ' ' '\n' | xargs -P $(JOBS) -I{} sh -c \
+	  'LOOP_WHOLE=1 signoff sim $(CONFIG) loop --corner {} --out build/loop/{} > build/loop/{}.log 2>&1; echo "loop at {}: exit $$?"'
+	@for corner in $(CORNERS); do echo "== $$corner"; \
+	  grep -E "freq_error_ppm|power_mw|duty_pct|settle" build/loop/$$corner.log || echo "   no result: see build/loop/$$corner.log"; done
 
 # The whole sign-off, then the list of what is not met or not built yet.
 test: setup
@@ -27,22 +37,15 @@ test: setup
 	echo; echo "== signoff/pending: rows not met, and rows, cells and faults not built yet =="; \
 	cat signoff/pending; exit $$status
 
-# The swap runs at typical: the loop closed on behavioural blocks (benches/ideal.spice), then one
-# transistor block more at a time, in this order; each run in its own folder, four at once.
-SWAP_ORDER := lpf gate divider lvl ring reg cp pfd bias
-swaps: setup
-	@rm -rf build/swaps && mkdir -p build/swaps; rest="$(SWAP_ORDER)"; k=0; \
-	while :; do echo "$$k $$(echo $$rest | tr ' ' ',')" >> build/swaps/plan; [ -z "$$rest" ] && break; \
-	  case "$$rest" in *" "*) rest=$${rest#* };; *) rest="";; esac; k=$$((k+1)); done
-	@xargs -P 4 -L 1 sh -c 'LOOP_IDEAL="$$1" signoff sim $(CONFIG) loop --corner tt --out build/swaps/$$0 \
-	  > build/swaps/$$0.log 2>&1; echo "swap $$0 ($${1:-none} behavioural) finished"' < build/swaps/plan
-	@while read k list; do echo "== swap $$k, behavioural: $${list:-none}"; \
-	  grep -E "freq_error|power_mw|band =|kvco|ic_code" build/swaps/$$k.log || echo "   no result: see build/swaps/$$k.log"; \
-	done < build/swaps/plan
+# Use case 2: the logic bench around the model, then the gate and divider benches on transistors at
+# every corner, judged by signoff on their rows alone (its verdict is PARTIAL: the other rows are left out).
+SAFETY_ROWS := spec:logic_failures,spec:refloss_flag,spec:pulse_width,spec:divider_ratios,spec:divider_overspeed,spec:divider_change
+safety: setup
+	signoff run $(CONFIG) --only $(SAFETY_ROWS)
 
-# The lock transient of the last typical loop run (make loop first).
+# The plots of the last runs: lock transient (make loop at tt), tuning curves, phase noise by source.
 plots: setup
-	$(PYTHON) benches/plot_lock.py $(LOOP_RUN) docs/plots/lock_tt.png "unaring transistor loop, tt (loop bench)"
+	$(PYTHON) benches/plot_lock.py build/loop/tt doc/plots/lock_tt.png "unaring transistor loop from the preset, tt (make loop)"
 
 clean:
 	rm -rf build
