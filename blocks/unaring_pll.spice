@@ -10,11 +10,13 @@
 * GATE_EN     1 opens the clock gate                   GATE_RST  1 shuts the gate at once
 * CLOSED      1 once the gate has shut                 FB UP DN  divider output and PFD outputs
 * CK4         the ring's CK / 4 (never reset), the logic's ring-domain clock
+* UPL DNL     1 while UP (DN) has been high for over about 1 ns: the lock detector's flags
 * VCTRL VREG  loop-filter and ring-supply voltages, out for observation only
 .subckt unaring_pll REF CLK_OUT B0 B1 B2 N0 N1 N2 IC0 IC1 IC2 DIV_RST PRE PHI CP_EN LIM GATE_EN
-+ GATE_RST CLOSED FB UP DN CK4 VCTRL VREG VDD VSS
++ GATE_RST CLOSED FB UP DN CK4 UPL DNL VCTRL VREG VDD VSS
 Xbias VDD VSS ibcp ibreg vpre PHI bias
 Xpfd REF FB UP upb DN dnb VDD VSS pfd
+Xpwf UP DN UPL DNL VDD VSS pwflag
 Xcp UP upb DN dnb CP_EN LIM IC0 IC1 IC2 ibcp VCTRL VDD VSS cp
 Xlpf VCTRL VSS lpf
 Xreg VCTRL VREG PRE vpre ibreg VDD VSS reg
