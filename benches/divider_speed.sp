@@ -1,8 +1,8 @@
 * divider_speed: highest input frequency at which the divider counts all eight ratios (16..30)
 *
-* Supplied around this deck: the corner's models and .param vdd, and the cells div2,
-* div23_dcvsl and div23_c2mos (signoff sim signoff/unaring.toml divider_speed --corner ss);
-* the deck includes their parent, blocks/divider.spice, itself.
+* Run by benches/divider.py at ss (the plan's schematic target of 1.8 GHz at ss, design review DR11),
+* which puts the corner's models and .param vdd, the cells div2, div23_dcvsl and div23_c2mos and
+* their parent blocks/divider.spice above this text; it is no bench of its own.
 *
 * Method. One divider is driven from a pair of 1.8 V inverters (pfet 2/0.15, nfet 1/0.15) fed
 * by ideal complementary pulses with 40 ps edges whose frequency sweeps geometrically (a chirp;
@@ -20,10 +20,11 @@
 * figure (320 input cycles, step 1/50 of the fastest period): fmax_ghz is the input frequency
 * at the start of the run of good cycles that ends the sweep, i.e. every output cycle below it,
 * all eight ratios in turn, counted correctly (the run must hold at least eight cycles).
+* The loop over FB edges ends where the search for the next edge fails (its log then shows
+* "measure tn when(WHEN) : out of interval", which benches/divider.py accepts for that measure only).
 * fmax_all_ratios_ghz is the lowest, over the eight ratios, of the highest frequency at which
 * each counted correctly within that run (each ratio is shown to count at or above it).
 
-.include blocks/divider.spice
 .option method=trap
 Vdd vdd 0 {vdd}
 
@@ -58,6 +59,7 @@ Bn1 n1 0 V = {vdd}*(floor((v(cnt)+0.5)/2) - 2*floor((v(cnt)+0.5)/4))
 Bn2 n2 0 V = {vdd}*floor((v(cnt)+0.5)/4)
 
 .control
+set num_threads=1
 set fail1 = 0
 set fmaxv = 0
 set fallv = 0

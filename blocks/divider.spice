@@ -1,7 +1,9 @@
 * divider: programmable divider, N = 2*(8 + n), n = N0 + 2*N1 + 4*N2 (16 to 30, even).
 * div2 (DCVSL) -> div23_dcvsl -> div23_c2mos -> div23_c2mos (last cell's MI tied high).
 * Holds no devices, only the wire loads of its own nets; decks include the four block files.
-* CK, CKB  : complementary 1.8 V input clock from the level restorer (0.8 to ~2 GHz).
+* CK, CKB  : complementary 1.8 V input clock from the level restorer, 0.8 GHz up to the ring's clamp
+*            frequency; the divider bench counts every ratio 10 % above that (1.68 GHz at ss to
+*            3.22 GHz at ff, through the restorer) and finds 2.08 GHz at ss from ideal inverters.
 * RST      : 1.8 V, active high; resets every cell (FB low); the first FB rising edge comes
 *            a fixed number of input periods after release.
 * N0,N1,N2 : ratio bits, 1.8 V levels (N0 = LSB of n); may change at any time: each output
