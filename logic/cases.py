@@ -405,7 +405,8 @@ def check_nonint(tr, case, fig):
 # ---- the cases
 def groups(nominal_fig):
     fig = nominal_fig()
-    lock_t = 13.5e-6   # about the nominal lock at N = 20 (for fixed times)
+    lock_t = 16.1e-6   # about the nominal lock at N = 20 (for fixed times): 16.12 us in the logic bench
+                       # with SETTLE_PERIODS = 162 and PHI_WAIT = 56 (model/rules.py)
     cs = []
     cs.append((dict(name="reset", t_end=1.0e-6, seed=1), check_reset))
     for n in (16, 18, 20):
@@ -468,7 +469,7 @@ def groups(nominal_fig):
     for n, code in ((20, 2), (16, 0)):
         for j in range(12):
             s = 1.08 ** (j / 12)
-            c = dict(name=f"band_sweep_N{n}_{j:02d}", seed=30 + j, t_end=13.2e-6, ring_scale=s,
+            c = dict(name=f"band_sweep_N{n}_{j:02d}", seed=30 + j, t_end=lock_t - 0.3e-6, ring_scale=s,
                      actions=[] if code == rules.RESET_N else [(RR + 0.2e-6, "write", 0, code)])
             cs.append((c, check_sweep(code)))
     # REF with seeded jitter (10 ps rms) and 300 ppm off 50 MHz: locks and stays within 100 ps

@@ -32,7 +32,8 @@ VPRE_FRAC = (10 / 18, 11 / 18)   # VPRE at PHI = 0 and PHI = 1
 DV_PHI = VDD_NOM / 18   # V, the step between the two preset levels as the Kvco estimate takes it
 ICP_UNIT = 8e-6         # A, Icp(k) = ICP_UNIT * (ICP_BASE + k), k = ic = 0..7 (pump: IC2..IC0)
 ICP_BASE = 3
-R_NOM = 2580.0          # Ohm, the filter's design R (lpf: res_high_po 1.41 x 10 um)
+R_NOM = 2500.0          # Ohm, the filter's design R (lpf: res_high_po 1.41 x 9.64 um); ICP_UNIT * R_NOM =
+                        # VDD/90 at 1.8 V, as the pump's reference makes Icp * R at every corner (DR12)
 FC_TARGET = 2e6         # Hz, the loop bandwidth the calibration aims at
 RATIO_CODES = (0, 1, 2)  # the register accepts n = 0..2 only: N = 16, 18, 20 (DR7)
 RESET_BAND = 4          # band in Reset (mode 1), and the binary search's first trial
@@ -41,11 +42,13 @@ RESET_IC = 2            # ic after power-on reset (40 uA, the first loop's code)
 
 # ---- counts of REF periods (20 ns each) that the sequencer uses
 RESET_PERIODS = 4       # Reset held at least this long (gate_rst high, divider reset, preset)
-SETTLE_PERIODS = 64     # Settle (mode 2): a named stand-in until the start-up bench gives its count
+SETTLE_PERIODS = 162    # Settle (mode 2): the start-up bench's worst settle_periods (ss_cold, 2.149 us
+                        # with 50 % margin; signoff sim ... startup, every corner)
 BAND_WAIT = 8           # after a band switch, before counting (ring and regulator settle, 160 ns)
 M = 64                  # count window: CK/4 counted over M REF periods (1.28 us, 320 counts at 1 GHz)
 COUNT_TIMEOUT = 8       # the count's read handshake gives up after this (ring dead: count 0)
-PHI_WAIT = 32           # after PHI changes VPRE by VDD/18, before counting (the preset slews C1 + C2)
+PHI_WAIT = 56           # after PHI changes VPRE by VDD/18, before counting: the start-up bench's worst
+                        # phi_settle_us (ss_cold, 0.725 us) with 50 % margin
 ALIGN_PERIODS = 2       # divider held in reset before Acquire, released on a REF edge
 ACQUIRE_PERIODS = 1024  # Acquire bound (20.5 us); past it: timeout, back to Reset
 K = 64                  # lock detector: K consecutive REF periods with neither UP nor DN over ~1 ns

@@ -5,11 +5,11 @@ package ctrl_pkg;
   localparam int RESET_N = 2;
   localparam int RESET_IC = 2;
   localparam int RESET_PERIODS = 4;
-  localparam int SETTLE_PERIODS = 64;
+  localparam int SETTLE_PERIODS = 162;
   localparam int BAND_WAIT = 8;
   localparam int M = 64;
   localparam int COUNT_TIMEOUT = 8;
-  localparam int PHI_WAIT = 32;
+  localparam int PHI_WAIT = 56;
   localparam int ALIGN_PERIODS = 2;
   localparam int ACQUIRE_PERIODS = 1024;
   localparam int K = 64;
@@ -38,31 +38,31 @@ package ctrl_pkg;
     if (dc <= 0) return 3'd7;
     case (n)
       3'd0: begin
-        if (dc <= 12'sd89) k = 3'd1;
-        if (dc <= 12'sd69) k = 3'd2;
-        if (dc <= 12'sd56) k = 3'd3;
-        if (dc <= 12'sd47) k = 3'd4;
-        if (dc <= 12'sd41) k = 3'd5;
-        if (dc <= 12'sd36) k = 3'd6;
-        if (dc <= 12'sd32) k = 3'd7;
+        if (dc <= 12'sd91) k = 3'd1;
+        if (dc <= 12'sd71) k = 3'd2;
+        if (dc <= 12'sd58) k = 3'd3;
+        if (dc <= 12'sd49) k = 3'd4;
+        if (dc <= 12'sd42) k = 3'd5;
+        if (dc <= 12'sd37) k = 3'd6;
+        if (dc <= 12'sd33) k = 3'd7;
       end
       3'd1: begin
-        if (dc <= 12'sd100) k = 3'd1;
-        if (dc <= 12'sd77) k = 3'd2;
-        if (dc <= 12'sd63) k = 3'd3;
-        if (dc <= 12'sd53) k = 3'd4;
-        if (dc <= 12'sd46) k = 3'd5;
-        if (dc <= 12'sd41) k = 3'd6;
-        if (dc <= 12'sd36) k = 3'd7;
+        if (dc <= 12'sd103) k = 3'd1;
+        if (dc <= 12'sd80) k = 3'd2;
+        if (dc <= 12'sd65) k = 3'd3;
+        if (dc <= 12'sd55) k = 3'd4;
+        if (dc <= 12'sd48) k = 3'd5;
+        if (dc <= 12'sd42) k = 3'd6;
+        if (dc <= 12'sd38) k = 3'd7;
       end
       default: begin
-        if (dc <= 12'sd111) k = 3'd1;
-        if (dc <= 12'sd86) k = 3'd2;
-        if (dc <= 12'sd70) k = 3'd3;
-        if (dc <= 12'sd59) k = 3'd4;
-        if (dc <= 12'sd51) k = 3'd5;
-        if (dc <= 12'sd45) k = 3'd6;
-        if (dc <= 12'sd41) k = 3'd7;
+        if (dc <= 12'sd114) k = 3'd1;
+        if (dc <= 12'sd89) k = 3'd2;
+        if (dc <= 12'sd73) k = 3'd3;
+        if (dc <= 12'sd61) k = 3'd4;
+        if (dc <= 12'sd53) k = 3'd5;
+        if (dc <= 12'sd47) k = 3'd6;
+        if (dc <= 12'sd42) k = 3'd7;
       end
     endcase
     return k;

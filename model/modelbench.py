@@ -1,0 +1,310 @@
+"""The model bench (signoff bench "model", `python3 model/bench.py model`): every block measured at this
+corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (model/blocks.py), then the loop model fed with
+those figures alone:
+
+1. Bands: regulator + ring + restorer per band, VCTRL stepped across the window (0.8 V to VDD - 0.6 V);
+   a point counts where VREG tracks VCTRL within 10 mV. Pump: Icp of every code. Leakage of the whole
+   VCTRL node with EN low. Preset levels (PHI = 0, 1). The PFD's pulse in lock and the pump's limiter on
+   a held UP. The divider's latency from its reset (on an ideal 1 GHz clock).
+2. Calibration per ratio N = 16, 18, 20 as the controller makes it (model/rules.py, the Python mirror of
+   the RTL: choose_band on the bands' frequencies at the preset level, choose_ic from the chosen band at
+   the two preset levels); the lock point on the chosen band; the filter's R, C1, C2 fitted to its AC
+   impedance at this corner; the regulator's pole fitted to its VCTRL -> VREG response at each lock point.
+3. The linear loop (model/linear.py) per N: fc and phase margin with the PFD's sampling delay and the
+   regulator's pole; fc_error_pct = largest |fc - 2 MHz| / 2 MHz over N, phase_margin_deg = least.
+4. Noise by source at 1 GHz (N = 20), model/noise.py: the ring's ISF from charge kicks and its devices'
+   .noise at bias points over a cycle, the regulator's and bias's .noise at VREG, the filter resistor,
+   the pump's .noise, the reference floor, and an estimate for the edge chains. Random jitter is an
+   estimate from simulated sensitivities and device noise, not a transient-noise simulation.
+5. The event model (model/event.py, the logic helper's): lock_us and drift_pct, when it exists.
+
+Prints "name = number" lines; exits non-zero when a simulation fails. Saves noise.npz in $SIGNOFF_DIR for
+model/plot_phase_noise.py.
+"""
+
+import json
+import math
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+import blocks
+import linear
+import noise
+import rules
+
+RATIOS = (16, 18, 20)
+NOISE_N = 20                  # jitter is specified at 1 GHz
+FC_TARGET = 2e6
+
+
+def fail(message):
+    print(f"model bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def need(name):
+    value = os.environ.get(name)
+    if not value:
+        fail(f"${name} is not set: run this bench through signoff (signoff sim signoff/unaring.toml model)")
+    return value
+
+
+def curve(points):
+    """(vctrl, f) of a band's valid points, and a PCHIP through them (None under three points)."""
+    good = [(p["vctrl"], p["f"]) for p in points if p["ok"]]
+    if len(good) < 3:
+        return good, None
+    v, f = np.array(good).T
+    return good, PchipInterpolator(v, f)
+
+
+def at(curve_fit, good, v):
+    """A band's frequency at VCTRL = v, nan outside its valid span."""
+    if curve_fit is None or not good[0][0] - 1e-6 <= v <= good[-1][0] + 1e-6:
+        return math.nan
+    return float(curve_fit(v))
+
+
+def lock_point(curve_fit, good, target):
+    """VCTRL where the band runs at target, and the slope there (Kvco, Hz/V); None if not in its span."""
+    if curve_fit is None:
+        return None
+    v = np.linspace(good[0][0], good[-1][0], 2001)
+    f = curve_fit(v)
+    k = np.nonzero(np.diff(np.sign(f - target)))[0]
+    if k.size == 0:
+        return None
+    lo, hi = v[k[0]], v[k[0] + 1]
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if (curve_fit(mid) - target) * (curve_fit(lo) - target) > 0 else (lo, mid)
+    return lo, float(curve_fit.derivative()(lo))
+
+
+def main():
+    start = time.time()
+    env = dict(header=need("SIGNOFF_HEADER"), netlist=need("SIGNOFF_NETLIST"))
+    folder = Path(need("SIGNOFF_DIR"))
+    vdd = float(need("SIGNOFF_VDD"))
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    try:
+        return run(env, folder, vdd, corner, start)
+    except blocks.SimulationError as error:
+        fail(str(error))
+
+
+def run(env, folder, vdd, corner, start):
+    # ---- 1. blocks, first round: bands (two decks), DC, PFD
+    folders = blocks.run_all([(blocks.band_deck(env, range(4), vdd), "bands_a"),
+                              (blocks.band_deck(env, range(4, 8), vdd), "bands_b"),
+                              (blocks.dc_deck(env, vdd), "dc"),
+                              (blocks.pfd_deck(env, vdd), "pfd"),
+                              (blocks.divider_deck(env, vdd), "divider")], folder)
+    curves = {**blocks.bands(folders[0], range(4), vdd), **blocks.bands(folders[1], range(4, 8), vdd)}
+    dc = blocks.dc_results(folders[2], vdd)
+    t_on, limit = blocks.pfd_results(folders[3], vdd)
+    latency = blocks.divider_latency(folders[4], vdd)
+    lo, hi = blocks.window(vdd)
+    print(f"window_lo_v = {lo:.3f}")
+    print(f"window_hi_v = {hi:.3f}")
+    fits = {}
+    for b in range(8):
+        good, fit = curve(curves[b])
+        fits[b] = (good, fit)
+        if good:
+            print(f"band{b}_fmin_ghz = {good[0][1] / 1e9:.4f}")
+            print(f"band{b}_fmax_ghz = {good[-1][1] / 1e9:.4f}")
+        print(f"band{b}_valid_points = {len(good)}")
+        if fit is not None:
+            vmid = (lo + hi) / 2
+            if good[0][0] <= vmid <= good[-1][0]:
+                print(f"band{b}_kvco_mid_ghz_per_v = {float(fit.derivative()(vmid)) / 1e9:.4f}")
+    print(f"vpre_phi0_v = {dc['vpre'][0]:.4f}")
+    print(f"vpre_phi1_v = {dc['vpre'][1]:.4f}")
+    print(f"divider_latency_periods = {latency:.3f}")
+    print(f"pfd_on_ps = {t_on * 1e12:.1f}")
+    if limit is not None:
+        print(f"limiter_cut_ns = {limit * 1e9:.3f}")
+    else:
+        print("model bench: the pump's limiter cut no held UP within 10 ns: the event model runs with no cut",
+              file=sys.stderr)
+    icp_at = lambda k, v: float((np.interp(v, dc["v"], dc["icp_up"][k]) + np.interp(v, dc["v"], dc["icp_dn"][k])) / 2)
+    for k in range(8):
+        vmid = (lo + hi) / 2
+        up, dn = np.interp(vmid, dc["v"], dc["icp_up"][k]), np.interp(vmid, dc["v"], dc["icp_dn"][k])
+        print(f"icp{k}_ua = {(up + dn) / 2 * 1e6:.3f}")
+        mismatch = np.max(np.abs(dc["icp_up"][k] - dc["icp_dn"][k]) / ((dc["icp_up"][k] + dc["icp_dn"][k]) / 2))
+        print(f"icp{k}_mismatch_pct = {mismatch * 100:.2f}")
+
+    # ---- 2. calibration per N as the controller makes it (rules.py)
+    chosen = {}
+    for n in RATIOS:
+        target = n * blocks.F_REF
+        at_vpre = [at(fits[b][1], fits[b][0], dc["vpre"][0]) for b in range(8)]
+        band = rules.choose_band(at_vpre, target)
+        f_lo = at(fits[band][1], fits[band][0], dc["vpre"][0])
+        f_hi = at(fits[band][1], fits[band][0], dc["vpre"][1])
+        ic = rules.choose_ic(f_lo, f_hi, (n - 16) // 2)
+        locked = lock_point(fits[band][1], fits[band][0], target)
+        print(f"n{n}_band = {band}")
+        print(f"n{n}_ic = {ic}")
+        if locked is None:
+            print(f"model bench: N = {n}: band {band} does not reach {target / 1e9:.3f} GHz inside the window",
+                  file=sys.stderr)
+            continue
+        vlock, kvco = locked
+        good = [p for p in curves[band] if p["ok"]]
+        vv = np.array([p["vctrl"] for p in good])
+        ir = np.array([p["i_ring"] for p in good])
+        vr = np.array([p["vreg"] for p in good])
+        i_ring = float(np.interp(vlock, vv, ir))
+        g_ring = float(np.interp(vlock, vv, np.gradient(ir, vr)))
+        vreg = float(np.interp(vlock, vv, vr))
+        chosen[n] = dict(band=band, ic=ic, vctrl=vlock, kvco=kvco, icp=icp_at(ic, vlock), i_ring=i_ring,
+                         g_ring=g_ring, vreg=vreg, leak=float(np.interp(vlock, dc["v"], dc["leak_a"])))
+        print(f"n{n}_vctrl_v = {vlock:.4f}")
+        print(f"n{n}_kvco_ghz_per_v = {kvco / 1e9:.4f}")
+        print(f"n{n}_icp_ua = {chosen[n]['icp'] * 1e6:.3f}")
+        print(f"n{n}_leak_pa = {chosen[n]['leak'] * 1e12:.2f}")
+    print("model bench: band and ic from model/rules.py (the RTL's arithmetic) on this corner's band curves",
+          file=sys.stderr)
+    leak_window = float(np.max(np.abs(dc["leak_a"])))
+    print(f"leak_window_max_pa = {leak_window * 1e12:.2f}")
+
+    # ---- 3. filter, regulator pole, ring ISF (second round)
+    ns = [n for n in RATIOS if n in chosen]
+    jobs = [(blocks.ac_deck(env, vdd, [(chosen[n]["vctrl"], chosen[n]["i_ring"], chosen[n]["g_ring"]) for n in ns]), "ac")]
+    nodes = blocks.ring_nodes(env)
+    if NOISE_N in chosen:
+        c = chosen[NOISE_N]
+        isf_text, kicks = blocks.isf_deck(env, vdd, c["band"], c["vreg"], 1 / (NOISE_N * blocks.F_REF), nodes)
+        jobs += [(isf_text, "isf"),
+                 (blocks.reg_noise_deck(env, vdd, c["vctrl"], c["i_ring"], c["g_ring"]), "regnoise"),
+                 (blocks.pump_noise_deck(env, vdd, c["vctrl"], c["ic"]), "pumpnoise")]
+    folders = blocks.run_all(jobs, folder)
+    ac = blocks.ac_results(folders[0], len(ns))
+    print(f"filter_r_kohm = {ac['r'] / 1e3:.4f}")
+    print(f"filter_c1_pf = {ac['c1'] * 1e12:.3f}")
+    print(f"filter_c2_pf = {ac['c2'] * 1e12:.4f}")
+
+    errors, margins, params = [], [], {}
+    for j, n in enumerate(ns):
+        c = chosen[n]
+        f_reg, h0, f3 = ac["reg"][j]
+        p = dict(icp=c["icp"], kvco=c["kvco"], n=n, r=ac["r"], c1=ac["c1"], c2=ac["c2"], f_ref=blocks.F_REF,
+                 f_reg=f_reg)
+        fc, pm = linear.crossover(p)
+        params[n] = p
+        errors.append(abs(fc - FC_TARGET) / FC_TARGET * 100)
+        margins.append(pm)
+        print(f"n{n}_reg_pole_mhz = {f_reg / 1e6:.2f}")
+        print(f"n{n}_reg_f3db_mhz = {f3 / 1e6:.2f}")
+        print(f"n{n}_fc_mhz = {fc / 1e6:.4f}")
+        print(f"n{n}_phase_margin_deg = {pm:.2f}")
+    if len(ns) == len(RATIOS):
+        print(f"fc_error_pct = {max(errors):.3f}")
+        print(f"phase_margin_deg = {min(margins):.3f}")
+    else:
+        print("model bench: fc_error_pct and phase_margin_deg not printed: a ratio has no lock point", file=sys.stderr)
+
+    # ---- 4. noise by source at 1 GHz
+    if NOISE_N in chosen and NOISE_N in params:
+        c, p = chosen[NOISE_N], params[NOISE_N]
+        phases, h, period, wtime, clean = blocks.isf(folders[1], kicks, nodes, c["vreg"])
+        print(f"isf_kicks = {len(h)}")
+        print(f"isf_hmax_ps_per_fc = {np.max(np.abs(h)) * 1e12 * 1e-15:.4f}")
+        print(f"ring_ideal_supply_ghz = {1 / period / 1e9:.4f}")
+        # bias points: one cycle of the free copy, NOISE_SAMPLES times
+        rises = {nd: blocks.raw.crossings(wtime, clean[nd], c["vreg"] / 2) for nd in nodes}
+        t1 = rises["out"][-2]
+        taus = t1 - period + (np.arange(blocks.NOISE_SAMPLES) + 0.5) / blocks.NOISE_SAMPLES * period
+        samples_v = [{nd: float(np.interp(tau, wtime, clean[nd])) for nd in nodes} for tau in taus]
+        nfold = blocks.run_all([(blocks.ring_noise_deck(env, vdd, c["band"], c["vreg"], samples_v, nodes), "ringnoise")],
+                               folder)[0]
+        samples = []
+        for i, tau in enumerate(taus):
+            entry = {}
+            for nd in nodes:
+                before = rises[nd][rises[nd] <= tau]
+                phase = ((tau - before[-1]) / period) % 1.0
+                for k in "np":
+                    fr, psd = blocks.read_spectrum(nfold / f"s{i}_{nd}{k}.txt")
+                    a, b = blocks.flicker_white(fr, psd)
+                    entry[f"{nd}_{k}"] = (phase, a, b)
+            samples.append(entry)
+        ring_white, ring_flicker = noise.ring_coefficients(phases, h, samples)
+        fr, s_vreg = blocks.read_spectrum(folders[2] / "reg.txt")
+        s_vreg_f = lambda f: np.interp(np.log(f), np.log(fr), s_vreg)
+        fz, s_vz = blocks.read_spectrum(folders[2] / "lpf.txt")
+        s_vctrl_f = lambda f: np.interp(np.log(f), np.log(fz), s_vz)
+        fp, sp = blocks.read_spectrum(folders[3] / "pump.txt")
+        pump_ab = blocks.flicker_white(fp, sp)
+        sigma_stage = math.sqrt(ring_white * period / 12)
+        f0 = NOISE_N * blocks.F_REF
+        f, parts = noise.by_source(p, f0, ring_white, ring_flicker, s_vreg_f, s_vctrl_f, c["kvco"], pump_ab, t_on, sigma_stage)
+        total = sum(parts.values())
+        for name, s_x in parts.items():
+            print(f"jitter_{name}_ps = {noise.integrate(f, s_x) * 1e12:.4f}")
+        print(f"jitter_ps = {noise.integrate(f, total) * 1e12:.4f}")
+        # the free-running ring's phase noise at 1 MHz (open loop), for the datasheet
+        w2 = (2 * math.pi * 1e6) ** 2
+        open_1m = ring_white / w2 + ring_flicker / (1e6 * w2)
+        print(f"ring_open_pn_1mhz_dbc = {float(noise.dbc(f0, open_1m)):.2f}")
+        print(f"ring_sigma_stage_fs = {sigma_stage * 1e15:.3f}")
+        np.savez(folder / "noise.npz", f=f, corner=corner, f0=f0,
+                 **{name: s_x for name, s_x in parts.items()},
+                 isf_phase=phases, isf_h=h)
+    else:
+        print("model bench: jitter_ps not printed: N = 20 has no lock point", file=sys.stderr)
+
+    # ---- 5. the event model, when the logic helper's model/event.py is there
+    try:
+        event_model(curves, dc, ac, chosen, vdd, lo, hi, limit, latency, folder)
+    except Exception as error:             # the event model's simulation (Icarus through cocotb) failed
+        fail(f"the event model failed: {error!r}")
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"model_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+    print(f"model bench: {time.time() - start:.0f} s wall", file=sys.stderr)
+    return 0
+
+
+def event_model(curves, dc, ac, chosen, vdd, lo, hi, limit, latency, folder):
+    try:
+        import event
+    except ImportError:
+        print("model bench: model/event.py is not there yet: lock_us and drift_pct not printed", file=sys.stderr)
+        return
+    if 20 not in chosen:
+        print("model bench: no lock point at N = 20: lock_us and drift_pct not printed", file=sys.stderr)
+        return
+    j20 = [n for n in RATIOS if n in chosen].index(20)
+    band_curves = [[(p["vctrl"], p["f"]) for p in curves[b] if p["ok"]] for b in range(8)]
+    vmid = chosen[20]["vctrl"]
+    icp = [float((np.interp(vmid, dc["v"], dc["icp_up"][k]) + np.interp(vmid, dc["v"], dc["icp_dn"][k])) / 2)
+           for k in range(8)]
+    fig = dict(f_ref=blocks.F_REF, vdd=vdd, band_curves=band_curves, icp=icp, r=ac["r"], c1=ac["c1"], c2=ac["c2"],
+               f_reg=ac["reg"][j20][0], leak_a=chosen[20]["leak"], vpre=dc["vpre"], limit_ns=None if limit is None else limit * 1e9,
+               div_latency=latency, window=(lo, hi))
+    (folder / "event_fig.json").write_text(json.dumps(fig, indent=1))    # what the event model was given
+    locks = []
+    for n in RATIOS:
+        work = folder / f"event_lock_{n}"
+        work.mkdir(exist_ok=True)
+        result = event.run_lock(fig, n=n, seed=1, workdir=work)
+        print(f"n{n}_lock_us = {result['lock_us']:.3f}")
+        locks.append(result["lock_us"])
+    print(f"lock_us = {max(locks):.3f}")
+    work = folder / "event_hold"
+    work.mkdir(exist_ok=True)
+    hold = event.run_hold(fig, n=20, seed=1, workdir=work)
+    for key, value in hold.items():
+        if key not in ("drift_pct", "t_last_ref") and isinstance(value, (int, float)) and not isinstance(value, bool) and value == value:
+            print(f"hold_{key} = {value:.4f}")
+    print(f"drift_pct = {hold['drift_pct']:.4f}")
