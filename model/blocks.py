@@ -491,11 +491,11 @@ def pfd_results(folder, vdd):
                 widths.append(after[0] - t)
     if len(widths) < 2:
         raise SimulationError("pfd: no UP and DN pulses with REF and FB together")
-    current = -wave["i(vcl)"]                              # into VCTRL from the pump
+    current = wave["i(vcl)"]       # into VCTRL from the pump: it enters Vcl at its + node, so i(vcl) > 0
     t0 = (LIMIT_AT_NS + 0.05) * 1e-9
     on = (time > t0 + 1e-9) & (time < t0 + 2e-9)
     i_on = float(np.mean(current[on]))
-    late = np.nonzero((time > t0) & (time < t0 + 10e-9) & (current < i_on / 2))[0]
+    late = np.nonzero((time > t0 + 1e-9) & (time < t0 + 10e-9) & (current < i_on / 2))[0]   # after it has turned on
     cut = float(time[late[0]] - t0) if late.size and i_on > 0 else None
     return float(np.mean(widths)), cut
 
