@@ -2,8 +2,17 @@
 * driving a pfet_01v8 pass device from VDD to VREG, in unity gain: VREG follows VCTRL.
 * VCTRL  in : loop-filter voltage, the reference. Gates only while PRE = 0: about 1 pA in the window at
 *             ff_hot, 2.3 nA at VCTRL = 1.7 V, 160 nA at VCTRL = VDD (clamped). About 0.3 pF.
-* VREG   out: ring supply. VREG = VCTRL within 10 mV for VCTRL = 0.8 V .. VDD-0.6 V, ring load 0.2-3 mA;
-*             clamped at VK = 0.72*VDD (a tail-steering pair hands the OTA from VCTRL to VK).
+* VREG   out: ring supply. VREG = VCTRL within 10 mV for VCTRL = 0.8 V .. VDD-0.6 V, ring load 0.2-3 mA,
+*             except at ss_cold at the window's ceiling (1.11 V), where it holds to about 1.6 mA only
+*             (-6.9 mV at 1.2 mA, -13.7 mV at 2 mA, -34 mV at 3 mA): the pass gate reaches the OTA's
+*             floor. The ring draws at most 0.69 mA there in the window and 0.95 mA at its clamp
+*             (vco bench), where the worst in-window error is -5.0 mV. A 240 um pass device (scratch run)
+*             still gave -12.2 mV at 3 mA and cost margin (48.5 deg at 0.8 V, 3 mA, ss_cold): not taken.
+*             Clamped at VK = 0.72*VDD (a tail-steering pair hands the OTA from VCTRL to VK).
+*             Loop (scratch AC runs, broken at the OTA's VREG input, the ring as a current-source load at
+*             each band and VCTRL of the vco bench, all five corners): unity gain 70 to 153 MHz, phase
+*             margin 69.6 to 75.7 deg; closed-loop -3 dB 95 to 234 MHz (the pole the loop model carries;
+*             lowest 95 MHz at ff_hot, 100 MHz at ss, 102 at ss_cold, 112 at tt, 126 at ff).
 *             Decap about 15 pF (nfet gate, 2000 um2) plus a fixed bleed of 50x the bias current (0.5 mA at 10 uA).
 * PRE    in : 1.8 V logic, 1 = preset: an internal follower drives VCTRL to VPRE (300 uA slew current);
 *             0 = follower off, its switch isolated by a T-switch whose middle node is held at VREG.

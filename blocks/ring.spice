@@ -1,8 +1,12 @@
 * ring: three-stage inverter ring oscillator on the regulated rail, 8 bands.
 * VREG  supply of the ring (0.8 V .. VDD-0.6 V from the regulator; tunes the frequency;
-*       the ring's only supply). Mean current 0.12 mA (ss_cold, 0.8 V) to 1.75 mA (ff, 1.29 V);
-*       0.4-0.85 mA at 1 GHz. Kvco at 1 GHz 1.75-2.6 GHz/V over tt/ss/ff/ff_hot.
-* OUT   ring node 3, swings 0..VREG, 0.19-2.7 GHz; drives the level restorer lvl (about 5 fF).
+*       the ring's only supply). Mean current in the window 0.12 mA (ss_cold, 0.8 V) to 1.72 mA
+*       (ff, 1.29 V), the same in every band (the frequency goes as 1/C); 0.53-0.88 mA near 1 GHz.
+*       Kvco at 1 GHz 1.73 (ff_hot) to 3.48 GHz/V (ss_cold) over the five corners; 1.31-3.83 GHz/V
+*       over every band and corner (vco bench, signoff sim ... vco, every corner).
+* OUT   ring node 3, swings 0..VREG; in the window 0.18 GHz (ss_cold, band 7, 0.8 V) to 2.68 GHz (ff,
+*       band 0, 1.29 V); at the regulator's clamp (band 0) 1.51 (ss) to 2.92 GHz (ff) (same runs).
+*       Drives the level restorer lvl (about 5 fF).
 * B0 B1 B2  band bits, 1.8 V logic, 1 = that bank capacitance in (weights 1, 2, 4);
 *       band b = B0 + 2*B1 + 4*B2, band 0 fastest, band 7 slowest. Gates only, no DC current.
 * VSS   ground.
@@ -11,7 +15,8 @@
 .subckt ring VREG OUT B0 B1 B2 VSS
 
 * ---- stage 1: OUT -> n1
-* nfet lvt, L = 0.3 (2 x Lmin, flicker), W = 16 in 4 fingers: sets fall delay; band 0 >= 1.15 GHz at ss ceiling
+* nfet lvt, L = 0.3 (2 x Lmin, flicker), W = 16 in 4 fingers: sets fall delay; band 0 reaches 1.27 GHz at the
+* ss ceiling (1.11 V) with the real loads (vco bench; band_top asks 1.05)
 Xn1 n1 OUT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 * pfet lvt at its minimum L = 0.35 (no lvt model below), W = 2 x Wn for equal rise and fall delay (duty)
 Xp1 n1 OUT VREG VREG sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9

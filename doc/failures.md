@@ -110,3 +110,78 @@ A few lines each: symptom, cause, fix. The block and the run where it was met co
   more: a static phase offset of −11 to −25 ps (unequal loads on the PFD outputs), 10 to 38 ps of
   pulse distortion in a pass-gate output path, and 150 to 250 ns of wrong-sign pump current after
   EN rose (clamped source gates sharing charge with the bias node).
+
+## Second issue: block benches, controller, model (each as met in its bench's runs)
+
+### pump, bias and filter
+- IBCP came out 6.8 µA instead of 8 µA at tt. Cause: the pump reference's one-stage amplifier had to
+  sit near 0.9 V, where its PMOS pair (inputs at 0.3 V) left saturation. Fix: an NMOS common-source
+  second stage with a Miller capacitor (VA within 0.3 mV of VDD/6).
+- The pulse limiter cut at 0.97 ns. Cause: the switched ramp current source dumped its channel charge
+  into the ramp node. Fix: the source runs all the time and is steered between the ramp node and VSS.
+- The limiter's cut spread 1.50 to 3.35 ns over corners with a MIM ramp capacitor. Cause: the
+  resistor and MIM corners add. Fix: a gate-oxide capacitor (1.86 to 3.18 ns).
+- Replica offset −28 mV at VCTRL = 1.2 V (tt), −42 mV at ss_cold. Cause: a standard-Vt PMOS mirror
+  diode pushed the input device into triode. Fix: an lvt mirror (within ±13 mV).
+- Net charge +7.2 fC a lock period at ss_cold (spur −38.2 dBc). Cause: in the NOR3 switch drivers the
+  pulse input sat farthest from the output, so the sink turned on late. Fix: the pulse input next to
+  the output in every stack (−45.2 dBc at ss_cold).
+- The replica's dummy node strays 31.0 mV from VCTRL at ff_hot during a 10 ns one-sided pulse (plan
+  20 mV); seven amplifier and follower variants were run (84, 70, 41, 48/342, 33, and 31 mV at their
+  worst corner). Left open: listed in signoff/pending (cp_dummy_node).
+- The pump bench took 215 s a corner. Cause: each DC point costs about 0.17 s under signoff's
+  start-up file, and there were 18 sweeps of 17 points. Fix: 5 points a sweep (about 130 s).
+- The start-up bench read bias_ok = 0 on the 100 µs ramp. Cause: figures read before VDD finished its
+  ramp. Fix: read 2 µs after the ramp ends.
+
+### divider and gate benches
+- Eight divider copies in one deck took 181 s at tt, 63 s of it in subcircuit expansion, which grows
+  faster than the copy count. Fix: one divider a run, the ratios walked in sequence.
+- The bench's behavioural ratio sequencer ran to 1e6 V. Cause: no initial condition on its
+  integrator and a 1 ps reset too fast for trap. Fix: `.ic` at 0 and 25 to 50 ps resets.
+- Late ratio changes never fired (ratios_ok = 7 at ss in one run). Cause: delays past the cycle's
+  end, and a ramp that took FB's fall as exactly 2 input periods after its rise (it is 2.2). Fix:
+  delays capped at N − 0.1 periods, the ramp timed from FB's rise.
+- The ring's ceiling read high by up to 1 %. Cause: at the operating point the held ring draws
+  2.4 mA against 1.5 mA running, so VREG settles for tens of ns. Fix: a start run gives the running
+  current, drawn from VREG at the start.
+- The gate bench found no 1 GHz point at ss_cold. Cause: band 0 at 0.8 V runs 0.41 GHz there, too
+  few edges in a 10 ns count. Fix: five VREG points and a fit through the three nearest 1 GHz.
+- The first planted gate fault was not caught at ss (450.8 ps). Cause: with only the latch's phase
+  swapped, the synchroniser's clock-to-Q near T/2 left the pulse almost whole. Fix: the patch also
+  bypasses the synchroniser (fails at all five corners).
+
+### controller and event model
+- The fast path acted about 50 ns late in every reference-loss case. Cause: the event model never
+  wrote DN's rising edge to the RTL. Fix: the model writes DN on its rise.
+- Lock at N = 16 searched with N = 20's target. Cause: a register write 10 ns after reset release
+  was dropped by the bus domain's reset synchroniser. Fix: the bench writes 0.2 µs after release
+  (datasheet: writes in the first two bus clocks after reset are dropped).
+- fb_lost was not set when the divider stalled in Locked. Cause: the long-pulse event reached the
+  sequencer before the synchronised stall flag. Fix: while waiting for CLOSED, a stall or the FB
+  watchdog sets fb_lost and goes to Reset.
+- The bench's DR6 order check first passed a sequencer that never waited for CLOSED. Cause: the gate
+  model closes within 3 ring cycles, inside one REF period. Fix: nothing may move until CLOSED has
+  crossed into the REF domain.
+- After the start-up bench's Settle count (162 periods) and preset wait went into the RTL, 26 cases
+  missed: their fixed times assumed the old 13.5 µs lock. Fix: the cases' lock time is now 16.1 µs,
+  as the bench measures.
+
+### lock detector flags (pwflag)
+- Delay 1.00 to 2.07 ns over corners (2.06×) with a MIM capacitor. Cause: MIM and resistor corners
+  move together. Fix: a PMOS gate capacitor (1.65×).
+- The delay still rose 17 to 19 % from cold to hot. Cause: a mid-rail sense inverter's threshold
+  rises with temperature. Fix: an NMOS-skewed inverter near the NMOS threshold (0.84 to 1.24 ns,
+  1.47×).
+
+### model bench
+- ISF kicks all landed between 0.15 and 0.45 of the cycle. Cause: golden-ratio offsets cancelled
+  against each node's 2/3-period shift. Fix: kicks stepped evenly through each node's own cycle.
+- One operating point of 19 bias and pump copies took 89 s. Cause: Newton and gmin stepping fail and
+  source stepping grows faster than the copy count. Fix: 5 copies with the code as a nested sweep.
+- Picoamperes of false leakage with a slope in VCTRL. Cause: the default gmin of 1e-12 S across every
+  junction. Fix: `gmin=1e-15` in the leakage deck.
+- The model saw no limiter cut and ran hold_drift with none (10.2 % at tt). Cause: the limiter check
+  read the pump current with the wrong sign, then took the first sample before the current had turned
+  on. Fix: the current's sign as it enters the measuring source, and the cut sought after turn-on
+  (2.34 ns at tt; hold_drift 1.25 %).
