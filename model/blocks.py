@@ -65,7 +65,8 @@ def run(deck, name, folder):
     """One ngspice run in its own folder; raises SimulationError on any error."""
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    # no .spiceinit of its own here: signoff's start-up file (SPICE_USERINIT_DIR: one thread, the kit's
+    # ngbehavior=hsa) must hold for these decks as for every other bench
     (folder / f"{name}.sp").write_text(deck)
     start = time.time()
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)

@@ -185,3 +185,8 @@ A few lines each: symptom, cause, fix. The block and the run where it was met co
   read the pump current with the wrong sign, then took the first sample before the current had turned
   on. Fix: the current's sign as it enters the measuring source, and the cut sought after turn-on
   (2.34 ns at tt; hold_drift 1.25 %).
+- The model bench stopped at ss and ss_cold with "Pclm is not positive" in the ring's band switches,
+  which every other bench ran. Cause: it wrote a .spiceinit of its own into each deck's folder, which
+  ngspice reads instead of signoff's start-up file, so its decks ran without the kit's
+  ngbehavior=hsa and with the model check on. Fix: no local .spiceinit (the model bench now runs at
+  ss: 1.65 % drift, 58.0°).
