@@ -14,7 +14,7 @@ and works in $SIGNOFF_DIR. Design review DR1, DR4, DR6, DR15 and DR16; the pulse
 2. The main run (gate.sp): bias + regulator + ring + restorer + gate as in the PLL, VCTRL driven from
    a source at that VREG (the regulator makes VREG follow it; f_gate_ghz shows where the ring runs),
    OUT into 100 fF, CK also loaded by the divider's first stage (6.9 fF) and
-   ckdiv4 (1.3 fF), CKB by the divider's first stage. The regulator starts loaded by the ring's mean
+   ckdiv4 (4 fF), CKB by the divider's first stage. The regulator starts loaded by the ring's mean
    current, ramped off over the first nanosecond (else VREG settles over tens of ns). RST is held
    for the first 8 ns. Then, in order:
    A. EN switched 24 times, on and off for 1 to 8 CK periods, each edge at its own phase of CK
@@ -67,7 +67,7 @@ LIMIT = 2.5e-9              # the limiter's cut (DR15)
 R_F, C1_F, C2_F = 2.58e3, 131e-12, 5.45e-12   # the loop filter (blocks/lpf.spice, design values)
 T_REF = 20e-9               # 50 MHz
 C_OUT = 100e-15             # the ADC's clock input
-LOAD_CK = 8.2e-15           # the divider's first stage (6.9 fF) and ckdiv4 (1.3 fF) on CK
+LOAD_CK = 10.9e-15          # the divider's first stage (6.9 fF) and ckdiv4 (4 fF, TSPC input) on CK
 LOAD_CKB = 6.9e-15          # the divider's first stage on CKB
 LOAD_RING = 7e-15           # the restorer's input, in the ring-only search decks
 T_SEARCH = 6e-9             # search decks: settle, then
