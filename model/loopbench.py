@@ -4,7 +4,9 @@
 It reads $SIGNOFF_HEADER (the corner's models, .temp and vdd), $SIGNOFF_NETLIST (the leaf blocks and
 the kit cells they use) and works in $SIGNOFF_DIR. With LOOP_WHOLE=1 it runs `make loop`'s whole
 transistor loop from the preset instead (benches/loop.py, main()). Otherwise, two runs and the
-figures they need (shared plan: Verification time; design review DR13, DR14):
+figures they need (shared plan: Verification time; design review DR13, DR14). Each row's figure
+names its run: freq_error_ppm is the settling run's; correction_ok, model_error_pct, count_errors
+and power_mw are the transistor pair's.
 
 0. The ring run and the curve run (benches/loop.py, characterise): regulator + ring + restorer at
    this corner, every band at VPRE as the band search counts it, the chosen band at the upper
@@ -21,8 +23,9 @@ figures they need (shared plan: Verification time; design review DR13, DR14):
    N over the last microsecond against 1 GHz), settle_us (from the end of the preset to the REF edge
    after which the phase error stays within 100 ps) and phase_error_end_ps.
 2. The transistor pair: every block on transistors (blocks/unaring_pll.spice), N = 20, 100 fF on
-   CLK_OUT, gate open, LIM = 1 (Locked), started in lock (VCTRL at the 1 GHz point of the curve, REF's
-   first edge where FB's first is due after the divider's reset), run twice from the same start with
+   CLK_OUT, gate open, LIM = 1 (Locked; raised at 5 ns, after the operating point), started in lock
+   (VCTRL at the 1 GHz point of the curve, REF's first edge where FB's first is due after the
+   divider's reset), run twice from the same start with
    REF's edges from the eleventh on moved by +100 ps and by -100 ps; PAIR_TSTOP each, both at once.
    Half their difference is the step response. Prints correction_ok, model_error_pct (largest
    |model - transistor| FB shift at the FB edges after the step, % of the 100 ps step; the model is
