@@ -20,6 +20,12 @@ own IBCP. Four simulations, all in this run:
    carries the ring's measured current, and the transistor bias. VCTRL starts at the VCTRL of 1 GHz.
    First 16 REF periods with REF and FB edges together and LIM = 1 (lock); then, with LIM = 0, a 10 ns
    UP pulse and a 10 ns DN pulse; then, with LIM = 1, a held UP and a held DN of 20 ns each.
+4. The gain near lock (gain.sp): one PFD + pump (+ bias block) a code k = 0 and 7, each into a fixed VCTRL
+   source at the preset level (10/18 VDD, where the DC step's Icp is taken), LIM = 1. REF and FB every
+   8 ns: a period at zero offset, then REF ahead of FB by 0, -100, -50, -25, +25, +50, +100 ps; the
+   charge each period into the source. Its slope against the offset (a line fitted over |offset| <= 50 ps
+   and <= 100 ps) over the DC Icp of the same code at the same VCTRL is the PFD + pump gain per unit of
+   Icp, the number that the loop model and the controller's calibration take as 1.
 
 Figures (each from the simulation named):
   r_filter_ohm (1), icp_ua_k0..k7 (1, mean of source and sink at VCTRL = 10/18 VDD, the preset level),
@@ -32,7 +38,10 @@ Figures (each from the simulation named):
   10 ns pulse's first edge), dummy_end_mv (3, the same at its second edge, where the steered current
   comes back to vd), icp_tran_ua (3, the pump current in those pulses), limit_up_ns and limit_dn_ns
   (3, the pump's output charge in each held pulse over that current), lim_off_up_ns and lim_off_dn_ns
-  (3, the same for the 10 ns pulses with LIM = 0: the limiter passes them whole).
+  (3, the same for the 10 ns pulses with LIM = 0: the limiter passes them whole), gain_ratio_50ps and
+  gain_ratio_100ps (4, the slope of every code over its Icp, the code farthest from 1), gain_ratio_50ps_kK
+  and gain_ratio_100ps_kK (4, per code), gain_offset_ps (4, the zero-offset charge of the worst code over
+  its Icp: the pump's static phase offset; the loop locks where the charge is zero).
 
 In lock REF and FB edges are taken as coincident: the pump's net charge per period (its mismatch in
 the reset overlap) is left in, and the drift it causes is removed before the Fourier component is taken.
@@ -62,6 +71,12 @@ RING_STOP = 55e-9           # ring runs: 55 ns, counted after 25 ns
 RING_SETTLE = 25e-9
 T0 = 5e-9                   # first REF edge
 EDGE = 50e-12               # REF and FB rise and fall times
+GAIN_CODES = (0, 7)         # pump codes of the gain run: both ends of the range (24 and 80 uA at tt). A run
+                            # with code 2 too gave it within 0.01 of the worse end at tt and between the ends
+                            # at ss_cold; it cost 20 s a corner
+GAIN_PERIOD = 8e-9          # REF period of the gain run: the pump's nodes settle within 2 ns after a pulse
+GAIN_WARM = 1               # a period at zero offset first (the replica and the dummy node settle)
+GAIN_OFFSETS = (0.0, -100e-12, -50e-12, -25e-12, 25e-12, 50e-12, 100e-12)   # REF ahead of FB by this
 
 
 def fail(message):
@@ -263,6 +278,44 @@ def tran_step(folder, preamble, vdd, vctrl, ring_a):
     return wave, dict(t_end_lock=t_end_lock, up10=up10, dn10=dn10, held_up=held_up, held_dn=held_dn, stop=stop)
 
 
+def gain_step(folder, preamble, vdd):
+    """Charge per REF period into a fixed VCTRL against the REF - FB offset, one PFD + pump a code."""
+    vctrl = vdd * 10 / 18
+    offsets = [0.0] * GAIN_WARM + list(GAIN_OFFSETS)
+    ref = [T0 + n * GAIN_PERIOD for n in range(len(offsets))]
+    fb = [t + off for t, off in zip(ref, offsets)]
+    stop = T0 + len(offsets) * GAIN_PERIOD - 1e-9
+    lines = [preamble, f"Vdd vdd 0 {vdd:g}", f"Vref ref 0 {edges(ref, vdd)}", f"Vfb fb 0 {edges(fb, vdd)}",
+             f"Ven en 0 {vdd:g}", f"Vlim lim 0 {vdd:g}", "Vlo lo 0 0", f"Vhi hi 0 {vdd:g}"]
+    probes = []
+    for k in GAIN_CODES:
+        bits = ["hi" if (k >> b) & 1 else "lo" for b in range(3)]
+        lines += [f"Xb{k} vdd 0 ibcp{k} ibreg{k} vpre{k} 0 bias", f"Vibr{k} ibreg{k} 0 {vctrl:.4f}",
+                  f"Xpfd{k} ref fb up{k} upb{k} dn{k} dnb{k} vdd 0 pfd",
+                  f"Xcp{k} up{k} upb{k} dn{k} dnb{k} en lim {' '.join(bits)} ibcp{k} vc{k} vdd 0 cp",
+                  f"Vg{k} vc{k} 0 {vctrl:.4f}"]
+        probes.append(f"i(vg{k})")
+    lines += [".ic " + " ".join(f"v(xcp{k}.vd)={vctrl:.4f}" for k in GAIN_CODES),
+              ".option method=trap", f".save {' '.join(probes)}",
+              ".control", "set num_threads=1", "set filetype=binary",
+              # a 9.7 ps step: the slopes moved 0.003 against a 1.97 ps step (scratch runs at tt, 20 ps: 0.04)
+              f"tran 5p {stop + 7e-12:.6g} 0 9.7p", f"write gain.raw {' '.join(probes)}", ".endc", ".end"]
+    ngspice("\n".join(lines), "gain", folder)
+    wave = rawfile.read(folder / "gain.raw")
+    time = wave["time"]
+    charge = {}
+    for k in GAIN_CODES:
+        # i(vgK) flows from vcK through the source to ground: the pump's output current into VCTRL
+        current = wave[f"i(vg{k})"]
+        per = []
+        for n in range(GAIN_WARM, len(offsets)):
+            begin = T0 + n * GAIN_PERIOD - 1.5e-9
+            keep = (time >= begin) & (time <= begin + GAIN_PERIOD)
+            per.append(float(integral(time[keep], current[keep])))
+        charge[k] = np.array(per)
+    return np.array(offsets[GAIN_WARM:]), charge
+
+
 def integral(time, wave):
     """Trapezoid integral on ngspice's uneven time grid (real or complex)."""
     return np.sum(0.5 * (wave[1:] + wave[:-1]) * np.diff(time))
@@ -351,6 +404,24 @@ def main():
     open_dn = -held_width(time, icp_out, at["dn10"] - 1e-9, at["dn10"] + 14e-9, icp_dn)
     print(f"lim_off_up_ns = {open_up * 1e9:.4f}")
     print(f"lim_off_dn_ns = {open_dn * 1e9:.4f}")
+
+    # 4. The gain near lock: charge slope against the REF - FB offset over the DC Icp of the same code
+    offsets, charge = gain_step(folder, preamble, vdd)
+    worst = {}
+    for span in (50e-12, 100e-12):
+        name = f"gain_ratio_{span * 1e12:.0f}ps"
+        near = np.abs(offsets) <= span * (1 + 1e-6)
+        ratios = {}
+        for k in GAIN_CODES:
+            icp = 0.5 * (np.interp(vpre, points, dc[f"iup{k}"]) + np.interp(vpre, points, dc[f"idn{k}"]))
+            slope = np.polyfit(offsets[near], charge[k][near], 1)[0]
+            ratios[k] = slope / icp
+            print(f"{name}_k{k} = {ratios[k]:.4f}")
+        worst[span] = max(ratios, key=lambda k: abs(ratios[k] - 1))
+        print(f"{name} = {ratios[worst[span]]:.4f}")
+    k = worst[50e-12]
+    icp = 0.5 * (np.interp(vpre, points, dc[f"iup{k}"]) + np.interp(vpre, points, dc[f"idn{k}"]))
+    print(f"gain_offset_ps = {float(np.mean(charge[k][offsets == 0])) / icp * 1e12:.2f}")
 
 if __name__ == "__main__":
     main()

@@ -104,39 +104,45 @@ XLD2p cd rdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 * ---- switch drivers, EN and the limiter folded in, one stage each from the aligned UP/UPB
 * (DN/DNB) pair: spv = NAND3(UP, en1, rub) (low: source to VCTRL); spd = NOR3(UPB, enb, cu) (low:
 * source to vd); snv = NOR3(DNB, enb, cd) (high: sink from VCTRL); snd = NAND3(DN, en1, rdb)
-* (high: sink from vd). NAND3 NMOS 1.5 um, NOR3 PMOS 3.0 um in series, for similar edges; the pulse
-* input (UP, UPB, DN, DNB) sits next to the output in each stack, the static ones (EN, cut) behind it
-XG1a spv UP g1a VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-XG1b g1a en1 g1b VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-XG1c g1b rub VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-XG1d spv UP VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+* (high: sink from vd). The pulse input (UP, UPB, DN, DNB) sits next to the output in each stack, the
+* static ones (EN, cut) behind it. Make before break: each driver's edge that turns its switch on is
+* strong and the edge that turns it off is the old weak one, so one switch of a pair is on before the
+* other goes off. With both off for 50 ps (equal edges), the current source charged xp (xn) by 60 to
+* 130 mV, which then settled back through VCTRL for 150 to 300 ps: a short pulse delivered a charge that
+* grew faster than Icp x width (the pump alone gave 1.1 to 1.7 x Icp per ps of width at 200 to 300 ps).
+XG1a spv UP g1a VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15  ; spv's fall turns the source to VCTRL on: strong, 3 x 3.0 um in series
+XG1b g1a en1 g1b VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15
+XG1c g1b rub VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15
+XG1d spv UP VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15  ; spv's rise turns it off: 1.0 um, weak (later)
 XG1e spv en1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 XG1f spv rub VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XG2a spd UPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XG2b spd enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XG2c spd cu VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XG2d spd UPB g2a VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15
+XG2a spd UPB VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15  ; spd's fall turns the source to vd on: 1.0 um, strong
+XG2b spd enb VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XG2c spd cu VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XG2d spd UPB g2a VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15  ; spd's rise turns it off: 3 x 3.0 um in series, weak (later)
 XG2e g2a enb g2b VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15
 XG2f g2b cu VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15
-XG3a snv DNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XG3a snv DNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ; snv's fall turns the sink from VCTRL off: 0.5 um, weak (later)
 XG3b snv enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XG3c snv cd VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XG3d snv DNB g3a VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15
-XG3e g3a enb g3b VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15
-XG3f g3b cd VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15
-XG4a snd DN g4a VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
+XG3d snv DNB g3a VDD sky130_fd_pr__pfet_01v8 w=9.0 l=0.15  ; snv's rise turns it on: 3 x 9.0 um in series, strong (6.0: the sink gave 1.15 x Icp per ps at code 0, ss_cold)
+XG3e g3a enb g3b VDD sky130_fd_pr__pfet_01v8 w=9.0 l=0.15
+XG3f g3b cd VDD VDD sky130_fd_pr__pfet_01v8 w=9.0 l=0.15
+XG4a snd DN g4a VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15  ; snd's fall turns the sink from vd off: 3 x 1.5 um in series, weak (later)
 XG4b g4a en1 g4b VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
 XG4c g4b rdb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-XG4d snd DN VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XG4e snd en1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XG4f snd rdb VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-* ---- steering switches: PMOS 4 um and NMOS 4 um drop < 60 mV at 80 uA at the window's ends; minimum
-* L for the least charge injection. The VCTRL-side drains carry their junctions (ad, pd), which are
-* the pump's share of the node's leakage; off, their gates sit a full VCTRL beyond the source.
-XWpv VCTRL spv xp VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 pd=8.58 as=1.16 ps=8.58
-XWpd vd spd xp VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 pd=8.58 as=1.16 ps=8.58
-XWnv VCTRL snv xn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 pd=8.58 as=1.16 ps=8.58
-XWnd vd snd xn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 pd=8.58 as=1.16 ps=8.58
+XG4d snd DN VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15  ; snd's rise turns it on: 2.0 um, strong
+XG4e snd en1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
+XG4f snd rdb VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
+* ---- steering switches, minimum L for the least charge injection. PMOS 8 um; NMOS lvt 12 um: a standard
+* NMOS 4 um with its source near VCTRL (1 V) had 0.1 to 0.2 V of overdrive, dropped 125 mV at 40 uA and
+* let xn settle in 200 ps after each switching (the sink's charge grew 1.7 x Icp per ps of width); an lvt
+* 8 um dropped 30 mV but still left 1.2 x Icp per ps near lock at code 0, ss_cold; 12 um, 1.05. The VCTRL-side drains carry their junctions (ad, pd), which are the pump's share of the
+* node's leakage; off, their gates sit a full VCTRL beyond the source (the lvt too is then far off).
+XWpv VCTRL spv xp VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 pd=16.58 as=2.32 ps=16.58
+XWpd vd spd xp VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 pd=16.58 as=2.32 ps=16.58
+XWnv VCTRL snv xn VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 pd=24.58 as=3.48 ps=24.58
+XWnd vd snd xn VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 pd=24.58 as=3.48 ps=24.58
 * ---- replica amplifier, vd = VCTRL: a one-stage amplifier drives the gate g of a native NMOS source
 * follower that is the output. The follower's own transconductance (about 4 mS) holds vd at once when a
 * one-sided pulse starts and the dummy branch gains or loses Icp; the amplifier then trims the error.

@@ -3,6 +3,9 @@
 * (r = NAND of the two Q) is delayed by a poly-resistor / gate-capacitor RC and two inverters;
 * the delayed reset both gates the outputs off and clears the flops, so the overlap pulse is set
 * by own gates and the RC, not by the flop's slow reset-to-Q (no dead zone, 150-300 ps).
+* Every output edge is sharp (about 30 ps) so that the shortest pulse, the lagging side's reset
+* overlap, reaches both rails: a runt pulse whose height grows with its width made the net UP - DN
+* width grow 1.3 to 1.8 ps per ps of REF - FB offset near lock (the loop's gain 2 to 3 x Icp).
 * Ports (all 1.8 V CMOS levels):
 *   REF  in   50 MHz reference, rising edge active
 *   FB   in   divider output, rising edge active
@@ -13,9 +16,10 @@
 *   VDD, VSS  1.8 V supply and ground
 * The deck includes the kit standard-cell netlist (sky130_fd_sc_hd.spice); this file does not.
 .subckt pfd REF FB UP UPB DN DNB VDD VSS
-* state flip-flops; cleared by rcf (delayed reset), weakest kit drive has the fastest reset
-XFU REF VDD rcf VSS VSS VDD VDD qu sky130_fd_sc_hd__dfrtp_1
-XFD FB  VDD rcf VSS VSS VDD VDD qd sky130_fd_sc_hd__dfrtp_1
+* state flip-flops; cleared by rcf (delayed reset). Drive 4: its Q rises in about 60 ps into the two
+* NANDs (drive 1 took 200 ps, and a slow qu made nu, and so the pulse, slow and width-dependent)
+XFU REF VDD rcf VSS VSS VDD VDD qu sky130_fd_sc_hd__dfrtp_4
+XFD FB  VDD rcf VSS VSS VDD VDD qd sky130_fd_sc_hd__dfrtp_4
 * r = NAND(qu, qd): 1.0 um devices drive the RC quickly, so the RC and not this gate sets the delay
 XNa r qu na VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 XNb na qd VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
@@ -28,40 +32,43 @@ XC rc VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2
 * rcb = not rc: restores the slow RC edge; 2:1 p:n for a mid-rail threshold
 XD1n rcb rc VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 XD1p rcb rc VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
-* rcd = delayed reset for the output gates (drives two NAND inputs: strong)
-XD2n rcd rcb VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-XD2p rcd rcb VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
+* rcd = delayed reset for the output gates (drives two NAND inputs of 2 + 4 um: 2 / 4 um, a 20 ps edge)
+XD2n rcd rcb VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15
+XD2p rcd rcb VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15
 * rcf = delayed reset for the flops' RESET_B, on its own driver so it does not load rcd
 XD3n rcf rcb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XD3p rcf rcb VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15
-* output gates nu = NAND(qu, rcd), nd = NAND(qd, rcd): UP = qu and not reset.
-* PMOS 2.0 um: their rising edge ends the reset pulse, so it is made fast
-XGu1 nu qu gu VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-XGu2 gu rcd VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-XGu3 nu qu VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
-XGu4 nu rcd VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
-XGd1 nd qd gd VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-XGd2 gd rcd VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-XGd3 nd qd VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
-XGd4 nd rcd VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
+* output gates nu = NAND(qu, rcd), nd = NAND(qd, rcd): UP = qu and not reset. NMOS 2.0 um in series,
+* PMOS 4.0 um: nu drives about 30 fF (the two output paths); its rising edge ends the pulse (with
+* 2.0 um PMOS it took 100 ps and the pulse's end moved with the pulse's height)
+XGu1 nu qu gu VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15
+XGu2 gu rcd VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15
+XGu3 nu qu VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15
+XGu4 nu rcd VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15
+XGd1 nd qd gd VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15
+XGd2 gd rcd VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15
+XGd3 nd qd VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15
+XGd4 nd rcd VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15
 * complementary drivers: UPB = nu through two inverters; UP = nu through an always-on
-* transmission gate (matching the first inverter's delay) and one inverter
-XUa ua nu VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XUb ua nu VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XUc UPB ua VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XUd UPB ua VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XUe nu VDD ub VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XUf nu VSS ub VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XUg UP ub VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XUh UP ub VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XVa va nd VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XVb va nd VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XVc DNB va VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XVd DNB va VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XVe nd VDD vb VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XVf nd VSS vb VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XVg DN vb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XVh DN vb VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+* transmission gate (matching the first inverter's delay) and one inverter. First stage 1.3 / 2.0 um,
+* output stage 2.6 / 4.0 um: about 25 ps edges into the pump's three gate inputs (about 12 fF);
+* the old 0.65 / 1.0 um output stage made 150 ps edges and UP peaked at 1.2 V at zero offset
+XUa ua nu VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
+XUb ua nu VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
+XUc UPB ua VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15
+XUd UPB ua VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15
+XUe nu VDD ub VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15
+XUf nu VSS ub VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
+XUg UP ub VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15
+XUh UP ub VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15
+XVa va nd VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
+XVb va nd VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
+XVc DNB va VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15
+XVd DNB va VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15
+XVe nd VDD vb VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15
+XVf nd VSS vb VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
+XVg DN vb VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15
+XVh DN vb VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15
 * wire loads (plan: >= 5 fF on fast nets, >= 2 fF elsewhere)
 Cw1 qu VSS 5f
 Cw2 qd VSS 5f
