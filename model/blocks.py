@@ -16,6 +16,8 @@ model uses comes out of these simulations.
     pfd_deck                  the PFD's pulse in lock (REF and FB together): the pump's on-time; the
                               pump's limiter on a held UP
     divider_deck              the divider's latency from its reset
+    kpd_lines / kpd_results   the PFD + pump's charge per REF period against the FB - REF offset near
+                              lock (Kpd, C/s), with the transistor bias, VCTRL held at the lock point
 """
 
 import math
@@ -499,6 +501,87 @@ def pfd_results(folder, vdd):
     late = np.nonzero((time > t0 + 1e-9) & (time < t0 + 10e-9) & (current < i_on / 2))[0]   # after it has turned on
     cut = float(time[late[0]] - t0) if late.size and i_on > 0 else None
     return float(np.mean(widths)), cut
+
+
+KPD_OFFSETS_PS = (-100, -50, 0, 50, 100)   # FB - REF, the step response's range of phase error (seven offsets
+                                           # with -20 and +20 gave the same slope within 1 % at tt, in a check run)
+KPD_EDGES_NS = (5.0, 25.0)         # REF edges; the first clears the flip-flops' state after the operating point, the
+                                   # second's charge is counted (a third edge gave the same charge within 0.01 fC at tt)
+KPD_STEP = "20p"                   # the transient's largest step: Kpd within 0.6 % of a 9.87 ps step at tt (40 ps: 2 %),
+                                   # at half the CPU
+KPD_LIM_NS = 2.0                   # LIM rises here, after the operating point (as in the loop bench's pair)
+
+
+def kpd_lines(vdd, vctrl, code, tag="k"):
+    """Deck lines (no preamble) for the PFD + pump's charge against phase: one copy a FB - REF offset in
+    KPD_OFFSETS_PS, each its own bias, PFD and pump with code `code`, EN = 1, LIM = 1 (Locked, as in
+    lock), VCTRL held by a source at `vctrl` (its current is the charge into VCTRL). REF and FB are
+    50 ps ramps, a REF edge at each of KPD_EDGES_NS and FB's offset from it. Saves i(v<tag>c<j>)."""
+    period = 1 / F_REF
+    width = period / 2 - 50e-12
+
+    def pulse(delay):
+        return f"pulse(0 {vdd} {delay * 1e9:.5f}n 50p 50p {width * 1e9:.4f}n {period * 1e9:.4f}n)"
+
+    first = KPD_EDGES_NS[0] * 1e-9 - 25e-12                  # mid-rise at the edge
+    lines = [f"V{tag}dd {tag}vdd 0 {vdd}", f"V{tag}lo {tag}lo 0 0", f"V{tag}hi {tag}hi 0 {vdd}",
+             f"V{tag}lim {tag}lim 0 pwl(0 0 {KPD_LIM_NS}n 0 {KPD_LIM_NS + 0.05}n {vdd})",
+             *(f"V{tag}ic{k} {tag}ic{k} 0 {vdd * ((code >> k) & 1):g}" for k in range(3)),
+             f"V{tag}ref {tag}ref 0 {pulse(first)}"]
+    for j, offset in enumerate(KPD_OFFSETS_PS):
+        c = f"{tag}{j}"
+        lines += [f"V{c}fb {c}fb 0 {pulse(first + offset * 1e-12)}",
+                  f"X{c}pfd {tag}ref {c}fb {c}up {c}upb {c}dn {c}dnb {tag}vdd 0 pfd",
+                  f"X{c}b {tag}vdd 0 {c}ibcp {c}ibr {c}vpre {tag}lo bias", f"V{c}ibr {tag}vdd {c}ibr 0",
+                  f"X{c}cp {c}up {c}upb {c}dn {c}dnb {tag}hi {tag}lim {tag}ic0 {tag}ic1 {tag}ic2 {c}ibcp {c}vc {tag}vdd 0 cp",
+                  f"V{tag}c{j} {c}vc 0 {vctrl:.5f}"]
+    return lines
+
+
+def kpd_vectors(tag="k"):
+    return [f"i(v{tag}c{j})" for j in range(len(KPD_OFFSETS_PS))]
+
+
+def kpd_tran():
+    """The transient's line: to 11 ns after the last REF edge (the last period's charge is in by then)."""
+    stop = KPD_EDGES_NS[-1] + 11.0
+    return f"tran 10p {stop + 0.013:.3f}n 0 {KPD_STEP}"
+
+
+def kpd_body(vdd, vctrl, code, raw_name="kpd.raw"):
+    """kpd_lines with its transient and the raw file's write (no preamble, no .end)."""
+    vectors = " ".join(kpd_vectors())
+    return [*kpd_lines(vdd, vctrl, code), ".option method=trap", f".save {vectors}", ".control",
+            "set filetype=binary", kpd_tran(), f"write {raw_name} {vectors}", ".endc"]
+
+
+def kpd_deck(env, vdd, vctrl, code):
+    """The model bench's Kpd deck at one code and lock point."""
+    return "\n".join([preamble(env, f"model bench: PFD + pump charge against phase, code {code}"),
+                      *kpd_body(vdd, vctrl, code), ".end"])
+
+
+def kpd_results(time, currents):
+    """From the copies' currents into VCTRL (list in KPD_OFFSETS_PS order): the charge a REF edge gives,
+    Q = integral of the current from 10 ns before an edge to 10 ns after it, for the edges after the first.
+    Returns dict(kpd = least-squares slope of Q against the FB - REF offset (C/s; Q = Kpd * offset),
+    q0 = Q at zero offset from the fit (C), q = array (offsets, edges) of the charges (C),
+    residual = largest |Q - fit| (C))."""
+    offsets = np.array(KPD_OFFSETS_PS) * 1e-12
+    q = np.zeros((len(offsets), len(KPD_EDGES_NS) - 1))
+    for j, current in enumerate(currents):
+        current = np.real(np.asarray(current))
+        for e, edge in enumerate(KPD_EDGES_NS[1:]):
+            lo, hi = (edge - 10.0) * 1e-9, (edge + 10.0) * 1e-9
+            keep = (time >= lo) & (time <= hi)
+            tt, ii = time[keep], current[keep]
+            q[j, e] = float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)))
+    qm = q.mean(axis=1)
+    slope, intercept = np.polyfit(offsets, qm, 1)
+    if not slope > 0:
+        raise SimulationError(f"kpd: the charge does not rise with FB's lag (slope {slope:.3e} C/s)")
+    return dict(kpd=float(slope), q0=float(intercept), q=q,
+                residual=float(np.max(np.abs(qm - (slope * offsets + intercept)))))
 
 
 def divider_deck(env, vdd):

@@ -29,9 +29,16 @@ and power_mw are the transistor pair's.
    REF's edges from the eleventh on moved by +100 ps and by -100 ps; PAIR_TSTOP each, both at once.
    Half their difference is the step response. Prints correction_ok, model_error_pct (largest
    |model - transistor| FB shift at the FB edges after the step, % of the 100 ps step; the model is
-   model/linear.py's phase_step with this corner's measured Kvco, Icp, R, C1, C2 and regulator pole),
-   count_errors (FB periods of both runs that are not exactly N CLK_OUT periods, of fb_periods) and
-   power_mw (mean supply power over both runs from the step to their end).
+   model/linear.py's phase_step_sampled, the sampled loop, with this corner's measured Kvco, Kpd, R,
+   C1, C2 and regulator pole), model_error_ct_pct (the same with the continuous-time phase_step, for
+   comparison), count_errors (FB periods of both runs that are not exactly N CLK_OUT periods, of
+   fb_periods) and power_mw (mean supply power over both runs from the step to their end).
+3. The Kpd run (model/blocks.py, kpd_lines; the model bench runs the same deck): bias + PFD + pump at
+   the chosen code, LIM = 1, VCTRL held by a source at the lock point, one copy for each FB - REF
+   offset in blocks.KPD_OFFSETS_PS (-100 to +100 ps); the charge into VCTRL over the REF period
+   after the first edge. Kpd is the least-squares slope of that charge against the offset (C/s);
+   prints kpd_ratio = Kpd / Icp (1 for an ideal PFD and pump), kpd_q0_fc (the charge at zero offset)
+   and the loop's fc and phase margin with Kpd.
 cpu_s is the bench's CPU time (this process and every ngspice run).
 """
 
@@ -46,6 +53,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
+import blocks  # noqa: E402  (model/blocks.py: the Kpd deck, shared with the model bench)
 import loop  # noqa: E402  (benches/loop.py)
 import rawfile  # noqa: E402
 from loop import F_REF, N_RATIO, F_TARGET, fail, bits, subckt_nets  # noqa: E402
@@ -133,6 +141,24 @@ def regulator_pole(freq, h):
     below = np.nonzero(np.abs(gain) < 1 / math.sqrt(2))[0]
     f_3db = float(freq[below[0]]) if below.size else math.nan
     return float(freq[at] / math.tan(lag)), f_3db
+
+
+# ---- 0b. the PFD + pump's charge per unit of phase (Kpd) ----
+
+def kpd_deck(corner, fig):
+    """The PFD + pump with the transistor bias at the chosen code, VCTRL held at the lock point, FB offset
+    from REF by each of blocks.KPD_OFFSETS_PS (model/blocks.py, kpd_lines: the same deck as the model
+    bench's)."""
+    return corner.deck("the PFD + pump's charge against phase (Kpd)",
+                       blocks.kpd_body(corner.vdd, fig["v_lock"], fig["code"]))
+
+
+def kpd_figures(folder):
+    wave = rawfile.read(folder / "kpd.raw")
+    try:
+        return blocks.kpd_results(wave["time"], [wave[name] for name in blocks.kpd_vectors()])
+    except blocks.SimulationError as error:
+        fail(str(error))
 
 
 # ---- 1. the settling run ----
@@ -232,7 +258,7 @@ def pulses(time, wave, vdd, start, stop):
     return total
 
 
-def pair_figures(corner, fig, figs, step_at, folder):
+def pair_figures(corner, fig, figs, kpd, step_at, folder):
     import linear
     vdd = corner.vdd
     runs = [rawfile.read(folder / f"{name}.raw") for name in ("plus", "minus")]
@@ -246,15 +272,20 @@ def pair_figures(corner, fig, figs, step_at, folder):
     before = fb_p < step_at - 1e-9
     after = fb_p > step_at
     pre_step = float(np.max(np.abs(half[before]))) if np.any(before) else math.nan
-    # the model: linear.phase_step at the FB edges after the step, with this corner's figures
-    p = dict(icp=figs["icp"], kvco=fig["kvco"], n=N_RATIO, r=figs["r"], c1=figs["c1"], c2=figs["c2"],
+    # the model: linear.phase_step_sampled (the sampled loop) at the FB edges after the step, with this
+    # corner's figures and the PFD + pump's measured charge per unit of phase (Kpd); for comparison the
+    # continuous-time linear.phase_step with the same figures and Kpd (model_error_ct_pct)
+    p = dict(icp=figs["icp"], kpd=kpd["kpd"], kvco=fig["kvco"], n=N_RATIO, r=figs["r"], c1=figs["c1"], c2=figs["c2"],
              f_ref=F_REF, f_reg=figs["f_reg"])
     t_after = (fb_p[after] + fb_m[after]) / 2 - step_at
+    model, _ = linear.phase_step_sampled(np.maximum(t_after, 0.0), p, STEP)
+    model_error = float(np.max(np.abs(model - half[after]))) / STEP * 100
     grid = np.arange(0, t_after[-1] + 2e-9, 0.5e-9)           # phase_step takes an even time grid from 0
     shift, _ = linear.phase_step(grid, p, STEP)
-    model = np.interp(t_after, grid, shift)
-    model_error = float(np.max(np.abs(model - half[after]))) / STEP * 100
-    fc, margin = linear.crossover(p)
+    model_ct = np.interp(t_after, grid, shift)
+    model_ct_error = float(np.max(np.abs(model_ct - half[after]))) / STEP * 100
+    fc, margin = linear.crossover(dict(p, kpd=None))          # with Icp, the pump's current
+    fc_kpd, margin_kpd = linear.crossover(p)                  # with Kpd
     # the correction: the pump's net UP - DN time in the REF period that meets the step, VCTRL just
     # after it, and FB's shift at the run's end, each as half the pair's difference
     net = []
@@ -284,12 +315,13 @@ def pair_figures(corner, fig, figs, step_at, folder):
         power.append(-loop.mean(t[keep], w["i(vdd)"][keep]) * vdd)
     clk = rawfile.crossings(runs[0]["time"], runs[0]["v(clk_out)"], vdd / 2)
     clk = clk[clk > step_at + 0.1e-6]
-    return dict(correction_ok=correction, model_error_pct=model_error, count_errors=bad, fb_periods=periods,
+    return dict(correction_ok=correction, model_error_pct=model_error, model_ct_error_pct=model_ct_error,
+                fc_kpd=fc_kpd, margin_kpd=margin_kpd, count_errors=bad, fb_periods=periods,
                 power_mw=float(np.mean(power)) * 1e3, pre_step_ps=pre_step * 1e12, net_pump_ps=net_half * 1e12,
                 dvctrl_mv=dv * 1e3, end_shift_ps=end_shift * 1e12, fc=fc, margin=margin,
                 kick_ratio=kick_charge / (-figs["icp"] * STEP),
                 clk_ghz=(clk.size - 1) / (clk[-1] - clk[0]) / 1e9,
-                response=np.column_stack([t_after, half[after], model]))
+                response=np.column_stack([t_after, half[after], model, model_ct]))
 
 
 def main():
@@ -301,10 +333,12 @@ def main():
     figs = figures_run(corner, fig, folder)
     settle_deck, release, offset = settling_run(corner, fig, folder)
     pair, step_at = pair_decks(corner, fig)
-    loop.ngspice_all([pair[0], pair[1], (settle_deck, "settle")], folder, at_once=2)
+    loop.ngspice_all([pair[0], pair[1], (settle_deck, "settle"), (kpd_deck(corner, fig), "kpd")], folder, at_once=2)
     settle = settling_figures(corner, release, offset, folder)
-    pair_out = pair_figures(corner, fig, figs, step_at, folder)
-    np.savetxt(folder / "step_response.txt", pair_out["response"], header="t_after_step_s fb_shift_transistor_s fb_shift_model_s")
+    kpd = kpd_figures(folder)
+    pair_out = pair_figures(corner, fig, figs, kpd, step_at, folder)
+    np.savetxt(folder / "step_response.txt", pair_out["response"],
+               header="t_after_step_s fb_shift_transistor_s fb_shift_sampled_model_s fb_shift_continuous_model_s")
     np.savetxt(folder / "settle_errors.txt", settle["errors"], header="ref_edge_s fb_minus_ref_s")
 
     print(f"icp_ua = {figs['icp'] * 1e6:.3f}")
@@ -317,6 +351,13 @@ def main():
         print(f"reg_3db_mhz = {figs['f_reg_3db'] / 1e6:.2f}")
     print(f"model_fc_mhz = {pair_out['fc'] / 1e6:.4f}")
     print(f"model_phase_margin_deg = {pair_out['margin']:.2f}")
+    # the PFD + pump's charge per unit of phase near lock against Icp (1 for an ideal PFD and pump)
+    print(f"kpd_ua = {kpd['kpd'] * 1e6:.3f}")
+    print(f"kpd_ratio = {kpd['kpd'] / figs['icp']:.4f}")
+    print(f"kpd_q0_fc = {kpd['q0'] * 1e15:.4f}")
+    print(f"kpd_residual_fc = {kpd['residual'] * 1e15:.4f}")
+    print(f"model_fc_kpd_mhz = {pair_out['fc_kpd'] / 1e6:.4f}")
+    print(f"model_phase_margin_kpd_deg = {pair_out['margin_kpd']:.2f}")
     # settling run
     print(f"freq_error_ppm = {settle['freq_error_ppm']:.3f}")
     print(f"settle_phase_error_start_ps = {settle['phase_error_start_ps']:.1f}")
@@ -341,6 +382,7 @@ def main():
     print(f"step_end_shift_ps = {pair_out['end_shift_ps']:.2f}")
     print(f"pair_pre_step_ps = {pair_out['pre_step_ps']:.4f}")
     print(f"model_error_pct = {pair_out['model_error_pct']:.2f}")
+    print(f"model_error_ct_pct = {pair_out['model_ct_error_pct']:.2f}")
     print(f"count_errors = {pair_out['count_errors']}")
     print(f"fb_periods = {pair_out['fb_periods']}")
     print(f"power_mw = {pair_out['power_mw']:.4f}")

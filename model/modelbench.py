@@ -10,9 +10,12 @@ those figures alone:
    the RTL: choose_band on the bands' frequencies at the preset level, choose_ic from the chosen band at
    the two preset levels); the lock point on the chosen band; the filter's R, C1, C2 fitted to its AC
    impedance at this corner; the regulator's pole fitted to its VCTRL -> VREG response at each lock point.
-3. The linear loop (model/linear.py) per N: fc and phase margin with the PFD's sampling delay and the
-   regulator's pole; fc_error_pct = largest |fc - 2 MHz| / 2 MHz over N, phase_margin_deg = least.
-4. Noise by source at 1 GHz (N = 20), model/noise.py: the ring's ISF from charge kicks and its devices'
+   The PFD + pump's charge per unit of phase near lock (Kpd, C/s) at each IC code the ratios use, at
+   the lock point of the largest N with that code (blocks.kpd_deck: FB offset from REF by -100 to +100 ps, VCTRL held; the loop bench runs the same deck).
+3. The linear loop (model/linear.py) per N: fc and phase margin with Kpd as the PFD + pump's gain, the
+   PFD's sampling delay and the regulator's pole; fc_error_pct = largest |fc - 2 MHz| / 2 MHz over N,
+   phase_margin_deg = least. kpd_ratio is Kpd / Icp at N = 20; n<N>_fc_icp_mhz the fc with Icp instead.
+4. Noise by source at 1 GHz (N = 20), model/noise.py, through the loop with Kpd: the ring's ISF from charge kicks and its devices'
    .noise at bias points over a cycle, the regulator's and bias's .noise at VREG, the filter resistor,
    the pump's .noise, the reference floor, and an estimate for the edge chains. Random jitter is an
    estimate from simulated sensitivities and device noise, not a transient-noise simulation.
@@ -187,7 +190,19 @@ def run(env, folder, vdd, corner, start):
         jobs += [(isf_text, "isf"),
                  (blocks.reg_noise_deck(env, vdd, c["vctrl"], c["i_ring"], c["g_ring"]), "regnoise"),
                  (blocks.pump_noise_deck(env, vdd, c["vctrl"], c["ic"]), "pumpnoise")]
+    # the PFD + pump's charge per unit of phase (Kpd): one deck for each IC code the ratios use, at the lock
+    # point of the largest N with that code (the ratios' lock points lie within 10 mV of each other at tt,
+    # where Kpd moved by 0.2 % between them, in this bench's run with a deck per ratio)
+    codes = {}
+    for n in ns:
+        codes[chosen[n]["ic"]] = n
+    jobs += [(blocks.kpd_deck(env, vdd, chosen[n]["vctrl"], code), f"kpd_ic{code}") for code, n in codes.items()]
     folders = blocks.run_all(jobs, folder)
+    by_code = {}
+    for code, kfold in zip(codes, folders[len(folders) - len(codes):]):
+        wave = blocks.raw.read(kfold / "kpd.raw")
+        by_code[code] = blocks.kpd_results(wave["time"], [wave[name] for name in blocks.kpd_vectors()])
+    kpd = {n: by_code[chosen[n]["ic"]] for n in ns}
     ac = blocks.ac_results(folders[0], len(ns))
     print(f"filter_r_kohm = {ac['r'] / 1e3:.4f}")
     print(f"filter_c1_pf = {ac['c1'] * 1e12:.3f}")
@@ -197,16 +212,25 @@ def run(env, folder, vdd, corner, start):
     for j, n in enumerate(ns):
         c = chosen[n]
         f_reg, h0, f3 = ac["reg"][j]
-        p = dict(icp=c["icp"], kvco=c["kvco"], n=n, r=ac["r"], c1=ac["c1"], c2=ac["c2"], f_ref=blocks.F_REF,
-                 f_reg=f_reg)
+        # the loop's gain from the PFD + pump's measured charge per unit of phase (Kpd), not from Icp
+        p = dict(icp=c["icp"], kpd=kpd[n]["kpd"], kvco=c["kvco"], n=n, r=ac["r"], c1=ac["c1"], c2=ac["c2"],
+                 f_ref=blocks.F_REF, f_reg=f_reg)
         fc, pm = linear.crossover(p)
+        fc_icp, pm_icp = linear.crossover(dict(p, kpd=None))
         params[n] = p
         errors.append(abs(fc - FC_TARGET) / FC_TARGET * 100)
         margins.append(pm)
         print(f"n{n}_reg_pole_mhz = {f_reg / 1e6:.2f}")
         print(f"n{n}_reg_f3db_mhz = {f3 / 1e6:.2f}")
+        print(f"n{n}_kpd_ua = {kpd[n]['kpd'] * 1e6:.3f}")
+        print(f"n{n}_kpd_ratio = {kpd[n]['kpd'] / c['icp']:.4f}")
+        print(f"n{n}_kpd_q0_fc = {kpd[n]['q0'] * 1e15:.4f}")
         print(f"n{n}_fc_mhz = {fc / 1e6:.4f}")
         print(f"n{n}_phase_margin_deg = {pm:.2f}")
+        print(f"n{n}_fc_icp_mhz = {fc_icp / 1e6:.4f}")
+        print(f"n{n}_phase_margin_icp_deg = {pm_icp:.2f}")
+    if NOISE_N in kpd:
+        print(f"kpd_ratio = {kpd[NOISE_N]['kpd'] / chosen[NOISE_N]['icp']:.4f}")
     if len(ns) == len(RATIOS):
         print(f"fc_error_pct = {max(errors):.3f}")
         print(f"phase_margin_deg = {min(margins):.3f}")

@@ -17,7 +17,8 @@ where < > averages over one cycle. Tuning noise v at VREG (regulator, bias: .noi
 pole) moves the frequency by Kvco v:
     S_x(f) = Kvco^2 S_v(f) / ((2 pi f)^2 f0^2).
 The pump's noise current, on for t_on of each REF period (the PFD's reset pulse), is a REF time error
-x = i / (Icp f_ref): S_x = (d B + d^2 A / f) / (Icp f_ref)^2 with d = t_on f_ref.
+x = i / (Kpd f_ref): S_x = (d B + d^2 A / f) / (Kpd f_ref)^2 with d = t_on f_ref (Kpd: the PFD + pump's
+measured charge per unit of phase, linear.pd_gain; Icp where not measured).
 Reference: L = -150 dBc/Hz at 50 MHz, S_x = 2 * 10^(L/10) / (2 pi f_ref)^2.
 Edge chains (divider and PFD; restorer, gate and buffer) are white per edge with rms sigma, sampled once
 a period T: S_x = 2 sigma^2 T. Their sigma is an estimate, not a simulation of those cells: the ring's
@@ -75,7 +76,7 @@ def by_source(p, f0, ring_white, ring_flicker, s_vreg, s_vctrl, kvreg, pump_ab, 
     out["filter_resistor"] = kvco ** 2 * np.abs(linear.regulator(s, p)) ** 2 * s_vctrl(f) / (w2 * f0 ** 2) * e2
     a_cp, b_cp = pump_ab
     d = t_on * p["f_ref"]
-    out["pump"] = (d * b_cp + d ** 2 * a_cp / f) / (p["icp"] * p["f_ref"]) ** 2 * h2
+    out["pump"] = (d * b_cp + d ** 2 * a_cp / f) / (linear.pd_gain(p) * p["f_ref"]) ** 2 * h2
     out["reference"] = 2 * 10 ** (REF_FLOOR_DBC / 10) / (2 * math.pi * p["f_ref"]) ** 2 * h2
     sigma_div = sigma_stage * math.sqrt(EDGE_GATES["divider_pfd"])
     out["divider_pfd"] = 2 * sigma_div ** 2 / p["f_ref"] * h2
