@@ -53,10 +53,8 @@ every bad cycle.
 """
 
 import math
-import os
 import re
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -65,6 +63,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import rawfile  # noqa: E402
+from spicerun import fail, need, ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 WINDOW_FLOOR = 0.8          # the plan's VCTRL window floor (V)
@@ -80,32 +79,6 @@ T_START = 8e-9              # ring start run: its supply current averaged over t
 T_SETTLE = 15e-9            # ring counted run: settling, then
 T_COUNT = 15e-9             # the counted span (10 to 35 cycles)
 STEPS = 25                  # largest time step: 1/25 of the input period
-
-
-def fail(message):
-    print(f"divider bench: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def need(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"${name} is not set: run this bench through signoff (signoff sim signoff/unaring.toml divider)")
-    return value
-
-
-def ngspice(deck, name, folder, expected=None):
-    """Runs one deck; any error line fails the bench, except those matching expected (a regex)."""
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.split("\n") if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|aborted", line)
-           and not (expected and re.search(expected, line))]
-    if done.returncode != 0 or bad:
-        fail(f"ngspice failed on {name}.sp: {(bad or ['exit code %d' % done.returncode])[0].strip()}; see {folder / (name + '.log')}")
-    return log
 
 
 def ring_deck(preamble, cases, tstop, name, start_load=None):

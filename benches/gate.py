@@ -46,10 +46,8 @@ every band switch), cpu_s (the simulations' CPU time).
 """
 
 import math
-import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -57,6 +55,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import rawfile  # noqa: E402
+from spicerun import fail, need, kit_cells, ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 F_TARGET = 1e9              # the gate runs at this corner's VREG for 1 GHz
@@ -74,43 +73,9 @@ T_SEARCH = 6e-9             # search decks: settle, then
 T_SEARCH_COUNT = 10e-9      # count (8 to 20 cycles)
 
 
-def fail(message):
-    print(f"gate bench: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def need(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"${name} is not set: run this bench through signoff (signoff sim signoff/unaring.toml gate)")
-    return value
-
-
-def kit_cells(texts):
-    """The kit's standard cells that the blocks instantiate, cut from the kit's SPICE (as the loop
-    bench does)."""
-    names = sorted({name for text in texts for name in re.findall(r"\bsky130_fd_sc_hd__\w+", text)})
-    if not names:
-        return ""
-    kit = Path(need("PDK_ROOT"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
-    found = []
-    for name in names:
-        match = re.search(rf"^\.subckt {name} .*?^\.ends", kit, re.S | re.M | re.I)
-        if not match:
-            fail(f"the kit has no cell {name}")
-        found.append(match[0])
-    return "\n".join(["* The kit's standard cells used by the blocks", *found]) + "\n"
-
-
-def ngspice(deck, name, folder):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.split("\n") if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|aborted", line)]
-    if done.returncode != 0 or bad:
-        fail(f"ngspice failed on {name}.sp: {(bad or ['exit code %d' % done.returncode])[0].strip()}; see {folder / (name + '.log')}")
+def simulate(deck, name, folder):
+    """One deck run (spicerun.ngspice), then its raw file."""
+    ngspice(deck, name, folder)
     return rawfile.read(folder / f"{name}.raw")
 
 
@@ -126,7 +91,7 @@ def rings(folder, preamble, vdd, cases, name):
     lines += [".ic " + " ".join(f"v(ro{k})=0" for k in range(len(cases))), ".option method=trap",
               f".save {probes}", ".control", "set num_threads=1", "set filetype=binary",
               f"tran 10p {T_SEARCH + T_SEARCH_COUNT + 13e-12:.6g} 0 10p", f"write {name}.raw {probes}", ".endc", ".end"]
-    wave = ngspice("\n".join(lines), name, folder)
+    wave = simulate("\n".join(lines), name, folder)
     time = wave["time"]
     span = time >= T_SEARCH
     found = []
@@ -308,7 +273,7 @@ def main():
     band, vreg, kvco, vlow, load, bands = one_ghz(folder, preamble, vdd)
     period = 1 / F_TARGET
     events, vctrl, tstop, marks = schedule(period, vreg, vlow, band)
-    wave = ngspice(main_deck(preamble, vdd, period, band, vctrl, events, load, tstop), "gate", folder)
+    wave = simulate(main_deck(preamble, vdd, period, band, vctrl, events, load, tstop), "gate", folder)
     time, out, ck = wave["time"], wave["v(out)"], wave["v(ck)"]
     start = 10e-9                                    # after the initial reset
     keep = time >= start

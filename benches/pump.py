@@ -49,9 +49,7 @@ In the real loop a static phase offset returns that same charge next to the same
 """
 
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -59,6 +57,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import rawfile  # noqa: E402
+from spicerun import fail, need, kit_cells, ngspice  # noqa: E402
 
 F_REF = 50e6
 F_TARGET = 1e9
@@ -77,48 +76,6 @@ GAIN_CODES = (0, 7)         # pump codes of the gain run: both ends of the range
 GAIN_PERIOD = 8e-9          # REF period of the gain run: the pump's nodes settle within 2 ns after a pulse
 GAIN_WARM = 1               # a period at zero offset first (the replica and the dummy node settle)
 GAIN_OFFSETS = (0.0, -100e-12, -50e-12, -25e-12, 25e-12, 50e-12, 100e-12)   # REF ahead of FB by this
-
-
-def fail(message):
-    print(f"pump bench: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def need(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"${name} is not set: run this bench through signoff (signoff sim signoff/unaring.toml pump)")
-    return value
-
-
-def kit_cells(texts):
-    """The kit's standard cells that the blocks instantiate, cut from the kit's SPICE."""
-    names = sorted({name for text in texts for name in re.findall(r"\bsky130_fd_sc_hd__\w+", text)})
-    names = [name for name in names if not any(re.search(rf"^\.subckt\s+{name}\b", text, re.M | re.I) for text in texts)]
-    if not names:
-        return ""
-    kit = Path(need("PDK_ROOT"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
-    found = []
-    for name in names:
-        match = re.search(rf"^\.subckt {name} .*?^\.ends", kit, re.S | re.M | re.I)
-        if not match:
-            fail(f"the kit has no cell {name}")
-        found.append(match[0])
-    return "\n".join(["* The kit's standard cells used by the blocks", *found]) + "\n"
-
-
-def ngspice(deck, name, folder):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.split("\n")
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|aborted|no such vector", line)]
-    if done.returncode != 0 or bad:
-        fail(f"ngspice failed on {name}.sp: {(bad or ['exit code %d' % done.returncode])[0].strip()}; "
-             f"see {folder / (name + '.log')}")
-    return log
 
 
 def filter_resistor(netlist):

@@ -24,9 +24,7 @@ point and VPRE within 10 mV of 10/18 VDD, else 0), phi_settle_us (worst time for
 """
 
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -34,6 +32,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import rawfile  # noqa: E402
+from spicerun import fail, need, ngspice  # noqa: E402
 
 F_REF = 50e6
 THRESHOLD = 0.95          # VDD "reached": 95 % of the corner's VDD (1.71 V at 1.80 V)
@@ -41,32 +40,6 @@ SETTLE_MV = 10e-3         # VCTRL within 10 mV of VPRE
 BIAS_TOL = 0.20           # bias currents within 20 % of the operating point
 RING_LOAD = 1.7e3         # stand-in for the ring on VREG
 PHI_HOLD = 3e-6           # time at each preset level
-
-
-def fail(message):
-    print(f"startup bench: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def need(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"${name} is not set: run this bench through signoff (signoff sim signoff/unaring.toml startup)")
-    return value
-
-
-def ngspice(deck, name, folder):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.split("\n")
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|aborted|no such vector", line)]
-    if done.returncode != 0 or bad:
-        fail(f"ngspice failed on {name}.sp: {(bad or ['exit code %d' % done.returncode])[0].strip()}; "
-             f"see {folder / (name + '.log')}")
-    return log
 
 
 def circuit(vdd_source, pre_source, phi_source):

@@ -47,9 +47,7 @@ Every case is written to vco_cases.csv in the run folder, which benches/plot_vco
 
 import math
 import os
-import re
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -58,6 +56,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import rawfile  # noqa: E402
+from spicerun import fail, need, kit_cells, ngspice  # noqa: E402
 
 BANDS = 8
 FLOOR = 0.8                    # the plan's window: 0.8 V to VDD - 0.6 V
@@ -90,45 +89,6 @@ STEPS_PER_PERIOD = 60          # band 0 at 1.2 V, tt, 1.85 GHz, read 0.29 % slow
                                # 0.06 % at 9.7 ps, against 4.9 ps (scratch runs); 0.006 % at 0.69 GHz
 T_MAX_SLOW = 39.7e-12          # largest step for a slow ring (still >= 60 steps a period under 0.4 GHz)
 DECKS = 2                      # ngspice processes at once (the brief's limit)
-
-
-def fail(message):
-    print(f"vco bench: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def need(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"${name} is not set: run this bench through signoff (signoff sim signoff/unaring.toml vco)")
-    return value
-
-
-def kit_cells(texts):
-    """The kit's standard cells that the blocks instantiate, cut from the kit's SPICE (as the loop bench does)."""
-    names = sorted({name.lower() for text in texts for name in re.findall(r"\bsky130_fd_sc_hd__\w+", text, re.I)})
-    if not names:
-        return ""
-    kit = Path(need("PDK_ROOT"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
-    found = []
-    for name in names:
-        match = re.search(rf"^\.subckt {name} .*?^\.ends", kit, re.S | re.M | re.I)
-        if not match:
-            fail(f"the kit has no cell {name}")
-        found.append(match[0])
-    return "\n".join(["* The kit's standard cells used by the blocks", *found]) + "\n"
-
-
-def ngspice(deck, name, folder):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.split("\n") if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|aborted", line)]
-    if done.returncode != 0 or bad:
-        fail(f"ngspice failed on {name}.sp: {(bad or ['exit code %d' % done.returncode])[0].strip()}; see {folder / (name + '.log')}")
-    return log
 
 
 def deck(preamble, vdd, cases, tstop, start_load=None, step=None):
