@@ -190,3 +190,16 @@ A few lines each: symptom, cause, fix. The block and the run where it was met co
   ngspice reads instead of signoff's start-up file, so its decks ran without the kit's
   ngbehavior=hsa and with the model check on. Fix: no local .spiceinit (the model bench now runs at
   ss: 1.65 % drift, 58.0°).
+
+### the first whole CI check of this issue (commit 58c35eb)
+- The loop bench's transistor pair gave no value at ss_cold: "source stepping failed". Cause: with the
+  reworked PFD and pump, Newton's default 100 iterations let both gmin and source stepping fail, and
+  the bench (rightly) refuses the transient fallback, which drops the .ic. Fix: `itl1=1000` in the
+  whole loop's deck; true gmin stepping then completes.
+- The planted leak on VCTRL was not counted as caught at ss: the model bench's leakage deck stopped on
+  "singular matrix" at the planted diode-connected nfet's internal drain node (gmin 1e-15), a crash,
+  which is no catch. Fix: the planted leak is a 1 MOhm res_high_po (hold_drift 12.5 % at ss, 21.4 % at
+  ss_cold on a patched copy).
+- The start-up and pwflag benches were not run by `signoff run`: a bench that no row reads is skipped.
+  Fix: rows of the project's own for them (settle_count, startup_bias, lock_flag_up, lock_flag_dn,
+  lock_flag_short), and pump_gain for the PFD + pump's gain near lock.
