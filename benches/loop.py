@@ -389,10 +389,12 @@ def whole_deck(corner, fig, tstop, edges, vctrl0, preset, title, vreg0=None, lim
              "Cck4 ck4 0 10f",                             # the logic's ring-domain clock tree
              "Cfbl fb 0 5f", "Cupl up 0 5f", "Cdnl dn 0 5f", "Cupf upl 0 5f", "Cdnf dnl 0 5f",   # the logic's inputs
              f".ic v(vctrl)={vctrl0:.5f} {filter_ic} v(vreg)={vreg0 if vreg0 is not None else vctrl0:.5f} v(xpll.ro)=0",
-             # itl1: Newton's iteration limit for the operating point. At ss_cold the default (100) let
-             # gmin and source stepping both fail, and the transient fallback would drop the .ic; with
-             # 1000, true gmin stepping completes (scratch runs of the pair's deck at ss_cold)
-             ".option method=trap itl1=1000", f".save {WHOLE_PROBES}", ".control", "set filetype=binary",
+             # The operating point with the .ic held: at ss_cold gmin and source stepping both failed
+             # (Newton's limit 100, and 1000 alone), and the transient fallback would drop the .ic. A
+             # 1 TOhm shunt on every node (1 pA at 1 V, far below the pump's tens of uA and the pA of
+             # leakage that the model bench measures without it) lets dynamic gmin stepping complete
+             # (scratch runs of the pair's deck at ss_cold)
+             ".option method=trap itl1=1000 rshunt=1e12", f".save {WHOLE_PROBES}", ".control", "set filetype=binary",
              RING_STEP.format(stop=tstop + 13e-12), f"write {raw} {WHOLE_PROBES}", ".endc"]
     return corner.deck(title, lines), release
 
