@@ -38,10 +38,20 @@ test: setup
 	cat signoff/pending; exit $$status
 
 # Use case 2: the logic bench around the model, then the gate and divider benches on transistors at
-# every corner, judged by signoff on their rows alone (its verdict is PARTIAL: the other rows are left out).
-SAFETY_ROWS := spec:logic_failures,spec:refloss_flag,spec:pulse_width,spec:divider_ratios,spec:divider_overspeed,spec:divider_change
+# every corner, each through `signoff sim` (signoff run has no way to run some rows alone). It prints
+# signoff's verdict on each row and fails if any is missed or not measured; divider_ratios is a row at
+# ss only, so the other corners' runs do not print it.
+SAFETY_RUNS ?= logic:tt $(foreach b,gate divider,$(foreach c,$(CORNERS),$(b):$(c)))
 safety: setup
-	signoff run $(CONFIG) --only $(SAFETY_ROWS)
+	@rm -rf build/safety && mkdir -p build/safety
+	@echo $(SAFETY_RUNS) | tr ' ' '\n' | xargs -P $(JOBS) -I{} sh -c 'b=$${0%%:*}; c=$${0##*:}; \
+	  signoff sim $(CONFIG) $$b --corner $$c --out build/safety/$${b}_$$c > build/safety/$${b}_$$c.log 2>&1; \
+	  echo "$$b at $$c: signoff sim exit $$?"' {}
+	@grep -h "^row " build/safety/*.log | grep -vE "^row divider_ratios, not measured: 1 of 1 runs gave no value: at (tt|ff|ff_hot|ss_cold)," \
+	  | tee build/safety/rows.txt
+	@test -s build/safety/rows.txt || { echo "safety: no row was judged"; exit 1; }
+	@! grep -E "missed|not measured" build/safety/rows.txt || { echo "safety: the rows above were missed or not measured"; exit 1; }
+	@echo "safety: every row above is met"
 
 # The plots of the last runs: lock transient (make loop at tt), tuning curves, phase noise by source.
 plots: setup

@@ -1,74 +1,133 @@
 # unaring
 
-unaring is a 0.8 to 1.0 GHz integer-N charge-pump PLL that clocks the SAR ADC of a SKY130
-mixed-signal chip: 50 MHz reference, N = 16, 18 or 20, 2 MHz loop bandwidth, 1.8 V ± 5 %,
-−40 to 125 °C. Its divider ports a published 28 nm FD-SOI DCVSL/C2MOS programmable divider to
-bulk SKY130 (DCVSL divide-by-2, then three resettable 2/3 cells, the first DCVSL and the others
-C2MOS, N = 2·(8 + n) from 16 to 30). Every block is a hand-written SPICE subcircuit of the kit's
-devices under `blocks/`; this first cut has no layout, logic or loop model yet.
+unaring is a 0.8 to 1.0 GHz integer-N charge-pump PLL, product IP that clocks the SAR ADC of a
+SKY130 mixed-signal chip: 50 MHz reference, N = 16, 18 or 20 (800, 900, 1000 MHz), 2 MHz loop
+bandwidth, 1.8 V ± 5 %, −40 to 125 °C. Its divider ports a published 28 nm FD-SOI DCVSL/C2MOS
+programmable divider to bulk SKY130: a DCVSL divide-by-2, then three resettable 2/3 cells, the first
+DCVSL and the others C2MOS (N = 2·(8 + n), 16 to 30). Every analog block is a hand-written SPICE
+subcircuit of the kit's devices (`blocks/`); the controller is synthesisable SystemVerilog
+(`logic/rtl/`); the loop model is NumPy and SciPy (`model/`). The divider front is not drawn yet.
 
 ```
- REF 50 MHz ──► PFD ─UP/DN─► CP ──► VCTRL ──┬──► REG (5T OTA + PMOS pass, clamp) ──► VREG ──► RING (3 inverters, 8 bands)
-  (kit flops)    ▲         (replica)  │ LPF  │        ▲ PRE/VPRE                                │ 0..VREG
-                 │                    │      │        │                                         ▼
-                 └── FB ◄── DIV: DCVSL ÷2 ─► 2/3 DCVSL ─► 2/3 C2MOS ─► 2/3 C2MOS ◄── CK/CKB ── LVL (to 1.8 V)
-                                                                                                 │
-                            BIAS (beta multiplier, start-up) ──► CP, REG, VPRE                  ▼
-                                                           GATE (sync, latch, AND, buffer) ──► CLK_OUT (100 fF)
+ REF 50 MHz ─┬─► PFD ─UP/DN─► CP (replica, limiter, 3-bit IC) ──► VCTRL ─┬─► REG (5T OTA + PMOS pass, clamp) ──► VREG ──► RING (3 inverters, 8 bands)
+             │    ▲    │                     ▲ IBCP = (VDD/6)/R         │ LPF     ▲ PRE, VPRE (PHI: two levels)                  │ 0..VREG
+             │    │    └─► PWFLAG (UPL, DNL: UP or DN over ~1 ns)       │          │                                              ▼
+             │    └──── FB ◄── DIV: DCVSL ÷2 ─► 2/3 DCVSL ─► 2/3 C2MOS ─► 2/3 C2MOS ◄────────── CK/CKB ◄── LVL (AC-coupled restorer, 1.8 V)
+             │                                                                                        │            │
+             ▼                                                                        CKDIV4 (never reset) ─► CK4  ▼
+           CTRL (SystemVerilog, three clock domains: REF, CK4, bus): sequencer, band search and IC            GATE (sync, latch, NAND,
+           calibration, phase lock detector, fast reference-loss path, stall rule, watchdogs, registers         tapered buffer) ──► CLK_OUT
+           ──► band, n, ic, div_rst, pre, phi, cp_en, lim, gate_en, gate_rst; ◄── REF, FB, DN, UPL, DNL, CK4, CLOSED        (100 fF)
+           BIAS: beta multiplier with start-up (regulator), VDD fraction across the filter's resistor (pump), VPRE
 ```
 
 ## Results
 
-Figures from the project's own runs; each names its run. "make test of 1fb1d73" is one
-`signoff run signoff/unaring.toml` (the CI command) on a clean clone of that commit; "swap k" is
-one run of the loop bench at tt with LOOP_IDEAL set (see `make swaps`), at 2 µs. Limits are the
-specification's.
+Every row of the specification at every corner, from the CI check of commit c4f2350 (`.ci/run` =
+`make test` = `signoff run signoff/unaring.toml`, on a clean clone, HOME empty; each figure is the
+named bench's at that corner). Source: **T** transistors (schematic with wire loads; no block is drawn
+or extracted yet), **M** the loop model fed by that corner's block measurements, **L** the RTL in Icarus
+around the event model. Corners: tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, high R and C), ff (1.89 V,
+−40 °C, low R and C), ff_hot (1.89 V, 125 °C), ss_cold (1.71 V, −40 °C, high R and C).
 
-| what | limit | figure | run |
-|---|---|---|---|
-| transistor loop at tt: CLK_OUT frequency error over the last µs | ≤ 100 ppm | 1.75 ppm | loop bench, tt, make test of 1fb1d73 |
-| power at 1 GHz into 100 fF, tt | ≤ 16 mW | 4.77 mW | same run |
-| duty at CLK_OUT, tt (real ring, restorer, gate and buffer) | — | 51.2 % | same run |
-| VCTRL in lock, and VREG − VCTRL, tt | window 0.8 to 1.2 V, ≤ 10 mV | 1.005 V, −1.3 mV | same run |
-| ring Kvco at 1 GHz, tt (band 3); pump code | — | 2.41 GHz/V; IC = 0 (40 µA) | same run, ring step |
-| fc and phase margin at tt (linear loop: that Kvco, 40 µA, the filter's design values, the PFD's sampling delay; the regulator's pole left out) | fc 2 MHz ± 30 %, ≥ 55° | 1.93 MHz, 60.1° | same run |
-| loop at ss / ff / ff_hot / ss_cold: frequency error | ≤ 100 ppm | 39.5 / 0.26 / 0.16 / 5.5 ppm | same run |
-| power at ss / ff / ff_hot / ss_cold (not a row there) | — | 4.40 / 5.33 / 6.70 / 3.48 mW | same run |
-| divider's highest input frequency counting all ratios, schematic with wire loads, ss | target 1.8 GHz | 2.08 GHz | `signoff sim signoff/unaring.toml divider_speed --corner ss` |
-| swaps at tt (behavioural blocks: all; then lpf, gate, divider, lvl, ring, reg, cp, pfd swapped in, in that order) | ≤ 100 ppm | swap 0: 10.1; 1: 1.9; 2: 7.8; 4: 2.5; 6: 10.3; 8: 7.2 ppm | swap runs (3, 5 and 7 not run) |
+| row (bench.figure) | limit | src | tt | ss | ff | ff_hot | ss_cold |
+|---|---|---|---|---|---|---|---|
+| band_cover (vco.cover_margin_pct) | ≥ 0 % | T | 47.96 | 40.46 | 25.63 | 29.52 | 43.57 |
+| band_overlap (vco.overlap_min_pct) | ≥ 20 % | T | 85.51 | 81.37 | 88.19 | 87.20 | 83.81 |
+| band_top (vco.top_ghz) | ≥ 1.05 GHz | T | 1.858 | 1.270 | 2.685 | 2.010 | 1.458 |
+| divider_ratios (divider.ratios_ok, 1.25 GHz) | 8 of 8 | T | — | 8 | — | — | — |
+| divider_overspeed (divider.overspeed_ok) | 8 of 8 | T | 8 | 8 | 8 | 8 | 8 |
+| divider_change (divider.bad_cycles) | ≤ 0 | T | 0 | 0 | 0 | 0 | 0 |
+| pulse_width (gate.min_pulse_ps) | ≥ 400 ps | T | 456.8 | 460.3 | 445.6 | 462.4 | 445.9 |
+| lock_time (model.lock_us) | ≤ 30 µs | M+L | 16.60 | 17.22 | 15.58 | 16.22 | 16.90 |
+| hold_drift (model.drift_pct) | ≤ 2 % | M+L | 1.26 | 1.74 | 0.98 | 1.15 | 1.64 |
+| jitter (model.jitter_ps, estimate) | ≤ 12 ps (stretch 9) | M | 4.33 | 5.05 | 3.45 | 3.63 | 5.41 |
+| ref_spur (pump.spur_dbc) | ≤ −35 dBc | T | −53.0 | −53.0 | −54.1 | −65.9 | −44.8 |
+| loop_lock_typical, loop_lock (loop.freq_error_ppm, settling run) | ≤ 100 ppm | T+M | 0.17 | 11.77 | 1.08 | 0.14 | 34.82 |
+| loop_count (loop.count_errors, transistor pair) | ≤ 0 | T | 0 | 0 | 0 | 0 | 0 |
+| loop_correction (loop.correction_ok) | ≥ 1 | T | 1 | 1 | 1 | 1 | 1 |
+| model_match (loop.model_error_pct) | ≤ 20 % | T vs M | 2.35 | 2.88 | 4.23 | 1.71 | 3.54 |
+| loop_bandwidth (model.fc_error_pct) | ≤ 30 % | M | 0.85 | 13.29 | 13.11 | 15.61 | 14.03 |
+| loop_margin (model.phase_margin_deg) | ≥ 50° | M | 58.2 | 56.8 | 56.2 | 56.3 | 58.1 |
+| power (loop.power_mw, transistor pair) | ≤ 16 mW | T | 5.75 | — | — | — | — |
+| refloss_flag (logic.refloss_periods) | ≤ 4 | L | 3.78 (one run) | | | | |
+| logic_failures (logic.failures, 60 cases) | ≤ 0 | L | 0 (one run) | | | | |
+| flow_setup, flow_hold, flow_drc, logic_area | ≥ 0 ns, ≤ 0 | — | not built (signoff/pending) | | | | |
+| settle_count (startup.settle_periods), project row | ≤ 162 | T | 106 | 138 | 80 | 78 | 162 |
+| startup_bias (startup.bias_ok), project row | ≥ 1 | T | 1 | 1 | 1 | 1 | 1 |
+| lock_flag_up / _dn (pwflag delay), project rows | 0.6 to 1.5 ns | T | 1.025 | 1.242 | 0.844 | 0.867 | 1.123 |
+| lock_flag_short (pwflag.short_peak_v), project row | ≤ 0.5 V | T | 0.007 | 0.009 | 0.006 | 0.009 | 0.005 |
+| pump_gain (pump.gain_ratio_50ps), project row | 0.8 to 1.2 | T | 1.080 | 1.150 | 1.063 | 1.179 | 1.065 |
 
-![lock at tt](docs/plots/lock_tt.png)
+Behind the rows (same CI check): the 1 GHz point is band 3 at tt, band 0 at ss and ss_cold, band 7
+at ff and ff_hot; Kvco there 1.66 to 3.46 GHz/V; the ring's clamp runs 1.51 (ss) to 2.92 GHz (ff);
+the divider's chirp at ss counts every ratio to 1.87 GHz (DR11's target 1.8 GHz); Icp·R is
+(3 + k)·VDD/90 at every corner; the PFD + pump's gain near lock is 1.05 to 1.18 × Icp, and the model
+uses it measured (fc 2.0 to 2.3 MHz over N = 16, 18, 20). The jitter figures are estimates from
+simulated sensitivities and device noise (.noise at the ring cycle's bias points and the ISF from
+48 charge kicks), not a transient-noise run; at tt they split as regulator and bias 2.82 ps, filter
+resistor 2.39, ring white 1.60, ring flicker 1.42, pump 0.61, reference 0.31, divider and PFD 0.11,
+restorer, gate and buffer 0.07 (the plot below, drawn from that tt run's saved arrays).
 
-The lock transient above is the tt run of make test of 1fb1d73 (`benches/plot_lock.py`).
-That run ended in SIGNOFF OPEN: loop_lock_typical, loop_lock (every corner) and power are met;
-everything not met or not built yet is listed, with its reason, in `signoff/pending`, which CI
-prints. It took 3651 s on this 8-core machine, with other runs beside it.
+**make loop**: the whole transistor loop (every block on transistors, kit cells in the PFD and gate,
+100 fF on CLK_OUT, N = 20) from the preset (VCTRL = VPRE, band and IC code as model/rules.py chooses
+them from the bench's own ring counts), REF's first edge 2 to 3 ns ahead of FB's, 3 µs;
+`LOOP_WHOLE=1 signoff sim signoff/unaring.toml loop --corner C` (one thread each). freq_error_ppm is
+CLK_OUT's mean frequency over the last microsecond against 1 GHz; settle_us is from the preset's end
+to the REF edge after which REF − FB stays within 100 ps.
+
+| corner | commit | band, IC | freq_error_ppm | settle_us | power_mw | duty_pct | CPU s |
+|---|---|---|---|---|---|---|---|
+| **tt** | **c4f2350** | 3, 2 | **1.027** | **0.674** | **5.74** | **51.17** | 1902 |
+| tt | 3104c44 | 3, 2 | 0.955 | 0.334 | 5.71 | 51.16 | 1723 |
+| ss | 3104c44 | 0, 3 | 2.395 | 1.097 | 5.11 | 49.34 | 1446 |
+| ff | 3104c44 | 7, 2 | 1.069 | 0.711 | 6.57 | 52.30 | 1785 |
+| ff_hot | 3104c44 | 7, 4 | 1.222 | 0.334 | 7.93 | 51.18 | 1598 |
+| ss_cold | 3104c44 | 0, 1 | 4.145 | 0.957 | 4.26 | 50.96 | 1632 |
+
+Commit 3104c44 has the PFD and pump before their rework (their charge near lock was 2 to 3 × Icp;
+every other block as now). A run of all five corners on 58c35eb (today's blocks) was stopped by the
+bench's 60-minute time-out at every corner: it ran at low priority beside the CI check (failures
+note). The run on c4f2350, today's tree, was made at tt only, for time.
+
+![lock transient at tt](doc/plots/lock_tt.png)
+
+The lock transient above is the tt run of make loop on c4f2350 (`make plots` draws it; the loop
+settles to −25 ps of phase, the pump's static offset, see signoff/pending).
+
+| tuning curves (vco bench) | phase noise by source (model bench, tt) |
+|---|---|
+| ![tt](doc/plots/vco_tt.png) | ![phase noise](doc/plots/phase_noise_tt.png) |
+| ![ss](doc/plots/vco_ss.png) | ![ff](doc/plots/vco_ff.png) |
 
 ## Commands
 
 ```
-make loop    # the whole transistor loop at typical: its lock, power and duty
-make test    # the whole sign-off (every bench at every corner), then signoff/pending
+make loop    # the whole transistor loop from the preset with a phase error: tt, then every corner
+make test    # the whole sign-off (every bench at every corner, the planted faults), then signoff/pending
 ```
 
-Both install what they need on a fresh machine (`make setup`: the Python packages in
-requirements.txt). They need two tools that come with the machine: **signoff**, the project's
-sign-off command, which runs every bench and judges the specification's rows, and ngspice. Only the
-last line `SIGNOFF PASS` of `signoff run` is signed off; `SIGNOFF OPEN` means every failure is
-listed in `signoff/pending`, and `SIGNOFF FAIL` or `ERROR` fails CI (`.ci/run` runs `make test`).
+Both set up what they need on a fresh machine first (`make setup`: the Python packages of
+requirements.txt, numpy, matplotlib, scipy and cocotb). They need tools that come with the machine:
+**signoff**, the project's sign-off command, which runs every bench at every corner, judges the
+specification's rows and plants the faults; ngspice; and Icarus Verilog. Only the last line
+`SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means every failure is listed in
+`signoff/pending`, which `make test` prints; `SIGNOFF FAIL` or `ERROR` fails CI (`.ci/run` runs
+`make test`).
 
-Other targets: `make swaps` (the loop closed on behavioural blocks, then one transistor block
-more at a time, at tt), `make plots` (the lock transient of the last `make loop`, into
-`docs/plots/lock_tt.png`).
+Other targets: `make safety` (use case 2: the logic bench around the model, then the gate and
+divider benches on transistors, judged by signoff on those rows alone), `make plots` (the lock
+transient of the last `make loop` at tt into `doc/plots/lock_tt.png`). One bench at one corner while
+designing: `signoff sim signoff/unaring.toml BENCH --corner tt`.
 
 ## Where things are
 
 | path | what |
 |---|---|
-| `blocks/` | one leaf block a file (bias, pfd, cp, lpf, reg, ring, lvl, div2, div23_dcvsl, div23_c2mos, gate) and the parents `divider` and `unaring_pll` |
-| `benches/loop.py` | the loop bench: ring step (band, VCTRL of 1 GHz, Kvco, pump code, divider latency), then the closed loop |
-| `benches/divider_speed.sp` | the divider's highest counting frequency (design review DR11) |
-| `benches/ideal.spice` | behavioural stand-ins, used only by the swap runs |
-| `signoff/` | the configuration (`unaring.toml`), the locked limits, and `pending` |
-| `docs/` | failures met (`failures.md`), the review table of the first review (`review.md`), plots |
-| `doc/design_review.rst` | the second review's cases and what was done |
+| `blocks/` | one leaf block a file (bias, pfd, pwflag, cp, lpf, reg, ring, lvl, div2, div23_dcvsl, div23_c2mos, ckdiv4, gate) and the parents `divider` and `unaring_pll` |
+| `benches/` | the block benches: `vco.py`, `divider.py`, `gate.py`, `pump.py`, `startup.py`, `pwflag.sp`; `loop.py` (the whole loop, `make loop`); `ideal.spice` (behavioural stand-ins); plot scripts |
+| `model/` | the loop model: `bench.py` (the model and loop benches), `linear.py` (H(s), crossover, step response), `noise.py` (noise by source), `blocks.py` (the block measurements at the corner), `event.py` (the time-domain event model around the RTL), `rules.py` (the controller's arithmetic, which writes `logic/rtl/ctrl_pkg.sv`), `loopbench.py` |
+| `logic/` | `rtl/` the controller; `bench.py`, `cases.py`, `test_ctrl.py` the logic bench (Icarus through cocotb, around the event model) |
+| `tests/faults/` | the planted faults: each a patch that signoff applies to a copy of the project |
+| `signoff/` | the configuration (`unaring.toml`), the locked limits (`unaring.limits.toml`, `divfront.limits.toml`) and `pending` |
+| `doc/` | the review table (`design_review.rst`), design failures met (`failures.md`), plots |

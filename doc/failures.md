@@ -203,3 +203,7 @@ A few lines each: symptom, cause, fix. The block and the run where it was met co
 - The start-up and pwflag benches were not run by `signoff run`: a bench that no row reads is skipped.
   Fix: rows of the project's own for them (settle_count, startup_bias, lock_flag_up, lock_flag_dn,
   lock_flag_short), and pump_gain for the PFD + pump's gain near lock.
+- `make loop` at all five corners on 58c35eb gave nothing: each run was stopped by the loop bench's
+  60-minute time-out. Cause: they ran at low priority beside the CI check, at about half a core
+  each, and the whole loop needs 25 to 32 CPU minutes a corner. Fix: none in the design; the tt run
+  on c4f2350 ran alone at normal priority (1902 s CPU). Run make loop on a quiet machine.
