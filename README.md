@@ -116,7 +116,8 @@ specification's rows and plants the faults; ngspice; and Icarus Verilog. Only th
 `make test`).
 
 Other targets: `make safety` (use case 2: the logic bench around the model, then the gate and
-divider benches on transistors, judged by signoff on those rows alone), `make plots` (the lock
+divider benches on transistors at every corner, each through `signoff sim`; it fails on any row that
+signoff prints as missed or not measured), `make plots` (the lock
 transient of the last `make loop` at tt into `doc/plots/lock_tt.png`). One bench at one corner while
 designing: `signoff sim signoff/unaring.toml BENCH --corner tt`.
 
