@@ -1,5 +1,5 @@
 * pfd: tri-state phase-frequency detector (unaring)
-* Two kit flip-flops (sky130_fd_sc_hd__dfrtp_1, D tied high) clocked by REF and FB. Their AND
+* Two kit flip-flops (sky130_fd_sc_hd__dfrtp_4, D tied high) clocked by REF and FB. Their AND
 * (r = NAND of the two Q) is delayed by a poly-resistor / gate-capacitor RC and two inverters;
 * the delayed reset both gates the outputs off and clears the flops, so the overlap pulse is set
 * by own gates and the RC, not by the flop's slow reset-to-Q (no dead zone, 150-300 ps).
