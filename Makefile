@@ -3,6 +3,7 @@
 #   make loop    the whole transistor loop from the preset with a phase error, at tt, then every corner
 #   make test    the whole sign-off (every bench at every corner), then what stays pending
 #   make safety  the logic bench around the model, then the gate and divider benches on transistors
+#   make layout  the drawn divider front (layout/*.tcl in Magic), then its sign-off (signoff/divfront.toml)
 
 PYTHON ?= python3
 CONFIG := signoff/unaring.toml
@@ -10,7 +11,22 @@ CORNERS := tt ss ff ff_hot ss_cold
 # How many corners run at once (one ngspice thread each).
 JOBS ?= 5
 
-.PHONY: setup loop test safety plots clean
+.PHONY: setup loop test safety plots clean gds layout
+
+# The drawn blocks: one Magic Tcl script each (the kit's device generators, wires drawn by hand) that
+# writes build/gds/CELL.gds. No GDS is committed; every sign-off builds them first.
+DRAWN := div2 div23_dcvsl
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+gds: $(foreach c,$(DRAWN),build/gds/$(c).gds)
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	cd build/gds && $(MAGIC) ../../layout/$*.tcl </dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "gds: $@ was not written (see build/gds/$*.log)"; exit 1; }
+
+# Use case 4: the drawn front alone, against its locked limits (DRC, LVS, extraction, the front bench).
+layout: setup gds
+	signoff run signoff/divfront.toml
+
 
 # What the project needs on a fresh machine: the Python packages its scripts import (requirements.txt);
 # signoff, ngspice and iverilog come with the machine, and their absence stops here.
@@ -32,8 +48,9 @@ loop: setup
 	  grep -E "freq_error_ppm|power_mw|duty_pct|settle" build/loop/$$corner.log || echo "   no result: see build/loop/$$corner.log"; done
 
 # The whole sign-off, then the list of what is not met or not built yet.
-test: setup
-	@signoff run $(CONFIG); status=$$?; \
+test: setup gds
+	@signoff run signoff/divfront.toml; front=$$?; \
+	signoff run $(CONFIG); status=$$?; test $$front -eq 0 || status=$$front; \
 	echo; echo "== signoff/pending: rows not met, and rows, cells and faults not built yet =="; \
 	cat signoff/pending; exit $$status
 

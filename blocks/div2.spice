@@ -44,19 +44,5 @@ XQBn  QB  Q   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 
 * ---- reset inverter (static) ----
 XRp   rstb RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3   $ static, minimum-ish
 XRn   rstb RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $
-* ---- wire loads (plan): 5 fF on every net above 100 MHz, 2 fF on the static net ----
-Cw1 m   VSS 5f
-Cw2 mb  VSS 5f
-Cw3 s   VSS 5f
-Cw4 sb  VSS 5f
-Cw5 mf  VSS 5f
-Cw6 sf  VSS 5f
-Cw7 mh  VSS 5f
-Cw8 sh  VSS 5f
-Cw9 md1 VSS 5f
-Cw10 Q  VSS 5f
-Cw11 QB VSS 5f
-Cw12 rstb VSS 2f
-Cw17 mg  VSS 5f
-Cw18 sg  VSS 5f
+* No wire loads: the block is drawn (layout/div2.tcl) and simulated from its extracted netlist.
 .ends div2

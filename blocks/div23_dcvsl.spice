@@ -84,36 +84,5 @@ XOb_p OB  O   VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.
 XOb_n OB  O   VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.1 ps=2.1   $
 XMo_p MO  msb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6     $ MO = not msb, rises on the fast fall of msb: FB to the PFD flip-flop (3 fF) and a long wire
 XMo_n MO  msb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6     $ 2:1
-* ===== wire loads (plan): 5 fF on every net above 100 MHz, 2 fF on static nets =====
-Cw1  om   VSS 5f
-Cw2  omb  VSS 5f
-Cw3  os   VSS 5f
-Cw4  osb  VSS 5f
-Cw5  mm   VSS 5f
-Cw6  mmb  VSS 5f
-Cw7  ms   VSS 5f
-Cw8  msb  VSS 5f
-Cw17 a1   VSS 5f
-Cw18 a2   VSS 5f
-Cw19 a3   VSS 5f
-Cw20 b1   VSS 5f
-Cw21 b2   VSS 5f
-Cw22 c1   VSS 5f
-Cw23 c2   VSS 5f
-Cw24 d1   VSS 5f
-Cw25 d2   VSS 5f
-Cw26 d3   VSS 5f
-Cw27 e1   VSS 5f
-Cw28 f1   VSS 5f
-Cw29 f2   VSS 5f
-Cw30 oh   VSS 5f
-Cw31 sh   VSS 5f
-Cw32 mh   VSS 5f
-Cw33 nh   VSS 5f
-Cw34 O    VSS 5f
-Cw35 OB   VSS 5f
-Cw36 MO   VSS 5f
-Cw37 mib  VSS 5f
-Cw38 pb   VSS 2f
-Cw39 rstb VSS 2f
+* No wire loads: the block is drawn (layout/div23_dcvsl.tcl) and simulated from its extracted netlist.
 .ends div23_dcvsl
