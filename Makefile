@@ -29,9 +29,9 @@ layout: setup gds
 
 
 # What the project needs on a fresh machine: the Python packages its scripts import (requirements.txt);
-# signoff, ngspice and iverilog come with the machine, and their absence stops here.
+# signoff, ngspice, iverilog and magic come with the machine, and their absence stops here.
 setup:
-	@for tool in signoff ngspice iverilog; do command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH; this project needs it"; exit 1; }; done
+	@for tool in signoff ngspice iverilog magic; do command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH; this project needs it"; exit 1; }; done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A" || { echo "setup: PDK_ROOT does not hold sky130A"; exit 1; }
 	@$(PYTHON) -c "import numpy, matplotlib, scipy, cocotb" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -70,9 +70,11 @@ safety: setup
 	@! grep -E "missed|not measured" build/safety/rows.txt || { echo "safety: the rows above were missed or not measured"; exit 1; }
 	@echo "safety: every row above is met"
 
-# The plots of the last runs: lock transient (make loop at tt), tuning curves, phase noise by source.
-plots: setup
+# The plots of the last runs: lock transient (make loop at tt), tuning curves, phase noise by source;
+# and the drawn front from its GDS (the klayout module of $PYTHON_EXE, which the machine provides).
+plots: setup gds
 	$(PYTHON) benches/plot_lock.py build/loop/tt doc/plots/lock_tt.png "unaring transistor loop from the preset, tt (make loop)"
+	$${PYTHON_EXE:?the klayout module comes with PYTHON_EXE} layout/plot.py build/gds doc/plots/layout.png
 
 clean:
 	rm -rf build

@@ -15,7 +15,8 @@ div23_dcvsl, div23_c2mos) and works in $SIGNOFF_DIR. The parent blocks/divider.s
    (lvl) whose IN is driven by a trapezoid source at the test frequency with the ring's swing and
    edges (the clamp copy's; at a test frequency between the two copies, interpolated between them).
    The restorer carries its real loads: the divider itself, plus on CK the clock gate's input (11.5
-   fF, its port comment) and ckdiv4's (4 fF, 7 fC an edge at tt in the vco bench); FB carries the phase
+   fF, its port comment, and 5 fF of its own wiring) and ckdiv4's (4 fF, 7 fC an edge at tt in the vco
+   bench, and 3 fF of wiring); FB carries the phase
    detector's and the logic's flop pins (5 fF). The divider's reset is released 3 ns in, then the
    ratio bits are walked through a sequence of codes by a behavioural sequencer that watches FB:
    change i is made in output cycle 2 + 3i, a delay theta_i after that cycle's FB rising edge, with
@@ -69,7 +70,7 @@ ROOT = Path(__file__).resolve().parent.parent
 WINDOW_FLOOR = 0.8          # the plan's VCTRL window floor (V)
 OVERSPEED = 1.1             # divider_overspeed: 10 % above the ring's ceiling
 F_RATIOS = 1.25e9           # divider_ratios: 1.25 GHz at ss
-LOAD_CK = 15.5e-15          # the gate's CK input (11.5 fF) and ckdiv4's (4 fF), beside the divider
+LOAD_CK = 23.5e-15          # the gate's CK input (11.5 fF pins, 5 fF own wiring) and ckdiv4's (4 + 3), beside the divider
 LOAD_FB = 5e-15             # two kit flop pins (PFD and logic, about 2 fF each) and wire
 RELEASE = 3e-9              # the divider's reset ends here (the restorer has settled)
 SEQ_OVER = [0, 7, 1, 6, 2, 5, 3, 4, 7, 0, 6, 1, 5, 2, 4, 3, 0]   # 16 changes, each code reached twice
@@ -94,8 +95,8 @@ def ring_deck(preamble, cases, tstop, name, start_load=None):
                   f"Vm{k} vreg{k} vr{k} 0",                  # the ring's supply current, measured
                   f"Xring{k} vr{k} ro{k} lo lo lo 0 ring",    # band 0, the fastest
                   f"Xlvl{k} ro{k} ck{k} ckb{k} vdd 0 lvl",
-                  f"Cck{k} ck{k} 0 19.7f",                    # the divider's first stage (6.9 fF) and LOAD_CK
-                  f"Cckb{k} ckb{k} 0 6.9f"]                   # the divider's first stage
+                  f"Cck{k} ck{k} 0 33.1f",                    # the drawn divide-by-2 (6.9 fF pins, 2.7 wiring) and LOAD_CK
+                  f"Cckb{k} ckb{k} 0 9.8f"]                   # the drawn divide-by-2 (6.9 fF pins, 2.9 wiring)
         if start_load is not None:
             lines.append(f"Ist{k} vreg{k} 0 pwl(0 {start_load[k]:.5g} 0.2n {start_load[k]:.5g} 1.2n 0)")
     probes = " ".join(f"v(ro{k}) v(ck{k}) v(vreg{k}) i(vm{k})" for k in range(len(cases)))

@@ -67,8 +67,8 @@ TARGETS = (0.8e9, 0.9e9, 1.0e9)
 # tt (1.8 V, 30 ps edges, scratch deck) gave 12.3 fC on div2's CK, 12.4 fC on its CKB and 20.7 fC
 # on the gate's CK: 6.9 fF, 6.9 fF and 11.5 fF. ckdiv4 is the real block on every copy, with 10 fF
 # of the logic's clock tree on its output.
-LOAD_CK = 18.4e-15             # div2 (6.9 fF) + gate (11.5 fF)
-LOAD_CKB = 6.9e-15             # div2
+LOAD_CK = 26.1e-15             # div2 (6.9 fF pins + 2.7 drawn wiring) + gate (11.5 fF pins + 5 wiring)
+LOAD_CKB = 9.8e-15             # div2 (6.9 fF pins + 2.9 drawn wiring)
 T_SETTLE = 16e-9               # ring start-up and the regulator's settling from a loaded start (within
                                # 0.5 mV by 8 ns at tt, 0.8 V, scratch run)
 T_COUNT = 20e-9                # counted span: 8 cycles at 0.4 GHz to 24 or more (COUNT_CYCLES); crossings interpolated, so

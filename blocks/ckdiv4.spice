@@ -41,6 +41,8 @@ XNB1 ob q2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ; half its PMOS: a mid-
 XPB2 OUT ob VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15  ; drives about 10 fF of clock tree
 XNB2 OUT ob VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15  ; half its PMOS
 * ---- wire loads (5 fF on the nets above 100 MHz)
+* CK's own wiring across the cell, which the plan's rule left out (doc/wire_loads.md): CK reaches the clocked gates of two TSPC stages in a small cell; the drawn divide-by-2 carries 2.7 fF on CK to three footers
+Cwck CK VSS 3f
 Cw1 q1 VSS 5f
 Cw2 a1 VSS 5f
 Cw3 b1 VSS 5f

@@ -96,21 +96,26 @@ XR9  r5  xr  VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.8
 XR10 MO  RST r5  VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.8 ps=3.8   $
 XR11 MO  xr  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6   $
 XR12 MO  RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ reset forces MO = 0
-* ===== wire loads (plan): 5 fF on every net above 100 MHz =====
-Cw1  dn  VSS 5f
+* ===== wire loads: the plan's rule (5 fF on every net above 100 MHz), raised where the drawn front's
+* extraction (doc/wire_loads.md) showed it low: the latch, gate-output and output nodes to 7 fF (the drawn DCVSL
+* cells' latch nodes carry 5.0 to 9.7 fF, 6.5 on average), and the clock pins' own wiring across the
+* cell, which had none, to 12 fF (the drawn first 2/3 cell's CK and CKB carry 13.0 and 10.9 fF) =====
+Cwck  CK  VSS 12f
+Cwckb CKB VSS 12f
+Cw1  dn  VSS 7f
 Cw2  an1 VSS 5f
 Cw3  an2 VSS 5f
-Cw4  xo  VSS 5f
-Cw5  qo  VSS 5f
-Cw6  xs  VSS 5f
-Cw7  O   VSS 5f
-Cw8  xm  VSS 5f
-Cw9  qm  VSS 5f
-Cw10 xn  VSS 5f
-Cw11 mq  VSS 5f
-Cw12 xr  VSS 5f
-Cw13 OB  VSS 5f
-Cw14 MO  VSS 5f
+Cw4  xo  VSS 7f
+Cw5  qo  VSS 7f
+Cw6  xs  VSS 7f
+Cw7  O   VSS 7f
+Cw8  xm  VSS 7f
+Cw9  qm  VSS 7f
+Cw10 xn  VSS 7f
+Cw11 mq  VSS 7f
+Cw12 xr  VSS 7f
+Cw13 OB  VSS 7f
+Cw14 MO  VSS 7f
 Cw15 b1  VSS 5f
 Cw16 b2  VSS 5f
 Cw17 b3  VSS 5f

@@ -46,7 +46,7 @@ XSp2 osb os  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 p
 XSr1 os  RST VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=3.0 ps=3.0       $ asynchronous reset of O
 * ===== end-of-cycle flip-flop (MO) =====
 * master mm/mmb, transparent while CK is low: set (mmb low) when os and MI and rstb
-XD1  mmb os  d1  VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6  $ 4-stack; MO has a whole CK period of slack, 1.5 each
+XD1  mmb os  d1  VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6  $ 4-stack, 1.5 each: extracted, this flip-flop fails first (front bench, 1.13 GHz at ss against 0.625); 2.0 here and 1.0 loads held it to 1.32 GHz (scratch run at ss)
 XD2  d1  MI  d2  VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6  $
 XD3  d2  rstb d3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6  $ reset cut
 XD4  d3  CKB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6  $ footer
@@ -56,7 +56,7 @@ XE3  e1  CKB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd
 XMh1 mmb mm  mh  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ hold pair
 XMh2 mm  mmb mh  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ hold pair
 XMhe mh  CK  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ hold footer
-XMp1 mm  mmb VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=2.0 ps=2.0         $ cross-coupled load, lighter (slack)
+XMp1 mm  mmb VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=2.0 ps=2.0         $ cross-coupled load, lighter than the O flip-flop's (1.0)
 XMp2 mmb mm  VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=2.0 ps=2.0         $
 XMr1 mm  RST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6         $ reset
 * slave ms/msb, transparent while CK is high
