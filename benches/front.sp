@@ -21,7 +21,7 @@ front bench: the drawn divider front, each cell alone, driven with real edges up
 .option method=trap
 Vdd vdd 0 {vdd}
 * the next cell's own clock wiring, as blocks/div23_c2mos.spice carries it (Cwck, Cwckb)
-.param c2mos_ck_wire=12f
+.param c2mos_ck_wire=13f
 
 * ---- chirp 1 (div2): f(t) = f0 exp(t/tau), ph(t) = f0 tau (exp(t/tau) - 1); 40 ps edges ----
 Vf0a f0a 0 dc 0

@@ -6,7 +6,9 @@ bandwidth, 1.8 V ± 5 %, −40 to 125 °C. Its divider ports a published 28 nm F
 programmable divider to bulk SKY130: a DCVSL divide-by-2, then three resettable 2/3 cells, the first
 DCVSL and the others C2MOS (N = 2·(8 + n), 16 to 30). Every analog block is a hand-written SPICE
 subcircuit of the kit's devices (`blocks/`); the controller is synthesisable SystemVerilog
-(`logic/rtl/`); the loop model is NumPy and SciPy (`model/`). The divider front is not drawn yet.
+(`logic/rtl/`); the loop model is NumPy and SciPy (`model/`). The divider's front, the DCVSL
+divide-by-2 and the first 2/3 cell, is drawn in Magic from the kit's device generators (`layout/`,
+one short Tcl script a cell) and every bench that holds it simulates it extracted.
 
 ```
  REF 50 MHz ─┬─► PFD ─UP/DN─► CP (replica, limiter, 3-bit IC) ──► VCTRL ─┬─► REG (5T OTA + PMOS pass, clamp) ──► VREG ──► RING (3 inverters, 8 bands)
@@ -104,21 +106,25 @@ settles to −25 ps of phase, the pump's static offset, see signoff/pending).
 
 ```
 make loop    # the whole transistor loop from the preset with a phase error: tt, then every corner
-make test    # the whole sign-off (every bench at every corner, the planted faults), then signoff/pending
+make test    # the drawn front's GDS, both sign-offs (every bench at every corner, the planted faults), then signoff/pending
 ```
 
 Both set up what they need on a fresh machine first (`make setup`: the Python packages of
 requirements.txt, numpy, matplotlib, scipy and cocotb). They need tools that come with the machine:
 **signoff**, the project's sign-off command, which runs every bench at every corner, judges the
-specification's rows and plants the faults; ngspice; and Icarus Verilog. Only the last line
+specification's rows and plants the faults; ngspice; Icarus Verilog; and Magic (the layouts; signoff
+runs Magic, KLayout and Netgen for DRC, LVS and extraction). Only the last line
 `SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means every failure is listed in
-`signoff/pending`, which `make test` prints; `SIGNOFF FAIL` or `ERROR` fails CI (`.ci/run` runs
-`make test`).
+`signoff/pending`, which `make test` prints; `SIGNOFF FAIL` or `ERROR` of either configuration fails
+CI (`.ci/run` runs `make test`).
 
-Other targets: `make safety` (use case 2: the logic bench around the model, then the gate and
+Other targets: `make layout` (use case 4: the drawn front built from `layout/*.tcl`, then
+`signoff run signoff/divfront.toml`: the kit's DRC in Magic and KLayout, LVS in Netgen, extraction,
+the front bench at every corner and the planted layout fault), `make safety` (use case 2: the logic bench around the model, then the gate and
 divider benches on transistors at every corner, each through `signoff sim`; it fails on any row that
 signoff prints as missed or not measured), `make plots` (the lock
-transient of the last `make loop` at tt into `doc/plots/lock_tt.png`). One bench at one corner while
+transient of the last `make loop` at tt into `doc/plots/lock_tt.png`, and the layout plot
+`doc/plots/layout.png` from the GDS). One bench at one corner while
 designing: `signoff sim signoff/unaring.toml BENCH --corner tt`.
 
 ## Where things are
@@ -129,6 +135,7 @@ designing: `signoff sim signoff/unaring.toml BENCH --corner tt`.
 | `benches/` | the block benches: `vco.py`, `divider.py`, `gate.py`, `pump.py`, `startup.py`, `pwflag.sp`; `loop.py` (the whole loop, `make loop`); `ideal.spice` (behavioural stand-ins); plot scripts |
 | `model/` | the loop model: `bench.py` (the model and loop benches), `linear.py` (H(s), crossover, step response), `noise.py` (noise by source), `blocks.py` (the block measurements at the corner), `event.py` (the time-domain event model around the RTL), `rules.py` (the controller's arithmetic, which writes `logic/rtl/ctrl_pkg.sv`), `loopbench.py` |
 | `logic/` | `rtl/` the controller; `bench.py`, `cases.py`, `test_ctrl.py` the logic bench (Icarus through cocotb, around the event model) |
+| `layout/` | the drawn front: `div2.tcl`, `div23_dcvsl.tcl` (Magic, the kit's device generators, wires drawn by hand; `make gds` writes build/gds), `plot.py` (the layout plot), `wirecap.py` (extracted wiring per net against the old wire loads, doc/wire_loads.md) |
 | `tests/faults/` | the planted faults: each a patch that signoff applies to a copy of the project |
-| `signoff/` | the configuration (`unaring.toml`), the locked limits (`unaring.limits.toml`, `divfront.limits.toml`) and `pending` |
-| `doc/` | the review table (`design_review.rst`), design failures met (`failures.md`), plots |
+| `signoff/` | the configurations (`unaring.toml`, the PLL; `divfront.toml`, the drawn front alone), the locked limits (`unaring.limits.toml`, `divfront.limits.toml`) and `pending` |
+| `doc/` | the review table (`design_review.rst`), design failures met (`failures.md`), the wire loads against the extraction (`wire_loads.md`), plots |

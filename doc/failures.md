@@ -207,3 +207,36 @@ A few lines each: symptom, cause, fix. The block and the run where it was met co
   60-minute time-out. Cause: they ran at low priority beside the CI check, at about half a core
   each, and the whole loop needs 25 to 32 CPU minutes a corner. Fix: none in the design; the tt run
   on c4f2350 ran alone at normal priority (1902 s CPU). Run make loop on a quiet machine.
+
+## Third issue: the drawn divider front (layout/div2.tcl, layout/div23_dcvsl.tcl)
+- div2, n-well rules nwell.2a and hvi.5 under the p row's gate contacts (Magic DRC). Cause: each pfet
+  generator draws its own well, which reached below the drawn well and left narrow notches. Fix: the
+  drawn well starts 0.675 um below the p diffusions.
+- div2, met1.2 between the RST via and XRp's gate contact (0.145 um). Fix: the RST track moved.
+- div2 at 2.20 GHz at ss (front bench) with the first track order s, m, mb, sb. Cause: m and mb side by
+  side coupled 1.93 fF, which a complement's swing counts twice. Fix: the static RST track between
+  m and mb and minimum-width tracks (0.95 fF): 2.36 GHz at ss.
+- div23_dcvsl lost MO at 0.85 GHz at ss (front bench), under the 0.9 GHz target. Cause: every pfet in
+  one top row gave the MO latch 12.4 fF on mm and 13 fF on osb (18 um tracks and 8 um metal3
+  risers). Fix: two tiers, each flip-flop with its own pfets and channel, 0.14 um tracks: 1.13 GHz.
+- div23_dcvsl, nwell.1, nwell.2a and diff/tap.10. Cause: the n-tap drawn wider than its well. Fix:
+  the tap 0.3 um inside the well.
+- div23_dcvsl, met1.5 and met1.2/met2.2 after the risers and tracks were thinned to 0.14 um. Cause: the
+  contact overlap had come from the wide riser; thin stretches between close pads left notches. Fix:
+  full overlap at each contact, short pieces drawn full width; met2.2 between two via pads on the
+  RST track (0.135 um): the RST and CKB metal3 risers moved.
+- Extracted, div23_dcvsl fails in its MO flip-flop first (MO missing, or a swallow cycle counting 4),
+  at 1.13 GHz at ss; the schematic comment had said that flip-flop had a whole period of slack.
+  Not changed (the rows need 0.625 GHz, the target 0.9): a scratch run at ss with XD1 to XD4 at 2.0 um
+  and XMp1/XMp2 at 1.0 um held MO to 1.32 GHz, the O flip-flop then failing near 1.39 GHz.
+- The front bench's first load for div23_dcvsl was the next cell itself (a div23_c2mos, not drawn):
+  signoff then judged both rows "met on the schematic" and failed them, since a deck that holds a
+  schematic cell is no extracted figure. Fix: the next cell's clock pins as the same gates with their
+  channels on the rails, and its clock wiring as a capacitor (benches/front.sp).
+- div23_dcvsl's latch pairs were mirrored but unequal: om's track 9 um against omb's 13, mm's 9 against
+  mmb's 13, and the heavier node of each pair was the longer track. Cause: tracks ended where each
+  node's last device sat. Fix: each channel's tracks mirrored about its middle, both tracks of a pair
+  over one span, risers between the tiers of equal length; the heavier node is now the one the
+  schematic hangs more on (front bench at ss unchanged, 1.127 GHz).
+- Then met2.2 (Magic) and m2.2 (KLayout) near (15.0, 17.35) um. Cause: osb's new metal3 riser pad and
+  XSp1's gate pad, of different heights, left a 0.095 um notch. Fix: metal2 fill between them.
