@@ -4,7 +4,7 @@ it in its own folder and returns what it measured. Nothing here is a hand figure
 model uses comes out of these simulations.
 
     band_deck / bands         regulator + ring + restorer per band, VCTRL stepped across the window
-    dc_deck / dc_results      Icp of every code (bias + pump), the leakage of the whole VCTRL node with
+    dc_decks / dc_results     Icp of every code (bias + pump), the leakage of the whole VCTRL node with
                               EN low (pump, regulator input and its preset switch, filter), the preset levels
     ac_deck / ac_results      the filter's impedance (R, C1, C2 fitted) and the regulator's VCTRL -> VREG
                               response at each lock point (its pole)
@@ -155,57 +155,63 @@ def bands(folder, bands_run, vdd):
 
 # ----------------------------------------------------------------------------------- DC: pump, leakage
 
-def dc_deck(env, vdd):
-    """One DC sweep of VCTRL across the window, nested in a sweep of the pump's code k = 0..7 (its bits
-    decoded from one swept source). Copies: bias + pump with UP held (source) and with DN held (sink),
-    EN = 1, LIM = 0; the whole VCTRL node with EN low (pump with DN held as after a lost REF, LIM = 1;
-    regulator with PRE = 0; filter) on its own bias; and the preset levels (bias with PHI = 0 and 1,
-    regulator with PRE = 1 driving the filter). Few copies: the bias blocks' start-up makes a large
-    operating point slow to converge."""
+def dc_decks(env, vdd):
+    """Two DC decks. "dc": a sweep of VCTRL across the window nested in a sweep of the pump's code k =
+    0..7 (its bits decoded from one swept source), with bias + pump copies holding UP (source) and DN
+    (sink), EN = 1, LIM = 0. "dc_node": VCTRL alone across the window, with the whole VCTRL node with
+    EN low (pump with DN held as after a lost REF, LIM = 1; regulator with PRE = 0; filter) on its own
+    bias, and the preset levels (bias with PHI = 0 and 1, regulator with PRE = 1 driving the filter),
+    which depend on no code. Every point of these circuits needs ngspice's gmin stepping (even a copy
+    that the swept source does not touch), so each copy is swept only over what moves it."""
     lo, hi = window(vdd)
-    lines = [preamble(env, "model bench: pump currents, leakage, preset levels"), f"Vdd vdd 0 {vdd}",
-             f"Vsw vsw 0 {lo}", "Vcode code 0 0", "Vlo lo 0 0", "Vhi hi 0 {vdd}",
-             *(f"Bic{bit} ic{bit} 0 v = {vdd} * (floor(v(code) / {2 ** bit} + 0.01) - 2 * floor(v(code) / {2 ** (bit + 1)} + 0.01))"
-               for bit in range(3))]
+    head = [f"Vdd vdd 0 {vdd}", f"Vsw vsw 0 {lo}", "Vlo lo 0 0", "Vhi hi 0 {vdd}"]
+    tail = lambda vectors, sweep, raw: [
+        ".option gmin=1e-15",          # the default 1e-12 S across every junction reads as pA of leakage
+        f".save {' '.join(vectors)}", ".control", "set filetype=binary", sweep,
+        f"write {raw} {' '.join(vectors)}", ".endc", ".end"]
+    pump = [preamble(env, "model bench: pump currents at every code"), *head, "Vcode code 0 0",
+            *(f"Bic{bit} ic{bit} 0 v = {vdd} * (floor(v(code) / {2 ** bit} + 0.01) - 2 * floor(v(code) / {2 ** (bit + 1)} + 0.01))"
+              for bit in range(3))]
     for side, (up, dn) in (("u", (1, 0)), ("d", (0, 1))):
-        lines += [f"Xb{side} vdd 0 ibcp{side} ibr{side} vpre{side} lo bias", f"Vibr{side} vdd ibr{side} 0",
-                  f"Xcp{side} {'hi' if up else 'lo'} {'lo' if up else 'hi'} {'hi' if dn else 'lo'} {'lo' if dn else 'hi'} "
-                  f"hi lo ic0 ic1 ic2 ibcp{side} vc{side} vdd 0 cp",
-                  f"Vm{side} vsw vc{side} 0"]
-    # the whole VCTRL node with EN low
-    lines += ["Xbl vdd 0 ibcpl ibrl vprel lo bias",
-              "Xcpl lo hi hi lo lo hi ic0 ic1 ic2 ibcpl vcl vdd 0 cp",
-              "Xregl vcl vregl lo vprel ibrl vdd 0 reg", "Iregl vregl 0 0.5m",
-              "Xlpfl vcl 0 lpf", "Vml vsw vcl 0"]
+        pump += [f"Xb{side} vdd 0 ibcp{side} ibr{side} vpre{side} lo bias", f"Vibr{side} vdd ibr{side} 0",
+                 f"Xcp{side} {'hi' if up else 'lo'} {'lo' if up else 'hi'} {'hi' if dn else 'lo'} {'lo' if dn else 'hi'} "
+                 f"hi lo ic0 ic1 ic2 ibcp{side} vc{side} vdd 0 cp",
+                 f"Vm{side} vsw vc{side} 0"]
+    pump += tail(["i(vmu)", "i(vmd)"], f"dc vsw {lo:.4f} {hi + 1e-4:.4f} 0.05 vcode 0 7 1", "dc.raw")
+    # the whole VCTRL node with EN low (its code bits at 0)
+    node = [preamble(env, "model bench: leakage of the VCTRL node, preset levels"), *head,
+            "Xbl vdd 0 ibcpl ibrl vprel lo bias",
+            "Xcpl lo hi hi lo lo hi lo lo lo ibcpl vcl vdd 0 cp",
+            "Xregl vcl vregl lo vprel ibrl vdd 0 reg", "Iregl vregl 0 0.5m",
+            "Xlpfl vcl 0 lpf", "Vml vsw vcl 0"]
     # the preset: bias at PHI = 0 and 1, regulator with PRE = 1 driving the filter
     for phi in (0, 1):
-        lines += [f"Xbp{phi} vdd 0 ibcpp{phi} ibrp{phi} vprep{phi} {'hi' if phi else 'lo'} bias",
-                  f"Vibcpp{phi} vdd ibcpp{phi} 0",
-                  f"Xregp{phi} vcp{phi} vregp{phi} hi vprep{phi} ibrp{phi} vdd 0 reg", f"Iregp{phi} vregp{phi} 0 0.5m",
-                  f"Xlpfp{phi} vcp{phi} 0 lpf"]
-    vectors = ["i(vmu)", "i(vmd)", "i(vml)", "v(vcp0)", "v(vcp1)", "v(vprep0)", "v(vprep1)"]
-    lines += [".option gmin=1e-15",          # the default 1e-12 S across every junction reads as pA of leakage
-              f".save {' '.join(vectors)}", ".control", "set filetype=binary",
-              f"dc vsw {lo:.4f} {hi + 1e-4:.4f} 0.05 vcode 0 7 1", f"write dc.raw {' '.join(vectors)}", ".endc", ".end"]
-    return "\n".join(lines)
+        node += [f"Xbp{phi} vdd 0 ibcpp{phi} ibrp{phi} vprep{phi} {'hi' if phi else 'lo'} bias",
+                 f"Vibcpp{phi} vdd ibcpp{phi} 0",
+                 f"Xregp{phi} vcp{phi} vregp{phi} hi vprep{phi} ibrp{phi} vdd 0 reg", f"Iregp{phi} vregp{phi} 0 0.5m",
+                 f"Xlpfp{phi} vcp{phi} 0 lpf"]
+    node += tail(["i(vml)", "v(vcp0)", "v(vcp1)", "v(vprep0)", "v(vprep1)"],
+                 f"dc vsw {lo:.4f} {hi + 1e-4:.4f} 0.05", "dc_node.raw")
+    return [("\n".join(pump), "dc"), ("\n".join(node), "dc_node")]
 
 
-def dc_results(folder, vdd):
+def dc_results(pump_folder, node_folder, vdd):
     """dict(v = VCTRL points, icp_up[k], icp_dn[k] (A, > 0), leak_a (A onto VCTRL, signed), vpre = (PHI 0, 1)
     as the preset drives VCTRL, vpre_bias = the bias's VPRE levels)."""
-    wave = raw.read(Path(folder) / "dc.raw")
+    wave = raw.read(Path(pump_folder) / "dc.raw")
+    node = raw.read(Path(node_folder) / "dc_node.raw")
     lo, hi = window(vdd)
     v = np.arange(lo, hi + 1e-4, 0.05)
     count = v.size
-    if wave["i(vmu)"].size != 8 * count:
-        raise SimulationError(f"dc: {wave['i(vmu)'].size} points, {8 * count} expected")
+    if wave["i(vmu)"].size != 8 * count or node["i(vml)"].size != count:
+        raise SimulationError(f"dc: {wave['i(vmu)'].size} and {node['i(vml)'].size} points, {8 * count} and {count} expected")
     shape = lambda x: np.real(x).reshape(8, count)
     up = -shape(wave["i(vmu)"])            # UP sources current into VCTRL: out of the meter
     dn = shape(wave["i(vmd)"])             # DN sinks it
-    leak = -shape(wave["i(vml)"])[0]       # current the node's devices put onto VCTRL (code 0)
+    leak = -np.real(node["i(vml)"])        # current the node's devices put onto VCTRL
     return dict(v=v, icp_up=up, icp_dn=dn, leak_a=leak,
-                vpre=(float(wave["v(vcp0)"][0]), float(wave["v(vcp1)"][0])),
-                vpre_bias=(float(wave["v(vprep0)"][0]), float(wave["v(vprep1)"][0])))
+                vpre=(float(np.real(node["v(vcp0)"][0])), float(np.real(node["v(vcp1)"][0]))),
+                vpre_bias=(float(np.real(node["v(vprep0)"][0])), float(np.real(node["v(vprep1)"][0]))))
 
 
 # ------------------------------------------------------------------------------ AC: filter, regulator

@@ -106,13 +106,13 @@ def run(env, folder, vdd, corner, start):
     # ---- 1. blocks, first round: bands (two decks), DC, PFD
     folders = blocks.run_all([(blocks.band_deck(env, range(4), vdd), "bands_a"),
                               (blocks.band_deck(env, range(4, 8), vdd), "bands_b"),
-                              (blocks.dc_deck(env, vdd), "dc"),
+                              *blocks.dc_decks(env, vdd),
                               (blocks.pfd_deck(env, vdd), "pfd"),
                               (blocks.divider_deck(env, vdd), "divider")], folder)
     curves = {**blocks.bands(folders[0], range(4), vdd), **blocks.bands(folders[1], range(4, 8), vdd)}
-    dc = blocks.dc_results(folders[2], vdd)
-    t_on, limit = blocks.pfd_results(folders[3], vdd)
-    latency = blocks.divider_latency(folders[4], vdd)
+    dc = blocks.dc_results(folders[2], folders[3], vdd)
+    t_on, limit = blocks.pfd_results(folders[4], vdd)
+    latency = blocks.divider_latency(folders[5], vdd)
     lo, hi = blocks.window(vdd)
     print(f"window_lo_v = {lo:.3f}")
     print(f"window_hi_v = {hi:.3f}")
