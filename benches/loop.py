@@ -367,7 +367,8 @@ def subckt_nets(netlist, name):
 def whole_deck(corner, fig, tstop, edges, vctrl0, preset, title, vreg0=None, lim=0, raw="loop.raw"):
     """The whole loop on transistors: N = 20, the chosen band and IC code, 100 fF on CLK_OUT, the gate
     open once the divider runs, the limiter armed when lim (Locked). With preset, PRE = 1 and the pump
-    off until PRESET_TIME (VCTRL = VPRE). The filter starts at vctrl0 on every node, VREG at vreg0."""
+    off until PRESET_TIME (VCTRL = VPRE); without, the pump off until 0.8 ns after REF's first edge.
+    The filter starts at vctrl0 on every node, VREG at vreg0."""
     vdd = corner.vdd
     start = PRESET_TIME if preset else 0.0
     release = start + RELEASE
@@ -382,7 +383,12 @@ def whole_deck(corner, fig, tstop, edges, vctrl0, preset, title, vreg0=None, lim
              # the operating point failed and ngspice's fallback dropped the .ic), before any REF edge
              (f"Vlim lim 0 pwl(0 0 5n 0 5.05n {{vdd}})" if lim else "Vlim lim 0 0"),
              (f"Vpre pre 0 pwl(0 {{vdd}} {start - 50e-12:.5g} {{vdd}} {start:.5g} 0)" if preset else "Vpre pre 0 0"),
-             (f"Vcpen cp_en 0 pwl(0 0 {start - 50e-12:.5g} 0 {start:.5g} {{vdd}})" if preset else "Vcpen cp_en 0 {vdd}"),
+             # the pump off until the PFD is in a known state: with the preset, until its end; started
+             # in lock, until 0.8 ns after REF's first edge, by when REF has reset a flip-flop that the
+             # operating point left set (at ff_hot in the CI check of f86b4b3, DN held from t = 0 to
+             # REF's first edge pulled VCTRL 16 mV down and the pair began a cycle slip)
+             f"Vcpen cp_en 0 pwl(0 0 {(start if preset else edges[0] + 0.8e-9) - 50e-12:.5g} 0 "
+             f"{start if preset else edges[0] + 0.8e-9:.5g} {{vdd}})",
              "Xpll ref clk_out b0 b1 b2 n0 n1 n2 ic0 ic1 ic2 div_rst pre phi cp_en lim gate_en gate_rst closed fb up dn ck4"
              " upl dnl vctrl vreg vdd 0 unaring_pll",
              "Cload clk_out 0 100f",                       # the ADC's clock input

@@ -6,9 +6,9 @@
 *       decks), and their wiring inside the cells: 2.7 fF (div2, drawn), 5 and 3 fF (gate, ckdiv4).
 * CKB   1.8 V clock, complement of CK (crossings within about 10 ps of CK's); drives div2's CKB, 6.9 fF
 *       of pins and 2.9 fF of its drawn wiring.
-* Duty at CK with those loads, ring + lvl (vco bench, every band and VCTRL point, five corners): 48.5 %
-* (ss) to 53.2 % (ss_cold at 0.18 GHz); 49.0 to 51.8 % in the case nearest 1 GHz at each corner. It
-* toggles at the window's floor (0.8 V) in every band at every corner.
+* Duty at CK with those loads, ring + lvl (vco bench, every band and VCTRL point, five corners, CI
+* check of f86b4b3): 48.6 % (ss) to 53.1 % (ss_cold); 49.1 to 51.7 % in the case nearest 1 GHz at
+* each corner. It toggles at the window's floor (0.8 V) in every band at every corner.
 * VDD   1.8 V supply (0.37 mA at tt with 25 fF on each output). VSS ground.
 * Chain: MIM coupling capacitor -> self-biased inverter (a linear feedback resistor holds its
 * input at its own trip point, so any swing toggles it and the duty is kept) -> two restoring

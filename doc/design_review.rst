@@ -94,7 +94,7 @@ says "pending" names the row of ``signoff/pending`` that holds it.
      - medium
      - Target 1.8 GHz at ss on the schematic with wire loads; the drawn front must meet the rows
        extracted.
-     - Divider bench (schematic); the drawn front's configuration (next issue). Status: schematic met: the divider bench's chirp at ss counts every ratio to 1.87 GHz (2.08 GHz for the best ratio) against the 1.8 GHz target; the extracted front is the next issue (divfront in signoff/pending).
+     - Divider bench (schematic); the drawn front's configuration (next issue). Status: fixed. The front is drawn and every bench that holds it simulates it extracted: divider_ratios 8 of 8 at 1.25 GHz at ss, overspeed and change rows met at every corner; signoff/divfront.toml signs off (SIGNOFF PASS, CI check of f86b4b3): div2 2.38 GHz and div23_dcvsl 1.13 GHz at ss against 1.25 and 0.625 (targets 1.8 and 0.9); the whole divider's chirp at ss reaches 1.86 GHz extracted (2.08 on the schematic with wire loads).
    * - case 1
      - A binary band search can end on a band that misses the target when bands overlap.
      - medium

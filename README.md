@@ -25,10 +25,12 @@ one short Tcl script a cell) and every bench that holds it simulates it extracte
 
 ## Results
 
-Every row of the specification at every corner, from the CI check of commit c4f2350 (`.ci/run` =
-`make test` = `signoff run signoff/unaring.toml`, on a clean clone, HOME empty; each figure is the
-named bench's at that corner). Source: **T** transistors (schematic with wire loads; no block is drawn
-or extracted yet), **M** the loop model fed by that corner's block measurements, **L** the RTL in Icarus
+Every row of the specification at every corner, from the CI check of commit f86b4b3 (`.ci/run` =
+`make test`, on a clean clone, HOME empty; each figure is the named bench's at that corner), except
+the loop bench's rows, which come from `signoff sim signoff/unaring.toml loop --corner C` at every
+corner on the next commit (the pump held off until REF's first edge in the pair: the CI check had a
+cycle slip at ff_hot, doc/failures.md). Source: **T** transistors (schematic with wire loads; **X**:
+with the drawn front, div2 and div23_dcvsl, extracted: the divider, loop and model benches), **M** the loop model fed by that corner's block measurements, **L** the RTL in Icarus
 around the event model. Corners: tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, high R and C), ff (1.89 V,
 −40 °C, low R and C), ff_hot (1.89 V, 125 °C), ss_cold (1.71 V, −40 °C, high R and C).
 
@@ -37,21 +39,21 @@ around the event model. Corners: tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, high 
 | band_cover (vco.cover_margin_pct) | ≥ 0 % | T | 47.96 | 40.46 | 25.63 | 29.52 | 43.57 |
 | band_overlap (vco.overlap_min_pct) | ≥ 20 % | T | 85.51 | 81.37 | 88.19 | 87.20 | 83.81 |
 | band_top (vco.top_ghz) | ≥ 1.05 GHz | T | 1.858 | 1.270 | 2.685 | 2.010 | 1.458 |
-| divider_ratios (divider.ratios_ok, 1.25 GHz) | 8 of 8 | T | — | 8 | — | — | — |
-| divider_overspeed (divider.overspeed_ok) | 8 of 8 | T | 8 | 8 | 8 | 8 | 8 |
-| divider_change (divider.bad_cycles) | ≤ 0 | T | 0 | 0 | 0 | 0 | 0 |
-| pulse_width (gate.min_pulse_ps) | ≥ 400 ps | T | 456.8 | 460.3 | 445.6 | 462.4 | 445.9 |
+| divider_ratios (divider.ratios_ok, 1.25 GHz) | 8 of 8 | X | — | 8 | — | — | — |
+| divider_overspeed (divider.overspeed_ok) | 8 of 8 | X | 8 | 8 | 8 | 8 | 8 |
+| divider_change (divider.bad_cycles) | ≤ 0 | X | 0 | 0 | 0 | 0 | 0 |
+| pulse_width (gate.min_pulse_ps) | ≥ 400 ps | T | 458.0 | 461.1 | 448.0 | 462.3 | 453.4 |
 | lock_time (model.lock_us) | ≤ 30 µs | M+L | 16.60 | 17.22 | 15.58 | 16.22 | 16.90 |
 | hold_drift (model.drift_pct) | ≤ 2 % | M+L | 1.26 | 1.74 | 0.98 | 1.15 | 1.64 |
 | jitter (model.jitter_ps, estimate) | ≤ 12 ps (stretch 9) | M | 4.33 | 5.05 | 3.45 | 3.63 | 5.41 |
 | ref_spur (pump.spur_dbc) | ≤ −35 dBc | T | −53.0 | −53.0 | −54.1 | −65.9 | −44.8 |
-| loop_lock_typical, loop_lock (loop.freq_error_ppm, settling run) | ≤ 100 ppm | T+M | 0.17 | 11.77 | 1.08 | 0.14 | 34.82 |
-| loop_count (loop.count_errors, transistor pair) | ≤ 0 | T | 0 | 0 | 0 | 0 | 0 |
-| loop_correction (loop.correction_ok) | ≥ 1 | T | 1 | 1 | 1 | 1 | 1 |
-| model_match (loop.model_error_pct) | ≤ 20 % | T vs M | 2.35 | 2.88 | 4.23 | 1.71 | 3.54 |
+| loop_lock_typical, loop_lock (loop.freq_error_ppm, settling run) | ≤ 100 ppm | X+M | 0.311 | 10.38 | 0.623 | 0.115 | 34.34 |
+| loop_count (loop.count_errors, transistor pair) | ≤ 0 | X | 0 | 0 | 0 | 0 | 0 |
+| loop_correction (loop.correction_ok) | ≥ 1 | X | 1 | 1 | 1 | 1 | 1 |
+| model_match (loop.model_error_pct) | ≤ 20 % | X vs M | 1.76 | 2.81 | 3.63 | 1.76 | 4.80 |
 | loop_bandwidth (model.fc_error_pct) | ≤ 30 % | M | 0.85 | 13.29 | 13.11 | 15.61 | 14.03 |
 | loop_margin (model.phase_margin_deg) | ≥ 50° | M | 58.2 | 56.8 | 56.2 | 56.3 | 58.1 |
-| power (loop.power_mw, transistor pair) | ≤ 16 mW | T | 5.75 | — | — | — | — |
+| power (loop.power_mw, transistor pair) | ≤ 16 mW | X | 5.90 | — | — | — | — |
 | refloss_flag (logic.refloss_periods) | ≤ 4 | L | 3.78 (one run) | | | | |
 | logic_failures (logic.failures, 60 cases) | ≤ 0 | L | 0 (one run) | | | | |
 | flow_setup, flow_hold, flow_drc, logic_area | ≥ 0 ns, ≤ 0 | — | not built (signoff/pending) | | | | |
@@ -60,6 +62,26 @@ around the event model. Corners: tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, high 
 | lock_flag_up / _dn (pwflag delay), project rows | 0.6 to 1.5 ns | T | 1.025 | 1.242 | 0.844 | 0.867 | 1.123 |
 | lock_flag_short (pwflag.short_peak_v), project row | ≤ 0.5 V | T | 0.007 | 0.009 | 0.006 | 0.009 | 0.005 |
 | pump_gain (pump.gain_ratio_50ps), project row | 0.8 to 1.2 | T | 1.080 | 1.150 | 1.063 | 1.179 | 1.065 |
+
+The drawn front alone (`signoff run signoff/divfront.toml`, same CI check): **SIGNOFF PASS**; DRC clean
+in Magic and KLayout, LVS 27 and 60 devices, extracted wiring 40.5 and 110.5 fF, area 229.4 and
+527.0 µm²; the planted layout fault (a via left out of div2) caught by LVS. The front bench (each cell
+alone, driven through kit inverters from a chirp, loaded by its next cell), input GHz, extracted, and
+the same bench on the schematics with the old 5 fF wire loads (c4f2350's, `--schematic`, outside CI):
+
+| figure | limit (target) | tt | ss | ff | ff_hot | ss_cold |
+|---|---|---|---|---|---|---|
+| div2_speed (front.div2_fmax_ghz), extracted | ≥ 1.25 (1.8) | 3.137 | 2.381 | 4.059 | 4.177 | 2.417 |
+| div2, schematic with wire loads | | 3.497 | 2.660 | 4.542 | 4.739 | 2.697 |
+| div23_speed (front.div23_fmax_ghz), extracted | ≥ 0.625 (0.9) | 1.687 | 1.127 | 2.330 | 2.029 | 1.278 |
+| div23, schematic with wire loads | | 2.438 | 1.687 | ≥ 3.005 (chirp's top) | 2.930 | 1.879 |
+
+Extraction costs div2 about 10 % and div23_dcvsl about 31 % (its latch nodes carry 5.9 to 9.3 fF and
+its clock pins 13 fF of wiring against the old 5 and 0: doc/wire_loads.md). The whole divider's chirp
+at ss: 1.86 GHz extracted against 2.08 GHz on the schematic (divider bench). The layout, div2 left,
+div23_dcvsl right (`make plots`):
+
+![drawn divider front](doc/plots/layout.png)
 
 Behind the rows (same CI check): the 1 GHz point is band 3 at tt, band 0 at ss and ss_cold, band 7
 at ff and ff_hot; Kvco there 1.66 to 3.46 GHz/V; the ring's clamp runs 1.51 (ss) to 2.92 GHz (ff);

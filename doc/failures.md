@@ -240,3 +240,9 @@ A few lines each: symptom, cause, fix. The block and the run where it was met co
   schematic hangs more on (front bench at ss unchanged, 1.127 GHz).
 - Then met2.2 (Magic) and m2.2 (KLayout) near (15.0, 17.35) um. Cause: osb's new metal3 riser pad and
   XSp1's gate pad, of different heights, left a 0.095 um notch. Fix: metal2 fill between them.
+- CI check of f86b4b3: loop_correction 0 and model_match 111.8 % at ff_hot. Cause: the pair's operating
+  point left the PFD's DN flip-flop set; DN held from t = 0 to REF's first edge (37 ns) pulled VCTRL
+  16 mV down, the ring ran 2.7 % slow, FB fell 2 ns behind REF and the PFD paired it with the next REF
+  edge (a cycle slip), so both runs drifted alike. Fix: in the pair the pump stays off until 0.8 ns
+  after REF's first edge (benches/loop.py); the loop bench then met every row at every corner
+  (signoff sim at each corner: model_match 1.76 to 4.80 %).
