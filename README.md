@@ -25,11 +25,10 @@ one short Tcl script a cell) and every bench that holds it simulates it extracte
 
 ## Results
 
-Every row of the specification at every corner, from the CI check of commit f86b4b3 (`.ci/run` =
-`make test`, on a clean clone, HOME empty; each figure is the named bench's at that corner), except
-the loop bench's rows, which come from `signoff sim signoff/unaring.toml loop --corner C` at every
-corner on the next commit (the pump held off until REF's first edge in the pair: the CI check had a
-cycle slip at ff_hot, doc/failures.md). Source: **T** transistors (schematic with wire loads; **X**:
+Every row of the specification at every corner, from the CI check of commit 5ba298c (`.ci/run` =
+`make test`, on a clean clone, HOME empty; each figure is the named bench's at that corner; the CI
+check of f86b4b3 before it gave the same figures but a cycle slip in the loop pair at ff_hot,
+doc/failures.md). Source: **T** transistors (schematic with wire loads; **X**:
 with the drawn front, div2 and div23_dcvsl, extracted: the divider, loop and model benches), **M** the loop model fed by that corner's block measurements, **L** the RTL in Icarus
 around the event model. Corners: tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, high R and C), ff (1.89 V,
 −40 °C, low R and C), ff_hot (1.89 V, 125 °C), ss_cold (1.71 V, −40 °C, high R and C).
@@ -85,7 +84,9 @@ div23_dcvsl right (`make plots`):
 
 Behind the rows (same CI check): the 1 GHz point is band 3 at tt, band 0 at ss and ss_cold, band 7
 at ff and ff_hot; Kvco there 1.66 to 3.46 GHz/V; the ring's clamp runs 1.51 (ss) to 2.92 GHz (ff);
-the divider's chirp at ss counts every ratio to 1.87 GHz (DR11's target 1.8 GHz); Icp·R is
+the divider's chirp at ss, with the front extracted, counts every cycle right below 1.86 GHz with the
+ratio stepped each cycle, and each ratio is seen counting at 1.68 GHz or above (DR11's target, 1.8 GHz
+on the schematic with wire loads, was met there: 2.08 and 1.87 GHz in the CI check of c4f2350); Icp·R is
 (3 + k)·VDD/90 at every corner; the PFD + pump's gain near lock is 1.05 to 1.18 × Icp, and the model
 uses it measured (fc 2.0 to 2.3 MHz over N = 16, 18, 20). The jitter figures are estimates from
 simulated sensitivities and device noise (.noise at the ring cycle's bias points and the ISF from
