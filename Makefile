@@ -4,6 +4,9 @@
 #   make test    the whole sign-off (every bench at every corner), then what stays pending
 #   make safety  the logic bench around the model, then the gate and divider benches on transistors
 #   make layout  the drawn divider front (layout/*.tcl in Magic), then its sign-off (signoff/divfront.toml)
+#   make flow    the controller's RTL through the kit's OpenROAD flow (flow/), then its slack, DRC and area
+#   make crossings  each block's shortest bench at the crossings of the specification's ranges (outside CI)
+#   make datasheet RUN="CI check of X"  doc/datasheet.md from doc/datasheet.in.md and that run's folders
 
 PYTHON ?= python3
 CONFIG := signoff/unaring.toml
@@ -11,7 +14,7 @@ CORNERS := tt ss ff ff_hot ss_cold
 # How many corners run at once (one ngspice thread each).
 JOBS ?= 5
 
-.PHONY: setup loop test safety plots clean gds layout
+.PHONY: setup loop test safety plots clean gds layout flow crossings
 
 # The drawn blocks: one Magic Tcl script each (the kit's device generators, wires drawn by hand) that
 # writes build/gds/CELL.gds. No GDS is committed; every sign-off builds them first.
@@ -29,13 +32,21 @@ layout: setup gds
 
 
 # What the project needs on a fresh machine: the Python packages its scripts import (requirements.txt);
-# signoff, ngspice, iverilog and magic come with the machine, and their absence stops here.
+# signoff, ngspice, iverilog, magic, openroad and yosys (the flow's) come with the machine, and their
+# absence stops here.
 setup:
-	@for tool in signoff ngspice iverilog magic; do command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH; this project needs it"; exit 1; }; done
+	@for tool in signoff ngspice iverilog magic openroad yosys; do command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH; this project needs it"; exit 1; }; done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A" || { echo "setup: PDK_ROOT does not hold sky130A"; exit 1; }
 	@$(PYTHON) -c "import numpy, matplotlib, scipy, cocotb" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@$(PYTHON) -c "import numpy, matplotlib, scipy, cocotb" || { echo "setup: the Python packages did not install"; exit 1; }
+
+# The controller's flow: logic/rtl through the kit's stock OpenROAD-flow-scripts on sky130hd (flow/config.mk,
+# flow/ctrl.sdc), every output in build/flow/orfs, then the flow bench's figures (flow/bench.py: slack at
+# the slow and fast corners, DRC, area, the routed netlist's reset case), also in build/flow/figures.txt.
+flow: setup
+	@mkdir -p build/flow
+	@$(PYTHON) flow/bench.py > build/flow/figures.txt; status=$$?; cat build/flow/figures.txt; exit $$status
 
 # The whole transistor loop (every block on transistors) from the preset with a phase error of at
 # least 2 ns: typical first, then the other corners side by side. Each corner's log is build/loop/CORNER.log.
@@ -70,6 +81,32 @@ safety: setup
 	@! grep -E "missed|not measured" build/safety/rows.txt || { echo "safety: the rows above were missed or not measured"; exit 1; }
 	@echo "safety: every row above is met"
 
+# Outside CI: each block's shortest bench once at the crossings of the specification's ranges that CI
+# does not run (signoff/crossings.toml: the project's configuration plus those corners; the front
+# bench through signoff/crossings_front.toml), each run through `signoff sim` with its own folder
+# build/crossings/BENCH_CORNER, its CPU time (ngspice included) in BENCH_CORNER.time. Not the loop
+# bench (12 core-minutes a corner) nor the model bench. At most three ngspice processes at once: the
+# vco and divider benches (two decks at once each) one after another, beside the other benches (one
+# deck each) one after another. divider_sslike is the divider bench's 1.25 GHz run of every ratio
+# at the ss-device crossings. It prints signoff's verdict on each row and fails if any is missed or
+# not measured; divider_ratios is a row at ss only, so the crossings' divider runs do not print it.
+CROSSINGS := ff_lowv_hot ff_rc_high ss_rc_low ss_cold_hiv ff_rc_high_hot ss_rc_low_cold
+CROSS_PAIRS ?= $(foreach c,$(CROSSINGS),vco:$(c) divider:$(c) $(if $(filter ss_%,$(c)),divider_sslike:$(c)))
+CROSS_SINGLES ?= $(foreach c,$(CROSSINGS),pwflag:$(c) startup:$(c) gate:$(c) pump:$(c) front:$(c))
+CROSS_RUN := b=$${0%:*}; c=$${0\#*:}; cfg=signoff/crossings.toml; test $$b = front && cfg=signoff/crossings_front.toml; \
+  /usr/bin/time -f "cpu_s = %U + %S" -o build/crossings/$${b}_$$c.time \
+  signoff sim $$cfg $$b --corner $$c --out build/crossings/$${b}_$$c > build/crossings/$${b}_$$c.log 2>&1; \
+  echo "$$b at $$c: signoff sim exit $$? ($$(cat build/crossings/$${b}_$$c.time | tail -1))"
+crossings: setup gds
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@(echo $(CROSS_PAIRS) | tr ' ' '\n' | xargs -I{} sh -c '$(CROSS_RUN)' {}) & \
+	 (echo $(CROSS_SINGLES) | tr ' ' '\n' | xargs -I{} sh -c '$(CROSS_RUN)' {}); wait
+	@grep -H "^row " build/crossings/*.log | sed 's|^build/crossings/||; s|\.log:| |' \
+	  | grep -vE " row divider_ratios, not measured: 1 of 1 runs gave no value: at [a-z_]+," | tee build/crossings/rows.txt
+	@test -s build/crossings/rows.txt || { echo "crossings: no row was judged"; exit 1; }
+	@! grep -E "missed|not measured" build/crossings/rows.txt || { echo "crossings: the rows above were missed or not measured"; exit 1; }
+	@echo "crossings: every row above is met"
+
 # The plots of the last runs: lock transient (make loop at tt), tuning curves, phase noise by source;
 # and the drawn front from its GDS (the klayout module of $PYTHON_EXE, which the machine provides).
 plots: setup gds
@@ -78,3 +115,16 @@ plots: setup gds
 
 clean:
 	rm -rf build
+
+# The datasheet: doc/datasheet.md written from doc/datasheet.in.md and the last sign-off's out folders
+# (build/signoff/unaring and build/signoff/divfront, as make test leaves them), the configurations,
+# signoff/pending and doc/port_figures.md (make port). RUN names that run and is printed as given:
+#   make datasheet RUN="CI check of 1a2b3c4"
+# DATASHEET_OUT and DATASHEET_FRONT name other out folders; DATASHEET_FLAGS=--allow-missing writes a
+# draft when doc/port_figures.md or an out folder is missing.
+DATASHEET_OUT ?= build/signoff/unaring
+DATASHEET_FRONT ?= build/signoff/divfront
+.PHONY: datasheet
+datasheet:
+	@test -n "$(RUN)" || { echo 'datasheet: name the run: make datasheet RUN="CI check of 1a2b3c4"'; exit 1; }
+	$(PYTHON) doc/datasheet.py --run "$(RUN)" --out $(DATASHEET_OUT) --front $(DATASHEET_FRONT) $(DATASHEET_FLAGS)

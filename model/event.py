@@ -585,17 +585,21 @@ def lock_figures(tr, t_start=RESET_RELEASE):
 
 
 # ---- running cases in Icarus through cocotb
-def build(workdir):
+def build(workdir, sources=None, defines=None, includes=None):
+    """Build the Icarus model of ctrl: the RTL, or the given sources (the flow bench's gate-level
+    netlist with the kit's cell models), with optional defines and include folders."""
     from cocotb_tools.runner import get_runner
     runner = get_runner("icarus")
-    runner.build(sources=[ROOT / "logic" / "rtl" / f for f in RTL_FILES], hdl_toplevel="ctrl",
+    runner.build(sources=sources or [ROOT / "logic" / "rtl" / f for f in RTL_FILES], hdl_toplevel="ctrl",
+                 defines=defines or {}, includes=includes or [],
                  build_dir=str(workdir / "sim_build"), timescale=("1ns", "1ps"), always=True,
                  log_file=str(workdir / "build.log"))
     return runner
 
 
-def run_job(fig, cases, workdir):
+def run_job(fig, cases, workdir, sources=None, defines=None, includes=None):
     """Run the cases (each a dict with t_end, actions, ...) in one Icarus run; returns their traces.
+    sources, defines, includes: as build's (default: the RTL).
     Raises RuntimeError if the simulator does not run or a case does not finish."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -604,7 +608,7 @@ def run_job(fig, cases, workdir):
     if result.exists():
         result.unlink()
     job.write_text(json.dumps(dict(fig=fig, cases=cases, result=str(result))))
-    runner = build(workdir)
+    runner = build(workdir, sources, defines, includes)
     for p in (str(ROOT / "logic"), str(HERE)):   # the runner passes sys.path on as PYTHONPATH
         if p not in sys.path:
             sys.path.insert(0, p)

@@ -1,0 +1,209 @@
+#!/usr/bin/env python3
+"""The flow bench: the controller (logic/rtl, top ctrl) through the kit's stock OpenROAD-flow-scripts
+on sky130hd (flow/config.mk, flow/ctrl.sdc), then the routed block judged. A command bench with no
+corners (signoff/unaring.toml: flow); `make flow` runs it into build/flow.
+
+Steps, each of which must run (else the bench exits non-zero and prints no figure for it):
+  1. ORFS from the RTL to 6_final.odb, 6_final.gds and 6_final.v, every output in WORK/orfs
+     (WORK_HOME), from a clean folder: each run measures what it prints. The flow's `make lvs`
+     fails as installed (the kit's notes), so it is not run; `make drc` (the platform's KLayout deck)
+     is not run either: the kit's Magic deck below judges the GDS.
+  2. Timing of the routed block, each corner alone in its own OpenROAD session, as sign-off does: the
+     kit's slow Liberty (ss_100C_1v60) with the kit's max RC rules and its fast Liberty (ff_n40C_1v95)
+     with its min RC rules (the *.calibre OpenRCX rules of $PDK_ROOT/sky130A/libs.tech/openlane),
+     parasitics extracted from 6_final.odb's routing, then flow/ctrl.sdc (clocks propagated, 5 %
+     derate) read with the tree built. setup_slack_ns and hold_slack_ns are the worst over the two
+     (every check: setup and recovery, hold and removal, and the SDC's max delays), each corner's too.
+  3. DRC: the router's final report (5_route_drc.rpt) and Magic's full DRC with the kit's
+     sky130A.tech on 6_final.gds (Magic reads the pins on datatype 16 as metal, so no copy to 20 is
+     needed, as it is for KLayout); drc_violations is their sum.
+  4. Area: the die's (area_um2) and the cells' without fillers (cell_area_um2), from 6_final.odb.
+  5. The routed netlist 6_final.v with the kit's Verilog models (primitives.v, sky130_fd_sc_hd.v,
+     -DFUNCTIONAL -DUNIT_DELAY=#1) through the logic bench's case "reset" (logic/cases.py,
+     check_reset) in the same cocotb test (logic/test_ctrl.py, model/event.py run_job):
+     gl_reset_ok = 1 met, 0 missed (the reason on stderr).
+  flow_cpu_s: CPU seconds of the whole bench, its children included.
+"""
+import importlib.util
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FLOW = ROOT / "flow"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+LIB = PDK / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+RCX = PDK / "libs.tech" / "openlane"
+CORNERS = {   # name: (Liberty, OpenRCX rules), as flow/config.mk's SLOW_LIB_FILES and FAST_LIB_FILES
+    "slow": (LIB / "sky130_fd_sc_hd__ss_100C_1v60.lib", RCX / "rules.openrcx.sky130A.max.calibre"),
+    "fast": (LIB / "sky130_fd_sc_hd__ff_n40C_1v95.lib", RCX / "rules.openrcx.sky130A.min.calibre"),
+}
+VMODELS = PDK / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+
+STA_TCL = r"""# one corner's timing of the routed block (written by flow/bench.py)
+read_db $::env(FLOW_ODB)
+read_liberty $::env(FLOW_LIB)
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(FLOW_RCX)
+set ::clock_tree_built 1
+read_sdc $::env(FLOW_SDC)
+set_propagated_clock [all_clocks]
+check_setup -verbose
+report_checks -path_delay max -digits 3 -format full_clock_expanded
+report_checks -path_delay min -digits 3 -format full_clock_expanded
+set block [ord::get_db_block]
+set dbu [$block getDbUnitsPerMicron]
+set die [$block getDieArea]
+set cells 0.0
+foreach inst [$block getInsts] {
+  set m [$inst getMaster]
+  if {[$m isFiller]} continue
+  set cells [expr {$cells + double([$m getWidth]) * [$m getHeight] / $dbu / $dbu}]
+}
+puts "FLOW setup_ns [expr {[sta::worst_slack_cmd max] * 1e9}]"
+puts "FLOW hold_ns [expr {[sta::worst_slack_cmd min] * 1e9}]"
+puts "FLOW die_um2 [expr {double([$die dx]) * [$die dy] / $dbu / $dbu}]"
+puts "FLOW cell_um2 $cells"
+"""
+
+MAGIC_TCL = r"""# the kit's Magic DRC on the routed GDS (written by flow/bench.py)
+gds readonly true
+gds read $::env(FLOW_GDS)
+load ctrl
+select top cell
+drc euclidean on
+drc style drc(full)
+drc check
+drc catchup
+set total 0
+foreach {why boxes} [drc listall why] {
+  puts "FLOW rule [llength $boxes] $why"
+  incr total [llength $boxes]
+}
+puts "FLOW magic_drc $total"
+quit -noprompt
+"""
+
+
+class CannotRun(Exception):
+    pass
+
+
+def run(cmd, log, env=None, cwd=None):
+    with open(log, "w") as f:
+        p = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=env, cwd=cwd, stdin=subprocess.DEVNULL)
+    if p.returncode != 0:
+        raise CannotRun(f"{' '.join(map(str, cmd[:3]))} ... exited {p.returncode}: see {log}")
+    return Path(log).read_text(errors="replace")
+
+
+def flow_value(text, key, log):
+    m = re.findall(rf"^FLOW {key} (\S+)$", text, re.M)
+    if not m:
+        raise CannotRun(f"no '{key}' line in {log}")
+    v = float(m[-1])
+    if v != v or abs(v) > 1e6:        # no path or an unread result
+        raise CannotRun(f"'{key}' unread ({m[-1]}) in {log}")
+    return v
+
+
+def main():
+    t0 = time.time()
+    out = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "flow"
+    out = out.resolve()
+    work = out / "orfs"
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not Path(flow_home, "Makefile").exists():
+        print("flow bench: cannot run: FLOW_HOME holds no OpenROAD-flow-scripts", file=sys.stderr)
+        return 2
+    figs = []
+    try:
+        # ---- 1. the flow (TMPDIR short: Yosys's abc hangs under a long one)
+        env = dict(os.environ, TMPDIR="/tmp")
+        run(["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}"],
+            out / "flow.log", env=env, cwd=work)
+        res = work / "results" / "sky130hd" / "ctrl" / "base"
+        rep = work / "reports" / "sky130hd" / "ctrl" / "base"
+        for f in (res / "6_final.odb", res / "6_final.gds", res / "6_final.v", rep / "5_route_drc.rpt"):
+            if not f.exists():
+                raise CannotRun(f"the flow left no {f}")
+
+        # ---- 2. timing, one corner a session; 4. area from the same sessions
+        slack = {}
+        area = {}
+        (out / "sta.tcl").write_text(STA_TCL)
+        for corner, (lib, rcx) in CORNERS.items():
+            log = out / f"sta_{corner}.log"
+            e = dict(os.environ, FLOW_ODB=str(res / "6_final.odb"), FLOW_LIB=str(lib), FLOW_RCX=str(rcx),
+                     FLOW_SDC=str(FLOW / "ctrl.sdc"))
+            text = run(["openroad", "-exit", "-no_init", "-no_splash", str(out / "sta.tcl")], log, env=e, cwd=out)
+            if re.search(r"^\[ERROR|^Error", text, re.M):
+                raise CannotRun(f"the timing session at {corner} reported an error: see {log}")
+            slack[corner] = (flow_value(text, "setup_ns", log), flow_value(text, "hold_ns", log))
+            area[corner] = (flow_value(text, "die_um2", log), flow_value(text, "cell_um2", log))
+        for corner, (s, h) in slack.items():
+            figs += [(f"setup_slack_{corner}_ns", s), (f"hold_slack_{corner}_ns", h)]
+        figs += [("setup_slack_ns", min(s for s, _ in slack.values())),
+                 ("hold_slack_ns", min(h for _, h in slack.values()))]
+
+        # ---- 3. DRC: the router's final report, then Magic with the kit's deck on the GDS
+        drt = len(re.findall(r"^violation type:", (rep / "5_route_drc.rpt").read_text(), re.M))
+        (out / "drc.tcl").write_text(MAGIC_TCL)
+        rc = PDK / "libs.tech" / "magic" / "sky130A.magicrc"
+        log = out / "magic_drc.log"
+        text = run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(out / "drc.tcl")], log,
+                   env=dict(os.environ, FLOW_GDS=str(res / "6_final.gds")), cwd=out)
+        magic = int(flow_value(text, "magic_drc", log))
+        for line in re.findall(r"^FLOW rule (.*)$", text, re.M):
+            print(f"flow bench: Magic DRC: {line}", file=sys.stderr)
+        figs += [("drc_router_violations", drt), ("drc_magic_violations", magic), ("drc_violations", drt + magic)]
+
+        die, cells = area["slow"]
+        figs += [("area_um2", die), ("cell_area_um2", cells)]
+
+        # ---- 5. the routed netlist through the logic bench's reset case
+        sys.path.insert(0, str(ROOT / "model"))
+        sys.path.insert(0, str(ROOT / "logic"))
+        import cases as C
+        import event
+        spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "logic" / "bench.py")
+        logic_bench = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(logic_bench)
+        found = [(fig, case, check) for _, fig, cl in C.groups(logic_bench.nominal_fig)
+                 for case, check in cl if case["name"] == "reset"]
+        if len(found) != 1:
+            raise CannotRun("logic/cases.py has no single case 'reset'")
+        fig, case, check = found[0]
+        try:
+            traces = event.run_job(event._fig_json(fig), [case], out / "gl_reset",
+                                   sources=[res / "6_final.v", VMODELS / "primitives.v", VMODELS / "sky130_fd_sc_hd.v"],
+                                   defines={"FUNCTIONAL": 1, "UNIT_DELAY": "#1"})
+        except Exception as exc:
+            raise CannotRun(f"the gate-level simulation did not run: {exc}")
+        ok, why, _ = check(traces[0], case, fig)
+        if not ok:
+            print(f"flow bench: MISS gl_reset: {why}", file=sys.stderr)
+        figs.append(("gl_reset_ok", 1 if ok else 0))
+    except CannotRun as exc:
+        print(f"flow bench: cannot run: {exc}", file=sys.stderr)
+        return 2
+
+    for name, v in figs:
+        print(f"{name} = {v:.3f}" if isinstance(v, float) else f"{name} = {v}")
+    ch = resource.getrusage(resource.RUSAGE_CHILDREN)
+    me = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"flow_cpu_s = {ch.ru_utime + ch.ru_stime + me.ru_utime + me.ru_stime:.1f}")
+    print(f"flow bench: {time.time() - t0:.0f} s wall", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,62 @@
+# ctrl through the kit's stock OpenROAD-flow-scripts ($FLOW_HOME) on sky130hd. Read by
+# `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` (flow/bench.py runs it; `make flow`).
+FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+RTL_DIR  := $(abspath $(FLOW_DIR)/../logic/rtl)
+
+export DESIGN_NAME = ctrl
+export PLATFORM    = sky130hd
+
+# The RTL is SystemVerilog (a package, typed enums, `import` in module headers): ORFS reads it with
+# Yosys's built-in read_slang (SYNTH_HDL_FRONTEND = slang, scripts/synth_preamble.tcl), which takes
+# every file at once, the package first.
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(addprefix $(RTL_DIR)/,ctrl_pkg.sv sync2.sv event_sync.sv toggle.sv \
+                         reset_sync.sv ring_domain.sv ref_seq.sv regs.sv ctrl.sv)
+export SDC_FILE = $(FLOW_DIR)ctrl.sdc
+
+# Synthesis: flat, and without the generic ABC pass of Yosys's synth before the kit's mapping (the
+# machine's notes: without -noabc, adders on sky130hd become slow ripple chains); ORFS's own ABC
+# with the kit's Liberty still maps the logic.
+export SYNTH_ARGS = -noabc
+
+# Timing corners: the flow repairs each. The kit's slow and fast Liberty in
+# $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib, the same two that signoff takes for sky130hd
+# ('signoff help block', Corners): ss_100C_1v60 (slow devices at 1.60 V, below the specification's
+# 1.71 V floor, and hot) and ff_n40C_1v95 (fast devices at 1.95 V, above its 1.89 V ceiling, and
+# cold, where hold is hardest). The kit has no file at 1.71 V and 125 C; these two are sign-off's.
+# Synthesis keeps the platform's typical LIB_FILES.
+LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.10
+# The CK/4 domain's 10-bit count is the critical path at the slow corner (3.08 ns). The flow repairs
+# setup to 0.2 ns past zero; timed as flow/bench.py times it (one corner a session, the kit's max RC),
+# the routed block kept 0.01 ns with no margin, 0.07 ns with 0.2 and -0.01 ns with 0.3 (seed 7,
+# CORE_UTILIZATION 40; 50 gave -0.04 ns with 0.2, and MATCH_CELL_FOOTPRINT = 0 changed nothing).
+export SETUP_SLACK_MARGIN = 0.20
+
+# Port budgets follow the tree ('signoff help closing'): no repair inside CTS; flow/post_cts.tcl reads
+# the SDC again with the tree built, repairs timing and legalises. SDC_FILE is unset by then, so the
+# path goes under a name of this project's.
+export SKIP_CTS_REPAIR_TIMING = 1
+export UNARING_SDC := $(FLOW_DIR)ctrl.sdc
+export UNARING_FLOW_DIR = $(FLOW_DIR)
+export POST_CTS_TCL = $(FLOW_DIR)post_cts.tcl
+export PRE_DETAIL_PLACE_TCL = $(FLOW_DIR)conb_pad.tcl
+export PRE_CTS_TCL = $(FLOW_DIR)conb_pad.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)conb_pad.tcl
+
+# Floorplan: a square core at 40 % utilisation (about 12,000 um2 of cells), so that the router and the
+# hold repair have room.
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+
+# The GDS is streamed with the kit's own cell layouts. The platform's copy of sky130_fd_sc_hd.gds
+# differs from the kit's: in it clkdlybuf4s15_1 and a2111oi_0 fail the kit's Magic deck inside the
+# cell (licon.8a), where the kit's cells are clean. The platform sets GDS_FILES after this file.
+override export GDS_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+
+# Fixed seed (the only one ORFS takes), and two cores: CI runs on two.
+export OR_SEED = 7
+export NUM_CORES = 2

@@ -1,0 +1,129 @@
+# ctrl's constraints (logic/rtl/ctrl.sv), for the flow (flow/config.mk) and for the flow bench's timing
+# (flow/bench.py: one corner per OpenROAD session on the routed block). Sign-off reads the layout flat,
+# so every name below is a port or a leaf instance's pin; instance names are Yosys's flattened names
+# (module instance path joined by '.', then the register's name).
+#
+# Port budgets count from the mean clock arrival at each domain's registers (at_mean_arrival, from
+# signoff's sdc.tcl: '-clock CLK' before the clock tree, '-clock CLK -reference_pin PIN' once
+# ::clock_tree_built is 1, which flow/post_cts.tcl and flow/bench.py set).
+source /opt/signoff/sdc.tcl
+
+# ---- clocks (unaring: architecture, Blocks: ctrl works in three clock domains)
+# REF: the 50 MHz reference (specification). The sequencer, band search, lock detector, watchdogs.
+create_clock -name ref_clk -period 20.0 [get_ports ref_clk]
+# CK/4 of the ring, from the never-reset ckdiv4. The ring-domain logic acts only in Locked, where CK is
+# near the output frequency, and is held cleared outside it, so it is timed at 1.3 GHz / 4 (the
+# architecture's own words), not at the clamp frequency of the band search.
+create_clock -name ck4 -period [expr {4.0 / 1.3}] [get_ports ck4]
+# The register bus: no rate is given anywhere in the plan or the specification, so it is timed at
+# 100 MHz, which is the bus clock's limit for the datasheet to state.
+create_clock -name bus_clk -period 10.0 [get_ports bus_clk]
+# FB clocks one toggle flop (toggle u_fb_tog). During the band search FB runs at the ring's frequency
+# over N = 16 at most; the vco bench's clamp reaches about 2.92 GHz at ff: 2.92 GHz / 16 = 182.5 MHz.
+create_clock -name fb -period [expr {16.0 / 2.92}] [get_ports fb]
+# UPL and DNL (the PFD side's long-pulse flags) clock one toggle flop each (u_upl_tog, u_dnl_tog): at
+# most one rise per REF period, since each rises only while UP (DN) is held after a REF (FB) edge.
+create_clock -name upl -period 20.0 [get_ports upl]
+create_clock -name dnl -period 20.0 [get_ports dnl]
+
+# REF and FB are never related: the RTL never samples one with the other (ctrl.sv's header); FB reaches
+# the REF domain only as an event (toggle + event_sync). Near lock their edges coincide, so any timed
+# path between them would be meaningless.
+set_clock_groups -name ref_fb -asynchronous -group [get_clocks ref_clk] -group [get_clocks fb]
+
+# Jitter of the ring's CK/4 and of REF, and the tree's own spread across a corner: a small allowance.
+set_clock_uncertainty -setup 0.10 [all_clocks]
+set_clock_uncertainty -hold 0.05 [all_clocks]
+
+# ---- drive and load (before the port budgets, as sdc.tcl asks)
+# Every input is driven like a kit buffer of the block beside it; every output drives an analogue
+# block's input or a register of the chip: 10 fF with its wire.
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
+set_load 0.010 [all_outputs]
+
+# 5 % derate, early and late, on cells and nets (the issue's derate; signoff's timing asks the same).
+set_timing_derate -early -cell_delay 0.95
+set_timing_derate -late -cell_delay 1.05
+set_timing_derate -early -net_delay 0.95
+set_timing_derate -late -net_delay 1.05
+
+# ---- ports
+# REF-domain outputs to the analogue blocks (band to the ring's bank, n to the divider, ic to the pump,
+# div_rst, pre, phi, lim, gate_rst) and its status flags: levels that the blocks take asynchronously
+# and the sequencer holds for at least a REF period before it acts on them (every wait in ref_seq is a
+# count of REF periods). Each must settle within half a REF period of its edge.
+set ref_outs [get_ports {band[*] n[*] ic[*] div_rst pre phi lim gate_rst locked fb_lost timeout}]
+set_output_delay {*}[at_mean_arrival ref_clk] -max 10.0 $ref_outs
+set_output_delay {*}[at_mean_arrival ref_clk] -min 0.0 $ref_outs
+# ref_lost, the ring domain's status flag: a level read by the chip (and, synchronised, at register
+# address 1); half a CK/4 period.
+set_output_delay {*}[at_mean_arrival ck4] -max [expr {2.0 / 1.3}] [get_ports ref_lost]
+set_output_delay {*}[at_mean_arrival ck4] -min 0.0 [get_ports ref_lost]
+# The register port (regs.sv), a synchronous bus on bus_clk: the master's clock-to-output and wires
+# take 30 % of the period on the way in and 30 % on the way out (bus_addr reaches bus_rdata through a
+# mux, so one bus cycle holds both); its hold is the master's least clock-to-output, 0.5 ns.
+set bus_ins [get_ports {bus_we bus_addr bus_wdata[*]}]
+set_input_delay {*}[at_mean_arrival bus_clk] -max 3.0 $bus_ins
+set_input_delay {*}[at_mean_arrival bus_clk] -min 0.5 $bus_ins
+set bus_outs [get_ports {bus_rdata[*] ratio_error}]
+set_output_delay {*}[at_mean_arrival bus_clk] -max 3.0 $bus_outs
+set_output_delay {*}[at_mean_arrival bus_clk] -min 0.0 $bus_outs
+
+# ---- asynchronous inputs
+# rst_n: reset_sync in each domain (asynchronous assertion, release through two flops of the domain's
+# clock: u_rs_ref, u_rs_ring, u_rs_bus), and the toggles' clear, released long before FB, UPL or DNL
+# can move (the divider is held in reset then). No timing from the pin.
+set_false_path -from [get_ports rst_n]
+# dn (PFD DN, to the fast path) and closed (the gate's CLOSED): asynchronous levels, each into a
+# two-flop synchroniser (sync2 u_ring.u_dn into CK/4, sync2 u_seq.u_clsd into REF).
+set_false_path -from [get_ports {dn closed}]
+
+# ---- crossings, each as the RTL schemes it (ctrl.sv's header)
+# Levels by sync2: a synchroniser's first stage gets no timing (its second stage is timed in its domain).
+#   REF -> CK/4: armed, watch, cnt_run (ring_domain u_armed, u_watch, u_run)
+set_false_path -to [get_pins {u_ring.u_armed.meta*/D u_ring.u_watch.meta*/D u_ring.u_run.meta*/D}]
+#   CK/4 -> REF: kill, stall (ref_seq u_kill, u_stall)
+set_false_path -to [get_pins {u_seq.u_kill.meta*/D u_seq.u_stall.meta*/D}]
+#   REF and CK/4 -> bus: ack_tog (the ratio write's acknowledge), locked, ref_lost, fb_lost, timeout,
+#   band[2:0] (regs u_ack, u_lk, u_rl, u_fl, u_to, u_b0..u_b2)
+set_false_path -to [get_pins {u_regs.u_ack.meta*/D u_regs.u_lk.meta*/D u_regs.u_rl.meta*/D u_regs.u_fl.meta*/D
+                             u_regs.u_to.meta*/D u_regs.u_b0.meta*/D u_regs.u_b1.meta*/D u_regs.u_b2.meta*/D}]
+# Events by toggle + event_sync: the toggle's flop (its own domain) into event_sync's first stage.
+#   FB (u_fb_tog) -> REF and -> CK/4; UPL, DNL (u_upl_tog, u_dnl_tog) -> REF
+#   REF (ref_tog) -> CK/4; CK/4 (done_tog, the alive bit) -> REF; bus (req_tog) -> REF
+set_false_path -to [get_pins {u_seq.u_fb.u_sync.meta*/D u_ring.u_fb.u_sync.meta*/D
+                             u_seq.u_upl.u_sync.meta*/D u_seq.u_dnl.u_sync.meta*/D
+                             u_ring.u_ref.u_sync.meta*/D
+                             u_seq.u_done.u_sync.meta*/D u_seq.u_alive.u_sync.meta*/D
+                             u_seq.u_req.u_sync.meta*/D}]
+# The ring domain's asynchronous clear from REF (ring_arst_n = rst_n & ~ring_clr, into reset_sync
+# u_rs_ring): asserted at once, released through u_rs_ring's two CK/4 flops. Synthesis merges ring_clr
+# with gate_rst (equal registers of ref_seq): the clear leaves u_seq.gate_rst.
+set_false_path -from [get_clocks ref_clk] -to [get_pins {u_rs_ring.meta*/RESET_B u_rs_ring.rst_n*/RESET_B}]
+
+# Handshake data: multi-bit values read only on their handshake's event. The source loads the value
+# and toggles its event flop on one edge; the reader's event_sync needs two of its REF edges before
+# the event, and the value is taken on the edge after (ref_seq's header: stable for two REF periods).
+# The data therefore gets one REF period, half of the handshake's least latency, which leaves the
+# other period to the event's own path and synchroniser. No hold check: the value does not change
+# again before the next event, which the handshake orders.
+#   cnt_hold (CK/4, ring_domain, with done_tog) -> eng_val (REF), on done's event
+set_max_delay 20.0 -ignore_clock_latency -from [get_cells {u_ring.cnt_hold*}] -to [get_cells {u_seq.eng_val*}]
+set_false_path -hold -from [get_cells {u_ring.cnt_hold*}] -to [get_cells {u_seq.eng_val*}]
+#   n_pend (bus, regs, with req_tog) -> n_new (REF), on req's event; a second write is refused while
+#   busy, so n_pend holds until the REF domain's acknowledge is back
+set_max_delay 20.0 -ignore_clock_latency -from [get_cells {u_regs.n_pend*}] -to [get_cells {u_seq.n_new*}]
+set_false_path -hold -from [get_cells {u_regs.n_pend*}] -to [get_cells {u_seq.n_new*}]
+
+# cp_en and gate_en leave two domains: cp_en = cp_en_seq & ~kill and gate_en = gate_en_seq & ~kill,
+# combinational from the REF flops and from the ring domain's kill flop to the pins (the fast path,
+# which needs no REF edge: DR1). Both pins go to the pump's enable and the gate's synchroniser as
+# asynchronous levels, so each source gets a bound from its flop instead of an output delay.
+#   From REF: half a REF period, as the other REF-domain outputs.
+set_max_delay 10.0 -ignore_clock_latency -from [get_cells {u_seq.cp_en_seq* u_seq.gate_en_seq*}] -to [get_ports {cp_en gate_en}]
+set_false_path -hold -from [get_cells {u_seq.cp_en_seq* u_seq.gate_en_seq*}] -to [get_ports {cp_en gate_en}]
+#   From kill: the reference-loss budget gives the pump under T/4 = 5 ns after the held DN is seen, and
+#   the pump's limiter has cut the pulse at 2.5 ns meanwhile (DR15); the synchroniser's two CK/4
+#   samples take most of that. 2 ns from the kill flop's clock pin to the pins is a small part of it.
+set_max_delay 2.0 -ignore_clock_latency -from [get_cells {u_ring.kill*}] -to [get_ports {cp_en gate_en}]
+set_false_path -hold -from [get_cells {u_ring.kill*}] -to [get_ports {cp_en gate_en}]

@@ -246,3 +246,37 @@ A few lines each: symptom, cause, fix. The block and the run where it was met co
   edge (a cycle slip), so both runs drifted alike. Fix: in the pair the pump stays off until 0.8 ns
   after REF's first edge (benches/loop.py); the loop bench then met every row at every corner
   (signoff sim at each corner: model_match 1.76 to 4.80 %).
+
+## The controller's flow (flow/)
+- The flow stopped at detailed placement with DPL-0039. Cause: `set_placement_padding -masters` was
+  given Liberty cell objects, where it takes master names. Fix: the tie cell's name,
+  sky130_fd_sc_hd__conb_1 (flow/conb_pad.tcl).
+- Magic's DRC of 6_final.gds found 88 licon.8a errors, all inside the cells clkdlybuf4s15_1 (2 each)
+  and a2111oi_0 (1 each). Cause: the flow's platform copy of sky130_fd_sc_hd.gds differs from the
+  kit's, whose cells are clean in the same deck. Fix: the GDS streamed with the kit's cell GDS
+  (flow/config.mk, GDS_FILES).
+- Setup at the slow corner 0.01 ns with no repair margin, on CK/4's 10-bit count (3.08 ns). Fix:
+  SETUP_SLACK_MARGIN 0.2 gave 0.07 ns (0.3 gave -0.013 ns, 0.2 with 50 % utilisation -0.04 ns,
+  MATCH_CELL_FOOTPRINT = 0 no change): flow bench, `signoff sim signoff/unaring.toml flow --corner tt`.
+
+## The crossings outside CI (make crossings)
+Each block's shortest bench at six crossings of the specification's ranges that CI does not run
+(signoff/crossings.toml), on the tree of 401cbe1. Two failures, both at ss devices, 1.71 V, -40 C, R
+and C low (ss_rc_low_cold); both listed in signoff/pending, neither mended yet.
+- divider_change: 51 bad cycles at 1.997 GHz (1.1 x the ring's clamp there, 1.816 GHz): FB high for
+  0.12 to 0.67 input periods instead of 2, first FB edge 44.9 periods after the reset (27 to 29 at the
+  other crossings). Cause: low band capacitance raises the ring's clamp while the divider, with no MIM
+  capacitance, does not speed up: the extracted divider's chirp reaches 1.857 GHz there (1.676 GHz
+  with every ratio). The clamp is within reach of the divider (the design review, DR8). Tried: a
+  probed rerun of the bench's deck (the restorer's CK regular, 41 % duty, peaks at 1.58 V; FB pulses
+  0.13 ns wide). Fixes not yet tried: a lower regulator clamp (band_top at ss has 0.22 GHz of margin,
+  1.270 against 1.05 GHz), or a faster first 2/3 cell (its MO flip-flop fails first, extracted) and
+  C2MOS cells.
+- vco bench: band rows not measured. The counted run of band 0 at VCTRL = 1.045 V starts with a
+  0.513 mA load on VREG (from the start run) and has no DC operating point (gmin and source stepping
+  fail); ngspice's fallback starts VREG at -0.21 V, and it stays near 0.25 V with the ring stopped.
+  Tried: accepting the failed source stepping (band 0 reads as not running), and a .nodeset of VREG at
+  1.04 V (the same). The same case's start run, without the load, converges and runs (VREG 1.01 to
+  1.04 V), and the startup bench starts bias and regulator at this crossing (114 periods), so a
+  bench fault is the likelier cause; not yet tried: the start load switched on after the operating
+  point.
