@@ -5,6 +5,7 @@
 #   make safety  the logic bench around the model, then the gate and divider benches on transistors
 #   make layout  the drawn divider front (layout/*.tcl in Magic), then its sign-off (signoff/divfront.toml)
 #   make flow    the controller's RTL through the kit's OpenROAD flow (flow/), then its slack, DRC and area
+#   make port    the divider's figures for the port report (doc/port_figures.md)
 #   make crossings  each block's shortest bench at the crossings of the specification's ranges (outside CI)
 #   make datasheet RUN="CI check of X"  doc/datasheet.md from doc/datasheet.in.md and that run's folders
 
@@ -14,7 +15,7 @@ CORNERS := tt ss ff ff_hot ss_cold
 # How many corners run at once (one ngspice thread each).
 JOBS ?= 5
 
-.PHONY: setup loop test safety plots clean gds layout flow crossings
+.PHONY: setup loop test safety plots clean gds layout flow crossings port
 
 # The drawn blocks: one Magic Tcl script each (the kit's device generators, wires drawn by hand) that
 # writes build/gds/CELL.gds. No GDS is committed; every sign-off builds them first.
@@ -112,6 +113,12 @@ crossings: setup gds
 plots: setup gds
 	$(PYTHON) benches/plot_lock.py build/loop/tt doc/plots/lock_tt.png "unaring transistor loop from the preset, tt (make loop)"
 	$${PYTHON_EXE:?the klayout module comes with PYTHON_EXE} layout/plot.py build/gds doc/plots/layout.png
+
+# The divider's figures for the port report (doc/port_report.md): the front bench at tt, ss and ff_hot,
+# extracted and schematic; the whole divider's power (signoff/port.toml) at tt and ss; the area. It
+# writes doc/port_figures.md (generated; runs in build/port/).
+port: setup gds
+	$(PYTHON) benches/port.py
 
 clean:
 	rm -rf build
