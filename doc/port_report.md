@@ -2,9 +2,9 @@
 
 unaring's feedback divider ports a published programmable divider from 28 nm FD-SOI into bulk SKY130
 (the specification, use case 5). This report sets the two side by side and gives the reason for every
-change. The original is "Programmable frequency divider in 28 nm FD-SOI" (the stored text of the paper
-begins at its abstract and carries no title line; the title is the one the project's brief gives), cited
-by section below. "A Multigigahertz Multimodulus Frequency Divider in 90-nm CMOS" is the reference for
+change. The original is the published programmable frequency divider in 28 nm FD-SOI CMOS, as the
+specification names it (the stored text of the paper begins at its abstract and carries no title line),
+cited by section below. "A Multigigahertz Multimodulus Frequency Divider in 90-nm CMOS" is the reference for
 switched-load power saving.
 
 Every unaring figure names its run. The figures of the front's speed, the divider's power and the area
@@ -28,7 +28,7 @@ the design review's entry DR11 records them.
 | corner of the speed figure | typical, 120 C, 1 V (section V) | tt 27 C 1.8 V; ss 125 C 1.71 V and ff_hot 125 C 1.89 V are the hot corners | signoff/port.toml, signoff/divfront.limits.toml |
 | highest input frequency | 20 GHz, every ratio, post-layout (section V, table I) | front, extracted: 3.137 GHz at tt, 2.254 at ss, 4.057 at ff_hot; bare schematic: 5.140 at tt, 3.900 at ss, >= 6.075 at ff_hot (chirp's top) | make port: `signoff sim signoff/divfront.toml front --corner C [--schematic]` (doc/port_figures.md) |
 | highest input frequency, whole divider, every ratio | (the 20 GHz above) | 1.86 GHz at ss with the front extracted, 2.08 GHz on the schematic with wire loads | divider bench at ss (design review DR11, CI check of f86b4b3); not rerun by make port |
-| power | 4.35 mW at 20 GHz, 1 V (section V, table I) | 0.627 mW at tt, 0.591 mW at ss (extracted front), 0.423 and 0.402 mW on the schematic, at N = 20 with a 1.0 GHz input; at N = 30 and the front's highest input frequency the whole divider does not count (below) | make port: `PORT_N=20 PORT_FIN_GHZ=1.0 signoff sim signoff/port.toml power --corner C [--schematic]` |
+| power | 4.35 mW at 20 GHz, 1 V (section V, table I) | at N = 20 with a 1.0 GHz input: 0.627 mW at tt, 0.591 mW at ss (extracted front), 0.423 and 0.402 mW on the schematic; at N = 30 with 1.8 GHz in: 1.020 and 0.939 mW extracted, 0.696 and 0.656 mW on the schematic; every run counting right | make port: `PORT_N=N PORT_FIN_GHZ=F signoff sim signoff/port.toml power --corner C [--schematic]` (doc/port_figures.md) |
 | area | 1815 um2, 33 um x 55 um (section V, table I) | 771.9 um2: div2 229.4 (16.00 x 14.34 um, GDS) + div23_dcvsl 527.0 (24.90 x 21.17 um, GDS) + 2 x div23_c2mos 7.7 (device-area estimate, a lower bound with no wiring) | make port (klayout on build/gds; W x L over blocks/div23_c2mos.spice) |
 | output swing | rail to rail (table I) | rail to rail, 1.8 V | blocks/*.spice |
 
@@ -113,13 +113,12 @@ the front extracted, 0.423 and 0.402 mW on the schematic: under the plan's 2 mW 
 same frequency and supply, a figure cannot be read across: the two run twenty times apart in frequency on
 different devices, so only the measured figures are set side by side.
 
-At N = 30 with the front's highest input frequency the whole divider does not count: extracted at tt
-(3.137 GHz) and at ss (2.254 GHz) FB never rose after the reset's release, and on the schematic at tt
-(5.140 GHz) and ss (3.900 GHz) FB ran but its periods were wrong (1.191 and 0.907 mW, the power of a divider
-that did not divide right). The front outruns the C2MOS cells by far more than the ratio of their clocks
-(a C2MOS cell at a quarter of the front's input, 0.56 to 1.3 GHz, against its design range of about
-0.6 GHz in blocks/div23_c2mos.spice). The power at N = 30 at the highest frequency where the whole divider
-counts (about 1.86 GHz at ss) is not measured.
+At N = 30 with 1.8 GHz in, below the 1.86 GHz up to which the whole divider counts every ratio at ss with
+the front extracted, it draws 1.020 mW at tt and 0.939 mW at ss extracted, 0.696 and 0.656 mW on the
+schematic, every FB period counted right. Extraction adds about half: the two views differ only in the drawn
+front, extracted with its wiring (40.5 and 110.5 fF, the drawn front's sign-off) against the bare schematic. The figure is not taken
+at the front's own highest frequency (3.137 GHz at tt): the C2MOS cells behind the front do not follow it
+there, so the whole divider's power at that input would be that of a divider that does not count.
 
 ### Area
 
@@ -131,7 +130,7 @@ in 28 nm; a drawn C2MOS cell would add far more than its 7.7 um2 estimate.
 
 ## What of the original's text is not mapped
 
-- The title: the stored text begins at the abstract; the title used here is the one the project's brief gives.
+- The title: the stored text begins at the abstract; the paper is named as the specification names it.
 - The comparison in table I with other dividers ([16], [17], [19]: CML and TSPC) and section III's reasons
   against CML and TSPC: unaring keeps the original's choice (rail-to-rail DCVSL and C2MOS, resettable), so
   there is nothing to port; the other works' figures are not set against unaring's.
