@@ -7,7 +7,7 @@
 It reads the run's out folders (report.json and spec/values.csv of `signoff run signoff/unaring.toml`
 and of `signoff run signoff/divfront.toml`), the configurations and their locked limits
 (signoff/unaring.toml, signoff/divfront.toml, tomllib) for each row's limit, unit, about text, bench
-and cells, signoff/pending, the controller's counts (model/rules.py), and the section "Area by block"
+and cells, signoff/pending, the controller's counts (model/rules.py), and the section "Area"
 of doc/port_figures.md (written by `make port`). --run names the run and is printed as given.
 
 The template's {{key}} and {{key:argument}} fields are filled here; an unknown field stops the script.
@@ -366,13 +366,13 @@ def area(port_text, runs, missing):
         out.append(f"doc/port_figures.md was not there when this was generated (`make port` writes it): "
                    f"the area of each block is missing from this draft.")
     else:
-        section = section_of(port_text, "Area by block")
+        section = section_of(port_text, "Area")
         if section is None:
-            missing.append("the section \"Area by block\" of doc/port_figures.md")
-            out.append("doc/port_figures.md has no section \"Area by block\": the area of each block is missing "
+            missing.append("the section \"Area\" of doc/port_figures.md")
+            out.append("doc/port_figures.md has no section \"Area\": the area of each block is missing "
                        "from this draft.")
         else:
-            out.append("From doc/port_figures.md (`make port`), section \"Area by block\":")
+            out.append("From doc/port_figures.md (`make port`), section \"Area\":")
             out.append("")
             out.append(section)
     main, front = runs

@@ -204,17 +204,16 @@ the text was written.
 
 **Tuning curves** (benches/plot_vco.py, from the vco_cases.csv of one vco bench run): the ring's
 frequency at CK against VCTRL, every band; filled markers are counted points, where the restorer
-toggles and VREG is within 10 mV of VCTRL. They were drawn from runs of
-`signoff sim signoff/unaring.toml vco --corner C` made when the vco bench was written (the run
-folder is in each title), not from this sheet's run; the wire loads on CK were raised after them,
-with the drawn front. The band figures of this sheet's run are the rows band_cover, band_overlap
-and band_top above.
+toggles and VREG is within 10 mV of VCTRL. They were drawn from the vco bench's runs at tt, ss and
+ff in the CI check of e015c3c (`python3 benches/plot_vco.py build/signoff/unaring/spec/vco/C
+doc/plots/vco_C.png "..."`; the run folder is in each title). The band figures of this sheet's run are
+the rows band_cover, band_overlap and band_top above.
 
-{{plot:vco_tt.png:565b325}}
+{{plot:vco_tt.png:c554c39}}
 
-{{plot:vco_ss.png:565b325}}
+{{plot:vco_ss.png:c554c39}}
 
-{{plot:vco_ff.png:565b325}}
+{{plot:vco_ff.png:c554c39}}
 
 **Lock transient** (benches/plot_lock.py, `make plots`): VCTRL and VREG, CLK_OUT's frequency and
 the phase error between REF and FB, from the tt run of `make loop` on commit c4f2350 (the whole
@@ -223,7 +222,7 @@ transistor loop from the preset with a phase error; the README names the run).
 {{plot:lock_tt.png:9ea3a39}}
 
 **Phase noise by source** (model/plot_phase_noise.py, from the noise.npz of the model bench's tt
-run in the CI check of c4f2350, as the README of the commit below names it): each source's
+run in the CI check of e015c3c, this sheet's run; the file redrawn from it came out byte-identical to the one of 9ea3a39): each source's
 closed-loop phase noise at the output, and in the legend its rms jitter over 10 kHz to 25 MHz; the
 legend's total is that check's jitter figure at tt, to set against the jitter row above.
 
