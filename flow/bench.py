@@ -14,7 +14,8 @@ Steps, each of which must run (else the bench exits non-zero and prints no figur
      parasitics extracted from 6_final.odb's routing, then flow/ctrl.sdc (clocks propagated, 5 %
      derate) read with the tree built. setup_slack_ns and hold_slack_ns are the worst over the two
      (every check: setup and recovery, hold and removal, and the SDC's max delays), each corner's too.
-  3. DRC: the router's final report (5_route_drc.rpt) and Magic's full DRC with the kit's
+  3. DRC: the router's final count (its log's last DRT-0199, or 5_route_drc.rpt if that holds more;
+     the report is empty when clean) and Magic's full DRC with the kit's
      sky130A.tech on 6_final.gds (Magic reads the pins on datatype 16 as metal, so no copy to 20 is
      needed, as it is for KLayout); drc_violations is their sum.
   4. Area: the die's (area_um2) and the cells' without fillers (cell_area_um2), from 6_final.odb.
@@ -147,6 +148,11 @@ def main():
             text = run(["openroad", "-exit", "-no_init", "-no_splash", str(out / "sta.tcl")], log, env=e, cwd=out)
             if re.search(r"^\[ERROR|^Error", text, re.M):
                 raise CannotRun(f"the timing session at {corner} reported an error: see {log}")
+            # a name in flow/ctrl.sdc that matches nothing drops its constraint without an error (the
+            # fast path's 2 ns bound would leave cp_en and gate_en untimed): every name must match
+            missed = re.findall(r"^\[WARNING STA-\d+\] .*(?:not found|no valid objects).*$", text, re.M)
+            if missed:
+                raise CannotRun(f"flow/ctrl.sdc names what the routed block lacks at {corner}: {missed[0]} (see {log})")
             slack[corner] = (flow_value(text, "setup_ns", log), flow_value(text, "hold_ns", log))
             area[corner] = (flow_value(text, "die_um2", log), flow_value(text, "cell_um2", log))
         for corner, (s, h) in slack.items():
@@ -155,7 +161,15 @@ def main():
                  ("hold_slack_ns", min(h for _, h in slack.values()))]
 
         # ---- 3. DRC: the router's final report, then Magic with the kit's deck on the GDS
-        drt = len(re.findall(r"^violation type:", (rep / "5_route_drc.rpt").read_text(), re.M))
+        # the report is empty when the router ends clean, so its count is read against the router's own
+        # last figure in its log (DRT-0199), which must be there
+        drt_rpt = len(re.findall(r"^violation type:", (rep / "5_route_drc.rpt").read_text(), re.M))
+        route_log = work / "logs" / "sky130hd" / "ctrl" / "base" / "5_2_route.log"
+        last = re.findall(r"DRT-0199\]\s+Number of violations = (\d+)", route_log.read_text(errors="replace")) \
+            if route_log.exists() else []
+        if not last:
+            raise CannotRun(f"no router violation count (DRT-0199) in {route_log}")
+        drt = max(drt_rpt, int(last[-1]))
         (out / "drc.tcl").write_text(MAGIC_TCL)
         rc = PDK / "libs.tech" / "magic" / "sky130A.magicrc"
         log = out / "magic_drc.log"
