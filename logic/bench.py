@@ -47,7 +47,7 @@ def band_f(b, v, scale=1.0):
 def nominal_fig(scale=1.0, leak=-1e-9):
     return dict(f_ref=50e6, vdd=1.8, band_curves=[[(float(v), band_f(b, v, scale)) for v in V_POINTS] for b in range(8)],
                 icp=[8e-6 * (3 + k) for k in range(8)], r=2580.0, c1=131e-12, c2=5.45e-12, f_reg=60e6,
-                leak_a=leak, vpre=[1.0, 1.1], limit_ns=2.5, div_latency=22.0, window=[0.8, 1.2])
+                leak_a=leak, vpre=[1.0, 1.1], limit_ns=0.3, div_latency=22.0, window=[0.8, 1.2])
 
 
 def main():

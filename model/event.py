@@ -2,11 +2,21 @@
 through cocotb.
 
 What is modelled, event by event (every edge of REF, FB, CK/4 and the bus clock, every PFD event):
-  PFD      tri-state: a REF rise sets UP, an FB rise sets DN; both high reset both T_RST later.
-           upl (dnl) rises when UP (DN) has been high for LONG_S (the analogue 1 ns delay of the PFD
-           side) and falls with it. The limiter, armed by lim, cuts the pump's side of a pulse that
-           has lasted limit_ns, until the PFD resets (fig limit_ns None: no cut).
-  pump     I = Icp(ic) * (UP - DN) while cp_en, with each side cut as above; plus leak_a always.
+  PFD      tri-state: a REF rise sets UP pfd_delay_ns[0] later, an FB rise sets DN pfd_delay_ns[1]
+           later (the flip-flop's clock-to-output and the output gates); both high reset both
+           t_rst_ns after the later of the two rose (the reset overlap). upl (dnl) rises when UP (DN)
+           has been high for long_ns[0] (long_ns[1]), the PFD side's analogue delay of about 1 ns,
+           and falls with it.
+  limiter  armed by lim, it bounds the pump's one-sided time: a side that has been on alone (UP high
+           while DN is low, or the reverse) for limit_ns is cut at the pump's switch drivers; the cut
+           ends when the other side rises (both then run and cancel until the PFD resets) or when
+           the side itself falls. fig limit_ns None: no cut. The PFD's UP and DN, and so upl, dnl
+           and the RTL's dn, are never cut.
+  pump     I = kpd_ratio * Icp(ic) * (UP - DN) while cp_en, each side cut as above (kpd_ratio: the
+           PFD + pump's measured charge per unit of one-sided time near lock over Icp); during the
+           reset overlap, with neither side cut, the pump's net charge at zero phase error adds
+           offset_ps * kpd_ratio * Icp(ic) a period (offset_ps: the static phase offset, positive
+           when that charge is up), so the loop locks that far from zero phase; plus leak_a always.
   filter   R in series with C1, C2 across, solved exactly between events for a constant current:
                s = C1*vz + C2*v grows as I*t;  d = v - vz relaxes to I*tau/C2 with
                tau = R*C1*C2/(C1 + C2);  v = (s + C1*d)/(C1 + C2).
@@ -50,8 +60,10 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import rules  # noqa: E402
 
-T_RST = 0.2e-9          # PFD reset pulse (pfd: 150 to 300 ps)
-LONG_S = 1.0e-9         # the PFD side's long-pulse delay (upl, dnl)
+# Defaults of the PFD's figures where a fig does not give them (the model bench gives the corner's own,
+# measured): the reset overlap, the long-pulse flags' delay, no clock-to-output delay, no offset.
+T_RST = 0.2e-9          # reset overlap (fig t_rst_ns)
+LONG_S = 1.0e-9         # the PFD side's long-pulse delay, upl and dnl (fig long_ns)
 PRESET_TAU = 0.1e-6     # VCTRL to VPRE through the regulator's preset switch (the first regulator's
                         # 0.15 to 0.52 us from 0 V, design failures note, reg and bias; about 0.1 us
                         # for the 0.1 V of a PHI step)
@@ -161,6 +173,11 @@ class Sim:
         self.vpre = tuple(float(x) for x in fig["vpre"])
         lim = fig.get("limit_ns")
         self.limit = None if lim is None else float(lim) * 1e-9
+        self.d_up, self.d_dn = (float(x) * 1e-9 for x in fig.get("pfd_delay_ns", (0.0, 0.0)))
+        self.t_rst = float(fig.get("t_rst_ns", T_RST * 1e9)) * 1e-9
+        self.long_up, self.long_dn = (float(x) * 1e-9 for x in fig.get("long_ns", (LONG_S * 1e9,) * 2))
+        self.kpd_ratio = float(fig.get("kpd_ratio", 1.0))
+        self.offset = float(fig.get("offset_ps", 0.0)) * 1e-12
         self.lat20 = float(fig.get("div_latency", 22.0))
         self.an = Analog(fig, self.vpre[0])
         self.pump_scale = 1.0
@@ -190,7 +207,9 @@ class Sim:
         # PFD
         self.up = self.dn = 0
         self.up_t = self.dn_t = 0.0
+        self.up_alone = self.dn_alone = None  # when the side began to run alone (None: not alone)
         self.up_cut = self.dn_cut = False
+        self.up_set_at = self.dn_set_at = None  # a REF (FB) edge's UP (DN) rise, pfd_delay later
         self.pfd_reset_at = None
         self.upl = self.dnl = 0
         # gate
@@ -206,17 +225,22 @@ class Sim:
         self.actions = sorted((a for a in case.get("actions", []) if a[1] != "write"), key=lambda a: a[0])
         # trace
         self.pins = None                      # the pending pin writes (set by simulate)
-        self.tr = dict(ref=[], fb=[], fsamp=[], out=[], kill=[], vsamp=[], dn_rise=[], closed=[], notes=[], xz=[])
+        self.tr = dict(ref=[], fb=[], fsamp=[], out=[], kill=[], vsamp=[], dn_rise=[], closed=[], notes=[], xz=[],
+                       ck4=[])
+        self.trace_ck4 = bool(case.get("trace_ck4"))   # every CK/4 rise in tr['ck4'] (the hold's figure)
 
     # ---- the analogue state and the ring's phase to time t
     def current(self):
         i = self.leak
         if self.o["cp_en"]:
-            icp = self.icp[self.o["ic"]] * self.pump_scale
-            if self.up and not self.up_cut:
+            icp = self.icp[self.o["ic"]] * self.pump_scale * self.kpd_ratio
+            up, dn = self.up and not self.up_cut, self.dn and not self.dn_cut
+            if up:
                 i += icp
-            if self.dn and not self.dn_cut:
+            if dn:
                 i -= icp
+            if up and dn and self.t_rst > 0:
+                i += icp * self.offset / self.t_rst    # the static offset's charge, over the overlap
         return i
 
     def vpre_now(self):
@@ -256,32 +280,54 @@ class Sim:
         return rules.ratio(min(self.o["n"], 2)) if self.o["n"] <= 2 else rules.ratio(self.o["n"])
 
     # ---- PFD
+    def pfd_edge(self, which, t):
+        """A REF (which = 'up') or FB ('dn') rise at t: its flip-flop's output rises pfd_delay later."""
+        if which == "up":
+            if self.up_set_at is None:
+                self.up_set_at = t + self.d_up
+        elif self.dn_set_at is None:
+            self.dn_set_at = t + self.d_dn
+
     def pfd_set(self, which, t):
         if which == "up":
+            self.up_set_at = None
             if not self.up:
                 self.up, self.up_t, self.up_cut = 1, t, False
+                if self.dn:                       # DN ran alone until now: its cut, if any, ends
+                    self.dn_alone, self.dn_cut = None, False
+                else:
+                    self.up_alone = t
         else:
+            self.dn_set_at = None
             if not self.dn:
                 self.dn, self.dn_t, self.dn_cut = 1, t, False
                 self.tr["dn_rise"].append(t)
                 self.pins["dn"] = 1
+                if self.up:
+                    self.up_alone, self.up_cut = None, False
+                else:
+                    self.dn_alone = t
         if self.up and self.dn and self.pfd_reset_at is None:
-            self.pfd_reset_at = t + T_RST
+            self.pfd_reset_at = t + self.t_rst
 
     def pfd_next(self):
         """Earliest pending PFD-side time event: (time, kind)."""
         best = (math.inf, None)
+        if self.up_set_at is not None:
+            best = min(best, (self.up_set_at, "set_up"))
+        if self.dn_set_at is not None:
+            best = min(best, (self.dn_set_at, "set_dn"))
         if self.pfd_reset_at is not None:
             best = min(best, (self.pfd_reset_at, "reset"))
         if self.up and not self.upl:
-            best = min(best, (self.up_t + LONG_S, "upl"))
+            best = min(best, (self.up_t + self.long_up, "upl"))
         if self.dn and not self.dnl:
-            best = min(best, (self.dn_t + LONG_S, "dnl"))
+            best = min(best, (self.dn_t + self.long_dn, "dnl"))
         if self.limit is not None and self.o["lim"]:
-            if self.up and not self.up_cut:
-                best = min(best, (self.up_t + self.limit, "cut_up"))
-            if self.dn and not self.dn_cut:
-                best = min(best, (self.dn_t + self.limit, "cut_dn"))
+            if self.up_alone is not None and not self.up_cut:
+                best = min(best, (self.up_alone + self.limit, "cut_up"))
+            if self.dn_alone is not None and not self.dn_cut:
+                best = min(best, (self.dn_alone + self.limit, "cut_dn"))
         return best
 
 
@@ -422,7 +468,7 @@ async def simulate(dut, fig, case):
             pending["ref_clk"] = 1
             sim.tr["ref"].append(sim.t)
             sim.tr["vsamp"].append((sim.t, sim.an.vctrl(), sim.f_now))
-            sim.pfd_set("up", sim.t)
+            sim.pfd_edge("up", sim.t)
             jit = sim.rng.gauss(0.0, sim.jitter) if sim.jitter else 0.0
             sim.ref_next_fall = sim.t + sim.t_ref / 2
             sim.ref_next_rise = sim.t + sim.t_ref + jit
@@ -449,9 +495,14 @@ async def simulate(dut, fig, case):
             sim.bus_next = sim.t + BUS_PERIOD / 2
             if sim.bus_level:
                 clocked = ["ratio_error"]
+        elif kind == "set_up":
+            sim.pfd_set("up", sim.t)
+        elif kind == "set_dn":
+            sim.pfd_set("dn", sim.t)
         elif kind == "reset":
             sim.up = sim.dn = 0
             sim.up_cut = sim.dn_cut = False
+            sim.up_alone = sim.dn_alone = None
             sim.pfd_reset_at = None
             pending["dn"] = 0
             if sim.upl:
@@ -481,6 +532,8 @@ async def simulate(dut, fig, case):
             sim.ck4_next += 2.0
             if sim.ck4_level:
                 clocked = OUTPUTS_RING
+                if sim.trace_ck4:
+                    sim.tr["ck4"].append(sim.t)
         elif kind == "fb_rise":
             sim.fb_level = 1
             pending["fb"] = 1
@@ -489,7 +542,7 @@ async def simulate(dut, fig, case):
             n_in = sim.n_ratio() + sim.fb_extra
             sim.fb_fall = sim.fb_next + n_in / 2
             sim.fb_next = sim.fb_next + n_in
-            sim.pfd_set("dn", sim.t)
+            sim.pfd_edge("dn", sim.t)
         elif kind == "fb_fall":
             sim.fb_level = 0
             pending["fb"] = 0
@@ -526,6 +579,10 @@ async def simulate(dut, fig, case):
                 sim.bus_next = sim.t + BUS_PERIOD / 2
                 if sim.pfd_reset_at is not None:
                     sim.pfd_reset_at = sim.t
+                if sim.up_set_at is not None:
+                    sim.up_set_at = sim.t
+                if sim.dn_set_at is not None:
+                    sim.dn_set_at = sim.t
                 sim.tr["fsamp"].append((sim.t, sim.f_now))
                 sim.tr["notes"].append((sim.t, f"skip end vctrl={sim.an.vctrl():.4f} f={sim.f_now:.4g}"))
         await settle_to(sim.t)
@@ -630,9 +687,13 @@ def _fig_json(fig):
     out["icp"] = [float(x) for x in fig["icp"]]
     out["vpre"] = [float(x) for x in fig["vpre"]]
     out["window"] = [float(x) for x in fig["window"]]
-    for k in ("f_ref", "vdd", "r", "c1", "c2", "f_reg", "leak_a", "limit_ns", "div_latency"):
+    for k in ("f_ref", "vdd", "r", "c1", "c2", "f_reg", "leak_a", "limit_ns", "div_latency", "t_rst_ns",
+              "kpd_ratio", "offset_ps"):
         if out.get(k) is not None:
             out[k] = float(out[k])
+    for k in ("pfd_delay_ns", "long_ns"):
+        if out.get(k) is not None:
+            out[k] = [float(x) for x in out[k]]
     return out
 
 
@@ -659,29 +720,49 @@ def run_lock(fig, n=20, seed=1, workdir=Path("event_lock")):
 
 
 def run_hold(fig, n=20, seed=1, workdir=Path("event_hold"), hold_s=10e-6, after_lock_s=2e-6):
-    """From lock, REF stopped (after_lock_s after the lock flag); the drift over hold_s after the last
-    REF edge, from the locked frequency (N times REF), with the RTL's fast path and the limiter acting:
-    the largest |f - N*f_ref| / (N*f_ref) in %, f the ring's frequency (from VREG) at each FB rise, so
-    the last DN pulse's proportional kick counts where an FB rise sees it. fig limit_ns = None means no
-    limiter: the held DN then runs until the fast path cuts cp_en (logic bench's nominal set: 10.4 %
-    without the limiter, 1.38 % with a 2.5 ns cut, scratch runs of run_hold)."""
+    """From lock, REF stopped (after_lock_s after the lock flag), with the RTL's fast path and the
+    limiter acting; the figures of hold_figures over hold_s after the last REF edge."""
     case = lock_case(n, seed, t_end=60e-6)
     case["stop_after_lock"] = after_lock_s
     case["end_after_lock"] = after_lock_s + hold_s + 0.3e-6
+    case["trace_ck4"] = True
     tr = run_job(_fig_json(fig), [case], workdir)[0]
     return hold_figures(tr, n, float(fig["f_ref"]), hold_s)
 
 
-def hold_figures(tr, n, f_ref, hold_s=10e-6):
+def ck4_deviation(tr, f_lock, t_from, t_to):
+    """(t, deviation) for each whole CK/4 period inside [t_from, t_to]: the ring's frequency averaged
+    over the period (4 ring cycles over its length) less f_lock, over f_lock."""
+    ck = np.array(tr["ck4"])
+    ck = ck[(ck >= t_from) & (ck <= t_to)]
+    if ck.size < 2:
+        return np.array([]), np.array([])
+    f = 4.0 / np.diff(ck)
+    return ck[1:], (f - f_lock) / f_lock
+
+
+def hold_figures(tr, n, f_ref, hold_s=10e-6, kick_s=300e-9):
+    """The hold after the last REF edge, from the locked frequency N * f_ref, averaged over each CK/4
+    period, so the last pulse's kick counts wherever it falls:
+      drift_pct      the largest |deviation| over hold_s (the specification's hold_drift);
+      drift_end_pct  the deviation of the last whole CK/4 period within hold_s (the settled drift);
+      kick_pct       the largest |deviation| over the first kick_s (the last pulse's kick);
+      refloss_periods, cut_ns: ref_lost and cp_en's cut after the last REF edge.
+    nan where the trace does not reach t_last + 0.99 hold_s (or no REF stop)."""
+    nan = dict(drift_pct=math.nan, drift_end_pct=math.nan, kick_pct=math.nan, locked=False)
     stops = [t for t, what in tr["notes"] if what == "ref_stop"]
     if not stops:
-        return dict(drift_pct=math.nan, locked=False)
+        return nan
     t_stop = stops[0]
     t_last = max(t for t in tr["ref"] if t <= t_stop)
     f_lock = n * f_ref
-    drift = [abs(f - f_lock) / f_lock * 100 for t, f in tr["fsamp"] if t_last <= t <= t_last + hold_s]
-    covered = any(t >= t_last + hold_s * 0.99 for t, f in tr["fsamp"])
-    return dict(drift_pct=max(drift) if drift and covered else math.nan, t_last_ref=t_last, locked=True,
+    t, dev = ck4_deviation(tr, f_lock, t_last, t_last + hold_s)
+    if dev.size == 0 or t[-1] < t_last + 0.99 * hold_s:
+        return dict(nan, locked=True, t_last_ref=t_last)
+    first = t <= t_last + kick_s
+    return dict(drift_pct=float(np.max(np.abs(dev))) * 100, drift_end_pct=float(dev[-1]) * 100,
+                kick_pct=float(np.max(np.abs(dev[first]))) * 100 if first.any() else math.nan,
+                t_last_ref=t_last, locked=True,
                 refloss_periods=_refloss_periods(tr, t_last, 1 / f_ref), cut_ns=_cut_ns(tr, t_last))
 
 
