@@ -68,16 +68,20 @@ test: setup gds
 
 # Use case 2: the logic bench around the model, then the gate and divider benches on transistors at
 # every corner, each through `signoff sim` (signoff run has no way to run some rows alone). It prints
-# signoff's verdict on each row and fails if any is missed or not measured; divider_ratios is a row at
-# ss only, so the other corners' runs do not print it.
+# signoff's verdict on each row and fails if any is missed or not measured, or if any run's signoff sim
+# exited non-zero (each run's exit status is kept in build/safety/BENCH_CORNER.rc); divider_ratios is a
+# row at ss only, so the other corners' runs do not print it.
 SAFETY_RUNS ?= logic:tt $(foreach b,gate divider,$(foreach c,$(CORNERS),$(b):$(c)))
 safety: setup
 	@rm -rf build/safety && mkdir -p build/safety
 	@echo $(SAFETY_RUNS) | tr ' ' '\n' | xargs -P $(JOBS) -I{} sh -c 'b=$${0%%:*}; c=$${0##*:}; \
 	  signoff sim $(CONFIG) $$b --corner $$c --out build/safety/$${b}_$$c > build/safety/$${b}_$$c.log 2>&1; \
-	  echo "$$b at $$c: signoff sim exit $$?"' {}
+	  rc=$$?; echo $$rc > build/safety/$${b}_$$c.rc; echo "$$b at $$c: signoff sim exit $$rc"' {}
 	@grep -h "^row " build/safety/*.log | grep -vE "^row divider_ratios, not measured: 1 of 1 runs gave no value: at (tt|ff|ff_hot|ss_cold)," \
 	  | tee build/safety/rows.txt
+	@for run in $(SAFETY_RUNS); do f=build/safety/$$(echo $$run | tr : _).rc; \
+	  test -s $$f || { echo "safety: $$run left no exit status"; exit 1; }; \
+	  test "$$(cat $$f)" = 0 || { echo "safety: signoff sim of $$run exited $$(cat $$f)"; exit 1; }; done
 	@test -s build/safety/rows.txt || { echo "safety: no row was judged"; exit 1; }
 	@! grep -E "missed|not measured" build/safety/rows.txt || { echo "safety: the rows above were missed or not measured"; exit 1; }
 	@echo "safety: every row above is met"
@@ -108,11 +112,21 @@ crossings: setup gds
 	@! grep -E "missed|not measured" build/crossings/rows.txt || { echo "crossings: the rows above were missed or not measured"; exit 1; }
 	@echo "crossings: every row above is met"
 
-# The plots of the last runs: lock transient (make loop at tt), tuning curves, phase noise by source;
-# and the drawn front from its GDS (the klayout module of $PYTHON_EXE, which the machine provides).
+# The plots of the last runs: lock transient (make loop at tt) and the drawn front from its GDS (the
+# klayout module of $PYTHON_EXE, which the machine provides).
 plots: setup gds
 	$(PYTHON) benches/plot_lock.py build/loop/tt doc/plots/lock_tt.png "unaring transistor loop from the preset, tt (make loop)"
 	$${PYTHON_EXE:?the klayout module comes with PYTHON_EXE} layout/plot.py build/gds doc/plots/layout.png
+
+# The tuning curves (vco bench at tt, ss, ff) and the phase noise by source (model bench at tt) from the
+# out folder of the last sign-off (make test), each titled with the run that RUN names by its commit:
+#   make plots-signoff RUN="CI check of 1a2b3c4"
+PLOT_OUT ?= build/signoff/unaring/spec
+.PHONY: plots-signoff
+plots-signoff: setup
+	@test -n "$(RUN)" || { echo 'plots-signoff: name the run: make plots-signoff RUN="CI check of 1a2b3c4"'; exit 1; }
+	for c in tt ss ff; do $(PYTHON) benches/plot_vco.py $(PLOT_OUT)/vco/$$c doc/plots/vco_$$c.png "$(RUN)" || exit 1; done
+	$(PYTHON) model/plot_phase_noise.py $(PLOT_OUT)/model/tt/noise.npz doc/plots/phase_noise_tt.png "$(RUN)"
 
 # The divider's figures for the port report (doc/port_report.md): the front bench at tt, ss and ff_hot,
 # extracted and schematic; the whole divider's power (signoff/port.toml) at tt and ss; the area. It

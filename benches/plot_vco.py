@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Tuning curves from vco bench runs: ring frequency at CK against VCTRL, every band, the window marked.
 
-    python3 benches/plot_vco.py RUN_DIR OUT.png [TITLE]
+    python3 benches/plot_vco.py RUN_DIR OUT.png RUN_NAME
 
 RUN_DIR is the folder of one run of the vco bench (signoff sim signoff/unaring.toml vco --corner C
---out OUT leaves it at OUT/spec/vco/C); it reads the vco_cases.csv that the bench wrote there. Filled
-markers are counted points (the restorer toggles and VREG is within 10 mV of VCTRL, inside the window);
-hollow markers ran but are not counted. The title names the run folder.
+--out OUT leaves it at OUT/spec/vco/C, signoff run at build/signoff/unaring/spec/vco/C); it reads the
+vco_cases.csv that the bench wrote there. Filled markers are counted points (the restorer toggles and
+VREG is within 10 mV of VCTRL, inside the window); hollow markers ran but are not counted. The title
+names the bench, the corner and the run as RUN_NAME gives it, by its commit ("CI check of 1a2b3c4").
 """
 
 import csv
@@ -20,7 +21,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 
 def main():
-    if len(sys.argv) < 3:
+    if len(sys.argv) != 4:
         sys.exit(__doc__)
     run, out = Path(sys.argv[1]), Path(sys.argv[2])
     table = run / "vco_cases.csv"
@@ -61,8 +62,8 @@ def main():
     ax.set_ylabel("frequency at CK (GHz)")
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7, ncol=2, loc="upper left")
-    title = sys.argv[3] if len(sys.argv) > 3 else f"vco bench tuning curves, {words[words.index('corner') + 1] if 'corner' in words else ''}"
-    ax.set_title(f"{title}\nrun: {run}", fontsize=8)
+    corner = words[words.index("corner") + 1] if "corner" in words else "corner not recorded"
+    ax.set_title(f"vco bench tuning curves, {corner}\n{sys.argv[3]}", fontsize=8)
     fig.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out)

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Phase noise by source at the output, closed loop, from a model bench run's saved arrays.
 
-    python3 model/plot_phase_noise.py RUN_FOLDER/noise.npz doc/plots/phase_noise_tt.png
+    python3 model/plot_phase_noise.py RUN_FOLDER/noise.npz doc/plots/phase_noise_tt.png RUN_NAME
 
 RUN_FOLDER is the model bench's run folder at one corner (signoff sim signoff/unaring.toml model
 --corner tt --out DIR leaves it in DIR/spec/model/tt). Each curve is L(f) = (2 pi f0)^2 S_x(f) / 2 of
-one source (model/noise.py); the legend gives each source's rms jitter over 10 kHz to 25 MHz.
+one source (model/noise.py); the legend gives each source's rms jitter over 10 kHz to 25 MHz. The
+title names the run as RUN_NAME gives it, by its commit ("CI check of 1a2b3c4").
 """
 
 import math
@@ -26,7 +27,7 @@ LABELS = {"ring_white": "ring, white (ISF, .noise)", "ring_flicker": "ring, flic
 
 
 def main():
-    if len(sys.argv) != 3:
+    if len(sys.argv) != 4:
         print(__doc__, file=sys.stderr)
         sys.exit(2)
     data = np.load(sys.argv[1])
@@ -41,7 +42,7 @@ def main():
     ax.set_xlabel("offset frequency (Hz)")
     ax.set_ylabel("L(f) at %.2f GHz (dBc/Hz)" % (f0 / 1e9))
     ax.set_title(f"unaring phase noise by source at {data['corner']}, N = 20, closed loop\n"
-                 f"(model bench: signoff sim signoff/unaring.toml model --corner {data['corner']})", fontsize=9)
+                 f"(model bench, {sys.argv[3]})", fontsize=9)
     ax.set_ylim(-160, -80)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7, loc="lower left")
