@@ -88,7 +88,7 @@ T_MAX = 19.7e-12               # largest time step, and at least STEPS_PER_PERIO
 STEPS_PER_PERIOD = 60          # band 0 at 1.2 V, tt, 1.85 GHz, read 0.29 % slow at 19.7 ps (29 steps),
                                # 0.06 % at 9.7 ps, against 4.9 ps (scratch runs); 0.006 % at 0.69 GHz
 T_MAX_SLOW = 39.7e-12          # largest step for a slow ring (still >= 60 steps a period under 0.4 GHz)
-DECKS = 2                      # ngspice processes at once (the brief's limit)
+DECKS = 2                      # ngspice processes at once (two cores, as on CI's machine)
 
 
 def deck(preamble, vdd, cases, tstop, start_load=None, step=None):

@@ -88,13 +88,13 @@ says "pending" names the row of ``signoff/pending`` that holds it.
      - medium
      - The loop bench starts from the model's band, ic and VCTRL, runs no ISF or .noise and
        carries no planted fault.
-     - CPU time of every bench in the closing note; no [[fault]] names a loop row. Status: holds. The loop bench runs no ISF or .noise and carries no fault; CPU time of every bench is in the closing note of this issue.
+     - CPU time of every bench in the closing note; no [[fault]] names a loop row. Status: holds. The loop bench runs no ISF or .noise and carries no fault; the CPU time of every bench and corner is recorded with each CI check (README, Results).
    * - DR11
      - A 1.5 GHz divider target leaves too little for extraction.
      - medium
      - Target 1.8 GHz at ss on the schematic with wire loads; the drawn front must meet the rows
        extracted.
-     - Divider bench (schematic); the drawn front's configuration (next issue). Status: fixed. The front is drawn and every bench that holds it simulates it extracted: divider_ratios 8 of 8 at 1.25 GHz at ss, overspeed and change rows met at every corner; signoff/divfront.toml signs off (SIGNOFF PASS, CI check of f86b4b3): div2 2.38 GHz and div23_dcvsl 1.13 GHz at ss against 1.25 and 0.625 (targets 1.8 and 0.9); the whole divider's chirp at ss reaches 1.86 GHz extracted (2.08 on the schematic with wire loads).
+     - Divider bench (schematic); the drawn front's configuration. Status: fixed. The front is drawn and every bench that holds it simulates it extracted: divider_ratios 8 of 8 at 1.25 GHz at ss, overspeed and change rows met at every corner; signoff/divfront.toml signs off (SIGNOFF PASS, CI check of f86b4b3): div2 2.38 GHz and div23_dcvsl 1.13 GHz at ss against 1.25 and 0.625 (targets 1.8 and 0.9); the whole divider's chirp at ss reaches 1.86 GHz extracted (2.08 on the schematic with wire loads).
    * - case 1
      - A binary band search can end on a band that misses the target when bands overlap.
      - medium

@@ -111,7 +111,7 @@ A few lines each: symptom, cause, fix. The block and the run where it was met co
   pulse distortion in a pass-gate output path, and 150 to 250 ns of wrong-sign pump current after
   EN rose (clamped source gates sharing charge with the bias node).
 
-## Second issue: block benches, controller, model (each as met in its bench's runs)
+## Block benches, controller, model (each as met in its bench's runs)
 
 ### pump, bias and filter
 - IBCP came out 6.8 µA instead of 8 µA at tt. Cause: the pump reference's one-stage amplifier had to
@@ -191,7 +191,7 @@ A few lines each: symptom, cause, fix. The block and the run where it was met co
   ngbehavior=hsa and with the model check on. Fix: no local .spiceinit (the model bench now runs at
   ss: 1.65 % drift, 58.0°).
 
-### the first whole CI check of this issue (commit 58c35eb)
+### the first whole CI check of the block benches (commit 58c35eb)
 - The loop bench's transistor pair gave no value at ss_cold: "source stepping failed". Cause: with the
   reworked PFD and pump, Newton's default 100 iterations let both gmin and source stepping fail, and
   the bench (rightly) refuses the transient fallback, which drops the .ic. Fix: `itl1=1000` in the
@@ -208,7 +208,7 @@ A few lines each: symptom, cause, fix. The block and the run where it was met co
   each, and the whole loop needs 25 to 32 CPU minutes a corner. Fix: none in the design; the tt run
   on c4f2350 ran alone at normal priority (1902 s CPU). Run make loop on a quiet machine.
 
-## Third issue: the drawn divider front (layout/div2.tcl, layout/div23_dcvsl.tcl)
+## The drawn divider front (layout/div2.tcl, layout/div23_dcvsl.tcl)
 - div2, n-well rules nwell.2a and hvi.5 under the p row's gate contacts (Magic DRC). Cause: each pfet
   generator draws its own well, which reached below the drawn well and left narrow notches. Fix: the
   drawn well starts 0.675 um below the p diffusions.

@@ -77,7 +77,7 @@ the design review's entry DR11 records them.
 - **Layout.** Two cells are drawn (div2, div23_dcvsl: layout/*.tcl from the kit's device generators); the
   C2MOS cells are not (specification, use case 4). The drawn first 2/3 cell has two tiers, each flip-flop with
   its own PMOS row and channel, after one top row of PMOS gave the MO latch 12.4 fF and lost MO at 0.85 GHz
-  at ss (failures note, third issue); its latch tracks are mirrored so each pair's nodes weigh alike.
+  at ss (design failures note, the drawn divider front); its latch tracks are mirrored so each pair's nodes weigh alike.
 - **No switched load.** The 90 nm divider's switched-load technique saves power in CML stages whose current
   flows all the time ("A Multigigahertz Multimodulus Frequency Divider in 90-nm CMOS", sections II and III:
   the first three stages draw 87.5 % of the power, so later stages need no switching). unaring's latches are
