@@ -1,7 +1,8 @@
 * Behavioural stand-ins for unaring's blocks, with the transistor blocks' names prefixed "ideal_"
 * and the same ports (bias with PHI, cp with LIM and IC2, lvl without VREG, ckdiv4), so that
 * benches/loop.py's whole loop (LOOP_WHOLE=1) can close the loop on them and swap in one transistor
-* block at a time (LOOP_IDEAL names the blocks that stay behavioural). Never part of the product: the block files under blocks/ hold transistors only. Digital parts are XSPICE
+* block at a time (LOOP_IDEAL names the blocks that stay behavioural). Never part of the product: the
+* block files under blocks/ hold transistors only. Digital parts are XSPICE
 * with their delays set (kit notes: the default is 1 ns); the rest are B-sources at 1.8 V levels.
 
 * A smooth step (about 20 mV wide) in place of u(), which stalls the time step.
