@@ -18,6 +18,25 @@ IC calibration:
         A_N = 2*pi * FC_TARGET * N * DV_PHI * M / (4 * F_REF * R_NOM * ICP_UNIT),
     so ic >= j exactly when dc <= floor(A_N / (j + 2.5)): the RTL compares dc with seven constants a
     ratio (IC_THRESHOLDS below). dc <= 0 (no gain measured) gives ic = 7.
+Calibration that cannot succeed (the plan's mode 10), judged on the chosen band's two counts:
+    the band holds the target when the target lies within HOLD_STEPS preset steps of VPRE on the
+    band's line through its two counts: 2 * |c_lo - c_t| <= 3 * dc (HOLD_STEPS = 1.5);
+    fc at the clamped code: fc / FC_TARGET = Icp(ic) * Kvco / (Icp_wanted * Kvco) = (ICP_BASE + ic) * dc / A_N,
+    the calibration's own arithmetic (fc is proportional to Icp * Kvco, and Kvco to dc). Only a
+    clamped code can leave 1 - FC_TOL .. 1 + FC_TOL (a rounded code stays within 1/(2 (ICP_BASE + ic))
+    of 1), so fc is in range exactly when DC_LOW(n) <= dc <= DC_HIGH(n): the least and largest dc
+    whose clamped code keeps fc / FC_TARGET within 1 -+ FC_TOL, found by trying every dc the count
+    can give (dc_bounds below, which checks that the dc in range form one run); the RTL compares dc
+    with these two constants a ratio. A ring that does not run at the end of Settle, or a chosen band
+    that counts 0 at VPRE, is a dead ring. Each failed calibration goes to Reset; after CAL_RETRIES
+    retries the sequencer waits in Reset with the pump off and the gate shut.
+Reference loss where FB is held (the plan's mode 9), in the ring domain: its own CK/4 count over
+RING_AVG_PERIODS REF periods, c7, gives the thresholds by shifts: the count since the last REF event,
+started at SYNC_CK4 to stand for the cycles the REF edge spends in its toggle and synchroniser and the
+flag's own flop, flags ref_lost when it passes c7 / 2 (3.5 REF periods) and a gap (a REF edge missing)
+when it passes c7 / 4 + SYNC_CK4 - 1 (1.75 periods counted from the event). In Acquire and Locked a gap
+also stops the pump; in Acquire, where the pump runs unlimited and the held DN slows the ring (so this
+count and the FB rule lag), ref_lost follows a gap once the count passes c7 / 4 + c7 / 8 (2.625 periods).
 Everything else the RTL needs is a count of periods, named below. `python3 model/rules.py --sv` writes
 the SystemVerilog package logic/rtl/ctrl_pkg.sv from these numbers; the logic bench regenerates it
 and fails when the committed file differs.
@@ -35,6 +54,10 @@ ICP_BASE = 3
 R_NOM = 2500.0          # Ohm, the filter's design R (lpf: res_high_po 1.41 x 9.64 um); ICP_UNIT * R_NOM =
                         # VDD/90 at 1.8 V, as the pump's reference makes Icp * R at every corner (DR12)
 FC_TARGET = 2e6         # Hz, the loop bandwidth the calibration aims at
+FC_TOL = 0.3            # fc must stay within FC_TARGET * (1 -+ FC_TOL) (the plan's Loop budget)
+HOLD_NUM, HOLD_DEN = 3, 2   # HOLD_STEPS = 1.5 preset steps (VDD/18) either side of VPRE: the narrowest
+                        # VCTRL window measured, 0.80 to 1.11 V at ss and ss_cold (vco bench, CI check of
+                        # 5ba298c), spans 1.58 steps below VPRE = 0.95 V and 1.68 above at 1.71 V
 RATIO_CODES = (0, 1, 2)  # the register accepts n = 0..2 only: N = 16, 18, 20 (DR7)
 RESET_BAND = 4          # band in Reset (mode 1), and the binary search's first trial
 RESET_N = 2             # n after power-on reset: N = 20, 1 GHz
@@ -64,6 +87,16 @@ STALL_REF_EVENTS = 2    # REF events with no FB event between them: divider stal
 # ---- frequency check of the divider (FB miscounting) from the same CK/4 count, outside the search
 ACQ_TOL_SHIFT = 2       # Acquire: |c - c_t| > c_t / 4 is a miscounting or stalled divider
 LOCK_TOL_SHIFT = 5      # Locked: |c - c_t| > c_t / 32 (3 %) is a miscounting divider
+# ---- the lock detector in Acquire: K clean periods seen through the long-pulse flags' synchroniser,
+# whose event reaches the sequencer two REF edges after its period, so the run is K + LOCK_SYNC
+LOCK_SYNC = 2
+# ---- calibration that cannot succeed (mode 10)
+CAL_RETRIES = 3         # failed calibrations retried at most this often, then wait in Reset
+# ---- reference loss by the ring's own count (mode 9), in the ring domain from Settle on
+RING_AVG_PERIODS = 7    # the CK/4 count over 7 REF periods: its half is 3.5 periods, its quarter 1.75,
+                        # its quarter and eighth 2.625 (Acquire, after a gap: the held DN slows the ring)
+SYNC_CK4 = 4            # CK/4 cycles the count since the last REF event starts at: the REF edge's toggle
+                        # and event_sync take 2 to 3, the flag's flop 1
 
 
 def ratio(n):
@@ -153,6 +186,46 @@ def choose_ic_counts(c_lo, c_hi, n):
     return sum(1 for t in ic_thresholds(n) if dc <= t)
 
 
+def fc_ratio(ic, dc, n):
+    """fc / FC_TARGET with pump code ic when the chosen band's counts differ by dc (counts)."""
+    return (ICP_BASE + ic) * dc / ic_scale(n)
+
+
+def dc_bounds(n):
+    """(DC_LOW, DC_HIGH): the least and largest dc (counts, 1 .. 1023) whose code from
+    choose_ic_counts, clamped to 0..7, keeps fc within FC_TARGET * (1 -+ FC_TOL); the dc in range
+    must form one run."""
+    ok = [dc for dc in range(1, 1024)
+          if 1 - FC_TOL <= fc_ratio(choose_ic_counts(0, dc, n), dc, n) <= 1 + FC_TOL]
+    if not ok or ok != list(range(ok[0], ok[-1] + 1)):
+        raise ValueError(f"the dc that keep fc in range at n = {n} are not one run")
+    return ok[0], ok[-1]
+
+
+def holds_target(c_lo, c_hi, n):
+    """The chosen band holds the target: it lies within HOLD_STEPS preset steps of VPRE on the band's
+    line through its counts at the two preset levels."""
+    dc = c_hi - c_lo
+    return dc > 0 and HOLD_DEN * abs(c_lo - target_count(n)) <= HOLD_NUM * dc
+
+
+def cal_cause(c_lo, c_hi, n):
+    """0 when the calibration succeeds; else the cause the RTL reports (CAL_DEAD, CAL_NO_BAND, CAL_FC)."""
+    if not c_lo > 0:
+        return CAL_DEAD
+    if not holds_target(c_lo, c_hi, n):
+        return CAL_NO_BAND
+    lo, hi = dc_bounds(n)
+    if not lo <= c_hi - c_lo <= hi:
+        return CAL_FC
+    return 0
+
+
+# causes of a failed calibration (register 0, bits 4:3) and reasons of an exit to Reset (bits 7:5)
+CAL_DEAD, CAL_NO_BAND, CAL_FC = 1, 2, 3
+WHY = dict(none=0, ratio=1, lock_lost=2, fb_lost=3, timeout=4, ring_dead=5, ref_lost=6, cal_error=7)
+
+
 def sv_package():
     """The SystemVerilog package with these numbers (written to logic/rtl/ctrl_pkg.sv)."""
     lines = [
@@ -168,7 +241,10 @@ def sv_package():
             ("RING_WATCHDOG", RING_WATCHDOG), ("ALIVE_BITS", ALIVE_BITS),
             ("DN_HELD_SAMPLES", DN_HELD_SAMPLES), ("REFLOSS_FB_EVENTS", REFLOSS_FB_EVENTS),
             ("STALL_REF_EVENTS", STALL_REF_EVENTS), ("ACQ_TOL_SHIFT", ACQ_TOL_SHIFT),
-            ("LOCK_TOL_SHIFT", LOCK_TOL_SHIFT)]
+            ("LOCK_TOL_SHIFT", LOCK_TOL_SHIFT), ("LOCK_SYNC", LOCK_SYNC), ("CAL_RETRIES", CAL_RETRIES),
+            ("RING_AVG_PERIODS", RING_AVG_PERIODS), ("SYNC_CK4", SYNC_CK4), ("HOLD_NUM", HOLD_NUM),
+            ("HOLD_DEN", HOLD_DEN), ("CAL_DEAD", CAL_DEAD), ("CAL_NO_BAND", CAL_NO_BAND), ("CAL_FC", CAL_FC)]
+    ints += [(f"WHY_{k.upper()}", v) for k, v in WHY.items()]
     for name, value in ints:
         lines.append(f"  localparam int {name} = {value};")
     lines.append("  // CK/4 count over M REF periods at N * F_REF, by register code n (0, 1, 2; others read as 2)")
@@ -179,6 +255,15 @@ def sv_package():
     lines.append(f"      default: return 10'd{target_count(RATIO_CODES[-1])};")
     lines.append("    endcase")
     lines.append("  endfunction")
+    lines.append("  // fc at the clamped code is in range exactly when DC_LOW(n) <= dc <= DC_HIGH(n) (dc_bounds)")
+    for fname, idx in (("dc_low", 0), ("dc_high", 1)):
+        lines.append(f"  function automatic logic [9:0] {fname}(input logic [2:0] n);")
+        lines.append("    case (n)")
+        for n in RATIO_CODES[:-1]:
+            lines.append(f"      3'd{n}: return 10'd{dc_bounds(n)[idx]};")
+        lines.append(f"      default: return 10'd{dc_bounds(RATIO_CODES[-1])[idx]};")
+        lines.append("    endcase")
+        lines.append("  endfunction")
     lines.append("  // IC code from dc = c_hi - c_lo (counts): ic >= j when dc <= floor(A_N / (j + 2.5)); dc <= 0 gives 7")
     lines.append("  function automatic logic [2:0] ic_of(input logic [2:0] n, input logic signed [11:0] dc);")
     lines.append("    logic [2:0] k;")
@@ -204,4 +289,4 @@ if __name__ == "__main__":
     else:
         for n in RATIO_CODES:
             print(f"n = {n}: N = {ratio(n)}, target count {target_count(n)}, A_N = {ic_scale(n):.2f}, "
-                  f"IC thresholds {ic_thresholds(n)}")
+                  f"IC thresholds {ic_thresholds(n)}, fc in range for dc {dc_bounds(n)[0]} to {dc_bounds(n)[1]}")

@@ -23,12 +23,44 @@ package ctrl_pkg;
   localparam int STALL_REF_EVENTS = 2;
   localparam int ACQ_TOL_SHIFT = 2;
   localparam int LOCK_TOL_SHIFT = 5;
+  localparam int LOCK_SYNC = 2;
+  localparam int CAL_RETRIES = 3;
+  localparam int RING_AVG_PERIODS = 7;
+  localparam int SYNC_CK4 = 4;
+  localparam int HOLD_NUM = 3;
+  localparam int HOLD_DEN = 2;
+  localparam int CAL_DEAD = 1;
+  localparam int CAL_NO_BAND = 2;
+  localparam int CAL_FC = 3;
+  localparam int WHY_NONE = 0;
+  localparam int WHY_RATIO = 1;
+  localparam int WHY_LOCK_LOST = 2;
+  localparam int WHY_FB_LOST = 3;
+  localparam int WHY_TIMEOUT = 4;
+  localparam int WHY_RING_DEAD = 5;
+  localparam int WHY_REF_LOST = 6;
+  localparam int WHY_CAL_ERROR = 7;
   // CK/4 count over M REF periods at N * F_REF, by register code n (0, 1, 2; others read as 2)
   function automatic logic [9:0] target_count(input logic [2:0] n);
     case (n)
       3'd0: return 10'd256;
       3'd1: return 10'd288;
       default: return 10'd320;
+    endcase
+  endfunction
+  // fc at the clamped code is in range exactly when DC_LOW(n) <= dc <= DC_HIGH(n) (dc_bounds)
+  function automatic logic [9:0] dc_low(input logic [2:0] n);
+    case (n)
+      3'd0: return 10'd23;
+      3'd1: return 10'd26;
+      default: return 10'd29;
+    endcase
+  endfunction
+  function automatic logic [9:0] dc_high(input logic [2:0] n);
+    case (n)
+      3'd0: return 10'd139;
+      3'd1: return 10'd156;
+      default: return 10'd174;
     endcase
   endfunction
   // IC code from dc = c_hi - c_lo (counts): ic >= j when dc <= floor(A_N / (j + 2.5)); dc <= 0 gives 7
