@@ -1,8 +1,16 @@
-// ref_seq: the part of ctrl clocked by REF: the sequencer (modes 1 to 8 of the plan), the band search
-// with the nearer-band rule, the IC calibration, the phase lock detector, the FB watchdog and the
-// divider's frequency check, and the watchdog of the ring domain's clock. model/rules.py mirrors the
-// arithmetic; ctrl_pkg (generated from it) holds every count.
-// Crossings into this domain: levels through sync2 (kill, stall, closed); events through toggle +
+// ref_seq: the part of ctrl clocked by REF: the sequencer (modes 1 to 10 of the plan), the band search
+// with the nearer-band rule, the IC calibration and its checks (a dead ring, no band holding the
+// target, fc at the clamped code outside 2 MHz +- 30 %: cal_error, at most CAL_RETRIES retries, then a
+// wait in Reset), the phase lock detector, the FB watchdog and the divider's frequency check, the
+// watchdog of the ring domain's clock, and the reaction to a REF gap the ring domain has seen: from
+// Settle to the end of the calibration every count and wait that spans one is discarded (back to
+// Reset); in Align, Acquire and the wait for the reference the sequencer waits for the reference
+// again with the same band and ic (S_RLOST); in Locked it leaves as from a reference loss. Every exit
+// to Reset records why (`why`, register 0). model/rules.py mirrors the arithmetic; ctrl_pkg (generated from it)
+// holds every count.
+// A REF-clocked domain cannot see REF stop: it learns of a loss on the REF edges after the loss,
+// through the flags the ring domain raised meanwhile (kill, gap), two REF edges after REF returns.
+// Crossings into this domain: levels through sync2 (kill, stall, gap, closed); events through toggle +
 // event_sync (FB, the ring domain's done and alive bits, the long-pulse flags, the register write);
 // the ring domain's cnt_hold and the bus domain's n_pend are multi-bit values read only on their
 // handshake's event, when they have been stable for two REF periods.
@@ -11,6 +19,7 @@ module ref_seq import ctrl_pkg::*; (
   input  logic       rst_n,       // this domain's reset (reset_sync)
   input  logic       kill_a,      // ring domain: fast path fired
   input  logic       stall_a,     // ring domain: ... because the divider stalled
+  input  logic       gap_a,       // ring domain: a REF edge went missing (cleared by ring_clr)
   input  logic       closed_a,    // gate: CLOSED
   input  logic       alive_a,     // ring domain: alive bit (toggles while CK/4 runs)
   input  logic       fb_tog_a,    // FB domain toggle
@@ -34,16 +43,21 @@ module ref_seq import ctrl_pkg::*; (
   output logic       watch,       // to the ring domain: Acquire or Locked
   output logic       cnt_run,     // to the ring domain: count window open
   output logic       ref_tog,     // to the ring domain: toggles every REF edge
-  output logic       ring_clr,    // asynchronous clear of the ring domain (held in Reset)
+  output logic       ring_clr,    // asynchronous clear of the ring domain (held in Reset, pulsed on
+                                  // entering the wait for the reference)
   output logic       ack_tog,     // to the bus domain: the ratio write was applied
   output logic       locked,
   output logic       fb_lost,
-  output logic       timeout
+  output logic       timeout,
+  output logic       cal_error,   // a calibration failed; held until rst_n or an accepted ratio write
+  output logic [2:0] why,         // the last exit to Reset's reason (WHY_* of ctrl_pkg)
+  output logic [1:0] cal_why      // the last failed calibration's cause (CAL_*), 0 with cal_error low
 );
   // ---- crossings
-  logic kill, stall, closed, fb_ev, done_ev, alive_ev, upl_ev, dnl_ev, req_ev;
+  logic kill, stall, gap, closed, fb_ev, done_ev, alive_ev, upl_ev, dnl_ev, req_ev;
   sync2      u_kill  (.clk(ref_clk), .rst_n(rst_n), .d(kill_a),   .q(kill));
   sync2      u_stall (.clk(ref_clk), .rst_n(rst_n), .d(stall_a),  .q(stall));
+  sync2      u_gap   (.clk(ref_clk), .rst_n(rst_n), .d(gap_a),    .q(gap));
   sync2      u_clsd  (.clk(ref_clk), .rst_n(rst_n), .d(closed_a), .q(closed));
   event_sync u_fb    (.clk(ref_clk), .rst_n(rst_n), .tog(fb_tog_a),   .ev(fb_ev));
   event_sync u_done  (.clk(ref_clk), .rst_n(rst_n), .tog(done_tog_a), .ev(done_ev));
@@ -133,10 +147,27 @@ module ref_seq import ctrl_pkg::*; (
   assign err_b  = (c_b == 0) ? 10'h3ff : ((c_b >= tc) ? c_b - tc : tc - c_b);
   assign err_b1 = (eng_val == 0) ? 10'h3ff : ((eng_val >= tc) ? eng_val - tc : tc - eng_val);
 
+  // ---- the calibration's checks on the chosen band's counts (model/rules.py: cal_cause), read when the
+  // count at PHI = 1 (eng_val) arrives: dc = c_hi - c_lo
+  logic signed [11:0] dc;
+  logic [9:0]  err_lo;
+  logic        hold_ok, fc_ok;
+  logic [1:0]  cause;     // 0: the calibration stands; else CAL_DEAD, CAL_NO_BAND or CAL_FC
+  assign dc      = $signed({2'b00, eng_val}) - $signed({2'b00, c_lo});
+  assign err_lo  = (c_lo >= tc) ? c_lo - tc : tc - c_lo;
+  assign hold_ok = (dc > 0) && (13'(HOLD_DEN) * 13'(err_lo) <= 13'(HOLD_NUM) * 13'(dc[10:0]));
+  assign fc_ok   = (dc >= $signed({2'b00, dc_low(n)})) && (dc <= $signed({2'b00, dc_high(n)}));
+  assign cause   = (c_lo == 0) ? 2'(CAL_DEAD) : !hold_ok ? 2'(CAL_NO_BAND) : !fc_ok ? 2'(CAL_FC) : 2'd0;
+
   logic [10:0] tmr;
   logic        to_rlost;  // where S_CLOSE goes: 1 RLOST (reference lost), 0 Reset
+  logic [2:0]  close_why; // why S_CLOSE goes to Reset
   logic        req_pend;  // a ratio write waits for Reset
   logic [2:0]  n_new;
+  logic        halt;      // CAL_RETRIES retries failed: wait in Reset until an accepted ratio write
+  logic [1:0]  tries;     // failed calibrations since the last one that stood
+  logic        rlost_go;  // S_CLOSE: the reference went missing (and the divider did not stall)
+  assign rlost_go = (to_rlost || gap) && !stall;
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
@@ -144,8 +175,9 @@ module ref_seq import ctrl_pkg::*; (
       band <= 3'(RESET_BAND); n <= 3'(RESET_N); ic <= 3'(RESET_IC);
       div_rst <= 1'b1; pre <= 1'b1; phi <= 1'b0; cp_en_seq <= 1'b0; lim <= 1'b0;
       gate_en_seq <= 1'b0; gate_rst <= 1'b1; armed <= 1'b0; watch <= 1'b0; ring_clr <= 1'b1; ack_tog <= 1'b0;
-      locked <= 1'b0; fb_lost <= 1'b0; timeout <= 1'b0; to_rlost <= 1'b0;
+      locked <= 1'b0; fb_lost <= 1'b0; timeout <= 1'b0; to_rlost <= 1'b0; close_why <= 3'(WHY_NONE);
       req_pend <= 1'b0; n_new <= 3'(RESET_N); eng_start <= 1'b0;
+      halt <= 1'b0; tries <= 2'd0; why <= 3'(WHY_NONE); cal_why <= 2'd0; cal_error <= 1'b0;
     end else begin
       eng_start <= 1'b0;
       if (req_ev) begin
@@ -153,34 +185,47 @@ module ref_seq import ctrl_pkg::*; (
         n_new    <= n_pend_a;
       end
       case (st)
-        // 1. Reset: divider reset, preset, pump off, gate shut and reset, band 4; n applied here
+        // 1. Reset: divider reset, preset, pump off, gate shut and reset, band 4; n applied here. After
+        // a failed calibration's last retry (halt) it stays here, the ring domain released after
+        // RESET_PERIODS so that a REF gap is still flagged; a gap there restarts the count (clears it).
         S_RESET: begin
           band <= 3'(RESET_BAND); div_rst <= 1'b1; pre <= 1'b1; phi <= 1'b0; cp_en_seq <= 1'b0;
           lim <= 1'b0; gate_en_seq <= 1'b0; gate_rst <= 1'b1; armed <= 1'b0; watch <= 1'b0;
-          ring_clr <= 1'b1; locked <= 1'b0;
+          ring_clr <= !(halt && 32'(tmr) >= RESET_PERIODS - 1); locked <= 1'b0;
           if (req_pend && !req_ev) begin
             n <= n_new; req_pend <= 1'b0; ack_tog <= ~ack_tog;
+            halt <= 1'b0; tries <= 2'd0; cal_why <= 2'd0; cal_error <= 1'b0;
           end
-          if (32'(tmr) >= RESET_PERIODS - 1 && !(req_pend || req_ev)) begin
+          if (!halt && 32'(tmr) >= RESET_PERIODS - 1 && !(req_pend || req_ev)) begin
             st <= S_SETTLE; tmr <= '0; gate_rst <= 1'b0; ring_clr <= 1'b0;
-          end else tmr <= tmr + 1'b1;
+          end else if (halt && gap && 32'(tmr) >= RESET_PERIODS + 1) tmr <= '0;
+          else if (tmr != '1) tmr <= tmr + 1'b1;
         end
-        // 2. Settle: bias, VPRE and regulator
+        // 2. Settle: bias, VPRE and regulator; a ring clock still silent at its end is a dead ring
         S_SETTLE: begin
-          if (req_pend) begin st <= S_RESET; tmr <= '0; end
+          if (req_pend) begin st <= S_RESET; tmr <= '0; why <= 3'(WHY_RATIO); end
+          else if (gap) begin st <= S_RESET; tmr <= '0; why <= 3'(WHY_REF_LOST); end
           else if (32'(tmr) == SETTLE_PERIODS - 1) begin
-            st <= S_WAIT; tmr <= '0; step <= 3'd0; sar <= 3'd0; band <= 3'b100;
+            if (ring_dead) begin
+              st <= S_RESET; tmr <= '0; why <= 3'(WHY_CAL_ERROR); cal_why <= 2'(CAL_DEAD); cal_error <= 1'b1;
+              if (32'(tries) == CAL_RETRIES) halt <= 1'b1; else tries <= tries + 2'd1;
+            end else begin
+              st <= S_WAIT; tmr <= '0; step <= 3'd0; sar <= 3'd0; band <= 3'b100;
+            end
           end else tmr <= tmr + 1'b1;
         end
-        // 3. Band search and calibration: wait for the ring, then count
+        // 3. Band search and calibration: wait for the ring, then count. A REF gap discards the count
+        // or wait it falls in (the sequencer sees it before the count's handshake can complete)
         S_WAIT: begin
-          if (req_pend) begin st <= S_RESET; tmr <= '0; end
+          if (req_pend) begin st <= S_RESET; tmr <= '0; why <= 3'(WHY_RATIO); end
+          else if (gap) begin st <= S_RESET; tmr <= '0; why <= 3'(WHY_REF_LOST); end
           else if (32'(tmr) == ((step == 3'd5) ? PHI_WAIT : BAND_WAIT) - 1) begin
             eng_start <= 1'b1; st <= S_COUNT; tmr <= '0;
           end else tmr <= tmr + 1'b1;
         end
         S_COUNT: begin
-          if (req_pend) begin st <= S_RESET; tmr <= '0; end
+          if (req_pend) begin st <= S_RESET; tmr <= '0; why <= 3'(WHY_RATIO); end
+          else if (gap) begin st <= S_RESET; tmr <= '0; why <= 3'(WHY_REF_LOST); end
           else if (eng_valid) begin
             st <= S_WAIT;
             case (step)
@@ -210,75 +255,99 @@ module ref_seq import ctrl_pkg::*; (
                 phi  <= 1'b1; step <= 3'd5;
               end
               default: begin                          // counted at PHI = 1: set ic, back to PHI = 0
-                ic  <= ic_of(n, $signed({2'b00, eng_val}) - $signed({2'b00, c_lo}));
-                phi <= 1'b0; st <= S_PHI_BACK;
+                ic  <= ic_of(n, dc);
+                phi <= 1'b0;
+                if (cause != 2'd0) begin              // mode 10: Reset, retried CAL_RETRIES times
+                  st <= S_RESET; tmr <= '0; why <= 3'(WHY_CAL_ERROR); cal_why <= cause; cal_error <= 1'b1;
+                  if (32'(tries) == CAL_RETRIES) halt <= 1'b1; else tries <= tries + 2'd1;
+                end else st <= S_PHI_BACK;
               end
             endcase
           end
         end
         S_PHI_BACK: begin
-          if (req_pend) begin st <= S_RESET; tmr <= '0; end
+          if (req_pend) begin st <= S_RESET; tmr <= '0; why <= 3'(WHY_RATIO); end
+          else if (gap) begin st <= S_RESET; tmr <= '0; why <= 3'(WHY_REF_LOST); end
           else if (32'(tmr) == PHI_WAIT - 1) begin
             st <= S_ALIGN; tmr <= '0; pre <= 1'b0; div_rst <= 1'b1;
           end else tmr <= tmr + 1'b1;
         end
-        // divider held, then released on a REF edge; the pump runs from the next edge (Acquire)
+        // divider held, then released on a REF edge; the pump runs from the next edge (Acquire). A REF
+        // gap here keeps band and ic and waits for the reference (S_RLOST)
         S_ALIGN: begin
           div_rst <= 1'b1; cp_en_seq <= 1'b0; pre <= 1'b0;
-          if (ring_dead) begin st <= S_RESET; tmr <= '0; end
+          if (ring_dead) begin st <= S_RESET; tmr <= '0; why <= 3'(WHY_RING_DEAD); end
+          else if (gap) begin st <= S_RLOST; tmr <= '0; ring_clr <= 1'b1; end
           else if (32'(tmr) == ALIGN_PERIODS - 1) begin
             div_rst <= 1'b0; st <= S_ALIGN2; tmr <= '0;
           end else tmr <= tmr + 1'b1;
         end
         S_ALIGN2: begin
-          cp_en_seq <= 1'b1; watch <= 1'b1; st <= S_ACQUIRE; tmr <= '0;
+          cp_en_seq <= 1'b1; watch <= 1'b1; st <= S_ACQUIRE; tmr <= '0; tries <= 2'd0;
         end
-        // 4. Acquire, bounded by ACQUIRE_PERIODS; the lock detector's K clean periods end it
+        // 4. Acquire, bounded by ACQUIRE_PERIODS; the lock detector's K clean periods, plus the LOCK_SYNC
+        // periods its flags spend in their synchroniser, end it
         S_ACQUIRE: begin
-          if (kill) begin                               // reference lost (the gate is shut in Acquire)
-            cp_en_seq <= 1'b0; watch <= 1'b0; div_rst <= 1'b1; st <= S_RLOST; tmr <= '0;
-          end else if (ring_dead) begin st <= S_RESET; tmr <= '0; end
-          else if (fb_dead || miscount) begin fb_lost <= 1'b1; st <= S_RESET; tmr <= '0; end
-          else if (req_pend) begin st <= S_RESET; tmr <= '0; end
-          else if (32'(tmr) == ACQUIRE_PERIODS - 1) begin timeout <= 1'b1; st <= S_RESET; tmr <= '0; end
-          else if (!long_ev && 32'(consec) >= K - 1) begin
+          if (kill || gap) begin                        // reference lost (the gate is shut in Acquire)
+            cp_en_seq <= 1'b0; watch <= 1'b0; div_rst <= 1'b1; st <= S_RLOST; tmr <= '0; ring_clr <= 1'b1;
+          end else if (ring_dead) begin st <= S_RESET; tmr <= '0; why <= 3'(WHY_RING_DEAD); end
+          else if (fb_dead || miscount) begin
+            fb_lost <= 1'b1; st <= S_RESET; tmr <= '0; why <= 3'(WHY_FB_LOST);
+          end
+          else if (req_pend) begin st <= S_RESET; tmr <= '0; why <= 3'(WHY_RATIO); end
+          else if (32'(tmr) == ACQUIRE_PERIODS - 1) begin
+            timeout <= 1'b1; st <= S_RESET; tmr <= '0; why <= 3'(WHY_TIMEOUT);
+          end
+          else if (!long_ev && 32'(consec) >= K + LOCK_SYNC - 1) begin
             st <= S_LOCKED; tmr <= '0; gate_en_seq <= 1'b1; lim <= 1'b1; armed <= 1'b1;
             locked <= 1'b1; fb_lost <= 1'b0; timeout <= 1'b0;
           end else tmr <= tmr + 1'b1;
         end
         // 5. Locked. Exits, in order of rank: reference lost or stalled divider (the ring domain has
         // already cut cp_en and gate_en), ring clock dead, loss of lock, FB stopped or miscounting,
-        // a ratio write. Every exit drops gate_en and waits for CLOSED (S_CLOSE).
+        // a ratio write. Every exit drops gate_en and waits for CLOSED (S_CLOSE). A cut with no REF
+        // gap and no stall is a phase jump with REF running (DNL): loss of lock.
         S_LOCKED: begin
-          if (kill) begin
+          if (kill || gap) begin
             cp_en_seq <= 1'b0; gate_en_seq <= 1'b0; armed <= 1'b0; watch <= 1'b0; locked <= 1'b0;
-            to_rlost <= !stall; fb_lost <= stall; st <= S_CLOSE; tmr <= '0;
+            to_rlost <= gap && !stall; fb_lost <= stall; st <= S_CLOSE; tmr <= '0;
+            close_why <= stall ? 3'(WHY_FB_LOST) : 3'(WHY_LOCK_LOST);
           end else if (ring_dead || long_ev || fb_dead || miscount || req_pend) begin
             gate_en_seq <= 1'b0; locked <= 1'b0; to_rlost <= 1'b0;
             if (fb_dead || miscount) fb_lost <= 1'b1;
+            close_why <= ring_dead ? 3'(WHY_RING_DEAD) : long_ev ? 3'(WHY_LOCK_LOST) :
+                         (fb_dead || miscount) ? 3'(WHY_FB_LOST) : 3'(WHY_RATIO);
             st <= S_CLOSE; tmr <= '0;
           end
         end
         // every exit from Locked: gate_en is low; wait for CLOSED before anything else moves
         S_CLOSE: begin
           if (kill && armed) begin cp_en_seq <= 1'b0; armed <= 1'b0; watch <= 1'b0; end
-          if ((kill && stall) || fb_dead) fb_lost <= 1'b1;          // the divider stalled meanwhile
+          if ((kill && stall) || fb_dead) begin fb_lost <= 1'b1; close_why <= 3'(WHY_FB_LOST); end
           if (stall) to_rlost <= 1'b0;     // stall's synchroniser may land a REF period after kill's
-          if (ring_dead) begin st <= S_RESET; tmr <= '0; end
+          else if (gap) to_rlost <= 1'b1;  // and a short gap's a period after the cut it caused
+          if (ring_dead) begin st <= S_RESET; tmr <= '0; why <= 3'(WHY_RING_DEAD); end
           else if (closed && !(to_rlost && stall)) begin
             armed <= 1'b0; watch <= 1'b0; tmr <= '0;
-            if (to_rlost) begin
-              st <= S_RLOST; cp_en_seq <= 1'b0; lim <= 1'b0; div_rst <= 1'b1;
-            end else st <= S_RESET;
+            if (rlost_go) begin
+              st <= S_RLOST; cp_en_seq <= 1'b0; lim <= 1'b0; div_rst <= 1'b1; ring_clr <= 1'b1;
+            end else begin
+              st <= S_RESET;
+              why <= ((kill && stall) || fb_dead) ? 3'(WHY_FB_LOST) : close_why;
+            end
           end else if (32'(tmr) == CLOSED_TIMEOUT - 1) begin
-            timeout <= 1'b1; st <= S_RESET; tmr <= '0;
+            timeout <= 1'b1; st <= S_RESET; tmr <= '0; why <= 3'(WHY_TIMEOUT);
           end else tmr <= tmr + 1'b1;
         end
         // 6. Reference back: REF must run REF_BACK_PERIODS with the pump off, then Acquire with the
-        // same band and ic; a dead ring clock (long loss) goes to Reset, whose preset restarts it
+        // same band and ic; the ring domain is cleared on the way in (ring_clr for one period), and a
+        // new gap restarts the wait; a dead ring clock (long loss) goes to Reset, whose preset
+        // restarts it
         S_RLOST: begin
           cp_en_seq <= 1'b0; div_rst <= 1'b1;
-          if (ring_dead) begin st <= S_RESET; tmr <= '0; end
+          if (tmr == 11'd1) ring_clr <= 1'b0;
+          if (ring_dead) begin st <= S_RESET; tmr <= '0; why <= 3'(WHY_RING_DEAD); end
+          else if (gap && tmr >= 11'd4) begin tmr <= '0; ring_clr <= 1'b1; end
           else if (32'(tmr) == REF_BACK_PERIODS - 1) begin st <= S_ALIGN; tmr <= '0; end
           else tmr <= tmr + 1'b1;
         end
