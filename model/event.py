@@ -42,6 +42,14 @@ what it would see with the ring stopped below its floor, and otherwise leaves it
 as an edge-by-edge run would (kill and ref_lost held, counts saturated), but for the value of the
 free alive counter. Lock and hold figures never use it.
 
+Case set-up for the RTL (simulate): actions at fixed times, or timed from the k-th lock flag
+(after_lock, on_lock) or from the k-th change of an output to a value (after_output: name, value or
+None for any change, k, actions); "read" drives bus_addr and records bus_rdata at the next bus clock
+rise (trace "reads"); ring_fixed_after_cal holds the ring at one frequency from the end of the
+calibration (pre falling) on; stop_at_clean = (count, back_s) stops REF after the REF rise that ends
+`count` consecutive periods with neither UPL nor DNL rising while the pump runs and the lock flag is
+low, and starts it again back_s later (a loss timed against the lock detector's run).
+
 Entry points (shared interface with the model bench): run_lock(fig, n, seed, workdir) and
 run_hold(fig, n, seed, workdir); `n` is the ratio N (16, 18 or 20). simulate() is the cocotb
 coroutine the logic bench (logic/bench.py, logic/test_ctrl.py) drives with its own cases.
@@ -76,10 +84,10 @@ LOCK_WINDOW_PS = 100.0  # phase error bound from the lock flag on (architecture:
 RTL_FILES = ["ctrl_pkg.sv", "sync2.sv", "event_sync.sv", "toggle.sv", "reset_sync.sv", "ring_domain.sv",
              "ref_seq.sv", "regs.sv", "ctrl.sv"]
 OUTPUTS_REF = ["band", "n", "ic", "div_rst", "pre", "phi", "lim", "gate_rst", "locked", "fb_lost", "timeout",
-               "cp_en", "gate_en"]
-OUTPUTS_RING = ["cp_en", "gate_en", "ref_lost"]
+               "cp_en", "gate_en", "cal_error"]
+OUTPUTS_RING = ["cp_en", "gate_en", "ref_lost", "locked"]
 ALL_OUTPUTS = ["band", "n", "ic", "div_rst", "pre", "phi", "cp_en", "lim", "gate_en", "gate_rst", "locked",
-               "ref_lost", "fb_lost", "timeout", "ratio_error", "bus_rdata"]
+               "ref_lost", "fb_lost", "timeout", "ratio_error", "cal_error", "bus_rdata"]
 
 
 class Ring:
@@ -357,6 +365,7 @@ async def simulate(dut, fig, case):
                 old = sim.o.get(name)
                 sim.o[name] = v
                 on_output(name, old, v)
+                on_change(name, v)
 
     def on_output(name, old, v):
         t = sim.t
@@ -381,6 +390,9 @@ async def simulate(dut, fig, case):
             sim.closed_to, sim.closed_at = 1, t
         elif name == "band":
             sim.f_now = sim.ring.freq(v, sim.an.vreg)
+        elif name == "pre" and v == 0 and case.get("ring_fixed_after_cal") is not None:
+            sim.ring.fixed = float(case["ring_fixed_after_cal"])
+            sim.f_now = sim.ring.freq(sim.o["band"], sim.an.vreg)
         elif name == "cp_en" and v == 0:
             sim.tr["kill"].append(t)
         elif name == "locked" and v == 1:
@@ -401,9 +413,27 @@ async def simulate(dut, fig, case):
             if k == 0 and case.get("end_after_lock") is not None:
                 t_end_box[0] = min(t_end_box[0], t + float(case["end_after_lock"]))
 
+    def on_change(name, v):
+        """after_output: actions timed from the k-th change of an output to a value (None: any)."""
+        seen = out_seen.setdefault(name, {})
+        for i, (nm, val, k, todo) in enumerate(case.get("after_output", [])):
+            if nm != name or (val is not None and val != v):
+                continue
+            seen[i] = seen.get(i, -1) + 1
+            if seen[i] == k:
+                for a in todo:
+                    sim.actions.append((sim.t + float(a[0]),) + tuple(a[1:]))
+                sim.actions.sort(key=lambda a: a[0])
+
     pending = {}   # pin -> value to write at the current time
     sim.pins = pending
     stop_set = []
+    out_seen = {}
+    sim.o.setdefault("cal_error", 0)
+    sim.tr["reads"] = []
+    read_due = []              # bus reads waiting for the next bus clock rise: address
+    clean = [0, False]         # REF periods with neither UPL nor DNL rising (stop_at_clean), stopped
+    stop_clean = case.get("stop_at_clean")
 
     async def settle_to(t):
         """Move the simulator to time t (s since the case's start), writing pending pins there."""
@@ -570,6 +600,9 @@ async def simulate(dut, fig, case):
                 sim.pump_scale = float(args[0])
             elif what == "leak":
                 sim.leak = float(args[0])
+            elif what == "read":
+                pending["bus_addr"] = int(args[0])
+                read_due.append(int(args[0]))
             elif what == "skip":
                 # jump over a stretch with REF stopped: filter solved exactly, no ring-side edge (see above)
                 dur = float(args[0])
@@ -585,8 +618,25 @@ async def simulate(dut, fig, case):
                     sim.dn_set_at = sim.t
                 sim.tr["fsamp"].append((sim.t, sim.f_now))
                 sim.tr["notes"].append((sim.t, f"skip end vctrl={sim.an.vctrl():.4f} f={sim.f_now:.4g}"))
+        # ---- the case's own bookkeeping: the lock detector's clean run, a loss timed against it
+        if pending.get("upl") == 1 or pending.get("dnl") == 1:
+            clean[0] = 0
+        if kind == "ref_rise":
+            clean[0] += 1
+            if (stop_clean and not clean[1] and clean[0] == int(stop_clean[0]) and sim.o["cp_en"]
+                    and not sim.o["locked"]):
+                clean[1] = True
+                sim.ref_running = False
+                sim.tr["notes"].append((sim.t, "ref_stop"))
+                sim.actions.append((sim.t + float(stop_clean[1]), "ref_start"))
+                sim.actions.sort(key=lambda a: a[0])
         await settle_to(sim.t)
-        if clocked:
+        if kind == "bus" and sim.bus_level and read_due:
+            await ReadOnly()
+            sim.tr["reads"].append((sim.t, read_due.pop(0), bit("bus_rdata")))
+            if clocked:
+                read(clocked)
+        elif clocked:
             await ReadOnly()
             read(clocked)
     await Timer(1, unit="ps")
@@ -661,7 +711,7 @@ def run_job(fig, cases, workdir, sources=None, defines=None, includes=None):
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     job = workdir / "job.json"
-    result = workdir / "result.json"
+    result = workdir / "result.jsonl"
     if result.exists():
         result.unlink()
     job.write_text(json.dumps(dict(fig=fig, cases=cases, result=str(result))))
@@ -675,7 +725,7 @@ def run_job(fig, cases, workdir, sources=None, defines=None, includes=None):
                 results_xml=str(workdir / "results.xml"))
     if not result.exists():
         raise RuntimeError(f"the event model's simulation gave no result; see {workdir / 'sim.log'}")
-    data = json.loads(result.read_text())
+    data = [json.loads(line) for line in result.read_text().splitlines() if line.strip()]
     if len(data) != len(cases):
         raise RuntimeError(f"the event model ran {len(data)} of {len(cases)} cases; see {workdir / 'sim.log'}")
     return data
