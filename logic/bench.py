@@ -5,9 +5,11 @@
 Prints one line per case ("case_NAME = 1" met, "= 0" a listed miss, its reason on stderr), the
 figures behind the cases (NAME_lock_us, NAME_refloss_periods, NAME_cut_ns: cp_en cut after the held
 DN rose, NAME_relock_us after REF returned, and the worst of each as KEY_worst; cut_margin_ns_worst is
-the least time between that cut and the next FB rise, the plan's latest bound), then failures,
-cases and refloss_periods (the worst, over the reference-loss cases in Locked, of the time from the
-last REF rise to ref_lost, in REF periods), and logic_cpu_s. Exits non-zero when the
+the least time between that cut and the next FB rise, the plan's latest bound; cut_ns_worst_N<N> and
+cut_margin_ns_worst_N<N> the same at each ratio), then failures, cases, refloss_periods (the worst,
+over the reference-loss cases in Locked, of the time from the last REF rise to ref_lost, in REF
+periods), refloss_any_periods (the same over the reference-loss cases in every state: Settle, the
+band search, a count, Acquire and Locked), and logic_cpu_s. Exits non-zero when the
 simulator cannot run (no iverilog or cocotb, a crash, a case that did not finish): a check that
 cannot run fails. Cases that ran and missed are counted in failures; the exit code is then 0, so
 that signoff reads the figure.
@@ -18,9 +20,18 @@ The parameter set is nominal and written here, not measured: ring bands like the
 window 0.8 to 1.2 V (unaring: architecture, Budgets: the VCTRL window); Icp(k) = 8 uA * (3 + k) (the pump's code table);
 R 2.58 kOhm, C1 131 pF, C2 5.45 pF (blocks/lpf.spice); the regulator's pole at 60 MHz (the floor for its unity gain
 in unaring: architecture, Blocks); 1 nA of leakage pulling VCTRL down (the same page, Budgets: Hold,
-targets 10 nA at ff_hot); VPRE 1.0 and 1.1 V (10/18 and 11/18 of 1.8 V); the limiter's cut at 2.5 ns (the design review, DR15);
+targets 10 nA at ff_hot); VPRE 1.0 and 1.1 V (10/18 and 11/18 of 1.8 V); the limiter's bound on the
+one-sided pump time at 0.3 ns (the same page, Blocks: cp);
 the divider's first FB rise 22 input periods after its reset at N = 20 (a stand-in: the model bench
 passes the measured latency).
+The PFD's figures are each at the end that is worst for the cases whose verdict they move, all from
+measured corners: the flip-flop's clock-to-output, REF rise to UP and FB rise to DN, 0.66 ns (the slow
+corner's, by the shared design review, R3-L4: the later DN rises, the later the fast path cuts it, and
+the less margin to the next FB edge); the long-pulse flags' delay 1.242 ns (lock_flag_up and
+lock_flag_dn at ss, the longest over the corners, README's CI check of 5ba298c: the fast path's cut
+waits for DNL, and the lock detector passes the longest pulses); the reset overlap 0.36 ns (ss_cold,
+the longest, the shared design review, R3-A1). Near the lock count, the band edges and the non-integer
+ratio the lock detector is judged with these longest flags.
 """
 import math
 import os
@@ -47,7 +58,8 @@ def band_f(b, v, scale=1.0):
 def nominal_fig(scale=1.0, leak=-1e-9):
     return dict(f_ref=50e6, vdd=1.8, band_curves=[[(float(v), band_f(b, v, scale)) for v in V_POINTS] for b in range(8)],
                 icp=[8e-6 * (3 + k) for k in range(8)], r=2580.0, c1=131e-12, c2=5.45e-12, f_reg=60e6,
-                leak_a=leak, vpre=[1.0, 1.1], limit_ns=0.3, div_latency=22.0, window=[0.8, 1.2])
+                leak_a=leak, vpre=[1.0, 1.1], limit_ns=0.3, div_latency=22.0, window=[0.8, 1.2],
+                pfd_delay_ns=[0.66, 0.66], t_rst_ns=0.36, long_ns=[1.242, 1.242])
 
 
 def main():
@@ -75,17 +87,20 @@ def main():
     work = (Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "logic") / "logic_bench"
     import cases as C
     results = []
+    case_cpu = []
     try:
         for group, fig, case_list in C.groups(nominal_fig):
             traces = event.run_job(event._fig_json(fig), [c for c, _ in case_list], work / group)
             for (case, check), tr in zip(case_list, traces):
                 results.append((case["name"],) + check(tr, case, fig))
+                case_cpu.append((tr.get("cpu_s", math.nan), case["name"]))
     except Exception as exc:      # the simulator did not run or a case did not finish
         print(f"logic bench: simulation failed: {exc}", file=sys.stderr)
         return 2
     results.append(("ctrl_pkg_generated", pkg_ok, "" if pkg_ok else "ctrl_pkg.sv is not what rules.py writes", None))
     failures = 0
     refloss = []
+    refloss_any = []
     for name, ok, why, extra in results:
         print(f"case_{name} = {1 if ok else 0}")
         if not ok:
@@ -93,6 +108,9 @@ def main():
             print(f"logic bench: MISS {name}: {why}", file=sys.stderr)
         if extra and "refloss_periods" in extra:
             refloss.append(extra["refloss_periods"])
+        for key in ("refloss_periods", "acq_refloss_periods", "held_refloss_periods"):
+            if extra and key in extra:
+                refloss_any.append(extra[key])
     # the figures behind the cases (worst over the cases that give them)
     for key, unit, pick in (("lock_us", "us", max), ("pe_ps", "ps", max), ("cut_ns", "ns", max),
                             ("relock_us", "us", max), ("cut_periods", "periods", max),
@@ -100,8 +118,14 @@ def main():
         vals = [e[key] for _, _, _, e in results if e and key in e and e[key] == e[key]]
         if vals:
             print(f"{key}_worst = {pick(vals):.3f}")
+    for n in (16, 18, 20):
+        for key, pick in (("cut_ns", max), ("cut_margin_ns", min)):
+            vals = [e[key] for _, _, _, e in results if e and e.get("n") == n and key in e and e[key] == e[key]]
+            if vals:
+                print(f"{key}_worst_N{n} = {pick(vals):.3f}")
     for name, ok, why, extra in results:
-        for key in ("lock_us", "refloss_periods", "acq_refloss_periods", "cut_ns", "relock_us", "cut_periods"):
+        for key in ("lock_us", "refloss_periods", "acq_refloss_periods", "held_refloss_periods", "cut_ns",
+                    "cut_margin_ns", "relock_us", "cut_periods"):
             if extra and key in extra and extra[key] == extra[key]:
                 print(f"{name}_{key} = {extra[key]:.3f}")
     print(f"failures = {failures}")
@@ -110,6 +134,12 @@ def main():
         print(f"refloss_periods = {max(refloss):.3f}")
     else:
         print("logic bench: refloss_periods not printed: a reference-loss case gave no flag", file=sys.stderr)
+    if refloss_any and all(r == r for r in refloss_any):
+        print(f"refloss_any_periods = {max(refloss_any):.3f}")
+    else:
+        print("logic bench: refloss_any_periods not printed: a reference-loss case gave no flag", file=sys.stderr)
+    slow = sorted((c for c in case_cpu if c[0] == c[0]), reverse=True)[:8]
+    print("logic bench: slowest cases (CPU s): " + ", ".join(f"{n} {c:.1f}" for c, n in slow), file=sys.stderr)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     me = resource.getrusage(resource.RUSAGE_SELF)
     print(f"logic_cpu_s = {used.ru_utime + used.ru_stime + me.ru_utime + me.ru_stime:.1f}")

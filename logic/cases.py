@@ -1,20 +1,44 @@
 """The logic bench's cases and their checks (used by logic/bench.py).
 
 Each case is a dict for model/event.py's simulate (t_end, actions at fixed times, after_lock actions
-timed from the first lock flag, ring_scale, ring_fixed, leak_a, ref_jitter_s, ref_ppm); each check
-takes the trace and returns (met, reason, extra figures). Every case also checks the invariants:
-no unknown (x or z) output, read during reset and after every clock edge; while the gate is open
-(CLOSED low) none of band, n, ic, pre, phi, div_rst changes and cp_en never rises; n changes only
-while div_rst holds the divider; gate_en rises only with the lock flag; after gate_en falls, none of
-band, n, ic, pre, phi, div_rst moves (nor cp_en rises) before CLOSED has risen and two REF rises have
-carried it through the synchroniser (DR6).
-Cases: reset; lock at N = 16, 18, 20; reference loss in Locked at 8 phases (N = 20) and 8 (N = 16)
-with REF back after 5 us; 20 ms losses (the ring running, and the ring stopped by 20 nA of leakage);
-reference loss in Acquire; ratio changes 20 -> 16 -> 18, a write while one is pending, a write
-during the band search, refused writes; FB stopped in Locked and in Acquire; FB miscounting in
-Locked, once and for good; an Acquire timeout (ring held off target); no band holding the target;
-the band search's target swept across a band step in 12 steps at N = 20 and N = 16; REF jittered
-and off frequency; REF and FB at a non-integer ratio, jittered.
+timed from the first lock flag, after_output actions timed from an output's change, stop_at_clean,
+ring_scale, ring_fixed, ring_fixed_after_cal, leak_a, ref_jitter_s, ref_ppm); each check takes the
+trace and returns (met, reason, extra figures). Every case also checks the invariants: no unknown (x
+or z) output, read during reset and after every clock edge; while the gate is open (CLOSED low) none of
+band, n, ic, pre, phi, div_rst changes and cp_en never rises; n changes only while div_rst holds the
+divider; gate_en rises only with the lock flag; after gate_en falls, none of band, n, ic, pre, phi,
+div_rst moves (nor cp_en rises) before CLOSED has risen and two REF rises have carried it through the
+synchroniser (DR6).
+Cases:
+- reset (also the flow bench's, on the routed netlist: ports only): the release, gate_rst falling
+  within 5 to 7 REF rises of rst_n's, band, n and ic at their reset values, and both registers read
+  back over the bus at theirs;
+- lock at N = 16, 18, 20;
+- reference loss in Locked at 8 phases at each of N = 20, 16 and 18, REF back after 5 us: ref_lost
+  within 4 REF periods, cp_en and gate_en cut before the next FB edge (the fast path's figures at
+  each ratio), no band search; 20 ms losses (the ring running, and the ring stopped by 20 nA of
+  leakage), no false stall after the long loss;
+- reference loss where FB is held: in Settle, in the band search, inside the count at PHI = 1 (0.2 us,
+  and a single missing REF edge): ref_lost within 4 periods for a loss, then Reset (the reason read
+  back), no band or ic from the count that spans the gap, and a lock with rules.py's band and ic;
+- reference loss in Acquire: ref_lost within 4 periods, cp_en cut at once, no band search; and REF
+  stopped in Acquire at three points of the lock detector's run near its end, back 3 us later: the
+  lock flag must not show before the sequencer has gone through the wait for the reference;
+- ratio changes 20 -> 16 -> 18, a write while one is pending, a write during the band search, refused
+  writes;
+- FB stopped in Locked and in Acquire; FB miscounting in Locked, once and for good;
+- an Acquire timeout (the ring held off target from the end of the calibration); the ring held off
+  target from the start (no gain measured: cal_error, no band holds the target);
+- calibration that cannot succeed: a ring that never starts (cal_error, 4 attempts, the wait in Reset,
+  then an accepted ratio write restarts it), every band too slow (cal_error, 4 attempts, the wait),
+  no band holding the target at half speed; a pump code computed above 7 and clamped, whose fc is in
+  range (locks), and one whose fc is not (cal_error);
+- the band search's target swept across a band step in 12 steps at N = 20 and N = 16;
+- REF jittered and off frequency; REF and FB at a non-integer ratio, jittered (the ring held from the
+  start: cal_error; and from the end of the calibration: never locks, times out).
+The cases ring_held_off_target_start (the first Acquire timeout case's stimulus) and
+no_band_holds_target kept their stimulus: since calibration checks the band's gain and reach, what
+they must show is cal_error, not a timeout.
 """
 import math
 
@@ -25,7 +49,22 @@ T = 20e-9
 F_REF = 50e6
 RR = event.RESET_RELEASE
 DEFAULTS = dict(band=rules.RESET_BAND, n=rules.RESET_N, ic=rules.RESET_IC, div_rst=1, pre=1, phi=0, cp_en=0,
-                lim=0, gate_en=0, gate_rst=1, locked=0, ref_lost=0, fb_lost=0, timeout=0, ratio_error=0)
+                lim=0, gate_en=0, gate_rst=1, locked=0, ref_lost=0, fb_lost=0, timeout=0, ratio_error=0,
+                cal_error=0)
+WHY = rules.WHY
+
+
+def reads(tr, addr, after=0.0):
+    """bus reads of addr at or after `after`: [(t, value)]"""
+    return [(t, v) for t, a, v in tr.get("reads", []) if a == addr and t >= after]
+
+
+def why_of(value):
+    return None if value is None else (value >> 5) & 7
+
+
+def cal_of(value):
+    return None if value is None else (value >> 3) & 3
 
 
 # ---- trace helpers
@@ -134,10 +173,29 @@ def band_ok(fig, n, scale, got_band, got_ic):
 
 # ---- checks
 def check_reset(tr, case, fig):
+    """Reset and its release, on ports only (the flow bench runs it on the routed netlist): the state
+    of Reset and Settle at the end, gate_rst falling within 5 to 7 REF rises of rst_n's release, band,
+    n and ic at their reset values, and both registers read back over the bus at theirs."""
     probs = []
     f = tr["final"]
     if not (f["div_rst"] == 1 and f["pre"] == 1 and f["cp_en"] == 0 and f["gate_en"] == 0):
         probs.append("not in Reset or Settle")
+    g = falls(tr, "gate_rst")
+    if not g:
+        probs.append("gate_rst never fell: Reset was not released")
+    else:
+        k = len([t for t in tr["ref"] if RR < t <= g[0] + 1e-12])
+        if not 5 <= k <= 7:
+            probs.append(f"gate_rst fell at REF rise {k} after the release, not 5 to 7")
+    for name, want in (("band", rules.RESET_BAND), ("n", rules.RESET_N), ("ic", rules.RESET_IC)):
+        if f[name] != want:
+            probs.append(f"{name} {f[name]}, reset value {want}")
+    for addr, want in ((0, rules.RESET_N), (1, rules.RESET_BAND << 5)):
+        got = reads(tr, addr)
+        if not got:
+            probs.append(f"no bus read of address {addr}")
+        elif got[-1][1] != want:
+            probs.append(f"address {addr} read {got[-1][1]}, reset value {want}")
     return result(tr, probs)
 
 
@@ -160,12 +218,12 @@ def check_lock(n):
     return check
 
 
-def refloss_common(tr, probs, t_stop):
+def refloss_common(tr, probs, t_stop, n=None):
     """ref_lost within 4 REF periods of the last REF rise; cp_en and gate_en cut before the next FB
     rise after the held DN began (the plan's latest bound); band and ic kept."""
     refs = [t for t in tr["ref"] if t <= t_stop]
     t_last = refs[-1]
-    extra = {}
+    extra = {} if n is None else {"n": n}
     rl = rises(tr, "ref_lost", t_last)
     if not rl:
         probs.append("no ref_lost")
@@ -194,14 +252,14 @@ def refloss_common(tr, probs, t_stop):
     return t_last, extra
 
 
-def check_refloss(back_s, expect_reset=False):
+def check_refloss(back_s, expect_reset=False, n=20):
     def check(tr, case, fig):
         probs = []
         t_lock = rises(tr, "locked")
         if not t_lock:
             return result(tr, ["no first lock"])
         t_stop = [t for t, w in tr["notes"] if w == "ref_stop"][0]
-        t_last, extra = refloss_common(tr, probs, t_stop)
+        t_last, extra = refloss_common(tr, probs, t_stop, n)
         t_back = [t for t, w in tr["notes"] if w == "ref_start"]
         relock = rises(tr, "locked", t_back[0]) if t_back else []
         if not relock:
@@ -350,11 +408,16 @@ def check_timeout(tr, case, fig):
 
 
 def check_no_band(tr, case, fig):
+    """No band holds the target: cal_error with that cause, the nearest band (rules.py) chosen on the
+    way, never a lock or an open gate."""
     probs = []
     if rises(tr, "locked") or rises(tr, "gate_en"):
         probs.append("locked or gate opened with no band holding the target")
-    if not (rises(tr, "timeout") or rises(tr, "fb_lost")):
-        probs.append("neither timeout nor fb_lost")
+    if not rises(tr, "cal_error"):
+        probs.append("no cal_error")
+    got = reads(tr, 0)
+    if not got or cal_of(got[-1][1]) != rules.CAL_NO_BAND:
+        probs.append(f"cause {cal_of(got[-1][1]) if got else None} read, not {rules.CAL_NO_BAND} (no band holds the target)")
     b = [v for t, v in ch(tr, "band")]
     band, ic, counts, _, _ = expected_band_ic(fig, rules.RESET_N, case["ring_scale"])
     if band not in b:
@@ -396,35 +459,39 @@ def check_nonint(tr, case, fig):
         probs.append("locked with REF and FB at a non-integer ratio")
     if not rises(tr, "timeout"):
         probs.append("no timeout")
-    t_acq = falls(tr, "pre")
-    if t_acq and value_at(tr, "ic", t_acq[0]) != 7:
-        probs.append("ic not 7 with no gain measured")
+    if rises(tr, "cal_error"):
+        probs.append("cal_error with the ring held only from the end of the calibration")
     return result(tr, probs)
 
 
 # ---- the cases
 def groups(nominal_fig):
     fig = nominal_fig()
-    lock_t = 16.1e-6   # about the nominal lock at N = 20 (for fixed times): 16.12 us in the logic bench
-                       # with SETTLE_PERIODS = 162 and PHI_WAIT = 56 (model/rules.py)
+    lock_t = 16.1e-6   # about the nominal lock at N = 20 (for fixed times): 16.16 us in the logic bench
+                       # with SETTLE_PERIODS = 162, PHI_WAIT = 56 and K + LOCK_SYNC (model/rules.py)
+    phi_count = (rules.PHI_WAIT + 1) * T   # from PHI's rise to the count at PHI = 1 opening
     cs = []
-    cs.append((dict(name="reset", t_end=1.0e-6, seed=1), check_reset))
+    cs.append((dict(name="reset", t_end=1.0e-6, seed=1, actions=[(0.5e-6, "read", 0), (0.7e-6, "read", 1)]),
+               check_reset))
     for n in (16, 18, 20):
         c = event.lock_case(n, seed=1, t_end=32e-6)
         c["end_after_lock"] = 3e-6
         cs.append((c, check_lock(n)))
-    # reference loss at 8 phases of the period, each back after 5 us (short)
+    # reference loss at 8 phases of the period, each back after 5 us (short); each run ends 4 us after
+    # REF returns (the relock takes about 1.9 us: REF_BACK_PERIODS, Align and a lock detector's run)
     for k in range(8):
         c = dict(name=f"refloss_phase{k}", seed=10 + k, t_end=34e-6, ref_offset_s=3.3e-9 + k * 0.61e-9,
+                 end_after_lock=11e-6,
                  after_lock=[(2e-6 + k * T / 8 + 0.37e-9, "ref_stop"), (7e-6 + k * T / 8, "ref_start")])
         cs.append((c, check_refloss(5e-6)))
-    # the same at N = 16, where CK/4 is slowest (200 MHz) and the flag latest
+    # the same at N = 16, where CK/4 is slowest (200 MHz) and the flag latest, and at N = 18
     # (the REF offset moves CK/4's phase against FB by about 0.6 ns a step: eight steps span a CK/4 period)
-    for k in range(8):
-        c = dict(name=f"refloss_N16_phase{k}", seed=40 + k, t_end=34e-6, ref_offset_s=3.3e-9 + k * 0.55e-9,
-                 actions=[(RR + 0.2e-6, "write", 0, 0)],
-                 after_lock=[(2e-6 + k * T / 8 + 0.37e-9, "ref_stop"), (7e-6 + k * T / 8, "ref_start")])
-        cs.append((c, check_refloss(5e-6)))
+    for n, code, seed in ((16, 0, 40), (18, 1, 50)):
+        for k in range(8):
+            c = dict(name=f"refloss_N{n}_phase{k}", seed=seed + k, t_end=34e-6, ref_offset_s=3.3e-9 + k * 0.55e-9,
+                     actions=[(RR + 0.2e-6, "write", 0, code)], end_after_lock=11e-6,
+                     after_lock=[(2e-6 + k * T / 8 + 0.37e-9, "ref_stop"), (7e-6 + k * T / 8, "ref_start")])
+            cs.append((c, check_refloss(5e-6, n=n)))
     # long losses: 20 ms. Nominal leakage (the ring still runs, slower), and 20 nA (VCTRL leaks to 0
     # and the ring stops: the REF-domain watchdog must clear the ring domain and go to Reset)
     for name, leak, reset in (("refloss_20ms", None, False), ("refloss_20ms_ring_stops", -20e-9, True)):
@@ -433,9 +500,37 @@ def groups(nominal_fig):
         if leak is not None:
             c["after_lock"].insert(0, (1.9e-6, "leak", leak))
         cs.append((c, check_refloss_long(reset)))
+    # reference lost where FB is held: in Settle (2 us after the release), in the band search (50 ns
+    # after the first band change, inside BAND_WAIT), inside the count at PHI = 1 (0.2 us, the shared
+    # design review's case, R3-L2; and one REF edge missing); each read back after the lock
+    rd = [(0.3e-6, "read", 0)]
+    cs.append((dict(name="refloss_settle", seed=22, t_end=24e-6, actions=[(RR + 2e-6 + 0.37e-9, "ref_stop"),
+                                                                          (RR + 3e-6, "ref_start")],
+                    after_lock=rd), check_refloss_held("settle")))
+    cs.append((dict(name="refloss_search", seed=23, t_end=26e-6,
+                    after_output=[("band", None, 0, [(50e-9, "ref_stop"), (2.05e-6, "ref_start")])],
+                    after_lock=rd), check_refloss_held("search")))
+    cs.append((dict(name="refloss_phi_count", seed=24, t_end=30e-6,
+                    after_output=[("phi", 1, 0, [(phi_count + 20 * T, "ref_stop"), (phi_count + 30 * T, "ref_start")])],
+                    after_lock=rd), check_refloss_held("phi count")))
+    cs.append((dict(name="refloss_phi_count_edge", seed=25, t_end=30e-6,
+                    after_output=[("phi", 1, 0, [(phi_count + 20 * T + 0.37e-9, "ref_stop"),
+                                                 (phi_count + 22 * T, "ref_start")])],
+                    after_lock=rd), check_refloss_held("phi count", long_loss=False)))
     # reference lost in Acquire (0.6 us before the nominal lock), back after 3 us
     cs.append((dict(name="refloss_acquire", seed=21, t_end=40e-6,
                     actions=[(lock_t - 0.6e-6, "ref_stop"), (lock_t + 2.4e-6, "ref_start")]), check_refloss_acquire))
+    # the same at N = 16, where CK/4 is slowest and the held DN slows the ring's count most in periods
+    cs.append((dict(name="refloss_acquire_N16", seed=27, t_end=40e-6,
+                    actions=[(RR + 0.2e-6, "write", 0, 0), (lock_t - 0.6e-6, "ref_stop"), (lock_t + 2.4e-6, "ref_start")]),
+               check_refloss_acquire))
+    # REF back in Acquire near the lock count: stopped after the REF rise that ends `count` periods with
+    # neither UPL nor DNL (the lock detector's run as the model sees it, two to three REF edges ahead of
+    # the sequencer's count, which locks at K + LOCK_SYNC), back 3 us later
+    for j in range(3):
+        count = rules.K + rules.LOCK_SYNC - 1 + j
+        cs.append((dict(name=f"refback_acquire_run{count}", seed=28 + j, t_end=28e-6, stop_at_clean=(count, 3e-6)),
+                   check_back_near_lock))
     # ratio changes: 20 -> 16 -> 18, each written 1 us after a lock
     c = dict(name="ratio_change", seed=3, t_end=3 * 16e-6 + 8e-6,
              on_lock=[[(1e-6, "write", 0, 0)], [(1e-6, "write", 0, 1)], []])
@@ -461,10 +556,24 @@ def groups(nominal_fig):
                     after_lock=[(1e-6, "fb_miscount", 2)]), check_fb_miscount(False)))
     cs.append((dict(name="fb_miscount_persistent", seed=8, t_end=2 * lock_t + 10e-6, persist_miscount=True,
                     after_lock=[(1e-6, "fb_miscount", 2)]), check_fb_miscount(True)))
-    # Acquire timeout: the ring held at 1.03 GHz whatever VCTRL (it cannot lock)
-    cs.append((dict(name="acquire_timeout", seed=9, t_end=36e-6, ring_fixed=1.03e9), check_timeout))
+    # Acquire timeout: the ring held at 1.03 GHz whatever VCTRL (it cannot lock) from the end of the
+    # calibration; held so from the start, no gain is measured: cal_error (no band holds the target)
+    cal_rd = [("cal_error", 1, 0, [(0.2e-6, "read", 0)])]
+    cs.append((dict(name="acquire_timeout", seed=9, t_end=36e-6, ring_fixed_after_cal=1.03e9), check_timeout))
+    cs.append((dict(name="ring_held_off_target_start", seed=9, t_end=36e-6, ring_fixed=1.03e9,
+                    after_output=cal_rd), check_cal_fail(rules.CAL_NO_BAND, None)))
     # a calibration that cannot succeed: every band at half speed (the fastest reaches 0.93 GHz)
-    cs.append((dict(name="no_band_holds_target", seed=11, t_end=36e-6, ring_scale=0.5), check_no_band))
+    cs.append((dict(name="no_band_holds_target", seed=11, t_end=36e-6, ring_scale=0.5, after_output=cal_rd),
+               check_no_band))
+    # every band too slow by a little (the fastest reaches 0.99 GHz at the window's top, 0.91 GHz at
+    # the calibration's reach of 1.5 preset steps): four calibrations, then the wait in Reset
+    cs.append((dict(name="every_band_too_slow", seed=16, t_end=57e-6, ring_scale=0.53,
+                    actions=[(56e-6, "read", 0)]), check_cal_fail(rules.CAL_NO_BAND, 1 + rules.CAL_RETRIES)))
+    # a ring that never starts: four calibrations, the wait in Reset, then an accepted ratio write (the
+    # same n) clears cal_error and starts one more
+    cs.append((dict(name="ring_never_starts", seed=17, t_end=17.5e-6, ring_fixed=0.0,
+                    actions=[(15.5e-6, "read", 0), (16e-6, "write", 0, rules.RESET_N)]),
+               check_cal_fail(rules.CAL_DEAD, 1 + rules.CAL_RETRIES, restart_write=True)))
     # the band search's target swept across a whole band step (8 % in 12 steps), N = 20 and N = 16
     for n, code in ((20, 2), (16, 0)):
         for j in range(12):
@@ -476,10 +585,29 @@ def groups(nominal_fig):
     c = event.lock_case(20, seed=12, t_end=32e-6)
     c.update(name="ref_jitter_offset", ref_jitter_s=10e-12, ref_ppm=300.0, end_after_lock=4e-6)
     cs.append((c, check_jitter_lock))
-    # REF and FB at a non-integer ratio, jittered: the ring held at 1.013 GHz; never locks, times out
-    cs.append((dict(name="nonint_ratio_jitter", seed=13, t_end=36e-6, ring_fixed=1.013e9, ref_jitter_s=20e-12,
-                    ref_ppm=-150.0), check_nonint))
-    return [("all", fig, cs)]
+    # REF and FB at a non-integer ratio, jittered: the ring held at 1.013 GHz from the end of the
+    # calibration never locks and times out; held so from the start, no gain: cal_error
+    cs.append((dict(name="nonint_ratio_jitter", seed=13, t_end=36e-6, ring_fixed_after_cal=1.013e9,
+                    ref_jitter_s=20e-12, ref_ppm=-150.0), check_nonint))
+    cs.append((dict(name="nonint_ratio_jitter_start", seed=13, t_end=36e-6, ring_fixed=1.013e9, ref_jitter_s=20e-12,
+                    ref_ppm=-150.0, after_output=cal_rd), check_cal_fail(rules.CAL_NO_BAND, None)))
+    out = [("all", fig, cs)]
+    # the pump code computed out of range and clamped (mode 10, clamp first): bands whose gain is 1.0
+    # of their frequency a volt (2.4 nominal) want code 9.6 at N = 20, clamped to 7, fc 0.80 of 2 MHz:
+    # in range, so it locks; at 0.7 a volt fc is 0.56 of 2 MHz at code 7: cal_error
+    for slope, name, check in ((1.0, "ic_clamped_fc_in_range", check_clamped_lock),
+                               (0.7, "ic_clamped_fc_low", check_cal_fail(rules.CAL_FC, None))):
+        f = nominal_fig()
+        f["band_curves"] = [[(v, f0 / (1 + 2.4 * (v - 1.0)) * (1 + slope * (v - 1.0))) for v, f0 in curve]
+                            for curve in f["band_curves"]]
+        c = event.lock_case(20, seed=18, t_end=34e-6)
+        c["name"] = name
+        if check is check_clamped_lock:
+            c["end_after_lock"] = 3e-6
+        else:
+            c.update(t_end=16e-6, after_output=cal_rd)
+        out.append((name, f, [(c, check)]))
+    return out
 
 
 def check_refloss_long(expect_reset):
@@ -499,6 +627,12 @@ def check_refloss_long(expect_reset):
                 probs.append(f"relock {extra['relock_us']:.1f} us after REF returned")
         if expect_reset and not rises(tr, "pre", t_back):
             probs.append("no Reset after the ring stopped")
+        if not expect_reset:
+            # the ring ran on, slower: REF returning with FB slow must not read as a stalled divider
+            if rises(tr, "fb_lost", t_stop):
+                probs.append("fb_lost after the long loss (a stalled divider read from a slowed ring)")
+            if rises(tr, "gate_rst", t_stop):
+                probs.append("Reset after a long loss with the ring running")
         return result(tr, probs, extra)
     return check
 
@@ -514,23 +648,194 @@ def check_refloss_acquire(tr, case, fig):
     rl = rises(tr, "ref_lost", t_last)
     if not rl:
         probs.append("no ref_lost")
+        extra["acq_refloss_periods"] = math.nan
     else:
-        # outside Locked FB is not aligned with REF: the bound is the rule's own, the flag before the
-        # fourth FB rise after the last REF rise (refloss_periods, the specification's row, is Locked's)
+        # flagged within 4 REF periods in every state (mode 9 of the plan)
         extra["acq_refloss_periods"] = (rl[0] - t_last) / T
+        if extra["acq_refloss_periods"] > 4:
+            probs.append(f"ref_lost {extra['acq_refloss_periods']:.2f} periods after the last REF edge")
         fb4 = [t for t in tr["fb"] if t > t_last][3:4]
         if fb4 and rl[0] > fb4[0]:
-            probs.append(f"ref_lost {extra['acq_refloss_periods']:.2f} periods after the last REF edge, "
-                         "after the fourth FB edge")
+            probs.append("ref_lost after the fourth FB edge after the last REF edge")
         cut = [t for t in tr["kill"] if t > t_last]
         if not cut or cut[0] > rl[0] + 1e-12:
             probs.append("cp_en not cut with ref_lost")
     t_back = [t for t, w in tr["notes"] if w == "ref_start"][0]
+    relock = rises(tr, "locked", t_back)
+    if not relock:
+        probs.append("no lock after REF returned")
+    elif relock[0] < t_back + (rules.REF_BACK_PERIODS + rules.K) * T:
+        probs.append(f"lock flag {(relock[0] - t_back) * 1e6:.3f} us after REF returned, before the wait "
+                     "for the reference and a lock detector's run")
+    if [t for t in rises(tr, "locked", t_stop) if t < t_back + (rules.REF_BACK_PERIODS + rules.K) * T]:
+        probs.append("the lock flag showed before the wait for the reference and a new run")
+    if rises(tr, "pre", t_stop):
+        probs.append("band search after a loss in Acquire")
+    return result(tr, probs, extra)
+
+
+def check_refloss_held(where, long_loss=True):
+    """REF lost where FB is held (Settle, the band search, inside a count): ref_lost within 4 REF
+    periods (a loss over 3.5 periods), then Reset when REF is back, with no band or ic from the count or
+    wait the gap fell in, the reason read back (reference lost), and a lock with rules.py's band and ic."""
+    def check(tr, case, fig):
+        probs = []
+        stops = [t for t, w in tr["notes"] if w == "ref_stop"]
+        backs = [t for t, w in tr["notes"] if w == "ref_start"]
+        if not stops or not backs:
+            return result(tr, ["REF was not stopped and started"])
+        t_stop, t_back = stops[0], backs[0]
+        # the premise: the loss fell where the case says
+        here = (value_at(tr, "gate_rst", t_stop) == 0 and value_at(tr, "pre", t_stop) == 1
+                and value_at(tr, "cp_en", t_stop) == 0)
+        bands = [t for t, v in ch(tr, "band") if t < t_stop]
+        phi = value_at(tr, "phi", t_stop)
+        if where == "settle":
+            here = here and not bands and phi == 0
+        elif where == "search":
+            here = here and bool(bands) and phi == 0
+        elif where == "phi count":
+            here = here and phi == 1
+        if not here:
+            return result(tr, [f"the loss did not fall in {where}"])
+        t_last = [t for t in tr["ref"] if t <= t_stop][-1]
+        extra = {}
+        rl = rises(tr, "ref_lost", t_last)
+        if long_loss:
+            if not rl or rl[0] > t_back:
+                probs.append("no ref_lost during the loss")
+                extra["held_refloss_periods"] = math.nan
+            else:
+                extra["held_refloss_periods"] = (rl[0] - t_last) / T
+                if extra["held_refloss_periods"] > 4:
+                    probs.append(f"ref_lost {extra['held_refloss_periods']:.2f} periods after the last REF edge")
+        # REF back: Reset (gate_rst) before band or ic moves
+        t_rst = rises(tr, "gate_rst", t_stop)
+        if not t_rst:
+            probs.append("no Reset after REF returned")
+        else:
+            moved = [(t, nm, v) for t, nm, v in tr["out"] if t_stop < t < t_rst[0] and nm in ("band", "ic", "phi")]
+            if moved:
+                probs.append(f"{moved[0][1]} -> {moved[0][2]} at {moved[0][0] * 1e6:.3f} us from a count that "
+                             "spans the gap")
+        lk = rises(tr, "locked", t_back)
+        if not lk:
+            probs.append("no lock after REF returned")
+        f = tr["final"]
+        probs += band_ok(fig, rules.RESET_N, case.get("ring_scale", 1.0), f["band"], f["ic"])
+        got = reads(tr, 0, lk[0] if lk else t_back)
+        if not got:
+            probs.append("no bus read after the lock")
+        elif why_of(got[-1][1]) != WHY["ref_lost"]:
+            probs.append(f"the last exit to Reset reads reason {why_of(got[-1][1])}, not {WHY['ref_lost']} "
+                         "(reference lost)")
+        return result(tr, probs, extra)
+    return check
+
+
+def check_back_near_lock(tr, case, fig):
+    """REF stopped in Acquire near the end of the lock detector's run: no lock flag from the stop until
+    the sequencer has waited for the reference and run the lock detector again (the REF domain sees
+    the loss's flags only two REF edges after REF returns); ref_lost within 4 periods; a lock after."""
+    probs = []
+    stops = [t for t, w in tr["notes"] if w == "ref_stop"]
+    if not stops:
+        return result(tr, ["REF was never stopped (the lock detector's run never reached the count)"])
+    t_stop = stops[0]
+    if rises(tr, "locked", 0.0, t_stop):
+        return result(tr, ["the lock flag rose before the stop: the stop was not in Acquire"])
+    t_back = [t for t, w in tr["notes"] if w == "ref_start"][0]
+    t_last = [t for t in tr["ref"] if t <= t_stop][-1]
+    extra = {}
+    rl = rises(tr, "ref_lost", t_last)
+    if not rl:
+        probs.append("no ref_lost")
+        extra["acq_refloss_periods"] = math.nan
+    else:
+        extra["acq_refloss_periods"] = (rl[0] - t_last) / T
+        if extra["acq_refloss_periods"] > 4:
+            probs.append(f"ref_lost {extra['acq_refloss_periods']:.2f} periods after the last REF edge")
+    early = [t for t in rises(tr, "locked", t_stop) if t < t_back + (rules.REF_BACK_PERIODS + rules.K) * T]
+    if early:
+        probs.append(f"the lock flag showed {(early[0] - t_back) / T:.1f} REF periods after REF returned")
+    g = [t for t in rises(tr, "gate_en", t_stop) if t < t_back + (rules.REF_BACK_PERIODS + rules.K) * T]
+    if g:
+        probs.append(f"gate_en rose {(g[0] - t_back) / T:.1f} REF periods after REF returned")
     if not rises(tr, "locked", t_back):
         probs.append("no lock after REF returned")
     if rises(tr, "pre", t_stop):
         probs.append("band search after a loss in Acquire")
     return result(tr, probs, extra)
+
+
+def check_cal_fail(cause, attempts, restart_write=False):
+    """A calibration that cannot succeed: cal_error with its cause read back, the reason 'calibration'
+    for the exits to Reset, `attempts` calibrations (the first and CAL_RETRIES retries) and then a wait
+    in Reset with the pump off and the gate shut; the pump and the gate never on. With restart_write,
+    an accepted ratio write after the wait clears cal_error and starts one more attempt."""
+    def check(tr, case, fig):
+        probs = []
+        if rises(tr, "cp_en") or rises(tr, "gate_en") or rises(tr, "locked"):
+            probs.append("the pump, the gate or the lock flag came on")
+        ce = rises(tr, "cal_error")
+        if not ce:
+            return result(tr, probs + ["no cal_error"])
+        starts = falls(tr, "gate_rst")
+        t_write = [t for t, w in tr["notes"] if w.startswith("write 0")]
+        t_w = t_write[0] if restart_write and t_write else math.inf
+        before = [t for t in starts if t < t_w]
+        if attempts is not None and len(before) != attempts:
+            probs.append(f"{len(before)} calibrations before the wait, not {attempts}")
+        # the wait: Reset held, pump off, gate shut, from the last failure until the write (or the end)
+        last_fail = [t for t, v in ch(tr, "gate_rst") if v == 1 and t < t_w]
+        if attempts is not None and last_fail:
+            t_end = min(t_w, tr["t_end"])
+            wait = [(t, nm, v) for t, nm, v in tr["out"] if last_fail[-1] < t < t_end and nm in
+                    ("gate_rst", "div_rst", "pre", "cp_en", "gate_en")]
+            if wait:
+                probs.append(f"{wait[0][1]} -> {wait[0][2]} at {wait[0][0] * 1e6:.3f} us during the wait in Reset")
+            if t_end - last_fail[-1] < 2e-6:
+                probs.append("the run ended before the wait could be seen")
+        got = reads(tr, 0, ce[0])
+        if restart_write:
+            got = [r for r in got if r[0] < t_w]
+        if not got:
+            probs.append("no bus read after cal_error")
+        else:
+            v = got[-1][1]
+            if cal_of(v) != cause:
+                probs.append(f"cause {cal_of(v)} read, not {cause}")
+            if why_of(v) != WHY["cal_error"]:
+                probs.append(f"reason {why_of(v)} read, not {WHY['cal_error']} (calibration)")
+        if restart_write:
+            if not t_write:
+                probs.append("the ratio write was not made")
+            else:
+                if value_at(tr, "cal_error", tr["t_end"]) != 0 and not [t for t, v in ch(tr, "cal_error")
+                                                                       if v == 0 and t > t_w]:
+                    probs.append("cal_error not cleared by the accepted ratio write")
+                if not falls(tr, "gate_rst", t_w):
+                    probs.append("no new calibration after the accepted ratio write")
+        return result(tr, probs)
+    return check
+
+
+def check_clamped_lock(tr, case, fig):
+    """A pump code computed out of range and clamped, whose fc is in range: no cal_error, the clamped
+    code, a lock."""
+    probs = []
+    band, ic, counts, c_lo, c_hi = expected_band_ic(fig, rules.RESET_N)
+    raw = math.floor(rules.ic_scale(rules.RESET_N) / (c_hi - c_lo) + 0.5) - rules.ICP_BASE
+    if 0 <= raw <= 7:
+        probs.append(f"the case's code {raw} is not out of range")
+    if rises(tr, "cal_error"):
+        probs.append("cal_error with fc in range at the clamped code")
+    lk = event.lock_figures(tr)
+    if not lk["locked"]:
+        probs.append("no lock")
+    f = tr["final"]
+    probs += band_ok(fig, rules.RESET_N, 1.0, f["band"], f["ic"])
+    return result(tr, probs, dict(lock_us=lk["lock_us"], pe_ps=lk["phase_err_max_ps_after_lock"]))
 
 
 def check_ratio_busy(tr, case, fig):
