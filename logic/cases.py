@@ -16,8 +16,9 @@ Cases:
 - lock at N = 16, 18, 20;
 - reference loss in Locked at 8 phases at each of N = 20, 16 and 18, REF back after 5 us: ref_lost
   within 4 REF periods, cp_en and gate_en cut before the next FB edge (the fast path's figures at
-  each ratio), no band search; 20 ms losses (the ring running, and the ring stopped by 20 nA of
-  leakage), no false stall after the long loss;
+  each ratio), no band search; 20 ms losses (the ring running, slowed to 0.44 GHz, and stopped by
+  20 nA of leakage), with neither a stalled divider nor a REF gap read from the slowed ring after the
+  long loss;
 - reference loss where FB is held: in Settle, in the band search, inside the count at PHI = 1 (0.2 us,
   and a single missing REF edge): ref_lost within 4 periods for a loss, then Reset (the reason read
   back), no band or ic from the count that spans the gap, and a lock with rules.py's band and ic;
@@ -500,6 +501,13 @@ def groups(nominal_fig):
         if leak is not None:
             c["after_lock"].insert(0, (1.9e-6, "leak", leak))
         cs.append((c, check_refloss_long(reset)))
+    # a 20 ms loss that leaves the ring at 0.44 GHz (1.6 nA): REF back with FB far slower than REF, then
+    # Acquire from the slowed ring, whose frequency rises fast: neither a stalled divider nor a missing
+    # REF edge may be read from it (REF returns 7 ns a step later than the skip's end: at the fifth
+    # step a ring-count rule without the two-FB condition took the rising ring for a REF gap)
+    cs.append((dict(name="refloss_20ms_ring_slowed", seed=19, t_end=20e-3 + 40e-6,
+                    after_lock=[(1.9e-6, "leak", -1.6e-9), (2e-6 + 0.3e-9, "ref_stop"), (3e-6, "skip", 20e-3),
+                                (3.05e-6 + 20e-3 + 4 * 7e-9, "ref_start")]), check_refloss_long(False)))
     # reference lost where FB is held: in Settle (2 us after the release), in the band search (50 ns
     # after the first band change, inside BAND_WAIT), inside the count at PHI = 1 (0.2 us, the shared
     # design review's case, R3-L2; and one REF edge missing); each read back after the lock

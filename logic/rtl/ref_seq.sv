@@ -9,9 +9,10 @@
 // to Reset records why (`why`, register 0). model/rules.py mirrors the arithmetic; ctrl_pkg (generated from it)
 // holds every count.
 // A REF-clocked domain cannot see REF stop: it learns of a loss on the REF edges after the loss,
-// through the flags the ring domain raised meanwhile (kill, gap), two REF edges after REF returns.
-// Crossings into this domain: levels through sync2 (kill, stall, gap, closed); events through toggle +
-// event_sync (FB, the ring domain's done and alive bits, the long-pulse flags, the register write);
+// through what the ring domain raised meanwhile (kill, and a gap event), two REF edges after REF returns.
+// Crossings into this domain: levels through sync2 (kill, stall, closed); events through toggle +
+// event_sync (FB, the ring domain's done and alive bits and REF gaps, the long-pulse flags, the
+// register write);
 // the ring domain's cnt_hold and the bus domain's n_pend are multi-bit values read only on their
 // handshake's event, when they have been stable for two REF periods.
 module ref_seq import ctrl_pkg::*; (
@@ -19,7 +20,7 @@ module ref_seq import ctrl_pkg::*; (
   input  logic       rst_n,       // this domain's reset (reset_sync)
   input  logic       kill_a,      // ring domain: fast path fired
   input  logic       stall_a,     // ring domain: ... because the divider stalled
-  input  logic       gap_a,       // ring domain: a REF edge went missing (cleared by ring_clr)
+  input  logic       gap_tog_a,   // ring domain: toggles when it finds a REF edge missing
   input  logic       closed_a,    // gate: CLOSED
   input  logic       alive_a,     // ring domain: alive bit (toggles while CK/4 runs)
   input  logic       fb_tog_a,    // FB domain toggle
@@ -43,8 +44,7 @@ module ref_seq import ctrl_pkg::*; (
   output logic       watch,       // to the ring domain: Acquire or Locked
   output logic       cnt_run,     // to the ring domain: count window open
   output logic       ref_tog,     // to the ring domain: toggles every REF edge
-  output logic       ring_clr,    // asynchronous clear of the ring domain (held in Reset, pulsed on
-                                  // entering the wait for the reference)
+  output logic       ring_clr,    // asynchronous clear of the ring domain (held in Reset)
   output logic       ack_tog,     // to the bus domain: the ratio write was applied
   output logic       locked,
   output logic       fb_lost,
@@ -57,7 +57,7 @@ module ref_seq import ctrl_pkg::*; (
   logic kill, stall, gap, closed, fb_ev, done_ev, alive_ev, upl_ev, dnl_ev, req_ev;
   sync2      u_kill  (.clk(ref_clk), .rst_n(rst_n), .d(kill_a),   .q(kill));
   sync2      u_stall (.clk(ref_clk), .rst_n(rst_n), .d(stall_a),  .q(stall));
-  sync2      u_gap   (.clk(ref_clk), .rst_n(rst_n), .d(gap_a),    .q(gap));
+  event_sync u_gap   (.clk(ref_clk), .rst_n(rst_n), .tog(gap_tog_a),  .ev(gap));
   sync2      u_clsd  (.clk(ref_clk), .rst_n(rst_n), .d(closed_a), .q(closed));
   event_sync u_fb    (.clk(ref_clk), .rst_n(rst_n), .tog(fb_tog_a),   .ev(fb_ev));
   event_sync u_done  (.clk(ref_clk), .rst_n(rst_n), .tog(done_tog_a), .ev(done_ev));
@@ -187,7 +187,7 @@ module ref_seq import ctrl_pkg::*; (
       case (st)
         // 1. Reset: divider reset, preset, pump off, gate shut and reset, band 4; n applied here. After
         // a failed calibration's last retry (halt) it stays here, the ring domain released after
-        // RESET_PERIODS so that a REF gap is still flagged; a gap there restarts the count (clears it).
+        // RESET_PERIODS so that a REF loss is still flagged.
         S_RESET: begin
           band <= 3'(RESET_BAND); div_rst <= 1'b1; pre <= 1'b1; phi <= 1'b0; cp_en_seq <= 1'b0;
           lim <= 1'b0; gate_en_seq <= 1'b0; gate_rst <= 1'b1; armed <= 1'b0; watch <= 1'b0;
@@ -198,8 +198,7 @@ module ref_seq import ctrl_pkg::*; (
           end
           if (!halt && 32'(tmr) >= RESET_PERIODS - 1 && !(req_pend || req_ev)) begin
             st <= S_SETTLE; tmr <= '0; gate_rst <= 1'b0; ring_clr <= 1'b0;
-          end else if (halt && gap && 32'(tmr) >= RESET_PERIODS + 1) tmr <= '0;
-          else if (tmr != '1) tmr <= tmr + 1'b1;
+          end else if (tmr != '1) tmr <= tmr + 1'b1;
         end
         // 2. Settle: bias, VPRE and regulator; a ring clock still silent at its end is a dead ring
         S_SETTLE: begin
@@ -277,19 +276,20 @@ module ref_seq import ctrl_pkg::*; (
         S_ALIGN: begin
           div_rst <= 1'b1; cp_en_seq <= 1'b0; pre <= 1'b0;
           if (ring_dead) begin st <= S_RESET; tmr <= '0; why <= 3'(WHY_RING_DEAD); end
-          else if (gap) begin st <= S_RLOST; tmr <= '0; ring_clr <= 1'b1; end
+          else if (gap) begin st <= S_RLOST; tmr <= '0; end
           else if (32'(tmr) == ALIGN_PERIODS - 1) begin
             div_rst <= 1'b0; st <= S_ALIGN2; tmr <= '0;
           end else tmr <= tmr + 1'b1;
         end
         S_ALIGN2: begin
-          cp_en_seq <= 1'b1; watch <= 1'b1; st <= S_ACQUIRE; tmr <= '0; tries <= 2'd0;
+          if (gap) begin div_rst <= 1'b1; st <= S_RLOST; tmr <= '0; end
+          else begin cp_en_seq <= 1'b1; watch <= 1'b1; st <= S_ACQUIRE; tmr <= '0; tries <= 2'd0; end
         end
         // 4. Acquire, bounded by ACQUIRE_PERIODS; the lock detector's K clean periods, plus the LOCK_SYNC
         // periods its flags spend in their synchroniser, end it
         S_ACQUIRE: begin
           if (kill || gap) begin                        // reference lost (the gate is shut in Acquire)
-            cp_en_seq <= 1'b0; watch <= 1'b0; div_rst <= 1'b1; st <= S_RLOST; tmr <= '0; ring_clr <= 1'b1;
+            cp_en_seq <= 1'b0; watch <= 1'b0; div_rst <= 1'b1; st <= S_RLOST; tmr <= '0;
           end else if (ring_dead) begin st <= S_RESET; tmr <= '0; why <= 3'(WHY_RING_DEAD); end
           else if (fb_dead || miscount) begin
             fb_lost <= 1'b1; st <= S_RESET; tmr <= '0; why <= 3'(WHY_FB_LOST);
@@ -330,7 +330,7 @@ module ref_seq import ctrl_pkg::*; (
           else if (closed && !(to_rlost && stall)) begin
             armed <= 1'b0; watch <= 1'b0; tmr <= '0;
             if (rlost_go) begin
-              st <= S_RLOST; cp_en_seq <= 1'b0; lim <= 1'b0; div_rst <= 1'b1; ring_clr <= 1'b1;
+              st <= S_RLOST; cp_en_seq <= 1'b0; lim <= 1'b0; div_rst <= 1'b1;
             end else begin
               st <= S_RESET;
               why <= ((kill && stall) || fb_dead) ? 3'(WHY_FB_LOST) : close_why;
@@ -340,14 +340,12 @@ module ref_seq import ctrl_pkg::*; (
           end else tmr <= tmr + 1'b1;
         end
         // 6. Reference back: REF must run REF_BACK_PERIODS with the pump off, then Acquire with the
-        // same band and ic; the ring domain is cleared on the way in (ring_clr for one period), and a
-        // new gap restarts the wait; a dead ring clock (long loss) goes to Reset, whose preset
-        // restarts it
+        // same band and ic; a new gap restarts the wait; a dead ring clock (long loss) goes to Reset,
+        // whose preset restarts it
         S_RLOST: begin
           cp_en_seq <= 1'b0; div_rst <= 1'b1;
-          if (tmr == 11'd1) ring_clr <= 1'b0;
           if (ring_dead) begin st <= S_RESET; tmr <= '0; why <= 3'(WHY_RING_DEAD); end
-          else if (gap && tmr >= 11'd4) begin tmr <= '0; ring_clr <= 1'b1; end
+          else if (gap) tmr <= '0;
           else if (32'(tmr) == REF_BACK_PERIODS - 1) begin st <= S_ALIGN; tmr <= '0; end
           else tmr <= tmr + 1'b1;
         end

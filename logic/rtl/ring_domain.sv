@@ -21,16 +21,21 @@
 //     into `cnt_hold` and `done_tog` toggles. The REF domain reads `cnt_hold` only after that event
 //     (handshake), and gives up after its own timeout if this clock is dead.
 //  3. Reference loss by the ring's own count, in every state from Settle on (mode 9 of the plan; the
-//     flags are cleared with the rest of this domain by ring_clr, the measurement only by rst_n): the
+//     measurement has its own reset from rst_n, but a measurement made before this domain was last
+//     cleared is not used, since Reset's preset moves the ring): the
 //     CK/4 count over RING_AVG_PERIODS = 7 REF periods (c7) and the count since the last REF event,
 //     started at SYNC_CK4 for the cycles the REF edge spends in its toggle and synchroniser and the
 //     flag's own flop. The count since passing c7 / 2 (3.5 REF periods) sets `gap_lost`, which is
-//     ref_lost; passing c7 / 4 + SYNC_CK4 - 1 (a REF edge missing, 1.75 periods) sets `gap`, which
-//     the sequencer reads (a count or a wait that spans a gap is discarded) and which in Acquire and
-//     Locked sets `kill`. In Acquire the pump runs unlimited, so the DN held after the last FB edge
+//     ref_lost; passing c7 / 4 + SYNC_CK4 - 1 (a REF edge missing, 1.75 periods) sets `gap_on` and
+//     toggles `gap_tog`, an event the sequencer reads however short the gap (a count or a wait that
+//     spans a gap is discarded); in Acquire and Locked gap_on sets `kill`. In Acquire the pump runs unlimited, so the DN held after the last FB edge
 //     slows the ring by up to a quarter until that cut, and this count and the FB rule with it
 //     (about 0.45 REF periods at N = 16): there, once a gap is seen, the count since passing
 //     c7 / 4 + c7 / 8 (2.625 periods) also sets `gap_lost`, so the flag stays within 4 periods.
+//     Where FB runs (Acquire, Locked) these rules also wait for two FB events with no REF event, so
+//     a ring whose frequency moves fast in Acquire (from a preset, or after a long loss) cannot trip
+//     them on its own. gap_on and gap_lost say that REF is missing now: each clears when a REF event
+//     arrives.
 //     A window of seven periods that spans a gap is not used.
 //  Also `alive`: the top bit of a free counter, which the REF-domain watchdog watches for this clock.
 //  Every path here is one flop to the next through a small counter, a shift or a compare against a
@@ -49,8 +54,8 @@ module ring_domain import ctrl_pkg::*; (
   output logic       kill,      // 1: cp_en and gate_en forced low (ctrl's output AND)
   output logic       stall,     // 1: kill came from the stall rule
   output logic       ref_lost,  // 1: reference lost (live: the FB rule's flag, cleared when the sequencer
-                                //    leaves Acquire and Locked, or function 3's, cleared by ring_clr)
-  output logic       gap,       // 1: a REF edge went missing (function 3; cleared by ring_clr)
+                                //    leaves Acquire and Locked, or function 3's, cleared by a REF event)
+  output logic       gap_tog,   // toggles when function 3 finds a REF edge missing (an event)
   output logic [9:0] cnt_hold,  // last window's count (stable between done events)
   output logic       done_tog,  // toggles when cnt_hold has been loaded
   output logic       alive      // top bit of a free counter: toggles every 2^(ALIVE_BITS-1) cycles
@@ -67,6 +72,7 @@ module ring_domain import ctrl_pkg::*; (
   logic       dnl_meta;        // DNL's synchroniser, first stage (kill is its second)
   logic       fb_lost_ref;     // the FB rule's ref_lost
   logic       gap_lost;        // function 3's ref_lost
+  logic       gap_on;          // function 3: a REF edge is missing now
   assign ref_lost = fb_lost_ref | gap_lost;
   logic [1:0] fb_since_ref;    // FB events since the last REF event (saturates at 3)
   logic [1:0] ref_since_fb;    // REF events since the last FB event (saturates at 3)
@@ -114,7 +120,7 @@ module ring_domain import ctrl_pkg::*; (
       end
       if (armed && dnl_meta) kill <= 1'b1;
       if (armed && dn_held) kill <= 1'b1;
-      if (watch && gap) kill <= 1'b1;                   // a REF edge missing: the pump stops at once
+      if (watch && gap_on) kill <= 1'b1;                // a REF edge missing: the pump stops at once
     end
 
   // ---- 2. the counter read by handshake
@@ -142,18 +148,21 @@ module ring_domain import ctrl_pkg::*; (
     else        alive_cnt <= alive_cnt + 1'b1;
   assign alive = alive_cnt[ALIVE_BITS-1];
 
-  // ---- 3. reference loss by the ring's own count: the measurement (reset by rst_n only)
+  // ---- 3. reference loss by the ring's own count: the measurement (reset by rst_n only; a window
+  // and the thresholds are dropped when this domain is cleared, since Reset's preset moves the ring)
   logic [2:0] ref_k;           // REF events in the current window, 0 .. RING_AVG_PERIODS - 1
   logic [6:0] acc;             // CK/4 cycles since the window's first event (saturates)
-  logic       win_bad;         // the window spans a gap: not used
+  logic       win_bad;         // the window spans a gap, or this domain was cleared in it: not used
   logic [6:0] since;           // SYNC_CK4 + CK/4 cycles since the last REF event (saturates)
   logic       c7_ok;           // thresholds hold a measurement
   logic [5:0] thr_lost;        // c7 / 2: 3.5 REF periods
   logic [5:0] thr_gap;         // c7 / 4 + SYNC_CK4 - 1: 1.75 REF periods from the event
   logic [5:0] thr_acq;         // c7 / 4 + c7 / 8: 2.625 REF periods (Acquire, after a gap)
+  logic       fb_two;          // where FB runs (Acquire, Locked): two FB events since the last REF event
   logic       over_lost, over_gap;
-  assign over_lost = c7_ok && ((since > 7'(thr_lost)) || (watch && !armed && gap && since > 7'(thr_acq)));
-  assign over_gap  = c7_ok && (since > 7'(thr_gap));
+  assign fb_two    = !watch || (fb_since_ref >= 2'd2);
+  assign over_gap  = c7_ok && fb_two && (since > 7'(thr_gap));
+  assign over_lost = c7_ok && fb_two && ((since > 7'(thr_lost)) || (watch && !armed && gap_on && since > 7'(thr_acq)));
   always_ff @(posedge ck4 or negedge por_n)
     if (!por_n) begin
       ref_k    <= 3'd0;
@@ -165,10 +174,10 @@ module ring_domain import ctrl_pkg::*; (
       thr_gap  <= 6'd0;
       thr_acq  <= 6'd0;
     end else begin
-      // while the flags are held cleared (rst_n, from ring_clr) the count since waits at its start, and
-      // the window then open is not used (the REF event synchroniser restarts with the flags)
+      // while this domain is held cleared (rst_n, from ring_clr) the count since waits at its start
       if (ref_ev || !rst_n) since <= 7'(SYNC_CK4);
       else if (since != '1) since <= since + 7'd1;
+      if (!rst_n) c7_ok <= 1'b0;
       if (ref_ev && 32'(ref_k) == RING_AVG_PERIODS - 1) begin
         // the window's seventh period ends: its count gives the thresholds, unless it spans a gap
         if (!win_bad && acc != '1) begin
@@ -179,7 +188,7 @@ module ring_domain import ctrl_pkg::*; (
         end
         ref_k   <= 3'd0;
         acc     <= 7'd1;
-        win_bad <= 1'b0;
+        win_bad <= !rst_n;
       end else begin
         if (ref_ev) ref_k <= ref_k + 3'd1;
         if (acc != '1) acc <= acc + 7'd1;
@@ -187,13 +196,21 @@ module ring_domain import ctrl_pkg::*; (
       end
     end
 
-  // ---- 3. the flags (cleared with the rest of this domain by ring_clr)
+  // ---- 3. the flags: gap_on and gap_lost say REF is missing now, and clear when a REF event arrives;
+  // each gap is also one event for the REF domain (gap_tog, reset by rst_n only, so that clearing this
+  // domain makes no event), which it reads on the REF edges after the gap, however short the gap was
   always_ff @(posedge ck4 or negedge rst_n)
     if (!rst_n) begin
-      gap      <= 1'b0;
+      gap_on   <= 1'b0;
+      gap_lost <= 1'b0;
+    end else if (ref_ev) begin
+      gap_on   <= 1'b0;
       gap_lost <= 1'b0;
     end else begin
-      if (over_gap)  gap      <= 1'b1;
+      if (over_gap)  gap_on   <= 1'b1;
       if (over_lost) gap_lost <= 1'b1;
     end
+  always_ff @(posedge ck4 or negedge por_n)
+    if (!por_n)                              gap_tog <= 1'b0;
+    else if (over_gap && !gap_on && !ref_ev) gap_tog <= ~gap_tog;
 endmodule
