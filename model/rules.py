@@ -223,7 +223,9 @@ def cal_cause(c_lo, c_hi, n):
 
 # causes of a failed calibration (register 0, bits 4:3) and reasons of an exit to Reset (bits 7:5)
 CAL_DEAD, CAL_NO_BAND, CAL_FC = 1, 2, 3
-WHY = dict(none=0, ratio=1, lock_lost=2, fb_lost=3, timeout=4, ring_dead=5, ref_lost=6, cal_error=7)
+WHY_NONE, WHY_RATIO, WHY_LOCK_LOST, WHY_FB_LOST, WHY_TIMEOUT, WHY_RING_DEAD, WHY_REF_LOST, WHY_CAL_ERROR = range(8)
+WHY = dict(none=WHY_NONE, ratio=WHY_RATIO, lock_lost=WHY_LOCK_LOST, fb_lost=WHY_FB_LOST, timeout=WHY_TIMEOUT,
+           ring_dead=WHY_RING_DEAD, ref_lost=WHY_REF_LOST, cal_error=WHY_CAL_ERROR)
 
 
 def sv_package():

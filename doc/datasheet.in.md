@@ -99,9 +99,9 @@ internal, wired between the top and ctrl as the last column says.
 | `bus_wdata[7:0]` | in | bus | write data | SoC |
 | `bus_rdata[7:0]` | out | bus | read data of the addressed register, a direct read (no strobe) | SoC |
 | `fb` | in | its own edges | FB: each rising edge toggles a flop, brought into the REF and ring domains as an event | top `FB` |
-| `ck4` | in | ring | the ring's CK/4: clocks the reference-loss fast path, the stall rule and the band search's counter | top `CK4` |
-| `dn` | in | level, sampled in the ring domain | the PFD's DN, for the fast path | top `DN` |
-| `upl` `dnl` | in | their own edges | the lock detector's long-pulse flags: each rise is one event | top `UPL`, `DNL` |
+| `ck4` | in | ring | the ring's CK/4: clocks the reference-loss fast path, the stall rule, the reference-loss count and the band search's counter | top `CK4` |
+| `dn` | in | level, sampled in the ring domain | the PFD's DN, for the fast path's second guard | top `DN` |
+| `upl` `dnl` | in | their own edges; dnl also a level, sampled in the ring domain | the lock detector's long-pulse flags: each rise is one event; dnl through one synchroniser is the fast path | top `UPL`, `DNL` |
 | `closed` | in | level, synchronised into REF | the gate's CLOSED | top `CLOSED` |
 | `band[2:0]` | out | REF | ring band | top `B0` `B1` `B2` |
 | `n[2:0]` | out | REF | ratio code in use | top `N0` `N1` `N2` |
@@ -113,14 +113,15 @@ internal, wired between the top and ctrl as the last column says.
 | `lim` | out | REF | arms the pump's limiter (Locked) | top `LIM` |
 | `gate_en` | out | REF level AND NOT the ring domain's cut | gate enable; drops at once on the fast path | top `GATE_EN` |
 | `gate_rst` | out | REF | gate reset, high in Reset only | top `GATE_RST` |
-| `locked` | out | REF | 1 in Locked (the gate is open or opening) | SoC status (also register 1, bit 0) |
-| `ref_lost` | out | ring | reference lost; live, cleared when the sequencer leaves Acquire and Locked | SoC status (sticky copy in register 1, bit 1) |
+| `locked` | out | REF level AND NOT the ring domain's cut | 1 in Locked (the gate is open or opening); drops with the fast path | SoC status (also register 1, bit 0) |
+| `ref_lost` | out | ring | reference lost; live: set by the FB rule until the sequencer leaves Acquire and Locked, and by the ring's own count while REF is missing | SoC status (sticky copy in register 1, bit 1) |
 | `fb_lost` | out | REF | FB stopped, stalled or miscounting | SoC status (sticky copy in register 1, bit 2) |
 | `timeout` | out | REF | Acquire or the wait for CLOSED ran out | SoC status (sticky copy in register 1, bit 3) |
 | `ratio_error` | out | bus | a ratio write was refused (sticky until cleared) | SoC status (register 1, bit 4) |
+| `cal_error` | out | REF | a calibration failed (a dead ring, no band holds the target, or fc at the clamped pump code outside 2 MHz ± 30 %); held until rst_n or an accepted ratio write | SoC status (its cause in register 0, bits 4:3) |
 
 Each status output belongs to the clock domain named: the SoC synchronises it before use, or reads
-register 1, whose bits are synchronised into the bus domain.
+registers 0 and 1, whose bits are synchronised into the bus domain.
 
 ## Registers
 
@@ -130,7 +131,8 @@ the rising edge of bus_clk with bus_we = 1; bus_rdata shows the addressed regist
 | address | bits | name | access | reset | meaning |
 |---|---|---|---|---|---|
 | 0 | 2:0 | n | read, write | {{rule:RESET_N}} (N = {{reset_ratio}}) | ratio code, N = 2·(8 + n). Only n = {{ratio_codes}} are accepted. A read gives the last accepted code, which the sequencer applies at its next Reset |
-| 0 | 7:3 | (none) | write 0 | 0 | must be written 0: a write with any of these bits set is refused; they read 0 |
+| 0 | 4:3 | cal_why | read (write 0) | 0 | the last failed calibration's cause: 0 none, {{rule:CAL_DEAD}} a dead ring, {{rule:CAL_NO_BAND}} no band holds the target, {{rule:CAL_FC}} fc at the clamped pump code outside 2 MHz ± 30 %. Nonzero exactly while cal_error is set: until rst_n or an accepted ratio write |
+| 0 | 7:5 | why | read (write 0) | 0 | the reason of the last exit to Reset: 0 none since rst_n, {{rule:WHY_RATIO}} a ratio write, {{rule:WHY_LOCK_LOST}} loss of lock, {{rule:WHY_FB_LOST}} FB stopped, stalled or miscounting, {{rule:WHY_TIMEOUT}} a timeout, {{rule:WHY_RING_DEAD}} the ring clock died, {{rule:WHY_REF_LOST}} the reference went missing from Settle to the end of the calibration, {{rule:WHY_CAL_ERROR}} a failed calibration |
 | 1 | 0 | locked | read | 0 | 1 while the sequencer is in Locked (live) |
 | 1 | 1 | ref_lost | read, write 1 to clear | 0 | sticky: the reference was lost |
 | 1 | 2 | fb_lost | read, write 1 to clear | 0 | sticky: FB stopped, stalled or miscounted |
@@ -139,13 +141,16 @@ the rising edge of bus_clk with bus_we = 1; bus_rdata shows the addressed regist
 | 1 | 7:5 | band | read | 0, then {{rule:RESET_BAND}} two bus clocks after reset | the ring band in use |
 
 A write of 1 to a sticky bit clears it, but a level that is still high sets it again at once. Writes
-to bits 0 and 7:5 of address 1 do nothing.
+to bits 0 and 7:5 of address 1 do nothing. Bits 7:3 of address 0 read status; a write to address 0
+must carry 0 there.
 
 **A refused write.** A write to address 0 is refused when n > {{max_ratio_code}}, when any of bits
 7:3 is set, or when the previous accepted write has not been applied yet. A refused write sets
 ratio_error and changes nothing: the register keeps its code and the loop runs on. An accepted write
 goes to the sequencer as an event; the sequencer closes the gate, applies n in Reset and runs the
-whole sequence below again, with the gate closed until it is locked at the new ratio.
+whole sequence below again, with the gate closed until it is locked at the new ratio. Applied, it also
+clears cal_error and the retry count, and starts the sequence again from the wait that follows failed
+calibrations (the same n may be written).
 
 ## Operating modes and the sequence from reset to lock
 
@@ -155,7 +160,8 @@ given with their values. **The ADC sees no clock (CLK_OUT low) in every mode but
 
 1. **Reset**, at least RESET_PERIODS = {{rule:RESET_PERIODS}}: divider in reset, VCTRL preset to
    VPRE, pump off, gate shut and reset (gate_rst), band {{rule:RESET_BAND}}, ring-domain logic held
-   cleared. A pending ratio write is applied here.
+   cleared. A pending ratio write is applied here. Every exit to Reset records why (register 0, bits
+   7:5).
 2. **Settle**, SETTLE_PERIODS = {{rule:SETTLE_PERIODS}}: bias, VPRE and regulator settle. The count is
    the start-up bench's worst settling time with 50 % margin; the settle_count row below holds the
    start-up bench's figure in this run to it.
@@ -165,11 +171,19 @@ given with their values. **The ADC sees no clock (CLK_OUT low) in every mode but
    COUNT_TIMEOUT = {{rule:COUNT_TIMEOUT}}: a dead ring counts 0). Then the bands on both sides of the
    target are counted again and the nearer kept; the chosen band is counted once more at PHI = 1
    after PHI_WAIT = {{rule:PHI_WAIT}}, which gives its gain, and the pump code is set from it. PHI
-   returns to 0 and the search waits PHI_WAIT again.
+   returns to 0 and the search waits PHI_WAIT again. A calibration that cannot succeed sets
+   cal_error and goes to Reset: a ring clock still silent at the end of Settle, or a chosen band that
+   counts 0, is a dead ring; the band does not hold the target when the target lies beyond 1.5
+   preset steps (VDD/18) from VPRE on the band's line through its two counts (the narrowest VCTRL
+   window measured spans about 1.6); and the pump code, computed, then clamped to 0..7, must keep fc
+   within 2 MHz ± 30 %, judged from the same two counts (model/rules.py: DC_LOW, DC_HIGH). After
+   CAL_RETRIES = {{rule:CAL_RETRIES}} retries the sequencer waits in Reset, pump off and gate shut,
+   until rst_n or an accepted ratio write.
 4. **Align**, ALIGN_PERIODS = {{rule:ALIGN_PERIODS}}: the preset is released and the divider is
    held, then released on a REF edge; the pump runs from the next edge.
 5. **Acquire**, at most ACQUIRE_PERIODS = {{rule:ACQUIRE_PERIODS}}: the loop locks. The lock detector
-   wants K = {{rule:K}} consecutive REF periods with neither UPL nor DNL. Past the bound: timeout, and
+   wants K = {{rule:K}} consecutive REF periods with neither UPL nor DNL, seen through their
+   synchroniser, so it counts K + LOCK_SYNC = K + {{rule:LOCK_SYNC}}. Past the bound: timeout, and
    back to Reset. No FB event for FB_WATCHDOG = {{rule:FB_WATCHDOG}} periods, or FB's count off its
    target by more than 1/{{acq_tol}}, sets fb_lost and goes to Reset; a ring clock silent for
    RING_WATCHDOG = {{rule:RING_WATCHDOG}} periods goes to Reset.
@@ -179,14 +193,22 @@ given with their values. **The ADC sees no clock (CLK_OUT low) in every mode but
    1/{{lock_tol}}; a ratio write; a dead ring clock): gate_en drops first, and nothing else moves
    until CLOSED (at most CLOSED_TIMEOUT = {{rule:CLOSED_TIMEOUT}}, else timeout); the pulse in
    progress and at most one more complete, none cut short. Then Reset and the whole sequence.
-8. **Reference lost**: in Locked, DN high at DN_HELD_SAMPLES = {{rule:DN_HELD_SAMPLES}} consecutive
-   CK4 samples cuts cp_en and gate_en at once, with no REF edge needed; REFLOSS_FB_EVENTS =
+8. **Reference lost**: in Locked, DNL (DN held over about 1 ns) through one synchroniser into CK4
+   cuts cp_en and gate_en at once, with no REF edge needed, and so does DN high at DN_HELD_SAMPLES =
+   {{rule:DN_HELD_SAMPLES}} consecutive CK4 samples; locked drops with them. REFLOSS_FB_EVENTS =
    {{rule:REFLOSS_FB_EVENTS}} FB events with no REF event between them set ref_lost; STALL_REF_EVENTS
-   = {{rule:STALL_REF_EVENTS}} REF events with no FB event between them (a stalled divider) cut the
-   same way and set fb_lost. The FB rule acts in Acquire too, where the gate is already shut. The reference outranks loss of lock, and both outrank a register write.
+   = {{rule:STALL_REF_EVENTS}} REF events with no FB event between them (a stalled divider), before
+   any cut, cut the same way and set fb_lost. The FB rule acts in Acquire too, where the gate is
+   already shut. In every state from Settle on the ring domain also counts its own CK4 cycles over
+   RING_AVG_PERIODS = {{rule:RING_AVG_PERIODS}} REF periods: a REF edge missing for 1.75 periods is a
+   gap (and in Acquire and Locked, after two FB events, cuts the pump), 3.5 periods (2.625 in Acquire
+   after a gap) sets ref_lost. A gap from Settle to the end of the calibration discards the count or
+   wait it falls in: Reset when REF is back. The reference outranks loss of lock, and both outrank a
+   register write. A cut with REF still running (a phase jump) is loss of lock.
    Once CLOSED: pump off, divider held; when REF has run again for REF_BACK_PERIODS =
    {{rule:REF_BACK_PERIODS}}, Align and Acquire follow with the same band and pump code (no band
-   search). If the ring clock died meanwhile, Reset.
+   search); a gap in Align, Acquire or that wait starts the wait again. If the ring clock died
+   meanwhile, Reset.
 
 The sequence from reset release to the lock flag, from these counts:
 

@@ -280,3 +280,25 @@ and C low (ss_rc_low_cold); both listed in signoff/pending, neither mended yet.
   1.04 V), and the startup bench starts bias and regulator at this crossing (114 periods), so a
   bench fault is the likelier cause; not yet tried: the start load switched on after the operating
   point.
+
+## The controller's loss and calibration rules (logic/rtl, logic bench)
+- REF lost in Acquire at N = 16 and 18: ref_lost 4.10 to 4.22 REF periods after the last REF edge
+  (limit 4), by the FB rule and by a first ring-count rule alike. Cause: in Acquire the pump runs
+  unlimited, so the DN held after the last FB edge slows the ring by up to a quarter (its
+  proportional kick) until something cuts it, and both rules count the slowed ring. Fix: a REF edge
+  missing for 1.75 periods (the ring's own count) cuts the pump in Acquire and Locked, and in Acquire
+  ref_lost follows once the count passes 2.625 periods: 3.24 to 3.66 periods (logic bench cases and
+  twelve loss points at N = 16, 18, 20 run alone).
+- A single missing REF edge inside the count at PHI = 1 was never seen by the sequencer. Cause: the
+  ring domain's gap flag, cleared by the next REF event, lived about 5 ns, between two REF edges, so
+  the REF domain never sampled it. Fix: each gap is an event (toggle + event_sync), which the REF
+  domain reads two edges later however short the gap (case refloss_phi_count_edge).
+- After a 20 ms loss that left the ring at 0.44 GHz, REF back at one of eight phases: Acquire cut the
+  pump, waited for the reference again and went to Reset. Cause: the ring, pulled up fast from 0.44
+  GHz in Acquire, ran over 1.75 times the count its last seven REF periods had measured, which read as
+  a missing REF edge. Fix: where FB runs the ring-count rules also wait for two FB events with no REF
+  event; a measurement made before Reset clears the ring domain is dropped (Reset's preset moves the
+  ring) (case refloss_20ms_ring_slowed).
+- The logic bench's CPU time grew from 74 s to 121 s with 82 cases, 37 s of it outside the cases.
+  Cause: the cocotb test rewrote every trace so far after each case (quadratic in the cases). Fix:
+  one JSON line appended a case; 70 to 80 s with 83 cases.
