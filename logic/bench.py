@@ -30,8 +30,9 @@ corner's, by the shared design review, R3-L4: the later DN rises, the later the 
 the less margin to the next FB edge); the long-pulse flags' delay 1.242 ns (lock_flag_up and
 lock_flag_dn at ss, the longest over the corners, README's CI check of 5ba298c: the fast path's cut
 waits for DNL, and the lock detector passes the longest pulses); the reset overlap 0.36 ns (ss_cold,
-the longest, the shared design review, R3-A1). Near the lock count, the band edges and the non-integer
-ratio the lock detector is judged with these longest flags.
+the longest, the shared design review, R3-A1). The longest flags are also the lock detector's most
+lenient, so the lock, near-lock, non-integer-ratio and timeout cases judge it there too.
+The logic bench prints, on stderr, the eight cases that took the most CPU.
 """
 import math
 import os

@@ -22,7 +22,8 @@ Cases:
 - reference loss where FB is held: in Settle, in the band search, inside the count at PHI = 1 (0.2 us,
   and a single missing REF edge): ref_lost within 4 periods for a loss, then Reset (the reason read
   back), no band or ic from the count that spans the gap, and a lock with rules.py's band and ic;
-- reference loss in Acquire: ref_lost within 4 periods, cp_en cut at once, no band search; and REF
+- reference loss in Acquire at N = 20 and 16: ref_lost within 4 periods, cp_en cut at once, no band
+  search, no lock flag before the wait for the reference and a new lock detector's run; and REF
   stopped in Acquire at three points of the lock detector's run near its end, back 3 us later: the
   lock flag must not show before the sequencer has gone through the wait for the reference;
 - ratio changes 20 -> 16 -> 18, a write while one is pending, a write during the band search, refused
