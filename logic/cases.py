@@ -751,7 +751,7 @@ def check_back_near_lock(tr, case, fig):
     if not stops:
         return result(tr, ["REF was never stopped (the lock detector's run never reached the count)"])
     t_stop = stops[0]
-    if rises(tr, "locked", 0.0, t_stop):
+    if rises(tr, "locked", 0.0, t_stop + 1e-12):     # on the stop's own REF edge counts as before it
         return result(tr, ["the lock flag rose before the stop: the stop was not in Acquire"])
     t_back = [t for t, w in tr["notes"] if w == "ref_start"][0]
     t_last = [t for t in tr["ref"] if t <= t_stop][-1]
