@@ -16,30 +16,30 @@
 * while the clock is high, held while low); D = q, so q toggles on each rising edge.
 .subckt ckdiv4 CK OUT VDD VSS
 * ---- stage 1, clocked by CK: q1 = CK / 2
-XP11 x1 q1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15  ; p-latch data device, in series with XP12: 1 um each, the sizes that count 2.5 GHz at ss_cold (runs above)
-XP12 a1 CK x1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15  ; p-latch clock device, 1 um: the CK load (about 4 fF in all)
-XN13 a1 q1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ; p-latch pull-down, alone (no stack), so half the PMOS stack's width
-XP14 b1 CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15  ; precharge of b1 while CK is low: a whole half period for it, so smaller than the stacks
-XN15 b1 a1 y1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15  ; evaluate: b1 falls when a1 is high; 1 um in a two-stack, the critical fall after CK rises
-XN16 y1 CK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15  ; evaluate foot, clock; as XN15
-XP17 q1 b1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15  ; output pull-up: drives stage 2's clock (4 gates), its own D and 5 fF of wire, the heaviest node
-XN18 q1 CK z1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15  ; output pull-down, clock; two-stack of 1 um against XP17's 1.4 um
-XN19 z1 b1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15  ; output pull-down, data; as XN18
+XP11 x1 q1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; p-latch data device, in series with XP12: 1 um each, the sizes that count 2.5 GHz at ss_cold (runs above)
+XP12 a1 CK x1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; p-latch clock device, 1 um: the CK load (about 4 fF in all)
+XN13 a1 q1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; p-latch pull-down, alone (no stack), so half the PMOS stack's width
+XP14 b1 CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98  ; precharge of b1 while CK is low: a whole half period for it, so smaller than the stacks
+XN15 b1 a1 y1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; evaluate: b1 falls when a1 is high; 1 um in a two-stack, the critical fall after CK rises
+XN16 y1 CK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; evaluate foot, clock; as XN15
+XP17 q1 b1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  ; output pull-up: drives stage 2's clock (4 gates), its own D and 5 fF of wire, the heaviest node
+XN18 q1 CK z1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; output pull-down, clock; two-stack of 1 um against XP17's 1.4 um
+XN19 z1 b1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; output pull-down, data; as XN18
 * ---- stage 2, clocked by q1: q2 = CK / 4 (half the speed: same sizes, ample margin)
-XP21 x2 q2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15  ; as stage 1
-XP22 a2 q1 x2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15  ; as stage 1
-XN23 a2 q2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ; as stage 1
-XP24 b2 q1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15  ; as stage 1
-XN25 b2 a2 y2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15  ; as stage 1
-XN26 y2 q1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15  ; as stage 1
-XP27 q2 b2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15  ; drives only its own D and the buffer
-XN28 q2 q1 z2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15  ; as stage 1
-XN29 z2 b2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15  ; as stage 1
+XP21 x2 q2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as stage 1
+XP22 a2 q1 x2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as stage 1
+XN23 a2 q2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; as stage 1
+XP24 b2 q1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98  ; as stage 1
+XN25 b2 a2 y2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as stage 1
+XN26 y2 q1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as stage 1
+XP27 q2 b2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; drives only its own D and the buffer
+XN28 q2 q1 z2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as stage 1
+XN29 z2 b2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as stage 1
 * ---- buffer: keeps the clock tree off the dynamic node q2
-XPB1 ob q2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15  ; small first inverter (q2 holds its level while q1 is low)
-XNB1 ob q2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ; half its PMOS: a mid-point trip
-XPB2 OUT ob VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15  ; drives about 10 fF of clock tree
-XNB2 OUT ob VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15  ; half its PMOS
+XPB1 ob q2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; small first inverter (q2 holds its level while q1 is low)
+XNB1 ob q2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; half its PMOS: a mid-point trip
+XPB2 OUT ob VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; drives about 10 fF of clock tree
+XNB2 OUT ob VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; half its PMOS
 * ---- wire loads (5 fF on the nets above 100 MHz)
 * CK's own wiring across the cell, which the plan's rule left out (doc/wire_loads.md): CK reaches the clocked gates of two TSPC stages in a small cell; the drawn divide-by-2 carries 2.7 fF on CK to three footers
 Cwck CK VSS 3f
