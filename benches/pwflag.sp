@@ -1,14 +1,22 @@
-pwflag bench: the PFD long-pulse flags' delay, and no flag from 0.3 ns pulses
-* Drives UP and DN of one pwflag cell through 200 ohm with 50 ps edges, one pulse each in every
-* 20 ns period (50 MHz):
-*   periods 0, 1   UP and DN together for 0.3 ns (the PFD's reset overlap): must give no flag
-*   periods 2-8    UP at 2 ns and DN at 12 ns, widths 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 3.0 ns
-*   periods 9, 10  UP and DN together for 0.3 ns again, after the long pulses
+pwflag bench: the PFD long-pulse flags' delay, no flag from short pulses, and the PFD's reset overlap
+* 1. Drives UP and DN of one pwflag cell through 200 ohm with 50 ps edges, one pulse each in every
+*    20 ns period (50 MHz):
+*      periods 0, 1   UP and DN together for 0.3 ns: must give no flag
+*      periods 2-8    UP at 2 ns and DN at 12 ns, widths 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 3.0 ns
+*      periods 9, 10  UP and DN together for 0.3 ns again, after the long pulses
+* 2. The PFD in lock: REF and FB rise together (50 ps edges, from 5 ns) every 20 ns, so UP and DN are both the
+*    reset overlap; they drive a second pwflag cell, and each PFD output carries 12 fF, the pump's
+*    gate inputs (the overlap is the time UP and DN are both above VDD/2).
 * Pulse widths are at 50 %. Figures (.meas):
-*   upl_delay_ns  UP rise to UPL rise, both at VDD/2, on the last 3 ns pulse (period 8)
-*   dnl_delay_ns  DN rise to DNL rise, likewise
-*   short_peak_v  highest UPL or DNL voltage in periods 0, 1, 9 and 10 (above VDD/2 is a false event)
-* signoff supplies the models, .temp, the vdd parameter and the pwflag cell.
+*   upl_delay_ns    UP rise to UPL rise, both at VDD/2, on the last 3 ns pulse (period 8)
+*   dnl_delay_ns    DN rise to DNL rise, likewise
+*   pfd_overlap_ps  the PFD's reset overlap in lock: UP and DN both above VDD/2, at the REF edges at
+*                   45 ns and at 205 ns, the longer of the two
+*   pfd_up_ps, pfd_dn_ps  UP's and DN's own widths at the edge at 205 ns
+*   short_peak_v    highest UPL or DNL voltage in periods 0, 1, 9 and 10 of part 1, and of the flags
+*                   that the PFD's lock pulses drive over the whole run (above VDD/2 is a false event)
+* signoff supplies the models, .temp, the vdd parameter, the pwflag and pfd cells and the kit's
+* flip-flop that pfd instantiates.
 
 Vdd vdd 0 {vdd}
 
@@ -47,6 +55,17 @@ Xdut up dn upl dnl vdd 0 pwflag
 Clu upl 0 5f
 Cld dnl 0 5f
 
+* 2. the PFD in lock, driving the pump's inputs (12 fF each) and a second pwflag cell
+Vlock lock 0 PULSE(0 {vdd} 5n 50p 50p 9.95n 20n)
+Xpfd lock lock pup pupb pdn pdnb vdd 0 pfd
+Cpu pup 0 12f
+Cpub pupb 0 12f
+Cpd pdn 0 12f
+Cpdb pdnb 0 12f
+Xflag pup pdn pupl pdnl vdd 0 pwflag
+Cpul pupl 0 5f
+Cpdl pdnl 0 5f
+
 .tran 5p 219.7n 0 10p
 .option method=trap
 
@@ -60,5 +79,19 @@ Cld dnl 0 5f
 .meas tran pk_d1 MAX v(dnl) FROM=0 TO=40n
 .meas tran pk_u2 MAX v(upl) FROM=180n TO=219n
 .meas tran pk_d2 MAX v(dnl) FROM=180n TO=219n
-.meas tran short_peak_v PARAM='max(max(pk_u1,pk_d1),max(pk_u2,pk_d2))'
+.meas tran pk_pu MAX v(pupl) FROM=0 TO=219n
+.meas tran pk_pd MAX v(pdnl) FROM=0 TO=219n
+.meas tran short_peak_v PARAM='max(max(max(pk_u1,pk_d1),max(pk_u2,pk_d2)),max(pk_pu,pk_pd))'
+* the PFD's overlap: both outputs high from the later rise to the earlier fall
+.meas tran a_ur WHEN v(pup)={vdd/2} RISE=1 TD=40n
+.meas tran a_dr WHEN v(pdn)={vdd/2} RISE=1 TD=40n
+.meas tran a_uf WHEN v(pup)={vdd/2} FALL=1 TD=40n
+.meas tran a_df WHEN v(pdn)={vdd/2} FALL=1 TD=40n
+.meas tran b_ur WHEN v(pup)={vdd/2} RISE=1 TD=200n
+.meas tran b_dr WHEN v(pdn)={vdd/2} RISE=1 TD=200n
+.meas tran b_uf WHEN v(pup)={vdd/2} FALL=1 TD=200n
+.meas tran b_df WHEN v(pdn)={vdd/2} FALL=1 TD=200n
+.meas tran pfd_up_ps PARAM='(b_uf-b_ur)*1e12'
+.meas tran pfd_dn_ps PARAM='(b_df-b_dr)*1e12'
+.meas tran pfd_overlap_ps PARAM='max(min(a_uf,a_df)-max(a_ur,a_dr),min(b_uf,b_df)-max(b_ur,b_dr))*1e12'
 .end
