@@ -22,8 +22,9 @@ XCc IN g sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * self-biased inverter: regular devices, p/n = 2.4 puts its trip point near VDD/2
 Xs_n s g VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xs_p s g VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* feedback resistor res_high_po 0.35 x 50 um (about 50 kOhm): linear, so DC(g) = DC(s) exactly
-* (a MOS feedback device made g sit 0.25 V off and gave 70 % duty); RC about 1 ns passes whole edges
+* feedback resistor res_high_po 0.35 x 50 um (50.7 kOhm at tt): linear, so DC(g) = DC(s) exactly
+* (a MOS feedback device made g sit 0.25 V off and gave 70 % duty); with g's 30 fF (the 20 fF coupling
+* capacitor and about 10 fF of gates and wire) its RC is 1.5 ns, and it passes whole edges
 XRf g s VSS sky130_fd_pr__res_high_po_0p35 l=50
 * restoring inverter r: pfet 1.5 (not 2) puts its trip point a little below the first stage's,
 * which trims the whole chain's duty from about 52.5 % to 50 +/- 2 % over the corners
