@@ -280,3 +280,32 @@ and C low (ss_rc_low_cold); both listed in signoff/pending, neither mended yet.
   1.04 V), and the startup bench starts bias and regulator at this crossing (114 periods), so a
   bench fault is the likelier cause; not yet tried: the start load switched on after the operating
   point.
+
+## PFD and the analog repairs (pfd, bias, reg, lvl, pwflag, gate, ckdiv4)
+- pfd: the reset-delay capacitor did nothing. Cause: an NMOS with its gate on VSS (drain on rc, no
+  junction area) is no capacitor; the overlap was set by the gates alone. Fix: removed; the pwflag
+  bench now measures the overlap in lock with the PFD on transistors (175 ps at ff to 292 ps at
+  ss_cold; the resistor left in the reset path adds 14 to 20 ps with rc's own load).
+- bias: the servo's phase margin 44 to 58 deg (startup bench, AC on transistors). Cause: the Miller
+  capacitor's right-half-plane zero, gm(XC2) / 2 pi Cc = 6 MHz, near unity gain (3 to 7 MHz). Fix: a
+  30.8 kOhm nulling resistor (about 1 / gm(XC2)): 82 to 86 deg. 61 and 91 kOhm were run at tt: the
+  loop gain past unity gain then rests near gm(XA1) Rz (0.68, and above 1 up to 78 MHz).
+- bias: the start-up could not re-arm. With the core held stopped through a 1 us dip to 1.0 V, the
+  core stayed stopped after VDD returned (IBREG 0 at the run's end, tt and ss_cold): XCX kept X at
+  VDD and XST off. A plain 1.0 V dip did not show it: the core keeps 80 nA (ss_cold) to 0.95 uA (tt)
+  there and restarts from it (scratch runs, also with 1 us edges and dips to 0 V at ss_cold). Fix: a
+  long NMOS sink on X (gate on the divider's 8/18 tap, 81 to 296 nA) that empties XCX once the core's
+  copy XSP stops; the startup bench holds the core stopped through its dip and requires the restart.
+- bias: a 5 um XSP (to outweigh the sink) made the preset settle in 167 REF periods at ss_cold (the
+  settle_count row allows 162). Cause: X rose sooner and cut XST's injection, which speeds the core and
+  the preset follower's tail at start-up. Fix: XSP kept at 1 um, the sink on the 8/18 tap (not 9/18).
+- bias: with the sink 0.42 x 20 um, ngspice could not compute the slow ramp's first time point at
+  ss_cold (timestep too small, initial timepoint); 0.42 x 16, 0.42 x 19 and 0.5 x 20 um run. Fix:
+  0.5 x 20 um.
+- pwflag bench: with the PFD's REF as a PULSE delayed 4.975 ns beside the bench's PWL trains, ngspice
+  stopped at 42 ns (timestep too small) at every corner but tt, also without the PFD. Fix: the PULSE
+  starts at 5 ns.
+- Comments against the kit's values at tt (scratch operating points): the beta multiplier's resistor
+  is 5.44 kOhm (written 4.3), the PFD's 1.96 kOhm (written 3), the regulator's Rs 520 Ohm (written
+  450); VK is 0.718 VDD, not 18/25, as each leg has one 0.7 kOhm head; VK's pole is 7.4 MHz (written
+  near 4 MHz), the pair's gates on VK counting with XCK. Fixed in the comments.
