@@ -19,7 +19,7 @@
 XM1 VNG VNG VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=16  ; reference diode, W/L = 20 (moderate inversion), L = 4: outputs copy it to a few %
 XM2 VPG VNG NS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=64  ; K = 4 times M1
 XR NS VSS VSS sky130_fd_pr__res_high_po_0p35 l=4.5  ; 5.44 kOhm at tt (its 0.7 kOhm head included): 9.5 uA, so n Vt ln(4) = 52 mV (n about 1.45)
-XM3 VPG VPG VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4  ; PMOS mirror diode, W/L = 20 keeps VSG near 1.0 V (headroom at 1.71 V)
+XM3 VPG VPG VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4  ; PMOS mirror diode, W/L = 20 keeps VSG near 1.1 V (1.19 V at ss_cold: headroom at 1.71 V)
 XM4 VNG VPG VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4  ; PMOS mirror output into M1
 XO2 IBREG VNG VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=16  ; 9.6 uA sink to the regulator at tt; VDSAT about 0.1 V: correct down to 0.3 V
 * ---- start-up: X starts at 0 V and XCX holds it there while VDD rises, so XST injects into VNG and the
@@ -27,8 +27,8 @@ XO2 IBREG VNG VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 p
 * where it supplies only the small sink XSK, and XST has no gate drive. XSK re-arms the start-up: if
 * the core stops (a supply dip), XSP stops too, XSK empties XCX and XST injects again. Its current is
 * the start-up's only static current, 81 nA (ss_cold) to 296 nA (ff_hot), under 1 % of the block's.
-* (startup bench: the core held stopped through a 1 us dip to 1.0 V restarts 0.9 to 4.3 us after VDD
-* returns; without XSK it stays stopped, X held at VDD by XCX.)
+* (startup bench, commit 7d13e8b: the core held stopped through a 1 us dip to 1.0 V restarts 0.85 to
+* 4.3 us after VDD is back above 95 %; without XSK it stays stopped, X held at VDD by XCX.)
 XSP X VPG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; copy of the core current (1/20 of XM3: 0.34 uA at ss_cold to 0.70 uA at ff_hot), charges X; no larger, as X's rise then cuts XST's injection short and the preset settles later (5 um: 167 REF periods at ss_cold)
 XCX X VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  ; 0.21 pF: holds X low during a 100 us ramp
 XST VNG X VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; start-up injector, off while X is within a few tens of mV of VDD
@@ -66,8 +66,9 @@ XT1P P11 PHIB VPRE VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * a PMOS pair with an NMOS mirror (tail from the beta multiplier, whose PTAT current sets only the
 * loop's speed, not the output), then an NMOS common-source stage with a PMOS load, Miller-compensated
 * with a nulling resistor. The loop (startup bench, AC on transistors, broken at XA2's gate): unity gain
-* 3.2 to 5.1 MHz, phase margin 78 to 86 deg over the corners; without the resistor the Miller capacitor's
-* right-half-plane zero (gm(XC2) / 2 pi Cc, 6 MHz) sat near unity gain: 44 to 58 deg.
+* 2.7 to 5.1 MHz, phase margin 82 to 86 deg over the corners (commit 7d13e8b); without the resistor the
+* Miller capacitor's right-half-plane zero (gm(XC2) / 2 pi Cc, 6 MHz) sat near unity gain (3.3 to
+* 6.7 MHz): 44 to 58 deg.
 XTL TL VPG VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2  ; tail 5 uA, a copy of the core's PMOS (half of XM3)
 XA1 O1 P3 TL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pair, reference side (output O1); lvt keeps the tail in saturation at 1.71 V
 XA2 DA VA TL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pair, feedback side (mirror diode): VA below P3 pulls O1 down

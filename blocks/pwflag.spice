@@ -1,6 +1,7 @@
 * pwflag: the PFD's long-pulse flags for the phase lock detector (unaring)
 * UPL rises about 1 ns after UP rises if UP is still high, and falls with UP; DNL likewise from DN.
-* A pulse shorter than the delay (the PFD's reset overlap, pfd_overlap_ps in the pwflag bench) gives no UPL pulse at all.
+* A pulse shorter than the delay (the PFD's reset overlap, 175 to 292 ps, pwflag bench) gives no UPL
+* pulse at all.
 * Each side: an input inverter; a PMOS that charges a PMOS gate capacitor through a high-po
 * resistor (slow rise) and an NMOS that empties the capacitor at once when the input falls (fast
 * reset); a sense inverter skewed to a low threshold; a NOR of the inverted input and the sensed
@@ -10,7 +11,8 @@
 *     2.06x (1.00 to 2.07 ns); a thin-oxide gate capacitor moves 2 % over the corners: 1.65x;
 *   - a mid-rail sense inverter's threshold rises with temperature (0.47 to 0.53 VDD), which adds
 *     to the resistor's own rise; an NMOS-skewed one sits near Vtn, which falls with temperature,
-*     and leaves ln(VDD/(VDD-Vth)) within 0.38-0.45 over the corners: 1.47x (0.84 to 1.24 ns).
+*     and leaves ln(VDD/(VDD-Vth)) within 0.38-0.45 over the corners: 1.48x (0.86 to 1.28 ns,
+*     commit 7d13e8b, with junction areas; 1.47x, 0.84 to 1.24 ns, without them).
 *   What is left is the high-po sheet (325 +-14 % ohm/sq, +0.5e-3/K: 1.36x from ff to ss) and the
 *   gates. The model's xhigh_po has no temperature coefficient in ngspice (its body resistor is a
 *   behavioural expression that drops the model's tc1), so it is not used to cancel temperature.

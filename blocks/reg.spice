@@ -29,7 +29,7 @@ XNB NBD NBD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8
 * lengths are 7 : 18, but each leg has one 0.7 kOhm head, so the ratio is 155.0 / 215.8, not 18 / 25.
 XRK1 VDD VK VSS sky130_fd_pr__res_high_po_0p35 l=60.2  ; upper leg, 60.9 kOhm at tt
 XRK2 VK VSS VSS sky130_fd_pr__res_high_po_0p35 l=154.8  ; lower leg, 155.0 kOhm at tt: VK = 0.718 VDD (1.292 V at 1.80 V)
-XCK VSS VK VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; 0.2 pF of gate: filters VK
+XCK VSS VK VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; 0.19 pF of gate, beside the gates of XS2 and XB2 (0.18 and 0.20 pF): with the legs' 43.7 kOhm in parallel, VK's pole is at 7.4 MHz at tt (7.4 to 7.7 MHz for VCTRL 0.8 to 1.2 V; scratch AC runs on commit 7d13e8b)
 * ---- tail steering: VCTRL against VK. Below VK the tail goes to pair A (VREG follows VCTRL), above it to
 * pair B (VREG held at VK). A 17.5 uA offset on each side cuts the losing pair's tail to zero well
 * before the crossover, so pair B adds no error inside the window.
