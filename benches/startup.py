@@ -13,16 +13,19 @@ Four simulations:
    bias subcircuit is copied from the netlist with the feedback input of its servo pair (the device
    XA2, gate on VA) moved to a new port; a 0 V source with an AC of 1 from VA to that port closes the
    loop at DC and injects at the break, and the loop gain is -v(VA) / v(port). VA is the low-impedance
-   side (the follower XS's source, a few kOhm) and the pair's gate the high-impedance side (tens of fF),
-   so a voltage injection alone reads the loop gain: at 10 MHz the gate's impedance is about a hundred
-   times VA's.
+   side (the follower XS's source: 1 / gm(XS) beside Rb, about 6 kOhm at tt) and the pair's gate the
+   high-impedance side (13 fF at tt), so a voltage injection alone reads the loop gain: at 10 MHz the
+   gate's impedance is some 200 times VA's.
 3. fast.sp: VDD ramped from 0 to the corner's VDD in 1 us. PRE (the sequencer's Reset output) steps high
    when VDD crosses 95 % of the corner's VDD, with the filter discharged, so the run covers the bias's
    start-up and the whole preset slew. Once VCTRL has settled, PHI steps high (VPRE to 11/18 VDD) and,
    3 us later, low again.
 4. slow.sp: VDD ramped in 100 us (steps of at most 20 ns), then PRE stepped the same way. Then a supply
-   dip: VDD falls to 1.0 V in 10 ns, stays there for 1 us (the bias core stops), and comes back in 10 ns
-   (PRE, a logic 1, follows VDD), and the run goes on for 8 us.
+   dip: VDD falls to 1.0 V in 10 ns, stays there for 1 us and comes back in 10 ns (PRE, a logic 1,
+   follows VDD), and the run goes on for 8 us. While VDD is low the bias core is held in its
+   zero-current state (switches put its NMOS gates on VSS and its PMOS gates on VDD), as a dip that
+   stops it would leave it: at 1.0 V alone its copy IBREG keeps 80 nA (ss_cold) or 0.95 uA (tt), and
+   the core restarts from that by itself, so only the held core shows whether the start-up re-arms.
 
 Figures: settle_us (worst of both ramps: from VDD crossing 95 % of its value to VCTRL within 10 mV of
 VPRE for good), settle_periods (ceil(1.5 x settle_us x 50 MHz): the controller's Settle count with
@@ -31,7 +34,9 @@ operating point), dip_bias_us (from VDD's return above 95 % after the dip to bot
 for good), bias_ok (1 when both ramps end with IBCP and IBREG within 20 % of the operating point and
 VPRE within 10 mV of 10/18 VDD, and the dip's run ends so too, else 0), phi_settle_us (worst time for
 VCTRL to come within 10 mV of the new VPRE after PHI rises or falls), servo_pm_deg and servo_ugf_mhz
-(the servo loop's phase margin and unity-gain frequency), the operating point's currents and VPRE.
+(the servo loop's phase margin and unity-gain frequency), servo_dc_gain_db and servo_crossings (how
+often |T| crosses 1 in the sweep), the operating point's currents and VPRE, and the dip run's end
+currents and VPRE (dip_*).
 """
 
 import math
