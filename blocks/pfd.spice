@@ -34,23 +34,28 @@ XR r rc VSS sky130_fd_pr__res_high_po_0p35 l=1.0
 * rcb = not rc: restores rc's edge; 2:1 p:n for a mid-rail threshold
 XD1n rcb rc VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD1p rcb rc VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* rcd = delayed reset for the output gates (drives two NAND inputs of 2 + 4 um: 2 / 4 um, a 20 ps edge)
-XD2n rcd rcb VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD2p rcd rcb VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* rcd = delayed reset for the output gates (drives two NAND inputs of 2 + 6 um: 2.6 / 5.2 um, scaled
+* with that load from 2 / 4 um when the NANDs' reset PMOS grew from 4 to 6 um)
+XD2n rcd rcb VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XD2p rcd rcb VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 * rcf = delayed reset for the flops' RESET_B, on its own driver so it does not load rcd
 XD3n rcf rcb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XD3p rcf rcb VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-* output gates nu = NAND(qu, rcd), nd = NAND(qd, rcd): UP = qu and not reset. NMOS 2.0 um in series,
-* PMOS 4.0 um: nu drives about 30 fF (the two output paths); its rising edge ends the pulse (with
-* 2.0 um PMOS it took 100 ps and the pulse's end moved with the pulse's height)
+* output gates nu = NAND(qu, rcd), nd = NAND(qd, rcd): UP = qu and not reset. NMOS 2.0 um in series.
+* nu drives about 30 fF (the two output paths); its rising edge, pulled by the PMOS on rcd, ends the
+* pulse, so that PMOS is 6.0 um (2.0 um took 100 ps, and the pulse's end moved with its height). The
+* PMOS on qu only holds nu high between pulses (qu falls only after rcd has raised nu), so it is 1.0 um:
+* its drain is load on nu. With both PMOS at 4.0 um and their junction areas, the PFD + pump gain near
+* lock rose from 1.179 to 1.193 Icp at ff_hot and from 1.150 to 1.176 at ss (pump bench, commit
+* 7d13e8b; pump_gain allows 1.2).
 XGu1 nu qu gu VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGu2 gu rcd VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGu3 nu qu VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XGu4 nu rcd VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGu3 nu qu VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGu4 nu rcd VDD VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XGd1 nd qd gd VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGd2 gd rcd VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGd3 nd qd VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XGd4 nd rcd VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGd3 nd qd VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGd4 nd rcd VDD VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * complementary drivers: UPB = nu through two inverters; UP = nu through an always-on
 * transmission gate (matching the first inverter's delay) and one inverter. First stage 1.3 / 2.0 um,
 * output stage 2.6 / 4.0 um: about 25 ps edges into the pump's three gate inputs (about 12 fF);
