@@ -4,7 +4,7 @@
 * the delayed reset both gates the outputs off and clears the flops, so the overlap pulse is set
 * by own gates, not by the flop's slow reset-to-Q (no dead zone).
 * Reset overlap in lock (REF and FB together, UP and DN both above VDD/2, 12 fF on each output):
-* 175 ps at ff, 180 at ff_hot, 217 at tt, 272 at ss, 292 at ss_cold (pwflag bench, commit 7d13e8b).
+* 163 ps at ff, 172 at ff_hot, 202 at tt, 254 at ss, 266 at ss_cold (pwflag bench, commit d318b99).
 * Every output edge is sharp (about 30 ps) so that the shortest pulse, the lagging side's reset
 * overlap, reaches both rails: a runt pulse whose height grows with its width made the net UP - DN
 * width grow 1.3 to 1.8 ps per ps of REF - FB offset near lock (the loop's gain 2 to 3 x Icp).
@@ -29,7 +29,8 @@ XPa r qu VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XPb r qd VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * reset delay: high-po resistor (1.96 kOhm at tt, its 0.7 kOhm head included) into rc's own load,
 * the next inverter's gates and 5 fF of wire (about 10 fF): 20 ps of the overlap at ss_cold, 14 ps
-* at ff (pwflag bench on this PFD with the resistor shorted)
+* at ff (pwflag bench on this PFD with the resistor shorted: 246 and 150 ps), which keeps ff's
+* overlap clear of 150 ps
 XR r rc VSS sky130_fd_pr__res_high_po_0p35 l=1.0
 * rcb = not rc: restores rc's edge; 2:1 p:n for a mid-rail threshold
 XD1n rcb rc VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -47,7 +48,7 @@ XD3p rcf rcb VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3
 * PMOS on qu only holds nu high between pulses (qu falls only after rcd has raised nu), so it is 1.0 um:
 * its drain is load on nu. With both PMOS at 4.0 um and their junction areas, the PFD + pump gain near
 * lock rose from 1.179 to 1.193 Icp at ff_hot and from 1.150 to 1.176 at ss (pump bench, commit
-* 7d13e8b; pump_gain allows 1.2).
+* 7d13e8b; pump_gain allows 1.2); with these sizes 1.168 and 1.153 (commit d318b99).
 XGu1 nu qu gu VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGu2 gu rcd VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGu3 nu qu VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,6 +1,6 @@
 * pwflag: the PFD's long-pulse flags for the phase lock detector (unaring)
 * UPL rises about 1 ns after UP rises if UP is still high, and falls with UP; DNL likewise from DN.
-* A pulse shorter than the delay (the PFD's reset overlap, 175 to 292 ps, pwflag bench) gives no UPL
+* A pulse shorter than the delay (the PFD's reset overlap, 163 to 266 ps, pwflag bench) gives no UPL
 * pulse at all.
 * Each side: an input inverter; a PMOS that charges a PMOS gate capacitor through a high-po
 * resistor (slow rise) and an NMOS that empties the capacitor at once when the input falls (fast

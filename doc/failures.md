@@ -284,8 +284,14 @@ and C low (ss_rc_low_cold); both listed in signoff/pending, neither mended yet.
 ## PFD and the analog repairs (pfd, bias, reg, lvl, pwflag, gate, ckdiv4)
 - pfd: the reset-delay capacitor did nothing. Cause: an NMOS with its gate on VSS (drain on rc, no
   junction area) is no capacitor; the overlap was set by the gates alone. Fix: removed; the pwflag
-  bench now measures the overlap in lock with the PFD on transistors (175 ps at ff to 292 ps at
+  bench now measures the overlap in lock with the PFD on transistors (163 ps at ff to 266 ps at
   ss_cold; the resistor left in the reset path adds 14 to 20 ps with rc's own load).
+- pfd: with junction areas the PFD + pump gain near lock rose from 1.179 to 1.193 Icp at ff_hot and
+  from 1.150 to 1.176 at ss (pump bench; pump_gain allows 1.2). Cause: the drains of the output
+  NANDs' two 4 um PMOS slowed nu's rise, which ends the pulse (scratch gain decks: without those
+  junction areas 1.183, without the NMOS ones 1.190). Fix: the PMOS on rcd 6 um, the one on qu,
+  which only holds nu between pulses, 1 um, and the rcd driver scaled to its load: 1.168 and 1.153.
+  Both PMOS at 5 or 6 um gave only 1.192 and 1.189.
 - bias: the servo's phase margin 44 to 58 deg (startup bench, AC on transistors). Cause: the Miller
   capacitor's right-half-plane zero, gm(XC2) / 2 pi Cc = 6 MHz, near unity gain (3 to 7 MHz). Fix: a
   30.8 kOhm nulling resistor (about 1 / gm(XC2)): 82 to 86 deg. 61 and 91 kOhm were run at tt: the
