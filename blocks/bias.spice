@@ -68,7 +68,7 @@ XT1P P11 PHIB VPRE VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * with a nulling resistor. The loop (startup bench, AC on transistors, broken at XA2's gate): unity gain
 * 2.7 to 5.1 MHz, phase margin 82 to 86 deg over the corners (commit 7d13e8b); without the resistor the
 * Miller capacitor's right-half-plane zero (gm(XC2) / 2 pi Cc, 6 MHz) sat near unity gain (3.3 to
-* 6.7 MHz): 44 to 58 deg.
+* 6.7 MHz): 44 to 58 deg (the same loop deck on the bias of commit 57d50f5).
 XTL TL VPG VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2  ; tail 5 uA, a copy of the core's PMOS (half of XM3)
 XA1 O1 P3 TL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pair, reference side (output O1); lvt keeps the tail in saturation at 1.71 V
 XA2 DA VA TL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pair, feedback side (mirror diode): VA below P3 pulls O1 down
