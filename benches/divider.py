@@ -38,8 +38,8 @@ div23_dcvsl, div23_c2mos) and works in $SIGNOFF_DIR. The parent blocks/divider.s
    is counted when it has at least one clean cycle in the run and every one of its clean cycles
    counts right. No FB edge at all counts as one bad cycle.
 3. At ss only, the divider's highest input frequency (benches/divider_speed.sp: one divider from ideal
-   inverters, a falling chirp, the ratio stepped every cycle): fmax_ghz, against the plan's schematic
-   target of 1.8 GHz at ss (design review DR11), and fmax_all_ratios_ghz.
+   inverters, a falling chirp, the ratio stepped every cycle): fmax_ghz, against the schematic target
+   of 1.8 GHz at ss (room for extraction's loss), and fmax_all_ratios_ghz.
 
 Printed, every figure from this run's simulations: ceiling_ghz (the ring's top band at its clamp),
 clamp_vreg_v, ring_swing_v, ring_rise_ps, ring_fall_ps, floor_ghz, over_ghz (1.1 x ceiling);
@@ -67,7 +67,7 @@ import rawfile  # noqa: E402
 from spicerun import fail, need, ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-WINDOW_FLOOR = 0.8          # the plan's VCTRL window floor (V)
+WINDOW_FLOOR = 0.8          # the VCTRL window's floor (V): 0.8 V to VDD - 0.6 V
 OVERSPEED = 1.1             # divider_overspeed: 10 % above the ring's ceiling
 F_RATIOS = 1.25e9           # divider_ratios: 1.25 GHz at ss
 LOAD_CK = 23.5e-15          # the gate's CK input (11.5 fF pins, 5 fF own wiring) and ckdiv4's (4 + 3), beside the divider

@@ -1,6 +1,6 @@
 * divider_speed: highest input frequency at which the divider counts all eight ratios (16..30)
 *
-* Run by benches/divider.py at ss (the plan's schematic target of 1.8 GHz at ss, design review DR11),
+* Run by benches/divider.py at ss (the schematic target of 1.8 GHz at ss, room for extraction's loss),
 * which puts the corner's models and .param vdd, the cells div2, div23_dcvsl and div23_c2mos and
 * their parent blocks/divider.spice above this text; it is no bench of its own.
 *

@@ -52,7 +52,7 @@ F_TARGET = F_REF * N_RATIO
 RELEASE = 10.05e-9        # the divider's (and gate's) reset ends here, once the ring runs
 PHASE_ERROR = 3e-9        # the stated phase error at the start: REF's first edge this far ahead of FB's
 PRESET_TIME = 60e-9       # PRE and the pump's EN held (VCTRL = VPRE) this long at the start of a run from the preset
-SETTLED_PS = 100          # the phase error counted as settled within +-100 ps (the plan's lock criterion)
+SETTLED_PS = 100          # the phase error counted as settled within +-100 ps (the lock detector's criterion)
 RING_STEP = "tran 20p {stop:.6g} 0 19.7p"   # 50 steps a 1 GHz cycle
 RING_STOP = 70.013e-9     # the ring runs: a stop off the step grid (kit notes)
 RING_COUNT = 45e-9        # edges counted from here: the regulator, started with the ring at rest, dips and

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """The vco bench: regulator + ring + level restorer with their real loads, every band across the
-VCTRL window, at one corner (design review DR2 and DR4).
+VCTRL window, at one corner.
 
 Run by signoff as a command bench (signoff sim signoff/unaring.toml vco --corner tt); it reads
 $SIGNOFF_HEADER (the corner's models, .temp and vdd), $SIGNOFF_NETLIST (bias, reg, ring, lvl,
@@ -22,7 +22,7 @@ a corner.
 
 A case counts only where VREG tracks VCTRL within 10 mV (mean VREG over the counted periods) and the restorer
 toggles (CK crosses 10 % and 90 % of VDD on every counted cycle). A band's edges are its lowest and
-highest counted VCTRL points inside the window; the window is the plan's, 0.8 V to VDD - 0.6 V
+highest counted VCTRL points inside the window; the window is the design's, 0.8 V to VDD - 0.6 V
 (the pump's compliance, measured by the pump bench, is not part of this bench).
 
 Printed, every figure from the counted edges of this run:
@@ -59,7 +59,7 @@ import rawfile  # noqa: E402
 from spicerun import fail, need, kit_cells, ngspice  # noqa: E402
 
 BANDS = 8
-FLOOR = 0.8                    # the plan's window: 0.8 V to VDD - 0.6 V
+FLOOR = 0.8                    # the VCTRL window: 0.8 V to VDD - 0.6 V
 HEADROOM = 0.6
 TRACK_MV = 10.0                # VREG must be within 10 mV of VCTRL for a point to count
 TARGETS = (0.8e9, 0.9e9, 1.0e9)

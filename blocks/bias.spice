@@ -3,8 +3,8 @@
 * IBCP     : the pump's reference. Sinks I = (3/18) VDD / Rb out of the pin, Rb being 15 units of
 *            res_high_po 1.41 x 9.64 um, each the same device as the loop filter's R (blocks/lpf.spice):
 *            8.0 uA at tt and 1.80 V. So Icp * R = (3 + k) * 8 uA * R = (3 + k) * VDD / 90 follows the
-*            supply only (20.0 mV a unit at 1.80 V), not temperature nor the resistor's corner (design
-*            review DR12). The pin is the drain of the servo device, and all of Rb's current leaves
+*            supply only (20.0 mV a unit at 1.80 V), not temperature nor the resistor's corner, so fc
+*            holds over temperature. The pin is the drain of the servo device, and all of Rb's current leaves
 *            through it whatever its voltage, from about VDD/6 + 0.15 V (0.45 V) to VDD (the pump's
 *            diode holds it at 0.43 V at ss_cold to 0.84 V at ff_hot).
 * IBREG    : sinks 9.6 uA at tt from a beta multiplier (6.9 uA at ss_cold to 13.9 uA at ff_hot: it rises

@@ -1,4 +1,4 @@
-* ckdiv4: never-reset divide-by-4 of the restorer's CK, the logic's ring-domain clock (DR16).
+* ckdiv4: never-reset divide-by-4 of the restorer's CK, the logic's ring-domain clock: a stalled divider cannot stop it.
 * Two ripple toggle stages, each a true-single-phase-clock (TSPC) flip-flop whose inverted output is its
 * own D, then a two-inverter buffer. No reset: a stalled divider or a held reset cannot stop it, and a
 * TSPC toggle has no state that fails to divide, so it starts by itself with the clock.
@@ -41,7 +41,7 @@ XNB1 ob q2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.5
 XPB2 OUT ob VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; drives about 10 fF of clock tree
 XNB2 OUT ob VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; half its PMOS
 * ---- wire loads (5 fF on the nets above 100 MHz)
-* CK's own wiring across the cell, which the plan's rule left out (doc/wire_loads.md): CK reaches the clocked gates of two TSPC stages in a small cell; the drawn divide-by-2 carries 2.7 fF on CK to three footers
+* CK's own wiring across the cell, which the wire-load rule left out (doc/wire_loads.md): CK reaches the clocked gates of two TSPC stages in a small cell; the drawn divide-by-2 carries 2.7 fF on CK to three footers
 Cwck CK VSS 3f
 Cw1 q1 VSS 5f
 Cw2 a1 VSS 5f

@@ -96,7 +96,7 @@ XR9  r5  xr  VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.8
 XR10 MO  RST r5  VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.46 as=0.46 pd=3.8 ps=3.8   $
 XR11 MO  xr  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6   $
 XR12 MO  RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ reset forces MO = 0
-* ===== wire loads: the plan's rule (5 fF on every net above 100 MHz), raised where the drawn front's
+* ===== wire loads: the rule for undrawn blocks (5 fF on every net above 100 MHz), raised where the drawn front's
 * extraction (doc/wire_loads.md) showed it low: the latch, gate-output and output nodes to 7 fF (the drawn DCVSL
 * cells' latch nodes carry 5.0 to 9.3 fF, 6.6 on average), and the clock pins' own wiring across the
 * cell, which had none, to 13 fF (the drawn first 2/3 cell's CK and CKB carry 13.5 and 13.3 fF) =====

@@ -51,8 +51,8 @@ Xb2n b2 b1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.5
 Xb2p b2 b1 VDD VDD sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58      $ p = 2x n
 Xb3n OUT b2 VSS VSS sky130_fd_pr__nfet_01v8 w=9.0 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58     $ final stage: 100 fF + wire, fall <= 75 ps at ss
 Xb3p OUT b2 VDD VDD sky130_fd_pr__pfet_01v8 w=20.0 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ p = 2.2x n: rise <= 90 ps at ss (16: 103 ps)
-* wire loads (plan): >= 5 fF on nets above 100 MHz, >= 2 fF on the rest
-* CK's own wiring across the cell, which the plan's rule left out (doc/wire_loads.md): CK reaches its inverter, three kit flip-flops, the latch and the NAND across the cell; the drawn divide-by-2 carries 2.7 fF on CK to three footers, the drawn first 2/3 cell 13.0 fF to six
+* wire loads (the rule for undrawn blocks): >= 5 fF on nets above 100 MHz, >= 2 fF on the rest
+* CK's own wiring across the cell, which the wire-load rule left out (doc/wire_loads.md): CK reaches its inverter, three kit flip-flops, the latch and the NAND across the cell; the drawn divide-by-2 carries 2.7 fF on CK to three footers, the drawn first 2/3 cell 13.0 fF to six
 Cwck CK VSS 5f
 Cwrstb rstb VSS 2f
 Cwckn ckn VSS 5f

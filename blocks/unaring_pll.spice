@@ -1,4 +1,4 @@
-* unaring_pll: the whole PLL, every block of the plan wired as in the plan's loop diagram (a parent:
+* unaring_pll: the whole PLL, every block wired as in the README's block diagram (a parent:
 * no devices of its own; benches include it after the leaf blocks and blocks/divider.spice).
 * REF         50 MHz reference in (1.8 V)
 * CLK_OUT     the gated ADC clock out (drives the ADC's 100 fF)

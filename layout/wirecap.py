@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Each drawn net's wiring capacitance, from an extracted netlist (signoff extract writes
 build/extracted/CELL.spice: capacitance only), against the wire load (Cw...) that the cell's schematic
-carried before it was drawn (the plan's rule, Design budgets, Wire loads: 10 fF on ring nodes, 5 fF
+carried before it was drawn (the rule for undrawn blocks: 10 fF on ring nodes, 5 fF
 on other nets above 100 MHz, 2 fF elsewhere).
 
     python3 layout/wirecap.py EXTRACTED.spice SCHEMATIC_WITH_WIRE_LOADS.spice

@@ -5,7 +5,7 @@
 Prints one line per case ("case_NAME = 1" met, "= 0" a listed miss, its reason on stderr), the
 figures behind the cases (NAME_lock_us, NAME_refloss_periods, NAME_cut_ns: cp_en cut after the held
 DN rose, NAME_relock_us after REF returned, and the worst of each as KEY_worst; cut_margin_ns_worst is
-the least time between that cut and the next FB rise, the plan's latest bound; cut_ns_worst_N<N> and
+the least time between that cut and the next FB rise, the latest the cut may come; cut_ns_worst_N<N> and
 cut_margin_ns_worst_N<N> the same at each ratio), then failures, cases, refloss_periods (the worst,
 over the reference-loss cases in Locked, of the time from the last REF rise to ref_lost, in REF
 periods), refloss_any_periods (the same over the reference-loss cases in every state: Settle, the
@@ -17,21 +17,19 @@ that signoff reads the figure.
 The parameter set is nominal and written here, not measured: ring bands like the first loop's at tt
 (loop bench, ring step: band 3 holds 1 GHz at VCTRL = 1.00 V with Kvco 2.40 GHz/V), bands 8 % apart
 (the ring's binary MIM bank as planned), Kvco of each band in proportion to its frequency; the VCTRL
-window 0.8 to 1.2 V (unaring: architecture, Budgets: the VCTRL window); Icp(k) = 8 uA * (3 + k) (the pump's code table);
-R 2.58 kOhm, C1 131 pF, C2 5.45 pF (blocks/lpf.spice); the regulator's pole at 60 MHz (the floor for its unity gain
-in unaring: architecture, Blocks); 1 nA of leakage pulling VCTRL down (the same page, Budgets: Hold,
-targets 10 nA at ff_hot); VPRE 1.0 and 1.1 V (10/18 and 11/18 of 1.8 V); the limiter's bound on the
-one-sided pump time at 0.3 ns (the same page, Blocks: cp);
+window 0.8 to 1.2 V (the design's window at 1.8 V); Icp(k) = 8 uA * (3 + k) (the pump's code table);
+R 2.58 kOhm, C1 131 pF, C2 5.45 pF (blocks/lpf.spice); the regulator's pole at 60 MHz (the floor for its unity gain); 1 nA of leakage pulling VCTRL down (the leakage target is 10 nA at ff_hot); VPRE 1.0 and 1.1 V (10/18 and 11/18 of 1.8 V); the limiter's bound on the
+one-sided pump time at 0.3 ns (the pump's design figure);
 the divider's first FB rise 22 input periods after its reset at N = 20 (a stand-in: the model bench
 passes the measured latency).
-The PFD's figures are each at the end that is worst for the cases whose verdict they move, all from
-measured corners: the flip-flop's clock-to-output, REF rise to UP and FB rise to DN, 0.66 ns (the slow
-corner's, by the shared design review, R3-L4: the later DN rises, the later the fast path cuts it, and
-the less margin to the next FB edge); the long-pulse flags' delay 1.242 ns (lock_flag_up and
-lock_flag_dn at ss, the longest over the corners, README's CI check of 5ba298c: the fast path's cut
-waits for DNL, and the lock detector passes the longest pulses); the reset overlap 0.36 ns (ss_cold,
-the longest, the shared design review, R3-A1). The longest flags are also the lock detector's most
-lenient, so the lock, near-lock, non-integer-ratio and timeout cases judge it there too.
+The PFD's figures are each at the end that is worst for the cases whose verdict they move: REF rise
+to UP and FB rise to DN 0.66 ns (an estimate of the slow corner's flip-flop clock-to-output and output
+gates: the later DN rises, the later the fast path cuts it, and the less margin to the next FB edge);
+the long-pulse flags' delay 1.275 ns (lock_flag_up and lock_flag_dn at ss, the longest over the
+corners, pwflag bench at commit d318b99: the fast path's cut waits for DNL, and the lock detector
+passes the longest pulses); the reset overlap 0.36 ns (above the longest the pwflag bench measures,
+0.266 ns at ss_cold, same run). The longest flags are also the lock detector's most lenient, so the
+lock, near-lock, non-integer-ratio and timeout cases judge it there too.
 The logic bench prints, on stderr, the eight cases that took the most CPU.
 """
 import math
@@ -60,7 +58,7 @@ def nominal_fig(scale=1.0, leak=-1e-9):
     return dict(f_ref=50e6, vdd=1.8, band_curves=[[(float(v), band_f(b, v, scale)) for v in V_POINTS] for b in range(8)],
                 icp=[8e-6 * (3 + k) for k in range(8)], r=2580.0, c1=131e-12, c2=5.45e-12, f_reg=60e6,
                 leak_a=leak, vpre=[1.0, 1.1], limit_ns=0.3, div_latency=22.0, window=[0.8, 1.2],
-                pfd_delay_ns=[0.66, 0.66], t_rst_ns=0.36, long_ns=[1.242, 1.242])
+                pfd_delay_ns=[0.66, 0.66], t_rst_ns=0.36, long_ns=[1.275, 1.275])
 
 
 def main():

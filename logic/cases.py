@@ -8,7 +8,7 @@ or z) output, read during reset and after every clock edge; while the gate is op
 band, n, ic, pre, phi, div_rst changes and cp_en never rises; n changes only while div_rst holds the
 divider; gate_en rises only with the lock flag; after gate_en falls, none of band, n, ic, pre, phi,
 div_rst moves (nor cp_en rises) before CLOSED has risen and two REF rises have carried it through the
-synchroniser (DR6).
+synchroniser.
 Cases:
 - reset (also the flow bench's, on the routed netlist: ports only): the release, gate_rst falling
   within 5 to 7 REF rises of rst_n's, band, n and ic at their reset values, and both registers read
@@ -113,7 +113,7 @@ def invariants(tr):
         for t, nm, v in tr["out"]:
             if t0 < t < t1 and (nm in ("band", "n", "ic", "pre", "phi", "div_rst") or (nm == "cp_en" and v == 1)):
                 bad.append(f"{nm} -> {v} at {t * 1e6:.3f} us while the gate is open")
-    # DR6: after gate_en falls, nothing else moves before CLOSED has risen and crossed into the REF
+    # after gate_en falls, nothing else moves before CLOSED has risen and crossed into the REF
     # domain (two REF rises after it)
     refs = tr["ref"]
     prev = 0
@@ -222,7 +222,7 @@ def check_lock(n):
 
 def refloss_common(tr, probs, t_stop, n=None):
     """ref_lost within 4 REF periods of the last REF rise; cp_en and gate_en cut before the next FB
-    rise after the held DN began (the plan's latest bound); band and ic kept."""
+    rise after the held DN began (the latest the cut may come); band and ic kept."""
     refs = [t for t in tr["ref"] if t <= t_stop]
     t_last = refs[-1]
     extra = {} if n is None else {"n": n}
@@ -659,7 +659,7 @@ def check_refloss_acquire(tr, case, fig):
         probs.append("no ref_lost")
         extra["acq_refloss_periods"] = math.nan
     else:
-        # flagged within 4 REF periods in every state (mode 9 of the plan)
+        # flagged within 4 REF periods in every state (the reference-loss rule where FB is held)
         extra["acq_refloss_periods"] = (rl[0] - t_last) / T
         if extra["acq_refloss_periods"] > 4:
             probs.append(f"ref_lost {extra['acq_refloss_periods']:.2f} periods after the last REF edge")

@@ -4,7 +4,7 @@
 It reads $SIGNOFF_HEADER (the corner's models, .temp and vdd), $SIGNOFF_NETLIST (the leaf blocks and
 the kit cells they use) and works in $SIGNOFF_DIR. With LOOP_WHOLE=1 it runs `make loop`'s whole
 transistor loop from the preset instead (benches/loop.py, main()). Otherwise, two runs and the
-figures they need (shared plan: Verification time; design review DR13, DR14). Each row's figure
+figures they need (CI's CPU budget). Each row's figure
 names its run: freq_error_ppm is the settling run's; correction_ok, model_error_pct, count_errors
 and power_mw are the transistor pair's.
 

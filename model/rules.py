@@ -1,6 +1,6 @@
 """The controller's arithmetic, as the RTL (logic/rtl) runs it, in plain Python.
 
-Band search (the sequencer's mode 3, and the second review of the plan, case 1):
+Band search (the sequencer's mode 3):
     The ring's CK/4 is counted in the ring domain over M REF periods with VCTRL held at VPRE (PHI = 0):
         c = f_ring * M / (4 * F_REF),   target c_t = N * M / 4.
     A binary search on band[2:0], most significant bit first, starting from the reset band 4: a trial
@@ -18,7 +18,7 @@ IC calibration:
         A_N = 2*pi * FC_TARGET * N * DV_PHI * M / (4 * F_REF * R_NOM * ICP_UNIT),
     so ic >= j exactly when dc <= floor(A_N / (j + 2.5)): the RTL compares dc with seven constants a
     ratio (IC_THRESHOLDS below). dc <= 0 (no gain measured) gives ic = 7.
-Calibration that cannot succeed (the plan's mode 10), judged on the chosen band's two counts:
+Calibration that cannot succeed (mode 10), judged on the chosen band's two counts:
     the band holds the target when the target lies within HOLD_STEPS preset steps of VPRE on the
     band's line through its two counts: 2 * |c_lo - c_t| <= 3 * dc (HOLD_STEPS = 1.5);
     fc at the clamped code: fc / FC_TARGET = Icp(ic) * Kvco / (Icp_wanted * Kvco) = (ICP_BASE + ic) * dc / A_N,
@@ -30,7 +30,7 @@ Calibration that cannot succeed (the plan's mode 10), judged on the chosen band'
     with these two constants a ratio. A ring that does not run at the end of Settle, or a chosen band
     that counts 0 at VPRE, is a dead ring. Each failed calibration goes to Reset; after CAL_RETRIES
     retries the sequencer waits in Reset with the pump off and the gate shut.
-Reference loss where FB is held (the plan's mode 9), in the ring domain: its own CK/4 count over
+Reference loss where FB is held (mode 9), in the ring domain: its own CK/4 count over
 RING_AVG_PERIODS REF periods, c7, gives the thresholds by shifts: the count since the last REF event,
 started at SYNC_CK4 to stand for the cycles the REF edge spends in its toggle and synchroniser and the
 flag's own flop, flags ref_lost when it passes c7 / 2 (3.5 REF periods) and a gap (a REF edge missing)
@@ -44,7 +44,7 @@ and fails when the committed file differs.
 import math
 import sys
 
-# ---- the loop's fixed figures (architecture page: Loop; the pump's and filter's design values)
+# ---- the loop's fixed figures (the pump's and filter's design values)
 F_REF = 50e6            # reference, Hz
 VDD_NOM = 1.8           # V; the preset levels are fractions of VDD (bias: VPRE)
 VPRE_FRAC = (10 / 18, 11 / 18)   # VPRE at PHI = 0 and PHI = 1
@@ -52,13 +52,13 @@ DV_PHI = VDD_NOM / 18   # V, the step between the two preset levels as the Kvco 
 ICP_UNIT = 8e-6         # A, Icp(k) = ICP_UNIT * (ICP_BASE + k), k = ic = 0..7 (pump: IC2..IC0)
 ICP_BASE = 3
 R_NOM = 2500.0          # Ohm, the filter's design R (lpf: res_high_po 1.41 x 9.64 um); ICP_UNIT * R_NOM =
-                        # VDD/90 at 1.8 V, as the pump's reference makes Icp * R at every corner (DR12)
+                        # VDD/90 at 1.8 V, as the pump's reference makes Icp * R at every corner
 FC_TARGET = 2e6         # Hz, the loop bandwidth the calibration aims at
-FC_TOL = 0.3            # fc must stay within FC_TARGET * (1 -+ FC_TOL) (the plan's Loop budget)
+FC_TOL = 0.3            # fc must stay within FC_TARGET * (1 -+ FC_TOL) (the loop's budget)
 HOLD_NUM, HOLD_DEN = 3, 2   # HOLD_STEPS = 1.5 preset steps (VDD/18) either side of VPRE: the narrowest
                         # VCTRL window measured, 0.80 to 1.11 V at ss and ss_cold (vco bench, CI check of
                         # 5ba298c), spans 1.58 steps below VPRE = 0.95 V and 1.68 above at 1.71 V
-RATIO_CODES = (0, 1, 2)  # the register accepts n = 0..2 only: N = 16, 18, 20 (DR7)
+RATIO_CODES = (0, 1, 2)  # the register accepts n = 0..2 only: N = 16, 18, 20 (the output's range)
 RESET_BAND = 4          # band in Reset (mode 1), and the binary search's first trial
 RESET_N = 2             # n after power-on reset: N = 20, 1 GHz
 RESET_IC = 2            # ic after power-on reset (40 uA, the first loop's code)
@@ -83,7 +83,7 @@ ALIVE_BITS = 5          # ring-domain alive counter: its top bit toggles every 1
 # ---- the ring domain (CK/4), acting only in Locked
 DN_HELD_SAMPLES = 2     # DN high at two consecutive CK/4 samples (4 to 5 ns apart, about T/4): cut
 REFLOSS_FB_EVENTS = 3   # FB events with no REF event between them: ref_lost (within 4 REF periods)
-STALL_REF_EVENTS = 2    # REF events with no FB event between them: divider stalled, cut (DR16)
+STALL_REF_EVENTS = 2    # REF events with no FB event between them: divider stalled, cut
 # ---- frequency check of the divider (FB miscounting) from the same CK/4 count, outside the search
 ACQ_TOL_SHIFT = 2       # Acquire: |c - c_t| > c_t / 4 is a miscounting or stalled divider
 LOCK_TOL_SHIFT = 5      # Locked: |c - c_t| > c_t / 32 (3 %) is a miscounting divider

@@ -1,4 +1,4 @@
-// ref_seq: the part of ctrl clocked by REF: the sequencer (modes 1 to 10 of the plan), the band search
+// ref_seq: the part of ctrl clocked by REF: the sequencer (modes 1 to 10, below), the band search
 // with the nearer-band rule, the IC calibration and its checks (a dead ring, no band holding the
 // target, fc at the clamped code outside 2 MHz +- 30 %: cal_error, at most CAL_RETRIES retries, then a
 // wait in Reset), the phase lock detector, the FB watchdog and the divider's frequency check, the

@@ -1,6 +1,6 @@
 // regs: the register block, in the bus clock's domain.
 //   address 0, write: n[2:0], the ratio code (N = 2 * (8 + n)). Only n = 0, 1, 2 (N = 16, 18, 20)
-//     are accepted (DR7). A write of anything else (n > 2, or any bit 7:3 set), or a write while the
+//     are accepted (the output's range). A write of anything else (n > 2, or any bit 7:3 set), or a write while the
 //     previous change has not yet been applied, is refused: ratio_error is set and nothing changes.
 //     An accepted write holds n_pend and toggles req_tog (event to the REF domain, which applies n in
 //     Reset, with the divider held, and toggles ack_tog back); applied, it also clears cal_error and

@@ -1,5 +1,5 @@
 // ring_domain: the part of ctrl clocked by the ring's CK/4 (ckdiv4, never reset, so a stalled divider
-// cannot stop it: DR16). Three functions:
+// cannot stop it). Three functions:
 //  1. Reference-loss fast path and stall rule, acting only while the sequencer is in Acquire or
 //     Locked (`watch`) and held cleared otherwise, so a ring at its clamp during the band search
 //     cannot upset it:
@@ -7,12 +7,12 @@
 //       synchroniser sets `kill`, which drops cp_en and gate_en at once: DNL's first flop, then `kill`
 //       itself as the second stage, so the cut comes 1 to 2 CK/4 cycles after DNL rises; as a second
 //       guard, DN high at DN_HELD_SAMPLES consecutive CK/4 samples after its own two-flop synchroniser
-//       also sets `kill` (DR1, DR15);
+//       also sets `kill`;
 //     - in Acquire or Locked, REFLOSS_FB_EVENTS FB events with no REF event between them set
 //       `ref_lost` (and `kill`); in Acquire FB runs within 25 % of REF (the divider's frequency
 //       check), so three FB events never fall between two REF events there while REF runs;
 //     - in Locked and not already cut, STALL_REF_EVENTS REF events with no FB event between them set
-//       `kill` and `stall` (DR16); after a reference loss has cut (`kill`), a slowed ring's FB is not
+//       `kill` and `stall`; after a reference loss has cut (`kill`), a slowed ring's FB is not
 //       taken for a stalled divider when REF returns.
 //     REF and FB reach this domain as events (toggle + synchroniser); neither samples the other.
 //     A REF and an FB event seen in the same CK/4 cycle clear both counts (order unknown).
@@ -20,7 +20,7 @@
 //     sequencer's `cnt_run` (a level, synchronised here) is high; when it falls, the count is copied
 //     into `cnt_hold` and `done_tog` toggles. The REF domain reads `cnt_hold` only after that event
 //     (handshake), and gives up after its own timeout if this clock is dead.
-//  3. Reference loss by the ring's own count, in every state from Settle on (mode 9 of the plan; the
+//  3. Reference loss by the ring's own count, in every state from Settle on (the
 //     measurement has its own reset from rst_n, but a measurement made before this domain was last
 //     cleared is not used, since Reset's preset moves the ring): the
 //     CK/4 count over RING_AVG_PERIODS = 7 REF periods (c7) and the count since the last REF event,
