@@ -88,19 +88,48 @@ module ring_domain import ctrl_pkg::*; (
     end
 
   // ---- 2. the counter read by handshake
-  logic [9:0] cnt;
+  // The count runs at CK/4 of the ring at its clamp (a band-search count, or a runaway in Acquire), so
+  // it is built for that rate: two 5-bit halves, with registered flags for "the low half is all ones",
+  // "the high half is all ones" and "the count is 10'h3ff". While the window stays open the low half
+  // steps unless the count is saturated, and the high half steps when the low half is all ones and
+  // it is not; a bit toggles when its half steps and every lower bit of the half is 1. So no carry or
+  // compare spans more than 5 bits, and run_s, the window's synchronised level, which reaches every
+  // register of the count, comes last: it only enables them (and run_prev chooses the first edge's
+  // load). It counts exactly as a 10-bit count that is 1 at the window's first edge, steps on every
+  // later edge while run_s is high and saturates at 10'h3ff.
+  logic [4:0] cnt_lo, cnt_hi;
+  logic       lo_full, hi_full, cnt_sat;      // registered: cnt_lo == 5'h1f, cnt_hi == 5'h1f, both
+  logic [4:0] lo_carry, hi_carry;             // bit i: every bit of the half below i is 1
+  logic [4:0] lo_next, hi_next;               // the halves one step on (saturating)
+  logic       hi_step, lo_full_next, hi_full_next;
+  assign lo_carry     = {&cnt_lo[3:0], &cnt_lo[2:0], &cnt_lo[1:0], cnt_lo[0], 1'b1};
+  assign hi_carry     = {&cnt_hi[3:0], &cnt_hi[2:0], &cnt_hi[1:0], cnt_hi[0], 1'b1};
+  assign hi_step      = lo_full & ~hi_full;   // the low half wraps (and the count is not saturated)
+  assign lo_next      = cnt_lo ^ ({5{~cnt_sat}} & lo_carry);
+  assign hi_next      = cnt_hi ^ ({5{hi_step}} & hi_carry);
+  assign lo_full_next = cnt_sat ? lo_full : cnt_lo == 5'h1e;
+  assign hi_full_next = hi_step ? cnt_hi == 5'h1e : hi_full;
   always_ff @(posedge ck4 or negedge rst_n)
     if (!rst_n) begin
       run_prev <= 1'b0;
-      cnt      <= 10'd0;
+      cnt_lo   <= 5'd0;
+      cnt_hi   <= 5'd0;
+      lo_full  <= 1'b0;
+      hi_full  <= 1'b0;
+      cnt_sat  <= 1'b0;
       cnt_hold <= 10'd0;
       done_tog <= 1'b0;
     end else begin
       run_prev <= run_s;
-      if (run_s && !run_prev)  cnt <= 10'd1;                      // window opens: this edge counts
-      else if (run_s && cnt != 10'h3ff) cnt <= cnt + 10'd1;        // saturates
-      if (!run_s && run_prev) begin                                // window closed: publish
-        cnt_hold <= cnt;
+      if (run_s) begin                                           // window open: count
+        cnt_lo  <= run_prev ? lo_next : 5'd1;                    // its first edge counts 1
+        cnt_hi  <= run_prev ? hi_next : 5'd0;
+        lo_full <= run_prev & lo_full_next;
+        hi_full <= run_prev & hi_full_next;
+        cnt_sat <= run_prev & lo_full_next & hi_full_next;
+      end
+      if (!run_s && run_prev) begin                              // window closed: publish
+        cnt_hold <= {cnt_hi, cnt_lo};
         done_tog <= ~done_tog;
       end
     end
