@@ -12,8 +12,12 @@ Steps, each of which must run (else the bench exits non-zero and prints no figur
      kit's slow Liberty (ss_100C_1v60) with the kit's max RC rules and its fast Liberty (ff_n40C_1v95)
      with its min RC rules (the *.calibre OpenRCX rules of $PDK_ROOT/sky130A/libs.tech/openlane),
      parasitics extracted from 6_final.odb's routing, then flow/ctrl.sdc (clocks propagated, 5 %
-     derate) read with the tree built. setup_slack_ns and hold_slack_ns are the worst over the two
-     (every check: setup and recovery, hold and removal, and the SDC's max delays), each corner's too.
+     derate) read with the tree built and ::liberty_corner naming the corner, so that ck4 and FB run
+     at that corner's ring clamp, the same periods the flow repaired to (flow/scenes.tcl);
+     ck4_period_<corner>_ns prints the period read. setup_slack_ns and hold_slack_ns are the worst
+     over the two (every check: setup and recovery, hold and removal, and the SDC's max delays), each
+     corner's too. check_setup must find no unconstrained port or endpoint beyond those listed in
+     UNCONSTRAINED below, each with its reason; any other stops the bench with its name.
   3. DRC: the router's final count (its log's last DRT-0199, or 5_route_drc.rpt if that holds more;
      the report is empty when clean) and Magic's full DRC with the kit's
      sky130A.tech on 6_final.gds (Magic reads the pins on datatype 16 as metal, so no copy to 20 is
@@ -25,6 +29,7 @@ Steps, each of which must run (else the bench exits non-zero and prints no figur
      gl_reset_ok = 1 met, 0 missed (the reason on stderr).
   flow_cpu_s: CPU seconds of the whole bench, its children included.
 """
+import fnmatch
 import importlib.util
 import os
 import re
@@ -46,15 +51,38 @@ CORNERS = {   # name: (Liberty, OpenRCX rules), as flow/config.mk's SLOW_LIB_FIL
 }
 VMODELS = PDK / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
 
+# What check_setup may report unconstrained, by its kind of warning: name (a pattern: Yosys suffixes
+# the flops' names with their cell type) and the reason it is so by design (flow/ctrl.sdc).
+UNCONSTRAINED = {
+    "input ports missing set_input_delay": {
+        "rst_n": "asynchronous reset, into a reset_sync in each domain: no timing from the pin",
+        "dn": "PFD DN, an asynchronous level into the two-flop synchroniser u_ring.u_dn",
+        "closed": "the gate's CLOSED, an asynchronous level into the two-flop synchroniser u_seq.u_clsd",
+    },
+    "output ports missing set_output_delay": {
+        "cp_en": "combinational from the REF domain's flops and the ring domain's kill flop: a max delay"
+                 " from each source in place of an output delay",
+        "gate_en": "as cp_en",
+    },
+    "unconstrained endpoints": {
+        "u_ring.u_dn.meta*/D": "first stage of the dn synchroniser: its data is the asynchronous pin dn",
+        "u_seq.u_clsd.meta*/D": "first stage of the closed synchroniser: its data is the asynchronous pin closed",
+    },
+}
+
 STA_TCL = r"""# one corner's timing of the routed block (written by flow/bench.py)
 read_db $::env(FLOW_ODB)
 read_liberty $::env(FLOW_LIB)
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(FLOW_RCX)
 set ::clock_tree_built 1
+set ::liberty_corner $::env(FLOW_CORNER)
 read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
+puts "FLOW ck4_period_ns [get_property [get_clocks ck4] period]"
+puts "FLOW check_setup begin"
 check_setup -verbose
+puts "FLOW check_setup end"
 report_checks -path_delay max -digits 3 -format full_clock_expanded
 report_checks -path_delay min -digits 3 -format full_clock_expanded
 set block [ord::get_db_block]
@@ -113,6 +141,47 @@ def flow_value(text, key, log):
     return v
 
 
+def unconstrained(text, corner, log):
+    """check_setup's warnings between the bench's markers, each name against UNCONSTRAINED; stops the
+    bench on a warning of another kind, a count that does not match its list, or an unlisted name."""
+    m = re.search(r"^FLOW check_setup begin$(.*?)^FLOW check_setup end$", text, re.M | re.S)
+    if not m:
+        raise CannotRun(f"no check_setup report in {log}")
+    seen = set()
+    kind, names, count = None, [], 0
+    blocks = []
+    for line in m.group(1).splitlines():
+        w = re.match(r"^Warning: There (?:is|are) (\d+) (.+?)\.$", line)
+        if w:
+            if kind is not None:
+                blocks.append((kind, count, names))
+            kind, count, names = w.group(2), int(w.group(1)), []
+        elif line.startswith("  ") and kind is not None:
+            names.append(line.strip())
+        elif line.strip():
+            raise CannotRun(f"check_setup at {corner}: unread line '{line.strip()}' (see {log})")
+    if kind is not None:
+        blocks.append((kind, count, names))
+    for kind, count, names in blocks:
+        plural = {"input port missing set_input_delay": "input ports missing set_input_delay",
+                  "output port missing set_output_delay": "output ports missing set_output_delay",
+                  "unconstrained endpoint": "unconstrained endpoints"}.get(kind, kind)
+        if plural not in UNCONSTRAINED:
+            raise CannotRun(f"check_setup at {corner}: {count} {kind}: {', '.join(names)} (see {log})")
+        if count != len(names):
+            raise CannotRun(f"check_setup at {corner}: {count} {kind}, {len(names)} listed (see {log})")
+        for name in names:
+            hit = [pat for pat in UNCONSTRAINED[plural] if fnmatch.fnmatchcase(name, pat)]
+            if not hit:
+                raise CannotRun(f"check_setup at {corner}: {name} is one of the {plural}, which flow/bench.py"
+                                f" does not expect (see {log})")
+            seen.update((plural, pat) for pat in hit)
+    for plural, pats in UNCONSTRAINED.items():
+        for pat in pats:
+            if (plural, pat) not in seen:
+                print(f"flow bench: note: {pat} is no longer among the {plural} at {corner}", file=sys.stderr)
+
+
 def main():
     t0 = time.time()
     out = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "flow"
@@ -140,11 +209,12 @@ def main():
         # ---- 2. timing, one corner a session; 4. area from the same sessions
         slack = {}
         area = {}
+        period = {}
         (out / "sta.tcl").write_text(STA_TCL)
         for corner, (lib, rcx) in CORNERS.items():
             log = out / f"sta_{corner}.log"
             e = dict(os.environ, FLOW_ODB=str(res / "6_final.odb"), FLOW_LIB=str(lib), FLOW_RCX=str(rcx),
-                     FLOW_SDC=str(FLOW / "ctrl.sdc"))
+                     FLOW_SDC=str(FLOW / "ctrl.sdc"), FLOW_CORNER=corner)
             text = run(["openroad", "-exit", "-no_init", "-no_splash", str(out / "sta.tcl")], log, env=e, cwd=out)
             if re.search(r"^\[ERROR|^Error", text, re.M):
                 raise CannotRun(f"the timing session at {corner} reported an error: see {log}")
@@ -153,10 +223,13 @@ def main():
             missed = re.findall(r"^\[WARNING STA-\d+\] .*(?:not found|no valid objects).*$", text, re.M)
             if missed:
                 raise CannotRun(f"flow/ctrl.sdc names what the routed block lacks at {corner}: {missed[0]} (see {log})")
+            unconstrained(text, corner, log)
+            period[corner] = flow_value(text, "ck4_period_ns", log)
             slack[corner] = (flow_value(text, "setup_ns", log), flow_value(text, "hold_ns", log))
             area[corner] = (flow_value(text, "die_um2", log), flow_value(text, "cell_um2", log))
         for corner, (s, h) in slack.items():
-            figs += [(f"setup_slack_{corner}_ns", s), (f"hold_slack_{corner}_ns", h)]
+            figs += [(f"ck4_period_{corner}_ns", period[corner]),
+                     (f"setup_slack_{corner}_ns", s), (f"hold_slack_{corner}_ns", h)]
         figs += [("setup_slack_ns", min(s for s, _ in slack.values())),
                  ("hold_slack_ns", min(h for _, h in slack.values()))]
 

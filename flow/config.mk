@@ -25,15 +25,26 @@ export SYNTH_ARGS = -noabc
 # 1.71 V floor, and hot) and ff_n40C_1v95 (fast devices at 1.95 V, above its 1.89 V ceiling, and
 # cold, where hold is hardest). The kit has no file at 1.71 V and 125 C; these two are sign-off's.
 # Synthesis keeps the platform's typical LIB_FILES.
+# ck4 and FB run at the ring's clamp, which differs by corner (flow/ctrl.sdc), and a clock's period
+# belongs to a mode: ORFS's CORNERS would put both corners in one mode with one period, so it is left
+# unset. Every step reads both Liberty files before the design (PLATFORM_TCL, flow/corners.tcl), then
+# gives each corner a mode of its own with the SDC read for that corner and a scene with its Liberty
+# (LAYER_PARASITICS_FILE, flow/scenes.tcl, which ends with the platform's setRC.tcl). ORFS's metrics
+# reports ask for CORNERS to report power with several scenes, so they are skipped
+# (SKIP_REPORT_METRICS); flow/bench.py times the routed block itself.
 LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-export CORNERS = slow fast
+export UNARING_CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export PLATFORM_TCL = $(FLOW_DIR)corners.tcl
+export LAYER_PARASITICS_FILE = $(FLOW_DIR)scenes.tcl
+export SKIP_REPORT_METRICS = 1
 export HOLD_SLACK_MARGIN = 0.10
-# The CK/4 domain's 10-bit count is the critical path at the slow corner (3.08 ns). The flow repairs
-# setup to 0.2 ns past zero; timed as flow/bench.py times it (one corner a session, the kit's max RC),
-# the routed block kept 0.01 ns with no margin, 0.07 ns with 0.2 and -0.01 ns with 0.3 (seed 7,
-# CORE_UTILIZATION 40; 50 gave -0.04 ns with 0.2, and MATCH_CELL_FOOTPRINT = 0 changed nothing).
+# The flow repairs setup to 0.2 ns past zero. Its own estimate after global routing (the platform's
+# layer RC) is not the bench's extraction (the kit's max RC at the slow corner), and at the ring's
+# clamp it cannot reach that margin ("Unable to repair all setup violations" in 4_1_cts and 5_1_grt):
+# the margin makes it work on every near-critical path. (At 1.3 GHz / 4 the routed block kept
+# 0.01 ns with no margin, 0.07 ns with 0.2 and -0.01 ns with 0.3: seed 7, CORE_UTILIZATION 40.)
 export SETUP_SLACK_MARGIN = 0.20
 
 # Port budgets follow the tree ('signoff help closing'): no repair inside CTS; flow/post_cts.tcl reads

@@ -1,26 +1,46 @@
-# ctrl's constraints (logic/rtl/ctrl.sv), for the flow (flow/config.mk) and for the flow bench's timing
-# (flow/bench.py: one corner per OpenROAD session on the routed block). Sign-off reads the layout flat,
-# so every name below is a port or a leaf instance's pin; instance names are Yosys's flattened names
-# (module instance path joined by '.', then the register's name).
+# ctrl's constraints (logic/rtl/ctrl.sv), for the flow (flow/config.mk, flow/scenes.tcl) and for the
+# flow bench's timing (flow/bench.py: one corner per OpenROAD session on the routed block). Sign-off
+# reads the layout flat, so every name below is a port or a leaf instance's pin; instance names are
+# Yosys's flattened names (module instance path joined by '.', then the register's name).
+#
+# The ring's clocks depend on the corner being timed: ::liberty_corner names it (slow or fast, the kit's
+# Liberty corners of flow/config.mk), and flow/scenes.tcl reads this file once per corner, each into a
+# mode of its own, so that one session times and repairs each corner at its own period. A session that
+# names no corner (ORFS's own reads of the constraints, with the typical Liberty) takes the fast
+# corner's figures, the shortest periods.
 #
 # Port budgets count from the mean clock arrival at each domain's registers (at_mean_arrival, from
 # signoff's sdc.tcl: '-clock CLK' before the clock tree, '-clock CLK -reference_pin PIN' once
-# ::clock_tree_built is 1, which flow/post_cts.tcl and flow/bench.py set).
+# ::clock_tree_built is 1, which flow/scenes.tcl and flow/bench.py set after the tree is built).
 source /opt/signoff/sdc.tcl
+
+# The ring's clamp (GHz): the top of its range, band 0 at VCTRL = VDD, where a runaway in Acquire
+# takes it and where the band search's counts can find it. Taken from the vco bench's clamp_ghz at the
+# SPICE corner nearest each Liberty corner, in the CI check of 5ba298c (the README's results): ss
+# (1.71 V, 125 C) for the slow Liberty ss_100C_1v60, ff (1.89 V, -40 C) for the fast ff_n40C_1v95.
+set ring_clamp_ghz [dict create slow 1.51 fast 2.92]
+set corner [expr {[info exists ::liberty_corner] ? $::liberty_corner : "fast"}]
+if {![dict exists $ring_clamp_ghz $corner]} {
+  error "ctrl.sdc: no ring clamp for the corner '$corner' (known: [dict keys $ring_clamp_ghz])"
+}
+set clamp_ghz [dict get $ring_clamp_ghz $corner]
 
 # ---- clocks (unaring: architecture, Blocks: ctrl works in three clock domains)
 # REF: the 50 MHz reference (specification). The sequencer, band search, lock detector, watchdogs.
 create_clock -name ref_clk -period 20.0 [get_ports ref_clk]
-# CK/4 of the ring, from the never-reset ckdiv4. The ring-domain logic acts only in Locked, where CK is
-# near the output frequency, and is held cleared outside it, so it is timed at 1.3 GHz / 4 (the
-# architecture's own words), not at the clamp frequency of the band search.
-create_clock -name ck4 -period [expr {4.0 / 1.3}] [get_ports ck4]
+# CK/4 of the ring, from the never-reset ckdiv4: the ring's clamp over 4 at the corner being timed
+# (2.65 ns slow, 1.37 ns fast). The counter read by handshake runs in every count of the band search,
+# and the ring reaches its clamp there and in a runaway in Acquire, so the ring domain must work at
+# the clamp, not only near the output frequency.
+set ck4_period [expr {4.0 / $clamp_ghz}]
+create_clock -name ck4 -period $ck4_period [get_ports ck4]
 # The register bus: no rate is given anywhere in the plan or the specification, so it is timed at
 # 100 MHz, which is the bus clock's limit for the datasheet to state.
 create_clock -name bus_clk -period 10.0 [get_ports bus_clk]
-# FB clocks one toggle flop (toggle u_fb_tog). During the band search FB runs at the ring's frequency
-# over N = 16 at most; the vco bench's clamp reaches about 2.92 GHz at ff: 2.92 GHz / 16 = 182.5 MHz.
-create_clock -name fb -period [expr {16.0 / 2.92}] [get_ports fb]
+# FB clocks one toggle flop (toggle u_fb_tog). The divider is held in reset (div_rst) from Reset through
+# the band search and Align; FB runs in Acquire and Locked only. Its fastest rate is the ring at its
+# clamp (a runaway in Acquire) over the least ratio, N = 16: 10.6 ns slow, 5.48 ns fast.
+create_clock -name fb -period [expr {16.0 / $clamp_ghz}] [get_ports fb]
 # UPL and DNL (the PFD side's long-pulse flags) clock one toggle flop each (u_upl_tog, u_dnl_tog): at
 # most one rise per REF period, since each rises only while UP (DN) is held after a REF (FB) edge.
 create_clock -name upl -period 20.0 [get_ports upl]
@@ -41,7 +61,8 @@ set_clock_uncertainty -hold 0.05 [all_clocks]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
-# 5 % derate, early and late, on cells and nets (the issue's derate; signoff's timing asks the same).
+# On-chip variation: 5 % derate, early and late, on cells and nets (sign-off's timing asks the same),
+# on top of the corner's Liberty.
 set_timing_derate -early -cell_delay 0.95
 set_timing_derate -late -cell_delay 1.05
 set_timing_derate -early -net_delay 0.95
@@ -56,8 +77,8 @@ set ref_outs [get_ports {band[*] n[*] ic[*] div_rst pre phi lim gate_rst locked 
 set_output_delay {*}[at_mean_arrival ref_clk] -max 10.0 $ref_outs
 set_output_delay {*}[at_mean_arrival ref_clk] -min 0.0 $ref_outs
 # ref_lost, the ring domain's status flag: a level read by the chip (and, synchronised, at register
-# address 1); half a CK/4 period.
-set_output_delay {*}[at_mean_arrival ck4] -max [expr {2.0 / 1.3}] [get_ports ref_lost]
+# address 1); half a CK/4 period at the corner's clamp.
+set_output_delay {*}[at_mean_arrival ck4] -max [expr {$ck4_period / 2.0}] [get_ports ref_lost]
 set_output_delay {*}[at_mean_arrival ck4] -min 0.0 [get_ports ref_lost]
 # The register port (regs.sv), a synchronous bus on bus_clk: the master's clock-to-output and wires
 # take 30 % of the period on the way in and 30 % on the way out (bus_addr reaches bus_rdata through a
@@ -117,13 +138,15 @@ set_false_path -hold -from [get_cells {u_regs.n_pend*}] -to [get_cells {u_seq.n_
 
 # cp_en and gate_en leave two domains: cp_en = cp_en_seq & ~kill and gate_en = gate_en_seq & ~kill,
 # combinational from the REF flops and from the ring domain's kill flop to the pins (the fast path,
-# which needs no REF edge: DR1). Both pins go to the pump's enable and the gate's synchroniser as
-# asynchronous levels, so each source gets a bound from its flop instead of an output delay.
+# which needs no REF edge). Both pins go to the pump's enable and the gate's synchroniser as
+# asynchronous levels, so each source gets a bound from its flop instead of an output delay
+# (flow/bench.py expects them among check_setup's unconstrained endpoints for that reason).
 #   From REF: half a REF period, as the other REF-domain outputs.
 set_max_delay 10.0 -ignore_clock_latency -from [get_cells {u_seq.cp_en_seq* u_seq.gate_en_seq*}] -to [get_ports {cp_en gate_en}]
 set_false_path -hold -from [get_cells {u_seq.cp_en_seq* u_seq.gate_en_seq*}] -to [get_ports {cp_en gate_en}]
-#   From kill: the reference-loss budget gives the pump under T/4 = 5 ns after the held DN is seen, and
-#   the pump's limiter has cut the pulse at 2.5 ns meanwhile (DR15); the synchroniser's two CK/4
-#   samples take most of that. 2 ns from the kill flop's clock pin to the pins is a small part of it.
+#   From kill: once reference loss is seen, the pump must stop within a fraction of a REF period, and
+#   the pump's own limiter bounds the one-sided pulse meanwhile. The ring domain's synchroniser and
+#   its samples take most of that time; 2 ns from the kill flop's clock pin to the pins is a small
+#   part of it.
 set_max_delay 2.0 -ignore_clock_latency -from [get_cells {u_ring.kill*}] -to [get_ports {cp_en gate_en}]
 set_false_path -hold -from [get_cells {u_ring.kill*}] -to [get_ports {cp_en gate_en}]
