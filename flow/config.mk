@@ -18,6 +18,15 @@ export SDC_FILE = $(FLOW_DIR)ctrl.sdc
 # machine's notes: without -noabc, adders on sky130hd become slow ripple chains); ORFS's own ABC
 # with the kit's Liberty still maps the logic.
 export SYNTH_ARGS = -noabc
+# ck4 at the ring's clamp leaves the ring domain about five cells at the slow corner (flow/ctrl.sdc),
+# and ORFS's ABC maps with the typical Liberty, where sky130's OR gates (a NOR and an inverter) and its
+# half-adder cells look cheaper than they are at ss_100C_1v60: in the CK/4 count's paths the routed
+# block showed an or3_4 of 0.96 ns, an or2_4 of 0.43 ns and ha_4 cells of 0.36 to 0.49 ns. So no OR
+# cell is mapped, and the platform's adder map (ha and fa cells) is not used: ABC maps the adders.
+# With both, the same RTL's worst slow setup went from -0.008 to +0.029 ns and the cells' area from
+# 14609 to 14042 um2 (routed and timed as flow/bench.py does; ring domain of this commit's parent).
+export ADDER_MAP_FILE =
+export DONT_USE_CELLS += sky130_fd_sc_hd__or2_* sky130_fd_sc_hd__or3_* sky130_fd_sc_hd__or4_*
 
 # Timing corners: the flow repairs each. The kit's slow and fast Liberty in
 # $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib, the same two that signoff takes for sky130hd
