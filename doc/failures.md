@@ -259,6 +259,32 @@ A few lines each: symptom, cause, fix. The block and the run where it was met co
   SETUP_SLACK_MARGIN 0.2 gave 0.07 ns (0.3 gave -0.013 ns, 0.2 with 50 % utilisation -0.04 ns,
   MATCH_CELL_FOOTPRINT = 0 no change): flow bench, `signoff sim signoff/unaring.toml flow --corner tt`.
 
+- With ck4 timed at the ring's clamp (2.65 ns at the slow Liberty, 1.37 ns at the fast), the CK/4
+  count's 10-bit increment, its compare with 10'h3ff and the window's level feeding all its registers
+  missed setup at the slow corner by 0.64 ns before the clock tree and 0.47 ns after a trial repair
+  (-0.087 ns routed with a first split into halves). Fix: two 5-bit halves with registered all-ones and
+  saturation flags, run_s only enabling the registers (logic/rtl/ring_domain.sv; a miter of it and the
+  10-bit count proved equal by k-induction; logic bench 0 failures). Variants tried, each routed:
+  halves with decoded enables +0.015 ns, a count trailing the window by one edge -0.085 ns, that with
+  a registered high-half increment +0.003 ns, a 2 + 3 + 5-bit count with registered increments
+  -0.020 ns (+0.053 ns with the mapping below), its registers without reset -0.207 ns (mapped to the
+  slow edfxtp); placement and repair move each by about 0.1 ns.
+- The halves then met by -0.008 ns (cnt_hold, the publish mux). Cause: ABC maps with the typical
+  Liberty, and sky130's OR gates and half-adder cells are slow at ss_100C_1v60 (an or3_4 of 0.96 ns,
+  ha_4 of 0.36 to 0.49 ns in the count's paths). Fix: no OR cells and no adder map (flow/config.mk):
+  +0.029 ns at slow, cells 14042 um2 instead of 14609.
+- ORFS's CORNERS puts both Liberty corners in one mode, where ck4 has one period. Fix: a mode and a
+  scene for each corner (flow/corners.tcl, flow/scenes.tcl). Met on the way, in this OpenROAD: a
+  Liberty read after the design has no masters (CTS-0118 at the clock tree); set_layer_rc before the
+  scenes existed made the estimator stop on an assertion; set_mode does not return to an existing
+  mode and set_scene calls a missing command (the command mode follows sta::set_cmd_scene); a mode
+  made after a scene retimed that scene with the new mode's constraints; report_power asks for a
+  scene, so ORFS's metrics reports are skipped; signoff's sdc.tcl keeps one record of reference-pin
+  input delays for the session and refused the second mode's (kept per mode in flow/scenes.tcl).
+- ref_lost's output budget read -0.55 ns in the flow's own timing and +0.18 ns in the bench's. Cause:
+  the constraints were read before the scenes existed, so at_mean_arrival found no register and the
+  budget had no reference pin. Fix: modes, then scenes, then the constraints (flow/scenes.tcl).
+
 ## The crossings outside CI (make crossings)
 Each block's shortest bench at six crossings of the specification's ranges that CI does not run
 (signoff/crossings.toml), on the tree of 401cbe1. Two failures, both at ss devices, 1.71 V, -40 C, R
