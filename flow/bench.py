@@ -63,6 +63,7 @@ UNCONSTRAINED = {
         "cp_en": "combinational from the REF domain's flops and the ring domain's kill flop: a max delay"
                  " from each source in place of an output delay",
         "gate_en": "as cp_en",
+        "locked": "as cp_en: locked_seq & ~kill, the lock flag dropped with the pump",
     },
     "unconstrained endpoints": {
         "u_ring.u_dn.meta*/D": "first stage of the dn synchroniser: its data is the asynchronous pin dn",

@@ -70,13 +70,15 @@ set_timing_derate -late -net_delay 1.05
 
 # ---- ports
 # REF-domain outputs to the analogue blocks (band to the ring's bank, n to the divider, ic to the pump,
-# div_rst, pre, phi, lim, gate_rst) and its status flags: levels that the blocks take asynchronously
-# and the sequencer holds for at least a REF period before it acts on them (every wait in ref_seq is a
-# count of REF periods). Each must settle within half a REF period of its edge.
-set ref_outs [get_ports {band[*] n[*] ic[*] div_rst pre phi lim gate_rst locked fb_lost timeout}]
+# div_rst, pre, phi, lim, gate_rst) and its status flags (fb_lost, timeout, cal_error): levels that the
+# blocks take asynchronously and the sequencer holds for at least a REF period before it acts on them
+# (every wait in ref_seq is a count of REF periods). Each must settle within half a REF period of its
+# edge. locked leaves two domains, as cp_en and gate_en do (below).
+set ref_outs [get_ports {band[*] n[*] ic[*] div_rst pre phi lim gate_rst fb_lost timeout cal_error}]
 set_output_delay {*}[at_mean_arrival ref_clk] -max 10.0 $ref_outs
 set_output_delay {*}[at_mean_arrival ref_clk] -min 0.0 $ref_outs
-# ref_lost, the ring domain's status flag: a level read by the chip (and, synchronised, at register
+# ref_lost, the ring domain's status flag (the OR of two CK/4 flops, the FB rule's and the ring count's):
+# a level read by the chip (and, synchronised, at register
 # address 1); half a CK/4 period at the corner's clamp.
 set_output_delay {*}[at_mean_arrival ck4] -max [expr {$ck4_period / 2.0}] [get_ports ref_lost]
 set_output_delay {*}[at_mean_arrival ck4] -min 0.0 [get_ports ref_lost]
@@ -106,20 +108,29 @@ set_false_path -to [get_pins {u_ring.u_armed.meta*/D u_ring.u_watch.meta*/D u_ri
 #   CK/4 -> REF: kill, stall (ref_seq u_kill, u_stall)
 set_false_path -to [get_pins {u_seq.u_kill.meta*/D u_seq.u_stall.meta*/D}]
 #   REF and CK/4 -> bus: ack_tog (the ratio write's acknowledge), locked, ref_lost, fb_lost, timeout,
-#   band[2:0] (regs u_ack, u_lk, u_rl, u_fl, u_to, u_b0..u_b2)
+#   band[2:0], why[2:0] and cal_why[1:0] (regs u_ack, u_lk, u_rl, u_fl, u_to, u_b0..u_b2, u_w0..u_w2,
+#   u_c0, u_c1)
 set_false_path -to [get_pins {u_regs.u_ack.meta*/D u_regs.u_lk.meta*/D u_regs.u_rl.meta*/D u_regs.u_fl.meta*/D
-                             u_regs.u_to.meta*/D u_regs.u_b0.meta*/D u_regs.u_b1.meta*/D u_regs.u_b2.meta*/D}]
+                             u_regs.u_to.meta*/D u_regs.u_b0.meta*/D u_regs.u_b1.meta*/D u_regs.u_b2.meta*/D
+                             u_regs.u_w0.meta*/D u_regs.u_w1.meta*/D u_regs.u_w2.meta*/D
+                             u_regs.u_c0.meta*/D u_regs.u_c1.meta*/D}]
+#   DNL -> CK/4: the port dnl (also the clock of u_dnl_tog) into u_ring.dnl_meta, the first stage of
+#   DNL's synchroniser, whose second stage is the kill flop (timed in CK/4)
+set_false_path -to [get_pins {u_ring.dnl_meta*/D}]
 # Events by toggle + event_sync: the toggle's flop (its own domain) into event_sync's first stage.
 #   FB (u_fb_tog) -> REF and -> CK/4; UPL, DNL (u_upl_tog, u_dnl_tog) -> REF
-#   REF (ref_tog) -> CK/4; CK/4 (done_tog, the alive bit) -> REF; bus (req_tog) -> REF
+#   REF (ref_tog) -> CK/4; CK/4 (done_tog, the alive bit, gap_tog) -> REF; bus (req_tog) -> REF
 set_false_path -to [get_pins {u_seq.u_fb.u_sync.meta*/D u_ring.u_fb.u_sync.meta*/D
                              u_seq.u_upl.u_sync.meta*/D u_seq.u_dnl.u_sync.meta*/D
                              u_ring.u_ref.u_sync.meta*/D
                              u_seq.u_done.u_sync.meta*/D u_seq.u_alive.u_sync.meta*/D
+                             u_seq.u_gap.u_sync.meta*/D
                              u_seq.u_req.u_sync.meta*/D}]
 # The ring domain's asynchronous clear from REF (ring_arst_n = rst_n & ~ring_clr, into reset_sync
-# u_rs_ring): asserted at once, released through u_rs_ring's two CK/4 flops. Synthesis merges ring_clr
-# with gate_rst (equal registers of ref_seq): the clear leaves u_seq.gate_rst.
+# u_rs_ring): asserted at once, released through u_rs_ring's two CK/4 flops. ring_clr is a register of
+# its own (u_seq.ring_clr): it follows gate_rst but for the wait after failed calibrations, where the
+# ring domain is released while the gate stays reset. The measurement's reset u_rs_ringp takes rst_n
+# alone, so the false path from rst_n above covers it.
 set_false_path -from [get_clocks ref_clk] -to [get_pins {u_rs_ring.meta*/RESET_B u_rs_ring.rst_n*/RESET_B}]
 
 # Handshake data: multi-bit values read only on their handshake's event. The source loads the value
@@ -136,17 +147,21 @@ set_false_path -hold -from [get_cells {u_ring.cnt_hold*}] -to [get_cells {u_seq.
 set_max_delay 20.0 -ignore_clock_latency -from [get_cells {u_regs.n_pend*}] -to [get_cells {u_seq.n_new*}]
 set_false_path -hold -from [get_cells {u_regs.n_pend*}] -to [get_cells {u_seq.n_new*}]
 
-# cp_en and gate_en leave two domains: cp_en = cp_en_seq & ~kill and gate_en = gate_en_seq & ~kill,
-# combinational from the REF flops and from the ring domain's kill flop to the pins (the fast path,
-# which needs no REF edge). Both pins go to the pump's enable and the gate's synchroniser as
-# asynchronous levels, so each source gets a bound from its flop instead of an output delay
-# (flow/bench.py expects them among check_setup's unconstrained endpoints for that reason).
-#   From REF: half a REF period, as the other REF-domain outputs.
-set_max_delay 10.0 -ignore_clock_latency -from [get_cells {u_seq.cp_en_seq* u_seq.gate_en_seq*}] -to [get_ports {cp_en gate_en}]
-set_false_path -hold -from [get_cells {u_seq.cp_en_seq* u_seq.gate_en_seq*}] -to [get_ports {cp_en gate_en}]
+# cp_en, gate_en and locked leave two domains: cp_en = cp_en_seq & ~kill, gate_en = gate_en_seq & ~kill
+# and locked = locked_seq & ~kill, combinational from the REF flops and from the ring domain's kill flop
+# to the pins (the fast path, which needs no REF edge). cp_en and gate_en go to the pump's enable and
+# the gate's synchroniser, locked to the chip, all as asynchronous levels, so each source gets a bound
+# from its flop instead of an output delay (flow/bench.py expects them among check_setup's output
+# ports without an output delay for that reason).
+#   From REF: half a REF period, as the other REF-domain outputs. The sources are named by their clock:
+#   synthesis merges locked_seq with gate_en_seq (equal registers of ref_seq), so locked has no flop of
+#   its own, and only cp_en_seq, gate_en_seq and locked_seq reach these pins from REF.
+set en_outs [get_ports {cp_en gate_en locked}]
+set_max_delay 10.0 -ignore_clock_latency -from [get_clocks ref_clk] -to $en_outs
+set_false_path -hold -from [get_clocks ref_clk] -to $en_outs
 #   From kill: once reference loss is seen, the pump must stop within a fraction of a REF period, and
 #   the pump's own limiter bounds the one-sided pulse meanwhile. The ring domain's synchroniser and
 #   its samples take most of that time; 2 ns from the kill flop's clock pin to the pins is a small
-#   part of it.
-set_max_delay 2.0 -ignore_clock_latency -from [get_cells {u_ring.kill*}] -to [get_ports {cp_en gate_en}]
-set_false_path -hold -from [get_cells {u_ring.kill*}] -to [get_ports {cp_en gate_en}]
+#   part of it. locked drops with them.
+set_max_delay 2.0 -ignore_clock_latency -from [get_cells {u_ring.kill*}] -to $en_outs
+set_false_path -hold -from [get_cells {u_ring.kill*}] -to $en_outs
