@@ -5,9 +5,10 @@ module event_sync (
   input  logic clk,
   input  logic rst_n,
   input  logic tog,    // toggles once per event in its own domain
-  output logic ev      // one clk period high per toggle
+  output logic ev,     // one clk period high per toggle
+  output logic s       // tog through the synchroniser (ev is s XOR its last sample)
 );
-  logic s, last;
+  logic last;
   sync2 u_sync (.clk(clk), .rst_n(rst_n), .d(tog), .q(s));
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) last <= 1'b0;

@@ -39,7 +39,8 @@
 //     A window of seven periods that spans a gap is not used.
 //  Also `alive`: the top bit of a free counter, which the REF-domain watchdog watches for this clock.
 //  Every path here is one flop to the next through a small counter, a shift or a compare against a
-//  registered value (the domain is timed at the ring's clamp).
+//  registered value (the domain is timed at the ring's clamp), and the REF and FB events, which reach
+//  many registers, come last on each path.
 module ring_domain import ctrl_pkg::*; (
   input  logic       ck4,       // ring CK/4 (ckdiv4), 200 to 325 MHz
   input  logic       rst_n,     // this domain's reset (reset_sync: async assert, sync release)
@@ -61,25 +62,51 @@ module ring_domain import ctrl_pkg::*; (
   output logic       alive      // top bit of a free counter: toggles every 2^(ALIVE_BITS-1) cycles
 );
   logic armed, watch, dn_s, ref_ev, fb_ev, run_s, run_prev;
+  logic ref_s, ref_last_b, ref_ev_b;
   sync2      u_armed (.clk(ck4), .rst_n(rst_n), .d(armed_a),   .q(armed));
   sync2      u_watch (.clk(ck4), .rst_n(rst_n), .d(watch_a),   .q(watch));
   sync2      u_dn    (.clk(ck4), .rst_n(rst_n), .d(dn_a),      .q(dn_s));
-  event_sync u_ref   (.clk(ck4), .rst_n(rst_n), .tog(ref_tog_a), .ev(ref_ev));
-  event_sync u_fb    (.clk(ck4), .rst_n(rst_n), .tog(fb_tog_a),  .ev(fb_ev));
+  event_sync u_ref   (.clk(ck4), .rst_n(rst_n), .tog(ref_tog_a), .ev(ref_ev), .s(ref_s));
+  event_sync u_fb    (.clk(ck4), .rst_n(rst_n), .tog(fb_tog_a),  .ev(fb_ev), .s());
   sync2      u_run   (.clk(ck4), .rst_n(rst_n), .d(run_a),     .q(run_s));
+  // The REF event reaches about twenty registers here, and at the ring's clamp it has only a few
+  // cells' time after its XOR, so it is also made from a second copy of u_ref's last sample (ref_ev_b,
+  // equal to ref_ev on every cycle): ref_ev serves function 3's measurement, ref_ev_b the rules of
+  // function 1 and function 3's flags. The AND with rst_n changes nothing (the flop is held reset
+  // while rst_n is low); it keeps synthesis from merging the copy with u_ref's.
+  always_ff @(posedge ck4 or negedge rst_n)
+    if (!rst_n) ref_last_b <= 1'b0;
+    else        ref_last_b <= ref_s && rst_n;
+  assign ref_ev_b = ref_s ^ ref_last_b;
 
   // ---- 1. fast path and stall rule (Locked), reference loss (Acquire and Locked)
   logic       dnl_meta;        // DNL's synchroniser, first stage (kill is its second)
   logic       fb_lost_ref;     // the FB rule's ref_lost
   logic       gap_lost;        // function 3's ref_lost
   logic       gap_on;          // function 3: a REF edge is missing now
-  assign ref_lost = fb_lost_ref | gap_lost;
+  logic       fb_lost_d, gap_lost_d;   // their next states: ref_lost is a flop of its own, their OR
   logic [1:0] fb_since_ref;    // FB events since the last REF event (saturates at 3)
   logic [1:0] ref_since_fb;    // REF events since the last FB event (saturates at 3)
   localparam int HB = DN_HELD_SAMPLES - 1;
   logic [HB-1:0] dn_prev;      // the previous DN_HELD_SAMPLES - 1 samples of DN
   logic          dn_held;      // DN high at DN_HELD_SAMPLES consecutive samples
   assign dn_held = dn_s & (&dn_prev);
+  // The next states take the events last: each is a choice, by the REF and FB events, between terms of
+  // registered signals (the events are their synchronisers' XOR, and reach many registers here).
+  logic       clr;             // the rules are held cleared: neither Acquire nor Locked
+  logic [1:0] fsr_inc, rsf_inc;
+  logic       set_stall;       // with a REF event alone: the stall rule fires
+  logic       set_fb;          // with an FB event alone: the FB rule fires
+  logic       kill_base;       // kill held or set without an event
+  assign clr       = !watch && !armed;
+  assign fsr_inc   = (fb_since_ref == 2'd3) ? 2'd3 : fb_since_ref + 2'd1;
+  assign rsf_inc   = (ref_since_fb == 2'd3) ? 2'd3 : ref_since_fb + 2'd1;
+  assign set_stall = armed && !kill && 32'(ref_since_fb) == STALL_REF_EVENTS - 1;
+  assign set_fb    = 32'(fb_since_ref) == REFLOSS_FB_EVENTS - 1;
+  assign kill_base = kill
+                     || (armed && dnl_meta)    // DNL through its synchroniser: the fast path
+                     || (armed && dn_held)     // DN held: its second guard
+                     || (watch && gap_on);     // a REF edge missing: the pump stops at once
   always_ff @(posedge ck4 or negedge rst_n)
     if (!rst_n) begin
       dn_prev      <= '0;
@@ -88,39 +115,26 @@ module ring_domain import ctrl_pkg::*; (
       ref_since_fb <= 2'd0;
       kill         <= 1'b0;
       stall        <= 1'b0;
-      fb_lost_ref  <= 1'b0;
-    end else if (!watch && !armed) begin
-      dn_prev      <= '0;
-      dnl_meta     <= 1'b0;
-      fb_since_ref <= 2'd0;
-      ref_since_fb <= 2'd0;
-      kill         <= 1'b0;
-      stall        <= 1'b0;
-      fb_lost_ref  <= 1'b0;
     end else begin
-      dn_prev  <= HB'({dn_prev, dn_s});
-      dnl_meta <= dnl_a;
-      if (ref_ev && fb_ev) begin
-        fb_since_ref <= 2'd0;
-        ref_since_fb <= 2'd0;
-      end else if (ref_ev) begin
-        fb_since_ref <= 2'd0;
-        if (ref_since_fb != 2'd3) ref_since_fb <= ref_since_fb + 2'd1;
-        if (armed && !kill && 32'(ref_since_fb) == STALL_REF_EVENTS - 1) begin
-          kill  <= 1'b1;
-          stall <= 1'b1;
-        end
-      end else if (fb_ev) begin
-        ref_since_fb <= 2'd0;
-        if (fb_since_ref != 2'd3) fb_since_ref <= fb_since_ref + 2'd1;
-        if (32'(fb_since_ref) == REFLOSS_FB_EVENTS - 1) begin
-          kill        <= 1'b1;
-          fb_lost_ref <= 1'b1;
-        end
-      end
-      if (armed && dnl_meta) kill <= 1'b1;
-      if (armed && dn_held) kill <= 1'b1;
-      if (watch && gap_on) kill <= 1'b1;                // a REF edge missing: the pump stops at once
+      dn_prev      <= clr ? '0 : HB'({dn_prev, dn_s});
+      dnl_meta     <= !clr && dnl_a;
+      fb_since_ref <= (clr || ref_ev_b) ? 2'd0 : fb_ev ? fsr_inc : fb_since_ref;   // a REF and an FB event
+      ref_since_fb <= (clr || fb_ev)  ? 2'd0 : ref_ev_b ? rsf_inc : ref_since_fb;  // together clear both
+      kill         <= !clr && (kill_base || (ref_ev_b ? !fb_ev && set_stall : fb_ev && set_fb));
+      stall        <= !clr && (stall || (ref_ev_b && !fb_ev && set_stall));
+    end
+
+  // the FB rule's flag: set with kill by the REFLOSS_FB_EVENTS-th FB event, cleared with the rules.
+  // ref_lost leaves the block with half a CK/4 period to its pin (flow/ctrl.sdc), so it is a flop of
+  // its own rather than an OR after two: the OR of the next states of fb_lost_ref and gap_lost.
+  assign fb_lost_d = !clr && (fb_lost_ref || (fb_ev && !ref_ev_b && set_fb));
+  always_ff @(posedge ck4 or negedge rst_n)
+    if (!rst_n) begin
+      fb_lost_ref <= 1'b0;
+      ref_lost    <= 1'b0;
+    end else begin
+      fb_lost_ref <= fb_lost_d;
+      ref_lost    <= fb_lost_d || gap_lost_d;   // ref_lost = fb_lost_ref | gap_lost, from one flop
     end
 
   // ---- 2. the counter read by handshake
@@ -179,67 +193,201 @@ module ring_domain import ctrl_pkg::*; (
 
   // ---- 3. reference loss by the ring's own count: the measurement (reset by rst_n only; a window
   // and the thresholds are dropped when this domain is cleared, since Reset's preset moves the ring)
+  // Each rule compares the count since the last REF event (`since`: SYNC_CK4 at the event, one more
+  // every CK/4 cycle) with a threshold held between windows. At the ring's clamp a 7-bit compare
+  // does not fit in a CK/4 cycle after the REF event's own synchroniser, and the event reaches every
+  // register here, so every path from the event is a choice between registered terms:
+  //  - each compare "since > threshold" is a registered flag, held inverted (le_*: since <=
+  //    threshold): at the REF event that restarts the count it is SYNC_CK4 <= threshold (hi_*, kept
+  //    with the threshold); on later cycles it clears on the cycle after the count equals the
+  //    threshold (e_*) and stays clear until the next restart. Every threshold is below 64 and a flag
+  //    once cleared holds, so the count keeps six bits and wraps;
+  //  - "the count equals the threshold" is itself registered (eqm_*), from a count one ahead (sp,
+  //    since + 1), which restarts one cycle after the event (restart_d, at SYNC_CK4 + 2); on the two
+  //    cycles after a restart, before eqm_* holds, it is taken from eq4_* and eq5_* ("the threshold
+  //    equals SYNC_CK4", "... SYNC_CK4 + 1"), kept with the thresholds;
+  //  - the window's count wraps, with a registered flag (acc_sat) for the saturation that voids the
+  //    window, and restarts one cycle after the window's end (win_end_d), at 2;
+  //  - the thresholds and the flags that come from them (q_*, g_*, h_*, e4_*) are registered from
+  //    the window's count on every cycle; the thresholds, hi_*, eq4_* and eq5_* load from them on the
+  //    cycle after a window's end whose count is used (thr_new), and on that cycle the flags that
+  //    are read come from h_* and e4_*, and c7_ok counts as set; the restart at the window's end
+  //    itself takes g_*, the flags of the count on that cycle;
+  //  - registers whose reset value is 1 are held inverted (sp_x, le_*, hi_*, win_ok): the kit's flops
+  //    with a set are slower.
+  // So ref_lost, gap_on and gap_tog change on the same CK/4 edges as with a 7-bit saturating count
+  // compared with each threshold directly.
+  localparam logic [5:0] SP0 = 6'(SYNC_CK4 + 1);   // sp at por_n: the count since is SYNC_CK4
+  function automatic logic [5:0] gap_of(input logic [6:0] c);   // c7 / 4 + SYNC_CK4 - 1
+    return 6'(c[6:2]) + 6'(SYNC_CK4 - 1);
+  endfunction
+  function automatic logic [5:0] acq_of(input logic [6:0] c);   // c7 / 4 + c7 / 8
+    return 6'(c[6:2]) + 6'(c[6:3]);
+  endfunction
   logic [2:0] ref_k;           // REF events in the current window, 0 .. RING_AVG_PERIODS - 1
-  logic [6:0] acc;             // CK/4 cycles since the window's first event (saturates)
-  logic       win_bad;         // the window spans a gap, or this domain was cleared in it: not used
-  logic [6:0] since;           // SYNC_CK4 + CK/4 cycles since the last REF event (saturates)
+  logic       k_last;          // registered: ref_k == RING_AVG_PERIODS - 1
+  logic [6:0] acc;             // CK/4 cycles since the window's first event (wraps; acc_sat marks 127)
+  logic       acc_sat;         // registered: the window has counted 127 cycles or more
+  logic       win_ok;          // the window spans no gap, and this domain was not cleared in it
+  logic       win_end_d;       // the window ended on the last edge: acc restarts
+  logic [5:0] sp_x;            // sp XOR SP0 (0 at por_n)
+  logic [5:0] sp;              // the count since + 1 (wraps), but on the cycle after a restart
+  logic       restart_d;       // the count since restarted on the last edge: it is SYNC_CK4 now
+  logic       restart_dd;      // ... on the edge before: it is SYNC_CK4 + 1 now, unless restart_d
   logic       c7_ok;           // thresholds hold a measurement
+  logic       thr_new;         // the window ended on the last edge with a count that is used
   logic [5:0] thr_lost;        // c7 / 2: 3.5 REF periods
   logic [5:0] thr_gap;         // c7 / 4 + SYNC_CK4 - 1: 1.75 REF periods from the event
   logic [5:0] thr_acq;         // c7 / 4 + c7 / 8: 2.625 REF periods (Acquire, after a gap)
-  logic       fb_two;          // where FB runs (Acquire, Locked): two FB events since the last REF event
-  logic       over_lost, over_gap;
-  assign fb_two    = !watch || (fb_since_ref >= 2'd2);
-  assign over_gap  = c7_ok && fb_two && (since > 7'(thr_gap));
-  assign over_lost = c7_ok && fb_two && ((since > 7'(thr_lost)) || (watch && !armed && gap_on && since > 7'(thr_acq)));
+  logic [5:0] q_lost, q_gap, q_acq;         // each threshold of the count on the last cycle
+  logic       g_lost, g_gap, g_acq;         // SYNC_CK4 <= each threshold of the count on this cycle
+  logic       h_lost, h_gap, h_acq;         // ... of the count on the last cycle
+  logic       e4_lost, e4_gap, e4_acq;      // SYNC_CK4 == each threshold of the count on the last cycle
+  logic       le_lost, le_gap, le_acq;      // the count since <= thr_lost, thr_gap, thr_acq
+  logic       hi_lost, hi_gap, hi_acq;      // SYNC_CK4 <= thr_lost, thr_gap, thr_acq
+  logic       eqm_lost, eqm_gap, eqm_acq;   // registered: sp == thr_* on the last cycle
+  logic       eq4_lost, eq4_gap, eq4_acq;   // thr_* == SYNC_CK4
+  logic       eq5_lost, eq5_gap, eq5_acq;   // thr_* == SYNC_CK4 + 1
+  logic       hi_lost_q, hi_gap_q, hi_acq_q;      // hi_*, from h_* on thr_new
+  logic       eq4_lost_q, eq4_gap_q, eq4_acq_q;   // eq4_*, from e4_* on thr_new
+  logic       e_lost, e_gap, e_acq;         // the count since equals its threshold this cycle
+  logic       w_rdy, win_end, upd, restart, c7_on, fb_two, over_lost, over_gap;
+  logic [6:0] acc_1;
+  assign acc_1       = acc + 7'd1;   // the count on the next cycle (but where it restarts)
+  assign sp          = sp_x ^ SP0;
+  assign w_rdy       = k_last && win_ok && !acc_sat;            // the next REF event ends a used window
+  assign win_end     = ref_ev && k_last;                        // the window's seventh period ends
+  assign upd         = ref_ev && w_rdy;                         // ... and its count gives the thresholds
+  assign restart     = ref_ev || !rst_n;   // the count since restarts (and waits while this domain is held cleared)
+  assign c7_on       = c7_ok || thr_new;
+  assign hi_lost_q   = thr_new ? h_lost : hi_lost;
+  assign hi_gap_q    = thr_new ? h_gap  : hi_gap;
+  assign hi_acq_q    = thr_new ? h_acq  : hi_acq;
+  assign eq4_lost_q  = thr_new ? e4_lost : eq4_lost;
+  assign eq4_gap_q   = thr_new ? e4_gap  : eq4_gap;
+  assign eq4_acq_q   = thr_new ? e4_acq  : eq4_acq;
+  assign e_lost      = restart_d ? eq4_lost_q : restart_dd ? eq5_lost : eqm_lost;
+  assign e_gap       = restart_d ? eq4_gap_q  : restart_dd ? eq5_gap  : eqm_gap;
+  assign e_acq       = restart_d ? eq4_acq_q  : restart_dd ? eq5_acq  : eqm_acq;
+  assign fb_two      = !watch || fb_since_ref[1];               // fb_since_ref >= 2
+  assign over_gap    = c7_on && fb_two && !le_gap;
+  assign over_lost   = c7_on && fb_two && (!le_lost || (watch && !armed && gap_on && !le_acq));
   always_ff @(posedge ck4 or negedge por_n)
     if (!por_n) begin
-      ref_k    <= 3'd0;
-      acc      <= 7'd0;
-      win_bad  <= 1'b1;
-      since    <= 7'(SYNC_CK4);
-      c7_ok    <= 1'b0;
-      thr_lost <= 6'd0;
-      thr_gap  <= 6'd0;
-      thr_acq  <= 6'd0;
+      ref_k      <= 3'd0;
+      k_last     <= 1'b0;
+      acc        <= 7'd0;
+      acc_sat    <= 1'b0;
+      win_ok     <= 1'b0;
+      win_end_d  <= 1'b0;
+      sp_x       <= 6'd0;
+      restart_d  <= 1'b0;
+      restart_dd <= 1'b0;
+      c7_ok      <= 1'b0;
+      thr_new    <= 1'b0;
+      thr_lost   <= 6'd0;
+      thr_gap    <= 6'd0;
+      thr_acq    <= 6'd0;
+      q_lost     <= 6'd0;
+      q_gap      <= 6'd0;
+      q_acq      <= 6'd0;
+      g_lost     <= 1'b0;
+      g_gap      <= 1'b0;
+      g_acq      <= 1'b0;
+      h_lost     <= 1'b0;
+      h_gap      <= 1'b0;
+      h_acq      <= 1'b0;
+      e4_lost    <= 1'b0;
+      e4_gap     <= 1'b0;
+      e4_acq     <= 1'b0;
+      hi_lost    <= 1'b0;      // thresholds 0: SYNC_CK4 > each (SYNC_CK4 > 0)
+      hi_gap     <= 1'b0;
+      hi_acq     <= 1'b0;
+      le_lost    <= 1'b0;
+      le_gap     <= 1'b0;
+      le_acq     <= 1'b0;
+      eqm_lost   <= 1'b0;      // sp = SYNC_CK4 + 1, thresholds 0
+      eqm_gap    <= 1'b0;
+      eqm_acq    <= 1'b0;
+      eq4_lost   <= 1'b0;
+      eq4_gap    <= 1'b0;
+      eq4_acq    <= 1'b0;
+      eq5_lost   <= 1'b0;
+      eq5_gap    <= 1'b0;
+      eq5_acq    <= 1'b0;
     end else begin
-      // while this domain is held cleared (rst_n, from ring_clr) the count since waits at its start
-      if (ref_ev || !rst_n) since <= 7'(SYNC_CK4);
-      else if (since != '1) since <= since + 7'd1;
-      if (!rst_n) c7_ok <= 1'b0;
-      if (ref_ev && 32'(ref_k) == RING_AVG_PERIODS - 1) begin
-        // the window's seventh period ends: its count gives the thresholds, unless it spans a gap
-        if (!win_bad && acc != '1) begin
-          thr_lost <= acc[6:1];
-          thr_gap  <= 6'(acc[6:2]) + 6'(SYNC_CK4 - 1);
-          thr_acq  <= 6'(acc[6:2]) + 6'(acc[6:3]);
-          c7_ok    <= 1'b1;
-        end
-        ref_k   <= 3'd0;
-        acc     <= 7'd1;
-        win_bad <= !rst_n;
+      // the count since, one ahead, and its compares
+      restart_d  <= restart;
+      restart_dd <= restart_d;
+      sp_x       <= restart_d ? 6'(SYNC_CK4 + 2) ^ SP0 : (sp + 6'd1) ^ SP0;
+      eqm_lost   <= sp == thr_lost;
+      eqm_gap    <= sp == thr_gap;
+      eqm_acq    <= sp == thr_acq;
+      if (ref_ev) begin
+        le_lost  <= w_rdy ? g_lost : hi_lost_q;
+        le_gap   <= w_rdy ? g_gap  : hi_gap_q;
+        le_acq   <= w_rdy ? g_acq  : hi_acq_q;
+      end else if (!rst_n) begin
+        le_lost  <= hi_lost_q;
+        le_gap   <= hi_gap_q;
+        le_acq   <= hi_acq_q;
       end else begin
-        if (ref_ev) ref_k <= ref_k + 3'd1;
-        if (acc != '1) acc <= acc + 7'd1;
-        if (over_gap || !rst_n) win_bad <= 1'b1;
+        le_lost  <= le_lost && !e_lost;
+        le_gap   <= le_gap  && !e_gap;
+        le_acq   <= le_acq  && !e_acq;
+      end
+      // the window's count and what it gives, every cycle
+      if (ref_ev) ref_k <= k_last ? 3'd0 : ref_k + 3'd1;
+      if (ref_ev) k_last <= !k_last && 32'(ref_k) == RING_AVG_PERIODS - 2;
+      if (win_end) win_ok <= rst_n;
+      else if (over_gap || !rst_n) win_ok <= 1'b0;
+      win_end_d  <= win_end;
+      acc        <= win_end_d ? 7'd2 : acc_1;
+      acc_sat    <= !win_end_d && (acc_sat || acc == 7'h7e);
+      q_lost     <= acc[6:1];
+      q_gap      <= gap_of(acc);
+      q_acq      <= acq_of(acc);
+      g_lost     <= acc_1[6:1]    >= 6'(SYNC_CK4);
+      g_gap      <= gap_of(acc_1) >= 6'(SYNC_CK4);
+      g_acq      <= acq_of(acc_1) >= 6'(SYNC_CK4);
+      h_lost     <= g_lost;
+      h_gap      <= g_gap;
+      h_acq      <= g_acq;
+      e4_lost    <= acc[6:1]    == 6'(SYNC_CK4);
+      e4_gap     <= gap_of(acc) == 6'(SYNC_CK4);
+      e4_acq     <= acq_of(acc) == 6'(SYNC_CK4);
+      // a used window's thresholds, on the cycle after its end
+      thr_new    <= upd;
+      c7_ok      <= rst_n && c7_on;
+      hi_lost    <= hi_lost_q;
+      hi_gap     <= hi_gap_q;
+      hi_acq     <= hi_acq_q;
+      eq4_lost   <= eq4_lost_q;
+      eq4_gap    <= eq4_gap_q;
+      eq4_acq    <= eq4_acq_q;
+      if (thr_new) begin
+        thr_lost <= q_lost;
+        thr_gap  <= q_gap;
+        thr_acq  <= q_acq;
+        eq5_lost <= q_lost == 6'(SYNC_CK4 + 1);
+        eq5_gap  <= q_gap  == 6'(SYNC_CK4 + 1);
+        eq5_acq  <= q_acq  == 6'(SYNC_CK4 + 1);
       end
     end
 
   // ---- 3. the flags: gap_on and gap_lost say REF is missing now, and clear when a REF event arrives;
   // each gap is also one event for the REF domain (gap_tog, reset by rst_n only, so that clearing this
   // domain makes no event), which it reads on the REF edges after the gap, however short the gap was
+  assign gap_lost_d = !ref_ev_b && (gap_lost || over_lost);
   always_ff @(posedge ck4 or negedge rst_n)
     if (!rst_n) begin
       gap_on   <= 1'b0;
       gap_lost <= 1'b0;
-    end else if (ref_ev) begin
-      gap_on   <= 1'b0;
-      gap_lost <= 1'b0;
     end else begin
-      if (over_gap)  gap_on   <= 1'b1;
-      if (over_lost) gap_lost <= 1'b1;
+      gap_on   <= !ref_ev_b && (gap_on || over_gap);
+      gap_lost <= gap_lost_d;
     end
   always_ff @(posedge ck4 or negedge por_n)
     if (!por_n)                              gap_tog <= 1'b0;
-    else if (over_gap && !gap_on && !ref_ev) gap_tog <= ~gap_tog;
+    else if (over_gap && !gap_on && !ref_ev_b) gap_tog <= ~gap_tog;
 endmodule
