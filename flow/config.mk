@@ -25,8 +25,13 @@ export SYNTH_ARGS = -noabc
 # cell is mapped, and the platform's adder map (ha and fa cells) is not used: ABC maps the adders.
 # With both, the same RTL's worst slow setup went from -0.008 to +0.029 ns and the cells' area from
 # 14609 to 14042 um2 (routed and timed as flow/bench.py does; ring domain of this commit's parent).
+# Nor is mux2 mapped: synthesis makes a register's enable a mux before a flop without one, and at
+# ss_100C_1v60 sky130's mux2 takes 0.5 to 0.76 ns there, its inverting mux2i about 0.3 ns. With the
+# ring domain of 18c7f15, routed and timed as flow/bench.py does, the worst slow setup was -0.002 ns
+# with mux2 cells (a mux2_4 of 0.59 ns on the path to le_acq) and +0.048 ns without them.
 export ADDER_MAP_FILE =
-export DONT_USE_CELLS += sky130_fd_sc_hd__or2_* sky130_fd_sc_hd__or3_* sky130_fd_sc_hd__or4_*
+export DONT_USE_CELLS += sky130_fd_sc_hd__or2_* sky130_fd_sc_hd__or3_* sky130_fd_sc_hd__or4_* \
+                         sky130_fd_sc_hd__mux2_*
 
 # Timing corners: the flow repairs each. The kit's slow and fast Liberty in
 # $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib, the same two that signoff takes for sky130hd

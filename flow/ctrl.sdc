@@ -77,9 +77,9 @@ set_timing_derate -late -net_delay 1.05
 set ref_outs [get_ports {band[*] n[*] ic[*] div_rst pre phi lim gate_rst fb_lost timeout cal_error}]
 set_output_delay {*}[at_mean_arrival ref_clk] -max 10.0 $ref_outs
 set_output_delay {*}[at_mean_arrival ref_clk] -min 0.0 $ref_outs
-# ref_lost, the ring domain's status flag (the OR of two CK/4 flops, the FB rule's and the ring count's):
-# a level read by the chip (and, synchronised, at register
-# address 1); half a CK/4 period at the corner's clamp.
+# ref_lost, the ring domain's status flag (one CK/4 flop: the FB rule's flag OR the ring count's): a
+# level read by the chip (and, synchronised, at register address 1); half a CK/4 period at the
+# corner's clamp.
 set_output_delay {*}[at_mean_arrival ck4] -max [expr {$ck4_period / 2.0}] [get_ports ref_lost]
 set_output_delay {*}[at_mean_arrival ck4] -min 0.0 [get_ports ref_lost]
 # The register port (regs.sv), a synchronous bus on bus_clk: the master's clock-to-output and wires
