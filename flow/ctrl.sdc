@@ -31,7 +31,12 @@ create_clock -name ref_clk -period 20.0 [get_ports ref_clk]
 # CK/4 of the ring, from the never-reset ckdiv4: the ring's clamp over 4 at the corner being timed
 # (2.65 ns slow, 1.37 ns fast). The counter read by handshake runs in every count of the band search,
 # and the ring reaches its clamp there and in a runaway in Acquire, so the ring domain must work at
-# the clamp, not only near the output frequency.
+# the clamp, not only near the output frequency. At these periods the routed block of e1fa3b5 met
+# setup by 0.048 ns at the slow corner (REF event to u_ring.fb_since_ref, and thr_new to
+# u_ring.le_lost) and 0.244 ns at the fast (ref_lost's pin), hold by 0.190 and 0.050 ns (u_rs_ring's
+# release at the ring domain's flops) (flow bench). The slow Liberty at -40 C (ss_n40C_1v60, not one of
+# the flow's corners) at the clamp of the crossing ss, 1.71 V, -40 C, R and C low (1.816 GHz, 2.20 ns),
+# timed alone on the same block with the kit's min RC rules, missed setup by 0.737 ns (u_ring.kill).
 set ck4_period [expr {4.0 / $clamp_ghz}]
 create_clock -name ck4 -period $ck4_period [get_ports ck4]
 # The register bus: no rate is given anywhere in the plan or the specification, so it is timed at

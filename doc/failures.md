@@ -285,6 +285,42 @@ A few lines each: symptom, cause, fix. The block and the run where it was met co
   the constraints were read before the scenes existed, so at_mean_arrival found no register and the
   budget had no reference pin. Fix: modes, then scenes, then the constraints (flow/scenes.tcl).
 
+- On the RTL with the ring's own reference-loss count (commit f5c6052) the flow bench stopped at
+  check_setup: cal_error, a new REF output, had no output delay. locked, now locked_seq & ~kill, was
+  timed as a REF output from the kill flop (setup -11.1 ns at slow; the flow's repair spent itself on
+  it), and dnl_meta's D, fed by the port dnl, which is also a clock, was timed from dnl to CK/4 (hold
+  -0.33 ns in the flow's repair). Fix (flow/ctrl.sdc): cal_error with the REF outputs; locked bounded
+  as cp_en and gate_en are (from the REF clock, since synthesis merges locked_seq with gate_en_seq,
+  and from kill); false paths to dnl_meta and to the new synchronisers' first stages (u_seq.u_gap,
+  u_regs.u_w0..u_w2, u_c0, u_c1).
+- With those constraints the routed block of f5c6052 missed setup at the slow corner by 2.47 ns
+  (fast -0.20 ns): the count since the last REF event compared with its three thresholds as 7-bit
+  magnitude compares mapped to maj3 chains (0.65 ns a cell at ss_100C_1v60), the thresholds loaded
+  behind a four-input enable with a mux2 of 0.62 ns, the 7-bit counts, and ref_lost's OR before its
+  pin (-0.23 ns against half a CK/4 period). Fix (logic/rtl/ring_domain.sv, same outputs on the same
+  CK/4 edges): each compare a registered flag, set from "equals", itself registered from a count one
+  ahead, with flags for the two cycles after a restart; thresholds and their flags registered from the
+  window's count on every cycle and loaded the cycle after a window's end; ref_lost one flop; the REF
+  and FB events last on every path, the REF event from two XORs. Logic bench: all 220 figures as on
+  f5c6052; co-simulated against f5c6052's ring domain with random events, gaps and resets (8 seeds,
+  10^6 CK/4 cycles each, no output differed). Worst slow setup on the way, estimated after the
+  clock tree with placement parasitics: compare flags with the equality in the same cycle -0.49 ns;
+  registers with a reset value of 1 held inverted (dfstp's clock-to-output 1.09 to 1.26 ns, dfrtp's
+  0.76 to 0.9 ns) -0.51 ns; the count since restarted a cycle late -0.45 ns; the equality one cycle
+  ahead with the thresholds loaded at the window's end -0.69 ns (that load's enable reached 17
+  registers), loaded a cycle later -0.72 ns (their flags then came through the count's compares);
+  those flags registered from the count on every cycle, without mux2 cells, -0.16 ns, routed
+  +0.012 ns; with the REF event's second XOR -0.16 ns, routed +0.048 ns (-0.002 ns with mux2 cells,
+  flow/config.mk).
+  Met on the routed block of e1fa3b5: setup 0.048 ns slow, 0.244 ns fast; hold 0.190 and 0.050 ns;
+  DRC 0; die 46113 um2, cells 22040 um2 (30299 and 14042 before the new RTL); gl_reset_ok 1; the flow
+  bench took 642 CPU s and 414 s wall (557 CPU s on the previous RTL), the logic bench 84 CPU s
+  (78 on f5c6052).
+- Not mended: the slow Liberty at -40 C (ss_n40C_1v60) with the ring's clamp at the crossing ss,
+  1.71 V, -40 C, R and C low (1.816 GHz, ck4 2.20 ns) misses setup by 0.737 ns on the block of
+  e1fa3b5 (one OpenROAD session as the flow bench times a corner, min RC rules; u_ring.kill; -0.67 ns
+  on the previous RTL). The flow times the slow Liberty at 100 C with the ss corner's clamp only.
+
 ## The crossings outside CI (make crossings)
 Each block's shortest bench at six crossings of the specification's ranges that CI does not run
 (signoff/crossings.toml), on the tree of 401cbe1. Two failures, both at ss devices, 1.71 V, -40 C, R
