@@ -4,7 +4,7 @@
 Run by signoff as a command bench (signoff sim signoff/unaring.toml pump --corner tt); it reads
 $SIGNOFF_HEADER (the corner's models, .temp and vdd), $SIGNOFF_NETLIST (bias pfd cp lpf reg ring lvl)
 and works in $SIGNOFF_DIR. Every block is on transistors and the pump's reference is the bias block's
-own IBCP. Four simulations, all in this run:
+own IBCP. Five simulations, all in this run:
 
 1. DC (dc.sp): the filter's resistor as the kit gives it at this corner (lpf's own device line, 10 mV
    across it at 1 V); the pump's source and sink current at every code k = 0..7 with UP or DN held,
@@ -26,6 +26,12 @@ own IBCP. Four simulations, all in this run:
    charge each period into the source. Its slope against the offset (a line fitted over |offset| <= 50 ps
    and <= 100 ps) over the DC Icp of the same code at the same VCTRL is the PFD + pump gain per unit of
    Icp, the number that the loop model and the controller's calibration take as 1.
+5. The limiter (limit.sp): one PFD + pump at code 7 with LIM = 1 and a twin with LIM = 0, each into a
+   fixed VCTRL source at the preset level; REF and FB every 8 ns, a period at zero offset, then one side
+   ahead of the other by each of LIMIT_OFFSETS (UP ahead, then DN ahead); the charge of each period
+   over the DC Icp. The held pulses (LIMIT_HELD ahead) give the cut's one-sided time; the pairs show
+   that the charge rises with the one-sided time up to the cut and stays there, and that a pair whose
+   other side comes before the cut passes whole.
 
 Figures (each from the simulation named):
   r_filter_ohm (1), icp_ua_k0..k7 (1, mean of source and sink at VCTRL = 10/18 VDD, the preset level),
@@ -41,7 +47,14 @@ Figures (each from the simulation named):
   (3, the same for the 10 ns pulses with LIM = 0: the limiter passes them whole), gain_ratio_50ps and
   gain_ratio_100ps (4, the slope of every code over its Icp, the code farthest from 1), gain_ratio_50ps_kK
   and gain_ratio_100ps_kK (4, per code), gain_offset_ps (4, the zero-offset charge of the worst code over
-  its Icp: the pump's static phase offset; the loop locks where the charge is zero).
+  its Icp: the pump's static phase offset; the loop locks where the charge is zero),
+  cut_up_ns and cut_dn_ns (5, the charge of a held one-sided pulse over Icp with LIM = 1: the one-sided
+  time at which each side is cut), cut_min_ns and cut_max_ns (the shorter and the longer of the two),
+  pass_up_pct and pass_dn_pct (5, the LIM = 1 pair's charge at PASS_OFFSET against the LIM = 0 twin's,
+  less 1, in %: a pair whose other side comes before the cut passes whole), pass_pct (the larger
+  magnitude of the two), cut_drop_ps (5, the largest
+  fall of the LIM = 1 charge from one offset to the next larger one, over Icp, either side: 0 when
+  monotonic), and q_up_<ps>ps_ns, q_dn_<ps>ps_ns (5, each pair's charge over Icp, LIM = 1).
 
 In lock REF and FB edges are taken as coincident: the pump's net charge per period (its mismatch in
 the reset overlap) is left in, and the drift it causes is removed before the Fourier component is taken.
@@ -50,6 +63,7 @@ In the real loop a static phase offset returns that same charge next to the same
 
 import math
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -76,6 +90,12 @@ GAIN_CODES = (0, 7)         # pump codes of the gain run: both ends of the range
 GAIN_PERIOD = 8e-9          # REF period of the gain run: the pump's nodes settle within 2 ns after a pulse
 GAIN_WARM = 1               # a period at zero offset first (the replica and the dummy node settle)
 GAIN_OFFSETS = (0.0, -100e-12, -50e-12, -25e-12, 25e-12, 50e-12, 100e-12)   # REF ahead of FB by this
+LIMIT_CODE = 7              # the limiter run's code: the largest Icp (the cut's time is the gates' and the ramp's,
+                            # its charge over Icp the same at each code within a few ps: scratch runs at tt)
+LIMIT_OFFSETS = (150e-12, 200e-12, 300e-12, 400e-12, 600e-12)   # one side ahead by this
+LIMIT_HELD = 3e-9           # a held one-sided pulse (the pump settles within 2 ns after it, in the 8 ns period)
+PASS_OFFSET = 150e-12       # the pair that must pass whole: the plan's bound on a locked pulse's one-sided time
+                            # through a 100 ps step
 
 
 def filter_resistor(netlist):
@@ -273,6 +293,47 @@ def gain_step(folder, preamble, vdd):
     return np.array(offsets[GAIN_WARM:]), charge
 
 
+def limit_step(folder, preamble, vdd):
+    """The limiter's charge against the one-sided time: a PFD + pump at LIMIT_CODE with LIM = 1 and a twin
+    with LIM = 0, into a fixed VCTRL; returns (signed offsets, REF ahead > 0; charge per period by LIM)."""
+    vctrl = vdd * 10 / 18
+    ahead = list(LIMIT_OFFSETS) + [LIMIT_HELD]
+    offsets = [0.0] + ahead + [-x for x in ahead]
+    starts = [T0 + n * GAIN_PERIOD for n in range(len(offsets))]
+    ref = [t + max(-off, 0.0) for t, off in zip(starts, offsets)]
+    fb = [t + max(off, 0.0) for t, off in zip(starts, offsets)]
+    stop = T0 + len(offsets) * GAIN_PERIOD - 1e-9
+    bits = ["hi" if (LIMIT_CODE >> b) & 1 else "lo" for b in range(3)]
+    lines = [preamble, f"Vdd vdd 0 {vdd:g}", f"Vref ref 0 {edges(ref, vdd)}", f"Vfb fb 0 {edges(fb, vdd)}",
+             f"Ven en 0 {vdd:g}", "Vlo lo 0 0", f"Vhi hi 0 {vdd:g}",
+             # LIM rises after the operating point, before the first edge (as in the Kpd deck)
+             f"Vlim lim 0 pwl(0 0 2n 0 2.05n {vdd:g})"]
+    probes = []
+    for k, lim in (("a", "lim"), ("o", "lo")):
+        lines += [f"Xb{k} vdd 0 ibcp{k} ibreg{k} vpre{k} 0 bias", f"Vibr{k} ibreg{k} 0 {vctrl:.4f}",
+                  f"Xpfd{k} ref fb up{k} upb{k} dn{k} dnb{k} vdd 0 pfd",
+                  f"Xcp{k} up{k} upb{k} dn{k} dnb{k} en {lim} {' '.join(bits)} ibcp{k} vc{k} vdd 0 cp",
+                  f"Vg{k} vc{k} 0 {vctrl:.4f}"]
+        probes.append(f"i(vg{k})")
+    lines += [".ic v(xcpa.vd)={0:.4f} v(xcpo.vd)={0:.4f}".format(vctrl),
+              ".option method=trap", f".save {' '.join(probes)}",
+              ".control", "set num_threads=1", "set filetype=binary",
+              f"tran 5p {stop + 7e-12:.6g} 0 9.7p", f"write limit.raw {' '.join(probes)}", ".endc", ".end"]
+    ngspice("\n".join(lines), "limit", folder)
+    wave = rawfile.read(folder / "limit.raw")
+    time = wave["time"]
+    charge = {}
+    for k in "ao":
+        current = wave[f"i(vg{k})"]
+        per = []
+        for n in range(1, len(offsets)):
+            begin = T0 + n * GAIN_PERIOD - 1.5e-9
+            keep = (time >= begin) & (time <= begin + GAIN_PERIOD)
+            per.append(float(integral(time[keep], current[keep])))
+        charge[k] = np.array(per)
+    return np.array(offsets[1:]), charge
+
+
 def integral(time, wave):
     """Trapezoid integral on ngspice's uneven time grid (real or complex)."""
     return np.sum(0.5 * (wave[1:] + wave[:-1]) * np.diff(time))
@@ -379,6 +440,31 @@ def main():
     k = worst[50e-12]
     icp = 0.5 * (np.interp(vpre, points, dc[f"iup{k}"]) + np.interp(vpre, points, dc[f"idn{k}"]))
     print(f"gain_offset_ps = {float(np.mean(charge[k][offsets == 0])) / icp * 1e12:.2f}")
+
+    # 5. The limiter: the cut's one-sided time, the pair that passes whole, the charge's monotony
+    icp = 0.5 * (np.interp(vpre, points, dc[f"iup{LIMIT_CODE}"]) + np.interp(vpre, points, dc[f"idn{LIMIT_CODE}"]))
+    offsets, charge = limit_step(folder, preamble, vdd)
+    cuts, passes, drop = {}, {}, 0.0
+    for side, sign in (("up", 1), ("dn", -1)):
+        pick = np.nonzero(sign * offsets > 0)[0]
+        pick = pick[np.argsort(sign * offsets[pick])]
+        q_lim = sign * charge["a"][pick] / icp
+        q_open = sign * charge["o"][pick] / icp
+        ahead = sign * offsets[pick]
+        for a, q in zip(ahead[:-1], q_lim[:-1]):
+            print(f"q_{side}_{a * 1e12:.0f}ps_ns = {q * 1e9:.4f}")
+        cuts[side] = q_lim[-1]
+        print(f"cut_{side}_ns = {cuts[side] * 1e9:.4f}")
+        j = int(np.argmin(np.abs(ahead - PASS_OFFSET)))
+        passes[side] = (q_lim[j] / q_open[j] - 1) * 100
+        print(f"pass_{side}_pct = {passes[side]:.3f}")
+        drop = max(drop, float(np.max(q_lim[:-1] - q_lim[1:])))
+    print(f"cut_min_ns = {min(cuts.values()) * 1e9:.4f}")
+    print(f"cut_max_ns = {max(cuts.values()) * 1e9:.4f}")
+    print(f"pass_pct = {max(abs(x) for x in passes.values()):.3f}")
+    print(f"cut_drop_ps = {max(drop, 0.0) * 1e12:.2f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"pump_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
 
 if __name__ == "__main__":
     main()
