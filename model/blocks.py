@@ -13,11 +13,12 @@ model uses comes out of these simulations.
     ring_noise_deck           .noise of each ring device at bias points sampled over one cycle
     reg_noise_deck            .noise of the regulator and bias at VREG
     pump_noise_deck           .noise of the pump with both sides on, into VCTRL
-    pfd_deck                  the PFD's pulse in lock (REF and FB together): the pump's on-time; the
-                              pump's limiter on a held UP
+    pfd_deck / pfd_results    the PFD with the lock flags: its pulse in lock (the pump's on-time), each
+                              output's delay, the reset overlap, the flags' delays on held pulses
     divider_deck              the divider's latency from its reset
     kpd_lines / kpd_results   the PFD + pump's charge per REF period against the FB - REF offset near
-                              lock (Kpd, C/s), with the transistor bias, VCTRL held at the lock point
+                              lock (Kpd, C/s), with the transistor bias, VCTRL held at the lock point;
+                              with held=True also a held UP and a held DN: the limiter's cut (held_results)
 """
 
 import math
@@ -33,7 +34,7 @@ import numpy as np
 import raw
 
 ROOT = Path(__file__).resolve().parent.parent
-WORKERS = 2                   # ngspice processes at once (the brief's allowance)
+WORKERS = 2                   # ngspice processes at once: the machine's cores are shared with other runs
 F_REF = 50e6
 WINDOW_FLOOR = 0.8            # the plan's VCTRL window: 0.8 V to VDD - 0.6 V
 WINDOW_HEADROOM = 0.6
@@ -48,7 +49,6 @@ KICK_NS = (20.0, 4.0)         # first kick after 20 ns, then one about every 4 n
 KICKS_PER_NODE = 16           # 48 kicks in all, on the ring's three nodes in turn
 NOISE_SAMPLES = 40            # bias points over one ring cycle for .noise
 RELEASE_NS = 2.0              # the divider's reset ends here in its deck
-LIMIT_AT_NS = 25.0            # the held UP of the limiter's test starts here
 
 
 class SimulationError(RuntimeError):
@@ -465,48 +465,80 @@ def pump_noise_deck(env, vdd, vctrl, code):
     return "\n".join(lines)
 
 
+PFD_EDGES_NS = ((2.0, 0.0), (22.0, 0.0), (42.0, 3.0), (62.0, -3.0))   # (REF edge, FB's lag): together twice (lock;
+                                   # the first clears the state), then REF 3 ns ahead (a held UP), then FB 3 ns ahead (a held DN)
+PFD_LOCK_AFTER_NS = 10.0           # the lock pulses counted: the edges after the first, which clears the state
+
+
 def pfd_deck(env, vdd):
-    """Two small circuits in one transient. The PFD with REF and FB rising together (lock), driving a
-    pump: UP's and DN's pulse widths, the pump's on-time per REF period in lock. A pump with LIM = 1 and
-    UP held for 10 ns: the limiter's cut (the time the current into VCTRL falls to half), none if it
-    never falls."""
-    period = 1 / F_REF
-    src = f"pulse(0 {vdd} 2n 50p 50p {period / 2 * 1e9 - 0.05:.3f}n {period * 1e9:.3f}n)"
-    lines = [preamble(env, "model bench: PFD pulse in lock, limiter"),
-             f"Vdd vdd 0 {vdd}", "Vlo lo 0 0", "Vhi hi 0 {vdd}",
-             f"Vref ref 0 {src}", f"Vfb fb 0 {src}", "Xpfd ref fb up upb dn dnb vdd 0 pfd",
+    """The PFD with the lock flags (pwflag on UP and DN, as in the loop) driving a pump at code 0 into a
+    held VCTRL, LIM = 0. REF and FB as PFD_EDGES_NS (50 ps edges, high for 8 ns): with REF and FB
+    together, UP's and DN's pulses (the pump's on-time in lock), each output's delay from its input
+    edge and the reset overlap; with one side 3 ns ahead, the flag's delay from its side's rise."""
+    def source(name, times):
+        pts = ["0 0"]
+        for t in times:
+            pts += [f"{t - 0.025:.4f}n 0", f"{t + 0.025:.4f}n {vdd}", f"{t + 7.975:.4f}n {vdd}", f"{t + 8.025:.4f}n 0"]
+        return f"V{name} {name} 0 pwl({' '.join(pts)})"
+    ref = [t + max(-lag, 0.0) for t, lag in PFD_EDGES_NS]
+    fb = [t + max(lag, 0.0) for t, lag in PFD_EDGES_NS]
+    stop = PFD_EDGES_NS[-1][0] + 12.013
+    lines = [preamble(env, "model bench: PFD pulse in lock, delays, reset overlap, lock flags"),
+             f"Vdd vdd 0 {vdd}", "Vlo lo 0 0", "Vhi hi 0 {vdd}", source("ref", ref), source("fb", fb),
+             "Xpfd ref fb up upb dn dnb vdd 0 pfd", "Xpwf up dn upl dnl vdd 0 pwflag",
              "Xb vdd 0 ibcp ibr vpre lo bias", "Vibr vdd ibr 0",
              "Xcp up upb dn dnb hi lo lo lo lo ibcp vc vdd 0 cp", "Vc vc 0 1.0",
-             "Xbl vdd 0 ibcpl ibrl vprel lo bias", "Vibrl vdd ibrl 0",
-             f"Vlup lup 0 pwl(0 0 {LIMIT_AT_NS}n 0 {LIMIT_AT_NS + 0.05}n {vdd} {LIMIT_AT_NS + 10}n {vdd} {LIMIT_AT_NS + 10.05}n 0)",
-             f"Vlupb lupb 0 pwl(0 {vdd} {LIMIT_AT_NS}n {vdd} {LIMIT_AT_NS + 0.05}n 0 {LIMIT_AT_NS + 10}n 0 {LIMIT_AT_NS + 10.05}n {vdd})",
-             "Xcpl lup lupb lo hi hi hi lo lo lo ibcpl vcl vdd 0 cp", "Vcl vcl 0 1.0",
-             ".option method=trap", ".save v(up) v(dn) i(vcl)", ".control", "set filetype=binary",
-             "tran 10p 43.013n 0 9.87p", "write pfd.raw v(up) v(dn) i(vcl)", ".endc", ".end"]
+             "Cupl upl 0 5f", "Cdnl dnl 0 5f",           # the controller's inputs (as in the loop bench's deck)
+             ".option method=trap", ".save v(ref) v(fb) v(up) v(dn) v(upl) v(dnl)", ".control", "set filetype=binary",
+             f"tran 10p {stop:.3f}n 0 9.87p", "write pfd.raw v(ref) v(fb) v(up) v(dn) v(upl) v(dnl)", ".endc", ".end"]
     return "\n".join(lines)
 
 
 def pfd_results(folder, vdd):
-    """(pulse width in lock s, limiter cut s or None)."""
+    """From pfd_deck: dict(t_on = mean UP and DN pulse width in lock (s), delay = (REF rise to UP rise, FB rise
+    to DN rise) in lock (s), t_rst = the reset overlap: both outputs' fall less the later rise, in lock (s),
+    flag = (UPL rise less UP rise, DNL rise less DN rise) on the held pulses (s))."""
     wave = raw.read(Path(folder) / "pfd.raw")
     time = wave["time"]
-    widths = []
-    for name in ("v(up)", "v(dn)"):
-        rise = raw.crossings(time, wave[name], vdd / 2)
-        fall = raw.crossings(time, wave[name], vdd / 2, rising=False)
-        for t in rise[rise > 10e-9]:                       # the edges at 22 and 42 ns
-            after = fall[fall > t]
-            if after.size:
-                widths.append(after[0] - t)
-    if len(widths) < 2:
-        raise SimulationError("pfd: no UP and DN pulses with REF and FB together")
-    current = wave["i(vcl)"]       # into VCTRL from the pump: it enters Vcl at its + node, so i(vcl) > 0
-    t0 = (LIMIT_AT_NS + 0.05) * 1e-9
-    on = (time > t0 + 1e-9) & (time < t0 + 2e-9)
-    i_on = float(np.mean(current[on]))
-    late = np.nonzero((time > t0 + 1e-9) & (time < t0 + 10e-9) & (current < i_on / 2))[0]   # after it has turned on
-    cut = float(time[late[0]] - t0) if late.size and i_on > 0 else None
-    return float(np.mean(widths)), cut
+    half = vdd / 2
+    cross = {n: raw.crossings(time, wave[f"v({n})"], half) for n in ("ref", "fb", "up", "dn", "upl", "dnl")}
+    falls = {n: raw.crossings(time, wave[f"v({n})"], half, rising=False) for n in ("up", "dn")}
+
+    def after(name, t, within=2e-9):
+        later = cross[name][(cross[name] > t) & (cross[name] < t + within)]
+        if not later.size:
+            raise SimulationError(f"pfd: no {name} rise within {within * 1e9:.0f} ns of {t * 1e9:.2f} ns")
+        return float(later[0])
+
+    def fall(name, t):
+        later = falls[name][falls[name] > t]
+        if not later.size:
+            raise SimulationError(f"pfd: {name} does not fall after {t * 1e9:.2f} ns")
+        return float(later[0])
+
+    widths, d_up, d_dn, overlap = [], [], [], []
+    for edge, lag in PFD_EDGES_NS:
+        if lag != 0.0 or edge < PFD_LOCK_AFTER_NS:
+            continue
+        t_ref, t_fb = after("ref", (edge - 0.5) * 1e-9, 1e-9), after("fb", (edge - 0.5) * 1e-9, 1e-9)
+        t_up, t_dn = after("up", t_ref), after("dn", t_fb)
+        f_up, f_dn = fall("up", t_up), fall("dn", t_dn)
+        widths += [f_up - t_up, f_dn - t_dn]
+        d_up.append(t_up - t_ref)
+        d_dn.append(t_dn - t_fb)
+        overlap.append(0.5 * (f_up + f_dn) - max(t_up, t_dn))
+    flags = []
+    for edge, lag in PFD_EDGES_NS:
+        if lag == 0.0:
+            continue
+        lead, side, flag = ("ref", "up", "upl") if lag > 0 else ("fb", "dn", "dnl")
+        t_side = after(side, after(lead, (edge - 0.5) * 1e-9, 1e-9))
+        flags.append((side, after(flag, t_side, 2.5e-9) - t_side))
+    flag = dict(flags)
+    if not widths or set(flag) != {"up", "dn"}:
+        raise SimulationError("pfd: the lock pulses or the held pulses' flags are missing")
+    return dict(t_on=float(np.mean(widths)), delay=(float(np.mean(d_up)), float(np.mean(d_dn))),
+                t_rst=float(np.mean(overlap)), flag=(flag["up"], flag["dn"]))
 
 
 KPD_OFFSETS_PS = (-100, -50, 0, 50, 100)   # FB - REF, the step response's range of phase error (seven offsets
@@ -518,11 +550,16 @@ KPD_STEP = "20p"                   # the transient's largest step: Kpd within 0.
 KPD_LIM_NS = 2.0                   # LIM rises here, after the operating point (as in the loop bench's pair)
 
 
-def kpd_lines(vdd, vctrl, code, tag="k"):
+KPD_HELD_PS = (3000, -3000)       # held pulses (held=True): FB 3 ns after REF (UP alone), FB 3 ns ahead (DN alone)
+
+
+def kpd_lines(vdd, vctrl, code, tag="k", held=False):
     """Deck lines (no preamble) for the PFD + pump's charge against phase: one copy a FB - REF offset in
     KPD_OFFSETS_PS, each its own bias, PFD and pump with code `code`, EN = 1, LIM = 1 (Locked, as in
     lock), VCTRL held by a source at `vctrl` (its current is the charge into VCTRL). REF and FB are
-    50 ps ramps, a REF edge at each of KPD_EDGES_NS and FB's offset from it. Saves i(v<tag>c<j>)."""
+    50 ps ramps, a REF edge at each of KPD_EDGES_NS and FB's offset from it. Saves i(v<tag>c<j>). With
+    held, two more copies with the offsets KPD_HELD_PS (i(v<tag>c5), i(v<tag>c6)): one side alone for 3 ns,
+    which the armed limiter cuts."""
     period = 1 / F_REF
     width = period / 2 - 50e-12
 
@@ -534,7 +571,7 @@ def kpd_lines(vdd, vctrl, code, tag="k"):
              f"V{tag}lim {tag}lim 0 pwl(0 0 {KPD_LIM_NS}n 0 {KPD_LIM_NS + 0.05}n {vdd})",
              *(f"V{tag}ic{k} {tag}ic{k} 0 {vdd * ((code >> k) & 1):g}" for k in range(3)),
              f"V{tag}ref {tag}ref 0 {pulse(first)}"]
-    for j, offset in enumerate(KPD_OFFSETS_PS):
+    for j, offset in enumerate(KPD_OFFSETS_PS + (KPD_HELD_PS if held else ())):
         c = f"{tag}{j}"
         lines += [f"V{c}fb {c}fb 0 {pulse(first + offset * 1e-12)}",
                   f"X{c}pfd {tag}ref {c}fb {c}up {c}upb {c}dn {c}dnb {tag}vdd 0 pfd",
@@ -544,8 +581,8 @@ def kpd_lines(vdd, vctrl, code, tag="k"):
     return lines
 
 
-def kpd_vectors(tag="k"):
-    return [f"i(v{tag}c{j})" for j in range(len(KPD_OFFSETS_PS))]
+def kpd_vectors(tag="k", held=False):
+    return [f"i(v{tag}c{j})" for j in range(len(KPD_OFFSETS_PS) + (len(KPD_HELD_PS) if held else 0))]
 
 
 def kpd_tran():
@@ -554,17 +591,17 @@ def kpd_tran():
     return f"tran 10p {stop + 0.013:.3f}n 0 {KPD_STEP}"
 
 
-def kpd_body(vdd, vctrl, code, raw_name="kpd.raw"):
+def kpd_body(vdd, vctrl, code, raw_name="kpd.raw", held=False):
     """kpd_lines with its transient and the raw file's write (no preamble, no .end)."""
-    vectors = " ".join(kpd_vectors())
-    return [*kpd_lines(vdd, vctrl, code), ".option method=trap", f".save {vectors}", ".control",
+    vectors = " ".join(kpd_vectors(held=held))
+    return [*kpd_lines(vdd, vctrl, code, held=held), ".option method=trap", f".save {vectors}", ".control",
             "set filetype=binary", kpd_tran(), f"write {raw_name} {vectors}", ".endc"]
 
 
 def kpd_deck(env, vdd, vctrl, code):
-    """The model bench's Kpd deck at one code and lock point."""
-    return "\n".join([preamble(env, f"model bench: PFD + pump charge against phase, code {code}"),
-                      *kpd_body(vdd, vctrl, code), ".end"])
+    """The model bench's Kpd deck at one code and lock point, with the held pulses."""
+    return "\n".join([preamble(env, f"model bench: PFD + pump charge against phase and the limiter, code {code}"),
+                      *kpd_body(vdd, vctrl, code, held=True), ".end"])
 
 
 def kpd_results(time, currents):
@@ -588,6 +625,19 @@ def kpd_results(time, currents):
         raise SimulationError(f"kpd: the charge does not rise with FB's lag (slope {slope:.3e} C/s)")
     return dict(kpd=float(slope), q0=float(intercept), q=q,
                 residual=float(np.max(np.abs(qm - (slope * offsets + intercept)))))
+
+
+def held_results(time, currents):
+    """The charge of each held pulse of kpd_lines(held=True) (currents: its two extra copies, UP alone then DN
+    alone), over the REF period of the counted edge as in kpd_results: (Q_up > 0, Q_dn > 0) in C."""
+    out = []
+    for sign, current in zip((1, -1), currents):
+        current = np.real(np.asarray(current))
+        edge = KPD_EDGES_NS[-1]
+        keep = (time >= (edge - 10.0) * 1e-9) & (time <= (edge + 10.0) * 1e-9)
+        tt, ii = time[keep], current[keep]
+        out.append(sign * float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt))))
+    return tuple(out)
 
 
 def divider_deck(env, vdd):

@@ -8,15 +8,18 @@ What is modelled, event by event (every edge of REF, FB, CK/4 and the bus clock,
            has been high for long_ns[0] (long_ns[1]), the PFD side's analogue delay of about 1 ns,
            and falls with it.
   limiter  armed by lim, it bounds the pump's one-sided time: a side that has been on alone (UP high
-           while DN is low, or the reverse) for limit_ns is cut at the pump's switch drivers; the cut
-           ends when the other side rises (both then run and cancel until the PFD resets) or when
-           the side itself falls. fig limit_ns None: no cut. The PFD's UP and DN, and so upl, dnl
-           and the RTL's dn, are never cut.
+           while DN is low, or the reverse) for limit_ns (limit_ns[0] for UP, [1] for DN; one figure
+           for both) is cut at the pump's switch drivers. When the other side then rises, both sides
+           are held off until the PFD resets (the pump steers both to its dummy node; in charge the same
+           as both running and cancelling); a side that falls ends its own cut. A side whose other side
+           rises before limit_ns is not cut. fig limit_ns None: no cut. The PFD's UP and DN, and so upl,
+           dnl and the RTL's dn, are never cut.
   pump     I = kpd_ratio * Icp(ic) * (UP - DN) while cp_en, each side cut as above (kpd_ratio: the
            PFD + pump's measured charge per unit of one-sided time near lock over Icp); during the
-           reset overlap, with neither side cut, the pump's net charge at zero phase error adds
-           offset_ps * kpd_ratio * Icp(ic) a period (offset_ps: the static phase offset, positive
-           when that charge is up), so the loop locks that far from zero phase; plus leak_a always.
+           reset overlap, with neither side cut, the pump's net charge with UP and DN rising together
+           adds offset_ps * kpd_ratio * Icp(ic) a period (offset_ps: the static phase offset, positive
+           when that charge is up; the PFD's own delay difference is apart, in pfd_delay_ns), so the
+           loop locks that far from zero phase; plus leak_a always.
   filter   R in series with C1, C2 across, solved exactly between events for a constant current:
                s = C1*vz + C2*v grows as I*t;  d = v - vz relaxes to I*tau/C2 with
                tau = R*C1*C2/(C1 + C2);  v = (s + C1*d)/(C1 + C2).
@@ -172,7 +175,11 @@ class Sim:
         self.leak = float(fig.get("leak_a", 0.0))
         self.vpre = tuple(float(x) for x in fig["vpre"])
         lim = fig.get("limit_ns")
-        self.limit = None if lim is None else float(lim) * 1e-9
+        if lim is None:
+            self.limit = None
+        else:
+            pair = lim if isinstance(lim, (list, tuple)) else (lim, lim)
+            self.limit = tuple(float(x) * 1e-9 for x in pair)     # (UP, DN)
         self.d_up, self.d_dn = (float(x) * 1e-9 for x in fig.get("pfd_delay_ns", (0.0, 0.0)))
         self.t_rst = float(fig.get("t_rst_ns", T_RST * 1e9)) * 1e-9
         self.long_up, self.long_dn = (float(x) * 1e-9 for x in fig.get("long_ns", (LONG_S * 1e9,) * 2))
@@ -293,8 +300,9 @@ class Sim:
             self.up_set_at = None
             if not self.up:
                 self.up, self.up_t, self.up_cut = 1, t, False
-                if self.dn:                       # DN ran alone until now: its cut, if any, ends
-                    self.dn_alone, self.dn_cut = None, False
+                if self.dn:                       # DN ran alone until now: if it was cut, both are held off
+                    self.dn_alone = None
+                    self.up_cut = self.dn_cut
                 else:
                     self.up_alone = t
         else:
@@ -304,7 +312,8 @@ class Sim:
                 self.tr["dn_rise"].append(t)
                 self.pins["dn"] = 1
                 if self.up:
-                    self.up_alone, self.up_cut = None, False
+                    self.up_alone = None
+                    self.dn_cut = self.up_cut
                 else:
                     self.dn_alone = t
         if self.up and self.dn and self.pfd_reset_at is None:
@@ -325,9 +334,9 @@ class Sim:
             best = min(best, (self.dn_t + self.long_dn, "dnl"))
         if self.limit is not None and self.o["lim"]:
             if self.up_alone is not None and not self.up_cut:
-                best = min(best, (self.up_alone + self.limit, "cut_up"))
+                best = min(best, (self.up_alone + self.limit[0], "cut_up"))
             if self.dn_alone is not None and not self.dn_cut:
-                best = min(best, (self.dn_alone + self.limit, "cut_dn"))
+                best = min(best, (self.dn_alone + self.limit[1], "cut_dn"))
         return best
 
 
@@ -628,15 +637,18 @@ def phase_errors(tr, t_from, t_to=math.inf):
 
 
 def lock_figures(tr, t_start=RESET_RELEASE):
-    """lock_us (from t_start to the locked flag) and the phase error's worst from then on."""
+    """lock_us (from t_start to the locked flag), the phase error's largest magnitude from then on to the
+    trace's end (phase_err_max_ps_after_lock) and its last value (phase_err_end_ps, signed: FB - REF)."""
     t_lock = first_rise(tr, "locked", t_start)
-    res = dict(locked=t_lock is not None, lock_us=math.nan, phase_err_max_ps_after_lock=math.nan)
+    res = dict(locked=t_lock is not None, lock_us=math.nan, phase_err_max_ps_after_lock=math.nan,
+               phase_err_end_ps=math.nan)
     if t_lock is None:
         return res
     res["lock_us"] = (t_lock - t_start) * 1e6
     pe = phase_errors(tr, t_lock)
     if pe:
         res["phase_err_max_ps_after_lock"] = max(abs(e) for _, e in pe) * 1e12
+        res["phase_err_end_ps"] = pe[-1][1] * 1e12
     res["t_lock"] = t_lock
     return res
 
@@ -687,7 +699,10 @@ def _fig_json(fig):
     out["icp"] = [float(x) for x in fig["icp"]]
     out["vpre"] = [float(x) for x in fig["vpre"]]
     out["window"] = [float(x) for x in fig["window"]]
-    for k in ("f_ref", "vdd", "r", "c1", "c2", "f_reg", "leak_a", "limit_ns", "div_latency", "t_rst_ns",
+    lim = out.get("limit_ns")
+    if lim is not None:
+        out["limit_ns"] = [float(x) for x in lim] if isinstance(lim, (list, tuple)) else float(lim)
+    for k in ("f_ref", "vdd", "r", "c1", "c2", "f_reg", "leak_a", "div_latency", "t_rst_ns",
               "kpd_ratio", "offset_ps"):
         if out.get(k) is not None:
             out[k] = float(out[k])

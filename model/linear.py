@@ -1,7 +1,7 @@
 """The linear loop of unaring: open-loop gain, crossover and phase margin, and the closed loop's
 response to a reference phase step.
 
-Parameters, one dict p (interface agreed between the model, loop and logic helpers):
+Parameters, one dict p (shared by the model bench and the loop bench):
     icp   pump current (A)                     kvco  the chosen band's gain (Hz/V)
     n     divide ratio                         r, c1, c2  the filter (Ohm, F): R in series with C1, C2 across
     f_ref reference frequency (Hz)             f_reg the regulator's closed-loop pole (Hz), or None

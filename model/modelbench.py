@@ -4,14 +4,17 @@ those figures alone:
 
 1. Bands: regulator + ring + restorer per band, VCTRL stepped across the window (0.8 V to VDD - 0.6 V);
    a point counts where VREG tracks VCTRL within 10 mV. Pump: Icp of every code. Leakage of the whole
-   VCTRL node with EN low. Preset levels (PHI = 0, 1). The PFD's pulse in lock and the pump's limiter on
-   a held UP. The divider's latency from its reset (on an ideal 1 GHz clock).
+   VCTRL node with EN low. Preset levels (PHI = 0, 1). The PFD with the lock flags (pwflag): its pulse
+   in lock, each output's delay from its input edge, the reset overlap, and the flags' delays on held
+   pulses. The divider's latency from its reset (on an ideal 1 GHz clock).
 2. Calibration per ratio N = 16, 18, 20 as the controller makes it (model/rules.py, the Python mirror of
    the RTL: choose_band on the bands' frequencies at the preset level, choose_ic from the chosen band at
    the two preset levels); the lock point on the chosen band; the filter's R, C1, C2 fitted to its AC
    impedance at this corner; the regulator's pole fitted to its VCTRL -> VREG response at each lock point.
    The PFD + pump's charge per unit of phase near lock (Kpd, C/s) at each IC code the ratios use, at
-   the lock point of the largest N with that code (blocks.kpd_deck: FB offset from REF by -100 to +100 ps, VCTRL held; the loop bench runs the same deck).
+   the lock point of the largest N with that code (blocks.kpd_deck: FB offset from REF by -100 to +100 ps,
+   VCTRL held, LIM = 1; the loop bench runs the same deck), its charge at zero offset (q0), and in the
+   same deck a held UP and a held DN (one side alone for 3 ns): the limiter's cut.
 3. The linear loop (model/linear.py) per N: fc and phase margin with Kpd as the PFD + pump's gain, the
    PFD's sampling delay and the regulator's pole; fc_error_pct = largest |fc - 2 MHz| / 2 MHz over N,
    phase_margin_deg = least. kpd_ratio is Kpd / Icp at N = 20; n<N>_fc_icp_mhz the fc with Icp instead.
@@ -19,7 +22,13 @@ those figures alone:
    .noise at bias points over a cycle, the regulator's and bias's .noise at VREG, the filter resistor,
    the pump's .noise, the reference floor, and an estimate for the edge chains. Random jitter is an
    estimate from simulated sensitivities and device noise, not a transient-noise simulation.
-5. The event model (model/event.py, the logic helper's): lock_us and drift_pct, when it exists.
+5. The event model (model/event.py) around the controller's RTL, fed with this corner's figures alone
+   (the PFD's delays, reset overlap and flag delays, and per code Kpd / Icp, the static offset and the
+   limiter's cut): lock_us and lock_phase_ps (the largest REF - FB phase error from the lock flag to the
+   end of the lock run, over N = 16, 18, 20), and the hold at N = 20 (REF stopped 2 us after the lock
+   flag): drift_pct (the largest deviation of the ring's frequency averaged over each CK/4 period, over
+   the 10 us after the last REF edge), hold_drift_end_pct (the last such period) and hold_kick_pct (the
+   largest over the first 300 ns).
 
 Prints "name = number" lines; exits non-zero when a simulation fails. Saves noise.npz in $SIGNOFF_DIR for
 model/plot_phase_noise.py.
@@ -111,7 +120,8 @@ def run(env, folder, vdd, corner, start):
                               (blocks.divider_deck(env, vdd), "divider")], folder)
     curves = {**blocks.bands(folders[0], range(4), vdd), **blocks.bands(folders[1], range(4, 8), vdd)}
     dc = blocks.dc_results(folders[2], folders[3], vdd)
-    t_on, limit = blocks.pfd_results(folders[4], vdd)
+    pfd = blocks.pfd_results(folders[4], vdd)
+    t_on = pfd["t_on"]
     latency = blocks.divider_latency(folders[5], vdd)
     lo, hi = blocks.window(vdd)
     print(f"window_lo_v = {lo:.3f}")
@@ -132,11 +142,11 @@ def run(env, folder, vdd, corner, start):
     print(f"vpre_phi1_v = {dc['vpre'][1]:.4f}")
     print(f"divider_latency_periods = {latency:.3f}")
     print(f"pfd_on_ps = {t_on * 1e12:.1f}")
-    if limit is not None:
-        print(f"limiter_cut_ns = {limit * 1e9:.3f}")
-    else:
-        print("model bench: the pump's limiter cut no held UP within 10 ns: the event model runs with no cut",
-              file=sys.stderr)
+    print(f"pfd_delay_up_ps = {pfd['delay'][0] * 1e12:.1f}")
+    print(f"pfd_delay_dn_ps = {pfd['delay'][1] * 1e12:.1f}")
+    print(f"pfd_reset_ps = {pfd['t_rst'] * 1e12:.1f}")
+    print(f"flag_up_ns = {pfd['flag'][0] * 1e9:.4f}")
+    print(f"flag_dn_ns = {pfd['flag'][1] * 1e9:.4f}")
     icp_at = lambda k, v: float((np.interp(v, dc["v"], dc["icp_up"][k]) + np.interp(v, dc["v"], dc["icp_dn"][k])) / 2)
     for k in range(8):
         vmid = (lo + hi) / 2
@@ -202,6 +212,8 @@ def run(env, folder, vdd, corner, start):
     for code, kfold in zip(codes, folders[len(folders) - len(codes):]):
         wave = blocks.raw.read(kfold / "kpd.raw")
         by_code[code] = blocks.kpd_results(wave["time"], [wave[name] for name in blocks.kpd_vectors()])
+        names = blocks.kpd_vectors(held=True)[len(blocks.kpd_vectors()):]
+        by_code[code]["held"] = blocks.held_results(wave["time"], [wave[name] for name in names])
     kpd = {n: by_code[chosen[n]["ic"]] for n in ns}
     ac = blocks.ac_results(folders[0], len(ns))
     print(f"filter_r_kohm = {ac['r'] / 1e3:.4f}")
@@ -225,6 +237,11 @@ def run(env, folder, vdd, corner, start):
         print(f"n{n}_kpd_ua = {kpd[n]['kpd'] * 1e6:.3f}")
         print(f"n{n}_kpd_ratio = {kpd[n]['kpd'] / c['icp']:.4f}")
         print(f"n{n}_kpd_q0_fc = {kpd[n]['q0'] * 1e15:.4f}")
+        # the limiter's cut: a held pulse's charge over Icp (the pump bench's measure) and over Kpd (the
+        # one-sided time the event model cuts at, since it delivers Kpd per second of one-sided time)
+        held = kpd[n]["held"]
+        print(f"n{n}_limit_up_ns = {held[0] / c['icp'] * 1e9:.4f}")
+        print(f"n{n}_limit_dn_ns = {held[1] / c['icp'] * 1e9:.4f}")
         print(f"n{n}_fc_mhz = {fc / 1e6:.4f}")
         print(f"n{n}_phase_margin_deg = {pm:.2f}")
         print(f"n{n}_fc_icp_mhz = {fc_icp / 1e6:.4f}")
@@ -287,9 +304,9 @@ def run(env, folder, vdd, corner, start):
     else:
         print("model bench: jitter_ps not printed: N = 20 has no lock point", file=sys.stderr)
 
-    # ---- 5. the event model, when the logic helper's model/event.py is there
+    # ---- 5. the event model around the controller's RTL
     try:
-        event_model(curves, dc, ac, chosen, vdd, lo, hi, limit, latency, folder)
+        event_model(curves, dc, ac, chosen, kpd, pfd, vdd, lo, hi, latency, folder)
     except Exception as error:             # the event model's simulation (Icarus through cocotb) failed
         fail(f"the event model failed: {error!r}")
 
@@ -299,35 +316,52 @@ def run(env, folder, vdd, corner, start):
     return 0
 
 
-def event_model(curves, dc, ac, chosen, vdd, lo, hi, limit, latency, folder):
-    try:
-        import event
-    except ImportError:
-        print("model bench: model/event.py is not there yet: lock_us and drift_pct not printed", file=sys.stderr)
+def event_fig(base, c, k, pfd):
+    """The event model's figures for one ratio: the corner's base figures, and the PFD + pump's of the code
+    that ratio locks with (c: its chosen dict, k: its Kpd results). offset_ps is the charge at zero REF - FB
+    offset (q0) over Kpd less the PFD's own delay difference, which the event model carries apart (it
+    raises DN d_dn - d_up after UP when REF and FB come together)."""
+    kpd = k["kpd"]
+    d_up, d_dn = pfd["delay"]
+    return dict(base, kpd_ratio=kpd / c["icp"], offset_ps=(k["q0"] / kpd - (d_dn - d_up)) * 1e12,
+                limit_ns=[k["held"][0] / kpd * 1e9, k["held"][1] / kpd * 1e9])
+
+
+def event_model(curves, dc, ac, chosen, kpd, pfd, vdd, lo, hi, latency, folder):
+    import event
+    if any(n not in chosen or n not in kpd for n in RATIOS):
+        print("model bench: a ratio has no lock point: lock_us, lock_phase_ps and drift_pct not printed", file=sys.stderr)
         return
-    if 20 not in chosen:
-        print("model bench: no lock point at N = 20: lock_us and drift_pct not printed", file=sys.stderr)
-        return
-    j20 = [n for n in RATIOS if n in chosen].index(20)
+    j20 = RATIOS.index(20)
     band_curves = [[(p["vctrl"], p["f"]) for p in curves[b] if p["ok"]] for b in range(8)]
     vmid = chosen[20]["vctrl"]
     icp = [float((np.interp(vmid, dc["v"], dc["icp_up"][k]) + np.interp(vmid, dc["v"], dc["icp_dn"][k])) / 2)
            for k in range(8)]
-    fig = dict(f_ref=blocks.F_REF, vdd=vdd, band_curves=band_curves, icp=icp, r=ac["r"], c1=ac["c1"], c2=ac["c2"],
-               f_reg=ac["reg"][j20][0], leak_a=chosen[20]["leak"], vpre=dc["vpre"], limit_ns=None if limit is None else limit * 1e9,
-               div_latency=latency, window=(lo, hi))
-    (folder / "event_fig.json").write_text(json.dumps(fig, indent=1))    # what the event model was given
-    locks = []
+    base = dict(f_ref=blocks.F_REF, vdd=vdd, band_curves=band_curves, icp=icp, r=ac["r"], c1=ac["c1"], c2=ac["c2"],
+                f_reg=ac["reg"][j20][0], leak_a=chosen[20]["leak"], vpre=dc["vpre"], div_latency=latency, window=(lo, hi),
+                pfd_delay_ns=[x * 1e9 for x in pfd["delay"]], t_rst_ns=pfd["t_rst"] * 1e9,
+                long_ns=[x * 1e9 for x in pfd["flag"]])
+    figs = {n: event_fig(base, chosen[n], kpd[n], pfd) for n in RATIOS}
+    (folder / "event_fig.json").write_text(json.dumps(figs, indent=1))    # what the event model was given
+    locks, phases = [], []
     for n in RATIOS:
+        f = figs[n]
+        print(f"n{n}_event_offset_ps = {f['offset_ps']:.2f}")
+        print(f"n{n}_event_limit_up_ns = {f['limit_ns'][0]:.4f}")
+        print(f"n{n}_event_limit_dn_ns = {f['limit_ns'][1]:.4f}")
         work = folder / f"event_lock_{n}"
         work.mkdir(exist_ok=True)
-        result = event.run_lock(fig, n=n, seed=1, workdir=work)
+        result = event.run_lock(f, n=n, seed=1, workdir=work)
         print(f"n{n}_lock_us = {result['lock_us']:.3f}")
+        print(f"n{n}_lock_phase_ps = {result['phase_err_max_ps_after_lock']:.2f}")
+        print(f"n{n}_lock_phase_end_ps = {result['phase_err_end_ps']:.2f}")
         locks.append(result["lock_us"])
+        phases.append(result["phase_err_max_ps_after_lock"])
     print(f"lock_us = {max(locks):.3f}")
+    print(f"lock_phase_ps = {max(phases):.2f}")
     work = folder / "event_hold"
     work.mkdir(exist_ok=True)
-    hold = event.run_hold(fig, n=20, seed=1, workdir=work)
+    hold = event.run_hold(figs[20], n=20, seed=1, workdir=work)
     for key, value in hold.items():
         if key not in ("drift_pct", "t_last_ref") and isinstance(value, (int, float)) and not isinstance(value, bool) and value == value:
             print(f"hold_{key} = {value:.4f}")
