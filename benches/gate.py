@@ -20,10 +20,12 @@ and works in $SIGNOFF_DIR. Design review DR1, DR4, DR6, DR15 and DR16; the pulse
    A. EN switched 24 times, on and off for 1 to 8 CK periods, each edge at its own phase of CK
       (the 24 phases (7k mod 24 + 0.5) / 24 of the period);
    B. with EN high, RST asserted three times for 3 periods at swept phases, released at others;
-   C. a held UP cut by the pump's limiter: VCTRL rises ICP_MAX * 2.5 ns / C2 (80 uA, 5.45 pF:
-      37 mV) in 2.5 ns, then decays back with the filter's tau (R C1 C2 / (C1 + C2)) to the share
+   C. a held UP as 2.5 ns of one-sided pump time would move VCTRL: ICP_MAX * 2.5 ns / C2 (80 uA,
+      5.45 pF: 37 mV) in 2.5 ns, then back with the filter's tau (R C1 C2 / (C1 + C2)) to the share
       left on C1 + C2, while the gate stays open; EN falls two REF periods later (the stall rule);
-      then the same for a held DN (reference loss), EN falling T_REF / 4 + 5 ns later (the fast path);
+      then the same for a held DN (reference loss), EN falling T_REF / 4 + 5 ns later (the fast path).
+      The pump's limiter cuts a held pulse at 0.3 to 0.6 ns of one-sided time (pump bench, cut_up_ns
+      and cut_dn_ns), so this is a step about five times harder than a held pulse gives;
    D. the frequency stepped as a ratio change from N = 20 to 16 would move it, with the gate open:
       VCTRL stepped in 5 ns to 0.8 GHz's level (from the search; the band's lowest running point in
       the window if it does not reach 0.8 GHz), held, and back, EN switched twice at the low
@@ -62,7 +64,7 @@ F_TARGET = 1e9              # the gate runs at this corner's VREG for 1 GHz
 F_LOW = 0.8e9               # N = 16 on the 50 MHz reference
 WINDOW_FLOOR = 0.8          # the plan's VCTRL window: 0.8 V to VDD - 0.6 V
 ICP_MAX = 80e-6             # the pump's largest current
-LIMIT = 2.5e-9              # the limiter's cut (DR15)
+LIMIT = 2.5e-9              # one-sided pump time of case C: about five times the limiter's cut (a harder step)
 R_F, C1_F, C2_F = 2.58e3, 131e-12, 5.45e-12   # the loop filter (blocks/lpf.spice, design values)
 T_REF = 20e-9               # 50 MHz
 C_OUT = 100e-15             # the ADC's clock input
@@ -158,7 +160,7 @@ def schedule(period, vreg, vlow, band):
         events.append((t, on, "rst", True))
         events.append((t + 3 * period, off, "rst", False))
         t += 12 * period
-    # C: held UP, then held DN, each cut at LIMIT; VCTRL from its PWL below
+    # C: held UP, then held DN, each as LIMIT of one-sided pump time; VCTRL from its PWL below
     tau = R_F * C1_F * C2_F / (C1_F + C2_F)
     jump = ICP_MAX * LIMIT / C2_F
     rest = ICP_MAX * LIMIT / (C1_F + C2_F)
