@@ -9,8 +9,8 @@
 *                  UP and DN do: VCTRL floats (tristate). The currents keep running into vd, so EN
 *                  moves no bias node and its rise gives no wrong-sign current.
 *   LIM       in   1.8 V logic, 1 = the one-sided limiter is armed: a side that runs alone (UP high
-*                  while DN is low, or the reverse) is cut at the switch drivers after about 0.4 ns
-*                  of charge (pump bench: cut_up_ns, cut_dn_ns); from then on until the PFD resets
+*                  while DN is low, or the reverse) is cut at the switch drivers after 0.4 to 0.7 ns
+*                  of charge over Icp (pump bench: cut_up_ns, cut_dn_ns); from then on until the PFD resets
 *                  both the source and the sink are steered to vd, so the other side's rise adds
 *                  nothing (in charge the same as both running and cancelling). A pair whose other
 *                  side rises before the cut passes whole. The PFD's UP and DN are not cut. 0 = no
@@ -23,7 +23,7 @@
 *   VDD, VSS       1.8 V supply, ground
 * Subunit: PMOS 8/2 um, NMOS 4/2 um, 4 uA each (half an IB); a unit of 8 uA is m=2. L = 2 um keeps
 * the UP/DN mismatch within 5 % across VCTRL = 0.8 V .. VDD - 0.6 V. Multiples are m=.
-* Supply current at tt: pump core 24 to 80 uA, replica 428 uA, limiter ramps 144 uA, bias copies 16 uA.
+* Supply current at tt: pump core 24 to 80 uA, replica 428 uA, limiter ramps 120 uA, bias copies 16 uA.
 .subckt cp UP UPB DN DNB EN LIM IC0 IC1 IC2 IB VCTRL VDD VSS
 * ---- bias
 XPB IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; IB diode: 2 subunits carry the 8 uA from the bias block
@@ -84,7 +84,8 @@ XN3 xn gn3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 p
 * into a held VCTRL, doc/failures.md): a cut released when the other side rose left the source split
 * between VCTRL and vd while the sink ran (0.06 to 0.08 x Icp ns less charge past the cut); each side's
 * own detector in four-input drivers raised the gain near lock by 11 % at ss (deeper stacks, more
-* drain on the switch gates). Ramps of 18 subunits each, 72 uA at tt.
+* drain on the switch gates). Ramps of 15 subunits each, 60 uA at tt: 18 cut at 0.38 ns of charge at ff,
+* where a 0.15 ns pair then read 12 % over its charge with the limiter off (it is within 0.2 % now).
 XLIn limb LIM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; limb = not LIM
 XLIp limb LIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XLUa ulb UP lua VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; ulb = NAND3(UP, DNB, LIM): low while UP runs alone, armed
@@ -95,7 +96,7 @@ XLUq ulb DNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XLUr ulb LIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLUo ul ulb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; ul = not ulb
 XLUv ul ulb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLUi lsu IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 m=18 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; ramp current: 18 PMOS subunits, 72 uA at tt
+XLUi lsu IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 m=15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; ramp current: 15 PMOS subunits, 60 uA at tt
 XLUs ru ulb lsu VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; into ru while UP runs alone
 XLUt VSS ul lsu VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; to VSS otherwise: the copy runs all the time
 XLUz ru UPB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; ru emptied while UP is low
@@ -111,7 +112,7 @@ XLDq dlb UPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XLDr dlb LIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLDo dl dlb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; dl = not dlb
 XLDv dl dlb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLDi lsd IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 m=18 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; ramp current: 18 PMOS subunits, 72 uA at tt
+XLDi lsd IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 m=15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; ramp current: 15 PMOS subunits, 60 uA at tt
 XLDs rd dlb lsd VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; into rd while DN runs alone
 XLDt VSS dl lsd VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; to VSS otherwise
 XLDz rd DNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; rd emptied while DN is low

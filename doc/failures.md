@@ -280,3 +280,32 @@ and C low (ss_rc_low_cold); both listed in signoff/pending, neither mended yet.
   1.04 V), and the startup bench starts bias and regulator at this crossing (114 periods), so a
   bench fault is the likelier cause; not yet tried: the start load switched on after the operating
   point.
+
+## The hold: the pump's one-sided limiter, the model bench's hold and lock figures, the reference-loss bench
+Scratch runs of the PFD and pump into a held VCTRL (code 7, offsets of one side 0.05 to 5 ns, limiter
+armed and not), then the pump bench; commit 3423450 and the runs named in the report rows.
+- The 2.5 ns cut gave a kick of 2.75 % at tt in the event model's hold, read per CK/4 period (model bench at
+  tt, 6a90390; hold_drift 2 %). Cause: the kick grows with the one-sided time (about 1.1 % a ns). Fix: a
+  limiter on the one-sided time (UP while DN is low, or the reverse), cut at 0.4 to 0.65 ns of charge.
+- A cut released when the other side rose (as the event model first had it) delivered 0.06 to 0.08 x Icp
+  ns less charge for every pulse past the cut than at the cut (not monotonic). Cause: the released source
+  came back to VCTRL while its vd switch was still on (make before break), so it split its current while
+  the sink ran whole. Fix: the cut holds both sides on vd until the PFD resets (in charge the same as both
+  running and cancelling); the event model holds both off the same way.
+- Where the other side rose just as the cut acted, the charge jumped by 0.16 x Icp ns. Cause: the sink
+  was blocked a stage (and a weak edge) before the source's VCTRL switch went off. Fix: the cut's edges at
+  the VCTRL switches made strong and a stage apart at most (cut, then ok).
+- A ramp stopped near its detector's threshold (the other side rising then) held the drivers half way:
+  -15 % of charge for a 0.15 ns pair at ff. Fix: a small feedback PMOS completes a crossing once begun.
+- A detector at VDD / 2 cut late and spread: the ramp's PMOS copy leaves saturation above about 1.2 V.
+  Fix: an NMOS-skewed detector near Vtn.
+- Four-input drivers (each side's own detector and the other's) and then the junction areas on every FET
+  raised the gain near lock: 1.24 at ss, code 0 (pump bench; limit 1.2), the same with the old limiter
+  and junction areas alone (scratch run: 24.0 against 22.2 uA of slope). Cause: xp and xn carry their
+  current sources' junctions now, which change the lagging side's short overlap pulse. Fix: three-input
+  drivers again and the sink's weak edges resized (snv's pull-down 0.42 / 0.3 um, snd's stack 2.5 um):
+  1.17 at ss, 1.12 at tt, 1.14 at ff_hot. The static offset at code 7 moved to -40 to -88 ps.
+- Reference-loss bench: the first run read a kick of 0.79 % against the model's 0.54 % (32 %). Cause:
+  the ring and regulator, started from rest, still settled by 0.48 % over the lock periods the locked
+  frequency was counted on. Fix: six REF edges in lock, the count over the last two (0.006 %); 0.50 %
+  against 0.54 % at tt.
