@@ -140,7 +140,7 @@ XLKp ok cut VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 p
 XG1a spv UP g1a VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; spv's fall turns the source to VCTRL on: strong, 3 x 3.0 um in series
 XG1b g1a en1 g1b VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XG1c g1b ok VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XG1d spv UP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; spv's rise turns it off at the pulse's end: 1.0 um, weak (later)
+XG1d spv UP VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  ; spv's rise turns it off at the pulse's end: 0.6 um, weak (later; 1.0 with snv's 0.42 / 0.45 moved the offset at ss_cold, code 0, 25 ps further down)
 XG1e spv en1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XG1f spv ok VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  ; at a cut: a stage after the vd switch
 XG2a spd UPB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; spd's fall turns the source to vd on: 1.0 um, strong
@@ -149,7 +149,7 @@ XG2c spd cut VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XG2d spd UPB g2a VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; spd's rise turns it off: 3 x 3.0 um in series, weak (later)
 XG2e g2a enb g2b VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XG2f g2b cut VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XG3a snv DNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; snv's fall turns the sink from VCTRL off at the pulse's end: 0.42 / 0.3 um, weak (later; with the junction areas written, 0.5 / 0.15 gave a gain near lock of 1.24 at ss, code 0)
+XG3a snv DNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; snv's fall turns the sink from VCTRL off at the pulse's end: 0.42 / 0.45 um, weak (later; with the junction areas written, 0.5 / 0.15 gave a gain near lock of 1.24 at ss and 0.42 / 0.3 1.27 at ss_cold, code 0)
 XG3b snv enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XG3c snv cut VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; at a cut: at once
 XG3d snv DNB g3a VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  ; snv's rise turns it on: 3 x 9.0 um in series, strong (6.0: the sink gave 1.15 x Icp per ps at code 0, ss_cold)
