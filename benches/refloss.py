@@ -66,7 +66,7 @@ F_TARGET = F_REF * N_RATIO
 RING_RUNS = {"bands": (40e-9, 25e-9), "points": (55e-9, 30e-9)}   # (stop, counted from): the regulator settles
                               # from the ring's start; the band's choice needs the count within 1 %, its gain more
 POINT_STEP = 0.04             # the band's gain from two VCTRL points this far either side of its 1 GHz estimate
-STOP_AFTER = 6                # REF edges in lock (0..5), then REF stops: the ring and regulator, started from
+STOP_AFTER = 6                # about six REF edges in lock, then REF stops: the ring and regulator, started from
                               # rest, settle within 50 ns (0.27 % then 0.02 % a REF period at tt, scratch run)
 LOCK_COUNT = 2                # f_lock: the ring over the last two REF periods before REF's last edge
 KICK_S = 300e-9               # the kick: CK/4 periods within the first 300 ns after REF's last edge
@@ -180,8 +180,8 @@ def figures(folder, preamble, vdd, ch):
 def hold_run(folder, preamble, vdd, ch):
     """The transistor run: lock (REF = FB), REF stopped, the held DN cut, cp_en dropped by the rule."""
     t_ck4 = 4 / F_TARGET
-    t_stop = (STOP_AFTER - 0.25) / F_REF + 2e-9          # in FB's low half after edge STOP_AFTER - 1 (FB rises
-                                                          # at the ring's first CK rise, 0.5 to 3 ns, and every 20 ns)
+    t_stop = (STOP_AFTER - 0.25) / F_REF + 2e-9          # REF's last edge is FB's last rise before the FB fall that
+                                                          # takes run low (the ring starts up to 40 % fast: 6 or 7 edges)
     stop = t_stop + KICK_S + 10e-9                       # REF's last edge is 15 ns before t_stop
     bits = lambda name, value: [f"V{name}{b} {name}{b} 0 {vdd * ((value >> b) & 1):g}" for b in range(3)]
     lines = [preamble, f"Vdd vdd 0 {vdd:g}", *bits("b", ch["band"]), *bits("i", ch["code"]),
@@ -202,7 +202,11 @@ def hold_run(folder, preamble, vdd, ch):
              # FB: the ring's CK divided by 20; REF: the same edges while run is high
              "Adiv ckd fbd div20",
              f".model div20 d_fdiv(div_factor={N_RATIO} high_cycles={N_RATIO // 2} i_count=0 rise_delay=1e-12 fall_delay=1e-12)",
-             "Aref [fbd rund] refd and2",
+             # run, taken at FB's falls, so REF never gets a cut pulse
+             "Afbn fbd fbn inv", ".model inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
+             "Arun rund fbn zero zero runq runqn dff_set",
+             ".model dff_set d_dff(ic=1 clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)",
+             "Aref [fbd runq] refd and2",
              ".model and2 d_and(rise_delay=1e-12 fall_delay=1e-12)",
              # the pump's enable: on EN_AFTER after REF's first edge (a flop clocked by REF's first rise, delayed),
              # off at DNL's rise after the stop plus KILL_CK4_PERIODS periods of CK/4 (a set-only flop: kill)
@@ -293,8 +297,8 @@ def main():
     dn = rawfile.crossings(time, wave["v(dn)"], half)
     dnl = rawfile.crossings(time, wave["v(dnl)"], half)
     en_fall = rawfile.crossings(time, wave["v(en)"], half, rising=False)
-    if ref.size != STOP_AFTER:
-        fail(f"REF has {ref.size} rising edges, {STOP_AFTER} expected")
+    if ref.size < STOP_AFTER - 1:
+        fail(f"REF has {ref.size} rising edges, {STOP_AFTER - 1} or more expected")
     t_last = ref[-1]
     fb_next = fb[fb > t_last + 1e-9]
     if not fb_next.size:
