@@ -286,7 +286,8 @@ Scratch runs of the PFD and pump into a held VCTRL (code 7, offsets of one side 
 armed and not), then the pump bench; commit 3423450 and the runs named in the report rows.
 - The 2.5 ns cut gave a kick of 2.75 % at tt in the event model's hold, read per CK/4 period (model bench at
   tt, 6a90390; hold_drift 2 %). Cause: the kick grows with the one-sided time (about 1.1 % a ns). Fix: a
-  limiter on the one-sided time (UP while DN is low, or the reverse), cut at 0.4 to 0.65 ns of charge.
+  limiter on the one-sided time (UP while DN is low, or the reverse), cut at 0.41 to 0.69 ns of charge
+  over Icp (pump bench on a598ad7): hold_drift 0.59 to 0.70 % at every corner.
 - A cut released when the other side rose (as the event model first had it) delivered 0.06 to 0.08 x Icp
   ns less charge for every pulse past the cut than at the cut (not monotonic). Cause: the released source
   came back to VCTRL while its vd switch was still on (make before break), so it split its current while
@@ -303,9 +304,12 @@ armed and not), then the pump bench; commit 3423450 and the runs named in the re
   raised the gain near lock: 1.24 at ss, code 0 (pump bench; limit 1.2), the same with the old limiter
   and junction areas alone (scratch run: 24.0 against 22.2 uA of slope). Cause: xp and xn carry their
   current sources' junctions now, which change the lagging side's short overlap pulse. Fix: three-input
-  drivers again and the sink's weak edges resized (snv's pull-down 0.42 / 0.3 um, snd's stack 2.5 um):
-  1.17 at ss, 1.12 at tt, 1.14 at ff_hot. The static offset at code 7 moved to -40 to -88 ps.
+  drivers again and the weak edges at the pulse's end resized (snv's pull-down 0.42 / 0.45 um, snd's
+  stack 2.5 um, spv's pull-up 0.6 um): 1.00 to 1.19 over the corners and both codes (ss_cold, code 0,
+  the worst; it read 1.27 with snv's 0.42 / 0.3 um). The static offset moved down: -41 to -87 ps at
+  code 7, and the event model's lock_phase at ss_cold reads 93 ps (its lock code 1, offset -86 ps).
 - Reference-loss bench: the first run read a kick of 0.79 % against the model's 0.54 % (32 %). Cause:
   the ring and regulator, started from rest, still settled by 0.48 % over the lock periods the locked
-  frequency was counted on. Fix: six REF edges in lock, the count over the last two (0.006 %); 0.50 %
-  against 0.54 % at tt.
+  frequency was counted on. Fix: six REF edges in lock, the count over the last two (0.008 %); 0.60 %
+  against 0.63 % at tt. At ss_cold the ring started 40 % fast and gave seven REF edges where six were
+  counted on (the bench stopped); REF is now gated at FB's falls and any count from five on is taken.
