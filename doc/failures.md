@@ -399,3 +399,36 @@ and C low (ss_rc_low_cold); both listed in signoff/pending, neither mended yet.
   is 5.44 kOhm (written 4.3), the PFD's 1.96 kOhm (written 3), the regulator's Rs 520 Ohm (written
   450); VK is 0.718 VDD, not 18/25, as each leg has one 0.7 kOhm head; VK's pole is 7.4 MHz (written
   near 4 MHz), the pair's gates on VK counting with XCK. Fixed in the comments.
+
+## The hold: the pump's one-sided limiter, the model bench's hold and lock figures, the reference-loss bench
+Scratch runs of the PFD and pump into a held VCTRL (code 7, offsets of one side 0.05 to 5 ns, limiter
+armed and not), then the pump bench; commit 3423450 and the runs named in the report rows.
+- The 2.5 ns cut gave a kick of 2.75 % at tt in the event model's hold, read per CK/4 period (model bench at
+  tt, 6a90390; hold_drift 2 %). Cause: the kick grows with the one-sided time (about 1.1 % a ns). Fix: a
+  limiter on the one-sided time (UP while DN is low, or the reverse), cut at 0.41 to 0.69 ns of charge
+  over Icp (pump bench on a598ad7): hold_drift 0.59 to 0.70 % at every corner.
+- A cut released when the other side rose (as the event model first had it) delivered 0.06 to 0.08 x Icp
+  ns less charge for every pulse past the cut than at the cut (not monotonic). Cause: the released source
+  came back to VCTRL while its vd switch was still on (make before break), so it split its current while
+  the sink ran whole. Fix: the cut holds both sides on vd until the PFD resets (in charge the same as both
+  running and cancelling); the event model holds both off the same way.
+- Where the other side rose just as the cut acted, the charge jumped by 0.16 x Icp ns. Cause: the sink
+  was blocked a stage (and a weak edge) before the source's VCTRL switch went off. Fix: the cut's edges at
+  the VCTRL switches made strong and a stage apart at most (cut, then ok).
+- A ramp stopped near its detector's threshold (the other side rising then) held the drivers half way:
+  -15 % of charge for a 0.15 ns pair at ff. Fix: a small feedback PMOS completes a crossing once begun.
+- A detector at VDD / 2 cut late and spread: the ramp's PMOS copy leaves saturation above about 1.2 V.
+  Fix: an NMOS-skewed detector near Vtn.
+- Four-input drivers (each side's own detector and the other's) and then the junction areas on every FET
+  raised the gain near lock: 1.24 at ss, code 0 (pump bench; limit 1.2), the same with the old limiter
+  and junction areas alone (scratch run: 24.0 against 22.2 uA of slope). Cause: xp and xn carry their
+  current sources' junctions now, which change the lagging side's short overlap pulse. Fix: three-input
+  drivers again and the weak edges at the pulse's end resized (snv's pull-down 0.42 / 0.45 um, snd's
+  stack 2.5 um, spv's pull-up 0.6 um): 1.00 to 1.19 over the corners and both codes (ss_cold, code 0,
+  the worst; it read 1.27 with snv's 0.42 / 0.3 um). The static offset moved down: -41 to -87 ps at
+  code 7, and the event model's lock_phase at ss_cold reads 93 ps (its lock code 1, offset -86 ps).
+- Reference-loss bench: the first run read a kick of 0.79 % against the model's 0.54 % (32 %). Cause:
+  the ring and regulator, started from rest, still settled by 0.48 % over the lock periods the locked
+  frequency was counted on. Fix: six REF edges in lock, the count over the last two (0.008 %); 0.60 %
+  against 0.63 % at tt. At ss_cold the ring started 40 % fast and gave seven REF edges where six were
+  counted on (the bench stopped); REF is now gated at FB's falls and any count from five on is taken.
