@@ -3,7 +3,7 @@
 
 Run by signoff as a command bench (signoff sim signoff/unaring.toml gate --corner tt); it reads
 $SIGNOFF_HEADER (the corner's models, .temp and vdd), $SIGNOFF_NETLIST (bias, reg, ring, lvl, gate)
-and works in $SIGNOFF_DIR. Design review DR1, DR4, DR6, DR15 and DR16; the pulse_width row.
+and works in $SIGNOFF_DIR. The pulse_width row, and the gate's order, loss and held-pump cases below.
 
 1. The 1 GHz point (bands.sp, points.sp): the ring on an ideal VREG source, its OUT loaded by 7 fF (the
    restorer's input: its 20 fF coupling capacitor in series with the self-biased node), every band at
@@ -30,7 +30,7 @@ and works in $SIGNOFF_DIR. Design review DR1, DR4, DR6, DR15 and DR16; the pulse
       VCTRL stepped in 5 ns to 0.8 GHz's level (from the search; the band's lowest running point in
       the window if it does not reach 0.8 GHz), held, and back, EN switched twice at the low
       frequency;
-   E. the band switched only after CLOSED (DR6): EN falls, the band moves one step 12 CK periods
+   E. the band switched only after CLOSED: EN falls, the band moves one step 12 CK periods
       later, EN rises at the new band, falls, the band returns, EN rises.
    Every edge of EN and RST and the band bits (about 100 ps edges, as from the logic's flops) comes
    from a behavioural sequencer that watches CK (no load on it): event i fires after its coarse time
@@ -62,7 +62,7 @@ from spicerun import fail, need, kit_cells, ngspice  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 F_TARGET = 1e9              # the gate runs at this corner's VREG for 1 GHz
 F_LOW = 0.8e9               # N = 16 on the 50 MHz reference
-WINDOW_FLOOR = 0.8          # the plan's VCTRL window: 0.8 V to VDD - 0.6 V
+WINDOW_FLOOR = 0.8          # the VCTRL window's nominal ends: 0.8 V to VDD - 0.6 V
 ICP_MAX = 80e-6             # the pump's largest current
 LIMIT = 2.5e-9              # one-sided pump time of case C: about five times the limiter's cut (a harder step)
 R_F, C1_F, C2_F = 2.58e3, 131e-12, 5.45e-12   # the loop filter (blocks/lpf.spice, design values)

@@ -75,7 +75,7 @@ from spicerun import fail, need, kit_cells, ngspice  # noqa: E402
 
 F_REF = 50e6
 F_TARGET = 1e9
-WINDOW_FLOOR = 0.8          # the plan's VCTRL window: 0.8 V to VDD - 0.6 V
+WINDOW_FLOOR = 0.8          # the VCTRL window's nominal ends: 0.8 V to VDD - 0.6 V
 CODES = range(8)            # IC code k: Icp = 8 uA * (3 + k) at tt
 WINDOW_POINTS = 5           # VCTRL points across the window in the DC sweeps
 LOCK_PERIODS = 16           # REF periods in lock; the last 8 give ripple and spur
@@ -94,7 +94,7 @@ LIMIT_CODE = 7              # the limiter run's code: the largest Icp (the cut's
                             # its charge over Icp the same at each code within a few ps: scratch runs at tt)
 LIMIT_OFFSETS = (150e-12, 200e-12, 300e-12, 400e-12, 600e-12)   # one side ahead by this
 LIMIT_HELD = 3e-9           # a held one-sided pulse (the pump settles within 2 ns after it, in the 8 ns period)
-PASS_OFFSET = 150e-12       # the pair that must pass whole: the plan's bound on a locked pulse's one-sided time
+PASS_OFFSET = 150e-12       # the pair that must pass whole: the bound on a locked pulse's one-sided time
                             # through a 100 ps step
 
 

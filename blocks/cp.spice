@@ -184,7 +184,7 @@ XF VDD g vd VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 m=9 ad=2.9 as=2.9 pd=20.5
 XS vd vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=75 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; follower bias and sink, 75 subunits: 300 uA at tt (240 uA at ss)
 XCg g VCTRL sky130_fd_pr__cap_mim_m3_1 w=5 l=5  ; about 55 fF on g: damps the loop (without it, it rings at about 1 GHz); to VCTRL, not VSS, so g also follows VCTRL's slew at once (1 to 2 mV less lag)
 XCd vd VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; vd reservoir, about 1 pF: the switching edges' charge
-* ---- wire loads (plan: >= 5 fF on switching nets, >= 2 fF elsewhere)
+* ---- wire loads (the project's rule: >= 5 fF on switching nets, >= 2 fF elsewhere)
 Cw1 vbn VSS 2f
 Cw2 enb VSS 2f
 Cw3 en1 VSS 2f

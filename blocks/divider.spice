@@ -17,7 +17,7 @@ X0 CK CKB RST q0 qb0 VDD VSS div2
 X1 q0 qb0 N0 mi1 RST FB o1 ob1 VDD VSS div23_dcvsl
 X2 o1 ob1 N1 mi2 RST mi1 o2 ob2 VDD VSS div23_c2mos
 X3 o2 ob2 N2 VDD RST mi2 o3 ob3 VDD VSS div23_c2mos
-* wire loads of the parent's nets (plan: >= 5 fF above 100 MHz), on top of the cells' own
+* wire loads of the parent's nets (the project's rule: >= 5 fF above 100 MHz), on top of the cells' own
 Cw1 q0  VSS 5f
 Cw2 qb0 VSS 5f
 Cw3 o1  VSS 5f

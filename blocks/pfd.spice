@@ -77,7 +77,7 @@ XVe nd VDD vb VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78
 XVf nd VSS vb VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XVg DN vb VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 XVh DN vb VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* wire loads (plan: >= 5 fF on fast nets, >= 2 fF elsewhere)
+* wire loads (the project's rule: >= 5 fF on fast nets, >= 2 fF elsewhere)
 Cw1 qu VSS 5f
 Cw2 qd VSS 5f
 Cw3 r VSS 5f

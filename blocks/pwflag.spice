@@ -65,7 +65,7 @@ XDn1 DNL dnb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 p
 XDn2 DNL dns VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XDp1 dnm dnb VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDp2 DNL dns dnm VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* wire loads (plan: >= 5 fF on nets that switch at the 50 MHz edges, >= 2 fF elsewhere)
+* wire loads (the project's rule: >= 5 fF on nets that switch at the 50 MHz edges, >= 2 fF elsewhere)
 Cw1 upb VSS 5f
 Cw2 upa VSS 2f
 Cw3 upc VSS 2f

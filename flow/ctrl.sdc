@@ -39,7 +39,7 @@ create_clock -name ref_clk -period 20.0 [get_ports ref_clk]
 # timed alone on the same block with the kit's min RC rules, missed setup by 0.737 ns (u_ring.kill).
 set ck4_period [expr {4.0 / $clamp_ghz}]
 create_clock -name ck4 -period $ck4_period [get_ports ck4]
-# The register bus: no rate is given anywhere in the plan or the specification, so it is timed at
+# The register bus: the specification gives it no rate, so it is timed at
 # 100 MHz, which is the bus clock's limit for the datasheet to state.
 create_clock -name bus_clk -period 10.0 [get_ports bus_clk]
 # FB clocks one toggle flop (toggle u_fb_tog). The divider is held in reset (div_rst) from Reset through

@@ -510,8 +510,8 @@ def groups(nominal_fig):
                     after_lock=[(1.9e-6, "leak", -1.6e-9), (2e-6 + 0.3e-9, "ref_stop"), (3e-6, "skip", 20e-3),
                                 (3.05e-6 + 20e-3 + 4 * 7e-9, "ref_start")]), check_refloss_long(False)))
     # reference lost where FB is held: in Settle (2 us after the release), in the band search (50 ns
-    # after the first band change, inside BAND_WAIT), inside the count at PHI = 1 (0.2 us, the shared
-    # design review's case, R3-L2; and one REF edge missing); each read back after the lock
+    # after the first band change, inside BAND_WAIT), inside the count at PHI = 1 (0.2 us; and one REF
+    # edge missing); each read back after the lock
     rd = [(0.3e-6, "read", 0)]
     cs.append((dict(name="refloss_settle", seed=22, t_end=24e-6, actions=[(RR + 2e-6 + 0.37e-9, "ref_stop"),
                                                                           (RR + 3e-6, "ref_start")],

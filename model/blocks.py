@@ -36,7 +36,7 @@ import raw
 ROOT = Path(__file__).resolve().parent.parent
 WORKERS = 2                   # ngspice processes at once: the machine's cores are shared with other runs
 F_REF = 50e6
-WINDOW_FLOOR = 0.8            # the plan's VCTRL window: 0.8 V to VDD - 0.6 V
+WINDOW_FLOOR = 0.8            # the VCTRL window's nominal ends: 0.8 V to VDD - 0.6 V
 WINDOW_HEADROOM = 0.6
 TRACK_MV = 10.0               # a band's point counts only where VREG tracks VCTRL within 10 mV
 STEP_NS = 20.0                # each VCTRL level of the band staircase: 2 ns ramp, 8 ns settle, count

@@ -183,7 +183,7 @@ def phase_step_sampled(t_s, p, step_s):
 
 
 if __name__ == "__main__":
-    # The plan's tt design point, for a look: Icp 40 uA, Kvco 2 GHz/V, N = 20, the filter's design values.
+    # The tt design point, for a look: Icp 40 uA, Kvco 2 GHz/V, N = 20, the filter's design values.
     p = dict(icp=40e-6, kvco=2e9, n=20, r=2.58e3, c1=131e-12, c2=5.45e-12, f_ref=50e6, f_reg=60e6)
     fc, pm = crossover(p)
     print(f"fc_mhz = {fc / 1e6:.3f}")
