@@ -312,7 +312,7 @@ def sequence(run):
         ("Band search: the count at PHI = 1", "PHI_WAIT + M", rules.PHI_WAIT + rules.M),
         ("PHI back to 0", "PHI_WAIT", rules.PHI_WAIT),
         ("Align", "ALIGN_PERIODS + 1", rules.ALIGN_PERIODS + 1),
-        ("Acquire, at least the lock detector's run", "K", rules.K),
+        ("Acquire, at least the lock detector's run and its synchroniser", "K + LOCK_SYNC", rules.K + rules.LOCK_SYNC),
     ]
     lines = ["| mode | REF periods | of them | time | what the ADC sees |", "|---|---|---|---|---|"]
     total = 0

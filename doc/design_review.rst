@@ -3,8 +3,10 @@ unaring: the project's review table
 
 The project's one review table. It holds every finding of the plan's design review (shared design
 review page, first round, DR1 to DR11), every case of the second review of the plan (cases 1 to 4),
-and every finding of the review of the revised plan (same page, DR12 to DR16): the failing case in
-short, its severity, the fix or the reason for none, the test or run that covers it, and its status.
+every finding of the review of the revised plan (same page, DR12 to DR16), and every finding of the
+review of the built design (same page, section "Review of the built design", R3-M1 to R3-P6): the
+failing case in short, its severity, the fix or the reason for none, the test or run that covers it,
+and its status.
 
 Severity: **high**, the PLL can hand the ADC a wrong clock or fail a row of the specification;
 **medium**, a row is at risk or a check would not see a fault; **low**, cost or margin only.
@@ -30,7 +32,7 @@ says "pending" names the row of ``signoff/pending`` that holds it.
        gate_en); ref_lost within 4 REF periods; PFD held in reset until REF is back; the pump's
        limiter (DR15).
      - Logic bench (reference loss at swept phases: refloss_periods, failures); model bench
-       hold_drift; gate bench (held UP with the limiter). Status: fixed. The fast path is in the ring domain (logic/rtl/ring_domain.sv: DN high at two CK/4 samples in Locked drops cp_en and gate_en); ref_lost within 3.78 REF periods worst; the pump's limiter cuts at 1.9 to 3.2 ns; hold_drift and pulse_width are met at every corner. Open: the cut comes 12.8 to 20.2 ns after DN rises, not within T/4 as first written (refloss_fast_path_margin in signoff/pending).
+       hold_drift; gate bench (held UP with the limiter). Status: fixed, one part pending. The fast path is in the ring domain (logic/rtl/ring_domain.sv: DNL through one synchroniser in Locked drops cp_en and gate_en, DN high at consecutive CK/4 samples as a second guard); ref_lost within 3.75 REF periods worst in Locked (logic bench, refloss_periods); the pump's limiter bounds the one-sided time at 0.41 to 0.69 ns (R3-P1); hold_drift and pulse_width are met at every corner. Pending: the cut comes 5.8 to 11.2 ns after DN rises, not within T/4 as first written, always before the next FB edge (refloss_fast_path_margin).
    * - DR2
      - The window 0.5 V to VDD − 0.4 V is not usable: the OTA, the ring's PMOS and the restorer
        fail at its ends.
@@ -147,7 +149,7 @@ says "pending" names the row of ``signoff/pending`` that holds it.
      - A transistor-level limiter, armed in Locked, cuts any UP or DN pulse longer than about
        2.5 ns at the pump's switch drivers until the PFD resets.
      - Bench pump (limit_up_ns, limit_dn_ns at every corner); model bench hold_drift; logic bench
-       (reference loss at swept phases). Status: fixed. The limiter (cp, LIM = 1 in Locked) cuts a held UP and a held DN at 1.9 to 3.2 ns at every corner (pump bench); hold_drift with the limiter's charge is met at every corner.
+       (reference loss at swept phases). Status: fixed, then changed by R3-P1. The limiter (cp, LIM = 1 in Locked) now bounds the one-sided time (UP while DN is low, or the reverse) at 0.41 to 0.69 ns of charge over Icp at every corner (pump bench: limiter_cut_min, limiter_cut_max), holding both sides on the dummy node until the PFD resets; the 2.5 ns cut on a whole pulse is gone.
    * - DR16
      - A stalled divide-by-2 stops a CK/4 taken from the divider; a held UP then speeds the ring
        while the gate is open.
@@ -156,3 +158,98 @@ says "pending" names the row of ``signoff/pending`` that holds it.
        Locked, two REF events with no FB event drop gate_en and cp_en.
      - Bench vco (ck4_ok at the ring's clamp); logic bench (FB stopped in Locked); gate bench (held
        UP). Status: fixed. ckdiv4 (own TSPC toggles) counts 1.25 to 1.5 times the ring's clamp at every corner (vco bench ck4_ok); the stall rule cuts 2.43 REF periods after the last FB edge (logic bench); the gate bench's held UP shows no pulse under 400 ps.
+   * - R3-M1
+     - model_match compares only the 8 FB edges after the step, while the response peaks about 280 ns after it: models with half C1 or Kvco 30 % off read within the 20 % bar.
+     - medium
+     - The pair runs past the peak and at least 0.35 µs after the step, with the model bench's fits (the locked row now says so).
+     - Loop bench over the new window, a known-answer test of the comparison. Status: open, not built in this tree; the row as it stands reads 39.6 % at ss_cold (unaring:spec:model_match pending, CI check of 4c799da).
+   * - R3-M2
+     - hold_drift sampled the ring only at FB rises, so the limiter's cut charge after the last DN pulse (−3.0 to −3.4 % in the event model) fell between samples.
+     - high
+     - hold_drift over each CK/4 period, the kick included; the limiter bounds the one-sided time to about 0.3 ns (R3-P1), so the kick is 0.6 to 0.7 %.
+     - Model bench (hold_drift per CK/4 period, the settled drift at 10 µs beside it); refloss bench (refloss_kick on transistors, refloss_model). Status: fixed. {HOLD}
+   * - R3-M3
+     - The loop bench fits its own Kvco, Kpd and regulator pole apart from the model bench, so model_match judges a second model.
+     - medium
+     - One set of fits, the model bench's, used by both.
+     - Loop bench. Status: open, not built in this tree (next build of the loop bench's pair).
+   * - R3-M4
+     - freq_error_ppm is printed whether or not the settling run has settled.
+     - medium
+     - Printed only when the phase error has settled at least 1 µs before the run's end.
+     - Loop bench. Status: open, not built in this tree.
+   * - R3-M5
+     - lock_time's 100 ps hold was never judged, and the event model left out the static offset and took hand values for the overlap and the flag delays.
+     - medium
+     - Locked row lock_phase; the event model takes this corner's measured PFD delays, overlap, flag delays, Kpd and static offset (pwflag and pump benches).
+     - Model bench (lock_phase_ps at every corner). Status: fixed. {LOCKPHASE}
+   * - R3-L1
+     - The ring-domain counter was timed at 1.3 GHz / 4, below the ring's clamp (1.51 GHz at ss): setup fails by about 0.36 ns with the ring at its clamp.
+     - high
+     - ck4 timed at each Liberty corner's ring clamp (2.649 ns slow, 1.370 ns fast) with the 5 % derate, one STA session a corner; the ring domain rebuilt so every path is a flop, a small counter or a registered compare.
+     - Flow bench (flow_setup, flow_hold). Status: fixed. Setup 0.048 ns slow and 0.244 ns fast, hold 0.190 and 0.050 ns, DRC 0 (flow bench, e1fa3b5; rerun in {CI}). Outside CI: the slow Liberty at −40 °C with the clamp of the ss, 1.71 V, −40 °C, low R and C crossing misses setup by 0.737 ns (flow_setup_ss_n40C_crossing pending).
+   * - R3-L2
+     - REF lost in the band search was never flagged, and a gap inside the PHI count gave a wrong ic with nothing flagged.
+     - high
+     - Mode 9: from Settle on, the ring domain counts its own CK/4 over seven REF periods and flags ref_lost once the count since the last REF event passes 3.5 times a period's; a count or wait that spans a gap is discarded.
+     - Logic bench (refloss_settle, refloss_search, refloss_phi_count, refloss_phi_count_edge; refloss_any_periods). Status: fixed, one part pending. ref_lost within 3.75 REF periods in every state the cases cover (logic bench, {CI}); no band or ic from a count that spans a gap. Pending: a loss in Reset or in Settle's first 8 to 14 periods, before the first seven-period count, raises no flag (refloss_settle_start; the pump and gate are off there).
+   * - R3-L3
+     - A dead ring, or every band too slow, looped through Reset for ever with every status bit 0.
+     - medium
+     - Mode 10: cal_error, at most three retries, then a wait in Reset with the pump off and the gate shut; a reason in register 0 on every exit to Reset.
+     - Logic bench (ring_never_starts, every_band_too_slow, no_band_holds_target, nonint_ratio_jitter_start). Status: fixed; the datasheet's register table has the reason and calibration-cause bits.
+   * - R3-L4
+     - At N = 16 the fast path cut 0.04 ns before the next FB edge in the event model, which left out the PFD's 0.66 ns delay.
+     - high
+     - The fast path takes DNL through one synchroniser; the event model carries the PFD's delay, the reset overlap and the flag delays at the slow corner's figures.
+     - Logic bench (cut_ns_worst_N16/18/20, cut_margin_ns_worst, row fast_path_margin). Status: fixed: the cut comes at most 11.24, 9.72 and 9.24 ns after DN rises at N = 16, 18 and 20, at least 8.15 ns before the next FB edge (logic bench, {CI}); not within T/4 (refloss_fast_path_margin pending).
+   * - R3-L5
+     - The routed netlist's reset case checked only the reset values, so a netlist that never leaves reset passed.
+     - medium
+     - The case also requires the release (gate_rst falls within 5 to 7 REF rises) and the registers' reset values read back on the bus.
+     - Logic bench (reset); flow bench (flow_gl_reset on the routed netlist). Status: fixed: gl_reset_ok 1 ({CI}).
+   * - R3-A1
+     - The PFD's reset-delay capacitor had its gate on VSS, so the RC it was meant to add was absent; the overlap read 364 ps at ss_cold.
+     - low
+     - Removed; the overlap is the gates' and the flip-flop's, measured.
+     - Pwflag bench (pfd_overlap, 150 to 300 ps); pump bench. Status: fixed: {OVERLAP}
+   * - R3-D1
+     - The tuning-curve plots' titles printed a machine path; code and documents named a brief, an issue and helpers.
+     - low
+     - Titles name the run by commit; the words go; code comments point to no review id or plan.
+     - Reading the files; make plots-signoff RUN=... Status: fixed; the plots in doc/plots are drawn from {CI}.
+   * - R3-D2
+     - make loop always exits 0, so use case 1 is never judged; the whole loop on today's blocks has run at tt only.
+     - high
+     - make loop judges each corner's rows and fails on a miss; a run at every corner.
+     - make loop at five corners. Status: open, not built in this tree.
+   * - R3-P1
+     - The kick after a reference loss is (2π)²·fc·f_pole·t/f_ref for a one-sided pump time t, so C2 and R cannot lower it without costing margin; a 1 ns cut still leaves 1.2 to 1.9 %.
+     - high
+     - The limiter bounds the one-sided time (DN without UP, or the reverse) at the pump's switch drivers to about 0.3 ns in Locked, both sides held on the dummy node until the PFD resets; the PFD's UP and DN, which the lock flags see, are not cut.
+     - Pump bench (limiter_cut_min ≥ 0.15 ns, limiter_cut_max ≤ 0.8 ns, limiter_pass at every corner); refloss bench; model bench hold_drift. Status: fixed: {LIMITER}
+   * - R3-P2
+     - A drawn ring 20 % slower than today's schematic tops out at 1.016 GHz at ss.
+     - high
+     - Load the schematic with the estimated extracted load and resize before drawing; fallbacks named.
+     - Vco bench with the estimated load; the ring configuration. Status: open, not built in this tree (ring pending).
+   * - R3-P3
+     - Mode 9 with one fixed CK/4 threshold flags late with a slow ring and not at all with a stopped one.
+     - high
+     - In Acquire the FB rule (three FB periods with no REF edge) and a missing-edge count cut the pump and flag; where FB is held, the threshold is 3.5 times the ring domain's own count of a REF period.
+     - Logic bench (refloss_acquire, refloss_acquire_N16, refloss_settle, refloss_search). Status: fixed: flagged within 4 periods in each case ({CI}).
+   * - R3-P4
+     - Mode 10 set cal_error for a computed code of 8 or −1, though clamped it gives an fc inside the row.
+     - medium
+     - Clamp first; cal_error only when the clamped code's fc is outside 2 MHz ± 30 %.
+     - Logic bench (ic_clamped_fc_in_range locks, ic_clamped_fc_low sets cal_error). Status: fixed.
+   * - R3-P5
+     - The pair's step rules disagreed, and with the peak at 400 ns the pair alone would take most of the loop's budget.
+     - low
+     - One rule: the step after the third edge, ten or more cycles, the run to the step plus 1.3 times the model's peak time.
+     - Loop bench's CPU by corner. Status: open, not built in this tree.
+   * - R3-P6
+     - At ss_cold the pair starts with FB 0.79 to 0.96 ns ahead of REF, so with the 0.3 ns limiter armed its start is slew-limited and half the pair's difference is no longer the linear response.
+     - medium
+     - The pair starts from the corner's settled operating point and the bench shows no one-sided time past the limiter after the step; the event model carries the limiter from the lock flag on.
+     - Loop bench at ss_cold; model lock_time and lock_phase. Status: the event model's part fixed (the limiter from the lock flag on, lock_us and lock_phase_ps met with it); the pair's start is open and model_match misses at ss_cold (unaring:spec:model_match pending).
