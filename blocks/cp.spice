@@ -137,24 +137,24 @@ XLKp ok cut VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 p
 * alone gave 1.1 to 1.7 x Icp per ps of width at 200 to 300 ps). At a cut the sink's VCTRL switch goes
 * off from cut and its vd switch comes on a stage later from ok (xn, left off for a stage, settles into
 * vd, not VCTRL); the source's vd switch comes on from cut and its VCTRL switch goes off from ok.
-XG1a spv UP g1a VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; spv's fall turns the source to VCTRL on: strong, 3 x 3.0 um in series
-XG1b g1a en1 g1b VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XG1c g1b ok VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XG1a spv UP g1a VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; spv's fall turns the source to VCTRL on: strong, 3 x 5.0 um in series (3.0: xp settled later, gain near lock 1.163 against 1.146 at ss, code 7)
+XG1b g1a en1 g1b VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XG1c g1b ok VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XG1d spv UP VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  ; spv's rise turns it off at the pulse's end: 0.6 um, weak (later; 1.0 with snv's 0.42 / 0.45 moved the offset at ss_cold, code 0, 25 ps further down)
 XG1e spv en1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XG1f spv ok VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  ; at a cut: a stage after the vd switch
 XG2a spd UPB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; spd's fall turns the source to vd on: 1.0 um, strong
 XG2b spd enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XG2c spd cut VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG2d spd UPB g2a VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; spd's rise turns it off: 3 x 3.0 um in series, weak (later)
-XG2e g2a enb g2b VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XG2f g2b cut VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XG3a snv DNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; snv's fall turns the sink from VCTRL off at the pulse's end: 0.42 / 0.45 um, weak (later; with the junction areas written, 0.5 / 0.15 gave a gain near lock of 1.24 at ss and 0.42 / 0.3 1.27 at ss_cold, code 0)
+XG2d spd UPB g2a VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; spd's rise turns it off: 3 x 5.0 um in series, weaker than spv's fall (later); 3.0 um left xp's step to settle through VCTRL at the pulse's end: gain near lock 1.142 at ff_hot, code 0 (1.116 now)
+XG2e g2a enb g2b VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XG2f g2b cut VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XG3a snv DNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; snv's fall turns the sink from VCTRL off at the pulse's end: 0.42 / 0.15 um, weak (later); with snv's 9 um pull-up it was 0.42 / 0.45 (0.5 / 0.15 then gave 1.24 at ss), with the 12 um pull-up 0.42 / 0.45 read 1.179 at ss, code 7, and 0.42 / 0.3 1.163
 XG3b snv enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XG3c snv cut VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; at a cut: at once
-XG3d snv DNB g3a VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  ; snv's rise turns it on: 3 x 9.0 um in series, strong (6.0: the sink gave 1.15 x Icp per ps at code 0, ss_cold)
-XG3e g3a enb g3b VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XG3f g3b cut VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XG3d snv DNB g3a VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; snv's rise turns it on: 3 x 12 um in series, strong: with 9 um snv neared VDD 250 ps after DN rose, xn followed it and recharged through VCTRL, so the sink still ran at 1.2 to 1.8 x Icp when the lagging pulse ended (gain near lock 1.295 at ss_cold, code 0; 1.052 with 12 um; 6.0 um: 1.15 x Icp per ps at code 0, ss_cold)
+XG3e g3a enb g3b VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XG3f g3b cut VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XG4a snd DN g4a VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  ; snd's fall turns the sink from vd off: 3 x 2.5 um in series, weak (later; 1.5 um: the gain near lock 1.24 at ss, code 0, with the junction areas)
 XG4b g4a en1 g4b VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XG4c g4b ok VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
