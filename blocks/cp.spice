@@ -122,10 +122,10 @@ XLD1n rdb rd VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XLD1p rdb rd VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLCa cut rub lca VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; cut = NAND(rub, rdb): either ramp past its threshold
 XLCb lca rdb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLCp cut rub VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLCq cut rdb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLKn ok cut VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  ; ok = not cut
-XLKp ok cut VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XLCp cut rub VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; cut's rise drives the drivers' cut devices (12 + 5 um PMOS, 1 + 1.5 um NMOS): 3 um, scaled with them (2 um: the cut 0.758 ns at ss, against 0.674 now)
+XLCq cut rdb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XLKn ok cut VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  ; ok = not cut; 2.5 / 5 um for the 5 um ok device in spv's stack (1.5 / 3 um with it: the cut 0.740 ns at ss)
+XLKp ok cut VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * ---- switch drivers, EN and the cut folded in, one stage each from the aligned UP/UPB (DN/DNB) pair:
 * spv = NAND3(UP, en1, ok) (low: source to VCTRL); spd = NOR3(UPB, enb, cut) (low: source to vd);
 * snv = NOR3(DNB, enb, cut) (high: sink from VCTRL); snd = NAND3(DN, en1, ok) (high: sink from vd).
@@ -142,7 +142,7 @@ XG1b g1a en1 g1b VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58
 XG1c g1b ok VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XG1d spv UP VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  ; spv's rise turns it off at the pulse's end: 0.6 um, weak (later; 1.0 with snv's 0.42 / 0.45 moved the offset at ss_cold, code 0, 25 ps further down)
 XG1e spv en1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG1f spv ok VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  ; at a cut: a stage after the vd switch
+XG1f spv ok VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  ; at a cut: a stage after the vd switch; 2.5 um for spv's 5 um pull-down drains (1.5 um: the source's cut 0.758 ns at ss, 0.738 with 2.5)
 XG2a spd UPB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; spd's fall turns the source to vd on: 1.0 um, strong
 XG2b spd enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XG2c spd cut VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -151,7 +151,7 @@ XG2e g2a enb g2b VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58
 XG2f g2b cut VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XG3a snv DNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; snv's fall turns the sink from VCTRL off at the pulse's end: 0.42 / 0.15 um, weak (later); with snv's 9 um pull-up it was 0.42 / 0.45 (0.5 / 0.15 then gave 1.24 at ss), with the 12 um pull-up 0.42 / 0.45 read 1.179 at ss, code 7, and 0.42 / 0.3 1.163
 XG3b snv enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XG3c snv cut VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; at a cut: at once
+XG3c snv cut VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  ; at a cut: at once; 1.5 um for the 12 um pull-up's drain on snv (1.0 um: the sink's cut 0.728 ns at ss, 0.696 with 1.5)
 XG3d snv DNB g3a VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; snv's rise turns it on: 3 x 12 um in series, strong: with 9 um snv neared VDD 250 ps after DN rose, xn followed it and recharged through VCTRL, so the sink still ran at 1.2 to 1.8 x Icp when the lagging pulse ended (gain near lock 1.295 at ss_cold, code 0; 1.052 with 12 um; 6.0 um: 1.15 x Icp per ps at code 0, ss_cold)
 XG3e g3a enb g3b VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XG3f g3b cut VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58

@@ -432,3 +432,28 @@ armed and not), then the pump bench; commit 3423450 and the runs named in the re
   frequency was counted on. Fix: six REF edges in lock, the count over the last two (0.008 %); 0.60 %
   against 0.63 % at tt. At ss_cold the ring started 40 % fast and gave seven REF edges where six were
   counted on (the bench stopped); REF is now gated at FB's falls and any count from five on is taken.
+
+## The merged PFD and pump: the gain near lock
+The PFD of d318b99 (tuned with the pump before the limiter) and the pump of a598ad7 (tuned with the PFD
+before d318b99), merged; scratch runs of the pump bench's gain deck, then the pump bench at every corner.
+- The gain near lock read 1.2074 at ss (code 7) and 1.2948 at ss_cold (code 0), over the pump_gain row's
+  1.2. Cause: the new PFD's reset overlap is 25 ps shorter (266 against 292 ps at ss_cold), so the
+  lagging side's pulse ends sooner, while the sink is still settling: snv, pulled up through three 9 um
+  PMOS in series, neared VDD only 250 ps after DN rose; xn followed snv's gate and recharged through
+  VCTRL, so the sink ran at 1.2 to 1.8 x Icp as the lagging pulse ended and each ps of REF - FB offset
+  moved 1.2 to 1.3 ps of charge (the PFD before d318b99 with this pump: 1.168 at ss_cold). Fix: the
+  switch drivers' edges, the PFD left as it is: snv's pull-up 3 x 12 um (1.052 at ss_cold, code 0;
+  1.179 at ss, code 7), its pull-down 0.42 / 0.15 um (a faster sink end; 0.42 / 0.3 um: 1.163 at ss),
+  spv's pull-down 3 x 5 um (1.146 at ss) and spd's pull-up 3 x 5 um (xp's step at the source's
+  switching settles sooner: 1.142 to 1.116 at ff_hot, code 0).
+- With those drivers the limiter cut later: 0.758 and 0.728 ns at ss (0.691 and 0.685 before; the
+  limiter_cut_max row allows 0.8). Cause: the larger devices on cut and ok (the drivers' static inputs)
+  and their drains on spv and snv loaded the cut's path. Fix: the cut's NAND pull-ups 3 um, ok's inverter
+  2.5 / 5 um, spv's ok pull-up 2.5 um and snv's cut pull-down 1.5 um: 0.674 and 0.654 ns at ss, the gain
+  near lock unchanged (1.140 at ss, code 7).
+- Output NANDs of the PFD with 3 um NMOS (the pump of a598ad7) read 1.08 to 1.10 at every corner, but
+  only because the pulse started 30 ps sooner and ended 20 ps later: a 50 ps longer overlap (313 against
+  262 ps in the gain deck at ss; 266 ps at ss_cold leaves no such room under the pfd_overlap row's 300).
+  Not taken.
+- A weaker snd pull-down (1.5 um, the sink's vd switch left on longer) raised the gain (1.200 at ss,
+  code 7), and so did a weaker snv pull-down (0.42 / 0.6 um: 1.192).
