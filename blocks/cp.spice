@@ -122,9 +122,9 @@ XLD1n rdb rd VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XLD1p rdb rd VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLCa cut rub lca VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; cut = NAND(rub, rdb): either ramp past its threshold
 XLCb lca rdb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLCp cut rub VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; cut's rise drives the drivers' cut devices (12 + 5 um PMOS, 1 + 1.5 um NMOS): 3 um, scaled with them (2 um: the cut 0.758 ns at ss, against 0.674 now)
+XLCp cut rub VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; cut's rise drives the drivers' cut devices (12 + 5 um PMOS, 1 + 1.5 um NMOS): 3 um, scaled with them (2 um, with ok's inverter at 1.5 / 3 um: the cut 0.740 ns at ss, against 0.674 now)
 XLCq cut rdb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XLKn ok cut VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  ; ok = not cut; 2.5 / 5 um for the 5 um ok device in spv's stack (1.5 / 3 um with it: the cut 0.740 ns at ss)
+XLKn ok cut VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  ; ok = not cut; 2.5 / 5 um for the 5 um ok device in spv's stack, scaled with cut's pull-ups (above)
 XLKp ok cut VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * ---- switch drivers, EN and the cut folded in, one stage each from the aligned UP/UPB (DN/DNB) pair:
 * spv = NAND3(UP, en1, ok) (low: source to VCTRL); spd = NOR3(UPB, enb, cut) (low: source to vd);
