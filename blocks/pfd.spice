@@ -48,7 +48,8 @@ XD3p rcf rcb VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3
 * PMOS on qu only holds nu high between pulses (qu falls only after rcd has raised nu), so it is 1.0 um:
 * its drain is load on nu. With both PMOS at 4.0 um and their junction areas, the PFD + pump gain near
 * lock rose from 1.179 to 1.193 Icp at ff_hot and from 1.150 to 1.176 at ss (pump bench, commit
-* 7d13e8b; pump_gain allows 1.2); with these sizes 1.168 and 1.153 (commit d318b99).
+* 7d13e8b; pump_gain allows 1.2); with these sizes 1.168 and 1.153 with the pump of d318b99, and
+* 1.122 and 1.140 with the pump's drivers as resized for this PFD (pump bench, commit 8b39581).
 XGu1 nu qu gu VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGu2 gu rcd VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGu3 nu qu VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
