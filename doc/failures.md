@@ -457,3 +457,14 @@ before d318b99), merged; scratch runs of the pump bench's gain deck, then the pu
   Not taken.
 - A weaker snd pull-down (1.5 um, the sink's vd switch left on longer) raised the gain (1.200 at ss,
   code 7), and so did a weaker snv pull-down (0.42 / 0.6 um: 1.192).
+
+## The first CI check of this tree's repairs together (CI check of 4c799da)
+- SIGNOFF FAIL for unaring (divfront passed): pump_gain 1.2948 at ss_cold (the section above),
+  ref_spur_mismatch "there is no bench named match yet", model_match 39.6 % at ss_cold (20 % allowed;
+  2.08 % and up, within 20 %, at the other corners). Causes: the match bench is not built yet, and its
+  row was not in signoff/pending; the loop bench's transistor pair runs with the limiter armed (LIM = 1),
+  whose cut is now 0.59 to 0.62 ns of one-sided time at ss_cold instead of 2.5 ns on the whole pulse,
+  and at ss_cold the pair starts with FB 0.79 to 0.96 ns ahead of REF (the review's figures for the CI
+  check of 4bab4f3), so its start is slew-limited and half the pair's difference is not the linear
+  step response. Fix: ref_spur_mismatch and model_match listed in signoff/pending with their reasons;
+  the pair's start from the settled operating point is not built yet.
