@@ -25,45 +25,65 @@ one short Tcl script a cell) and every bench that holds it simulates it extracte
 
 ## Results
 
-Every row of the specification at every corner, from the CI check of commit 5ba298c (`.ci/run` =
-`make test`, on a clean clone, HOME empty; each figure is the named bench's at that corner; the CI
-check of f86b4b3 before it gave the same figures but a cycle slip in the loop pair at ff_hot,
-doc/failures.md). Source: **T** transistors (schematic with wire loads; **X**:
-with the drawn front, div2 and div23_dcvsl, extracted: the divider, loop and model benches), **M** the loop model fed by that corner's block measurements, **L** the RTL in Icarus
-around the event model, **R** the routed controller (flow/, OpenROAD on sky130hd). Corners: tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, high R and C), ff (1.89 V,
-−40 °C, low R and C), ff_hot (1.89 V, 125 °C), ss_cold (1.71 V, −40 °C, high R and C).
+Every row of the specification at every corner, from the CI check of commit 9553acd (`.ci/run` =
+`make test`, on a clean clone, HOME empty; each figure is the named bench's at that corner). That
+check ends SIGNOFF PASS for the drawn front and SIGNOFF OPEN for the PLL: two rows are missed and
+listed in `signoff/pending` (model_match at ss_cold; ref_spur_mismatch, whose bench is not built
+yet), so the PLL is **not signed off**. Source: **T** transistors (schematic with wire loads; **X**:
+with the drawn front, div2 and div23_dcvsl, extracted: the divider, loop and model benches), **M** the
+loop model fed by that corner's block measurements, **L** the RTL in Icarus around the event model,
+**R** the routed controller (flow/, OpenROAD on sky130hd). Corners: tt (1.80 V, 27 °C), ss (1.71 V,
+125 °C, high R and C), ff (1.89 V, −40 °C, low R and C), ff_hot (1.89 V, 125 °C), ss_cold (1.71 V,
+−40 °C, high R and C). A missed figure is in bold.
 
 | row (bench.figure) | limit | src | tt | ss | ff | ff_hot | ss_cold |
 |---|---|---|---|---|---|---|---|
 | band_cover (vco.cover_margin_pct) | ≥ 0 % | T | 47.96 | 40.46 | 25.63 | 29.52 | 43.57 |
-| band_overlap (vco.overlap_min_pct) | ≥ 20 % | T | 85.51 | 81.37 | 88.19 | 87.20 | 83.81 |
+| band_overlap (vco.overlap_min_pct) | ≥ 20 % | T | 85.51 | 81.37 | 88.19 | 87.20 | 83.80 |
 | band_top (vco.top_ghz) | ≥ 1.05 GHz | T | 1.858 | 1.270 | 2.685 | 2.010 | 1.458 |
 | divider_ratios (divider.ratios_ok, 1.25 GHz) | 8 of 8 | X | — | 8 | — | — | — |
 | divider_overspeed (divider.overspeed_ok) | 8 of 8 | X | 8 | 8 | 8 | 8 | 8 |
 | divider_change (divider.bad_cycles) | ≤ 0 | X | 0 | 0 | 0 | 0 | 0 |
-| pulse_width (gate.min_pulse_ps) | ≥ 400 ps | T | 458.0 | 461.1 | 448.0 | 462.3 | 453.4 |
-| lock_time (model.lock_us) | ≤ 30 µs | M+L | 16.60 | 17.22 | 15.58 | 16.22 | 16.90 |
-| hold_drift (model.drift_pct) | ≤ 2 % | M+L | 1.26 | 1.74 | 0.98 | 1.15 | 1.64 |
-| jitter (model.jitter_ps, estimate) | ≤ 12 ps (stretch 9) | M | 4.33 | 5.05 | 3.45 | 3.63 | 5.41 |
-| ref_spur (pump.spur_dbc) | ≤ −35 dBc | T | −53.0 | −53.0 | −54.1 | −65.9 | −44.8 |
-| loop_lock_typical, loop_lock (loop.freq_error_ppm, settling run) | ≤ 100 ppm | X+M | 0.311 | 10.38 | 0.623 | 0.115 | 34.34 |
+| pulse_width (gate.min_pulse_ps) | ≥ 400 ps | T | 457.4 | 461.5 | 448.2 | 461.5 | 450.2 |
+| pulse_width_mismatch (gate.min_pulse_ps, 8 mismatch samples at ff) | ≥ 400 ps, every sample | T | | | 438.8 (worst; 438.8 to 458.8) | | |
+| lock_time (model.lock_us) | ≤ 30 µs | M+L | 16.62 | 17.16 | 15.64 | 16.24 | 16.88 |
+| lock_phase (model.lock_phase_ps, from the lock flag on) | ≤ 100 ps | M+L | 9.69 | 33.38 | 35.04 | 48.95 | 60.76 |
+| hold_drift (model.drift_pct, each CK/4 period over 10 µs, the kick included) | ≤ 2 % | M+L | 0.575 | 0.606 | 0.674 | 0.609 | 0.651 |
+| jitter (model.jitter_ps, estimate) | ≤ 12 ps (stretch 9) | M | 4.35 | 5.02 | 3.43 | 3.64 | 5.21 |
+| ref_spur (pump.spur_dbc) | ≤ −35 dBc | T | −54.4 | −52.5 | −53.4 | −64.8 | −46.0 |
+| ref_spur_mismatch (match.spur_dbc, 8 samples at ss_cold) | ≤ −35 dBc | T | | | | | not built (pending) |
+| loop_lock_typical, loop_lock (loop.freq_error_ppm, settling run) | ≤ 100 ppm | X+M | 0.878 | 18.56 | 1.292 | 0.478 | 21.62 |
 | loop_count (loop.count_errors, transistor pair) | ≤ 0 | X | 0 | 0 | 0 | 0 | 0 |
 | loop_correction (loop.correction_ok) | ≥ 1 | X | 1 | 1 | 1 | 1 | 1 |
-| model_match (loop.model_error_pct) | ≤ 20 % | X vs M | 1.76 | 2.81 | 3.63 | 1.76 | 4.80 |
-| loop_bandwidth (model.fc_error_pct) | ≤ 30 % | M | 0.85 | 13.29 | 13.11 | 15.61 | 14.03 |
-| loop_margin (model.phase_margin_deg) | ≥ 50° | M | 58.2 | 56.8 | 56.2 | 56.3 | 58.1 |
-| power (loop.power_mw, transistor pair) | ≤ 16 mW | X | 5.90 | — | — | — | — |
-| refloss_flag (logic.refloss_periods) | ≤ 4 | L | 3.78 (one run) | | | | |
-| logic_failures (logic.failures, 60 cases) | ≤ 0 | L | 0 (one run) | | | | |
-| flow_setup, flow_hold (flow.setup_slack_ns, hold_slack_ns; slow and fast Liberty, 5 % derate) | ≥ 0 ns | R | 0.070, 0.066 (one run, CI check of e015c3c) | | | | |
-| flow_drc (flow.drc_violations: router + Magic on the GDS) | ≤ 0 | R | 0 (one run, CI check of e015c3c) | | | | |
-| logic_area (flow.area_um2, die) | reported | R | 31000.6 µm² (cells 14203.6; CI check of e015c3c) | | | | |
-| flow_gl_reset (flow.gl_reset_ok: routed netlist, reset case), project row | ≥ 1 | R | 1 (CI check of e015c3c) | | | | |
-| settle_count (startup.settle_periods), project row | ≤ 162 | T | 106 | 138 | 80 | 78 | 162 |
-| startup_bias (startup.bias_ok), project row | ≥ 1 | T | 1 | 1 | 1 | 1 | 1 |
-| lock_flag_up / _dn (pwflag delay), project rows | 0.6 to 1.5 ns | T | 1.025 | 1.242 | 0.844 | 0.867 | 1.123 |
-| lock_flag_short (pwflag.short_peak_v), project row | ≤ 0.5 V | T | 0.007 | 0.009 | 0.006 | 0.009 | 0.005 |
-| pump_gain (pump.gain_ratio_50ps), project row | 0.8 to 1.2 | T | 1.080 | 1.150 | 1.063 | 1.179 | 1.065 |
+| model_match (loop.model_error_pct) | ≤ 20 % | X vs M | 1.56 | 2.56 | 3.49 | 2.75 | **25.11** (pending) |
+| loop_bandwidth (model.fc_error_pct) | ≤ 30 % | M | 2.16 | 14.41 | 14.40 | 14.96 | 15.35 |
+| loop_margin (model.phase_margin_deg) | ≥ 50° | M | 58.3 | 56.7 | 56.1 | 56.4 | 56.9 |
+| power (loop.power_mw, transistor pair) | ≤ 16 mW | X | 6.12 | — | — | — | — |
+| refloss_flag (logic.refloss_periods, Locked) | ≤ 4 | L | 3.752 (one run) | | | | |
+| logic_failures (logic.failures, 83 cases) | ≤ 0 | L | 0 (one run) | | | | |
+| flow_setup (flow.setup_slack_ns; ck4 at the clamp: 2.649 ns slow, 1.370 ns fast; 5 % derate) | ≥ 0 ns | R | 0.048 slow, 0.244 fast (one run) | | | | |
+| flow_hold (flow.hold_slack_ns) | ≥ 0 ns | R | 0.190 slow, 0.050 fast (one run) | | | | |
+| flow_drc (flow.drc_violations: router + Magic on the GDS) | ≤ 0 | R | 0 (one run) | | | | |
+| logic_area (flow.area_um2, die) | reported | R | 46113.3 µm² (cells 22039.9) | | | | |
+
+Project rows (signoff/unaring.toml), same check:
+
+| row (bench.figure) | limit | src | tt | ss | ff | ff_hot | ss_cold |
+|---|---|---|---|---|---|---|---|
+| flow_gl_reset (flow.gl_reset_ok: routed netlist, reset and release) | ≥ 1 | R | 1 (one run) | | | | |
+| refloss_any_flag (logic.refloss_any_periods: Settle, band search, a count, Acquire, Locked) | ≤ 4 | L | 3.752 (one run) | | | | |
+| fast_path_margin (logic.cut_margin_ns_worst: cut to the next FB edge, N = 16) | ≥ 0 ns | L | 8.151 (one run) | | | | |
+| settle_count (startup.settle_periods) | ≤ 162 | T | 107 | 141 | 81 | 79 | 162 |
+| startup_bias (startup.bias_ok, ramps and a 1 µs dip to 1.0 V) | ≥ 1 | T | 1 | 1 | 1 | 1 | 1 |
+| servo_margin (startup.servo_pm_deg: the bias servo's phase margin) | ≥ 60° | T | 84.1 | 86.1 | 82.4 | 85.1 | 84.0 |
+| lock_flag_up / _dn (pwflag delay) | 0.6 to 1.5 ns | T | 1.048 | 1.275 | 0.859 | 0.885 | 1.152 |
+| lock_flag_short (pwflag.short_peak_v) | ≤ 0.5 V | T | 0.007 | 0.008 | 0.006 | 0.009 | 0.005 |
+| pfd_overlap (pwflag.pfd_overlap_ps: the PFD's reset overlap in lock) | 150 to 300 ps | T | 201.7 | 254.3 | 163.1 | 172.4 | 265.8 |
+| pump_gain (pump.gain_ratio_50ps) | 0.8 to 1.2 | T | 1.096 | 1.140 | 1.068 | 1.122 | 1.105 |
+| limiter_cut_min / _max (pump.cut_min_ns, cut_max_ns: one-sided time the limiter passes, each side) | ≥ 0.15, ≤ 0.8 ns | T | 0.506, 0.508 | 0.654, 0.674 | 0.394, 0.401 | 0.457, 0.464 | 0.593, 0.607 |
+| limiter_pass (pump.pass_pct: a 0.15 ns pair's charge, armed against not) | ≤ 10 % | T | 2.22 | 4.43 | 2.64 | 2.83 | 2.30 |
+| refloss_kick (refloss.kick_pct: the last DN pulse's kick on transistors, per CK/4 period) | ≤ 2 % | T | 0.586 | 0.613 | 0.632 | 0.601 | 0.641 |
+| refloss_model (refloss.kick_model_error_pct: the event model's kick against the transistors') | ≤ 30 % | T vs M | 3.87 | 3.91 | 4.47 | 5.43 | 3.74 |
 
 The drawn front alone (`signoff run signoff/divfront.toml`, same CI check): **SIGNOFF PASS**; DRC clean
 in Magic and KLayout, LVS 27 and 60 devices, extracted wiring 40.5 and 110.5 fF, area 229.4 and
@@ -77,6 +97,8 @@ the same bench on the schematics with the old 5 fF wire loads (c4f2350's, `--sch
 | div2, schematic with wire loads | | 3.497 | 2.660 | 4.542 | 4.739 | 2.697 |
 | div23_speed (front.div23_fmax_ghz), extracted | ≥ 0.625 (0.9) | 1.687 | 1.127 | 2.330 | 2.029 | 1.278 |
 | div23, schematic with wire loads | | 2.438 | 1.687 | ≥ 3.005 (chirp's top) | 2.930 | 1.879 |
+| div2_speed_mismatch (8 mismatch samples at ss), extracted | ≥ 1.25, every sample | | 2.336 (worst; to 2.381) | | | |
+| div23_speed_mismatch (8 mismatch samples at ss), extracted | ≥ 0.625, every sample | | 1.085 (worst; to 1.127) | | | |
 
 Extraction costs div2 about 10 % and div23_dcvsl about 31 % (its latch nodes carry 5.9 to 9.3 fF and
 its clock pins 13 fF of wiring against the old 5 and 0: doc/wire_loads.md). The whole divider's chirp
@@ -85,17 +107,23 @@ div23_dcvsl right (`make plots`):
 
 ![drawn divider front](doc/plots/layout.png)
 
-Behind the rows (same CI check): the 1 GHz point is band 3 at tt, band 0 at ss and ss_cold, band 7
-at ff and ff_hot; Kvco there 1.66 to 3.46 GHz/V; the ring's clamp runs 1.51 (ss) to 2.92 GHz (ff);
-the divider's chirp at ss, with the front extracted, counts every cycle right below 1.86 GHz with the
-ratio stepped each cycle, and each ratio is seen counting at 1.68 GHz or above (DR11's target, 1.8 GHz
-on the schematic with wire loads, was met there: 2.08 and 1.87 GHz in the CI check of c4f2350); Icp·R is
-(3 + k)·VDD/90 at every corner; the PFD + pump's gain near lock is 1.05 to 1.18 × Icp, and the model
-uses it measured (fc 2.0 to 2.3 MHz over N = 16, 18, 20). The jitter figures are estimates from
-simulated sensitivities and device noise (.noise at the ring cycle's bias points and the ISF from
-48 charge kicks), not a transient-noise run; at tt they split as regulator and bias 2.82 ps, filter
-resistor 2.39, ring white 1.60, ring flicker 1.42, pump 0.61, reference 0.31, divider and PFD 0.11,
-restorer, gate and buffer 0.07 (the plot below, drawn from that tt run's saved arrays).
+Behind the rows (same CI check): the controller's band at N = 20 (model bench) is 3 at tt, 0 at ss
+and ss_cold, 7 at ff and ff_hot; Kvco there 1.66 (ff_hot) to 3.46 GHz/V (ss_cold); the ring's clamp
+runs 1.51 (ss) to 2.92 GHz (ff) (vco bench); the divider's chirp at ss, with the front extracted,
+counts every cycle right below 1.86 GHz with the ratio stepped each cycle, and each ratio is seen
+counting at 1.68 GHz or above (divider bench; the schematic with wire loads met the 1.8 GHz target
+there: 2.08 and 1.87 GHz in the CI check of c4f2350); Icp·R is (3 + k)·VDD/90 at every corner; the PFD
++ pump's gain near lock is 1.07 to 1.14 × Icp (pump bench), and the model uses its own measurement of
+it (1.04 to 1.16, with the static offset; fc 1.83 to 2.31 MHz over N = 16, 18, 20). In Locked the
+pump's limiter passes 0.39 to 0.67 ns of one-sided time (one side on while the other is off), so the
+last DN pulse after a reference loss kicks the ring by 0.59 to 0.64 % on transistors (refloss bench),
+and the event model, which carries the limiter from the lock flag on, reads hold_drift 0.58 to 0.67 %
+with that kick. The fast path cuts cp_en and gate_en 5.8 to 11.2 ns after the held DN rises, at least
+8.15 ns before the next FB edge (logic bench, slow-corner PFD delay). The jitter figures are estimates
+from simulated sensitivities and device noise (.noise at the ring cycle's bias points and the ISF
+from 48 charge kicks), not a transient-noise run; at tt they split as regulator and bias 2.83 ps,
+filter resistor 2.41, ring white 1.61, ring flicker 1.44, pump 0.60, reference 0.31, divider and PFD
+0.10, restorer, gate and buffer 0.07 (the plot below, drawn from that tt run's saved arrays).
 
 **make loop**: the whole transistor loop (every block on transistors, kit cells in the PFD and gate,
 100 fF on CLK_OUT, N = 20) from the preset (VCTRL = VPRE, band and IC code as model/rules.py chooses
@@ -116,7 +144,9 @@ to the REF edge after which REF − FB stays within 100 ps.
 Commit 3104c44 has the PFD and pump before their rework (their charge near lock was 2 to 3 × Icp;
 every other block as now). A run of all five corners on 58c35eb (today's blocks) was stopped by the
 bench's 60-minute time-out at every corner: it ran at low priority beside the CI check (failures
-note). The run on c4f2350, today's tree, was made at tt only, for time.
+note). The run on c4f2350 was made at tt only, for time. make loop has not been run on 9553acd, whose
+PFD, pump (its one-sided limiter and drivers), bias and controller differ from c4f2350's; its exit
+status does not yet judge the rows.
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
@@ -128,11 +158,14 @@ settles to −25 ps of phase, the pump's static offset, see signoff/pending).
 | ![tt](doc/plots/vco_tt.png) | ![phase noise](doc/plots/phase_noise_tt.png) |
 | ![ss](doc/plots/vco_ss.png) | ![ff](doc/plots/vco_ff.png) |
 
-The datasheet (doc/datasheet.md, generated by `make datasheet RUN="CI check of e015c3c"` from that
-check's out folders) has every row at every corner with its margin and view; the port report
-(doc/port_report.md, figures from `make port` in doc/port_figures.md) sets the divider against the
-published 28 nm FD-SOI divider. The table above is the CI check of 5ba298c but for the flow rows; the
-datasheet carries the CI check of e015c3c, which gave SIGNOFF PASS for both configurations.
+The tuning curves and the phase-noise plot are drawn from the vco and model benches' runs in the CI
+check of 9553acd (`make plots-signoff RUN="CI check of 9553acd" PLOT_OUT=...`). The datasheet
+(doc/datasheet.md, generated by `make datasheet RUN="CI check of 9553acd"` from that check's out
+folders) has every row at every corner with its margin and view; the port report (doc/port_report.md,
+figures from `make port` in doc/port_figures.md) sets the divider against the published 28 nm FD-SOI
+divider.
+
+CPU time of that CI check: {CPU}
 
 ## Commands
 
@@ -168,11 +201,11 @@ designing: `signoff sim signoff/unaring.toml BENCH --corner tt`.
 | path | what |
 |---|---|
 | `blocks/` | one leaf block a file (bias, pfd, pwflag, cp, lpf, reg, ring, lvl, div2, div23_dcvsl, div23_c2mos, ckdiv4, gate) and the parents `divider` and `unaring_pll` |
-| `benches/` | the block benches: `vco.py`, `divider.py`, `gate.py`, `pump.py`, `startup.py`, `pwflag.sp`; `loop.py` (the whole loop, `make loop`); `ideal.spice` (behavioural stand-ins); plot scripts |
+| `benches/` | the block benches: `vco.py`, `divider.py`, `gate.py`, `pump.py`, `startup.py`, `pwflag.sp`, `refloss.py` (the reference loss on transistors); `loop.py` (the whole loop, `make loop`); `ideal.spice` (behavioural stand-ins); plot scripts |
 | `model/` | the loop model: `bench.py` (the model and loop benches), `linear.py` (H(s), crossover, step response), `noise.py` (noise by source), `blocks.py` (the block measurements at the corner), `event.py` (the time-domain event model around the RTL), `rules.py` (the controller's arithmetic, which writes `logic/rtl/ctrl_pkg.sv`), `loopbench.py` |
 | `logic/` | `rtl/` the controller; `bench.py`, `cases.py`, `test_ctrl.py` the logic bench (Icarus through cocotb, around the event model) |
 | `layout/` | the drawn front: `div2.tcl`, `div23_dcvsl.tcl` (Magic, the kit's device generators, wires drawn by hand; `make gds` writes build/gds), `plot.py` (the layout plot), `wirecap.py` (extracted wiring per net against the old wire loads, doc/wire_loads.md) |
 | `tests/faults/` | the planted faults: each a patch that signoff applies to a copy of the project |
-| `signoff/` | the configurations (`unaring.toml`, the PLL; `divfront.toml`, the drawn front alone), the locked limits (`unaring.limits.toml`, `divfront.limits.toml`) and `pending` |
+| `signoff/` | the configurations (`unaring.toml`, the PLL; `divfront.toml`, the drawn front alone), the locked limits (`unaring.limits.toml`, `divfront.limits.toml`, and `ring.limits.toml` for the ring once drawn) and `pending` |
 | `flow/` | the controller's OpenROAD flow: `config.mk`, `ctrl.sdc` (three clock domains and every crossing; ck4 and FB at each corner's ring clamp), `corners.tcl` and `scenes.tcl` (each Liberty corner in a mode of its own), `post_cts.tcl`, `conb_pad.tcl`, `bench.py` (the flow bench) |
 | `doc/` | the datasheet (`datasheet.md`, from `datasheet.in.md` by `datasheet.py`), the port report (`port_report.md`, `port_figures.md`), the review table (`design_review.rst`), design failures met (`failures.md`), the wire loads against the extraction (`wire_loads.md`), plots |

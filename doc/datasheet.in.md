@@ -187,7 +187,8 @@ given with their values. **The ADC sees no clock (CLK_OUT low) in every mode but
    back to Reset. No FB event for FB_WATCHDOG = {{rule:FB_WATCHDOG}} periods, or FB's count off its
    target by more than 1/{{acq_tol}}, sets fb_lost and goes to Reset; a ring clock silent for
    RING_WATCHDOG = {{rule:RING_WATCHDOG}} periods goes to Reset.
-6. **Locked**: gate_en = 1, the pump's limiter armed, locked = 1. CLK_OUT runs at N × REF from the
+6. **Locked**: gate_en = 1, the pump's limiter armed (it bounds the time one side of the pump runs
+   while the other is off, and holds both off until the PFD resets), locked = 1. CLK_OUT runs at N × REF from the
    gate's next complete pulse.
 7. **Leaving Locked** (loss of lock: a long UP or DN pulse; FB stopped or off its target by more than
    1/{{lock_tol}}; a ratio write; a dead ring clock): gate_en drops first, and nothing else moves
@@ -202,7 +203,9 @@ given with their values. **The ADC sees no clock (CLK_OUT low) in every mode but
    already shut. In every state from Settle on the ring domain also counts its own CK4 cycles over
    RING_AVG_PERIODS = {{rule:RING_AVG_PERIODS}} REF periods: a REF edge missing for 1.75 periods is a
    gap (and in Acquire and Locked, after two FB events, cuts the pump), 3.5 periods (2.625 in Acquire
-   after a gap) sets ref_lost. A gap from Settle to the end of the calibration discards the count or
+   after a gap) sets ref_lost. That count starts afresh in Reset, so REF lost in Reset or in Settle's
+   first 8 to 14 periods, before its first seven-period window, raises no ref_lost: the pump and gate
+   are off there and the sequence waits for REF (listed in signoff/pending). A gap from Settle to the end of the calibration discards the count or
    wait it falls in: Reset when REF is back. The reference outranks loss of lock, and both outrank a
    register write. A cut with REF still running (a phase jump) is loss of lock.
    Once CLOSED: pump off, divider held; when REF has run again for REF_BACK_PERIODS =
@@ -227,15 +230,15 @@ the text was written.
 **Tuning curves** (benches/plot_vco.py, from the vco_cases.csv of one vco bench run): the ring's
 frequency at CK against VCTRL, every band; filled markers are counted points, where the restorer
 toggles and VREG is within 10 mV of VCTRL. They were drawn from the vco bench's runs at tt, ss and
-ff in the CI check of e015c3c (`python3 benches/plot_vco.py build/signoff/unaring/spec/vco/C
-doc/plots/vco_C.png "..."`; the run folder is in each title). The band figures of this sheet's run are
+ff in the CI check of 9553acd, this sheet's run (`make plots-signoff RUN="CI check of 9553acd"`, which
+runs benches/plot_vco.py on each corner's run folder; the run is named in each title). The band figures of this sheet's run are
 the rows band_cover, band_overlap and band_top above.
 
-{{plot:vco_tt.png:c554c39}}
+{{plot:vco_tt.png:6b34673}}
 
-{{plot:vco_ss.png:c554c39}}
+{{plot:vco_ss.png:6b34673}}
 
-{{plot:vco_ff.png:c554c39}}
+{{plot:vco_ff.png:6b34673}}
 
 **Lock transient** (benches/plot_lock.py, `make plots`): VCTRL and VREG, CLK_OUT's frequency and
 the phase error between REF and FB, from the tt run of `make loop` on commit c4f2350 (the whole
@@ -244,11 +247,11 @@ transistor loop from the preset with a phase error; the README names the run).
 {{plot:lock_tt.png:9ea3a39}}
 
 **Phase noise by source** (model/plot_phase_noise.py, from the noise.npz of the model bench's tt
-run in the CI check of e015c3c, this sheet's run; the file redrawn from it came out byte-identical to the one of 9ea3a39): each source's
+run in the CI check of 9553acd, this sheet's run, by `make plots-signoff`): each source's
 closed-loop phase noise at the output, and in the legend its rms jitter over 10 kHz to 25 MHz; the
 legend's total is that check's jitter figure at tt, to set against the jitter row above.
 
-{{plot:phase_noise_tt.png:9ea3a39}}
+{{plot:phase_noise_tt.png:6b34673}}
 
 **Layout of the drawn divider front** (layout/plot.py, `make plots`, from the GDS that `make gds`
 builds from layout/div2.tcl and layout/div23_dcvsl.tcl): div2 left, div23_dcvsl right.
