@@ -165,7 +165,17 @@ folders) has every row at every corner with its margin and view; the port report
 figures from `make port` in doc/port_figures.md) sets the divider against the published 28 nm FD-SOI
 divider.
 
-CPU time of that CI check: {CPU}
+CPU time of that CI check: 12578 s (209.6 core-minutes, user + system of
+the whole `.ci/run`, 2015 s wall on this 8-core machine, nothing else running), read with signoff's
+five benches at a time beside each other, which inflates each run's CPU. Each bench at tt alone on the
+quiet machine afterwards, same commit, against its tt figure in the check: loop 493 s (702 in the
+check), model 187 (258), pump 175 (211), vco 175 (194), refloss 120 (139), divider 99 (115), logic 79
+(92), gate 48 (54), pwflag 17, startup 6, the flow bench 600 (659); `signoff run signoff/divfront.toml`
+alone 410 s. Each bench's five corners in the check (s): loop 3464, model 1664 (and 1373 again for
+the planted leak on VCTRL), pump 1110, vco 973, gate 784 (of it 515 for the 8 mismatch samples at ff),
+divider 723, refloss 683, flow 659 (once), logic 92 (and 98 for its planted fault), the gate's planted
+fault 260. Scaling each bench's check figure by its own tt ratio gives about 166 core-minutes on a
+quiet machine (an estimate from the tt runs alone; the other corners were not rerun alone).
 
 ## Commands
 
