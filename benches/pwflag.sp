@@ -5,8 +5,9 @@ pwflag bench: the PFD long-pulse flags' delay, no flag from short pulses, and th
 *      periods 2-8    UP at 2 ns and DN at 12 ns, widths 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 3.0 ns
 *      periods 9, 10  UP and DN together for 0.3 ns again, after the long pulses
 * 2. The PFD in lock: REF and FB rise together (50 ps edges, from 5 ns) every 20 ns, so UP and DN are both the
-*    reset overlap; they drive a second pwflag cell, and each PFD output carries 12 fF, the pump's
-*    gate inputs (the overlap is the time UP and DN are both above VDD/2).
+*    reset overlap; they drive a second pwflag cell and the pump itself (its bias block, EN = 1, LIM = 1
+*    as in Locked, code 0, VCTRL held at 1.0 V), so each PFD output carries the pump's gates as they are
+*    (the overlap is the time UP and DN are both above VDD/2).
 * Pulse widths are at 50 %. Figures (.meas):
 *   upl_delay_ns    UP rise to UPL rise, both at VDD/2, on the last 3 ns pulse (period 8)
 *   dnl_delay_ns    DN rise to DNL rise, likewise
@@ -15,8 +16,8 @@ pwflag bench: the PFD long-pulse flags' delay, no flag from short pulses, and th
 *   pfd_up_ps, pfd_dn_ps  UP's and DN's own widths at the edge at 205 ns
 *   short_peak_v    highest UPL or DNL voltage in periods 0, 1, 9 and 10 of part 1, and of the flags
 *                   that the PFD's lock pulses drive over the whole run (above VDD/2 is a false event)
-* signoff supplies the models, .temp, the vdd parameter, the pwflag and pfd cells and the kit's
-* flip-flop that pfd instantiates.
+* signoff supplies the models, .temp, the vdd parameter, the pwflag, pfd, cp and bias cells and the
+* kit's flip-flop that pfd instantiates.
 
 Vdd vdd 0 {vdd}
 
@@ -55,13 +56,17 @@ Xdut up dn upl dnl vdd 0 pwflag
 Clu upl 0 5f
 Cld dnl 0 5f
 
-* 2. the PFD in lock, driving the pump's inputs (12 fF each) and a second pwflag cell
+* 2. the PFD in lock, driving the pump and a second pwflag cell
 Vlock lock 0 PULSE(0 {vdd} 5n 50p 50p 9.95n 20n)
 Xpfd lock lock pup pupb pdn pdnb vdd 0 pfd
-Cpu pup 0 12f
-Cpub pupb 0 12f
-Cpd pdn 0 12f
-Cpdb pdnb 0 12f
+* the pump as in Locked: LIM rises after the operating point (as in the model bench's Kpd deck)
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+Vlim lim 0 PWL(0 0 2n 0 2.05n {vdd})
+Xb vdd 0 ibcp ibr vpre lo bias
+Vibr vdd ibr 0
+Xcp pup pupb pdn pdnb hi lim lo lo lo ibcp vc vdd 0 cp
+Vc vc 0 1.0
 Xflag pup pdn pupl pdnl vdd 0 pwflag
 Cpul pupl 0 5f
 Cpdl pdnl 0 5f

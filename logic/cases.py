@@ -220,21 +220,28 @@ def check_lock(n):
     return check
 
 
+def flag_periods(tr, t_last, probs, extra, key, before=math.inf, none_msg="no ref_lost"):
+    """ref_lost's rises after the last REF rise t_last (and not after `before`); the first one's time from
+    t_last in REF periods goes in extra[key] (nan if none), with a problem if there is none or it came more
+    than 4 periods after t_last. Returns those rises."""
+    rl = [t for t in rises(tr, "ref_lost", t_last) if t <= before]
+    if not rl:
+        probs.append(none_msg)
+        extra[key] = math.nan
+    else:
+        extra[key] = (rl[0] - t_last) / T
+        if extra[key] > 4:
+            probs.append(f"ref_lost {extra[key]:.2f} periods after the last REF edge")
+    return rl
+
+
 def refloss_common(tr, probs, t_stop, n=None):
     """ref_lost within 4 REF periods of the last REF rise; cp_en and gate_en cut before the next FB
     rise after the held DN began (the latest the cut may come); band and ic kept."""
     refs = [t for t in tr["ref"] if t <= t_stop]
     t_last = refs[-1]
     extra = {} if n is None else {"n": n}
-    rl = rises(tr, "ref_lost", t_last)
-    if not rl:
-        probs.append("no ref_lost")
-        extra["refloss_periods"] = math.nan
-    else:
-        per = (rl[0] - t_last) / T
-        extra["refloss_periods"] = per
-        if per > 4:
-            probs.append(f"ref_lost {per:.2f} periods after the last REF edge")
+    flag_periods(tr, t_last, probs, extra, "refloss_periods")
     dn_held = [t for t in tr["dn_rise"] if t > t_last + T / 2]
     cut = [t for t in tr["kill"] if t > t_last]
     if not dn_held:
@@ -654,15 +661,9 @@ def check_refloss_acquire(tr, case, fig):
     refs = [t for t in tr["ref"] if t <= t_stop]
     t_last = refs[-1]
     extra = {}
-    rl = rises(tr, "ref_lost", t_last)
-    if not rl:
-        probs.append("no ref_lost")
-        extra["acq_refloss_periods"] = math.nan
-    else:
-        # flagged within 4 REF periods in every state (the reference-loss rule where FB is held)
-        extra["acq_refloss_periods"] = (rl[0] - t_last) / T
-        if extra["acq_refloss_periods"] > 4:
-            probs.append(f"ref_lost {extra['acq_refloss_periods']:.2f} periods after the last REF edge")
+    # flagged within 4 REF periods in every state (the reference-loss rule where FB is held)
+    rl = flag_periods(tr, t_last, probs, extra, "acq_refloss_periods")
+    if rl:
         fb4 = [t for t in tr["fb"] if t > t_last][3:4]
         if fb4 and rl[0] > fb4[0]:
             probs.append("ref_lost after the fourth FB edge after the last REF edge")
@@ -709,15 +710,9 @@ def check_refloss_held(where, long_loss=True):
             return result(tr, [f"the loss did not fall in {where}"])
         t_last = [t for t in tr["ref"] if t <= t_stop][-1]
         extra = {}
-        rl = rises(tr, "ref_lost", t_last)
         if long_loss:
-            if not rl or rl[0] > t_back:
-                probs.append("no ref_lost during the loss")
-                extra["held_refloss_periods"] = math.nan
-            else:
-                extra["held_refloss_periods"] = (rl[0] - t_last) / T
-                if extra["held_refloss_periods"] > 4:
-                    probs.append(f"ref_lost {extra['held_refloss_periods']:.2f} periods after the last REF edge")
+            flag_periods(tr, t_last, probs, extra, "held_refloss_periods", before=t_back,
+                         none_msg="no ref_lost during the loss")
         # REF back: Reset (gate_rst) before band or ic moves
         t_rst = rises(tr, "gate_rst", t_stop)
         if not t_rst:
@@ -756,14 +751,7 @@ def check_back_near_lock(tr, case, fig):
     t_back = [t for t, w in tr["notes"] if w == "ref_start"][0]
     t_last = [t for t in tr["ref"] if t <= t_stop][-1]
     extra = {}
-    rl = rises(tr, "ref_lost", t_last)
-    if not rl:
-        probs.append("no ref_lost")
-        extra["acq_refloss_periods"] = math.nan
-    else:
-        extra["acq_refloss_periods"] = (rl[0] - t_last) / T
-        if extra["acq_refloss_periods"] > 4:
-            probs.append(f"ref_lost {extra['acq_refloss_periods']:.2f} periods after the last REF edge")
+    flag_periods(tr, t_last, probs, extra, "acq_refloss_periods")
     early = [t for t in rises(tr, "locked", t_stop) if t < t_back + (rules.REF_BACK_PERIODS + rules.K) * T]
     if early:
         probs.append(f"the lock flag showed {(early[0] - t_back) / T:.1f} REF periods after REF returned")
