@@ -468,3 +468,8 @@ before d318b99), merged; scratch runs of the pump bench's gain deck, then the pu
   check of 4bab4f3), so its start is slew-limited and half the pair's difference is not the linear
   step response. Fix: ref_spur_mismatch and model_match listed in signoff/pending with their reasons;
   the pair's start from the settled operating point is not built yet.
+- pwflag bench (read again after the drivers' resize): the PFD in lock drove 12 fF a pin, while the
+  pump's inputs had grown to about 15 um of gate on DNB (the 12 um snv pull-up) and 8 um on UPB. Cause:
+  a fixed stand-in for the pump's load, set when its gates were smaller. Fix: the bench's PFD drives
+  the pump itself (bias, EN = 1, LIM = 1, code 0): pfd_overlap 203.4 / 256.0 / 164.5 / 173.5 / 269.6 ps
+  at tt / ss / ff / ff_hot / ss_cold, 1 to 4 ps above the 12 fF figures (pwflag bench on bccea65).
