@@ -167,7 +167,7 @@ says "pending" names the row of ``signoff/pending`` that holds it.
      - hold_drift sampled the ring only at FB rises, so the limiter's cut charge after the last DN pulse (−3.0 to −3.4 % in the event model) fell between samples.
      - high
      - hold_drift over each CK/4 period, the kick included; the limiter bounds the one-sided time to about 0.3 ns (R3-P1), so the kick is 0.6 to 0.7 %.
-     - Model bench (hold_drift per CK/4 period, the settled drift at 10 µs beside it); refloss bench (refloss_kick on transistors, refloss_model). Status: fixed. hold_drift 0.58 to 0.67 % over the corners, the settled drift at 10 µs −0.035 to −0.045 % (model bench, CI check of 9553acd); the kick on transistors 0.59 to 0.64 %, the model's within 3.7 to 5.4 % of it (refloss bench, same check).
+     - Model bench (hold_drift per CK/4 period, the settled drift at 10 µs beside it); refloss bench (refloss_kick on transistors, refloss_model). Status: fixed. hold_drift 0.58 to 0.67 % over the corners, the settled drift at 10 µs −0.035 to −0.045 % (model bench, CI check of fb1f886); the kick on transistors 0.59 to 0.64 %, the model's within 3.7 to 5.4 % of it (refloss bench, same check).
    * - R3-M3
      - The loop bench fits its own Kvco, Kpd and regulator pole apart from the model bench, so model_match judges a second model.
      - medium
@@ -182,17 +182,17 @@ says "pending" names the row of ``signoff/pending`` that holds it.
      - lock_time's 100 ps hold was never judged, and the event model left out the static offset and took hand values for the overlap and the flag delays.
      - medium
      - Locked row lock_phase; the event model takes this corner's measured PFD delays, overlap, flag delays, Kpd and static offset (pwflag and pump benches).
-     - Model bench (lock_phase_ps at every corner). Status: fixed. lock_phase 9.7 (tt) to 60.8 ps (ss_cold), lock_time 15.6 to 17.2 µs (CI check of 9553acd).
+     - Model bench (lock_phase_ps at every corner). Status: fixed. lock_phase 9.7 (tt) to 60.8 ps (ss_cold), lock_time 15.6 to 17.2 µs (CI check of fb1f886).
    * - R3-L1
      - The ring-domain counter was timed at 1.3 GHz / 4, below the ring's clamp (1.51 GHz at ss): setup fails by about 0.36 ns with the ring at its clamp.
      - high
      - ck4 timed at each Liberty corner's ring clamp (2.649 ns slow, 1.370 ns fast) with the 5 % derate, one STA session a corner; the ring domain rebuilt so every path is a flop, a small counter or a registered compare.
-     - Flow bench (flow_setup, flow_hold). Status: fixed. Setup 0.048 ns slow and 0.244 ns fast, hold 0.190 and 0.050 ns, DRC 0 (flow bench, e1fa3b5; rerun in CI check of 9553acd). Outside CI: the slow Liberty at −40 °C with the clamp of the ss, 1.71 V, −40 °C, low R and C crossing misses setup by 0.737 ns (flow_setup_ss_n40C_crossing pending).
+     - Flow bench (flow_setup, flow_hold). Status: fixed. Setup 0.048 ns slow and 0.244 ns fast, hold 0.190 and 0.050 ns, DRC 0 (flow bench, e1fa3b5; rerun in CI check of fb1f886). Outside CI: the slow Liberty at −40 °C with the clamp of the ss, 1.71 V, −40 °C, low R and C crossing misses setup by 0.737 ns (flow_setup_ss_n40C_crossing pending).
    * - R3-L2
      - REF lost in the band search was never flagged, and a gap inside the PHI count gave a wrong ic with nothing flagged.
      - high
      - Mode 9: from Settle on, the ring domain counts its own CK/4 over seven REF periods and flags ref_lost once the count since the last REF event passes 3.5 times a period's; a count or wait that spans a gap is discarded.
-     - Logic bench (refloss_settle, refloss_search, refloss_phi_count, refloss_phi_count_edge; refloss_any_periods). Status: fixed, one part pending. ref_lost within 3.75 REF periods in every state the cases cover (logic bench, CI check of 9553acd); no band or ic from a count that spans a gap. Pending: a loss in Reset or in Settle's first 8 to 14 periods, before the first seven-period count, raises no flag (refloss_settle_start; the pump and gate are off there).
+     - Logic bench (refloss_settle, refloss_search, refloss_phi_count, refloss_phi_count_edge; refloss_any_periods). Status: fixed, one part pending. ref_lost within 3.75 REF periods in every state the cases cover (logic bench, CI check of fb1f886); no band or ic from a count that spans a gap. Pending: a loss in Reset or in Settle's first 8 to 14 periods, before the first seven-period count, raises no flag (refloss_settle_start; the pump and gate are off there).
    * - R3-L3
      - A dead ring, or every band too slow, looped through Reset for ever with every status bit 0.
      - medium
@@ -202,22 +202,22 @@ says "pending" names the row of ``signoff/pending`` that holds it.
      - At N = 16 the fast path cut 0.04 ns before the next FB edge in the event model, which left out the PFD's 0.66 ns delay.
      - high
      - The fast path takes DNL through one synchroniser; the event model carries the PFD's delay, the reset overlap and the flag delays at the slow corner's figures.
-     - Logic bench (cut_ns_worst_N16/18/20, cut_margin_ns_worst, row fast_path_margin). Status: fixed: the cut comes at most 11.24, 9.72 and 9.24 ns after DN rises at N = 16, 18 and 20, at least 8.15 ns before the next FB edge (logic bench, CI check of 9553acd); not within T/4 (refloss_fast_path_margin pending).
+     - Logic bench (cut_ns_worst_N16/18/20, cut_margin_ns_worst, row fast_path_margin). Status: fixed: the cut comes at most 11.24, 9.72 and 9.24 ns after DN rises at N = 16, 18 and 20, at least 8.15 ns before the next FB edge (logic bench, CI check of fb1f886); not within T/4 (refloss_fast_path_margin pending).
    * - R3-L5
      - The routed netlist's reset case checked only the reset values, so a netlist that never leaves reset passed.
      - medium
      - The case also requires the release (gate_rst falls within 5 to 7 REF rises) and the registers' reset values read back on the bus.
-     - Logic bench (reset); flow bench (flow_gl_reset on the routed netlist). Status: fixed: gl_reset_ok 1 (CI check of 9553acd).
+     - Logic bench (reset); flow bench (flow_gl_reset on the routed netlist). Status: fixed: gl_reset_ok 1 (CI check of fb1f886).
    * - R3-A1
      - The PFD's reset-delay capacitor had its gate on VSS, so the RC it was meant to add was absent; the overlap read 364 ps at ss_cold.
      - low
      - Removed; the overlap is the gates' and the flip-flop's, measured.
-     - Pwflag bench (pfd_overlap, 150 to 300 ps); pump bench. Status: fixed: 163 ps (ff) to 266 ps (ss_cold) (CI check of 9553acd).
+     - Pwflag bench (pfd_overlap, 150 to 300 ps); pump bench. Status: fixed: 164 ps (ff) to 270 ps (ss_cold), the PFD driving the pump itself (CI check of fb1f886).
    * - R3-D1
      - The tuning-curve plots' titles printed a machine path; code and documents named a brief, an issue and helpers.
      - low
      - Titles name the run by commit; the words go; code comments point to no review id or plan.
-     - Reading the files; make plots-signoff RUN=... Status: fixed; the plots in doc/plots are drawn from CI check of 9553acd.
+     - Reading the files; make plots-signoff RUN=... Status: fixed; the plots in doc/plots are drawn from CI check of 9553acd (the vco and model benches unchanged since).
    * - R3-D2
      - make loop always exits 0, so use case 1 is never judged; the whole loop on today's blocks has run at tt only.
      - high
@@ -227,7 +227,7 @@ says "pending" names the row of ``signoff/pending`` that holds it.
      - The kick after a reference loss is (2π)²·fc·f_pole·t/f_ref for a one-sided pump time t, so C2 and R cannot lower it without costing margin; a 1 ns cut still leaves 1.2 to 1.9 %.
      - high
      - The limiter bounds the one-sided time (DN without UP, or the reverse) at the pump's switch drivers to about 0.3 ns in Locked, both sides held on the dummy node until the PFD resets; the PFD's UP and DN, which the lock flags see, are not cut.
-     - Pump bench (limiter_cut_min ≥ 0.15 ns, limiter_cut_max ≤ 0.8 ns, limiter_pass at every corner); refloss bench; model bench hold_drift. Status: fixed: the cut passes 0.39 to 0.67 ns of one-sided time, a 0.15 ns pair passes within 4.4 % (pump bench), the PFD + pump gain near lock 1.07 to 1.14 (pump_gain), CI check of 9553acd.
+     - Pump bench (limiter_cut_min ≥ 0.15 ns, limiter_cut_max ≤ 0.8 ns, limiter_pass at every corner); refloss bench; model bench hold_drift. Status: fixed: the cut passes 0.39 to 0.67 ns of one-sided time, a 0.15 ns pair passes within 4.4 % (pump bench), the PFD + pump gain near lock 1.07 to 1.14 (pump_gain), CI check of fb1f886.
    * - R3-P2
      - A drawn ring 20 % slower than today's schematic tops out at 1.016 GHz at ss.
      - high
@@ -237,7 +237,7 @@ says "pending" names the row of ``signoff/pending`` that holds it.
      - Mode 9 with one fixed CK/4 threshold flags late with a slow ring and not at all with a stopped one.
      - high
      - In Acquire the FB rule (three FB periods with no REF edge) and a missing-edge count cut the pump and flag; where FB is held, the threshold is 3.5 times the ring domain's own count of a REF period.
-     - Logic bench (refloss_acquire, refloss_acquire_N16, refloss_settle, refloss_search). Status: fixed: flagged within 4 periods in each case (CI check of 9553acd).
+     - Logic bench (refloss_acquire, refloss_acquire_N16, refloss_settle, refloss_search). Status: fixed: flagged within 4 periods in each case (CI check of fb1f886).
    * - R3-P4
      - Mode 10 set cal_error for a computed code of 8 or −1, though clamped it gives an fc inside the row.
      - medium
@@ -261,4 +261,4 @@ a reference loss has cut, a slowed ring's FB is not taken for a stalled divider;
 a reference loss in Acquire (refloss_acquire, refloss_acquire_N16); the SDC's comments that FB runs
 during the band search (corrected: the divider is held there); the flow bench now fails on any
 unconstrained endpoint of check_setup it does not list; make safety keeps each run's exit status.
-Each of these ran in the CI check of 9553acd (logic bench: 83 cases, 0 failures; flow bench).
+Each of these ran in the CI check of fb1f886 (logic bench: 83 cases, 0 failures; flow bench).

@@ -230,7 +230,7 @@ the text was written.
 **Tuning curves** (benches/plot_vco.py, from the vco_cases.csv of one vco bench run): the ring's
 frequency at CK against VCTRL, every band; filled markers are counted points, where the restorer
 toggles and VREG is within 10 mV of VCTRL. They were drawn from the vco bench's runs at tt, ss and
-ff in the CI check of 9553acd, this sheet's run (`make plots-signoff RUN="CI check of 9553acd"`, which
+ff in the CI check of 9553acd, whose vco bench is this sheet's run's (`make plots-signoff RUN="CI check of 9553acd"`, which
 runs benches/plot_vco.py on each corner's run folder; the run is named in each title). The band figures of this sheet's run are
 the rows band_cover, band_overlap and band_top above.
 
@@ -247,7 +247,7 @@ transistor loop from the preset with a phase error; the README names the run).
 {{plot:lock_tt.png:9ea3a39}}
 
 **Phase noise by source** (model/plot_phase_noise.py, from the noise.npz of the model bench's tt
-run in the CI check of 9553acd, this sheet's run, by `make plots-signoff`): each source's
+run in the CI check of 9553acd, whose model bench is this sheet's run's, by `make plots-signoff`): each source's
 closed-loop phase noise at the output, and in the legend its rms jitter over 10 kHz to 25 MHz; the
 legend's total is that check's jitter figure at tt, to set against the jitter row above.
 
