@@ -162,7 +162,7 @@ says "pending" names the row of ``signoff/pending`` that holds it.
      - model_match compares only the 8 FB edges after the step, while the response peaks about 280 ns after it: models with half C1 or Kvco 30 % off read within the 20 % bar.
      - medium
      - The pair runs past the peak and at least 0.35 µs after the step, with the model bench's fits (the locked row now says so).
-     - Loop bench over the new window, a known-answer test of the comparison. Status: open, not built in this tree; the row as it stands reads 39.6 % at ss_cold (unaring:spec:model_match pending, CI check of 4c799da).
+     - Loop bench over the new window, a known-answer test of the comparison. Status: open, not built in this tree; the row as it stands reads 25.11 % at ss_cold (CI check of fb1f886; 39.6 % in the CI check of 4c799da; unaring:spec:model_match pending).
    * - R3-M2
      - hold_drift sampled the ring only at FB rises, so the limiter's cut charge after the last DN pulse (−3.0 to −3.4 % in the event model) fell between samples.
      - high
