@@ -49,15 +49,59 @@ flow: setup
 	@mkdir -p build/flow
 	@$(PYTHON) flow/bench.py > build/flow/figures.txt; status=$$?; cat build/flow/figures.txt; exit $$status
 
-# The whole transistor loop (every block on transistors) from the preset with a phase error of at
-# least 2 ns: typical first, then the other corners side by side. Each corner's log is build/loop/CORNER.log.
-loop: setup
-	@mkdir -p build/loop
-	LOOP_WHOLE=1 signoff sim $(CONFIG) loop --corner tt --out build/loop/tt 2>&1 | tee build/loop/tt.log
-	@echo $(filter-out tt,$(CORNERS)) | tr ' ' '\n' | xargs -P $(JOBS) -I{} sh -c \
-	  'LOOP_WHOLE=1 signoff sim $(CONFIG) loop --corner {} --out build/loop/{} > build/loop/{}.log 2>&1; echo "loop at {}: exit $$?"'
-	@for corner in $(CORNERS); do echo "== $$corner"; \
-	  grep -E "freq_error_ppm|power_mw|duty_pct|settle" build/loop/$$corner.log || echo "   no result: see build/loop/$$corner.log"; done
+# Use case 1: the whole transistor loop (every block on transistors) from the preset with a phase
+# error of at least 2 ns, at every corner, each through `signoff sim` with make loop's own
+# configuration (sweeps/loop.toml: the project's with a longer time-out; CI's loop bench keeps its
+# own). The corners run side by side, JOBS at once (tt first in the queue), one ngspice thread each:
+# build/loop/CORNER.log is signoff's output, CORNER.rc its exit status, CORNER.time its CPU time
+# (ngspice included), CORNER/spec/loop/CORNER/ the run. Each corner's start and end are printed with
+# its elapsed time, and every LOOP_WATCH_S seconds each running corner's minutes and its ngspice
+# process's deck and CPU time (the sign-off's ngspice set-up silences ngspice's own progress lines,
+# and a deck's `unset norefvalue` does not bring them back). It prints signoff's verdict on each row and fails if a row is
+# missed, if a row that the whole run measures (loop_lock at every corner; loop_lock_typical and power
+# at tt) is not measured or has no verdict, or if a corner's signoff sim failed. The rows on figures
+# that only the loop bench's transistor pair prints (LOOP_PAIR_FIGURES: loop_count, loop_correction,
+# model_match) are named as not measured by this run. signoff sim exits 1 when a row is not measured,
+# as those always are here: an exit of 1 passes only when the bench ran to its end (its cpu_s line)
+# and every row it left unmet at that corner is one of those; any other exit status fails.
+LOOP_CONFIG := sweeps/loop.toml
+LOOP_CORNERS ?= $(CORNERS)
+LOOP_WATCH_S ?= 300
+LOOP_PAIR_FIGURES := count_errors correction_ok model_error_pct
+LOOP_PAIR_ROW := ^[a-z_]+ row [a-z_]+, not measured: 1 of 1 runs gave no value: at [a-z_]+, no line '($(subst $() ,|,$(LOOP_PAIR_FIGURES))) = number' was printed
+LOOP_RUN := c=$$0; date +%s > build/loop/$$c.start; echo "loop at $$c: started $$(date -u +%H:%M:%S) UTC"; \
+  LOOP_WHOLE=1 /usr/bin/time -f "cpu_s = %U + %S" -o build/loop/$$c.time \
+  signoff sim $(LOOP_CONFIG) loop --corner $$c --out build/loop/$$c > build/loop/$$c.log 2>&1; \
+  rc=$$?; echo $$rc > build/loop/$$c.rc; \
+  echo "loop at $$c: signoff sim exit $$rc after $$(( $$(date +%s) - $$(cat build/loop/$$c.start) )) s wall, $$(tail -1 build/loop/$$c.time)"
+LOOP_WATCH := waited=0; while :; do test -e build/loop/all.done && break; sleep 10; waited=$$((waited + 10)); test $$waited -ge $(LOOP_WATCH_S) || continue; waited=0; \
+  for c in $(LOOP_CORNERS); do test -e build/loop/$$c.rc && continue; \
+    test -e build/loop/$$c.start || { echo "loop at $$c: waiting for a place"; continue; }; \
+    run=$$(realpath -m build/loop/$$c/spec/loop/$$c); now="loop at $$c: $$(( ($$(date +%s) - $$(cat build/loop/$$c.start)) / 60 )) min"; \
+    for p in $$(pgrep -x ngspice); do test "$$(readlink /proc/$$p/cwd)" = "$$run" || continue; \
+      now="$$now, ngspice on $$(tr '\0' ' ' < /proc/$$p/cmdline | awk '{print $$NF}') for $$(ps -o times= -p $$p | tr -d ' ') s CPU"; done; \
+    echo "$$now"; done; done
+loop: setup gds
+	@rm -rf build/loop && mkdir -p build/loop
+	@($(LOOP_WATCH)) & watch=$$!; echo $(LOOP_CORNERS) | tr ' ' '\n' | xargs -P $(JOBS) -I{} sh -c '$(LOOP_RUN)' {}; \
+	  touch build/loop/all.done; wait $$watch
+	@grep -H "^row " $(foreach c,$(LOOP_CORNERS),build/loop/$(c).log) | sed 's|^build/loop/||; s|\.log:| |' > build/loop/rows_all.txt; \
+	  grep -vE "$(LOOP_PAIR_ROW)" build/loop/rows_all.txt | tee build/loop/rows.txt; \
+	  echo "loop: not measured by this run (the loop bench's transistor pair measures them): \
+	  $$(grep -E "$(LOOP_PAIR_ROW)" build/loop/rows_all.txt | awk '{print $$3}' | tr -d , | sort -u | tr '\n' ' ')"
+	@for c in $(LOOP_CORNERS); do echo "== $$c"; run=build/loop/$$c/spec/loop/$$c; \
+	  found=$$(grep -hE "^(band|ic_code|freq_error_ppm|settle_us|phase_error_start_ps|phase_error_end_ps|power_mw|duty_pct|vctrl_end_v|cpu_s) =|^loop bench:" \
+	    $$run/command.log 2>/dev/null); test -n "$$found" && echo "$$found" | sed 's/^/   /' || echo "   no result: see build/loop/$$c.log"; done
+	@fail=0; for c in $(LOOP_CORNERS); do \
+	  test -s build/loop/$$c.rc || { echo "loop: $$c left no exit status"; fail=1; continue; }; rc=$$(cat build/loop/$$c.rc); \
+	  for r in loop_lock $(if $(filter tt,$(LOOP_CORNERS)),$$(test $$c = tt && echo loop_lock_typical power)); do \
+	    grep -qE "^$$c row $$r, (met|missed)" build/loop/rows.txt || { echo "loop: row $$r has no figure at $$c"; fail=1; }; done; \
+	  if test $$rc = 1 && grep -q "^cpu_s = " build/loop/$$c/spec/loop/$$c/command.log 2>/dev/null \
+	    && ! grep -qE "^$$c row [a-z_]+, (missed|not measured)" build/loop/rows.txt; then \
+	    echo "loop: $$c's signoff sim exit 1 is the pair's rows alone"; \
+	  elif test $$rc != 0; then echo "loop: signoff sim at $$c exited $$rc"; fail=1; fi; done; \
+	  if grep -E "missed|not measured" build/loop/rows.txt > /dev/null; then echo "loop: rows above were missed or not measured"; fail=1; fi; \
+	  test $$fail = 0 || exit 1; echo "loop: every row that the whole loop measures is met at $(LOOP_CORNERS)"
 
 # The whole sign-off, then the list of what is not met or not built yet.
 test: setup gds

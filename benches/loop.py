@@ -22,7 +22,8 @@ variable; `make loop`) runs main() below in place of the bench's settling run an
    3 to 10 us; about 8 core-minutes a microsecond).
 
 It prints, from the simulated edges: freq_error_ppm (CLK_OUT's mean frequency over the last
-microsecond against 1 GHz), power_mw (mean supply power over that microsecond), duty_pct at CLK_OUT,
+microsecond against 1 GHz; only when the phase error has stayed within 100 ps from a REF edge at
+least 1 us before the run's end, else no value and the reason on stderr), power_mw (mean supply power over that microsecond), duty_pct at CLK_OUT,
 settle_us (from the preset's end to the REF edge after which the phase error between REF's and FB's
 rising edges stays within 100 ps), phase_error_start_ps and phase_error_end_ps, and the choices
 behind them. LOOP_IDEAL (a comma list of blocks, or "all") keeps those blocks behavioural
@@ -460,7 +461,18 @@ def main():
     if errors.shape[0] < 10:
         fail("fewer than ten REF edges with an FB edge near them: the loop did not run")
     settled = settle_time(errors, SETTLED_PS * 1e-12)
-    print(f"freq_error_ppm = {abs(frequency / F_TARGET - 1) * 1e6:.3f}")
+    np.savetxt(folder / "loop_errors.txt", errors, header="ref_edge_s fb_minus_ref_s")
+    # freq_error_ppm only from a run that has settled at least 1 us before its end, so that the last
+    # microsecond, over which it is counted, is all in lock: a loop still slewing 90 ps a
+    # microsecond would read 90 ppm and pass
+    if not math.isnan(settled) and settled <= time[-1] - 1e-6:
+        print(f"freq_error_ppm = {abs(frequency / F_TARGET - 1) * 1e6:.3f}")
+    else:
+        when = "is still outside 100 ps at the run's end" if math.isnan(settled) else \
+            f"stays within 100 ps only from {(settled - PRESET_TIME) * 1e6:.3f} us, less than 1 us before the run's end"
+        print(f"loop bench: the phase error {when}: no freq_error_ppm (CLK_OUT read "
+              f"{abs(frequency / F_TARGET - 1) * 1e6:.3f} ppm off over the last microsecond, not in lock throughout)",
+              file=sys.stderr)
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"duty_pct = {duty * 100:.3f}")
     print(f"phase_error_start_ps = {errors[0, 1] * 1e12:.1f}")
