@@ -156,10 +156,21 @@ crossings: setup gds
 	@! grep -E "missed|not measured" build/crossings/rows.txt || { echo "crossings: the rows above were missed or not measured"; exit 1; }
 	@echo "crossings: every row above is met"
 
-# The plots of the last runs: lock transient (make loop at tt) and the drawn front from its GDS (the
-# klayout module of $PYTHON_EXE, which the machine provides).
+# The plots of the last runs: the lock transient of the last make loop at tt and at the corner of the
+# others that settles last (its settle_us, or not settled at all), each titled with the run that RUN
+# names by its commit, and the drawn front from its GDS (the klayout module of $PYTHON_EXE, which the
+# machine provides):
+#   make plots RUN="make loop on 1a2b3c4"
+LOOP_RUN_DIR = build/loop/$(1)/spec/loop/$(1)
 plots: setup gds
-	$(PYTHON) benches/plot_lock.py build/loop/tt doc/plots/lock_tt.png "unaring transistor loop from the preset, tt (make loop)"
+	@test -n "$(RUN)" || { echo 'plots: name the make loop run: make plots RUN="make loop on 1a2b3c4"'; exit 1; }
+	$(PYTHON) benches/plot_lock.py $(call LOOP_RUN_DIR,tt) doc/plots/lock_tt.png "unaring transistor loop from the preset, tt ($(RUN))"
+	@slow=$$(for c in $(filter-out tt,$(CORNERS)); do test -s $(call LOOP_RUN_DIR,$$c)/loop.raw || continue; \
+	  s=$$(sed -n 's/^settle_us = //p' $(call LOOP_RUN_DIR,$$c)/command.log); echo "$${s:-inf} $$c"; done | sort -g | tail -1 | cut -d' ' -f2); \
+	  test -n "$$slow" || { echo "plots: no make loop run at a corner other than tt"; exit 1; }; \
+	  echo "plots: $$slow settles last of $(filter-out tt,$(CORNERS))"; \
+	  $(PYTHON) benches/plot_lock.py $(call LOOP_RUN_DIR,$$slow) doc/plots/lock_$$slow.png \
+	    "unaring transistor loop from the preset, $$slow, the last to settle ($(RUN))"
 	$${PYTHON_EXE:?the klayout module comes with PYTHON_EXE} layout/plot.py build/gds doc/plots/layout.png
 
 # The tuning curves (vco bench at tt, ss, ff) and the phase noise by source (model bench at tt) from the

@@ -31,8 +31,9 @@ check of 3570774, whose tree differs only in documents, read every figure the sa
 check ends SIGNOFF PASS for the drawn front and SIGNOFF OPEN for the PLL: two rows are missed and
 listed in `signoff/pending` (model_match at ss_cold; ref_spur_mismatch, whose bench is not built
 yet), so the PLL is **not signed off**. Source: **T** transistors (schematic with wire loads; **X**:
-with the drawn front, div2 and div23_dcvsl, extracted: the divider, loop and model benches), **M** the
-loop model fed by that corner's block measurements, **L** the RTL in Icarus around the event model,
+with the drawn front, div2 and div23_dcvsl, extracted: the divider bench, the loop bench's transistor
+pair and the model bench), **M** the loop model fed by that corner's block measurements (for
+loop_lock: the settling run's behavioural ring, restorer and divider, fitted at the corner), **L** the RTL in Icarus around the event model,
 **R** the routed controller (flow/, OpenROAD on sky130hd). Corners: tt (1.80 V, 27 °C), ss (1.71 V,
 125 °C, high R and C), ff (1.89 V, −40 °C, low R and C), ff_hot (1.89 V, 125 °C), ss_cold (1.71 V,
 −40 °C, high R and C). A missed figure is in bold.
@@ -53,7 +54,7 @@ loop model fed by that corner's block measurements, **L** the RTL in Icarus arou
 | jitter (model.jitter_ps, estimate) | ≤ 12 ps (stretch 9) | M | 4.35 | 5.02 | 3.43 | 3.64 | 5.21 |
 | ref_spur (pump.spur_dbc) | ≤ −35 dBc | T | −54.4 | −52.5 | −53.4 | −64.8 | −46.0 |
 | ref_spur_mismatch (match.spur_dbc, 8 samples at ss_cold) | ≤ −35 dBc | T | | | | | not built (pending) |
-| loop_lock_typical, loop_lock (loop.freq_error_ppm, settling run) | ≤ 100 ppm | X+M | 0.878 | 18.56 | 1.292 | 0.478 | 21.62 |
+| loop_lock_typical, loop_lock (loop.freq_error_ppm, the loop bench's settling run: behavioural ring, restorer and divider fitted at the corner) | ≤ 100 ppm | T+M | 0.878 | 18.56 | 1.292 | 0.478 | 21.62 |
 | loop_count (loop.count_errors, transistor pair) | ≤ 0 | X | 0 | 0 | 0 | 0 | 0 |
 | loop_correction (loop.correction_ok) | ≥ 1 | X | 1 | 1 | 1 | 1 | 1 |
 | model_match (loop.model_error_pct) | ≤ 20 % | X vs M | 1.56 | 2.56 | 3.49 | 2.75 | **25.11** (pending) |
@@ -126,33 +127,60 @@ from 48 charge kicks), not a transient-noise run; at tt they split as regulator 
 filter resistor 2.41, ring white 1.61, ring flicker 1.44, pump 0.60, reference 0.31, divider and PFD
 0.10, restorer, gate and buffer 0.07 (the plot below, drawn from that tt run's saved arrays).
 
-**make loop**: the whole transistor loop (every block on transistors, kit cells in the PFD and gate,
-100 fF on CLK_OUT, N = 20) from the preset (VCTRL = VPRE, band and IC code as model/rules.py chooses
-them from the bench's own ring counts), REF's first edge 2 to 3 ns ahead of FB's, 3 µs;
-`LOOP_WHOLE=1 signoff sim signoff/unaring.toml loop --corner C` (one thread each). freq_error_ppm is
-CLK_OUT's mean frequency over the last microsecond against 1 GHz; settle_us is from the preset's end
-to the REF edge after which REF − FB stays within 100 ps.
+**make loop** (use case 1): the whole transistor loop (every block on transistors, kit cells in the
+PFD and gate, the drawn front extracted, 100 fF on CLK_OUT, N = 20) from the preset (VCTRL = VPRE,
+band and IC code as model/rules.py chooses them from the bench's own ring counts), REF's first edge
+2 to 3 ns ahead of FB's, 3 µs; at each corner `LOOP_WHOLE=1 signoff sim sweeps/loop.toml loop
+--corner C` (sweeps/loop.toml: the project's configuration with patience = 2, a 120-minute time-out,
+so that CI's loop bench keeps its own 60 minutes), the five corners side by side, one ngspice thread
+each. freq_error_ppm is CLK_OUT's mean frequency over the last microsecond against 1 GHz, printed
+only when the phase error has stayed within 100 ps from a REF edge at least 1 µs before the run's
+end (else no value, and the row reads not measured); settle_us is from the preset's end to the REF
+edge after which REF − FB stays within 100 ps; power_mw is the mean supply power over the last
+microsecond. The target's exit status judges the rows: it fails on any row signoff prints as missed,
+on a row of the whole run (loop_lock at every corner, loop_lock_typical and power at tt) not measured
+or with no figure, and on a corner whose signoff sim failed. loop_count, loop_correction and
+model_match are on figures that only the loop bench's transistor pair prints, so make loop names
+them as not measured by this run; signoff sim exits 1 whenever a row is not measured, so a corner's
+exit 1 passes only with the bench run to its end and those rows alone unmet.
 
-| corner | commit | band, IC | freq_error_ppm | settle_us | power_mw | duty_pct | CPU s |
-|---|---|---|---|---|---|---|---|
-| **tt** | **c4f2350** | 3, 2 | **1.027** | **0.674** | **5.74** | **51.17** | 1902 |
-| tt | 3104c44 | 3, 2 | 0.955 | 0.334 | 5.71 | 51.16 | 1723 |
-| ss | 3104c44 | 0, 3 | 2.395 | 1.097 | 5.11 | 49.34 | 1446 |
-| ff | 3104c44 | 7, 2 | 1.069 | 0.711 | 6.57 | 52.30 | 1785 |
-| ff_hot | 3104c44 | 7, 4 | 1.222 | 0.334 | 7.93 | 51.18 | 1598 |
-| ss_cold | 3104c44 | 0, 1 | 4.145 | 0.957 | 4.26 | 50.96 | 1632 |
+The run of `make loop JOBS=5` on 9ec739d (blocks, model and logic as in fb1f886; the five corners
+at once, started together), exit status 0, every row of the whole run met:
 
-Commit 3104c44 has the PFD and pump before their rework (their charge near lock was 2 to 3 × Icp;
-every other block as now). A run of all five corners on 58c35eb (today's blocks) was stopped by the
-bench's 60-minute time-out at every corner: it ran at low priority beside the CI check (failures
-note). The run on c4f2350 was made at tt only, for time. make loop has not been run on fb1f886, whose
-PFD, pump (its one-sided limiter and drivers), bias and controller differ from c4f2350's; its exit
-status does not yet judge the rows.
+| corner | commit | band, IC | freq_error_ppm | settle_us | phase_error_end_ps | power_mw | duty_pct | cpu_s | wall s | rows |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 9ec739d | 3, 2 | 1.066 | 0.314 | −31.82 | 6.106 | 51.03 | 1810 | 2005 | loop_lock_typical met, loop_lock met, power met |
+| ss | 9ec739d | 0, 3 | 18.983 | 1.417 | −27.94 | 5.457 | 49.47 | 1720 | 1933 | loop_lock met |
+| ff | 9ec739d | 7, 2 | 0.458 | 0.851 | −28.37 | 7.023 | 52.08 | 1921 | 2132 | loop_lock met |
+| ff_hot | 9ec739d | 7, 4 | 1.887 | 0.414 | −37.05 | 8.372 | 51.18 | 1774 | 1983 | loop_lock met |
+| ss_cold | 9ec739d | 0, 1 | 17.373 | 1.457 | 4.28 | 4.609 | 50.33 | 1670 | 1878 | loop_lock met |
+
+cpu_s is the bench's own (its ngspice runs included; `/usr/bin/time` read 4 to 5 s more each). The
+machine (8 cores) was shared throughout: other runs of the loop bench (at tt and ss_cold, two
+ngspice decks each), pump, reference-loss and match bench runs, 9 to 12 ngspice processes at once
+at the start (load average up to 11.4), so each corner's CPU time and wall time read above the
+1700 s that one corner takes alone. signoff sim judges every row at the corner it runs, so it also
+printed loop_lock_typical and power as met at the other four corners (power 4.61 to 8.37 mW), though
+their limits hold at tt only. Every corner locks well inside the run: settled 1.48 µs or more before
+the end. At ss and ss_cold the ring in the chosen band runs 7 and 11 % slow at VPRE (0.932 and 0.890
+GHz), so FB falls behind by up to 4.75 ns (ss) and 14.96 ns (ss_cold, three quarters of a REF
+period, no cycle slipped) before VCTRL catches up, and the phase error then decays with the loop's
+slow time constant (about 0.3 µs); the last microsecond still holds about 20 ps of that tail, which is
+the 17 to 19 ppm. At ff the ring runs 11 % fast at VPRE and FB leads by up to 9.50 ns. The loop ends
+at −37 to +4 ps of phase, the pump's static offset (see signoff/pending).
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
-The lock transient above is the tt run of make loop on c4f2350 (`make plots` draws it; the loop
-settles to −25 ps of phase, the pump's static offset, see signoff/pending).
+![lock transient at ss_cold](doc/plots/lock_ss_cold.png)
+
+The lock transients above are that run at tt and at ss_cold, the corner that settles last (`make
+plots RUN="make loop on 9ec739d"` draws both; the phase error is carried across REF periods where it
+passes half a period).
+
+loop_lock and loop_lock_typical in CI (the results table above) come from the loop bench's settling
+run: the ring, restorer and divider as one behavioural phase model fitted at the corner, the PFD,
+pump, filter, regulator and bias on transistors (schematic with wire loads). They do not come from
+the extracted front nor from make loop, which runs outside CI.
 
 | tuning curves (vco bench) | phase noise by source (model bench, tt) |
 |---|---|
@@ -186,7 +214,7 @@ about 40 s a corner, five corners side by side.
 ## Commands
 
 ```
-make loop    # the whole transistor loop from the preset with a phase error: tt, then every corner
+make loop    # the whole transistor loop from the preset with a phase error at every corner, side by side; fails on a row missed or not measured
 make test    # the drawn front's GDS, both sign-offs (every bench at every corner, the planted faults), then signoff/pending
 ```
 
@@ -203,9 +231,10 @@ Other targets: `make layout` (use case 4: the drawn front built from `layout/*.t
 `signoff run signoff/divfront.toml`: the kit's DRC in Magic and KLayout, LVS in Netgen, extraction,
 the front bench at every corner and the planted layout fault), `make safety` (use case 2: the logic bench around the model, then the gate and
 divider benches on transistors at every corner, each through `signoff sim`; it fails on any row that
-signoff prints as missed or not measured), `make plots` (the lock
-transient of the last `make loop` at tt into `doc/plots/lock_tt.png`, and the layout plot
-`doc/plots/layout.png` from the GDS), `make flow` (the controller through the kit's OpenROAD flow:
+signoff prints as missed or not measured), `make plots RUN="make loop on
+1a2b3c4"` (the lock transient of the last `make loop` at tt and at the corner that settles last into
+`doc/plots/lock_tt.png` and `doc/plots/lock_CORNER.png`, and the layout plot `doc/plots/layout.png`
+from the GDS), `make flow` (the controller through the kit's OpenROAD flow:
 slack, DRC, area, the routed netlist's reset case; ORFS's own `make lvs` fails as installed and is not
 run), `make port` (the port report's figures), `make crossings` (each block's shortest bench at the
 crossings of the specification's ranges that CI does not run; outside CI), `make datasheet RUN="..."`.

@@ -206,7 +206,12 @@ A few lines each: symptom, cause, fix. The block and the run where it was met co
 - `make loop` at all five corners on 58c35eb gave nothing: each run was stopped by the loop bench's
   60-minute time-out. Cause: they ran at low priority beside the CI check, at about half a core
   each, and the whole loop needs 25 to 32 CPU minutes a corner. Fix: none in the design; the tt run
-  on c4f2350 ran alone at normal priority (1902 s CPU). Run make loop on a quiet machine.
+  on c4f2350 ran alone at normal priority (1902 s CPU). make loop now runs through a configuration of
+  its own (sweeps/loop.toml: the project's with patience = 2, 120 minutes a corner; CI's loop bench
+  keeps 60): on 9ec739d the five corners ran at once beside other benches in 1878 to 2132 s wall.
+- make loop exited 0 whatever its corners gave (its output went through tee and echo), so use case 1
+  was never judged. Fix: each corner's signoff sim exit status is kept and signoff's row verdicts are
+  collected; a missed row, an unmeasured row of the whole run, or a failed run fails the target.
 
 ## The drawn divider front (layout/div2.tcl, layout/div23_dcvsl.tcl)
 - div2, n-well rules nwell.2a and hvi.5 under the p row's gate contacts (Magic DRC). Cause: each pfet
