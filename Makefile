@@ -1,6 +1,6 @@
 # unaring: the PLL's main jobs. signoff (on this machine's PATH) runs every bench; ngspice runs the
 # simulations and Icarus (through cocotb) the controller's RTL.
-#   make loop    the whole transistor loop from the preset with a phase error, at tt, then every corner
+#   make loop    the whole transistor loop from the preset with a phase error at every corner; fails on a miss
 #   make test    the whole sign-off (every bench at every corner), then what stays pending
 #   make safety  the logic bench around the model, then the gate and divider benches on transistors
 #   make layout  the drawn divider front (layout/*.tcl in Magic), then its sign-off (signoff/divfront.toml)
@@ -87,8 +87,8 @@ loop: setup gds
 	  touch build/loop/all.done; wait $$watch
 	@grep -H "^row " $(foreach c,$(LOOP_CORNERS),build/loop/$(c).log) | sed 's|^build/loop/||; s|\.log:| |' > build/loop/rows_all.txt; \
 	  grep -vE "$(LOOP_PAIR_ROW)" build/loop/rows_all.txt | tee build/loop/rows.txt; \
-	  echo "loop: not measured by this run (the loop bench's transistor pair measures them): \
-	  $$(grep -E "$(LOOP_PAIR_ROW)" build/loop/rows_all.txt | awk '{print $$3}' | tr -d , | sort -u | tr '\n' ' ')"
+	  pair=$$(grep -E "$(LOOP_PAIR_ROW)" build/loop/rows_all.txt | awk '{print $$3}' | tr -d , | sort -u | tr '\n' ' '); \
+	  echo "loop: not measured by this run (the loop bench's transistor pair measures them): $${pair:-none}"
 	@for c in $(LOOP_CORNERS); do echo "== $$c"; run=build/loop/$$c/spec/loop/$$c; \
 	  found=$$(grep -hE "^(band|ic_code|freq_error_ppm|settle_us|phase_error_start_ps|phase_error_end_ps|power_mw|duty_pct|vctrl_end_v|cpu_s) =|^loop bench:" \
 	    $$run/command.log 2>/dev/null); test -n "$$found" && echo "$$found" | sed 's/^/   /' || echo "   no result: see build/loop/$$c.log"; done
