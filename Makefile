@@ -115,17 +115,21 @@ test: setup gds
 # signoff's verdict on each row and fails if any is missed or not measured, or if any run's signoff sim
 # exited non-zero (each run's exit status is kept in build/safety/BENCH_CORNER.rc); divider_ratios is a
 # row at ss only, so the other corners' runs do not print it.
+SAFETY_SS_ROW := ^row divider_ratios, not measured: 1 of 1 runs gave no value: at (tt|ff|ff_hot|ss_cold),
 SAFETY_RUNS ?= logic:tt $(foreach b,gate divider,$(foreach c,$(CORNERS),$(b):$(c)))
 safety: setup
 	@rm -rf build/safety && mkdir -p build/safety
 	@echo $(SAFETY_RUNS) | tr ' ' '\n' | xargs -P $(JOBS) -I{} sh -c 'b=$${0%%:*}; c=$${0##*:}; \
 	  signoff sim $(CONFIG) $$b --corner $$c --out build/safety/$${b}_$$c > build/safety/$${b}_$$c.log 2>&1; \
 	  rc=$$?; echo $$rc > build/safety/$${b}_$$c.rc; echo "$$b at $$c: signoff sim exit $$rc"' {}
-	@grep -h "^row " build/safety/*.log | grep -vE "^row divider_ratios, not measured: 1 of 1 runs gave no value: at (tt|ff|ff_hot|ss_cold)," \
+	@grep -h "^row " build/safety/*.log | grep -vE "$(SAFETY_SS_ROW)" \
 	  | tee build/safety/rows.txt
-	@for run in $(SAFETY_RUNS); do f=build/safety/$$(echo $$run | tr : _).rc; \
-	  test -s $$f || { echo "safety: $$run left no exit status"; exit 1; }; \
-	  test "$$(cat $$f)" = 0 || { echo "safety: signoff sim of $$run exited $$(cat $$f)"; exit 1; }; done
+	@for run in $(SAFETY_RUNS); do n=$$(echo $$run | tr : _); f=build/safety/$$n.rc; \
+	  test -s $$f || { echo "safety: $$run left no exit status"; exit 1; }; rc=$$(cat $$f); \
+	  if test $$rc = 1 && grep -q "^row divider_ratios, not measured" build/safety/$$n.log \
+	    && ! grep "^row " build/safety/$$n.log | grep -vE "$(SAFETY_SS_ROW)" | grep -qE "missed|not measured"; then \
+	    echo "safety: $$run's signoff sim exit 1 is divider_ratios alone (a row at ss only)"; \
+	  elif test $$rc != 0; then echo "safety: signoff sim of $$run exited $$rc"; exit 1; fi; done
 	@test -s build/safety/rows.txt || { echo "safety: no row was judged"; exit 1; }
 	@! grep -E "missed|not measured" build/safety/rows.txt || { echo "safety: the rows above were missed or not measured"; exit 1; }
 	@echo "safety: every row above is met"
