@@ -222,7 +222,12 @@ says "pending" names the row of ``signoff/pending`` that holds it.
      - make loop always exits 0, so use case 1 is never judged; the whole loop on today's blocks has run at tt only.
      - high
      - make loop judges each corner's rows and fails on a miss; a run at every corner.
-     - make loop at five corners. Status: open, not built in this tree.
+     - make loop at five corners. Status: fixed. make loop keeps each corner's signoff sim exit status and
+       signoff's row verdicts, and fails on a miss, on a row of the whole run with no figure (loop_lock at
+       every corner, loop_lock_typical and power at tt) or on any other exit; the pair's rows are named as
+       not measured by it; its own configuration (sweeps/loop.toml, patience 2) doubles the time-out. Its
+       five-corner run on 9ec739d (side by side) exited 0: freq_error_ppm 0.46 (ff) to 18.98 (ss), settled
+       0.31 (tt) to 1.46 µs (ss_cold) into 3 µs, power 4.61 to 8.37 mW (README, make loop section).
    * - R3-P1
      - The kick after a reference loss is (2π)²·fc·f_pole·t/f_ref for a one-sided pump time t, so C2 and R cannot lower it without costing margin; a 1 ns cut still leaves 1.2 to 1.9 %.
      - high
