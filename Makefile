@@ -87,8 +87,8 @@ safety: setup
 	@echo "safety: every row above is met"
 
 # Outside CI: each block's shortest bench once at the crossings of the specification's ranges that CI
-# does not run (signoff/crossings.toml: the project's configuration plus those corners; the front
-# bench through signoff/crossings_front.toml), each run through `signoff sim` with its own folder
+# does not run (sweeps/crossings.toml: the project's configuration plus those corners; the front
+# bench through sweeps/crossings_front.toml), each run through `signoff sim` with its own folder
 # build/crossings/BENCH_CORNER, its CPU time (ngspice included) in BENCH_CORNER.time. Not the loop
 # bench (12 core-minutes a corner) nor the model bench. At most three ngspice processes at once: the
 # vco and divider benches (two decks at once each) one after another, beside the other benches (one
@@ -98,7 +98,7 @@ safety: setup
 CROSSINGS := ff_lowv_hot ff_rc_high ss_rc_low ss_cold_hiv ff_rc_high_hot ss_rc_low_cold
 CROSS_PAIRS ?= $(foreach c,$(CROSSINGS),vco:$(c) divider:$(c) $(if $(filter ss_%,$(c)),divider_sslike:$(c)))
 CROSS_SINGLES ?= $(foreach c,$(CROSSINGS),pwflag:$(c) startup:$(c) gate:$(c) pump:$(c) front:$(c))
-CROSS_RUN := b=$${0%:*}; c=$${0\#*:}; cfg=signoff/crossings.toml; test $$b = front && cfg=signoff/crossings_front.toml; \
+CROSS_RUN := b=$${0%:*}; c=$${0\#*:}; cfg=sweeps/crossings.toml; test $$b = front && cfg=sweeps/crossings_front.toml; \
   /usr/bin/time -f "cpu_s = %U + %S" -o build/crossings/$${b}_$$c.time \
   signoff sim $$cfg $$b --corner $$c --out build/crossings/$${b}_$$c > build/crossings/$${b}_$$c.log 2>&1; \
   echo "$$b at $$c: signoff sim exit $$? ($$(cat build/crossings/$${b}_$$c.time | tail -1))"
@@ -129,7 +129,7 @@ plots-signoff: setup
 	$(PYTHON) model/plot_phase_noise.py $(PLOT_OUT)/model/tt/noise.npz doc/plots/phase_noise_tt.png "$(RUN)"
 
 # The divider's figures for the port report (doc/port_report.md): the front bench at tt, ss and ff_hot,
-# extracted and schematic; the whole divider's power (signoff/port.toml) at tt and ss; the area. It
+# extracted and schematic; the whole divider's power (sweeps/port.toml) at tt and ss; the area. It
 # writes doc/port_figures.md (generated; runs in build/port/).
 port: setup gds
 	$(PYTHON) benches/port.py

@@ -2,12 +2,12 @@
 """The divider's figures for the port report (make port): writes doc/port_figures.md.
 
     python3 benches/port.py           every run below, then doc/port_figures.md
-    python3 benches/port.py power     the power bench of signoff/port.toml (run by signoff, one corner)
+    python3 benches/port.py power     the power bench of sweeps/port.toml (run by signoff, one corner)
 
 1. The front's highest input frequency: the front bench of signoff/divfront.toml (benches/front.sp,
    judged by benches/front.py) at tt, ss and ff_hot, extracted and with --schematic. The front as a
    whole runs up to min(div2_fmax, 2 x div23_fmax), since the first 2/3 cell sees half the input.
-2. The whole divider's power: the power bench of signoff/port.toml (this script's 'power' mode), at
+2. The whole divider's power: the power bench of sweeps/port.toml (this script's 'power' mode), at
    N = 20 with 1.0 GHz in (the operating point) and at N = 30 with 1.8 GHz in (HIGH_GHZ: below the
    1.86 GHz up to which the whole divider, front extracted, counts every ratio at ss in the divider
    bench's chirp; the front alone runs faster, but the C2MOS cells behind it do not), at tt and ss,
@@ -47,7 +47,7 @@ TOLERANCE = 0.25            # an FB period counts right within this many input c
 
 
 # ---------------------------------------------------------------------------------------------
-# power mode: one run of the power bench, inside signoff (signoff sim signoff/port.toml power)
+# power mode: one run of the power bench, inside signoff (signoff sim sweeps/port.toml power)
 # ---------------------------------------------------------------------------------------------
 
 def power_bench():
@@ -58,7 +58,7 @@ def power_bench():
         n = int(env.get("PORT_N", "20"))
         fin = float(env.get("PORT_FIN_GHZ", "1.0")) * 1e9
     except (KeyError, ValueError) as err:
-        print(f"power bench: {err}: run it through signoff (signoff sim signoff/port.toml power)", file=sys.stderr)
+        print(f"power bench: {err}: run it through signoff (signoff sim sweeps/port.toml power)", file=sys.stderr)
         sys.exit(1)
     if n not in range(16, 31, 2):
         print(f"power bench: N = {n} is not an even ratio 16 to 30", file=sys.stderr)
@@ -190,7 +190,7 @@ def front_run(corner, schematic):
 def power_run(corner, schematic, n, fin_ghz):
     view = "schematic" if schematic else "extracted"
     out = OUT / f"power_{corner}_{view}_n{n}"
-    args = ["signoff/port.toml", "power", "--corner", corner] + (["--schematic"] if schematic else [])
+    args = ["sweeps/port.toml", "power", "--corner", corner] + (["--schematic"] if schematic else [])
     cmd, text, code, cpu = signoff_sim(args, out, {"PORT_N": str(n), "PORT_FIN_GHZ": f"{fin_ghz:.4f}"})
     fig = figures_of(text, "power")
     result = dict(corner=corner, view=view, n=n, fin=fin_ghz, cmd=cmd, cpu=cpu, code=code, ok=False,
@@ -347,7 +347,7 @@ def main():
     lines += ["",
               "## The whole divider's power",
               "",
-              "The power bench of signoff/port.toml (benches/port.py power): blocks/divider.spice (div2, div23_dcvsl",
+              "The power bench of sweeps/port.toml (benches/port.py power): blocks/divider.spice (div2, div23_dcvsl",
               "and two div23_c2mos) from ideal complementary pulses with 40 ps edges through the level restorer's",
               "output inverters (on their own supply, not counted), ratio bits static, FB loaded with 10 fF.",
               f"Power = VDD x the mean current of the divider's VDD over {PERIODS} whole FB periods, after the first {SKIP}",

@@ -323,7 +323,7 @@ A few lines each: symptom, cause, fix. The block and the run where it was met co
 
 ## The crossings outside CI (make crossings)
 Each block's shortest bench at six crossings of the specification's ranges that CI does not run
-(signoff/crossings.toml), on the tree of 401cbe1. Two failures, both at ss devices, 1.71 V, -40 C, R
+(sweeps/crossings.toml, which stood in signoff/ on that tree), on the tree of 401cbe1. Two failures, both at ss devices, 1.71 V, -40 C, R
 and C low (ss_rc_low_cold); both listed in signoff/pending, neither mended yet.
 - divider_change: 51 bad cycles at 1.997 GHz (1.1 x the ring's clamp there, 1.816 GHz): FB high for
   0.12 to 0.67 input periods instead of 2, first FB edge 44.9 periods after the reset (27 to 29 at the

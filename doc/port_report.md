@@ -25,10 +25,10 @@ the design review's entry DR11 records them.
 | device flavours | FD-SOI devices with forward body bias for the lowest threshold (section IV-A) | DCVSL pull-downs, clock footers and hold pairs nfet_01v8_lvt (W >= 0.42 um); PMOS loads, resets, output inverters and all of the C2MOS cells nfet_01v8 / pfet_01v8 | blocks/div2.spice, div23_dcvsl.spice |
 | sizing for speed | not given in the text | div2: set branches 2.0 um lvt against 1.2 um PMOS loads (about 3:1 at ss), clock footer 2.4 um one per branch; div23_dcvsl: 4-stack set branches 2.0 um (about 1.4x the 1.0 um PMOS load at ss), MO flip-flop's stack 1.5 um; buffered outputs so the next cell's clock load stays off the toggle loop | the blocks' comments; front bench (below) |
 | supply | 1 V (section V, table I) | 1.8 V +-5 % (1.71 V at ss) | specification |
-| corner of the speed figure | typical, 120 C, 1 V (section V) | tt 27 C 1.8 V; ss 125 C 1.71 V and ff_hot 125 C 1.89 V are the hot corners | signoff/port.toml, signoff/divfront.limits.toml |
+| corner of the speed figure | typical, 120 C, 1 V (section V) | tt 27 C 1.8 V; ss 125 C 1.71 V and ff_hot 125 C 1.89 V are the hot corners | sweeps/port.toml, signoff/divfront.limits.toml |
 | highest input frequency | 20 GHz, every ratio, post-layout (section V, table I) | front, extracted: 3.137 GHz at tt, 2.254 at ss, 4.057 at ff_hot; bare schematic: 5.140 at tt, 3.900 at ss, >= 6.075 at ff_hot (chirp's top) | make port: `signoff sim signoff/divfront.toml front --corner C [--schematic]` (doc/port_figures.md) |
 | highest input frequency, whole divider, every ratio | (the 20 GHz above) | 1.86 GHz at ss with the front extracted, 2.08 GHz on the schematic with wire loads | divider bench at ss (design review DR11, CI check of f86b4b3); not rerun by make port |
-| power | 4.35 mW at 20 GHz, 1 V (section V, table I) | at N = 20 with a 1.0 GHz input: 0.627 mW at tt, 0.591 mW at ss (extracted front), 0.423 and 0.402 mW on the schematic; at N = 30 with 1.8 GHz in: 1.020 and 0.939 mW extracted, 0.696 and 0.656 mW on the schematic; every run counting right | make port: `PORT_N=N PORT_FIN_GHZ=F signoff sim signoff/port.toml power --corner C [--schematic]` (doc/port_figures.md) |
+| power | 4.35 mW at 20 GHz, 1 V (section V, table I) | at N = 20 with a 1.0 GHz input: 0.627 mW at tt, 0.591 mW at ss (extracted front), 0.423 and 0.402 mW on the schematic; at N = 30 with 1.8 GHz in: 1.020 and 0.939 mW extracted, 0.696 and 0.656 mW on the schematic; every run counting right | make port: `PORT_N=N PORT_FIN_GHZ=F signoff sim sweeps/port.toml power --corner C [--schematic]` (doc/port_figures.md) |
 | area | 1815 um2, 33 um x 55 um (section V, table I) | 771.9 um2: div2 229.4 (16.00 x 14.34 um, GDS) + div23_dcvsl 527.0 (24.90 x 21.17 um, GDS) + 2 x div23_c2mos 7.7 (device-area estimate, a lower bound with no wiring) | make port (klayout on build/gds; W x L over blocks/div23_c2mos.spice) |
 | output swing | rail to rail (table I) | rail to rail, 1.8 V | blocks/*.spice |
 
