@@ -12,16 +12,16 @@ own IBCP. Five simulations, all in this run:
    both high) and VCTRL swept again, with the regulator's input and preset switch (a reg instance,
    PRE = 0) and the filter on the node: the current of the source that holds VCTRL is the whole node's
    leakage.
-2. The ring (bands.sp, points.sp): regulator + ring + restorer, every band at the window's middle; the
-   band nearest 1 GHz there at two VCTRL points 80 mV apart: its gain (Kvco, Hz/V at the ring's
-   output), the VCTRL of 1 GHz and the ring's mean supply current there.
+2. The ring (bands0.sp to bands7.sp, a deck a band; points.sp): regulator + ring + restorer, every band
+   at the window's middle; the band nearest 1 GHz there at two VCTRL points 80 mV apart: its gain (Kvco,
+   Hz/V at the ring's output), the VCTRL of 1 GHz and the ring's mean supply current there.
 3. The pump in the loop's place (tran.sp): REF and FB into the PFD, the pump at its largest code
    (k = 7, 80 uA at tt; the other codes are not run here), the filter, a reg instance whose VREG
    carries the ring's measured current, and the transistor bias. VCTRL starts at the VCTRL of 1 GHz.
    First 16 REF periods with REF and FB edges together and LIM = 1 (lock); then, with LIM = 0, a 10 ns
    UP pulse and a 10 ns DN pulse; then, with LIM = 1, a held UP and a held DN of 20 ns each.
-4. The gain near lock (gain.sp): one PFD + pump (+ bias block) a code k = 0 and 7, each into a fixed VCTRL
-   source at the preset level (10/18 VDD, where the DC step's Icp is taken), LIM = 1. REF and FB every
+4. The gain near lock (gain_k0.sp, gain_k7.sp): one PFD + pump (+ bias block) a code k = 0 and 7, a deck
+   each, into a fixed VCTRL source at the preset level (10/18 VDD, where the DC step's Icp is taken), LIM = 1. REF and FB every
    8 ns: a period at zero offset, then REF ahead of FB by 0, -100, -50, -25, +25, +50, +100 ps; the
    charge each period into the source. Its slope against the offset (a line fitted over |offset| <= 50 ps
    and <= 100 ps) over the DC Icp of the same code at the same VCTRL is the PFD + pump gain per unit of
@@ -192,7 +192,10 @@ def ring_step(folder, preamble, vdd):
     """Every band at the window's middle; the band nearest 1 GHz there at two VCTRL points 80 mV apart:
     its Kvco, the VCTRL of 1 GHz and the ring's mean current there."""
     middle = (WINDOW_FLOOR + vdd - 0.6) / 2
-    bands, _ = ring_run(folder, preamble, vdd, "bands", [(band, middle) for band in range(8)])
+    # every band at the middle, a deck a band (bands0.sp .. bands7.sp): the eight rings in one transient
+    # shared its time steps and cost 26 s at tt, the eight decks 16 s, every band's frequency the same within
+    # one unit of its fourth decimal (GHz) (this bench at tt through signoff sim, on 4025a16 and with this change)
+    bands = [ring_run(folder, preamble, vdd, f"bands{band}", [(band, middle)])[0][0] for band in range(8)]
     running = [b for b in range(8) if not math.isnan(bands[b])]
     if not running:
         fail("no band of the ring runs at the window's middle")
@@ -256,32 +259,32 @@ def tran_step(folder, preamble, vdd, vctrl, ring_a):
 
 
 def gain_step(folder, preamble, vdd):
-    """Charge per REF period into a fixed VCTRL against the REF - FB offset, one PFD + pump a code."""
+    """Charge per REF period into a fixed VCTRL against the REF - FB offset, one PFD + pump (+ bias) a
+    code, a deck a code (gain_k0.sp, gain_k7.sp): the two copies in one deck cost 29 s at tt, the two decks
+    22 s, each slope the same within 0.0001 (this bench at tt through signoff sim, on 4025a16 and with this
+    change)."""
     vctrl = vdd * 10 / 18
     offsets = [0.0] * GAIN_WARM + list(GAIN_OFFSETS)
     ref = [T0 + n * GAIN_PERIOD for n in range(len(offsets))]
     fb = [t + off for t, off in zip(ref, offsets)]
     stop = T0 + len(offsets) * GAIN_PERIOD - 1e-9
-    lines = [preamble, f"Vdd vdd 0 {vdd:g}", f"Vref ref 0 {edges(ref, vdd)}", f"Vfb fb 0 {edges(fb, vdd)}",
-             f"Ven en 0 {vdd:g}", f"Vlim lim 0 {vdd:g}", "Vlo lo 0 0", f"Vhi hi 0 {vdd:g}"]
-    probes = []
-    for k in GAIN_CODES:
-        bits = ["hi" if (k >> b) & 1 else "lo" for b in range(3)]
-        lines += [f"Xb{k} vdd 0 ibcp{k} ibreg{k} vpre{k} 0 bias", f"Vibr{k} ibreg{k} 0 {vctrl:.4f}",
-                  f"Xpfd{k} ref fb up{k} upb{k} dn{k} dnb{k} vdd 0 pfd",
-                  f"Xcp{k} up{k} upb{k} dn{k} dnb{k} en lim {' '.join(bits)} ibcp{k} vc{k} vdd 0 cp",
-                  f"Vg{k} vc{k} 0 {vctrl:.4f}"]
-        probes.append(f"i(vg{k})")
-    lines += [".ic " + " ".join(f"v(xcp{k}.vd)={vctrl:.4f}" for k in GAIN_CODES),
-              ".option method=trap", f".save {' '.join(probes)}",
-              ".control", "set num_threads=1", "set filetype=binary",
-              # a 9.7 ps step: the slopes moved 0.003 against a 1.97 ps step (scratch runs at tt, 20 ps: 0.04)
-              f"tran 5p {stop + 7e-12:.6g} 0 9.7p", f"write gain.raw {' '.join(probes)}", ".endc", ".end"]
-    ngspice("\n".join(lines), "gain", folder)
-    wave = rawfile.read(folder / "gain.raw")
-    time = wave["time"]
     charge = {}
     for k in GAIN_CODES:
+        bits = ["hi" if (k >> b) & 1 else "lo" for b in range(3)]
+        lines = [preamble, f"Vdd vdd 0 {vdd:g}", f"Vref ref 0 {edges(ref, vdd)}", f"Vfb fb 0 {edges(fb, vdd)}",
+                 f"Ven en 0 {vdd:g}", f"Vlim lim 0 {vdd:g}", "Vlo lo 0 0", f"Vhi hi 0 {vdd:g}",
+                 f"Xb{k} vdd 0 ibcp{k} ibreg{k} vpre{k} 0 bias", f"Vibr{k} ibreg{k} 0 {vctrl:.4f}",
+                 f"Xpfd{k} ref fb up{k} upb{k} dn{k} dnb{k} vdd 0 pfd",
+                 f"Xcp{k} up{k} upb{k} dn{k} dnb{k} en lim {' '.join(bits)} ibcp{k} vc{k} vdd 0 cp",
+                 f"Vg{k} vc{k} 0 {vctrl:.4f}",
+                 f".ic v(xcp{k}.vd)={vctrl:.4f}",
+                 ".option method=trap", f".save i(vg{k})",
+                 ".control", "set num_threads=1", "set filetype=binary",
+                 # a 9.7 ps step: the slopes moved 0.003 against a 1.97 ps step (scratch runs at tt, 20 ps: 0.04)
+                 f"tran 5p {stop + 7e-12:.6g} 0 9.7p", f"write gain_k{k}.raw i(vg{k})", ".endc", ".end"]
+        ngspice("\n".join(lines), f"gain_k{k}", folder)
+        wave = rawfile.read(folder / f"gain_k{k}.raw")
+        time = wave["time"]
         # i(vgK) flows from vcK through the source to ground: the pump's output current into VCTRL
         current = wave[f"i(vg{k})"]
         per = []

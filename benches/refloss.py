@@ -5,8 +5,9 @@ case, at one corner (signoff sim signoff/unaring.toml refloss --corner tt).
 It reads $SIGNOFF_HEADER (the corner's models, .temp and vdd) and $SIGNOFF_NETLIST (bias pfd pwflag cp lpf reg
 ring lvl) and works in $SIGNOFF_DIR. Four simulations, all in this run:
 
-1. Bands (bands.sp): regulator + ring + restorer, every band with VCTRL at the lower preset level (10/18 VDD, the
-   bias block's VPRE): model/rules.py chooses the band from these frequencies as the controller does.
+1. Bands (bands0.sp to bands7.sp, a deck a band): regulator + ring + restorer, every band with VCTRL at the
+   lower preset level (10/18 VDD, the bias block's VPRE): model/rules.py chooses the band from these
+   frequencies as the controller does.
 2. Points (points.sp): the chosen band at the upper preset level (11/18 VDD; rules.py chooses the IC code from
    the two) and at two VCTRL points POINT_STEP either side of the VCTRL of 1 GHz (estimated from the band's
    frequency at the two preset levels): the band's gain (Kvco), the VCTRL of 1 GHz, the ring's supply current
@@ -88,9 +89,9 @@ def ring_copy(k, band, vctrl, vdd):
             f"Cck{k} ck{k} 0 30f", f"Cckb{k} ckb{k} 0 30f"]   # the divider's, the gate's and ckdiv4's inputs and wire
 
 
-def ring_run(folder, preamble, vdd, name, cases):
-    """[(f at CK, mean VREG, mean ring current)] of each (band, VCTRL) case, counted over RING_RUNS[name]."""
-    ring_stop, ring_count = RING_RUNS[name]
+def ring_run(folder, preamble, vdd, name, cases, runs=None):
+    """[(f at CK, mean VREG, mean ring current)] of each (band, VCTRL) case, counted over RING_RUNS[runs or name]."""
+    ring_stop, ring_count = RING_RUNS[runs or name]
     lines = [preamble, f"Vdd vdd 0 {vdd:g}"]
     for k, (band, volts) in enumerate(cases):
         lines += ring_copy(k, band, volts, vdd)
@@ -120,7 +121,10 @@ def characterise(folder, preamble, vdd):
     current and VREG - VCTRL there."""
     import rules
     vpre = (vdd * 10 / 18, vdd * 11 / 18)
-    at_vpre = ring_run(folder, preamble, vdd, "bands", [(b, vpre[0]) for b in range(8)])
+    # a deck a band (bands0.sp .. bands7.sp): the eight rings, each on its own bias, in one transient shared
+    # its time steps and cost 47 s at tt, the eight decks 15 s, with the same band, code, Kvco and VCTRL of
+    # 1 GHz (this bench at tt through signoff sim, on 4025a16 and with this change)
+    at_vpre = [ring_run(folder, preamble, vdd, f"bands{b}", [(b, vpre[0])], runs="bands")[0] for b in range(8)]
     freqs = [f for f, _, _ in at_vpre]
     band = int(rules.choose_band(freqs, F_TARGET))
     if not 0 <= band <= 7 or math.isnan(freqs[band]):

@@ -112,17 +112,19 @@ def main():
 
 
 def run(env, folder, vdd, corner, start):
-    # ---- 1. blocks, first round: bands (two decks), DC, PFD
-    folders = blocks.run_all([(blocks.band_deck(env, range(4), vdd), "bands_a"),
-                              (blocks.band_deck(env, range(4, 8), vdd), "bands_b"),
+    # ---- 1. blocks, first round: bands (a deck each), DC, PFD
+    # One band a deck: four rings in one transient share its time steps and Newton iterations; the two
+    # decks of four cost 98 s at tt, the eight of one 71 s, every level's frequency, VREG and ring current
+    # within 2e-5 of the two decks' (this bench at tt through signoff sim, on 4025a16 and with this change)
+    folders = blocks.run_all([*((blocks.band_deck(env, [b], vdd), f"band{b}") for b in range(8)),
                               *blocks.dc_decks(env, vdd),
                               (blocks.pfd_deck(env, vdd), "pfd"),
                               (blocks.divider_deck(env, vdd), "divider")], folder)
-    curves = {**blocks.bands(folders[0], range(4), vdd), **blocks.bands(folders[1], range(4, 8), vdd)}
-    dc = blocks.dc_results(folders[2], folders[3], vdd)
-    pfd = blocks.pfd_results(folders[4], vdd)
+    curves = {b: blocks.bands(folders[b], [b], vdd)[b] for b in range(8)}
+    dc = blocks.dc_results(folders[8], folders[9], vdd)
+    pfd = blocks.pfd_results(folders[10], vdd)
     t_on = pfd["t_on"]
-    latency = blocks.divider_latency(folders[5], vdd)
+    latency = blocks.divider_latency(folders[11], vdd)
     lo, hi = blocks.window(vdd)
     print(f"window_lo_v = {lo:.3f}")
     print(f"window_hi_v = {hi:.3f}")
