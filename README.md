@@ -252,6 +252,6 @@ designing: `signoff sim signoff/unaring.toml BENCH --corner tt`.
 | `layout/` | the drawn front: `div2.tcl`, `div23_dcvsl.tcl` (Magic, the kit's device generators, wires drawn by hand; `make gds` writes build/gds), `plot.py` (the layout plot), `wirecap.py` (extracted wiring per net against the old wire loads, doc/wire_loads.md) |
 | `tests/faults/` | the planted faults: each a patch that signoff applies to a copy of the project |
 | `signoff/` | the configurations that CI runs whole with `signoff run` (`unaring.toml`, the PLL; `divfront.toml`, the drawn front alone), the locked limits (`unaring.limits.toml`, `divfront.limits.toml`, and `ring.limits.toml` for the ring once drawn) and `pending` |
-| `sweeps/` | the configurations that only make targets use, outside CI: `crossings.toml` and `crossings_front.toml` (the project's and the drawn front's configurations plus the crossings of the specification's ranges, `make crossings`), `port.toml` (the whole divider's power, `make port`) |
+| `sweeps/` | the configurations that only make targets use, outside CI: `crossings.toml` and `crossings_front.toml` (the project's and the drawn front's configurations plus the crossings of the specification's ranges, `make crossings`), `port.toml` (the whole divider's power, `make port`), `loop.toml` (the project's configuration with patience = 2: `make loop`'s whole-loop runs, a 120-minute time-out) |
 | `flow/` | the controller's OpenROAD flow: `config.mk`, `ctrl.sdc` (three clock domains and every crossing; ck4 and FB at each corner's ring clamp), `corners.tcl` and `scenes.tcl` (each Liberty corner in a mode of its own), `post_cts.tcl`, `conb_pad.tcl`, `bench.py` (the flow bench) |
 | `doc/` | the datasheet (`datasheet.md`, from `datasheet.in.md` by `datasheet.py`), the port report (`port_report.md`, `port_figures.md`), the review table (`design_review.rst`), design failures met (`failures.md`), the wire loads against the extraction (`wire_loads.md`), plots |
