@@ -364,11 +364,11 @@ def subckt_nets(netlist, name):
     return sorted(nets - ports - {"0"})
 
 
-def whole_deck(corner, fig, tstop, edges, vctrl0, preset, title, vreg0=None, lim=0, raw="loop.raw"):
+def whole_deck(corner, fig, tstop, edges, vctrl0, preset, title, vreg0=None, lim=0, raw="loop.raw", extra_ic=""):
     """The whole loop on transistors: N = 20, the chosen band and IC code, 100 fF on CLK_OUT, the gate
     open once the divider runs, the limiter armed when lim (Locked). With preset, PRE = 1 and the pump
     off until PRESET_TIME (VCTRL = VPRE); without, the pump off until 0.8 ns after REF's first edge.
-    The filter starts at vctrl0 on every node, VREG at vreg0."""
+    The filter starts at vctrl0 on every node, VREG at vreg0; extra_ic adds .ic terms (other nodes)."""
     vdd = corner.vdd
     start = PRESET_TIME if preset else 0.0
     release = start + RELEASE
@@ -394,7 +394,8 @@ def whole_deck(corner, fig, tstop, edges, vctrl0, preset, title, vreg0=None, lim
              "Cload clk_out 0 100f",                       # the ADC's clock input
              "Cck4 ck4 0 10f",                             # the logic's ring-domain clock tree
              "Cfbl fb 0 5f", "Cupl up 0 5f", "Cdnl dn 0 5f", "Cupf upl 0 5f", "Cdnf dnl 0 5f",   # the logic's inputs
-             f".ic v(vctrl)={vctrl0:.5f} {filter_ic} v(vreg)={vreg0 if vreg0 is not None else vctrl0:.5f} v(xpll.ro)=0",
+             f".ic v(vctrl)={vctrl0:.5f} {filter_ic} v(vreg)={vreg0 if vreg0 is not None else vctrl0:.5f} v(xpll.ro)=0"
+             + (f" {extra_ic}" if extra_ic else ""),
              # The operating point with the .ic held: at ss_cold gmin and source stepping both failed
              # (Newton's limit 100, and 1000 alone), and the transient fallback would drop the .ic. A
              # 1 TOhm shunt on every node (1 pA at 1 V, far below the pump's tens of uA and the pA of

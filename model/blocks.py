@@ -3,7 +3,9 @@ includes $SIGNOFF_HEADER (the corner's models, .temp, vdd) and $SIGNOFF_NETLIST 
 it in its own folder and returns what it measured. Nothing here is a hand figure: every number the
 model uses comes out of these simulations.
 
-    band_deck / bands         regulator + ring + restorer per band, VCTRL stepped across the window
+    band_deck / bands         regulator + ring + restorer per band, VCTRL stepped across the window;
+                              curve, lock_point, ring_load: a band's PCHIP, its lock point and Kvco there,
+                              and the ring's load on the regulator there (the model and loop benches)
     dc_decks / dc_results     Icp of every code (bias + pump), the leakage of the whole VCTRL node with
                               EN low (pump, regulator input and its preset switch, filter), the preset levels
     ac_deck / ac_results      the filter's impedance (R, C1, C2 fitted) and the regulator's VCTRL -> VREG
@@ -151,6 +153,50 @@ def bands(folder, bands_run, vdd):
                                ok=bool(f == f and abs(err) <= TRACK_MV)))
         curves[b] = points
     return curves
+
+
+def curve(points):
+    """(vctrl, f) of a band's valid points, and a PCHIP through them (None under three points)."""
+    from scipy.interpolate import PchipInterpolator
+    good = [(p["vctrl"], p["f"]) for p in points if p["ok"]]
+    if len(good) < 3:
+        return good, None
+    v, f = np.array(good).T
+    return good, PchipInterpolator(v, f)
+
+
+def at(curve_fit, good, v):
+    """A band's frequency at VCTRL = v, nan outside its valid span."""
+    if curve_fit is None or not good[0][0] - 1e-6 <= v <= good[-1][0] + 1e-6:
+        return math.nan
+    return float(curve_fit(v))
+
+
+def lock_point(curve_fit, good, target):
+    """VCTRL where the band runs at target, and the slope there (Kvco, Hz/V); None if not in its span."""
+    if curve_fit is None:
+        return None
+    v = np.linspace(good[0][0], good[-1][0], 2001)
+    f = curve_fit(v)
+    k = np.nonzero(np.diff(np.sign(f - target)))[0]
+    if k.size == 0:
+        return None
+    lo, hi = v[k[0]], v[k[0] + 1]
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if (curve_fit(mid) - target) * (curve_fit(lo) - target) > 0 else (lo, mid)
+    return lo, float(curve_fit.derivative()(lo))
+
+
+def ring_load(points, vlock):
+    """The ring as the regulator's load at VCTRL = vlock, from a band's valid points: (mean supply
+    current, its incremental conductance against VREG, VREG), interpolated."""
+    good = [p for p in points if p["ok"]]
+    vv = np.array([p["vctrl"] for p in good])
+    ir = np.array([p["i_ring"] for p in good])
+    vr = np.array([p["vreg"] for p in good])
+    return (float(np.interp(vlock, vv, ir)), float(np.interp(vlock, vv, np.gradient(ir, vr))),
+            float(np.interp(vlock, vv, vr)))
 
 
 # ----------------------------------------------------------------------------------- DC: pump, leakage

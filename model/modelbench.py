@@ -43,9 +43,9 @@ import time
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
 
 import blocks
+from blocks import at, curve, lock_point, ring_load
 import linear
 import noise
 import rules
@@ -65,38 +65,6 @@ def need(name):
     if not value:
         fail(f"${name} is not set: run this bench through signoff (signoff sim signoff/unaring.toml model)")
     return value
-
-
-def curve(points):
-    """(vctrl, f) of a band's valid points, and a PCHIP through them (None under three points)."""
-    good = [(p["vctrl"], p["f"]) for p in points if p["ok"]]
-    if len(good) < 3:
-        return good, None
-    v, f = np.array(good).T
-    return good, PchipInterpolator(v, f)
-
-
-def at(curve_fit, good, v):
-    """A band's frequency at VCTRL = v, nan outside its valid span."""
-    if curve_fit is None or not good[0][0] - 1e-6 <= v <= good[-1][0] + 1e-6:
-        return math.nan
-    return float(curve_fit(v))
-
-
-def lock_point(curve_fit, good, target):
-    """VCTRL where the band runs at target, and the slope there (Kvco, Hz/V); None if not in its span."""
-    if curve_fit is None:
-        return None
-    v = np.linspace(good[0][0], good[-1][0], 2001)
-    f = curve_fit(v)
-    k = np.nonzero(np.diff(np.sign(f - target)))[0]
-    if k.size == 0:
-        return None
-    lo, hi = v[k[0]], v[k[0] + 1]
-    for _ in range(60):
-        mid = (lo + hi) / 2
-        lo, hi = (mid, hi) if (curve_fit(mid) - target) * (curve_fit(lo) - target) > 0 else (lo, mid)
-    return lo, float(curve_fit.derivative()(lo))
 
 
 def main():
@@ -172,13 +140,7 @@ def run(env, folder, vdd, corner, start):
                   file=sys.stderr)
             continue
         vlock, kvco = locked
-        good = [p for p in curves[band] if p["ok"]]
-        vv = np.array([p["vctrl"] for p in good])
-        ir = np.array([p["i_ring"] for p in good])
-        vr = np.array([p["vreg"] for p in good])
-        i_ring = float(np.interp(vlock, vv, ir))
-        g_ring = float(np.interp(vlock, vv, np.gradient(ir, vr)))
-        vreg = float(np.interp(vlock, vv, vr))
+        i_ring, g_ring, vreg = ring_load(curves[band], vlock)
         chosen[n] = dict(band=band, ic=ic, vctrl=vlock, kvco=kvco, icp=icp_at(ic, vlock), i_ring=i_ring,
                          g_ring=g_ring, vreg=vreg, leak=float(np.interp(vlock, dc["v"], dc["leak_a"])))
         print(f"n{n}_vctrl_v = {vlock:.4f}")
