@@ -31,14 +31,15 @@ import linear
 WINDOW_PEAKS = 1.3        # the window runs to 1.3 times the model's peak time after the step
 WINDOW_MIN_S = 0.35e-6    # and at least this long
 PEAK_SEARCH_S = 1.5e-6    # the peak is looked for over this span after the step, on a 1 ns grid
-BAR_PCT = 12.0            # the project's bar on model_error_pct (row model_match_bar): below the least
-                          # reading of the known-answer test (15.8 %, C1 x2, on the figures below)
+BAR_PCT = 7.0             # the project's bar on model_error_pct (row model_match_bar): below the least
+                          # reading of the known-answer test on the figures below (7.93 %, C1 x2)
 
 # The tt figures: the loop bench at tt (signoff sim signoff/unaring.toml loop --corner tt --samples 0) on
-# commit 0000000: the model bench's own fits (Kvco from the band's staircase, the filter's and the
-# regulator's AC fits, Kpd from the PFD + pump's charge against phase), N = 20.
-TYPICAL = dict(icp=40.0e-6, kpd=40.0e-6, kvco=2.0e9, n=20, r=2.58e3, c1=131e-12, c2=5.45e-12, f_ref=50e6,
-               f_reg=70e6)
+# commit 8939757, the model bench's own fits at N = 20: Kvco from the band's staircase at its 1 GHz point,
+# R, C1, C2 and the regulator's pole from the AC fits, Kpd from the PFD + pump's charge against phase
+# (icp_ua, model_kvco_ghz_per_v, filter_r_kohm, filter_c1_pf, filter_c2_pf, reg_pole_mhz, kpd_ua as printed).
+TYPICAL = dict(icp=40.321e-6, kpd=41.810e-6, kvco=2.4120e9, n=20, r=2.4981e3, c1=130.905e-12, c2=5.4650e-12,
+               f_ref=50e6, f_reg=74.31e6)
 STEP = 100e-12
 
 CASES = (("kvco_x0p7", "kvco", 0.7), ("kvco_x1p3", "kvco", 1.3), ("icp_x0p7", "kpd", 0.7),

@@ -84,8 +84,10 @@ SETTLE_TSTOP = 4.0e-6     # the settling run: VCTRL = VPRE leaves a frequency er
                           # band 6.6 % slow at VPRE). At 3 us (CI check of 4025a16) ss and ss_cold came within
                           # 100 ps at 1.55 and 1.61 us but were still in the slow tail of the filter's zero
                           # (R C1 about 0.4 us) over the last microsecond: 39 to 21 ps and 72 to 51 ps of
-                          # phase error, toward their settled offsets of +15 and +50 ps, so freq_error_ppm
-                          # read that approach (18.6 and 21.6 ppm); a fourth microsecond lets it settle
+                          # phase error, toward their zero-charge offsets of +15 and +50 ps, so freq_error_ppm
+                          # read that approach (18.6 and 21.6 ppm). At 4 us (ss_cold, this bench on 8939757)
+                          # the last microsecond wanders within 38 to 53 ps with no trend, and freq_error_ppm
+                          # (13.7 ppm) is that wander of the first and last FB edges counted
 SETTLE_STEP = 0.1e-9      # its largest time step, with gear integration: the +-100 ps step response then
                           # carries +-4 ps of numerical phase noise (about 5 ppm over 1 us); trap at 0.1 ns
                           # gave +-20 ps, trap at 0.02 ns none (at four times the CPU)

@@ -94,6 +94,23 @@ A few lines each: symptom, cause, fix. The block and the run where it was met co
   Cause: 2.5 µs of the whole loop (about 500 transistors with the kit's cells) takes about an hour
   on one thread, longer on a machine loaded with other runs. Fix: the bench's time-out is 110
   minutes; the loop stays at 2.5 µs.
+- The transistor pair did not start settled: at ss_cold (CI check of 4025a16) FB came 0.93 ns ahead
+  of REF at the first edge and 1.14 ns at the third, and model_match read 25.1 %. Cause: only VCTRL,
+  the filter and VREG had initial conditions; the regulator's internal nodes started from the
+  operating point with the ring stopped, so when the ring started VREG rose to 1.008 V in 5 ns
+  against its 0.975 V level and came back over 50 ns, and the ring ran fast through the divider's
+  latency. Fix: an operating-point deck loads the regulator with the ring's supply current and
+  gives every internal node of the regulator its loaded value (VREG then stays within 0.5 mV from
+  t = 0); two start runs with the pump off give FB's period and first edge either side of the
+  curve's 1 GHz point, and the pair starts at the VCTRL of a 20 ns period with REF's first edge at
+  FB's plus the PFD + pump's zero-charge offset (loop bench on 8939757: 45 to 19 ps of FB - REF
+  before the step at ss_cold, -12 to -25 ps at tt; model_error_pct 4.32 % and 1.96 %).
+- That start still drifts by 2 to 14 ps a REF period before the step (FB further ahead each edge).
+  Cause: the zero-charge offset comes from the Kpd deck, whose REF and FB are ideal 50 ps ramps and
+  whose VCTRL is held; in the loop, at tt FB 14 ps ahead of REF (6 ps beyond that offset) still left
+  VCTRL 0.13 mV up after the REF edge, so the loop's own zero-charge offset lies further ahead.
+  Not mended: the one-sided time after the step stays at 105 to 162 ps against the limiter's cut
+  of 0.49 to 0.52 ns, and half the pair's difference removes what both runs share.
 
 ## pfd and cp (phase detector and pump), first cut
 - Reset pulse 280 to 505 ps with the usual flop-reset loop. Cause: the kit flop's reset-to-Q is
