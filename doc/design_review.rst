@@ -162,7 +162,13 @@ says "pending" names the row of ``signoff/pending`` that holds it.
      - model_match compares only the 8 FB edges after the step, while the response peaks about 280 ns after it: models with half C1 or Kvco 30 % off read within the 20 % bar.
      - medium
      - The pair runs past the peak and at least 0.35 µs after the step, with the model bench's fits (the locked row now says so).
-     - Loop bench over the new window, a known-answer test of the comparison. Status: open, not built in this tree; the row as it stands reads 25.11 % at ss_cold (CI check of fb1f886; 39.6 % in the CI check of 4c799da; unaring:spec:model_match pending).
+     - Loop bench over the new window; compare bench (model/compare.py, the comparison's known-answer
+       test: the model at the tt fits against copies with Kvco or Kpd × 0.7 and × 1.3, R × 0.7 and
+       × 1.3, C1 × 0.5 and × 2; Kpd stands for Icp, the model's gain being their product with Kvco);
+       project rows model_match_test (least reading ≥ 7 %) and model_match_bar (model_error_pct ≤ 7 %).
+       Status: fixed. The known-answer test reads 17.56 / 13.55 (Kvco), 13.34 / 11.06 (R), 12.82 / 7.93 %
+       (C1), least 7.93 %; model_match 1.96 (tt), 2.83 (ss), 3.22 (ff), 2.07 (ff_hot), 4.32 % (ss_cold)
+       (signoff sim of the loop bench on 681b47a at tt, ss, ss_cold and on 6eab43e at ff, ff_hot).
    * - R3-M2
      - hold_drift sampled the ring only at FB rises, so the limiter's cut charge after the last DN pulse (−3.0 to −3.4 % in the event model) fell between samples.
      - high
@@ -172,12 +178,18 @@ says "pending" names the row of ``signoff/pending`` that holds it.
      - The loop bench fits its own Kvco, Kpd and regulator pole apart from the model bench, so model_match judges a second model.
      - medium
      - One set of fits, the model bench's, used by both.
-     - Loop bench. Status: open, not built in this tree (next build of the loop bench's pair).
+     - Loop bench. Status: fixed. The loop bench takes the model bench's band curves (blocks.curve,
+       lock_point), its AC fits of the filter and the regulator's pole (blocks.fit_filter, fit_pole) and
+       its Kpd deck with the held sides; at tt the model bench reads the same filter, pole and Kpd and a
+       Kvco of 2.4117 against the loop bench's 2.4120 GHz/V (signoff sim of both at tt on 681b47a).
    * - R3-M4
      - freq_error_ppm is printed whether or not the settling run has settled.
      - medium
      - Printed only when the phase error has settled at least 1 µs before the run's end.
-     - Loop bench. Status: open, not built in this tree.
+     - Loop bench (settling run, 4 µs); make loop (benches/loop.py, the same rule). Status: fixed. The
+       3 µs runs at ss and ss_cold were inside 100 ps but still on the filter zero's tail over their last
+       microsecond (39 to 21 ps and 72 to 51 ps), which the 18.6 and 21.6 ppm read; at 4 µs ss reads
+       0.058 ppm and ss_cold 13.66 ppm, settled 2.39 and 2.33 µs before the end (loop bench on 681b47a).
    * - R3-M5
      - lock_time's 100 ps hold was never judged, and the event model left out the static offset and took hand values for the overlap and the flag delays.
      - medium
@@ -252,12 +264,21 @@ says "pending" names the row of ``signoff/pending`` that holds it.
      - The pair's step rules disagreed, and with the peak at 400 ns the pair alone would take most of the loop's budget.
      - low
      - One rule: the step after the third edge, ten or more cycles, the run to the step plus 1.3 times the model's peak time.
-     - Loop bench's CPU by corner. Status: open, not built in this tree.
+     - Loop bench's CPU by corner. Status: fixed: the step after the third REF edge, each run to the step
+       plus 1.3 times the model's peak time (at least 0.35 µs), 40 to 42 FB periods counted over the pair;
+       the loop bench took 677, 579 and 634 s at tt, ss and ss_cold (signoff sim on 681b47a, other runs
+       beside it), within the plan's 13 core-minutes a corner.
    * - R3-P6
      - At ss_cold the pair starts with FB 0.79 to 0.96 ns ahead of REF, so with the 0.3 ns limiter armed its start is slew-limited and half the pair's difference is no longer the linear response.
      - medium
      - The pair starts from the corner's settled operating point and the bench shows no one-sided time past the limiter after the step; the event model carries the limiter from the lock flag on.
-     - Loop bench at ss_cold; model lock_time and lock_phase. Status: the event model's part fixed (the limiter from the lock flag on, lock_us and lock_phase_ps met with it); the pair's start is open and model_match misses at ss_cold (unaring:spec:model_match pending).
+     - Loop bench at ss_cold; model lock_time and lock_phase. Status: fixed. The regulator starts from
+       its loaded state (VREG within 0.5 mV from t = 0, where it rose to 1.008 V and took 50 ns to return),
+       VCTRL from two short start runs for a 20 ns FB period, REF at FB's first edge plus the PFD + pump's
+       zero-charge offset: FB − REF 45.1, 43.5, 33.4 ps over the first edges at ss_cold (−12.5 to −19.6 at
+       tt); the largest one-sided time after the step 162 ps (up) against a 0.524 ns cut at ss_cold, and
+       model_error_pct is printed only while no side reaches its cut (loop bench on 681b47a). The pair
+       still drifts 2 to 14 ps a REF period before the step (failures note).
 
 The same review also found, outside its numbered rows: the lock flag could pulse when REF returned in
 Acquire with the consecutive count at K − 2 or K − 1 (fixed: the comparison is with K + LOCK_SYNC
