@@ -1,0 +1,404 @@
+#!/usr/bin/env python3
+"""The match bench: the reference spur and the static phase offset in lock with device mismatch, at one
+corner (signoff sim signoff/unaring.toml match --corner ss_cold; signoff runs it once a mismatch sample, 8
+fixed-seed samples at ss_cold for the row ref_spur_mismatch).
+
+What it runs and measures: this sample's ring chooses its band and pump code as the controller does; its
+own bias, PFD, lock flags and pump, VCTRL held at the ring's 1 GHz point, give the charge per period against
+the REF - FB offset, whose zero is the static offset (the loop locks there); then the whole analogue loop
+on transistors (bias, PFD, flags, pump, filter, regulator, ring, restorer; FB the ring's CK divided by 20
+in XSPICE, REF the same edge leading FB by that offset) runs seven REF periods from the lock point, and the
+last three give the ripple on VCTRL and VREG and the ring's own phase modulation at f_ref: the spur.
+
+It reads $SIGNOFF_HEADER (the corner's models, .temp, vdd and, for a sample, the kit's mismatch switch and
+the sample's seed) and $SIGNOFF_NETLIST (bias reg ring lvl pfd pwflag cp lpf) and works in $SIGNOFF_DIR.
+
+One sample's mismatch in every deck: ngspice draws a device's mismatch as it expands the netlist, one draw
+after another in the order of the instances, so decks whose block instances come first and in the same
+order give those blocks the same devices (a scratch check at ss_cold, seeds 1 and 2: the pump's held UP
+and DN currents were equal to the last digit with other sources, XSPICE devices and later instances added
+or moved, and changed with a block instance put before it). Every deck here places its blocks in one
+order: bias, regulator, ring, restorer, then PFD, lock flags, pump, then filter (RING_ORDER, PUMP_ORDER,
+FILTER_ORDER). Four decks, run one after another:
+
+1. Bands (bands.sp): bias, regulator, ring and restorer (the first four), VCTRL from a source at the lower
+   preset level (10/18 VDD), the eight bands in turn in one transient (BAND_SETTINGS); model/rules.py
+   chooses the band from these frequencies as the controller does.
+2. Points (points.sp): the same four, the chosen band at two VCTRL points POINT_STEP either side of its
+   1 GHz estimate, then at the upper preset level (11/18 VDD; rules.py chooses the IC code from the two
+   levels), in one transient (POINT_SETTINGS): Kvco (at CK), the VCTRL of 1 GHz (the lock point) and VREG.
+3. The offset (offset.sp): the first seven, the ring's supply grounded (a still ring), the chosen code,
+   LIM = 1 (Locked), VCTRL held at the lock point by a source; REF and FB every OFFSET_PERIOD with 30 ps
+   edges, a period at zero offset, then REF ahead of FB by each of OFFSETS; the charge of each period into
+   the source. Its zero, linear between the two offsets that bracket it, is the static offset; the slope
+   there is the PFD + pump's gain, kpd. A second run (offset_wide.sp) only if OFFSETS do not bracket it.
+4. The loop (loop.sp): all eight, N = 20, the chosen band and code, LIM = 1. FB and REF are both the ring's
+   own CK divided by 20 (an XSPICE divider; its input bridge moves both by the same time step), REF through
+   DELAY_BASE and FB through DELAY_BASE plus the static offset, so REF leads FB by the static offset at
+   every edge and the loop runs in lock at its own frequency with no net charge. VCTRL and the filter's inner
+   node start at the lock point, the ring from rest, the pump off until EN_AFTER after REF's first edge.
+   LOOP_PERIODS REF periods; the figures come from the last RIPPLE_PERIODS.
+
+Figures: band, ic_code, f_lo_ghz and f_hi_ghz (the band at the two preset levels), kvco_ghz_per_v,
+vctrl_lock_v, vreg_lock_v; q_<offset>ps_fc (the offset deck's charge per period, m for REF behind),
+q_zero_fc (at zero offset), kpd_ua (the charge per second of offset at the zero: Icp times the gain
+ratio), static_offset_ps (REF ahead of FB at which the net charge per period is zero; positive: REF
+leads, so FB lags REF in lock); from the loop: f_ring_ghz (CK over the measured periods), f_ref_mhz,
+loop_residual_ps (the loop's mean net charge per period into the filter over kpd: the offset the loop
+still leaves unbalanced), drift_mv_per_us (VCTRL's linear drift), ripple_mv (VCTRL's peak to peak, the
+drift removed), ripple_fref_uv and vreg_fref_uv (VCTRL's and VREG's components at f_ref), spur_vctrl_dbc
+(20 log10(beta / 2), beta = Kvco V(f_ref) / f_ref: the pump bench's figure, from VCTRL), spur_vreg_dbc (the
+same from VREG), phase_fref_ps (the amplitude at f_ref of the deviation of CK's rises from a quadratic in
+their count), spur_dbc (20 log10(beta / 2), beta that phase modulation in radians at the carrier: the spur
+of the ring on transistors, with all that VCTRL and VREG carry into it); <deck>_cpu_s (each deck's
+ngspice CPU) and cpu_s (this process and every ngspice run).
+"""
+
+import math
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import rawfile  # noqa: E402
+from spicerun import fail, need, kit_cells  # noqa: E402
+from spicerun import ngspice as _ngspice  # noqa: E402
+
+DECK_CPU = {}                 # CPU seconds of each deck's ngspice run, printed as <deck>_cpu_s
+
+
+def children_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def ngspice(deck, name, folder):
+    """spicerun.ngspice, its CPU time kept under the deck's name."""
+    before = children_cpu()
+    log = _ngspice(deck, name, folder)
+    DECK_CPU[name] = DECK_CPU.get(name, 0.0) + children_cpu() - before
+    return log
+
+
+F_REF = 50e6
+N_RATIO = 20
+RATIO_CODE = 2                # the register code of N = 20
+F_TARGET = F_REF * N_RATIO
+BAND_SETTINGS = (60e-9, 12e-9, 8e-9)    # the bands run: the first band this long (the ring starts from rest and
+                              # the regulator takes about 50 ns to settle), each further band the second, CK
+                              # counted over each band's last 8 ns (VREG moves under 1.5 mV at a band change)
+POINT_SETTINGS = (60e-9, 30e-9, 10e-9)  # the points run: the same, longer after each VCTRL step (40 mV, then to the
+                              # upper preset level), after which VREG creeps for about 20 ns
+POINT_STEP = 0.02             # the band's gain from two VCTRL points this far either side of its 1 GHz estimate
+OFFSET_PERIOD = 6e-9          # the offset deck's REF period: the pump's nodes settle within 2 ns after a pulse
+OFFSETS = (-100e-12, -50e-12, 0.0, 50e-12, 100e-12)   # REF ahead of FB by this (the charge is within 7 % of a
+                              # line over +-100 ps at ss_cold, so the zero read between two of them is within 1 ps)
+WIDE_OFFSETS = (-400e-12, -300e-12, -200e-12, -150e-12, 150e-12, 200e-12, 300e-12, 400e-12)
+                              # a second offset run, only if the zero lies outside OFFSETS
+OFFSET_T0 = 5e-9              # the offset deck's first edge
+OFFSET_EDGE = 30e-12          # REF and FB edges there, as the loop's dac_bridge gives them
+DELAY_BASE = 500e-12          # REF's delay after the divider's edge; FB's is this plus the static offset (> -500 ps)
+LOOP_PERIODS = 7              # REF periods in the loop run: VREG, with the ring started from rest, settles over
+                              # about 60 ns (the ring's spur over 3 periods from 80 ns read within 0.3 dB of its
+                              # figure from 140 ns in a 210 ns run at ss_cold)
+RIPPLE_PERIODS = 3            # the last of them, for the figures
+EN_AFTER = 3e-9               # the pump on this long after REF's first edge (the PFD reset by then)
+STEP = 20e-12                 # the loop run's largest time step (50 a ring cycle)
+
+# The blocks in one order in every deck (the mismatch draws follow it): the ring's decks hold the first four,
+# the offset deck the first seven (the ring's supply there grounded: a still ring), the loop all eight.
+RING_ORDER = ["Xb vdd 0 ibcp ibreg vpre 0 bias",
+              "Xreg {vctrl} {vreg} pre vpre ibreg vdd 0 reg",
+              "Xring {ring} ro b0 b1 b2 0 ring",
+              "Xlvl ro ck ckb vdd 0 lvl"]
+PUMP_ORDER = ["Xpfd {ref} {fb} up upb dn dnb vdd 0 pfd",
+              "Xpwf up dn upl dnl vdd 0 pwflag",
+              "Xcp up upb dn dnb {en} lim i0 i1 i2 ibcp {out} vdd 0 cp"]
+FILTER_ORDER = ["Xlpf {vctrl} 0 lpf"]
+
+
+def window(vdd):
+    return 0.8, vdd - 0.6
+
+
+def blocks(count, **nets):
+    """The deck's first count block instances, always in the order above."""
+    return [line.format(**nets) for line in (RING_ORDER + PUMP_ORDER + FILTER_ORDER)[:count]]
+
+
+def bit_sources(name, value, vdd):
+    return [f"V{name}{b} {name}{b} 0 {vdd * ((value >> b) & 1):g}" for b in range(3)]
+
+
+def mean(time, wave):
+    return float(np.sum(0.5 * (wave[1:] + wave[:-1]) * np.diff(time)) / (time[-1] - time[0]))
+
+
+def integral(time, wave):
+    return float(np.sum(0.5 * (wave[1:] + wave[:-1]) * np.diff(time)))
+
+
+def steps(values, first, seg, edge):
+    """A PWL holding each value for its setting (the first for first, the others for seg), edge-long steps."""
+    pts, t = [f"0 {values[0]:.5f}"], first
+    for value in values[1:]:
+        pts += [f"{t:.6g} {pts[-1].split()[1]}", f"{t + edge:.6g} {value:.5f}"]
+        t += seg
+    return "pwl(" + " ".join(pts) + ")", t
+
+
+def ring_settings(folder, preamble, vdd, name, cases, settings):
+    """The loop's own ring, regulator, restorer and bias, VCTRL from a source, in one transient: each case
+    (band, VCTRL) held in turn (settings: the first case's time, each other's, the count at the end of each);
+    [(f at CK, mean VREG)] over each case's count."""
+    first, seg, count = settings
+    band_pwl = []
+    for b in range(3):
+        wave, stop = steps([vdd * ((band >> b) & 1) for band, _ in cases], first, seg, 100e-12)
+        band_pwl.append(f"Vb{b} b{b} 0 {wave}")
+    vc_pwl, stop = steps([volts for _, volts in cases], first, seg, 1e-9)
+    lines = [preamble, f"Vdd vdd 0 {vdd:g}", *band_pwl, f"Vc vc 0 {vc_pwl}", "Vpre pre 0 0",
+             *blocks(4, vctrl="vc", vreg="vreg", ring="vreg"),
+             # the pump's reference input, as the pump's own IB diode loads it (a short to VDD there moved
+             # VREG 10 mV lower at ss_cold: the loop's ring then ran 2.8 % fast); after the blocks, so it
+             # takes no draw from them
+             "Xibd ibcp ibcp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+             "Cck ck 0 30f", "Cckb ckb 0 30f",           # the divider's, the gate's and ckdiv4's inputs and wire
+             f".ic v(ro)=0 v(vreg)={cases[0][1]:.5f}", ".option method=trap", ".save v(ck) v(vreg)",
+             ".control", "set num_threads=1", "set filetype=binary",
+             f"tran 20p {stop + 13e-12:.6g} 0 19.7p", f"write {name}.raw v(ck) v(vreg)", ".endc", ".end"]
+    ngspice("\n".join(lines), name, folder)
+    wave = rawfile.read(folder / f"{name}.raw")
+    time = wave["time"]
+    rises = rawfile.crossings(time, wave["v(ck)"], vdd / 2)
+    out = []
+    for k in range(len(cases)):
+        end = first + k * seg
+        counted = rises[(rises >= end - count) & (rises <= end)]
+        late = (time >= end - count) & (time <= end)
+        f = (counted.size - 1) / (counted[-1] - counted[0]) if counted.size >= 3 else math.nan
+        out.append((f, mean(time[late], wave["v(vreg)"][late])))
+    return out
+
+
+def characterise(folder, preamble, vdd):
+    """Band and code as the controller chooses them (rules.py) on this sample's ring, the VCTRL of 1 GHz,
+    Kvco and VREG there."""
+    import rules
+    vpre = (vdd * 10 / 18, vdd * 11 / 18)
+    at_vpre = ring_settings(folder, preamble, vdd, "bands", [(b, vpre[0]) for b in range(8)], BAND_SETTINGS)
+    freqs = [f for f, _ in at_vpre]
+    band = int(rules.choose_band(freqs, F_TARGET))
+    if not 0 <= band <= 7 or math.isnan(freqs[band]):
+        fail(f"rules.choose_band chose band {band}, which does not run at the preset level")
+    f_lo = freqs[band]
+    guess = vpre[0] + (F_TARGET - f_lo) / 2.5e9     # a first gain of 2.5 GHz/V, then measured
+    lo, hi = window(vdd)
+    guess = min(max(guess, lo + POINT_STEP), hi - POINT_STEP)
+    pts = [guess - POINT_STEP, guess + POINT_STEP]
+    found = ring_settings(folder, preamble, vdd, "points", [(band, pts[0]), (band, pts[1]), (band, vpre[1])],
+                          POINT_SETTINGS)
+    f_hi = found[2][0]
+    code = int(rules.choose_ic(f_lo, f_hi, RATIO_CODE))
+    (fa, va), (fb, vb) = found[0], found[1]
+    if math.isnan(fa) or math.isnan(fb) or fb <= fa:
+        fail(f"band {band} does not run, or its frequency does not rise, between {pts[0]:.3f} and {pts[1]:.3f} V")
+    kvco = (fb - fa) / (pts[1] - pts[0])
+    v_lock = pts[0] + (F_TARGET - fa) / kvco
+    if not pts[0] - 2 * POINT_STEP <= v_lock <= pts[1] + 2 * POINT_STEP:
+        fail(f"band {band}'s 1 GHz point, {v_lock:.3f} V, is far from the points measured")
+    share = (v_lock - pts[0]) / (pts[1] - pts[0])
+    return dict(band=band, code=code, kvco=kvco, v_lock=v_lock, vreg=va + share * (vb - va), f_lo=f_lo, f_hi=f_hi)
+
+
+def edges(times, vdd, width=2e-9):
+    """A PWL of rising edges at the given times, each pulse 2 ns wide (the PFD acts on rising edges)."""
+    pts = ["0 0"]
+    for t in times:
+        pts += [f"{t - OFFSET_EDGE / 2:.6g} 0", f"{t + OFFSET_EDGE / 2:.6g} {vdd:g}",
+                f"{t + width - OFFSET_EDGE / 2:.6g} {vdd:g}", f"{t + width + OFFSET_EDGE / 2:.6g} 0"]
+    return "pwl(" + " ".join(pts) + ")"
+
+
+def static_offset(folder, preamble, vdd, ch):
+    """The charge per period against REF - FB (this sample's bias, PFD, flags and pump, VCTRL held at the lock
+    point): (the offset of zero charge, the slope there, the charge at zero offset, offsets, charges)."""
+    off, q = offset_run(folder, preamble, vdd, ch, OFFSETS, "offset")
+    q_zero = float(q[off == 0.0][0])
+    if not q[0] < 0 < q[-1]:
+        wide_off, wide_q = offset_run(folder, preamble, vdd, ch, WIDE_OFFSETS, "offset_wide")
+        off, q = np.concatenate([off, wide_off]), np.concatenate([q, wide_q])
+        order = np.argsort(off)
+        off, q = off[order], q[order]
+    if np.any(np.diff(q) <= 0):
+        fail("offset.sp: the charge per period does not rise with REF's lead: "
+             + ", ".join(f"{o * 1e12:.0f} ps {c * 1e15:.2f} fC" for o, c in zip(off, q)))
+    if not q[0] < 0 < q[-1]:
+        fail(f"offset.sp: no zero of the charge within {off[0] * 1e12:.0f} .. {off[-1] * 1e12:.0f} ps "
+             f"({q[0] * 1e15:.2f} .. {q[-1] * 1e15:.2f} fC)")
+    j = int(np.nonzero(q >= 0)[0][0])                # first offset at or past the zero
+    slope = (q[j] - q[j - 1]) / (off[j] - off[j - 1])
+    zero = off[j - 1] - q[j - 1] / slope
+    return zero, slope, q_zero, off, q
+
+
+def offset_run(folder, preamble, vdd, ch, offsets_run, name):
+    """One offset deck: a period at zero offset, then one a REF lead; (offsets, charge of each period)."""
+    v = ch["v_lock"]
+    offsets = [0.0] + list(offsets_run)
+    ref = [OFFSET_T0 + n * OFFSET_PERIOD for n in range(len(offsets))]
+    fb = [t + off for t, off in zip(ref, offsets)]
+    stop = OFFSET_T0 + len(offsets) * OFFSET_PERIOD - 1e-9
+    lines = [preamble, f"Vdd vdd 0 {vdd:g}", *bit_sources("i", ch["code"], vdd),
+             f"Vref ref 0 {edges(ref, vdd)}", f"Vfb fb 0 {edges(fb, vdd)}", f"Ven en 0 {vdd:g}",
+             f"Vlim lim 0 pwl(0 0 2n 0 2.05n {vdd:g})",     # LIM after the operating point, before the first edge
+             *blocks(7, vctrl="vc", vreg="vregx", ring="0", ref="ref", fb="fb", en="en", out="vc"),
+             f"Vg vc 0 {v:.5f}",                             # VCTRL held at the lock point
+             "Ir vregx 0 0.5m", "Vb0 b0 0 0", "Vb1 b1 0 0", "Vb2 b2 0 0", "Vpre pre 0 0",   # the ring still
+             "Cfb fb 0 5f", "Cref ref 0 5f", "Cupl upl 0 5f", "Cdnl dnl 0 5f",   # the controller's inputs
+             f".ic v(xcp.vd)={v:.5f}", ".option method=trap", ".save i(vg)",
+             ".control", "set num_threads=1", "set filetype=binary",
+             f"tran 5p {stop + 7e-12:.6g} 0 9.7p", f"write {name}.raw i(vg)", ".endc", ".end"]
+    ngspice("\n".join(lines), name, folder)
+    wave = rawfile.read(folder / f"{name}.raw")
+    time, current = wave["time"], wave["i(vg)"]      # i(vg): from vc through the source, the pump's output
+    charge = []
+    for n in range(1, len(offsets)):
+        begin = OFFSET_T0 + n * OFFSET_PERIOD - 1.5e-9
+        keep = (time >= begin) & (time <= begin + OFFSET_PERIOD)
+        charge.append(integral(time[keep], current[keep]))
+    return np.array(offsets_run), np.array(charge)
+
+
+def loop_run(folder, preamble, vdd, ch, offset):
+    """The loop on transistors in lock at the static offset: REF = FB's divider edge delayed by DELAY_BASE,
+    FB the same edge delayed by DELAY_BASE + offset (REF leads by the offset)."""
+    period = 1 / F_REF
+    stop = (LOOP_PERIODS + 0.5) * period
+    d_fb = DELAY_BASE + offset
+    if d_fb <= 1e-12:
+        fail(f"the static offset {offset * 1e12:.1f} ps is beyond the loop deck's delay base")
+    v = ch["v_lock"]
+    lines = [preamble, f"Vdd vdd 0 {vdd:g}", *bit_sources("b", ch["band"], vdd), *bit_sources("i", ch["code"], vdd),
+             f"Vlim lim 0 pwl(0 0 0.3n 0 0.35n {vdd:g})", "Vpre pre 0 0",
+             *blocks(8, vctrl="vctrl", vreg="vreg", ring="vreg", ref="ref", fb="fb", en="en", out="vcp"),
+             "Vm vcp vctrl 0",
+             "Cck ck 0 30f", "Cckb ckb 0 30f",                               # as in the ring runs
+             "Cfb fb 0 5f", "Cref ref 0 5f", "Cupl upl 0 5f", "Cdnl dnl 0 5f",   # the controller's inputs
+             "Aad [ck] [ckd] adc",
+             f".model adc adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1e-12 fall_delay=1e-12)",
+             "Adiv ckd fbd div20",
+             f".model div20 d_fdiv(div_factor={N_RATIO} high_cycles={N_RATIO // 2} i_count=0 "
+             "rise_delay=1e-12 fall_delay=1e-12)",
+             "Aref fbd refd dref", f".model dref d_buffer(rise_delay={DELAY_BASE:.6g} fall_delay={DELAY_BASE:.6g})",
+             "Afb fbd fbx dfb", f".model dfb d_buffer(rise_delay={d_fb:.6g} fall_delay={d_fb:.6g})",
+             # the pump's enable: a flop clocked by REF's first rise, EN_AFTER later
+             "Aenb refd refx dly_en", f".model dly_en d_buffer(rise_delay={EN_AFTER:.6g} fall_delay=1e-12)",
+             "Aon one refx zero zero onq onqn dff",
+             ".model dff d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)",
+             "Aone one pullup", ".model pullup d_pullup", "Azero zero pulldown", ".model pulldown d_pulldown",
+             "Ada [fbx refd onq] [fb ref en] dac",
+             f".model dac dac_bridge(out_low=0 out_high={vdd:g} t_rise=30e-12 t_fall=30e-12)",
+             # the filter's two nodes at the lock point; VREG and the pump's dummy node from the operating point
+             # (held there too, their release kicked VCTRL by 2.5 mV through the replica's g-to-VCTRL capacitor
+             # and VREG by 25 mV, both settling over 60 ns with the filter's R C2 and the regulator)
+             f".ic v(vctrl)={v:.5f} v(xlpf.nz)={v:.5f} v(ro)=0",
+             ".option method=trap itl1=1000 rshunt=1e12",
+             ".save v(ck) v(ref) v(fb) v(vctrl) v(vreg) i(vm)",
+             ".control", "set num_threads=1", "set filetype=binary",
+             f"tran {STEP:.3g} {stop + 7e-12:.6g} 0 {STEP * 0.97:.4g}",
+             "write loop.raw v(ck) v(ref) v(fb) v(vctrl) v(vreg) i(vm)", ".endc", ".end"]
+    ngspice("\n".join(lines), "loop", folder)
+    return rawfile.read(folder / "loop.raw")
+
+
+def fref_amplitude(time, wave, start, stop, f_ref):
+    """Amplitude of wave's component at f_ref over [start, stop] (whole periods), its linear drift removed;
+    also the drift (per s) and the peak to peak of what is left."""
+    keep = (time >= start) & (time <= stop)
+    t, w = time[keep], wave[keep]
+    trend = np.polyfit(t - start, w, 1)
+    rest = w - np.polyval(trend, t - start)
+    phasor = np.sum(0.5 * (rest[1:] * np.exp(-2j * np.pi * f_ref * t[1:])
+                           + rest[:-1] * np.exp(-2j * np.pi * f_ref * t[:-1])) * np.diff(t)) * 2 / (stop - start)
+    return abs(phasor), trend[0], float(np.max(rest) - np.min(rest))
+
+
+def main():
+    header, netlist_path, folder = need("SIGNOFF_HEADER"), need("SIGNOFF_NETLIST"), Path(need("SIGNOFF_DIR"))
+    vdd = float(need("SIGNOFF_VDD"))
+    netlist = Path(netlist_path).read_text()
+    (folder / "kit_cells.spice").write_text(kit_cells([netlist]))
+    preamble = "\n".join(["* unaring match bench", f'.include "{header}"', f'.include "{netlist_path}"',
+                          '.include "kit_cells.spice"'])
+    ch = characterise(folder, preamble, vdd)
+    print(f"band = {ch['band']}")
+    print(f"ic_code = {ch['code']}")
+    print(f"f_lo_ghz = {ch['f_lo'] / 1e9:.5f}")
+    print(f"f_hi_ghz = {ch['f_hi'] / 1e9:.5f}")
+    print(f"kvco_ghz_per_v = {ch['kvco'] / 1e9:.4f}")
+    print(f"vctrl_lock_v = {ch['v_lock']:.4f}")
+    print(f"vreg_lock_v = {ch['vreg']:.4f}")
+
+    zero, kpd, q0, off, q = static_offset(folder, preamble, vdd, ch)
+    if zero + DELAY_BASE <= 1e-12:
+        fail(f"the static offset {zero * 1e12:.1f} ps is beyond the loop deck's delay base")
+    for o, c in zip(off, q):
+        print(f"q_{'m' if o < 0 else ''}{abs(o) * 1e12:.0f}ps_fc = {c * 1e15:.4f}")
+    print(f"q_zero_fc = {q0 * 1e15:.4f}")
+    print(f"kpd_ua = {kpd * 1e6:.3f}")
+    print(f"static_offset_ps = {zero * 1e12:.2f}")
+
+    wave = loop_run(folder, preamble, vdd, ch, zero)
+    time = wave["time"]
+    half = vdd / 2
+    ref = rawfile.crossings(time, wave["v(ref)"], half)
+    ck = rawfile.crossings(time, wave["v(ck)"], half)
+    if ref.size < RIPPLE_PERIODS + 2:
+        fail(f"REF has {ref.size} rising edges in the loop run, {RIPPLE_PERIODS + 2} or more expected")
+    start, stop = ref[-1 - RIPPLE_PERIODS] - 1e-9, ref[-1] - 1e-9
+    f_ref = RIPPLE_PERIODS / (ref[-1] - ref[-1 - RIPPLE_PERIODS])
+    # the net charge per period into the filter (the meter: pump to filter), over kpd
+    per = [integral(time[(time >= a - 1e-9) & (time <= b - 1e-9)], wave["i(vm)"][(time >= a - 1e-9) & (time <= b - 1e-9)])
+           for a, b in zip(ref[-1 - RIPPLE_PERIODS:-1], ref[-RIPPLE_PERIODS:])]
+    residual = float(np.mean(per)) / kpd
+    v_fref, drift, ripple = fref_amplitude(time, wave["v(vctrl)"], start, stop, f_ref)
+    r_fref, _, _ = fref_amplitude(time, wave["v(vreg)"], start, stop, f_ref)
+    # the ring's own phase: CK's rises in the window against a quadratic (the drift's frequency ramp)
+    rises = ck[(ck >= start) & (ck <= stop)]
+    if rises.size < 10 * RIPPLE_PERIODS:
+        fail(f"only {rises.size} CK rises over the last {RIPPLE_PERIODS} REF periods")
+    n = np.arange(rises.size)
+    fit = np.polyfit(n, rises, 2)
+    err = rises - np.polyval(fit, n)                 # s, each rise's deviation
+    period_ck = fit[1] + 2 * fit[0] * n.mean()
+    phasor = np.mean(err * np.exp(-2j * np.pi * f_ref * rises)) * 2
+    phase_amp = abs(phasor)                          # s
+    beta = 2 * np.pi * phase_amp / period_ck         # rad at the carrier
+    kvco = ch["kvco"]
+    spur_v = 20 * math.log10(kvco * v_fref / f_ref / 2)
+    spur_r = 20 * math.log10(kvco * r_fref / f_ref / 2)
+    print(f"f_ring_ghz = {1 / period_ck / 1e9:.5f}")
+    print(f"f_ref_mhz = {f_ref / 1e6:.4f}")
+    print(f"loop_residual_ps = {residual * 1e12:.2f}")
+    print(f"drift_mv_per_us = {drift * 1e-6 * 1e3:.4f}")
+    print(f"ripple_mv = {ripple * 1e3:.4f}")
+    print(f"ripple_fref_uv = {v_fref * 1e6:.4f}")
+    print(f"vreg_fref_uv = {r_fref * 1e6:.4f}")
+    print(f"spur_vctrl_dbc = {spur_v:.3f}")
+    print(f"spur_vreg_dbc = {spur_r:.3f}")
+    print(f"phase_fref_ps = {phase_amp * 1e12:.4f}")
+    print(f"spur_dbc = {20 * math.log10(beta / 2):.3f}")
+    for name, seconds in DECK_CPU.items():
+        print(f"{name}_cpu_s = {seconds:.1f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    main()
