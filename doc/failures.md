@@ -473,3 +473,18 @@ before d318b99), merged; scratch runs of the pump bench's gain deck, then the pu
   a fixed stand-in for the pump's load, set when its gates were smaller. Fix: the bench's PFD drives
   the pump itself (bias, EN = 1, LIM = 1, code 0): pfd_overlap 203.4 / 256.0 / 164.5 / 173.5 / 269.6 ps
   at tt / ss / ff / ff_hot / ss_cold, 1 to 4 ps above the 12 fF figures (pwflag bench on bccea65).
+
+## The match bench (mismatch in lock)
+- Its first loop runs read the ring's spur 17 dB above its settled figure (-42.7 dBc against -59 to
+  -60 dBc at ss_cold, no mismatch): VCTRL rose 2.5 mV in the first nanoseconds and VREG 25 mV, and both
+  settled over about 60 ns, into the measured periods. Cause: the start's .ic held the pump's dummy node
+  (and VREG) during the operating point; released, the replica amplifier's g moved and its g-to-VCTRL
+  capacitor put about 30 fC on VCTRL with the pump off, which then settled through the filter's R C2.
+  Fix: the loop deck holds only VCTRL, the filter's inner node and the ring's node; the dummy node and
+  VREG come from the operating point, and the figures come from REF periods 5 to 7 (the ring's spur there
+  within 0.3 dB of its figure from 140 ns on in a 210 ns scratch run). The reference-loss bench's hold
+  run holds the dummy node and VREG the same way.
+- Its ring decks first fed the bias block's IBCP from a short to VDD and stepped VCTRL 12 ns apart: the
+  lock point read 8.6 mV high and the loop's ring ran 2.8 % fast. Cause: VREG still creeping 20 ns after
+  each VCTRL step (the 12 ns count read it low). Fix: 60 ns for the first setting and 30 ns after each
+  VCTRL step (the IBCP load made no difference: the same figures with the pump's IB diode there).
