@@ -182,6 +182,23 @@ run: the ring, restorer and divider as one behavioural phase model fitted at the
 pump, filter, regulator and bias on transistors (schematic with wire loads). They do not come from
 the extracted front nor from make loop, which runs outside CI.
 
+**The loop bench's transistor pair** (model_match, loop_count, loop_correction, power): every block
+on transistors, N = 20, started from the corner's settled operating point (the regulator in its
+loaded state, VCTRL for a 20 ns FB period from two short start runs, REF's first edge at FB's plus the
+PFD + pump's zero-charge offset), run twice with a +100 ps and a −100 ps REF step after the third REF
+edge, each to the step plus 1.3 times the model's peak time at the corner's fc (at least 0.35 µs).
+Half their difference is the step response; model/compare.py compares it at every FB edge after the
+step with the sampled-loop model built from the model bench's own fits (band curve, the filter's and
+the regulator's AC fits, Kpd), and model_error_pct is printed only while no one-sided time after the
+step reaches the limiter's cut. Its known-answer test (the compare bench) reads 7.93 % or more for a
+model with one figure 30 % off or C1 halved or doubled, so the project row model_match_bar holds the
+pair within 7 %. The settling run (loop_lock) lasts 4 µs, and freq_error_ppm is printed only when its
+phase error has stayed within 100 ps from at least 1 µs before the end.
+
+![step response at tt](doc/plots/step_tt.png)
+
+The step response above is the loop bench's tt run on 681b47a (`python3 benches/plot_step.py RUN_FOLDER doc/plots/step_tt.png TITLE`).
+
 | tuning curves (vco bench) | phase noise by source (model bench, tt) |
 |---|---|
 | ![tt](doc/plots/vco_tt.png) | ![phase noise](doc/plots/phase_noise_tt.png) |
@@ -246,8 +263,8 @@ designing: `signoff sim signoff/unaring.toml BENCH --corner tt`.
 | path | what |
 |---|---|
 | `blocks/` | one leaf block a file (bias, pfd, pwflag, cp, lpf, reg, ring, lvl, div2, div23_dcvsl, div23_c2mos, ckdiv4, gate) and the parents `divider` and `unaring_pll` |
-| `benches/` | the block benches: `vco.py`, `divider.py`, `gate.py`, `pump.py`, `startup.py`, `pwflag.sp`, `refloss.py` (the reference loss on transistors); `loop.py` (the whole loop, `make loop`); `ideal.spice` (behavioural stand-ins); plot scripts |
-| `model/` | the loop model: `bench.py` (the model and loop benches), `linear.py` (H(s), crossover, step response), `noise.py` (noise by source), `blocks.py` (the block measurements at the corner), `event.py` (the time-domain event model around the RTL), `rules.py` (the controller's arithmetic, which writes `logic/rtl/ctrl_pkg.sv`), `loopbench.py` |
+| `benches/` | the block benches: `vco.py`, `divider.py`, `gate.py`, `pump.py`, `startup.py`, `pwflag.sp`, `refloss.py` (the reference loss on transistors), `match.py` (the spur and the static offset in lock with mismatch, 8 samples at ss_cold); `loop.py` (the whole loop, `make loop`); `ideal.spice` (behavioural stand-ins); plot scripts (`plot_step.py`: the loop bench's step response) |
+| `model/` | the loop model: `bench.py` (the model and loop benches), `linear.py` (H(s), crossover, step response), `noise.py` (noise by source), `blocks.py` (the block measurements at the corner), `event.py` (the time-domain event model around the RTL), `rules.py` (the controller's arithmetic, which writes `logic/rtl/ctrl_pkg.sv`), `loopbench.py` (the loop bench), `compare.py` (the loop bench's comparison of the model with the transistor pair, and its known-answer test: the compare bench) |
 | `logic/` | `rtl/` the controller; `bench.py`, `cases.py`, `test_ctrl.py` the logic bench (Icarus through cocotb, around the event model) |
 | `layout/` | the drawn front: `div2.tcl`, `div23_dcvsl.tcl` (Magic, the kit's device generators, wires drawn by hand; `make gds` writes build/gds), `plot.py` (the layout plot), `wirecap.py` (extracted wiring per net against the old wire loads, doc/wire_loads.md) |
 | `tests/faults/` | the planted faults: each a patch that signoff applies to a copy of the project |
