@@ -25,12 +25,12 @@ one short Tcl script a cell) and every bench that holds it simulates it extracte
 
 ## Results
 
-Every row of the specification at every corner, from the CI check of commit fb1f886 (`.ci/run` =
-`make test`, on a clean clone, HOME empty; each figure is the named bench's at that corner; the CI
-check of 3570774, whose tree differs only in documents, read every figure the same). That
-check ends SIGNOFF PASS for the drawn front and SIGNOFF OPEN for the PLL: two rows are missed and
-listed in `signoff/pending` (model_match at ss_cold; ref_spur_mismatch, whose bench is not built
-yet), so the PLL is **not signed off**. Source: **T** transistors (schematic with wire loads; **X**:
+Every row of the specification at every corner, from the release run of commit 2c36ba2 (`signoff
+run signoff/unaring.toml --release` on a clean clone, HOME empty, nothing else running; each figure
+is the named bench's at that corner). That run ends **SIGNOFF PASS** for the PLL, every row met at
+every corner and sample, and `signoff run signoff/divfront.toml` on the same clone passes for the
+drawn front. signoff/pending still holds the project's own open items (architecture targets, the
+drawn ring not built yet, the pump's static offset, crossings outside CI). Source: **T** transistors (schematic with wire loads; **X**:
 with the drawn front, div2 and div23_dcvsl, extracted: the divider bench, the loop bench's transistor
 pair and the model bench), **M** the loop model fed by that corner's block measurements (for
 loop_lock: the settling run's behavioural ring, restorer and divider, fitted at the corner), **L** the RTL in Icarus around the event model,
@@ -49,18 +49,20 @@ loop_lock: the settling run's behavioural ring, restorer and divider, fitted at 
 | pulse_width (gate.min_pulse_ps) | ≥ 400 ps | T | 457.4 | 461.5 | 448.2 | 461.5 | 450.2 |
 | pulse_width_mismatch (gate.min_pulse_ps, 8 mismatch samples at ff) | ≥ 400 ps, every sample | T | | | 438.8 (worst; 438.8 to 458.8) | | |
 | lock_time (model.lock_us) | ≤ 30 µs | M+L | 16.62 | 17.16 | 15.64 | 16.24 | 16.88 |
-| lock_phase (model.lock_phase_ps, from the lock flag on) | ≤ 100 ps | M+L | 9.69 | 33.38 | 35.04 | 48.95 | 60.76 |
-| hold_drift (model.drift_pct, each CK/4 period over 10 µs, the kick included) | ≤ 2 % | M+L | 0.575 | 0.606 | 0.674 | 0.609 | 0.651 |
+| lock_phase (model.lock_phase_ps, from the lock flag on) | ≤ 100 ps | M+L | 9.69 | 33.44 | 35.04 | 48.95 | 60.80 |
+| hold_drift (model.drift_pct, each CK/4 period over 10 µs, the kick included) | ≤ 2 % | M+L | 0.573 | 0.603 | 0.676 | 0.613 | 0.653 |
 | jitter (model.jitter_ps, estimate) | ≤ 12 ps (stretch 9) | M | 4.35 | 5.02 | 3.43 | 3.64 | 5.21 |
 | ref_spur (pump.spur_dbc) | ≤ −35 dBc | T | −54.4 | −52.5 | −53.4 | −64.8 | −46.0 |
-| ref_spur_mismatch (match.spur_dbc, 8 samples at ss_cold) | ≤ −35 dBc | T | | | | | not built (pending) |
-| loop_lock_typical, loop_lock (loop.freq_error_ppm, the loop bench's settling run: behavioural ring, restorer and divider fitted at the corner) | ≤ 100 ppm | T+M | 0.878 | 18.56 | 1.292 | 0.478 | 21.62 |
+| ref_spur_mismatch (match.spur_dbc, 8 samples at ss_cold) | ≤ −35 dBc | T | | | | | −59.0 (worst; −63.3 to −59.0) |
+| loop_lock_typical, loop_lock (loop.freq_error_ppm, the loop bench's settling run: behavioural ring, restorer and divider fitted at the corner) | ≤ 100 ppm | T+M | 0.869 | 0.058 | 0.118 | 0.472 | 13.66 |
 | loop_count (loop.count_errors, transistor pair) | ≤ 0 | X | 0 | 0 | 0 | 0 | 0 |
 | loop_correction (loop.correction_ok) | ≥ 1 | X | 1 | 1 | 1 | 1 | 1 |
-| model_match (loop.model_error_pct) | ≤ 20 % | X vs M | 1.56 | 2.56 | 3.49 | 2.75 | **25.11** (pending) |
-| loop_bandwidth (model.fc_error_pct) | ≤ 30 % | M | 2.16 | 14.41 | 14.40 | 14.96 | 15.35 |
+| model_match (loop.model_error_pct, to 1.3 × the model's peak time) | ≤ 20 % | X vs M | 1.96 | 2.83 | 3.22 | 2.07 | 4.32 |
+| model_match_bar (project row: loop.model_error_pct below the known-answer test's least reading) | ≤ 7 % | X vs M | 1.96 | 2.83 | 3.22 | 2.07 | 4.32 |
+| model_match_test (project row: compare.least_error_pct, the comparison's known-answer test) | ≥ 7 % | M | 7.93 (one run) | | | | |
+| loop_bandwidth (model.fc_error_pct) | ≤ 30 % | M | 2.15 | 14.42 | 14.34 | 14.96 | 15.34 |
 | loop_margin (model.phase_margin_deg) | ≥ 50° | M | 58.3 | 56.7 | 56.1 | 56.4 | 56.9 |
-| power (loop.power_mw, transistor pair) | ≤ 16 mW | X | 6.12 | — | — | — | — |
+| power (loop.power_mw, transistor pair) | ≤ 16 mW | X | 6.11 | — | — | — | — |
 | refloss_flag (logic.refloss_periods, Locked) | ≤ 4 | L | 3.752 (one run) | | | | |
 | logic_failures (logic.failures, 83 cases) | ≤ 0 | L | 0 (one run) | | | | |
 | flow_setup (flow.setup_slack_ns; ck4 at the clamp: 2.649 ns slow, 1.370 ns fast; 5 % derate) | ≥ 0 ns | R | 0.048 slow, 0.244 fast (one run) | | | | |
@@ -212,21 +214,17 @@ folders) has every row at every corner with its margin and view; the port report
 figures from `make port` in doc/port_figures.md) sets the divider against the published 28 nm FD-SOI
 divider.
 
-CPU time of the CI check of 3570774: 10112 s (168.5 core-minutes, user + system of the whole
-`.ci/run`, 1636 s wall, nothing else running); each bench's five corners there (s): loop 2628, model
-1143, pump 925, vco 837, gate 665 (of it 435 for the 8 mismatch samples at ff), refloss 597, divider 594,
-flow 577 (once), logic 81; the same benches read 16 % more CPU in the check before it. CPU time of
-the CI check of fb1f886: 11744 s (195.7 core-minutes, user + system of the whole
-`.ci/run`, 1881 s wall on this 8-core machine, nothing else running), read with signoff's benches
-side by side, which inflates each run's CPU. Each bench's five corners in that check (s): loop 3159,
-model 1397 (and 1258 again for the planted leak on VCTRL), pump 1054, vco 956, gate 760 (of it 511 for
-the 8 mismatch samples at ff), divider 674, flow 653 (once), refloss 622, logic 87 (and 92 for its
-planted fault), the gate's planted fault 310. The CI check of 9553acd before it read 209.6
-core-minutes on the same benches but pwflag. Each bench at tt alone on the quiet machine (9553acd):
-loop 493 s (702 in that check), model 187 (258), pump 175 (211), vco 175 (194), refloss 120 (139),
-divider 99 (115), logic 79 (92), gate 48 (54), pwflag 17, startup 6, the flow bench 600 (659);
-`signoff run signoff/divfront.toml` alone 410 s. The pwflag bench drives the pump since fb1f886:
-about 40 s a corner, five corners side by side.
+CPU time of the release run of 2c36ba2 (`signoff run signoff/unaring.toml --release`, a clean clone,
+nothing else running on this 8-core machine): 12411 s user + system (206.9 core-minutes, 1995 s wall);
+`signoff run signoff/divfront.toml` on the same clone about 525 s more, so `.ci/run` (both) takes about
+215 core-minutes: **over the 200 core-minutes that CI is to stay within** (signoff/pending,
+ci_cpu_budget). Each bench's CPU in that run (s, tt / ss / ff / ff_hot / ss_cold): loop 805 / 738 /
+957 / 852 / 827 (4179; of it the transistor pair 434 to 577 a corner), model 174 / 207 / 299 / 237 /
+217 (1135, and 1377 again for the planted leak on VCTRL), pump 175 / 177 / 218 / 204 / 199 (973), vco
+169 / 173 / 171 / 158 / 175 (846), gate 48 / 46 / 52 / 47 / 46 and 498 for the 8 mismatch samples at ff
+(736, and 290 for its planted fault), divider 100 / 201 / 102 / 101 / 105 (609), refloss 121 / 91 / 137
+/ 118 / 111 (578), match 488 for its 8 samples at ss_cold, flow 685 (once), logic 103 (and 95 for its
+planted fault); pwflag, startup and compare the rest.
 
 ## Commands
 
