@@ -243,6 +243,15 @@ def electrical(confs_runs, corners, run_name):
                     mg = margin_of(row, value)
                     if mg is not None:
                         margins.append((mg, c))
+                elif any(w.startswith(f"{c} sample ") for w in got):
+                    # a row with mismatch samples: values.csv has one line a sample ("ss_cold sample 3");
+                    # the cell gives the sample of least margin, and the margin is that sample's
+                    samples = [got[w] for w in got if w.startswith(f"{c} sample ")]
+                    worst = min(samples, key=lambda g: margin_of(row, g[1]) if margin_of(row, g[1]) is not None else 0)
+                    cells.append(f"{as_read(worst[0])} (least margin of {len(samples)} samples)")
+                    mg = margin_of(row, worst[1])
+                    if mg is not None:
+                        margins.append((mg, c))
                 elif not said or got:
                     cells.append("not measured in this run")
                     said = True

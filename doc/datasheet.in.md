@@ -241,10 +241,19 @@ the rows band_cover, band_overlap and band_top above.
 {{plot:vco_ff.png:6b34673}}
 
 **Lock transient** (benches/plot_lock.py, `make plots`): VCTRL and VREG, CLK_OUT's frequency and
-the phase error between REF and FB, from the tt run of `make loop` on commit c4f2350 (the whole
-transistor loop from the preset with a phase error; the README names the run).
+the phase error between REF and FB, from the tt and ss_cold runs of `make loop` on commit 9ec739d
+(the whole transistor loop from the preset with a phase error, five corners side by side; ss_cold
+settles last; the README gives every corner's figures).
 
-{{plot:lock_tt.png:9ea3a39}}
+{{plot:lock_tt.png:2baf825}}
+
+{{plot:lock_ss_cold.png:2baf825}}
+
+**Step response** (benches/plot_step.py): FB's shift after the 100 ps REF step, the loop bench's
+transistor pair against the model from the model bench's fits, at tt, from `signoff sim` of the loop
+bench on commit 681b47a.
+
+{{plot:step_tt.png:75f999f}}
 
 **Phase noise by source** (model/plot_phase_noise.py, from the noise.npz of the model bench's tt
 run in the CI check of 9553acd, whose model bench is this sheet's run's, by `make plots-signoff`): each source's
