@@ -216,9 +216,10 @@ divider.
 
 CPU time of the release run of 2c36ba2 (`signoff run signoff/unaring.toml --release`, a clean clone,
 nothing else running on this 8-core machine): 12411 s user + system (206.9 core-minutes, 1995 s wall);
-`signoff run signoff/divfront.toml` on the same clone about 525 s more, so `.ci/run` (both) takes about
-215 core-minutes: **over the 200 core-minutes that CI is to stay within** (signoff/pending,
-ci_cpu_budget). Each bench's CPU in that run (s, tt / ss / ff / ff_hot / ss_cold): loop 805 / 738 /
+`signoff run signoff/divfront.toml` on the same clone about 525 s more. The CI check of 89e7a4e
+(`.ci/run`, a clean clone, HOME empty, nothing else running) took 14980 s user + system (249.7
+core-minutes, 2380 s wall; benches side by side read more CPU than the release run's): **over the 200
+core-minutes that CI is to stay within** (signoff/pending, ci_cpu_budget). Each bench's CPU in that run (s, tt / ss / ff / ff_hot / ss_cold): loop 805 / 738 /
 957 / 852 / 827 (4179; of it the transistor pair 434 to 577 a corner), model 174 / 207 / 299 / 237 /
 217 (1135, and 1377 again for the planted leak on VCTRL), pump 175 / 177 / 218 / 204 / 199 (973), vco
 169 / 173 / 171 / 158 / 175 (846), gate 48 / 46 / 52 / 47 / 46 and 498 for the 8 mismatch samples at ff
