@@ -138,9 +138,9 @@ safety: setup
 # does not run (sweeps/crossings.toml: the project's configuration plus those corners; the front
 # bench through sweeps/crossings_front.toml), each run through `signoff sim` with its own folder
 # build/crossings/BENCH_CORNER, its CPU time (ngspice included) in BENCH_CORNER.time. Not the loop
-# bench (12 core-minutes a corner) nor the model bench. At most three ngspice processes at once: the
-# vco and divider benches (two decks at once each) one after another, beside the other benches (one
-# deck each) one after another. divider_sslike is the divider bench's 1.25 GHz run of every ratio
+# bench (12 core-minutes a corner) nor the model bench. At most two ngspice processes at once (every
+# bench runs one deck at a time): the vco and divider benches one after another, beside the other
+# benches one after another. divider_sslike is the divider bench's 1.25 GHz run of every ratio
 # at the ss-device crossings. It prints signoff's verdict on each row and fails if any is missed or
 # not measured; divider_ratios is a row at ss only, so the crossings' divider runs do not print it.
 CROSSINGS := ff_lowv_hot ff_rc_high ss_rc_low ss_cold_hiv ff_rc_high_hot ss_rc_low_cold

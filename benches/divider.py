@@ -57,7 +57,6 @@ import math
 import re
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -283,10 +282,11 @@ def main():
     if corner == "ss":
         speed = (ROOT / "benches" / "divider_speed.sp").read_text()
         jobs.append(("speed", preamble + "\n" + speed.split("\n", 1)[1], None))
-    with ThreadPoolExecutor(2) as pool:
-        # the speed deck ends its loop over FB edges where the search for the next one fails
-        logs = dict(zip([job[0] for job in jobs], pool.map(lambda job: ngspice(
-            job[1], f"div_{job[0]}", folder, r"measure\s+tn\s+when\(WHEN\) : out of interval" if job[0] == "speed" else None), jobs)))
+    # one deck after another (one ngspice process a run folder); the speed deck ends its loop over FB edges
+    # where the search for the next one fails
+    logs = {job[0]: ngspice(job[1], f"div_{job[0]}", folder,
+                            r"measure\s+tn\s+when\(WHEN\) : out of interval" if job[0] == "speed" else None)
+            for job in jobs}
     results = {name: judge(rawfile.read(folder / f"div_{name}.raw"), plan, vdd) for name, _, plan in jobs if plan}
     speed = {}
     if "speed" in logs:

@@ -36,7 +36,6 @@ import re
 import resource
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -128,12 +127,6 @@ def ngspice(deck, name, folder):
     if done.returncode != 0 or bad:
         fail(f"ngspice failed on {name}.sp: {(bad or ['exit code %d' % done.returncode])[0].strip()}; see {folder / (name + '.log')}")
     return log
-
-
-def ngspice_all(jobs, folder, at_once=2):
-    """Runs (deck, name) jobs, at most at_once ngspice processes at a time."""
-    with ThreadPoolExecutor(max_workers=at_once) as pool:
-        return list(pool.map(lambda job: ngspice(job[0], job[1], folder), jobs))
 
 
 def cpu_seconds():

@@ -12,7 +12,7 @@ feeds its VPRE, PRE = 0, the regulator, the ring on VREG, the restorer on the ri
 the real ckdiv4 plus a capacitor equal to the divider's first stage and the clock gate, on CKB a
 capacitor equal to the divider's first stage (see LOAD_CK, LOAD_CKB). Each case runs in decks of
 its own (an oscillator on its own time grid: one deck of many copies shares every copy's steps and
-Newton iterations and cost several times as much), two ngspice processes at once, one thread each:
+Newton iterations and cost several times as much), one ngspice process at a time, one thread:
 a short start run gives the ring's running current; the counted run then starts with that current
 drawn from VREG at the operating point and ramped off as the ring starts (so the regulator starts
 loaded and settles within T_SETTLE), and counts over T_COUNT (a slow ring: T_SETTLE_SLOW, T_COUNT_SLOW).
@@ -49,7 +49,6 @@ import math
 import os
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -88,7 +87,6 @@ T_MAX = 19.7e-12               # largest time step, and at least STEPS_PER_PERIO
 STEPS_PER_PERIOD = 60          # band 0 at 1.2 V, tt, 1.85 GHz, read 0.29 % slow at 19.7 ps (29 steps),
                                # 0.06 % at 9.7 ps, against 4.9 ps (scratch runs); 0.006 % at 0.69 GHz
 T_MAX_SLOW = 39.7e-12          # largest step for a slow ring (still >= 60 steps a period under 0.4 GHz)
-DECKS = 2                      # ngspice processes at once (two cores, as on CI's machine)
 
 
 def deck(preamble, vdd, cases, tstop, start_load=None, step=None):
@@ -226,9 +224,9 @@ def main():
     cases = [(band, volts) for band in range(BANDS) for volts in grid] + [(0, vdd)]
     clamp = len(cases) - 1
 
-    # every case in its own decks, DECKS at once
-    with ThreadPoolExecutor(DECKS) as pool:
-        runs = list(pool.map(lambda k: run_case(preamble, vdd, cases[k], k, clamp, folder), range(len(cases))))
+    # every case in its own decks, one after another (one ngspice process a run folder: signoff runs the
+    # benches side by side on every core)
+    runs = [run_case(preamble, vdd, cases[k], k, clamp, folder) for k in range(len(cases))]
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_s = cpu.ru_utime + cpu.ru_stime
 

@@ -18,9 +18,9 @@ model uses comes out of these simulations.
     pfd_deck / pfd_results    the PFD with the lock flags: its pulse in lock (the pump's on-time), each
                               output's delay, the reset overlap, the flags' delays on held pulses
     divider_deck              the divider's latency from its reset
-    kpd_lines / kpd_results   the PFD + pump's charge per REF period against the FB - REF offset near
-                              lock (Kpd, C/s), with the transistor bias, VCTRL held at the lock point;
-                              with held=True also a held UP and a held DN: the limiter's cut (held_results)
+    kpd_decks / kpd_read      the PFD + pump's charge per REF period against the FB - REF offset near
+                              lock (Kpd, C/s), with the transistor bias, VCTRL held at the lock point, one
+                              offset a deck; and a held UP and a held DN: the limiter's cut (held_results)
 """
 
 import math
@@ -28,7 +28,6 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -36,7 +35,6 @@ import numpy as np
 import raw
 
 ROOT = Path(__file__).resolve().parent.parent
-WORKERS = 2                   # ngspice processes at once: the machine's cores are shared with other runs
 F_REF = 50e6
 WINDOW_FLOOR = 0.8            # the VCTRL window's nominal ends: 0.8 V to VDD - 0.6 V
 WINDOW_HEADROOM = 0.6
@@ -86,10 +84,10 @@ def run(deck, name, folder):
 
 
 def run_all(jobs, folder):
-    """Several decks, at most WORKERS at once: jobs = [(deck, name)]; returns their folders."""
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(run, deck, name, folder) for deck, name in jobs]
-        return [future.result() for future in futures]
+    """Several decks, one after another (one ngspice process a run folder: signoff runs the benches side by
+    side on every core, and two processes a run folder left twice as many processes as cores, which read
+    up to 28 % more CPU for the same deck): jobs = [(deck, name)]; returns their folders."""
+    return [run(deck, name, folder) for deck, name in jobs]
 
 
 def bits(prefix, value, vdd, count=3):
@@ -591,20 +589,21 @@ KPD_OFFSETS_PS = (-100, -50, 0, 50, 100)   # FB - REF, the step response's range
                                            # with -20 and +20 gave the same slope within 1 % at tt, in a check run)
 KPD_EDGES_NS = (5.0, 25.0)         # REF edges; the first clears the flip-flops' state after the operating point, the
                                    # second's charge is counted (a third edge gave the same charge within 0.01 fC at tt)
-KPD_STEP = "20p"                   # the transient's largest step: Kpd within 0.6 % of a 9.87 ps step at tt (40 ps: 2 %),
-                                   # at half the CPU
+KPD_STEP = "9.87p"                 # the transient's largest step. One copy a deck: the seven copies of one deck at
+                                   # 20 ps took 67 s at tt and read Kpd 1.1 % low against one copy a deck at 9.87 ps
+                                   # (model bench at tt, 4025a16 and a scratch copy); seven decks of one copy at
+                                   # 9.87 ps share no time steps and cost less in all
 KPD_LIM_NS = 2.0                   # LIM rises here, after the operating point (as in the loop bench's pair)
 
 
-KPD_HELD_PS = (3000, -3000)       # held pulses (held=True): FB 3 ns after REF (UP alone), FB 3 ns ahead (DN alone)
+KPD_HELD_PS = (3000, -3000)       # held pulses: FB 3 ns after REF (UP alone), FB 3 ns ahead (DN alone)
 
 
-def kpd_lines(vdd, vctrl, code, tag="k", held=False):
-    """Deck lines (no preamble) for the PFD + pump's charge against phase: one copy a FB - REF offset in
-    KPD_OFFSETS_PS, each its own bias, PFD and pump with code `code`, EN = 1, LIM = 1 (Locked, as in
-    lock), VCTRL held by a source at `vctrl` (its current is the charge into VCTRL). REF and FB are
-    50 ps ramps, a REF edge at each of KPD_EDGES_NS and FB's offset from it. Saves i(v<tag>c<j>). With
-    held, two more copies with the offsets KPD_HELD_PS (i(v<tag>c5), i(v<tag>c6)): one side alone for 3 ns,
+def kpd_lines(vdd, vctrl, code, offset_ps, tag="k"):
+    """Deck lines (no preamble) for the PFD + pump's charge at one FB - REF offset: a bias, PFD and pump
+    with code `code`, EN = 1, LIM = 1 (Locked, as in lock), VCTRL held by a source at `vctrl` (its
+    current i(v<tag>c) is the charge into VCTRL). REF and FB are 50 ps ramps, a REF edge at each of
+    KPD_EDGES_NS and FB offset_ps from it. The held offsets KPD_HELD_PS leave one side alone for 3 ns,
     which the armed limiter cuts."""
     period = 1 / F_REF
     width = period / 2 - 50e-12
@@ -613,58 +612,56 @@ def kpd_lines(vdd, vctrl, code, tag="k", held=False):
         return f"pulse(0 {vdd} {delay * 1e9:.5f}n 50p 50p {width * 1e9:.4f}n {period * 1e9:.4f}n)"
 
     first = KPD_EDGES_NS[0] * 1e-9 - 25e-12                  # mid-rise at the edge
-    lines = [f"V{tag}dd {tag}vdd 0 {vdd}", f"V{tag}lo {tag}lo 0 0", f"V{tag}hi {tag}hi 0 {vdd}",
-             f"V{tag}lim {tag}lim 0 pwl(0 0 {KPD_LIM_NS}n 0 {KPD_LIM_NS + 0.05}n {vdd})",
-             *(f"V{tag}ic{k} {tag}ic{k} 0 {vdd * ((code >> k) & 1):g}" for k in range(3)),
-             f"V{tag}ref {tag}ref 0 {pulse(first)}"]
-    for j, offset in enumerate(KPD_OFFSETS_PS + (KPD_HELD_PS if held else ())):
-        c = f"{tag}{j}"
-        lines += [f"V{c}fb {c}fb 0 {pulse(first + offset * 1e-12)}",
-                  f"X{c}pfd {tag}ref {c}fb {c}up {c}upb {c}dn {c}dnb {tag}vdd 0 pfd",
-                  f"X{c}b {tag}vdd 0 {c}ibcp {c}ibr {c}vpre {tag}lo bias", f"V{c}ibr {tag}vdd {c}ibr 0",
-                  f"X{c}cp {c}up {c}upb {c}dn {c}dnb {tag}hi {tag}lim {tag}ic0 {tag}ic1 {tag}ic2 {c}ibcp {c}vc {tag}vdd 0 cp",
-                  f"V{tag}c{j} {c}vc 0 {vctrl:.5f}"]
-    return lines
+    c = tag
+    return [f"V{tag}dd {tag}vdd 0 {vdd}", f"V{tag}lo {tag}lo 0 0", f"V{tag}hi {tag}hi 0 {vdd}",
+            f"V{tag}lim {tag}lim 0 pwl(0 0 {KPD_LIM_NS}n 0 {KPD_LIM_NS + 0.05}n {vdd})",
+            *(f"V{tag}ic{k} {tag}ic{k} 0 {vdd * ((code >> k) & 1):g}" for k in range(3)),
+            f"V{tag}ref {tag}ref 0 {pulse(first)}",
+            f"V{c}fb {c}fb 0 {pulse(first + offset_ps * 1e-12)}",
+            f"X{c}pfd {tag}ref {c}fb {c}up {c}upb {c}dn {c}dnb {tag}vdd 0 pfd",
+            f"X{c}b {tag}vdd 0 {c}ibcp {c}ibr {c}vpre {tag}lo bias", f"V{c}ibr {tag}vdd {c}ibr 0",
+            f"X{c}cp {c}up {c}upb {c}dn {c}dnb {tag}hi {tag}lim {tag}ic0 {tag}ic1 {tag}ic2 {c}ibcp {c}vc {tag}vdd 0 cp",
+            f"V{tag}c {c}vc 0 {vctrl:.5f}"]
 
 
-def kpd_vectors(tag="k", held=False):
-    return [f"i(v{tag}c{j})" for j in range(len(KPD_OFFSETS_PS) + (len(KPD_HELD_PS) if held else 0))]
+def kpd_decks(env, vdd, vctrl, code, name="kpd"):
+    """The Kpd decks at one code and lock point, one FB - REF offset a deck (KPD_OFFSETS_PS, then the held
+    pulses KPD_HELD_PS): [(deck, name<j>)], each writing name<j>.raw with i(vkc)."""
+    stop = KPD_EDGES_NS[-1] + 11.0                # to 11 ns after the last REF edge: its charge is in by then
+    decks = []
+    for j, offset in enumerate(KPD_OFFSETS_PS + KPD_HELD_PS):
+        lines = [preamble(env, f"model bench: PFD + pump charge at FB - REF = {offset} ps, code {code}"),
+                 *kpd_lines(vdd, vctrl, code, offset), ".option method=trap", ".save i(vkc)", ".control",
+                 "set filetype=binary", f"tran 10p {stop + 0.013:.3f}n 0 {KPD_STEP}", f"write {name}{j}.raw i(vkc)",
+                 ".endc", ".end"]
+        decks.append(("\n".join(lines), f"{name}{j}"))
+    return decks
 
 
-def kpd_tran():
-    """The transient's line: to 11 ns after the last REF edge (the last period's charge is in by then)."""
-    stop = KPD_EDGES_NS[-1] + 11.0
-    return f"tran 10p {stop + 0.013:.3f}n 0 {KPD_STEP}"
+def kpd_read(folders, name="kpd"):
+    """kpd_results and held_results from the folders of kpd_decks (in its order)."""
+    waves = [raw.read(Path(folder) / f"{name}{j}.raw") for j, folder in enumerate(folders)]
+    k = len(KPD_OFFSETS_PS)
+    result = kpd_results([(w["time"], w["i(vkc)"]) for w in waves[:k]])
+    result["held"] = held_results([(w["time"], w["i(vkc)"]) for w in waves[k:]])
+    return result
 
 
-def kpd_body(vdd, vctrl, code, raw_name="kpd.raw", held=False):
-    """kpd_lines with its transient and the raw file's write (no preamble, no .end)."""
-    vectors = " ".join(kpd_vectors(held=held))
-    return [*kpd_lines(vdd, vctrl, code, held=held), ".option method=trap", f".save {vectors}", ".control",
-            "set filetype=binary", kpd_tran(), f"write {raw_name} {vectors}", ".endc"]
+def period_charge(time, current, edge_ns):
+    """The charge into VCTRL from 10 ns before a REF edge to 10 ns after it (C)."""
+    current = np.real(np.asarray(current))
+    keep = (time >= (edge_ns - 10.0) * 1e-9) & (time <= (edge_ns + 10.0) * 1e-9)
+    tt, ii = time[keep], current[keep]
+    return float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)))
 
 
-def kpd_deck(env, vdd, vctrl, code):
-    """The model bench's Kpd deck at one code and lock point, with the held pulses."""
-    return "\n".join([preamble(env, f"model bench: PFD + pump charge against phase and the limiter, code {code}"),
-                      *kpd_body(vdd, vctrl, code, held=True), ".end"])
-
-
-def kpd_results(time, currents):
-    """From the copies' currents into VCTRL (list in KPD_OFFSETS_PS order): the charge a REF edge gives,
-    Q = integral of the current from 10 ns before an edge to 10 ns after it, for the edges after the first.
-    Returns dict(kpd = least-squares slope of Q against the FB - REF offset (C/s; Q = Kpd * offset),
-    q0 = Q at zero offset from the fit (C), q = array (offsets, edges) of the charges (C),
-    residual = largest |Q - fit| (C))."""
+def kpd_results(runs):
+    """From each offset's (time, current into VCTRL) in KPD_OFFSETS_PS order: the charge a REF edge gives
+    (period_charge), for the edges after the first. Returns dict(kpd = least-squares slope of Q against
+    the FB - REF offset (C/s; Q = Kpd * offset), q0 = Q at zero offset from the fit (C), q = array
+    (offsets, edges) of the charges (C), residual = largest |Q - fit| (C))."""
     offsets = np.array(KPD_OFFSETS_PS) * 1e-12
-    q = np.zeros((len(offsets), len(KPD_EDGES_NS) - 1))
-    for j, current in enumerate(currents):
-        current = np.real(np.asarray(current))
-        for e, edge in enumerate(KPD_EDGES_NS[1:]):
-            lo, hi = (edge - 10.0) * 1e-9, (edge + 10.0) * 1e-9
-            keep = (time >= lo) & (time <= hi)
-            tt, ii = time[keep], current[keep]
-            q[j, e] = float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)))
+    q = np.array([[period_charge(time, current, edge) for edge in KPD_EDGES_NS[1:]] for time, current in runs])
     qm = q.mean(axis=1)
     slope, intercept = np.polyfit(offsets, qm, 1)
     if not slope > 0:
@@ -673,17 +670,10 @@ def kpd_results(time, currents):
                 residual=float(np.max(np.abs(qm - (slope * offsets + intercept)))))
 
 
-def held_results(time, currents):
-    """The charge of each held pulse of kpd_lines(held=True) (currents: its two extra copies, UP alone then DN
-    alone), over the REF period of the counted edge as in kpd_results: (Q_up > 0, Q_dn > 0) in C."""
-    out = []
-    for sign, current in zip((1, -1), currents):
-        current = np.real(np.asarray(current))
-        edge = KPD_EDGES_NS[-1]
-        keep = (time >= (edge - 10.0) * 1e-9) & (time <= (edge + 10.0) * 1e-9)
-        tt, ii = time[keep], current[keep]
-        out.append(sign * float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt))))
-    return tuple(out)
+def held_results(runs):
+    """The charge of each held pulse (runs: (time, current) at KPD_HELD_PS, UP alone then DN alone), over
+    the REF period of the counted edge as in kpd_results: (Q_up > 0, Q_dn > 0) in C."""
+    return tuple(sign * period_charge(time, current, KPD_EDGES_NS[-1]) for sign, (time, current) in zip((1, -1), runs))
 
 
 def divider_deck(env, vdd):

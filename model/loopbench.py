@@ -20,7 +20,7 @@ run's; correction_ok, model_error_pct, count_errors and power_mw are the transis
    band's staircase (band_deck; curve and lock_point: the PCHIP through its points, the VCTRL of 1 GHz
    on it and Kvco there; ring_load: the ring's load there), the filter's and regulator's AC (ac_deck;
    fit_filter: R, C1, C2; fit_pole: the regulator's pole) and the PFD + pump's charge against phase
-   with the held sides (kpd_deck; kpd_results: Kpd and q0; held_results: the limiter's cut, as one-sided
+   with the held sides (kpd_decks, an offset a deck; kpd_results: Kpd and q0; held_results: the limiter's cut, as one-sided
    time at Kpd, as the event model takes it). The pair's model is linear.py's sampled loop with these.
 2. The settling run: PFD, pump, filter, regulator and bias on transistors; the ring, restorer and
    divider as one behavioural phase model fitted to this corner's band (frequency and supply current
@@ -60,7 +60,6 @@ import math
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -95,9 +94,9 @@ FB_SHARPNESS = 300        # the behavioural FB's edge: tanh(300 sin(2 pi phase))
 
 
 def run_jobs(jobs):
-    """Runs callables, two at a time (the bench's two ngspice processes at once); returns their results."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        return list(pool.map(lambda job: job(), jobs))
+    """Runs callables one at a time (one ngspice process a run folder: signoff runs the benches side by
+    side on every core); returns their results."""
+    return [job() for job in jobs]
 
 
 def blocks_run(deck, name, folder):
@@ -178,17 +177,15 @@ def model_figures(corner, fig, band, folder):
     1 GHz point)."""
     env, vdd = env_of(corner), corner.vdd
     return (lambda: blocks_run(blocks.ac_deck(env, vdd, [(band["vctrl"], band["i_ring"], band["g_ring"])]), "ac", folder),
-            lambda: blocks_run(blocks.kpd_deck(env, vdd, band["vctrl"], fig["code"]), "kpd", folder))
+            [lambda job=job: blocks_run(job[0], job[1], folder) for job in blocks.kpd_decks(env, vdd, band["vctrl"], fig["code"])])
 
 
-def model_results(ac_folder, kpd_folder, band, icp):
+def model_results(ac_folder, kpd_folders, band, icp):
     ac = blocks.ac_results(ac_folder, 1)
     f_reg, _, f_3db = ac["reg"][0]
-    wave = blocks.raw.read(kpd_folder / "kpd.raw")
     try:
-        kpd = blocks.kpd_results(wave["time"], [wave[name] for name in blocks.kpd_vectors()])
-        names = blocks.kpd_vectors(held=True)[len(blocks.kpd_vectors()):]
-        held = blocks.held_results(wave["time"], [wave[name] for name in names])
+        kpd = blocks.kpd_read(kpd_folders)
+        held = kpd["held"]
     except blocks.SimulationError as error:
         fail(str(error))
     p = dict(icp=icp, kpd=kpd["kpd"], kvco=band["kvco"], n=N_RATIO, r=ac["r"], c1=ac["c1"], c2=ac["c2"],
@@ -469,10 +466,10 @@ def main():
     cpu["band_start"] = loop.cpu_seconds()
     band = band_figures(band_folder, fig, vdd)
     settle_deck, release, offset = settling_run(corner, fig, folder)
-    ac_job, kpd_job = model_figures(corner, fig, band, folder)
-    ac_folder, kpd_folder, _ = run_jobs([ac_job, kpd_job, lambda: loop.ngspice(settle_deck, "settle", folder)])
+    ac_job, kpd_jobs = model_figures(corner, fig, band, folder)
+    ac_folder, *kpd_folders, _ = run_jobs([ac_job, *kpd_jobs, lambda: loop.ngspice(settle_deck, "settle", folder)])
     cpu["model_settle"] = loop.cpu_seconds()
-    model = model_results(ac_folder, kpd_folder, band, op["icp"])
+    model = model_results(ac_folder, kpd_folders, band, op["icp"])
     start = start_figures(corner, folder, [start[1] for start in starts])
     pair, base, step_at, span = pair_decks(corner, fig, op, start, model)
     run_jobs([lambda job=job: loop.ngspice(job[0], job[1], folder) for job in pair])

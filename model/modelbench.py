@@ -12,7 +12,7 @@ those figures alone:
    the two preset levels); the lock point on the chosen band; the filter's R, C1, C2 fitted to its AC
    impedance at this corner; the regulator's pole fitted to its VCTRL -> VREG response at each lock point.
    The PFD + pump's charge per unit of phase near lock (Kpd, C/s) at each IC code the ratios use, at
-   the lock point of the largest N with that code (blocks.kpd_deck: FB offset from REF by -100 to +100 ps,
+   the lock point of the largest N with that code (blocks.kpd_decks: FB offset from REF by -100 to +100 ps, a deck each,
    VCTRL held, LIM = 1; the loop bench runs the same deck), its charge at zero offset (q0), and in the
    same deck a held UP and a held DN (one side alone for 3 ns): the limiter's cut.
 3. The linear loop (model/linear.py) per N: fc and phase margin with Kpd as the PFD + pump's gain, the
@@ -170,14 +170,14 @@ def run(env, folder, vdd, corner, start):
     codes = {}
     for n in ns:
         codes[chosen[n]["ic"]] = n
-    jobs += [(blocks.kpd_deck(env, vdd, chosen[n]["vctrl"], code), f"kpd_ic{code}") for code, n in codes.items()]
+    kpd_jobs = {code: blocks.kpd_decks(env, vdd, chosen[n]["vctrl"], code, f"kpd_ic{code}_") for code, n in codes.items()}
+    jobs += [job for code in codes for job in kpd_jobs[code]]
     folders = blocks.run_all(jobs, folder)
-    by_code = {}
-    for code, kfold in zip(codes, folders[len(folders) - len(codes):]):
-        wave = blocks.raw.read(kfold / "kpd.raw")
-        by_code[code] = blocks.kpd_results(wave["time"], [wave[name] for name in blocks.kpd_vectors()])
-        names = blocks.kpd_vectors(held=True)[len(blocks.kpd_vectors()):]
-        by_code[code]["held"] = blocks.held_results(wave["time"], [wave[name] for name in names])
+    by_code, first = {}, len(folders) - sum(len(decks) for decks in kpd_jobs.values())
+    for code in codes:
+        count = len(kpd_jobs[code])
+        by_code[code] = blocks.kpd_read(folders[first:first + count], f"kpd_ic{code}_")
+        first += count
     kpd = {n: by_code[chosen[n]["ic"]] for n in ns}
     ac = blocks.ac_results(folders[0], len(ns))
     print(f"filter_r_kohm = {ac['r'] / 1e3:.4f}")
