@@ -510,3 +510,20 @@ before d318b99), merged; scratch runs of the pump bench's gain deck, then the pu
   lock point read 8.6 mV high and the loop's ring ran 2.8 % fast. Cause: VREG still creeping 20 ns after
   each VCTRL step (the 12 ns count read it low). Fix: 60 ns for the first setting and 30 ns after each
   VCTRL step (the IBCP load made no difference: the same figures with the pump's IB diode there).
+
+## CI over its CPU budget (CI check of 89e7a4e)
+- `.ci/run` took 249.7 core-minutes, over the 200 that CI is to stay within; the release run of 2c36ba2
+  had read 206.9 (and about 8.8 for the drawn front). Causes: signoff runs the benches side by side on
+  every core (8 here), and the loop, model, vco and divider benches ran two ngspice processes a run
+  folder, so up to twice as many processes as cores: the same band deck read 8.15 s of CPU alone,
+  7.9 to 9.2 s with eight copies at once and 10.4 s on average with sixteen (28 % more). The model
+  and loop benches' Kpd deck held seven PFD + pump copies in one transient, whose edges at seven times
+  set every copy's time steps (67 s at tt). Fix: one ngspice process a run folder in every bench; the
+  Kpd decks one offset a deck at a 9.87 ps step (43 s at tt; Kpd 1.1 % higher, fc_error at tt 2.149 to
+  1.155 %, model bench at tt); and ngspice's KLU solver for every simulation ([spice] options in both
+  configurations): the loop bench's start run at tt took 30.7 s against 39.3 s with the same time
+  points and edges within 1e-4 fs, a band deck 9.55 against 10.50 s, a Kpd deck 6.21 against 7.70 s,
+  the PFD deck 11.8 against 16.6 s (one run each, this machine, load about 2).
+- A coarser step for the loop bench's transistor pair was tried and not taken: 39.4 ps instead of
+  19.7 ps cut the pair's time points from 24322 to 13736 a run but its CPU only from about 275 to 220 s
+  a run, and moved the half difference of the two runs by up to 1.9 ps (1.9 % of the step) at tt.
