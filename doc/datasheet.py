@@ -5,10 +5,13 @@
         [--front build/signoff/divfront] [--allow-missing]
 
 It reads the run's out folders (report.json and spec/values.csv of `signoff run signoff/unaring.toml`
-and of `signoff run signoff/divfront.toml`), the configurations and their locked limits
+and of `signoff run signoff/divfront.toml`; the benches' printed figures in spec/BENCH/CORNER/command.log and
+the model bench's spec/model/CORNER/noise.npz), the configurations and their locked limits
 (signoff/unaring.toml, signoff/divfront.toml, tomllib) for each row's limit, unit, about text, bench
-and cells, signoff/pending, the controller's counts (model/rules.py), and the section "Area"
-of doc/port_figures.md (written by `make port`). --run names the run and is printed as given.
+and cells, signoff/pending, the controller's counts (model/rules.py), the section "Area"
+of doc/port_figures.md (written by `make port`), the reset branches of logic/rtl (each ctrl output's value in
+reset), benches/startup.py (its ramps) and blocks/*.spice (C1's area, decoupling on VDD). --run names the run
+and is printed as given.
 
 The template's {{key}} and {{key:argument}} fields are filled here; an unknown field stops the script.
 Every figure in the output comes from the run, a source file or a configuration read here.
@@ -384,6 +387,7 @@ def area(port_text, runs, missing):
             out.append("From doc/port_figures.md (`make port`), section \"Area\":")
             out.append("")
             out.append(section)
+            out += ["", c1_share(section)]
     main, front = runs
     extra = []
     if front is not None and not front["absent"]:
@@ -401,6 +405,26 @@ def area(port_text, runs, missing):
                      "this run)")
     out += ["", "From this sheet's run:", ""] + extra
     return "\n".join(out)
+
+
+def c1_share(section):
+    """C1's own area (blocks/lpf.spice: XC1's MIM units) against the sum of the port table's block areas."""
+    line = next((ln for ln in (ROOT / "blocks/lpf.spice").read_text().splitlines() if ln.startswith("XC1 ")), None)
+    if line is None:
+        die("blocks/lpf.spice has no XC1")
+    d = {k: float(v) for k, v in re.findall(r"\b([wlm])=([0-9.]+)", line)}
+    c1 = d["w"] * d["l"] * d.get("m", 1)
+    total = 0.0
+    for row in section.splitlines():
+        cells = [c.strip() for c in row.strip().strip("|").split("|")]
+        if len(cells) >= 3 and re.fullmatch(r"[0-9.]+", cells[2]):
+            total += float(cells[2])
+    if total == 0:
+        return f"C1 alone is {num(c1)} µm² of MIM (blocks/lpf.spice: {d.get('m', 1):g} units of {d['w']:g} × {d['l']:g} µm)."
+    return (f"C1 alone, the filter's {d.get('m', 1):g} MIM units of {d['w']:g} × {d['l']:g} µm (blocks/lpf.spice), "
+            f"is {num(c1)} µm²: {num(c1 / total * 100)} % of the {num(total)} µm² of the table's blocks together "
+            f"(drawn boxes and device-area estimates): most of the PLL's area is C1's. No floorplan of the whole PLL is "
+            f"drawn yet: its area is this lower bound plus wiring, spacing and the controller below.")
 
 
 def section_of(text, title):
@@ -482,8 +506,12 @@ def provenance(runs, run_name, template):
     out.append("")
     out.append("The pin tables are written by hand in the template and checked here against "
                "blocks/unaring_pll.spice and logic/rtl/ctrl.sv (every port there, no other, and ctrl's directions "
-               "and widths); the register table is written from logic/rtl/regs.sv and is not checked by the "
-               "script. The counts and the reference come from model/rules.py; supply, temperature and corners "
+               "and widths); ctrl's values in reset are read from the reset branches of logic/rtl (each output "
+               "row must take its value from there), and the top's follow from them and the blocks' headers. "
+               "The register table is written from logic/rtl/regs.sv and is not checked by the "
+               "script. The start-up, supply, CLK_OUT and supply-current figures are the benches' own printed "
+               "figures (spec/BENCH/CORNER/command.log of the run), the phase noise the model bench's noise.npz; "
+               "the ramps and the dip from benches/startup.py, C1's area from blocks/lpf.spice. The counts and the reference come from model/rules.py; supply, temperature and corners "
                "from the locked limits; limits, units and descriptions from signoff/unaring.toml, "
                "signoff/divfront.toml and their locked limits; the kit's devices and cells from blocks/*.spice.")
     return "\n".join(out)
@@ -514,6 +542,7 @@ def check_pins(template):
     ctrl's directions as the RTL has them."""
     body = section_of(template, "Pins") or ""
     tables = {"unaring_pll": [], "ctrl": []}
+    cells_of = {}
     current = None
     for line in body.splitlines():
         if line.startswith("###"):
@@ -521,6 +550,8 @@ def check_pins(template):
         elif current and line.startswith("| `"):
             cells = [c.strip() for c in line.strip().strip("|").split("|")]
             tables[current].append((re.findall(r"`([^`]+)`", cells[0]), cells[1]))
+            for name in re.findall(r"`([^`]+)`", cells[0]):
+                cells_of[name] = line
     errors = []
     named = [re.sub(r"\[.*\]", "", p) for names, _ in tables["unaring_pll"] for p in names]
     for p in top_ports():
@@ -541,6 +572,8 @@ def check_pins(template):
                 errors.append(f"ctrl {p} is {rtl[base][0]} in the RTL, {direction} in the pin table")
             elif (rtl[base][1] or "") != (p[len(base):] or ""):
                 errors.append(f"ctrl {p}: the RTL's width is {rtl[base][1] or 'one bit'}")
+            elif direction == "out" and "{{reset:" not in cells_of[p]:
+                errors.append(f"ctrl {p}: its \"in reset\" cell is not a {{{{reset:...}}}} field read from the RTL")
     for p in rtl:
         if p not in seen:
             errors.append(f"ctrl port {p} is not in the pin table")
@@ -579,6 +612,345 @@ def bus_limit():
                             f"{num(period)} ns period ({path.relative_to(ROOT)}), so that is its limit")
     return ("not timed in this tree: no SDC or Tcl under flow/ declares bus_clk yet. Its limit is the "
             "period the controller's flow declares for it")
+
+
+# ---------------------------------------------------------------- sources: reset values from the RTL
+RTL = ROOT / "logic/rtl"
+
+
+def rtl_const(text):
+    """A constant of a reset branch: 1'b0, 3'd2, 3'(RESET_BAND) (a name of model/rules.py), '0; else None."""
+    text = text.strip()
+    m = re.fullmatch(r"\d*'\((\w+)\)", text)
+    if m:
+        return getattr(rules, m.group(1)) if hasattr(rules, m.group(1)) else None
+    m = re.fullmatch(r"\d*'([bdh])([0-9a-fA-F_]+)", text)
+    if m:
+        return int(m.group(2).replace("_", ""), {"b": 2, "d": 10, "h": 16}[m.group(1)])
+    return 0 if text == "'0" else None
+
+
+def module_resets(name):
+    """{signal: constant} from every `if (!rst_n)` branch of logic/rtl/NAME.sv (a begin ... end block or
+    one statement); a signal reset to no constant is left out."""
+    text = re.sub(r"//.*", "", (RTL / f"{name}.sv").read_text())
+    out = {}
+    for m in re.finditer(r"\bif\s*\(\s*!rst_n\s*\)\s*(begin\b(.*?)\bend\b|\w+\s*<=[^;]*;)", text, re.S):
+        for sig, value in re.findall(r"(\w+)\s*<=\s*([^;]+);", m.group(2) or m.group(1)):
+            v = rtl_const(value)
+            if v is not None:
+                out[sig] = v
+    return out
+
+
+def ctrl_resets():
+    """ctrl's outputs while rst_n is low: each instance's reset values through ctrl.sv's port map and its
+    output gates (assign X = Y & ~Z), and bus_rdata at both addresses from regs.sv's read mux (its
+    synchronised bits are sync2 outputs, reset as sync2.sv resets q)."""
+    ctrl = re.sub(r"//.*", "", (RTL / "ctrl.sv").read_text())
+    value = {}
+    for module, body in re.findall(r"^\s*(\w+)\s+u_\w+\s*\((.*?)\);", ctrl, re.S | re.M):
+        if not (RTL / f"{module}.sv").exists() or module in ("reset_sync", "toggle"):
+            continue
+        resets = module_resets(module)
+        for port, sig in re.findall(r"\.(\w+)\((\w+)\)", body):
+            if port in resets:
+                value[sig] = resets[port]
+    for lhs, a, b in re.findall(r"assign\s+(\w+)\s*=\s*(\w+)\s*&\s*~(\w+)\s*;", ctrl):
+        if a in value and b in value:
+            value[lhs] = value[a] & (1 - value[b])
+    regs = re.sub(r"//.*", "", (RTL / "regs.sv").read_text())
+    resets = module_resets("regs")
+    q0 = module_resets("sync2").get("q")
+    for _, sig, bit in re.findall(r"sync2\s+(\w+)\s*\(.*?\.q\((\w+)(\[\d+\])?\)\)", regs):
+        resets.setdefault(sig, q0)
+    widths = {}
+    for width, names in re.findall(r"^\s*logic\s*(\[\d+:0\])?\s*([\w\s,]+?)\s*;", regs, re.M):
+        for nm in re.findall(r"\w+", names):
+            widths[nm] = int(re.match(r"\[(\d+)", width).group(1)) + 1 if width else 1
+    for w, nm in re.findall(r"output\s+logic\s*(\[\d+:0\])?\s*(\w+)", regs):
+        widths[nm] = int(re.match(r"\[(\d+)", w).group(1)) + 1 if w else 1
+    mux = re.search(r"assign\s+rdata\s*=\s*addr\s*\?\s*\{([^}]*)\}\s*:\s*\{([^}]*)\}", regs)
+    if not mux:
+        die("logic/rtl/regs.sv: no read mux `assign rdata = addr ? {...} : {...}`")
+    for key, part in (("rdata1", mux.group(1)), ("rdata0", mux.group(2))):
+        word = 0
+        for nm in [x.strip() for x in part.split(",")]:
+            if nm not in resets or nm not in widths:
+                die(f"logic/rtl/regs.sv: no reset value or width for {nm} of the read mux")
+            word = (word << widths[nm]) | resets[nm]
+        value[key] = word
+    return value
+
+
+def reset_text(name, resets):
+    if name in ("rdata0", "rdata1"):
+        return f"0x{resets[name]:02X}"
+    if name not in resets:
+        die(f"no reset value for ctrl's {name} in logic/rtl")
+    return str(resets[name])
+
+
+# ---------------------------------------------------------------- the run: benches' own printed figures
+def bench_figures(run, bench, corners):
+    """{corner: {figure: value}} from the run's OUT/spec/BENCH/CORNER/command.log ("name = number" lines,
+    as the bench printed them); corners without a log are left out (a mismatch sample's folder is not
+    a corner's)."""
+    out = {}
+    if run is None:
+        return out
+    for c in corners:
+        log = Path(run["folder"]) / "spec" / bench / c / "command.log"
+        if not log.exists():
+            continue
+        figs = {}
+        for name, val in re.findall(r"^(\w+) = ([-+0-9.eE]+|nan)\s*$", log.read_text(), re.M):
+            try:
+                figs[name] = float(val)
+            except ValueError:
+                pass
+        out[c] = figs
+    return out
+
+
+def conf_vdd_nom(conf):
+    return next((c["vdd"] for c in conf["corners"] if c["name"] == "tt"), conf["corners"][0]["vdd"])
+
+
+def corner_vdd(conf):
+    return {c["name"]: c["vdd"] for c in conf["corners"]}
+
+
+def span_text(per_corner, fmt, unit=""):
+    """"a (corner) to b (corner)" over the corners that have the figure; "one corner" forms too."""
+    if not per_corner:
+        return None
+    lo = min(per_corner.items(), key=lambda kv: kv[1])
+    hi = max(per_corner.items(), key=lambda kv: kv[1])
+    u = f" {unit}" if unit else ""
+    if lo[0] == hi[0]:
+        return f"{fmt(lo[1])}{u} ({lo[0]})"
+    return f"{fmt(lo[1])}{u} ({lo[0]}) to {fmt(hi[1])}{u} ({hi[0]})"
+
+
+def ck4_reset(run, corners):
+    figs = bench_figures(run, "loop", corners)
+    f = {c: v[f"ring_band{rules.RESET_BAND}_vpre_ghz"] * 1e3 / 4 for c, v in figs.items()
+         if f"ring_band{rules.RESET_BAND}_vpre_ghz" in v}
+    got = span_text(f, lambda x: f"{x:.0f}", "MHz")
+    return (f"{got}: the loop bench's band {rules.RESET_BAND} at VPRE, over 4" if got else
+            "its frequency is not in this run: the loop bench's ring_band4_vpre_ghz")
+
+
+# ---------------------------------------------------------------- sections for the integrator
+def startup_ramps():
+    """The start-up bench's VDD ramps and dip, from benches/startup.py (its run list and constants)."""
+    text = (ROOT / "benches/startup.py").read_text()
+    ramps = re.findall(r'\("(\w+)", ([0-9.eE+-]+), [0-9.eE+-]+, (?:True|False), (True|False)\)', text)
+    if not ramps:
+        die("benches/startup.py: no ramp list (\"fast\", 1e-6, ...) found")
+    const = {k: source_figure("benches/startup.py", rf"^{k}\s*=\s*([0-9.eE+-]+)", k)
+             for k in ("THRESHOLD", "DIP_V", "DIP_EDGE", "DIP_HOLD", "DIP_AFTER")}
+    return [(name, float(t), dip == "True") for name, t, dip in ramps], const
+
+
+def power_up(run, conf, corners):
+    ramps, k = startup_ramps()
+    figs = bench_figures(run, "startup", corners)
+    ramp_words = " and ".join(f"{num(t * 1e6)} µs" for _, t, _ in ramps)
+    lines = [f"The start-up bench (benches/startup.py: bias, regulator and the whole filter on transistors, "
+             f"the ring as a resistor) ramps VDD from 0 in {ramp_words}, and steps PRE high (ctrl's reset value, "
+             f"pre = {reset_text('pre', ctrl_resets())}) when VDD crosses {num(k['THRESHOLD'] * 100)} % of its "
+             f"value. After the slow ramp it dips VDD to {num(k['DIP_V'])} V ({num(k['DIP_EDGE'] * 1e9)} ns "
+             f"edges, {num(k['DIP_HOLD'] * 1e6)} µs at {num(k['DIP_V'])} V) with the bias core held stopped, "
+             f"and runs {num(k['DIP_AFTER'] * 1e6)} µs after. Times are from VDD crossing "
+             f"{num(k['THRESHOLD'] * 100)} % (after the dip: from its return above it).", ""]
+    rows = [("settle, the fast ramp (VCTRL within 10 mV of VPRE)", "fast_settle_us", "µs"),
+            ("settle, the slow ramp", "slow_settle_us", "µs"),
+            ("bias currents within 20 %, worst ramp", "bias_us", "µs"),
+            ("bias currents within 20 % after the dip", "dip_bias_us", "µs"),
+            ("VCTRL to the upper preset and back (PHI), worst", "phi_settle_us", "µs"),
+            ("Settle count this asks for (1.5 × settle, REF periods)", "settle_periods", "")]
+    if figs:
+        lines.append("| figure (startup bench) | " + " | ".join(c for c in corners) + " |")
+        lines.append("|---|" + "---|" * len(corners))
+        for label, key, unit in rows:
+            cells = [as_read(f"{figs[c][key]:g}") if c in figs and key in figs[c] else "–" for c in corners]
+            lines.append(f"| {label}{', ' + unit if unit else ''} (`{key}`) | " + " | ".join(cells) + " |")
+        worst = max((v["settle_periods"] for v in figs.values() if "settle_periods" in v), default=None)
+        if worst is not None:
+            lines += ["", f"The controller's Settle count is SETTLE_PERIODS = {rules.SETTLE_PERIODS} "
+                          f"({num(rules.SETTLE_PERIODS * 1e6 / rules.F_REF)} µs); the bench asks for at most "
+                          f"{worst:g} in this run (row settle_count)."]
+    else:
+        lines.append("The start-up bench's figures are not in this run's out folder (spec/startup/CORNER/command.log).")
+    return "\n".join(lines)
+
+
+def lock_wait():
+    """REF periods from an accepted ratio write to the latest lock flag: the wait for CLOSED at its
+    timeout, then the sequence's sum with every count's handshake at its timeout and Acquire at its bound
+    (the synchronisers' few periods left out)."""
+    counts = (rules.CLOSED_TIMEOUT + rules.RESET_PERIODS + rules.SETTLE_PERIODS + 5 * (rules.BAND_WAIT + rules.M + rules.COUNT_TIMEOUT)
+              + rules.PHI_WAIT + rules.M + rules.COUNT_TIMEOUT + rules.PHI_WAIT + rules.ALIGN_PERIODS + 1
+              + rules.ACQUIRE_PERIODS)
+    return counts
+
+
+def supply_section(run, conf, corners):
+    figs = bench_figures(run, "model", corners)
+    loop = bench_figures(run, "loop", corners)
+    vdd = corner_vdd(conf)
+    out = []
+    have = {c: v for c, v in figs.items() if "supply_step_ps" in v}
+    if have:
+        rows = [("VREG / VDD at 1 kHz", "supply_vreg_db_1khz", "dB"), ("at 1 MHz", "supply_vreg_db_1mhz", "dB"),
+                ("at 10 MHz", "supply_vreg_db_10mhz", "dB"), ("at 100 MHz", "supply_vreg_db_100mhz", "dB"),
+                ("largest", "supply_vreg_db_max", "dB"), ("where", "supply_vreg_max_mhz", "MHz"),
+                ("the ring's open-loop frequency shift for a 50 mV step (Kvco × VREG/VDD at 1 kHz × 50 mV / f0, in size)",
+                 "supply_open_ppm", "ppm"),
+                ("**CLK_OUT's largest edge shift after a 50 mV VDD step**", "supply_step_ps", "ps"),
+                ("when", "supply_step_peak_us", "µs"),
+                ("largest frequency deviation over a REF period after the step", "supply_step_ppm", "ppm"),
+                ("edge shift left 10 µs after the step", "supply_step_after_10us_ps", "ps"),
+                ("edge shift per mV of VDD ripple at 100 kHz", "supply_ripple_ps_per_mv_100khz", "ps/mV"),
+                ("at 1 MHz", "supply_ripple_ps_per_mv_1mhz", "ps/mV"),
+                ("at 10 MHz", "supply_ripple_ps_per_mv_10mhz", "ps/mV"),
+                ("at 100 MHz", "supply_ripple_ps_per_mv_100mhz", "ps/mV"),
+                ("at its worst frequency", "supply_ripple_ps_per_mv", "ps/mV"),
+                ("the worst frequency", "supply_ripple_worst_mhz", "MHz")]
+        out.append("| figure (model bench, N = 20, 1 GHz) | unit | " + " | ".join(corners) + " |")
+        out.append("|---|---|" + "---|" * len(corners))
+        for label, key, unit in rows:
+            cells = [as_read(f"{figs[c][key]:g}") if c in figs and key in figs[c] else "–" for c in corners]
+            out.append(f"| {label} (`{key}`) | {unit} | " + " | ".join(cells) + " |")
+        step = {c: v["supply_step_ps"] for c, v in have.items()}
+        worst_c = max(step, key=step.get)
+        ripple = {c: v["supply_ripple_ps_per_mv"] for c, v in have.items() if "supply_ripple_ps_per_mv" in v}
+        wr = max(ripple, key=ripple.get) if ripple else None
+        out += ["", f"So a 50 mV VDD step moves CLK_OUT's edges by up to {num(step[worst_c])} ps ({worst_c}, "
+                    f"{num(have[worst_c]['supply_step_peak_us'] * 1e3)} ns after the step), "
+                    f"{num(step[worst_c] / 50)} ps per mV of step; the loop takes it out over its settling."
+                + (f" VDD ripple costs up to {num(ripple[wr])} ps of edge shift (peak) per mV (peak) near "
+                   f"{num(have[wr]['supply_ripple_worst_mhz'])} MHz ({wr}), near the loop's bandwidth, above which the "
+                   f"loop no longer takes the ring's frequency error out; to keep "
+                   f"it within 1 ps, VDD's ripple near there must stay within "
+                   f"{num(1 / ripple[wr])} mV." if wr else "")]
+    else:
+        out.append("The model bench's supply figures (supply_*) are not in this run's out folder "
+                   "(spec/model/CORNER/command.log): the supply sensitivity is not in this sheet.")
+    caps = vdd_decap()
+    out += ["", ("The IP has no decoupling capacitor of its own between VDD and VSS (no capacitor in blocks/*.spice "
+                 "has both its terminals on VDD and VSS)." if caps == 0 else
+                 f"The IP's own decoupling between VDD and VSS: {num(caps * 1e12)} pF (blocks/*.spice).")
+            + " Every block but the ring takes VDD directly: the pump's current is VDD/6 across "
+              f"a resistor (Icp moves with VDD, {num(0.05 / conf_vdd_nom(conf) * 100)} % for 50 mV: the loop's "
+              "gain, not its frequency), the preset "
+              "is a fraction of VDD, and the restorer, divider, gate, buffer and controller switch at VDD."]
+    power = {c: v["power_mw"] for c, v in loop.items() if "power_mw" in v}
+    if power:
+        amps = {c: power[c] / vdd[c] for c in power if c in vdd}
+        wc = max(amps, key=amps.get)
+        out += ["", "Supply current, locked at 1 GHz into 100 fF (the loop bench's transistor pair, N = 20: "
+                    "power_mw over the corner's VDD):", "",
+                "| | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners),
+                "| power, mW (`loop.power_mw`) | " + " | ".join(as_read(f"{power[c]:g}") if c in power else "–"
+                                                             for c in corners) + " |",
+                "| VDD, V | " + " | ".join(f"{vdd[c]:.2f}" for c in corners) + " |",
+                "| current, mA | " + " | ".join(num(amps[c]) if c in amps else "–" for c in corners) + " |", "",
+                f"The largest: {num(amps[wc])} mA at {wc}. The current in Reset (ring running at band "
+                f"{rules.RESET_BAND} on VPRE, divider held, gate shut, pump off) is not measured: see the limitations."]
+    else:
+        out += ["", "The loop bench's power_mw is not in this run's out folder (spec/loop/CORNER/command.log): "
+                    "the supply current is not in this sheet."]
+    return "\n".join(out)
+
+
+def vdd_decap():
+    """Total capacitance (F) of capacitors from VDD to VSS in blocks/*.spice: plain C lines and MIM caps."""
+    total = 0.0
+    for path in (ROOT / "blocks").glob("*.spice"):
+        for line in path.read_text().splitlines():
+            w = line.split(";")[0].split()
+            if len(w) >= 4 and w[0][0] in "Cc" and {w[1].upper(), w[2].upper()} == {"VDD", "VSS"}:
+                total += float(re.sub(r"([0-9.]+)([fpn])", lambda m: str(float(m.group(1)) * {"f": 1e-15, "p": 1e-12, "n": 1e-9}[m.group(2)]), w[3]))
+            elif len(w) >= 4 and w[0][0] in "Xx" and "cap_mim" in line and {w[1].upper(), w[2].upper()} == {"VDD", "VSS"}:
+                dims = dict(re.findall(r"(\w+)=([0-9.]+)", line))
+                total += float(dims.get("w", 0)) * float(dims.get("l", 0)) * float(dims.get("m", 1)) * 2e-15
+    return total
+
+
+PN_OFFSETS = (1e4, 1e5, 1e6, 1e7)
+
+
+def phase_noise(run, corners):
+    """L(f) of the output at the offsets, from each corner's noise.npz of the model bench (model/noise.py:
+    L = (2 pi f0)^2 S_x / 2, the sum of every source), and the free-running ring's at 1 MHz."""
+    import numpy as np
+    got = {}
+    for c in corners:
+        path = Path(run["folder"]) / "spec/model" / c / "noise.npz" if run else None
+        if path is None or not path.exists():
+            continue
+        data = np.load(path)
+        f, f0 = data["f"], float(data["f0"])
+        names = [n for n in data.files if n not in ("f", "corner", "f0", "isf_phase", "isf_h")]
+        total = sum(data[n] for n in names)
+        pn = 10 * np.log10((2 * math.pi * f0) ** 2 * total / 2)
+        got[c] = ([float(np.interp(math.log(x), np.log(f), pn)) for x in PN_OFFSETS], f0)
+    if not got:
+        return ("The model bench's noise.npz is not in this run's out folder (spec/model/CORNER/noise.npz): the "
+                "phase noise is not in this sheet.")
+    ring = bench_figures(run, "model", corners)
+    lines = ["| offset | " + " | ".join(c for c in corners if c in got) + " |", "|---|" + "---|" * len(got)]
+    for i, x in enumerate(PN_OFFSETS):
+        lines.append(f"| {num(x / 1e3) + ' kHz' if x < 1e6 else num(x / 1e6) + ' MHz'} | "
+                     + " | ".join(f"{got[c][0][i]:.1f}" for c in corners if c in got) + " |")
+    lines.append("| the free-running ring at 1 MHz (`ring_open_pn_1mhz_dbc`) | "
+                 + " | ".join(as_read(f"{ring[c]['ring_open_pn_1mhz_dbc']:g}") if 'ring_open_pn_1mhz_dbc' in ring.get(c, {})
+                              else "–" for c in corners if c in got) + " |")
+    f0 = next(iter(got.values()))[1]
+    return (f"L(f) in dBc/Hz at {num(f0 / 1e9)} GHz (N = 20), closed loop, every source summed (model/noise.py; "
+            f"each corner's noise.npz of the model bench, the arrays its jitter row integrates over 10 kHz to "
+            f"25 MHz). An estimate: see the limitations.\n\n" + "\n".join(lines))
+
+
+def clk_out(run, corners):
+    gate = bench_figures(run, "gate", corners)
+    loop = bench_figures(run, "loop", corners)
+    lines = ["| figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for label, figs, key in (("duty at CLK_OUT into 100 fF, gate bench (`gate.duty_out_pct`), %", gate, "duty_out_pct"),
+                             ("duty at CLK_OUT into 100 fF, the whole transistor loop in lock (`loop.duty_pct`), %", loop,
+                              "duty_pct"),
+                             ("narrowest pulse, high or low (`gate.min_pulse_ps`), ps", gate, "min_pulse_ps")):
+        lines.append(f"| {label} | " + " | ".join(as_read(f"{figs[c][key]:g}") if key in figs.get(c, {}) else "–"
+                                                  for c in corners) + " |")
+    if not gate and not loop:
+        return ("The gate and loop benches' figures are not in this run's out folder: CLK_OUT's duty is not in "
+                "this sheet.")
+    return "\n".join(lines)
+
+
+def limitations(confs, runs):
+    conf = confs[0]
+    drawn = [c for c, cell in conf["cell"].items() if cell.get("layout")]
+    cells = conf["library"].get("cells", [])
+    schem = [c for c in cells if c not in drawn]
+    out = [f"- **What is drawn.** Only the divider's front, {' and '.join(drawn)}, is drawn (layout/, DRC, LVS and "
+           f"extraction in {confs[1]['path'].relative_to(ROOT)}); every bench that holds it simulates it extracted. "
+           f"The other blocks, {', '.join(schem)}, are schematics with wire loads (hand-set capacitors on "
+           f"every net), so their speed, duty and coupling, and their areas in \"Area by block\", are not a layout's.",
+           ]
+    rows = []
+    for cf in confs:
+        for r in cf["spec"]:
+            if r.get("samples"):
+                rows.append(f"{r['name']} ({r['figure']}, {r['samples']} samples at "
+                            f"{', '.join(r.get('corners', ['every corner']))}: {r.get('about', '')})")
+    out.append("- **What mismatch covers.** Only the rows with mismatch samples: " + "; ".join(rows)
+               + ". Every other figure is at the corner's nominal devices: no Monte Carlo of the lock, the jitter, "
+                 "the hold, the bands or the calibration's counts, and no mismatch in the controller's timing.")
+    return "\n".join(out)
 
 
 def fields(template, run_name, confs, runs, port_text, missing, warnings):
@@ -639,10 +1011,36 @@ def fields(template, run_name, confs, runs, port_text, missing, warnings):
                      f"(model/event.py, BUS_PERIOD)",
     }
 
+    resets = ctrl_resets()
+    ramps, ramp_k = startup_ramps()
+    wait = lock_wait()
+    simple.update({
+        "ck4_reset": ck4_reset(main_run, corners),
+        "ratio_writes": words(f"0x{n:02X} (N = {rules.ratio(n)})" for n in rules.RATIO_CODES),
+        "lock_wait_periods": str(wait),
+        "lock_wait_us": num(wait * 1e6 / f_ref),
+        "startup_ramps": " and ".join(f"{num(t * 1e6)} µs" for _, t, _ in ramps),
+        "startup_threshold_pct": num(ramp_k["THRESHOLD"] * 100),
+        "dip_v": num(ramp_k["DIP_V"]),
+        "dip_us": num(ramp_k["DIP_HOLD"] * 1e6),
+    })
+
     def fill(m):
         key, _, arg = m.group(1).partition(":")
         if key in simple and not arg:
             return simple[key]
+        if key == "reset":
+            return reset_text(arg, resets)
+        if key == "power_up":
+            return power_up(main_run, limits_conf, corners)
+        if key == "supply":
+            return supply_section(main_run, limits_conf, corners)
+        if key == "phase_noise":
+            return phase_noise(main_run, corners)
+        if key == "clk_out":
+            return clk_out(main_run, corners)
+        if key == "limitations":
+            return limitations(confs, runs)
         if key == "rule":
             if not hasattr(rules, arg):
                 die(f"model/rules.py has no {arg}")

@@ -707,3 +707,55 @@ def divider_latency(folder, vdd):
     if fb.size == 0:
         raise SimulationError("divider: no FB edge within 32 periods of its reset's release")
     return (fb[0] - release) / 1e-9                        # in periods of the 1 GHz clock
+
+
+# ------------------------------------------------------------------ supply: VDD -> VREG and the output
+
+SUPPLY_STEP_V = 0.05               # the datasheet's VDD step
+SUPPLY_DF = 20e3                   # the step's frequency grid: a 50 us window (the loop settles in a few us)
+SUPPLY_FMAX = 1e9                  # to the AC sweep's top (0.5 ns time steps)
+
+
+def supply_deck(env, vdd, vctrl, i_ring, g_ring, code):
+    """VDD's AC (1 V) into bias + pump (EN = 1, LIM = 1, UP and DN off, code `code`, logic levels on
+    that VDD) + regulator (PRE = 0) + filter at the lock point, the ring as a noiseless load (its mean
+    current and incremental conductance, as ac_deck): v(vreg) and v(vc) over VDD. VCTRL is held only by
+    the filter, with a 100 MOhm resistor to the lock point for the operating point (its pole, 12 Hz, is
+    below the sweep)."""
+    lines = [preamble(env, "model bench: VDD to VREG at the lock point"), f"Vdd vdd 0 dc {vdd} ac 1", "Vlo lo 0 0",
+             *(f"Vic{k} ic{k} 0 {vdd * ((code >> k) & 1):g}" for k in range(3)),
+             "Xb vdd 0 ibcp ib vpre lo bias",
+             "Xcp lo vdd lo vdd vdd vdd ic0 ic1 ic2 ibcp vc vdd 0 cp",
+             f"Vh vh 0 {vctrl:.5f}", "Rh vh vc 1e8", "Xlpf vc 0 lpf",
+             "Xreg vc vreg lo vpre ib vdd 0 reg",
+             f"Gl vreg 0 vreg 0 {g_ring:.6g}", f"Il vreg 0 {i_ring - g_ring * vctrl:.6g}",
+             ".save v(vreg) v(vc)", ".control", "set filetype=binary",
+             "ac dec 20 1k 1g", "write supply.raw v(vreg) v(vc)", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def supply_results(folder, p, f0, dv=SUPPLY_STEP_V):
+    """From supply_deck's run and the loop p of model/linear.py at the output frequency f0: dict with
+    f and h (VREG / VDD, complex), hc (VCTRL / VDD), and the output's answer to a VDD step of dv (an
+    ideal step, band-limited at SUPPLY_FMAX): t (s) and x (the output's excess time, s: its edges' shift
+    against a clean clock), and ripple (s of edge shift per V of VDD ripple at each f). The ring moves by
+    Kvco v(VREG) (Kvco: the lock point's, against VCTRL with VREG tracking it), and the loop passes a
+    disturbance inside the oscillator by E = 1 / (1 + G): X(s) = -E(s) Kvco H(s) dv / (f0 s^2), its
+    inverse by FFT on a uniform grid of SUPPLY_DF (H below 1 kHz is H at 1 kHz)."""
+    import linear
+    wave = raw.read(Path(folder) / "supply.raw")
+    f = np.real(wave["frequency"])
+    h, hc = wave["v(vreg)"], wave["v(vc)"]
+    grid = np.arange(0, SUPPLY_FMAX + SUPPLY_DF / 2, SUPPLY_DF)
+    grid[0] = SUPPLY_DF * 1e-3                              # the limit at DC (X is finite there: type II)
+    lf = np.log(np.clip(grid, f[0], f[-1]))
+    mag = np.exp(np.interp(lf, np.log(f), np.log(np.abs(h))))
+    ph = np.interp(lf, np.log(f), np.unwrap(np.angle(h)))
+    e = linear.error_transfer(grid, p)
+    w = 2 * math.pi * grid
+    x_f = -e * p["kvco"] * mag * np.exp(1j * ph) * dv / (f0 * (1j * w) ** 2)
+    count = 2 * (grid.size - 1)
+    x = np.fft.irfft(x_f, n=count) * count * SUPPLY_DF
+    t = np.arange(count) / (count * SUPPLY_DF)
+    ripple = np.abs(linear.error_transfer(f, p) * p["kvco"] * h / (f0 * 2 * math.pi * f))
+    return dict(f=f, h=h, hc=hc, t=t, x=x, ripple=ripple)

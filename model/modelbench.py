@@ -22,6 +22,9 @@ those figures alone:
    .noise at bias points over a cycle, the regulator's and bias's .noise at VREG, the filter resistor,
    the pump's .noise, the reference floor, and an estimate for the edge chains. Random jitter is an
    estimate from simulated sensitivities and device noise, not a transient-noise simulation.
+   The supply (blocks.supply_deck, one AC analysis at N = 20's lock point: VDD into bias, pump, regulator
+   and filter, the ring as its load): VREG / VDD, and through the loop model the output's edge shift
+   after a 50 mV VDD step and per mV of VDD ripple (supply_*; an estimate, not a transient).
 5. The event model (model/event.py) around the controller's RTL, fed with this corner's figures alone
    (the PFD's delays, reset overlap and flag delays, and per code Kpd / Icp, the static offset and the
    limiter's cut): lock_us and lock_phase_ps (the largest REF - FB phase error from the lock flag to the
@@ -163,7 +166,8 @@ def run(env, folder, vdd, corner, start):
         isf_text, kicks = blocks.isf_deck(env, vdd, c["band"], c["vreg"], 1 / (NOISE_N * blocks.F_REF), nodes)
         jobs += [(isf_text, "isf"),
                  (blocks.reg_noise_deck(env, vdd, c["vctrl"], c["i_ring"], c["g_ring"]), "regnoise"),
-                 (blocks.pump_noise_deck(env, vdd, c["vctrl"], c["ic"]), "pumpnoise")]
+                 (blocks.pump_noise_deck(env, vdd, c["vctrl"], c["ic"]), "pumpnoise"),
+                 (blocks.supply_deck(env, vdd, c["vctrl"], c["i_ring"], c["g_ring"], c["ic"]), "supply")]
     # the PFD + pump's charge per unit of phase (Kpd): one deck for each IC code the ratios use, at the lock
     # point of the largest N with that code (the ratios' lock points lie within 10 mV of each other at tt,
     # where Kpd moved by 0.2 % between them, in this bench's run with a deck per ratio)
@@ -265,6 +269,7 @@ def run(env, folder, vdd, corner, start):
         np.savez(folder / "noise.npz", f=f, corner=corner, f0=f0,
                  **{name: s_x for name, s_x in parts.items()},
                  isf_phase=phases, isf_h=h)
+        supply(folders[4], p, f0)
     else:
         print("model bench: jitter_ps not printed: N = 20 has no lock point", file=sys.stderr)
 
@@ -278,6 +283,38 @@ def run(env, folder, vdd, corner, start):
     print(f"model_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
     print(f"model bench: {time.time() - start:.0f} s wall", file=sys.stderr)
     return 0
+
+
+def supply(folder, p, f0):
+    """The supply's reach at N = 20 (blocks.supply_deck, supply_results): VREG / VDD at a few frequencies
+    and its largest; the output's edge shift after a VDD step of 50 mV (its largest, when, and the largest
+    frequency deviation averaged over a REF period); and the edge shift per mV of VDD ripple, at its
+    worst frequency. An estimate from the loop model and one AC analysis, not a transient."""
+    got = blocks.supply_results(folder, p, f0)
+    f, h, x, t = got["f"], got["h"], got["x"], got["t"]
+    db = 20 * np.log10(np.abs(h))
+    for name, at_f in (("1khz", 1e3), ("100khz", 1e5), ("1mhz", 1e6), ("10mhz", 1e7), ("100mhz", 1e8)):
+        print(f"supply_vreg_db_{name} = {float(np.interp(math.log(at_f), np.log(f), db)):.2f}")
+    k = int(np.argmax(db))
+    print(f"supply_vreg_db_max = {db[k]:.2f}")
+    print(f"supply_vreg_max_mhz = {f[k] / 1e6:.4g}")
+    print(f"supply_vctrl_db_max = {float(np.max(20 * np.log10(np.abs(got['hc'])))):.2f}")
+    print(f"supply_open_ppm = {p['kvco'] * abs(h[0]) * blocks.SUPPLY_STEP_V / f0 * 1e6:.2f}")
+    use = t < 0.8 * t[-1]                     # the FFT window's end wraps round
+    j = int(np.argmax(np.abs(x[use])))
+    print(f"supply_step_ps = {abs(x[j]) * 1e12:.3f}")
+    print(f"supply_step_peak_us = {t[j] * 1e6:.4f}")
+    span = int(round(1 / blocks.F_REF / (t[1] - t[0])))
+    dfrac = (x[span:] - x[:-span])[use[span:]] * blocks.F_REF
+    print(f"supply_step_ppm = {float(np.max(np.abs(dfrac))) * 1e6:.2f}")
+    last = np.abs(x[use & (t > 10e-6)])
+    print(f"supply_step_after_10us_ps = {float(np.max(last)) * 1e12 if last.size else math.nan:.4f}")
+    for name, at_f in (("100khz", 1e5), ("1mhz", 1e6), ("10mhz", 1e7), ("100mhz", 1e8)):
+        value = float(np.interp(math.log(at_f), np.log(f), got["ripple"]))
+        print(f"supply_ripple_ps_per_mv_{name} = {value * 1e12 * 1e-3:.4f}")
+    m = int(np.argmax(got["ripple"]))
+    print(f"supply_ripple_ps_per_mv = {got['ripple'][m] * 1e12 * 1e-3:.4f}")
+    print(f"supply_ripple_worst_mhz = {f[m] / 1e6:.4g}")
 
 
 def event_fig(base, c, k, pfd):

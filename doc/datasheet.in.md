@@ -65,60 +65,68 @@ internal, wired between the top and ctrl as the last column says.
 
 ### The analog top, unaring_pll
 
-| pin | dir | level | meaning | connects to |
-|---|---|---|---|---|
-| `REF` | in | logic | the {{f_ref_mhz}} MHz reference | SoC (also ctrl `ref_clk`) |
-| `CLK_OUT` | out | logic, into {{c_load_ff}} fF | the gated ADC clock, N × REF; low while the gate is closed | SoC: the ADC's clock input |
-| `VDD` `VSS` | supply | {{vdd_nom}} V, ground | supply and ground (also the wells of the kit cells inside) | SoC |
-| `B0` `B1` `B2` | in | logic | ring band, B0 the least significant bit; code 0 is the fastest band | ctrl `band[2:0]` |
-| `N0` `N1` `N2` | in | logic | divider ratio code n, N0 the least significant bit: N = 2·(8 + n); may change at any time (each output cycle is then {{divider_ratios}} input periods, never a stall) | ctrl `n[2:0]` |
-| `IC0` `IC1` `IC2` | in | logic | pump current code, IC0 the least significant bit: Icp = ({{icp_base}} + code) × {{icp_unit_ua}} µA at the filter's design resistance | ctrl `ic[2:0]` |
-| `DIV_RST` | in | logic | 1 holds every divider cell in reset | ctrl `div_rst` |
-| `PRE` | in | logic | 1 ties VCTRL to the preset level VPRE | ctrl `pre` |
-| `PHI` | in | logic | 1 raises VPRE from {{vpre_lo}} to {{vpre_hi}} of VDD (the band search's second count) | ctrl `phi` |
-| `CP_EN` | in | logic | 1 runs the pump; 0 tristates both sides at once | ctrl `cp_en` |
-| `LIM` | in | logic | 1 (Locked) arms the pump's pulse limiter | ctrl `lim` |
-| `GATE_EN` | in | logic, asynchronous to the ring | 1 opens the clock gate | ctrl `gate_en` |
-| `GATE_RST` | in | logic | 1 shuts the gate at once (the pulse in progress and at most one more complete) | ctrl `gate_rst` |
-| `CLOSED` | out | logic | 1 once the gate has shut (needs the ring's clock) | ctrl `closed` |
-| `FB` | out | logic | the divider's output, REF's frequency when locked | ctrl `fb` |
-| `UP` `DN` | out | logic | the PFD's outputs | `DN` to ctrl `dn`; `UP` to no ctrl pin (observation only) |
-| `UPL` `DNL` | out | logic | 1 while UP (DN) has been high for over about 1 ns: the lock detector's flags | ctrl `upl`, `dnl` |
-| `CK4` | out | logic | the ring's CK / 4 (never reset): the controller's ring-domain clock | ctrl `ck4` |
-| `VCTRL` `VREG` | out | analog | the filter's voltage and the ring's rail, out for observation only | nothing (leave open, or a high-impedance test probe) |
+The column "in reset" gives each pin while rst_n is low, with ctrl's outputs at their reset values
+(read from logic/rtl by the generator) and REF running; the analog top has no reset of its own.
+
+| pin | dir | domain | level | in reset (rst_n low) | meaning | connects to |
+|---|---|---|---|---|---|---|
+| `REF` | in | its own (REF) | logic | must run: REF and bus_clk clock ctrl out of reset | the {{f_ref_mhz}} MHz reference | SoC (also ctrl `ref_clk`) |
+| `CLK_OUT` | out | ring (gated CK) | logic, into {{c_load_ff}} fF | low: GATE_RST = {{reset:gate_rst}}, GATE_EN = {{reset:gate_en}} | the gated ADC clock, N × REF; low while the gate is closed | SoC: the ADC's clock input |
+| `VDD` `VSS` | supply | – | {{vdd_nom}} V, ground | supplied | supply and ground (also the wells of the kit cells inside) | SoC |
+| `B0` `B1` `B2` | in | REF (ctrl) | logic | band {{reset:band}} | ring band, B0 the least significant bit; code 0 is the fastest band | ctrl `band[2:0]` |
+| `N0` `N1` `N2` | in | REF (ctrl) | logic | n = {{reset:n}} (N = {{reset_ratio}}) | divider ratio code n, N0 the least significant bit: N = 2·(8 + n); may change at any time (each output cycle is then {{divider_ratios}} input periods, never a stall) | ctrl `n[2:0]` |
+| `IC0` `IC1` `IC2` | in | REF (ctrl) | logic | code {{reset:ic}} | pump current code, IC0 the least significant bit: Icp = ({{icp_base}} + code) × {{icp_unit_ua}} µA at the filter's design resistance | ctrl `ic[2:0]` |
+| `DIV_RST` | in | REF (ctrl) | logic | {{reset:div_rst}}: the divider held, FB low | 1 holds every divider cell in reset | ctrl `div_rst` |
+| `PRE` | in | REF (ctrl) | logic | {{reset:pre}}: VCTRL at VPRE | 1 ties VCTRL to the preset level VPRE | ctrl `pre` |
+| `PHI` | in | REF (ctrl) | logic | {{reset:phi}} | 1 raises VPRE from {{vpre_lo}} to {{vpre_hi}} of VDD (the band search's second count) | ctrl `phi` |
+| `CP_EN` | in | REF (ctrl), cut by the ring domain | logic | {{reset:cp_en}}: pump off | 1 runs the pump; 0 tristates both sides at once | ctrl `cp_en` |
+| `LIM` | in | REF (ctrl) | logic | {{reset:lim}} | 1 (Locked) arms the pump's pulse limiter | ctrl `lim` |
+| `GATE_EN` | in | REF (ctrl), asynchronous to the ring | logic | {{reset:gate_en}} | 1 opens the clock gate | ctrl `gate_en` |
+| `GATE_RST` | in | REF (ctrl) | logic | {{reset:gate_rst}} | 1 shuts the gate at once (the pulse in progress and at most one more complete) | ctrl `gate_rst` |
+| `CLOSED` | out | ring (CK) | logic | 1 once the ring runs (the gate shut; it needs CK) | 1 once the gate has shut (needs the ring's clock) | ctrl `closed` |
+| `FB` | out | ring (divided) | logic | low (DIV_RST = {{reset:div_rst}}) | the divider's output, REF's frequency when locked | ctrl `fb` |
+| `UP` `DN` | out | REF and FB edges | logic | UP high from REF's first rising edge (FB held low never resets the PFD), DN low; the pump is off | the PFD's outputs | `DN` to ctrl `dn`; `UP` to no ctrl pin (observation only) |
+| `UPL` `DNL` | out | REF and FB edges | logic | UPL high (UP held), DNL low; the sequencer ignores them outside Acquire and Locked | 1 while UP (DN) has been high for over about 1 ns: the lock detector's flags | ctrl `upl`, `dnl` |
+| `CK4` | out | ring (CK / 4) | logic | runs: the ring runs at band {{reset:band}} with VCTRL at VPRE ({{ck4_reset}}) | the ring's CK / 4 (never reset): the controller's ring-domain clock | ctrl `ck4` |
+| `VCTRL` `VREG` | out | – | analog | VPRE ({{vpre_lo}} of VDD), VREG following it | the filter's voltage and the ring's rail, out for observation only | nothing (leave open, or a high-impedance test probe) |
 
 ### The controller, ctrl
 
-| pin | dir | clock domain | meaning | connects to |
-|---|---|---|---|---|
-| `rst_n` | in | asynchronous | reset of all three domains, active low | SoC |
-| `ref_clk` | in | REF | the reference: clocks the sequencer, band search, calibration, lock detector and watchdogs | SoC REF (the same net as the top's `REF`) |
-| `bus_clk` | in | bus | the register bus clock | SoC |
-| `bus_we` | in | bus | write strobe, sampled on bus_clk's rising edge | SoC |
-| `bus_addr` | in | bus | register address, 0 or 1 | SoC |
-| `bus_wdata[7:0]` | in | bus | write data | SoC |
-| `bus_rdata[7:0]` | out | bus | read data of the addressed register, a direct read (no strobe) | SoC |
-| `fb` | in | its own edges | FB: each rising edge toggles a flop, brought into the REF and ring domains as an event | top `FB` |
-| `ck4` | in | ring | the ring's CK/4: clocks the reference-loss fast path, the stall rule, the reference-loss count and the band search's counter | top `CK4` |
-| `dn` | in | level, sampled in the ring domain | the PFD's DN, for the fast path's second guard | top `DN` |
-| `upl` `dnl` | in | their own edges; dnl also a level, sampled in the ring domain | the lock detector's long-pulse flags: each rise is one event; dnl through one synchroniser is the fast path | top `UPL`, `DNL` |
-| `closed` | in | level, synchronised into REF | the gate's CLOSED | top `CLOSED` |
-| `band[2:0]` | out | REF | ring band | top `B0` `B1` `B2` |
-| `n[2:0]` | out | REF | ratio code in use | top `N0` `N1` `N2` |
-| `ic[2:0]` | out | REF | pump code | top `IC0` `IC1` `IC2` |
-| `div_rst` | out | REF | divider reset | top `DIV_RST` |
-| `pre` | out | REF | preset VCTRL to VPRE | top `PRE` |
-| `phi` | out | REF | upper preset level | top `PHI` |
-| `cp_en` | out | REF level AND NOT the ring domain's cut | pump enable; drops at once on the fast path | top `CP_EN` |
-| `lim` | out | REF | arms the pump's limiter (Locked) | top `LIM` |
-| `gate_en` | out | REF level AND NOT the ring domain's cut | gate enable; drops at once on the fast path | top `GATE_EN` |
-| `gate_rst` | out | REF | gate reset, high in Reset only | top `GATE_RST` |
-| `locked` | out | REF level AND NOT the ring domain's cut | 1 in Locked (the gate is open or opening); drops with the fast path | SoC status (also register 1, bit 0) |
-| `ref_lost` | out | ring | reference lost; live: set by the FB rule until the sequencer leaves Acquire and Locked, and by the ring's own count while REF is missing | SoC status (sticky copy in register 1, bit 1) |
-| `fb_lost` | out | REF | FB stopped, stalled or miscounting | SoC status (sticky copy in register 1, bit 2) |
-| `timeout` | out | REF | Acquire or the wait for CLOSED ran out | SoC status (sticky copy in register 1, bit 3) |
-| `ratio_error` | out | bus | a ratio write was refused (sticky until cleared) | SoC status (register 1, bit 4) |
-| `cal_error` | out | REF | a calibration failed (a dead ring, no band holds the target, or fc at the clamped pump code outside 2 MHz ± 30 %); held until rst_n or an accepted ratio write | SoC status (its cause in register 0, bits 4:3) |
+The column "in reset" is each output's value while rst_n is low, read by the generator from the
+reset branches of logic/rtl (ref_seq.sv, ring_domain.sv, regs.sv, and ctrl.sv's output gates): every
+flop there is reset asynchronously, so these hold from rst_n's fall with no clock running. Each domain
+leaves reset two of its own clock edges after rst_n rises (logic/rtl/reset_sync.sv).
+
+| pin | dir | clock domain | in reset (rst_n low) | meaning | connects to |
+|---|---|---|---|---|---|
+| `rst_n` | in | asynchronous | low | reset of all three domains, active low | SoC |
+| `ref_clk` | in | REF | must run for the REF domain to leave reset | the reference: clocks the sequencer, band search, calibration, lock detector and watchdogs | SoC REF (the same net as the top's `REF`) |
+| `bus_clk` | in | bus | must run for the bus domain to leave reset | the register bus clock | SoC |
+| `bus_we` | in | bus | ignored | write strobe, sampled on bus_clk's rising edge | SoC |
+| `bus_addr` | in | bus | selects the read | register address, 0 or 1 | SoC |
+| `bus_wdata[7:0]` | in | bus | ignored | write data | SoC |
+| `bus_rdata[7:0]` | out | bus | {{reset:rdata0}} at address 0, {{reset:rdata1}} at address 1 | read data of the addressed register, a direct read (no strobe) | SoC |
+| `fb` | in | its own edges | (top: low) | FB: each rising edge toggles a flop, brought into the REF and ring domains as an event | top `FB` |
+| `ck4` | in | ring | (top: runs) | the ring's CK/4: clocks the reference-loss fast path, the stall rule, the reference-loss count and the band search's counter | top `CK4` |
+| `dn` | in | level, sampled in the ring domain | (top: low) | the PFD's DN, for the fast path's second guard | top `DN` |
+| `upl` `dnl` | in | their own edges; dnl also a level, sampled in the ring domain | (top: UPL high) | the lock detector's long-pulse flags: each rise is one event; dnl through one synchroniser is the fast path | top `UPL`, `DNL` |
+| `closed` | in | level, synchronised into REF | (top: high) | the gate's CLOSED | top `CLOSED` |
+| `band[2:0]` | out | REF | {{reset:band}} | ring band | top `B0` `B1` `B2` |
+| `n[2:0]` | out | REF | {{reset:n}} | ratio code in use | top `N0` `N1` `N2` |
+| `ic[2:0]` | out | REF | {{reset:ic}} | pump code | top `IC0` `IC1` `IC2` |
+| `div_rst` | out | REF | {{reset:div_rst}} | divider reset | top `DIV_RST` |
+| `pre` | out | REF | {{reset:pre}} | preset VCTRL to VPRE | top `PRE` |
+| `phi` | out | REF | {{reset:phi}} | upper preset level | top `PHI` |
+| `cp_en` | out | REF level AND NOT the ring domain's cut | {{reset:cp_en}} | pump enable; drops at once on the fast path | top `CP_EN` |
+| `lim` | out | REF | {{reset:lim}} | arms the pump's limiter (Locked) | top `LIM` |
+| `gate_en` | out | REF level AND NOT the ring domain's cut | {{reset:gate_en}} | gate enable; drops at once on the fast path | top `GATE_EN` |
+| `gate_rst` | out | REF | {{reset:gate_rst}} | gate reset, high in Reset only | top `GATE_RST` |
+| `locked` | out | REF level AND NOT the ring domain's cut | {{reset:locked}} | 1 in Locked (the gate is open or opening); drops with the fast path | SoC status (also register 1, bit 0) |
+| `ref_lost` | out | ring | {{reset:ref_lost}} | reference lost; live: set by the FB rule until the sequencer leaves Acquire and Locked, and by the ring's own count while REF is missing | SoC status (sticky copy in register 1, bit 1) |
+| `fb_lost` | out | REF | {{reset:fb_lost}} | FB stopped, stalled or miscounting | SoC status (sticky copy in register 1, bit 2) |
+| `timeout` | out | REF | {{reset:timeout}} | Acquire or the wait for CLOSED ran out | SoC status (sticky copy in register 1, bit 3) |
+| `ratio_error` | out | bus | {{reset:ratio_error}} | a ratio write was refused (sticky until cleared) | SoC status (register 1, bit 4) |
+| `cal_error` | out | REF | {{reset:cal_error}} | a calibration failed (a dead ring, no band holds the target, or fc at the clamped pump code outside 2 MHz ± 30 %); held until rst_n or an accepted ratio write | SoC status (its cause in register 0, bits 4:3) |
 
 Each status output belongs to the clock domain named: the SoC synchronises it before use, or reads
 registers 0 and 1, whose bits are synchronised into the bus domain.
@@ -130,7 +138,7 @@ the rising edge of bus_clk with bus_we = 1; bus_rdata shows the addressed regist
 
 | address | bits | name | access | reset | meaning |
 |---|---|---|---|---|---|
-| 0 | 2:0 | n | read, write | {{rule:RESET_N}} (N = {{reset_ratio}}) | ratio code, N = 2·(8 + n). Only n = {{ratio_codes}} are accepted. A read gives the last accepted code, which the sequencer applies at its next Reset |
+| 0 | 2:0 | n | read, write | {{reset:n_pend}} (N = {{reset_ratio}}) | ratio code, N = 2·(8 + n). Only n = {{ratio_codes}} are accepted. A read gives the last accepted code, which the sequencer applies at its next Reset |
 | 0 | 4:3 | cal_why | read (write 0) | 0 | the last failed calibration's cause: 0 none, {{rule:CAL_DEAD}} a dead ring, {{rule:CAL_NO_BAND}} no band holds the target, {{rule:CAL_FC}} fc at the clamped pump code outside 2 MHz ± 30 %. Nonzero exactly while cal_error is set: until rst_n or an accepted ratio write |
 | 0 | 7:5 | why | read (write 0) | 0 | the reason of the last exit to Reset: 0 none since rst_n, {{rule:WHY_RATIO}} a ratio write, {{rule:WHY_LOCK_LOST}} loss of lock, {{rule:WHY_FB_LOST}} FB stopped, stalled or miscounting, {{rule:WHY_TIMEOUT}} a timeout, {{rule:WHY_RING_DEAD}} the ring clock died, {{rule:WHY_REF_LOST}} the reference went missing from Settle to the end of the calibration, {{rule:WHY_CAL_ERROR}} a failed calibration |
 | 1 | 0 | locked | read | 0 | 1 while the sequencer is in Locked (live) |
@@ -217,6 +225,101 @@ The sequence from reset release to the lock flag, from these counts:
 
 {{sequence}}
 
+## Power-up, reset and programming
+
+### Power-up and rst_n
+
+ctrl has no power-on reset of its own: rst_n is the SoC's, and it is to be low while VDD ramps. While
+rst_n is low every output of ctrl holds its reset value (the pin tables: pre = {{reset:pre}}, cp_en =
+{{reset:cp_en}}, gate_en = {{reset:gate_en}} and gate_rst = {{reset:gate_rst}}, div_rst =
+{{reset:div_rst}}), with no clock needed, so the bias starts, the preset charges the filter and the
+ring runs at band {{reset:band}} while the gate keeps CLK_OUT low. Release rst_n once VDD has crossed
+{{startup_threshold_pct}} % of its value (and is within {{vdd_min}} to {{vdd_max}} V), with REF and
+bus_clk running: the REF and bus domains leave reset two of their own clock edges later, the ring
+domain once CK4 runs (it runs from the preset). From its release the sequencer counts Settle,
+SETTLE_PERIODS = {{rule:SETTLE_PERIODS}} REF periods, which covers the bias's and the preset's start
+from that crossing with 50 % margin at every corner (row settle_count): no other delay is needed. A
+release before VDD has crossed that level is outside what was simulated.
+
+{{power_up}}
+
+After a dip of VDD below its range, pull rst_n low and release it as at power-up. The bench shows the
+bias starting again by itself after a {{dip_us}} µs dip to {{dip_v}} V, but the controller, the ring
+and the divider were not simulated through a dip (see the limitations).
+
+### Changing the ratio, step by step
+
+1. Write address 0 with the code in bits 2:0 and 0 in bits 7:3: {{ratio_writes}}.
+2. Read address 1. Bit 4 (ratio_error) = 1: the write was refused (a code above
+   {{max_ratio_code}}, a bit of 7:3 set, or the previous accepted write not yet applied); nothing
+   changed and the loop runs on at the old ratio. Clear the bit by writing 0x10 to address 1, and
+   write again once the previous write has been applied (locked has fallen).
+3. An accepted write: in Locked the sequencer drops gate_en, so CLK_OUT stops after the pulse in
+   progress and at most one more (no short pulse) and locked (address 1, bit 0) falls; after CLOSED it
+   goes to Reset (address 0, bits 7:5 then read {{rule:WHY_RATIO}}, a ratio write), applies the code
+   there and runs the whole sequence above, CLK_OUT low throughout. A write that comes outside Locked
+   goes to Reset at the next REF edge the same way.
+4. Poll address 1, bit 0 until it reads 1: CLK_OUT then runs at the new N × REF. The sequence's
+   table above gives the usual time; the latest is {{lock_wait_periods}} REF periods
+   ({{lock_wait_us}} µs: the wait for CLOSED, every count's read handshake at its timeout and
+   Acquire at its bound ACQUIRE_PERIODS, from model/rules.py; the synchronisers add a few). A SoC that has waited that long reads the status (next table).
+5. Locked: address 0 reads the new code in bits 2:0, {{rule:WHY_RATIO}} in bits 7:5 and 0 in bits 4:3;
+   address 1, bits 7:5 give the band the search chose. Write 0x1E to address 1 to clear the sticky bits
+   that earlier events left.
+
+The same ratio may be written again: it is accepted and runs the whole sequence (band search and
+calibration) again, which is also how the SoC leaves the wait after failed calibrations.
+
+### What the controller does on each event, and what the SoC reads
+
+| event | what the controller does | CLK_OUT | what the registers say | what the SoC does |
+|---|---|---|---|---|
+| reference lost in Locked | the fast path cuts the pump and the gate at once, with no REF edge; it waits until REF has run REF_BACK_PERIODS = {{rule:REF_BACK_PERIODS}} periods, then Align and Acquire with the same band and pump code (no band search) | stops (the pulse in progress and at most one more), low until locked again | address 1: ref_lost (bit 1, sticky) within {{bound:refloss_flag}} REF periods, locked 0; address 0's why unchanged (no Reset) | nothing: it relocks by itself once REF is back; clear bit 1 |
+| reference lost in Acquire | the same, the gate already shut | low | ref_lost | nothing |
+| reference lost from Settle to the end of the calibration | the count or wait it falls in is discarded; Reset when REF is back | low | ref_lost; why = {{rule:WHY_REF_LOST}} | nothing |
+| reference lost in Reset or in Settle's first periods | nothing is flagged: the sequence waits for REF (signoff/pending, refloss_settle_start) | low | nothing | watch REF itself |
+| the ring clock died during a long loss | Reset, whose preset restarts the ring | low | why = {{rule:WHY_RING_DEAD}} | nothing |
+| loss of lock in Locked (a long UP or DN pulse, a phase jump with REF running) | gate closed, then Reset and the whole sequence | stops, low until locked | why = {{rule:WHY_LOCK_LOST}}, locked 0 | nothing; if it repeats, look at REF and VDD |
+| FB stopped, stalled or miscounting | gate closed (a stall cuts at once), Reset | stops | fb_lost (bit 2); why = {{rule:WHY_FB_LOST}} | nothing; clear bit 2 |
+| Acquire past ACQUIRE_PERIODS, or no CLOSED within CLOSED_TIMEOUT | Reset | low | timeout (bit 3); why = {{rule:WHY_TIMEOUT}} | nothing; clear bit 3 |
+| a failed calibration (a dead ring, no band holds the target, fc out of range) | Reset and retry; after CAL_RETRIES = {{rule:CAL_RETRIES}} retries it waits in Reset, pump off and gate shut | low | cal_error (ctrl output); address 0: bits 4:3 the cause ({{rule:CAL_DEAD}} dead ring, {{rule:CAL_NO_BAND}} no band, {{rule:CAL_FC}} fc), why = {{rule:WHY_CAL_ERROR}} | write the ratio again (step 1) or pulse rst_n; a failure that stays means the ring does not reach the ratio at this supply and temperature |
+| a refused ratio write | nothing changes | unchanged | ratio_error (bit 4) | correct the write; clear bit 4 |
+
+Each sticky bit of address 1 holds until written 1; the live ctrl outputs (ref_lost, fb_lost,
+timeout, cal_error, ratio_error) follow the conditions as the ctrl pin table says.
+
+## Integration notes
+
+### Supply and decoupling
+
+One VDD feeds the bias, the pump, the regulator (whose pass device makes the ring's rail VREG), the
+restorer, the divider, the gate and buffer, and ctrl's standard cells. The figures below are an
+**estimate**, not a transient: one AC analysis in the model bench (model/blocks.py, supply_deck: an AC
+source on VDD into the bias, the pump with both sides off, the regulator and the filter at the lock
+point of N = 20, the ring as the regulator's load) gives H(f) = VREG / VDD. The ring moves by
+Kvco · VREG, and the loop (model/linear.py, the model bench's own fits) passes a disturbance inside
+the oscillator by E = 1 / (1 + G): after a VDD step ΔV the output's edges move by
+x(t), X(s) = −E(s) · Kvco · H(s) · ΔV / (f0 · s²) (an ideal step, inverted by FFT to 1 GHz), and VDD
+ripple of amplitude a at f moves them by |E · Kvco · H| · a / (2π f · f0). Left out: the restorer's,
+gate's and buffer's delay against VDD (a shift of CLK_OUT's edges that the loop does not see), the
+PFD's and the band switches' own supply sensitivity.
+
+{{supply}}
+
+### CLK_OUT
+
+{{clk_out}}
+
+CLK_OUT's rise and fall times into {{c_load_ff}} fF are printed by no bench: see the limitations.
+
+### Phase noise
+
+{{phase_noise}}
+
+### Area
+
+The section "Area by block" below: the filter's C1 is most of it.
+
 ## Electrical characteristics
 
 {{electrical}}
@@ -270,6 +373,29 @@ builds from layout/div2.tcl and layout/div23_dcvsl.tcl): div2 left, div23_dcvsl 
 ## Area by block
 
 {{area}}
+
+## Limitations and what is not verified
+
+{{limitations}}
+- **Random jitter and phase noise are estimates** from simulated sensitivities and device noise: the
+  ring's impulse sensitivity from charge kicks and its devices' .noise at bias points over a cycle,
+  the regulator's, bias's, pump's and filter resistor's .noise, through the linear loop; the divider
+  and PFD and the restorer, gate and buffer from the ring's own jitter per stage times a count of gate
+  delays; the reference as a floor of {{ref_floor_dbc}} dBc/Hz (model/noise.py). No transient-noise
+  simulation was run.
+- **The supply sensitivity is an estimate** from one AC analysis and the linear loop (Integration
+  notes); no transient with a VDD step was run on the loop.
+- **The controller runs against the event model, not the transistor blocks.** The logic bench runs
+  the RTL in Icarus around model/event.py, and the model bench's lock figures are that event model
+  fed with the corner's block measurements; the routed netlist passes the reset case only (row
+  flow_gl_reset). The transistor loop (loop bench, `make loop`) starts from a preset that
+  model/rules.py computes as the RTL would, with no controller in it.
+- **Power-up**: the start-up bench holds the bias, the regulator and the filter only; the
+  controller, the ring, the divider and the gate were not simulated through a VDD ramp or a dip, and
+  there is no power-on reset inside.
+- **Not measured**: the supply current in Reset (no bench runs the PLL in Reset); CLK_OUT's rise and
+  fall times; the power at N = 16 and 18 (the loop bench's transistor pair runs N = 20).
+- **Open items**: every line of signoff/pending, in the next section.
 
 ## What is not met
 
