@@ -720,13 +720,13 @@ def supply_deck(env, vdd, vctrl, i_ring, g_ring, code):
     """VDD's AC (1 V) into bias + pump (EN = 1, LIM = 1, UP and DN off, code `code`, logic levels on
     that VDD) + regulator (PRE = 0) + filter at the lock point, the ring as a noiseless load (its mean
     current and incremental conductance, as ac_deck): v(vreg) and v(vc) over VDD. VCTRL is held only by
-    the filter, with a 100 MOhm resistor to the lock point for the operating point (its pole, 12 Hz, is
-    below the sweep)."""
+    the filter at AC; a 1 MH inductor to the lock point holds it there at DC whatever leaks onto it (its
+    resonance with the filter, 14 Hz, is below the sweep)."""
     lines = [preamble(env, "model bench: VDD to VREG at the lock point"), f"Vdd vdd 0 dc {vdd} ac 1", "Vlo lo 0 0",
              *(f"Vic{k} ic{k} 0 {vdd * ((code >> k) & 1):g}" for k in range(3)),
              "Xb vdd 0 ibcp ib vpre lo bias",
              "Xcp lo vdd lo vdd vdd vdd ic0 ic1 ic2 ibcp vc vdd 0 cp",
-             f"Vh vh 0 {vctrl:.5f}", "Rh vh vc 1e8", "Xlpf vc 0 lpf",
+             f"Vh vh 0 {vctrl:.5f}", "Lh vh vc 1e6", "Xlpf vc 0 lpf",
              "Xreg vc vreg lo vpre ib vdd 0 reg",
              f"Gl vreg 0 vreg 0 {g_ring:.6g}", f"Il vreg 0 {i_ring - g_ring * vctrl:.6g}",
              ".save v(vreg) v(vc)", ".control", "set filetype=binary",
