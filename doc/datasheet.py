@@ -852,7 +852,8 @@ def supply_section(run, conf, corners):
         amps = {c: power[c] / vdd[c] for c in power if c in vdd}
         wc = max(amps, key=amps.get)
         out += ["", "Supply current, locked at 1 GHz into 100 fF (the loop bench's transistor pair, N = 20: "
-                    "power_mw over the corner's VDD):", "",
+                    "power_mw over the corner's VDD; every analog block, not ctrl, whose standard cells the "
+                    "loop bench does not hold):", "",
                 "| | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners),
                 "| power, mW (`loop.power_mw`) | " + " | ".join(as_read(f"{power[c]:g}") if c in power else "–"
                                                              for c in corners) + " |",
@@ -917,17 +918,14 @@ def phase_noise(run, corners):
 
 def clk_out(run, corners):
     gate = bench_figures(run, "gate", corners)
-    loop = bench_figures(run, "loop", corners)
     lines = ["| figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
     for label, figs, key in (("duty at CLK_OUT into 100 fF, gate bench (`gate.duty_out_pct`), %", gate, "duty_out_pct"),
-                             ("duty at CLK_OUT into 100 fF, the whole transistor loop in lock (`loop.duty_pct`), %", loop,
-                              "duty_pct"),
                              ("narrowest pulse, high or low (`gate.min_pulse_ps`), ps", gate, "min_pulse_ps")):
         lines.append(f"| {label} | " + " | ".join(as_read(f"{figs[c][key]:g}") if key in figs.get(c, {}) else "–"
                                                   for c in corners) + " |")
-    if not gate and not loop:
-        return ("The gate and loop benches' figures are not in this run's out folder: CLK_OUT's duty is not in "
-                "this sheet.")
+    if not gate:
+        return ("The gate bench's figures are not in this run's out folder (spec/gate/CORNER/command.log): "
+                "CLK_OUT's duty is not in this sheet.")
     return "\n".join(lines)
 
 
@@ -1019,7 +1017,6 @@ def fields(template, run_name, confs, runs, port_text, missing, warnings):
         "ratio_writes": words(f"0x{n:02X} (N = {rules.ratio(n)})" for n in rules.RATIO_CODES),
         "lock_wait_periods": str(wait),
         "lock_wait_us": num(wait * 1e6 / f_ref),
-        "startup_ramps": " and ".join(f"{num(t * 1e6)} µs" for _, t, _ in ramps),
         "startup_threshold_pct": num(ramp_k["THRESHOLD"] * 100),
         "dip_v": num(ramp_k["DIP_V"]),
         "dip_us": num(ramp_k["DIP_HOLD"] * 1e6),

@@ -393,8 +393,10 @@ builds from layout/div2.tcl and layout/div23_dcvsl.tcl): div2 left, div23_dcvsl 
 - **Power-up**: the start-up bench holds the bias, the regulator and the filter only; the
   controller, the ring, the divider and the gate were not simulated through a VDD ramp or a dip, and
   there is no power-on reset inside.
-- **Not measured**: the supply current in Reset (no bench runs the PLL in Reset); CLK_OUT's rise and
-  fall times; the power at N = 16 and 18 (the loop bench's transistor pair runs N = 20).
+- **Not measured**: the supply current in Reset (no bench runs the PLL in Reset); ctrl's supply current
+  (the loop bench's power holds the analog blocks only; the controller's flow reports no power);
+  CLK_OUT's rise and fall times (no bench prints them); the power at N = 16 and 18 (the loop bench's
+  transistor pair runs N = 20).
 - **Open items**: every line of signoff/pending, in the next section.
 
 ## What is not met
