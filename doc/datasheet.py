@@ -738,8 +738,9 @@ def ck4_reset(run, corners):
     f = {c: v[f"ring_band{rules.RESET_BAND}_vpre_ghz"] * 1e3 / 4 for c, v in figs.items()
          if f"ring_band{rules.RESET_BAND}_vpre_ghz" in v}
     got = span_text(f, lambda x: f"{x:.0f}", "MHz")
-    return (f"{got}: the loop bench's band {rules.RESET_BAND} at VPRE, over 4" if got else
-            "its frequency is not in this run: the loop bench's ring_band4_vpre_ghz")
+    return (f"CK4 at {got}, a quarter of band {rules.RESET_BAND}'s frequency at VPRE (the loop bench's "
+            f"ring_band{rules.RESET_BAND}_vpre_ghz)" if got else
+            f"CK4's frequency there is not in this run (the loop bench's ring_band{rules.RESET_BAND}_vpre_ghz)")
 
 
 # ---------------------------------------------------------------- sections for the integrator

@@ -87,7 +87,7 @@ The column "in reset" gives each pin while rst_n is low, with ctrl's outputs at 
 | `FB` | out | ring (divided) | logic | low (DIV_RST = {{reset:div_rst}}) | the divider's output, REF's frequency when locked | ctrl `fb` |
 | `UP` `DN` | out | REF and FB edges | logic | UP high from REF's first rising edge (FB held low never resets the PFD), DN low; the pump is off | the PFD's outputs | `DN` to ctrl `dn`; `UP` to no ctrl pin (observation only) |
 | `UPL` `DNL` | out | REF and FB edges | logic | UPL high (UP held), DNL low; the sequencer ignores them outside Acquire and Locked | 1 while UP (DN) has been high for over about 1 ns: the lock detector's flags | ctrl `upl`, `dnl` |
-| `CK4` | out | ring (CK / 4) | logic | runs: the ring runs at band {{reset:band}} with VCTRL at VPRE ({{ck4_reset}}) | the ring's CK / 4 (never reset): the controller's ring-domain clock | ctrl `ck4` |
+| `CK4` | out | ring (CK / 4) | logic | runs: the ring runs at band {{reset:band}} with VCTRL at VPRE; {{ck4_reset}} | the ring's CK / 4 (never reset): the controller's ring-domain clock | ctrl `ck4` |
 | `VCTRL` `VREG` | out | – | analog | VPRE ({{vpre_lo}} of VDD), VREG following it | the filter's voltage and the ring's rail, out for observation only | nothing (leave open, or a high-impedance test probe) |
 
 ### The controller, ctrl
