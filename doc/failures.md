@@ -527,3 +527,13 @@ before d318b99), merged; scratch runs of the pump bench's gain deck, then the pu
 - A coarser step for the loop bench's transistor pair was tried and not taken: 39.4 ps instead of
   19.7 ps cut the pair's time points from 24322 to 13736 a run but its CPU only from about 275 to 220 s
   a run, and moved the half difference of the two runs by up to 1.9 ps (1.9 % of the step) at tt.
+- With KLU the match bench's spur moved (ss_cold, 8 samples: -61.2 to -58.2 dBc against -63.3 to
+  -59.0 in the release run of 2c36ba2; static_offset_ps unchanged, 32.9 to 83.6 ps). Cause: its loop
+  deck has XSPICE parts (the divider by 20, the bridges), whose events set the analog time steps, so a
+  different solver's rounding takes other steps and CK's edges part by up to 2.5 ps over the run
+  (sample 7, the same deck with and without KLU); and the figure sits at the numerical floor of CK's
+  edge times: the rises' residual after the quadratic fit is 342 to 360 fs rms against a component at
+  f_ref of 327 to 389 fs (-59.7 and -58.2 dBc). So spur_dbc here is a bound at that floor, 23 dB
+  inside ref_spur_mismatch's -35 dBc, not a resolved spur. Not mended: a finer step on that deck
+  would resolve it at several times the CPU. The pure-analog decks (the loop bench's start run and
+  pair) read the same edges with either solver.
