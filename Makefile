@@ -103,10 +103,15 @@ loop: setup gds
 	  if grep -E "missed|not measured" build/loop/rows.txt > /dev/null; then echo "loop: rows above were missed or not measured"; fail=1; fi; \
 	  test $$fail = 0 || exit 1; echo "loop: every row that the whole loop measures is met at $(LOOP_CORNERS)"
 
-# The whole sign-off, then the list of what is not met or not built yet.
+# The whole sign-off, then the list of what is not met or not built yet. signoff runs SIGNOFF_JOBS benches
+# at once, one ngspice process each: at most 6, fewer on a smaller machine. This machine's 8 cores give
+# the speed of about 4: eight copies of the loop bench's start run at once read 46.6 s of CPU each on
+# average, four at once 36.5 s, one alone 35.5 s (CPU that CI counts against its budget). Six, not four,
+# for the wall time: the CI check of 1711801 took 39 minutes with eight at once, and CI has an hour.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); test $$n -gt 6 && n=6; echo $$n)
 test: setup gds
-	@signoff run signoff/divfront.toml; front=$$?; \
-	signoff run $(CONFIG); status=$$?; test $$front -eq 0 || status=$$front; \
+	@signoff run -j $(SIGNOFF_JOBS) signoff/divfront.toml; front=$$?; \
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG); status=$$?; test $$front -eq 0 || status=$$front; \
 	echo; echo "== signoff/pending: rows not met, and rows, cells and faults not built yet =="; \
 	cat signoff/pending; exit $$status
 
