@@ -104,11 +104,12 @@ loop: setup gds
 	  test $$fail = 0 || exit 1; echo "loop: every row that the whole loop measures is met at $(LOOP_CORNERS)"
 
 # The whole sign-off, then the list of what is not met or not built yet. signoff runs SIGNOFF_JOBS benches
-# at once, one ngspice process each: at most 6, fewer on a smaller machine. This machine's 8 cores give
+# at once, one ngspice process each: at most 5, fewer on a smaller machine. This machine's 8 cores give
 # the speed of about 4: eight copies of the loop bench's start run at once read 46.6 s of CPU each on
-# average, four at once 36.5 s, one alone 35.5 s (CPU that CI counts against its budget). Six, not four,
-# for the wall time: the CI check of 1711801 took 39 minutes with eight at once, and CI has an hour.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); test $$n -gt 6 && n=6; echo $$n)
+# average, four at once 36.5 s, one alone 35.5 s (CPU that CI counts against its budget). The CI check
+# of 1711801 (eight at once) took 223.5 core-minutes in 39 minutes, that of 6bdf52e (six) 204.2 in 44;
+# five, not four, to keep the wall time well within CI's hour.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); test $$n -gt 5 && n=5; echo $$n)
 test: setup gds
 	@signoff run -j $(SIGNOFF_JOBS) signoff/divfront.toml; front=$$?; \
 	signoff run -j $(SIGNOFF_JOBS) $(CONFIG); status=$$?; test $$front -eq 0 || status=$$front; \
