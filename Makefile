@@ -107,8 +107,8 @@ loop: setup gds
 # at once, one ngspice process each: at most 5, fewer on a smaller machine. This machine's 8 cores give
 # the speed of about 4: eight copies of the loop bench's start run at once read 46.6 s of CPU each on
 # average, four at once 36.5 s, one alone 35.5 s (CPU that CI counts against its budget). The CI check
-# of 1711801 (eight at once) took 223.5 core-minutes in 39 minutes, that of 6bdf52e (six) 204.2 in 44;
-# five, not four, to keep the wall time well within CI's hour.
+# of 1711801 (eight at once) took 223.5 core-minutes in 39 minutes, that of 6bdf52e (six) 204.2 in 44,
+# that of a528470 (five) 197.4 in 56.6: five, not four, for CI's hour.
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); test $$n -gt 5 && n=5; echo $$n)
 test: setup gds
 	@signoff run -j $(SIGNOFF_JOBS) signoff/divfront.toml; front=$$?; \

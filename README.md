@@ -25,11 +25,12 @@ one short Tcl script a cell) and every bench that holds it simulates it extracte
 
 ## Results
 
-Every row of the specification at every corner, from the release run of commit 2c36ba2 (`signoff
-run signoff/unaring.toml --release` on a clean clone, HOME empty, nothing else running; each figure
-is the named bench's at that corner). That run ends **SIGNOFF PASS** for the PLL, every row met at
-every corner and sample, and `signoff run signoff/divfront.toml` on the same clone passes for the
-drawn front. signoff/pending still holds the project's own open items (architecture targets, the
+Every row of the specification at every corner, from the CI check of commit a528470 (`.ci/run` on a
+clean clone, HOME empty, nothing else running: `make test`, both sign-offs; each figure is the named
+bench's at that corner). That run ends **SIGNOFF PASS** for the PLL, every row met at every corner and
+sample, and **SIGNOFF PASS** for the drawn front (`signoff run signoff/divfront.toml`). The datasheet
+(doc/datasheet.md) is generated from the same run and has every row with its margin and view, the
+pins, registers, power-up and programming, the integration notes and the limitations in one place. signoff/pending still holds the project's own open items (architecture targets, the
 drawn ring not built yet, the pump's static offset, crossings outside CI). Source: **T** transistors (schematic with wire loads; **X**:
 with the drawn front, div2 and div23_dcvsl, extracted: the divider bench, the loop bench's transistor
 pair and the model bench), **M** the loop model fed by that corner's block measurements (for
@@ -41,7 +42,7 @@ loop_lock: the settling run's behavioural ring, restorer and divider, fitted at 
 | row (bench.figure) | limit | src | tt | ss | ff | ff_hot | ss_cold |
 |---|---|---|---|---|---|---|---|
 | band_cover (vco.cover_margin_pct) | ≥ 0 % | T | 47.96 | 40.46 | 25.63 | 29.52 | 43.57 |
-| band_overlap (vco.overlap_min_pct) | ≥ 20 % | T | 85.51 | 81.37 | 88.19 | 87.20 | 83.80 |
+| band_overlap (vco.overlap_min_pct) | ≥ 20 % | T | 85.51 | 81.36 | 88.19 | 87.20 | 83.80 |
 | band_top (vco.top_ghz) | ≥ 1.05 GHz | T | 1.858 | 1.270 | 2.685 | 2.010 | 1.458 |
 | divider_ratios (divider.ratios_ok, 1.25 GHz) | 8 of 8 | X | — | 8 | — | — | — |
 | divider_overspeed (divider.overspeed_ok) | 8 of 8 | X | 8 | 8 | 8 | 8 | 8 |
@@ -49,19 +50,19 @@ loop_lock: the settling run's behavioural ring, restorer and divider, fitted at 
 | pulse_width (gate.min_pulse_ps) | ≥ 400 ps | T | 457.4 | 461.5 | 448.2 | 461.5 | 450.2 |
 | pulse_width_mismatch (gate.min_pulse_ps, 8 mismatch samples at ff) | ≥ 400 ps, every sample | T | | | 438.8 (worst; 438.8 to 458.8) | | |
 | lock_time (model.lock_us) | ≤ 30 µs | M+L | 16.62 | 17.16 | 15.64 | 16.24 | 16.88 |
-| lock_phase (model.lock_phase_ps, from the lock flag on) | ≤ 100 ps | M+L | 9.69 | 33.44 | 35.04 | 48.95 | 60.80 |
-| hold_drift (model.drift_pct, each CK/4 period over 10 µs, the kick included) | ≤ 2 % | M+L | 0.573 | 0.603 | 0.676 | 0.613 | 0.653 |
-| jitter (model.jitter_ps, estimate) | ≤ 12 ps (stretch 9) | M | 4.35 | 5.02 | 3.43 | 3.64 | 5.21 |
+| lock_phase (model.lock_phase_ps, from the lock flag on) | ≤ 100 ps | M+L | 10.91 | 33.87 | 41.00 | 47.50 | 53.38 |
+| hold_drift (model.drift_pct, each CK/4 period over 10 µs, the kick included) | ≤ 2 % | M+L | 0.573 | 0.601 | 0.665 | 0.611 | 0.649 |
+| jitter (model.jitter_ps, estimate) | ≤ 12 ps (stretch 9) | M | 4.33 | 5.01 | 3.47 | 3.63 | 5.24 |
 | ref_spur (pump.spur_dbc) | ≤ −35 dBc | T | −54.4 | −52.5 | −53.4 | −64.8 | −46.0 |
-| ref_spur_mismatch (match.spur_dbc, 8 samples at ss_cold) | ≤ −35 dBc | T | | | | | −59.0 (worst; −63.3 to −59.0) |
-| loop_lock_typical, loop_lock (loop.freq_error_ppm, the loop bench's settling run: behavioural ring, restorer and divider fitted at the corner) | ≤ 100 ppm | T+M | 0.869 | 0.058 | 0.118 | 0.472 | 13.66 |
+| ref_spur_mismatch (match.spur_dbc, 8 samples at ss_cold) | ≤ −35 dBc | T | | | | | −58.2 (worst; −61.2 to −58.2; a bound at the numerical floor of CK's edge times, doc/failures.md) |
+| loop_lock_typical, loop_lock (loop.freq_error_ppm, the loop bench's settling run: behavioural ring, restorer and divider fitted at the corner) | ≤ 100 ppm | T+M | 1.171 | 2.855 | 1.252 | 0.806 | 12.59 |
 | loop_count (loop.count_errors, transistor pair) | ≤ 0 | X | 0 | 0 | 0 | 0 | 0 |
 | loop_correction (loop.correction_ok) | ≥ 1 | X | 1 | 1 | 1 | 1 | 1 |
-| model_match (loop.model_error_pct, to 1.3 × the model's peak time) | ≤ 20 % | X vs M | 1.96 | 2.83 | 3.22 | 2.07 | 4.32 |
-| model_match_bar (project row: loop.model_error_pct below the known-answer test's least reading) | ≤ 7 % | X vs M | 1.96 | 2.83 | 3.22 | 2.07 | 4.32 |
+| model_match (loop.model_error_pct, to 1.3 × the model's peak time) | ≤ 20 % | X vs M | 2.26 | 2.50 | 3.05 | 2.16 | 4.71 |
+| model_match_bar (project row: loop.model_error_pct below the known-answer test's least reading) | ≤ 7 % | X vs M | 2.26 | 2.50 | 3.05 | 2.16 | 4.71 |
 | model_match_test (project row: compare.least_error_pct, the comparison's known-answer test) | ≥ 7 % | M | 7.93 (one run) | | | | |
-| loop_bandwidth (model.fc_error_pct) | ≤ 30 % | M | 2.15 | 14.42 | 14.34 | 14.96 | 15.34 |
-| loop_margin (model.phase_margin_deg) | ≥ 50° | M | 58.3 | 56.7 | 56.1 | 56.4 | 56.9 |
+| loop_bandwidth (model.fc_error_pct) | ≤ 30 % | M | 1.16 | 14.63 | 11.05 | 15.07 | 13.54 |
+| loop_margin (model.phase_margin_deg) | ≥ 50° | M | 58.2 | 56.6 | 56.2 | 56.4 | 57.1 |
 | power (loop.power_mw, transistor pair) | ≤ 16 mW | X | 6.11 | — | — | — | — |
 | refloss_flag (logic.refloss_periods, Locked) | ≤ 4 | L | 3.752 (one run) | | | | |
 | logic_failures (logic.failures, 83 cases) | ≤ 0 | L | 0 (one run) | | | | |
@@ -85,9 +86,9 @@ Project rows (signoff/unaring.toml), same check:
 | pfd_overlap (pwflag.pfd_overlap_ps: the PFD's reset overlap in lock, driving the pump) | 150 to 300 ps | T | 203.4 | 256.0 | 164.5 | 173.5 | 269.6 |
 | pump_gain (pump.gain_ratio_50ps) | 0.8 to 1.2 | T | 1.096 | 1.140 | 1.068 | 1.122 | 1.105 |
 | limiter_cut_min / _max (pump.cut_min_ns, cut_max_ns: one-sided time the limiter passes, each side) | ≥ 0.15, ≤ 0.8 ns | T | 0.506, 0.508 | 0.654, 0.674 | 0.394, 0.401 | 0.457, 0.464 | 0.593, 0.607 |
-| limiter_pass (pump.pass_pct: a 0.15 ns pair's charge, armed against not) | ≤ 10 % | T | 2.22 | 4.43 | 2.64 | 2.83 | 2.30 |
-| refloss_kick (refloss.kick_pct: the last DN pulse's kick on transistors, per CK/4 period) | ≤ 2 % | T | 0.586 | 0.613 | 0.632 | 0.601 | 0.641 |
-| refloss_model (refloss.kick_model_error_pct: the event model's kick against the transistors') | ≤ 30 % | T vs M | 3.87 | 3.91 | 4.47 | 5.43 | 3.74 |
+| limiter_pass (pump.pass_pct: a 0.15 ns pair's charge, armed against not) | ≤ 10 % | T | 2.22 | 4.42 | 2.64 | 2.83 | 2.30 |
+| refloss_kick (refloss.kick_pct: the last DN pulse's kick on transistors, per CK/4 period) | ≤ 2 % | T | 0.586 | 0.610 | 0.632 | 0.600 | 0.645 |
+| refloss_model (refloss.kick_model_error_pct: the event model's kick against the transistors') | ≤ 30 % | T vs M | 3.77 | 4.48 | 4.40 | 5.51 | 3.10 |
 
 The drawn front alone (`signoff run signoff/divfront.toml`, same CI check): **SIGNOFF PASS**; DRC clean
 in Magic and KLayout, LVS 27 and 60 devices, extracted wiring 40.5 and 110.5 fF, area 229.4 and
@@ -118,16 +119,17 @@ counts every cycle right below 1.86 GHz with the ratio stepped each cycle, and e
 counting at 1.68 GHz or above (divider bench; the schematic with wire loads met the 1.8 GHz target
 there: 2.08 and 1.87 GHz in the CI check of c4f2350); Icp·R is (3 + k)·VDD/90 at every corner; the PFD
 + pump's gain near lock is 1.07 to 1.14 × Icp (pump bench), and the model uses its own measurement of
-it (1.04 to 1.16, with the static offset; fc 1.83 to 2.31 MHz over N = 16, 18, 20). In Locked the
+it (1.02 to 1.12, with the static offset; fc 1.80 to 2.30 MHz over N = 16, 18, 20). In Locked the
 pump's limiter passes 0.39 to 0.67 ns of one-sided time (one side on while the other is off), so the
-last DN pulse after a reference loss kicks the ring by 0.59 to 0.64 % on transistors (refloss bench),
-and the event model, which carries the limiter from the lock flag on, reads hold_drift 0.58 to 0.67 %
+last DN pulse after a reference loss kicks the ring by 0.59 to 0.65 % on transistors (refloss bench),
+and the event model, which carries the limiter from the lock flag on, reads hold_drift 0.57 to 0.67 %
 with that kick. The fast path cuts cp_en and gate_en 5.8 to 11.2 ns after the held DN rises, at least
 8.15 ns before the next FB edge (logic bench, slow-corner PFD delay). The jitter figures are estimates
 from simulated sensitivities and device noise (.noise at the ring cycle's bias points and the ISF
-from 48 charge kicks), not a transient-noise run; at tt they split as regulator and bias 2.83 ps,
-filter resistor 2.41, ring white 1.61, ring flicker 1.44, pump 0.60, reference 0.31, divider and PFD
-0.10, restorer, gate and buffer 0.07 (the plot below, drawn from that tt run's saved arrays).
+from 48 charge kicks), not a transient-noise run; at tt they split as regulator and bias 2.82 ps,
+filter resistor 2.40, ring white 1.60, ring flicker 1.43, pump 0.60, reference 0.31, divider and PFD
+0.11, restorer, gate and buffer 0.07. The phase-noise plot below was drawn from the tt run's saved
+arrays of the CI check of 9553acd (regulator and bias 2.83 ps there).
 
 **make loop** (use case 1): the whole transistor loop (every block on transistors, kit cells in the
 PFD and gate, the drawn front extracted, 100 fF on CLK_OUT, N = 20) from the preset (VCTRL = VPRE,
@@ -209,23 +211,24 @@ The step response above is the loop bench's tt run on 681b47a (`python3 benches/
 The tuning curves and the phase-noise plot are drawn from the vco and model benches' runs in the CI
 check of 9553acd (`make plots-signoff RUN="CI check of 9553acd" PLOT_OUT=...`), the check before
 fb1f886, which changed only the pwflag bench and the logic bench's checks. The datasheet
-(doc/datasheet.md, generated by `make datasheet RUN="CI check of 3570774"` from that check's out
+(doc/datasheet.md, generated by `make datasheet RUN="CI check of a528470"` from that check's out
 folders) has every row at every corner with its margin and view; the port report (doc/port_report.md,
 figures from `make port` in doc/port_figures.md) sets the divider against the published 28 nm FD-SOI
 divider.
 
-CPU time of the release run of 2c36ba2 (`signoff run signoff/unaring.toml --release`, a clean clone,
-nothing else running on this 8-core machine): 12411 s user + system (206.9 core-minutes, 1995 s wall);
-`signoff run signoff/divfront.toml` on the same clone about 525 s more. The CI check of 89e7a4e
-(`.ci/run`, a clean clone, HOME empty, nothing else running) took 14980 s user + system (249.7
-core-minutes, 2380 s wall; benches side by side read more CPU than the release run's): **over the 200
-core-minutes that CI is to stay within** (signoff/pending, ci_cpu_budget). Each bench's CPU in that run (s, tt / ss / ff / ff_hot / ss_cold): loop 805 / 738 /
-957 / 852 / 827 (4179; of it the transistor pair 434 to 577 a corner), model 174 / 207 / 299 / 237 /
-217 (1135, and 1377 again for the planted leak on VCTRL), pump 175 / 177 / 218 / 204 / 199 (973), vco
-169 / 173 / 171 / 158 / 175 (846), gate 48 / 46 / 52 / 47 / 46 and 498 for the 8 mismatch samples at ff
-(736, and 290 for its planted fault), divider 100 / 201 / 102 / 101 / 105 (609), refloss 121 / 91 / 137
-/ 118 / 111 (578), match 488 for its 8 samples at ss_cold, flow 685 (once), logic 103 (and 95 for its
-planted fault); pwflag, startup and compare the rest.
+CPU time of CI (`.ci/run` on a clean clone, HOME empty, nothing else running on this 8-core machine,
+`/usr/bin/time`): the CI check of a528470 took 11846 s user + system, **197.4 core-minutes**, in 3395 s
+(56.6 minutes) of wall time, within the 200 core-minutes and the hour that CI has, with little to
+spare on either. `make test` runs signoff with at most five benches at once (SIGNOFF_JOBS), one ngspice
+process each: this machine's eight cores give the speed of about four, and the same tree read 223.5
+core-minutes in 39 minutes with eight at once (CI check of 1711801) and 204.2 in 44 with six (6bdf52e).
+Each bench's CPU in the CI check of a528470 (s, tt / ss / ff / ff_hot / ss_cold, its own figure with its
+ngspice runs): loop 657 / 619 / 736 / 636 / 662 (3310), model 181 / 198 / 335 / 247 / 250 (1210, and
+1184 again for the planted leak on VCTRL), pump 199 / 192 / 211 / 200 / 188 (991), vco 183 / 188 / 184 /
+173 / 206 (934), gate 54 / 54 / 68 / 55 / 57 and 437 for the 8 mismatch samples at ff (726, and 251 for
+its planted fault), divider 90 / 200 / 94 / 89 / 96 (568), refloss 117 / 87 / 141 / 116 / 117 (578),
+match 468 for its 8 samples at ss_cold, flow 693 (once), logic 92 (and 87 for its planted fault);
+pwflag, startup, compare and the drawn front's sign-off the rest.
 
 ## Commands
 

@@ -537,3 +537,10 @@ before d318b99), merged; scratch runs of the pump bench's gain deck, then the pu
   inside ref_spur_mismatch's -35 dBc, not a resolved spur. Not mended: a finer step on that deck
   would resolve it at several times the CPU. The pure-analog decks (the loop bench's start run and
   pair) read the same edges with either solver.
+- With those fixes the CI check of 1711801 still took 223.5 core-minutes (39 minutes, eight benches at
+  once), and the same benches read more CPU than when run with few others beside them (the model bench
+  at tt 206 s there, 169 s with a few runs beside it). Cause: this machine's eight cores give the speed
+  of about four: eight copies of the loop bench's start run at once read 46.6 s of CPU each on average,
+  four at once 36.5 s and one alone 35.5 s. Fix: `make test` runs signoff with at most five benches at
+  once (SIGNOFF_JOBS); with six, the CI check of 6bdf52e took 204.2 core-minutes in 44 minutes, with
+  five that of a528470 197.4 in 56.6 minutes.
