@@ -7,6 +7,7 @@
 #   make flow    the controller's RTL through the kit's OpenROAD flow (flow/), then its slack, DRC and area
 #   make port    the divider's figures for the port report (doc/port_figures.md)
 #   make crossings  each block's shortest bench at the crossings of the specification's ranges (outside CI)
+#   make supply-ripple  the supply bench against a long open-loop transient with VDD rippled and stepped (outside CI)
 #   make datasheet RUN="CI check of X"  doc/datasheet.md from doc/datasheet.in.md and that run's folders
 
 PYTHON ?= python3
@@ -15,7 +16,7 @@ CORNERS := tt ss ff ff_hot ss_cold
 # How many corners run at once (one ngspice thread each).
 JOBS ?= 5
 
-.PHONY: setup loop test safety plots clean gds layout flow crossings port
+.PHONY: setup loop test safety plots clean gds layout flow crossings port supply-ripple
 
 # The drawn blocks: one Magic Tcl script each (the kit's device generators, wires drawn by hand) that
 # writes build/gds/CELL.gds. No GDS is committed; every sign-off builds them first.
@@ -214,3 +215,25 @@ DATASHEET_FRONT ?= build/signoff/divfront
 datasheet:
 	@test -n "$(RUN)" || { echo 'datasheet: name the run: make datasheet RUN="CI check of 1a2b3c4"'; exit 1; }
 	$(PYTHON) doc/datasheet.py --run "$(RUN)" --out $(DATASHEET_OUT) --front $(DATASHEET_FRONT) $(DATASHEET_FLAGS)
+
+# Outside CI: the supply bench's check against a long transient. At SUPPLY_CORNERS, one after the other,
+# `signoff sim` of the supply_ripple bench (benches/supply.py ripple): the supply bench itself, then the
+# oscillator open loop at its lock point (bias, pump, filter, regulator, ring, restorer, divider, gate and
+# buffer into 100 fF, all on transistors and on one VDD) with VDD rippled (10 mV at 1, 3 and 10 MHz at
+# once) or stepped by 50 mV with a 1 ns edge (the directions of the bench's step), each run read edge by
+# edge against a quiet run from the same start and put through the corner's loop model, beside the
+# bench's paths driven by the same VDD. build/supply_ripple/CORNER.log is signoff's output, CORNER.time
+# its CPU time (ngspice included), CORNER/spec/supply_ripple/CORNER/long_*.txt the edges. It prints each
+# corner's figures and fails when a run fails or prints none. About 12 CPU-minutes a corner.
+SUPPLY_CORNERS ?= tt ss_cold
+supply-ripple: setup gds
+	@rm -rf build/supply_ripple && mkdir -p build/supply_ripple
+	@fail=0; for c in $(SUPPLY_CORNERS); do \
+	  /usr/bin/time -f "cpu_s = %U + %S" -o build/supply_ripple/$$c.time \
+	    signoff sim $(CONFIG) supply_ripple --corner $$c --out build/supply_ripple/$$c > build/supply_ripple/$$c.log 2>&1; \
+	  run=build/supply_ripple/$$c/spec/supply_ripple/$$c/command.log; \
+	  echo "== $$c ($$(tail -1 build/supply_ripple/$$c.time))"; \
+	  grep -q "^cpu_s = " $$run 2>/dev/null || { echo "supply-ripple: the run at $$c did not finish (build/supply_ripple/$$c.log)"; fail=1; }; \
+	  grep -E "^(pushing_ps_per_mv|pushing_at_[0-9]+mhz_ps_per_mv|step_ps|step_(rise|fall)_ps|long_[a-z0-9_]+) =" $$run 2>/dev/null \
+	    | sed 's/^/   /' | grep . || { echo "supply-ripple: no figures at $$c"; fail=1; }; done; \
+	  test $$fail = 0

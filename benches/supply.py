@@ -38,12 +38,12 @@ The runs (one ngspice process at a time, one thread, each oscillator in decks of
    Before the AC, an operating point of bias + pump with UP held and with DN held into the lock
    point: Icp at the chosen code. The loop model: Icp, the filter's fit, Kvco, N = 20, the PFD's
    sampling delay and the regulator's pole (model/linear.py; Icp stands for the PFD + pump's gain).
-4. chainS.sp: ring (ideal VREG at the lock point, band bits from their own source), restorer, the
+4. chain0.sp, chainup.sp, chaindn.sp: ring (ideal VREG at the lock point, band bits from their own source), restorer, the
    divider at N = 20 (the drawn cells extracted), the clock gate (EN high) and buffer into 100 fF, CK
    also loaded by ckdiv4 (4 fF of pins and 3 fF of wiring as a capacitor), FB by the PFD's and
    logic's pins (5 fF); one run at VDD, one each with every VDD pin (bits included) stepped by the
-   corner's DC steps: +50 mV at the 1.71 V corners, -50 mV at the 1.89 V corners, both at tt (the
-   step row's direction), VREG held. Against the run at VDD, edge by edge from the same start (so the
+   corner's DC steps: +50 mV below the nominal 1.8 V (the 1.71 V corners), -50 mV above it (1.89 V),
+   both at it (tt): the step row's direction; VREG held. Against the run at VDD, edge by edge from the same start (so the
    floating plates' creep, the same in both, cancels): the ring's frequency, the restorer's delay
    (ring OUT at VREG / 2 to CK at VDD / 2), the divider's (CK to FB) and the gate's and buffer's (CK
    to CLK_OUT), each at its own supply's half. The slopes are the chords of those steps.
@@ -61,6 +61,17 @@ Printed:
   ring_ms, kbits_mhz_per_v, d_lvl_ps_per_mv, d_div_ps_per_mv, d_gate_ps_per_mv, klvl_mhz_per_v,
   vreg_db_1mhz, _3mhz, _10mhz, _30mhz, vreg_bias_db_3mhz, icp_ua, filter R C1 C2, reg_pole_mhz,
   fc_mhz, phase_margin_deg; cpu_s (the simulations' CPU time).
+
+With the argument `ripple` (the supply_ripple bench, make supply-ripple; outside CI, about 10 to 12
+CPU-minutes a corner) the bench goes on to a long transient that checks it: the oscillator open loop at
+the lock point with every block on transistors and on one VDD (bias, pump with both sides off, filter
+held at the lock point at DC, regulator, ring, restorer, divider, gate and buffer into 100 fF), a quiet
+run, a run with 10 mV of VDD ripple at 1, 3 and 10 MHz at once, and a run for each of the bench's 50 mV
+steps; each run's FB and CLK_OUT edges against the quiet run's (the runs are the same up to the
+disturbance), through this corner's loop model as CLK_OUT - H FB, beside the bench's paths driven by the
+same VDD over the same window. It prints long_ripple_<f>mhz_ps_per_mv (each tone's amplitude by a fit)
+beside long_ripple_<f>mhz_bench_ps_per_mv and the bench's steady-state figure, and for each run the
+largest shift, its end and the rms difference from the bench's paths; long_*.txt holds the edges.
 """
 
 import math
@@ -365,7 +376,8 @@ def measure(folder, preamble, vdd, corner):
     fc, margin = linear.crossover(p)
 
     # ---- 4. the direct paths: the chain at VDD and at the step's DC levels, VREG held
-    steps = {"tt": (STEP_V, -STEP_V)}.get(corner, (STEP_V,) if vdd < 1.8 else (-STEP_V,))
+    # the step row's direction: a rise below the nominal supply, a fall above it, both at it
+    steps = (STEP_V,) if vdd < rules.VDD_NOM - 1e-6 else (-STEP_V,) if vdd > rules.VDD_NOM + 1e-6 else (STEP_V, -STEP_V)
     base = chain_edges(run(chain_deck(preamble, vdd, band, vlock, 0.0, "chain0"), "chain0", folder), vlock, vdd)
     slopes = {}
     for dv in steps:

@@ -48,10 +48,14 @@ output FB goes only to the PFD and the controller.
 | reference edges | the benches drive REF with {{ref_edge_ps}} ps edges; the jitter estimate takes the reference's phase noise as a floor of {{ref_floor_dbc}} dBc/Hz | benches/loop.py (ref_source), model/noise.py (REF_FLOOR_DBC) |
 | register bus clock bus_clk | {{bus_limit}} | the controller's flow |
 | output load on CLK_OUT | {{c_load_ff}} fF, the ADC's clock input as every bench loads it | benches/gate.py (C_OUT), the whole loop's deck |
+| VDD ripple | for at most 1 ps (peak) of CLK_OUT's edge shift, locked at 1 GHz (N = 20): 0.18 mV (peak) of VDD ripple from 0.3 to 3 MHz, 0.18 mV from 3 to 30 MHz, 0.40 mV from 30 to 300 MHz; the ripple a jitter budget allows is that budget over these slopes: 5.5, 5.5 and 2.5 ps per mV (ss_cold, the worst of the corners run). A 50 mV step with a 1 ns edge moves the edges by up to 227 ps | the supply bench (benches/supply.py: each path of VDD to CLK_OUT on transistors through the corner's loop model), `signoff sim signoff/unaring.toml supply --corner C` at tt, ss_cold and ff_hot on 928a07a (ss and ff not run there); the worst over each band of its figures ripple_1ps_0p3_3_mv, ripple_1ps_3_30_mv, ripple_1ps_30_300_mv |
 | reset rst_n | asynchronous, active low; each clock domain releases it two of its own clock edges after rst_n rises, so REF and bus_clk must run, and the ring domain leaves reset once CK4 runs | logic/rtl/reset_sync.sv |
 
 Nothing outside these was simulated: a slower or noisier reference, a larger load or a faster bus
-clock is outside this sheet. The sign-off corners:
+clock is outside this sheet. Every bench but the supply bench drives VDD from an ideal source, so the
+jitter and lock_phase figures of this sheet hold on a VDD whose ripple stays within the row above
+(see the limitations); the specification's supply_pushing and supply_step rows are not met (What is
+not met). The sign-off corners:
 
 {{corners}}
 
@@ -300,11 +304,72 @@ point of N = 20, the ring as the regulator's load) gives H(f) = VREG / VDD. The 
 Kvco · VREG, and the loop (model/linear.py, the model bench's own fits) passes a disturbance inside
 the oscillator by E = 1 / (1 + G): after a VDD step ΔV the output's edges move by
 x(t), X(s) = −E(s) · Kvco · H(s) · ΔV / (f0 · s²) (an ideal step, inverted by FFT to 1 GHz), and VDD
-ripple of amplitude a at f moves them by |E · Kvco · H| · a / (2π f · f0). Left out: the restorer's,
-gate's and buffer's delay against VDD (a shift of CLK_OUT's edges that the loop does not see), the
-PFD's and the band switches' own supply sensitivity.
+ripple of amplitude a at f moves them by |E · Kvco · H| · a / (2π f · f0). That estimate holds the
+VREG path alone. The restorer's delay against VDD is not outside the loop: CK feeds both the divider
+and the gate, so the loop sees the restorer's delay in FB and takes it out as it takes out the ring's
+own phase (high-passed by E), like the band bits' drive of the bank's switches. The divider's delay
+from CK to FB passes through the loop (CK moves by −H of it: low-passed, lasting at DC), and only the
+gate's and buffer's delay from CK to CLK_OUT is outside the loop, unfiltered. The PFD's and the
+pump's own supply sensitivity is in neither the estimate nor the supply bench.
 
 {{supply}}
+
+The supply bench (benches/supply.py, a command bench at every corner; rows supply_pushing,
+supply_pushing_stretch and supply_step) measures every path on transistors at the N = 20 lock point
+and puts each through the corner's loop model (model/linear.py, fed with the bench's own Icp, filter
+fit, regulator pole and Kvco): VREG by an AC analysis of the bias, pump, filter and regulator with the
+ring as a load fitted from two short transients at VREG ± 10 mV; the band bits, the restorer, the
+divider and the gate and buffer from runs of the ring, restorer, divider, gate and buffer into 100 fF
+with VREG held and every VDD pin stepped by the step row's 50 mV, read edge by edge against a run at
+VDD. Where the model bench's estimate above and the supply bench differ, the supply bench stands. Its
+figures (`signoff sim signoff/unaring.toml supply --corner C` on 928a07a):
+
+| figure | unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| band, VREG at 1 GHz | –, V | 3, 1.0035 | 0, 0.9745 | 6, 1.0417 |
+| Kvco against VREG (`kvco_ghz_per_v`) | GHz/V | 2.434 | 3.515 | 1.749 |
+| VREG / VDD at 3 MHz (`vreg_db_3mhz`) | dB | −35.0 | −35.7 | −32.8 |
+| at 10 MHz | dB | −25.1 | −25.4 | −24.1 |
+| at 100 MHz | dB | −19.3 | −20.2 | −18.3 |
+| band bits' drive, VREG held (`kbits_mhz_per_v`) | MHz/V | −8.8 | 0 (band 0) | −9.6 |
+| restorer's delay (`d_restorer_*_ps_per_mv`) | ps/mV | −0.43 (rise), −0.48 (fall) | −0.83 | −0.27 |
+| divider's delay, CK to FB | ps/mV | −0.33, −0.38 | −0.60 | −0.21 |
+| gate's and buffer's delay, CK to CLK_OUT | ps/mV | −0.24, −0.27 | −0.44 | −0.16 |
+| **CLK_OUT per mV of ripple, worst over 0.3 to 30 MHz** (`pushing_ps_per_mv`) | ps/mV | 3.52 (5.4 MHz) | 5.54 (5.3 MHz) | 2.69 (3.3 MHz) |
+| its VREG share at that frequency | ps/mV | 2.74 | 3.91 | 2.56 |
+| at 1 MHz, 3 MHz, 10 MHz | ps/mV | 2.08, 3.39, 3.20 | 3.35, 5.21, 4.84 | 1.61, 2.69, 2.43 |
+| **largest shift after a 50 mV step, 1 ns edge** (`step_ps`) | ps | 142.1 (fall), 139.7 (rise) | 227.4 (rise) | 110.4 (fall) |
+| its VREG share | ps | 123.7 | 173.2 | 107.8 |
+| loop: fc, phase margin (the bench's own fits) | MHz, ° | 1.91, 58.4 | 2.04, 58.4 | 2.04, 56.7 |
+
+The step's largest shift comes 24 to 29 ns after it: VDD reaches VREG through the pass device before
+the regulator's loop answers (VREG / VDD about −20 dB from 30 to 100 MHz), and the ring's phase keeps
+what it gained until the PLL takes it out over microseconds; the divider's delay leaves a lasting
+shift (d_div · 50 mV). Both rows are missed at every corner run, by the VREG path most.
+
+Outside CI, `make supply-ripple` (benches/supply.py ripple, the supply_ripple bench of
+signoff/unaring.toml, at tt and ss_cold) checks these paths against a long transient: the
+oscillator open loop at the bench's lock point with every block on transistors and on one VDD (bias,
+pump with both sides off, the filter held at the lock point, regulator, ring, restorer, divider, gate
+and buffer into 100 fF), VDD rippled by 10 mV at 1, 3 and 10 MHz at once for 0.6 µs, or stepped by
+50 mV with a 1 ns edge; FB's and CLK_OUT's edges are read one by one against a quiet run from the
+same start and put through the loop model (CLK_OUT − H · FB), beside the bench's paths driven by the
+same VDD over the same window (the ripple's onset included: not the steady-state figures above).
+`signoff sim signoff/unaring.toml supply_ripple --corner C` on 928a07a, tt then ss_cold (721 and 556
+CPU-s):
+
+| figure | tt, transient | tt, bench's paths | ss_cold, transient | ss_cold, bench's paths |
+|---|---|---|---|---|
+| each tone in CLK_OUT's shift (a fit over the run): 1 MHz, ps/mV | 1.42 | 1.45 | 2.47 | 3.01 |
+| 3 MHz, ps/mV | 2.89 | 2.99 | 4.40 | 4.76 |
+| 10 MHz, ps/mV | 2.93 | 3.09 | 4.60 | 4.71 |
+| largest shift during the ripple, ps | 77.8 | 80.2 | 119.4 | 131.4 |
+| rms difference over the ripple run, ps | 2.1 | | 5.8 | |
+| largest shift after the 50 mV rise, ps | 128.5 | 139.7 | 218.9 | 227.4 |
+| after the 50 mV fall, ps | 139.0 | 142.1 | – | – |
+
+The bench's paths read 2 to 9 % above the transient at tt and 2 to 22 % above it at ss_cold (most at
+1 MHz, whose fit spans 0.6 of its period): the bench errs high.
 
 ### CLK_OUT
 
@@ -336,6 +401,13 @@ toggles and VREG is within 10 mV of VCTRL. They were drawn from the vco bench's 
 ff in the CI check of 9553acd, whose vco bench is this sheet's run's (`make plots-signoff RUN="CI check of 9553acd"`, which
 runs benches/plot_vco.py on each corner's run folder; the run is named in each title). The band figures of this sheet's run are
 the rows band_cover, band_overlap and band_top above.
+The switched-off bank's plates float, so a running ring creeps as they charge: +516 ppm at tt in
+band 3 and +883 ppm at ss_cold in band 0 over 2 µs with VREG flat (the fourth design review's runs,
+R4-S1). The vco bench counts 16 to 36 ns after its start, so its band figures read up to 0.09 % low
+against a ring that has run for microseconds. The quiet runs of `make supply-ripple` (regulated VREG,
+its mean flat within 14 µV) read the same creep: +94 ppm at tt in band 3 and +179 ppm at ss_cold in
+band 0 from the 0.06–0.16 µs window to the 0.58–0.68 µs one (supply_ripple at tt and ss_cold on
+928a07a).
 
 {{plot:vco_tt.png:6b34673}}
 
@@ -383,8 +455,15 @@ builds from layout/div2.tcl and layout/div23_dcvsl.tcl): div2 left, div23_dcvsl 
   and PFD and the restorer, gate and buffer from the ring's own jitter per stage times a count of gate
   delays; the reference as a floor of {{ref_floor_dbc}} dBc/Hz (model/noise.py). No transient-noise
   simulation was run.
-- **The supply sensitivity is an estimate** from one AC analysis and the linear loop (Integration
-  notes); no transient with a VDD step was run on the loop.
+- **Jitter and lock_phase hold on a quiet supply only.** Every bench but the supply bench drives VDD
+  from an ideal source; VDD ripple adds its own edge shift, 2.7 to 5.5 ps per mV near 3 to 5 MHz at
+  the corners run (the supply bench), so they hold only on a VDD within the conditions of use (about
+  0.2 mV for 1 ps). supply_pushing and supply_step are not met.
+- **The supply figures are the supply bench's**: small-signal paths (an AC analysis of the regulator,
+  DC slopes of the other paths over the 50 mV step) through the linear loop model, not a transient of
+  the closed loop. Outside CI, `make supply-ripple` runs the oscillator open loop with every block on
+  transistors, VDD rippled or stepped, and puts its edges through the loop model beside the bench's
+  paths (Integration notes); the PLL's closed loop was never run on transistors with VDD disturbed.
 - **The controller runs against the event model, not the transistor blocks.** The logic bench runs
   the RTL in Icarus around model/event.py, and the model bench's lock figures are that event model
   fed with the corner's block measurements; the routed netlist passes the reset case only (row

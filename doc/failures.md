@@ -544,3 +544,32 @@ before d318b99), merged; scratch runs of the pump bench's gain deck, then the pu
   four at once 36.5 s and one alone 35.5 s. Fix: `make test` runs signoff with at most five benches at
   once (SIGNOFF_JOBS); with six, the CI check of 6bdf52e took 204.2 core-minutes in 44 minutes, with
   five that of a528470 197.4 in 56.6 minutes.
+
+## The supply bench (benches/supply.py) and its long transient (make supply-ripple)
+
+- supply_pushing and supply_step are not met at any corner run: 3.52, 5.54 and 2.69 ps/mV at tt,
+  ss_cold and ff_hot (worst over 0.3 to 30 MHz, near 3 to 5 MHz), and 142.1, 227.4 and 110.4 ps after
+  a 50 mV step (`signoff sim signoff/unaring.toml supply --corner C` on 928a07a). Cause: the VREG path
+  is most of both. The regulator rejects VDD by only 33 to 36 dB at 3 MHz and about 20 dB from 30 to
+  100 MHz (its pass device's own gain, about 11, with the loop's gain gone), and Kvco is 1.75 to
+  3.52 GHz/V; near the PLL's bandwidth the loop does not take the ring's frequency error out. A step's
+  1 ns edge reaches VREG through the pass device before the regulator's loop answers, so CLK_OUT's
+  largest shift comes 24 to 29 ns after the step and stays until the PLL takes it out over
+  microseconds. Next after it: the restorer (0.27 to 0.83 ps/mV of delay, inside the loop), the
+  divider (0.21 to 0.60 ps/mV, a lasting shift) and the gate and buffer (0.16 to 0.44 ps/mV, outside
+  the loop); the band bits drive the bank's switches from VDD (-8.8 MHz/V at tt, band 3; -9.6 at
+  ff_hot, band 6; nothing in band 0). Not mended here: the regulator's redesign is the next analog
+  order (the architecture's per-path budget); signoff/pending holds the figures and shares.
+- The bench's first cut paired the chain runs' edges by their index: at tt, with VDD 50 mV low, the
+  clock gate opened one CK period later than at VDD, so every CLK_OUT edge was read against the next
+  period's: d_gate read -20.3 ps/mV and step_fall 1141 ps (signoff sim ... supply --corner tt on the
+  uncommitted first cut). Fix: each edge of the moved run is the one nearest its partner in the run at
+  VDD (the moves are tens of ps, the period 1 ns), and an edge with none within a quarter period is left
+  out (the gate's first pulse); the long transient, whose runs are the same up to the disturbance,
+  pairs by index and fails if they part before it.
+- The long transient costs more than planned: 721 and 556 CPU-s at tt and ss_cold (the supply bench
+  itself included, about 45 and 40 s), 21 CPU-minutes for make supply-ripple, at about 2.7 ns of
+  simulated time a CPU-second for the whole open-loop oscillator. Its runs were cut to fit: the three
+  tones at once in one 0.6 µs run (a fit per tone), the steps 0.3 µs each; so the tones' figures
+  include the onset and are compared with the bench's paths over the same window, not with its
+  steady-state figures.
