@@ -48,11 +48,11 @@ output FB goes only to the PFD and the controller.
 | reference edges | the benches drive REF with {{ref_edge_ps}} ps edges; the jitter estimate takes the reference's phase noise as a floor of {{ref_floor_dbc}} dBc/Hz | benches/loop.py (ref_source), model/noise.py (REF_FLOOR_DBC) |
 | register bus clock bus_clk | {{bus_limit}} | the controller's flow |
 | output load on CLK_OUT | {{c_load_ff}} fF, the ADC's clock input as every bench loads it | benches/gate.py (C_OUT), the whole loop's deck |
-| VDD ripple | for at most 1 ps (peak) of CLK_OUT's edge shift, locked at 1 GHz (N = 20): 0.18 mV (peak) of VDD ripple from 0.3 to 3 MHz, 0.18 mV from 3 to 30 MHz, 0.40 mV from 30 to 300 MHz; the ripple a jitter budget allows is that budget over these slopes: 5.5, 5.5 and 2.5 ps per mV (ss_cold, the worst of the corners run). A 50 mV step with a 1 ns edge moves the edges by up to 227 ps | the supply bench (benches/supply.py: each path of VDD to CLK_OUT on transistors through the corner's loop model), `signoff sim signoff/unaring.toml supply --corner C` at tt, ss_cold and ff_hot on 928a07a (ss and ff not run there); the worst over each band of its figures ripple_1ps_0p3_3_mv, ripple_1ps_3_30_mv, ripple_1ps_30_300_mv |
+| VDD ripple | for at most 1 ps (peak) of CLK_OUT's edge shift, locked at 1 GHz (N = 20): 0.19 mV (peak) of VDD ripple from 0.3 to 3 MHz, 0.18 mV from 3 to 30 MHz and 0.40 mV from 30 to 300 MHz (5.2, 5.5 and 2.5 ps of shift per mV at ss_cold, the worst of the corners run); a 50 mV step with a 1 ns edge moves the edges by up to 227 ps | the supply bench (benches/supply.py: each path of VDD to CLK_OUT on transistors through the corner's loop model), `signoff sim signoff/unaring.toml supply --corner C` at tt, ss_cold and ff_hot on 928a07a (ss and ff not run there); the worst over each band of its figures ripple_1ps_0p3_3_mv, ripple_1ps_3_30_mv, ripple_1ps_30_300_mv |
 | reset rst_n | asynchronous, active low; each clock domain releases it two of its own clock edges after rst_n rises, so REF and bus_clk must run, and the ring domain leaves reset once CK4 runs | logic/rtl/reset_sync.sv |
 
 Nothing outside these was simulated: a slower or noisier reference, a larger load or a faster bus
-clock is outside this sheet. Every bench but the supply bench drives VDD from an ideal source, so the
+clock is outside this sheet. Every bench but the supply bench holds VDD steady, so the
 jitter and lock_phase figures of this sheet hold on a VDD whose ripple stays within the row above
 (see the limitations); the specification's supply_pushing and supply_step rows are not met (What is
 not met). The sign-off corners:
@@ -455,8 +455,8 @@ builds from layout/div2.tcl and layout/div23_dcvsl.tcl): div2 left, div23_dcvsl 
   and PFD and the restorer, gate and buffer from the ring's own jitter per stage times a count of gate
   delays; the reference as a floor of {{ref_floor_dbc}} dBc/Hz (model/noise.py). No transient-noise
   simulation was run.
-- **Jitter and lock_phase hold on a quiet supply only.** Every bench but the supply bench drives VDD
-  from an ideal source; VDD ripple adds its own edge shift, 2.7 to 5.5 ps per mV near 3 to 5 MHz at
+- **Jitter and lock_phase hold on a quiet supply only.** Every bench but the supply bench holds VDD
+  steady; VDD ripple adds its own edge shift, 2.7 to 5.5 ps per mV near 3 to 5 MHz at
   the corners run (the supply bench), so they hold only on a VDD within the conditions of use (about
   0.2 mV for 1 ps). supply_pushing and supply_step are not met.
 - **The supply figures are the supply bench's**: small-signal paths (an AC analysis of the regulator,
