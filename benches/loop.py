@@ -13,7 +13,9 @@ variable; `make loop`) runs main() below in place of the bench's settling run an
    the chosen band at VPRE's upper level (PHI = 1, the second count; rules.py chooses the IC code)
    and at two VCTRL points from a source 50 mV either side of VPRE, the fastest driving the divider
    at N = 20 from its reset: the band's frequency and supply current against VREG, the VCTRL of
-   1 GHz, Kvco there, and the divider's latency.
+   1 GHz, Kvco there, and the divider's latency. The loop bench shares the ring run but not the curve
+   run: it takes the band's curve from the model bench's staircase, which it runs for its model's
+   Kvco anyway, and the latency from the model bench's divider deck (model/loopbench.py, characterise).
 2. The whole loop (every block on transistors, blocks/unaring_pll.spice), N = 20, 100 fF on
    CLK_OUT, gate open, from the preset: VCTRL = VPRE (PRE held and the pump off for PRESET_TIME),
    the band and IC code as chosen, LIM = 0 (Acquire), and REF's first edge PHASE_ERROR ahead of
@@ -188,10 +190,13 @@ def ring_measure(wave, cases, vdd, start):
 
 def ring_run(corner, folder):
     """Every band with VCTRL held at VPRE (PHI = 0) by the regulator's preset, as the band search
-    counts them. Returns [(f, vctrl, vreg, i_ring) by band], VPRE, and the bias's IBREG current."""
+    counts them. Returns [(f, vctrl, vreg, i_ring) by band], VPRE, the bias's IBREG current, and the
+    upper VPRE (PHI = 1) of a second bias copy with nothing on its VPRE (the curve run's PHI = 1 bias:
+    the loop bench counts the band there on the model bench's staircase, not in a curve run)."""
     vdd = corner.vdd
     lines = ["Vdd vdd 0 {vdd}",
              "Xbias vdd 0 vdd ibr vp 0 bias",                 # PHI = 0: VPRE = 10/18 VDD
+             "Xbias1 vdd 0 vdd vdd vp1 vdd bias",             # PHI = 1: VPRE = 11/18 VDD
              "Vibr ib0 ibr 0"]                                 # IBREG's current, drawn by the first regulator
     for k in range(8):
         lines += ring_copies(k, k, vdd, f"Vpre{k} pre{k} 0 {{vdd}}")
@@ -201,14 +206,14 @@ def ring_run(corner, folder):
             lines.append(f"Fib{k} ib{k} 0 Vibr 1")            # the same IBREG current for every regulator
     guess = vdd * 10 / 18
     lines.append(".ic " + " ".join(f"v(vc{k})={guess:.4f} v(vreg{k})={guess:.4f} v(ro{k})=0" for k in range(8)))
-    probes = " ".join(f"v(ck{k}) v(vc{k}) v(vreg{k}) i(vi{k})" for k in range(8)) + " v(vp) i(vibr)"
+    probes = " ".join(f"v(ck{k}) v(vc{k}) v(vreg{k}) i(vi{k})" for k in range(8)) + " v(vp) i(vibr) v(vp1)"
     lines += [".option method=trap", f".save {probes}", ".control", "set filetype=binary",
               RING_STEP.format(stop=RING_STOP), f"write ring.raw {probes}", ".endc"]
     ngspice(corner.deck("ring run, every band at the preset level", lines), "ring", folder)
     wave = rawfile.read(folder / "ring.raw")
     last = wave["time"] >= RING_COUNT
     return (ring_measure(wave, 8, vdd, RING_COUNT), float(np.mean(wave["v(vp)"][last])),
-            float(np.mean(wave["i(vibr)"][last])))
+            float(np.mean(wave["i(vibr)"][last])), float(np.mean(wave["v(vp1)"][last])))
 
 
 def curve_run(corner, folder, band, points, ibreg):
@@ -285,7 +290,7 @@ def characterise(corner, folder, printing=True):
     """The ring and curve runs, and the controller's choices from them (model/rules.py): returns a
     dict of the figures the loop runs start from."""
     import rules
-    at_vpre, vpre0, ibreg = ring_run(corner, folder)
+    at_vpre, vpre0, ibreg, _ = ring_run(corner, folder)
     f_vpre = [f for f, _, _, _ in at_vpre]
     band = int(rules.choose_band(list(f_vpre), F_TARGET))
     if not 0 <= band <= 7 or math.isnan(f_vpre[band]):

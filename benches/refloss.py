@@ -3,7 +3,7 @@
 case, at one corner (signoff sim signoff/unaring.toml refloss --corner tt).
 
 It reads $SIGNOFF_HEADER (the corner's models, .temp and vdd) and $SIGNOFF_NETLIST (bias pfd pwflag cp lpf reg
-ring lvl) and works in $SIGNOFF_DIR. Four simulations, all in this run:
+ring lvl) and works in $SIGNOFF_DIR. Five simulations, all in this run:
 
 1. Bands (bands0.sp to bands7.sp, a deck a band): regulator + ring + restorer, every band with VCTRL at the
    lower preset level (10/18 VDD, the bias block's VPRE): model/rules.py chooses the band from these
@@ -24,16 +24,21 @@ ring lvl) and works in $SIGNOFF_DIR. Four simulations, all in this run:
    holds; the armed limiter cuts it; cp_en falls at the worst time of the controller's fast path: DNL's rise
    (the lock flag, DN held over about 1 ns) through the two-flop synchroniser into CK/4 and the kill flop,
    KILL_CK4_PERIODS periods of CK/4 after it (the rule: DNL rises at any phase of CK/4; the synchroniser's
-   second flop takes it 1 to 2 periods later and the kill flop one more). The run ends 0.3 us after REF's last
-   edge.
+   second flop takes it 1 to 2 periods later and the kill flop one more). The run ends KICK_S (120 ns) and
+   10 ns after REF's last edge.
+5. The model's cut (held6/held6.sp): the model bench's Kpd deck (model/blocks.py, kpd_decks) for its held DN
+   pulse (FB 3 ns ahead of REF, the limiter armed, VCTRL held by a source) at this bench's VCTRL of 1 GHz and
+   code: the held DN's charge a REF period, as the model bench measures the cut that it gives the event model.
 
 The model's figure for the same case (model/event.py's Analog and Ring, the filter, regulator and ring of the
 event model, without the controller's RTL): from VCTRL at REF's last edge (settled: the filter's two
 capacitors at one voltage), the ring's phase counted from that edge with the band's measured frequency
 against VCTRL (the two points), the next FB rise after 20 ring cycles, the DN pulse from FB's rise plus the
-PFD's measured delay, delivering Icp for the held pulse's measured one-sided time (its charge over Icp), then
-nothing (the pump's currents both steered off, as the limiter does; the filter's leakage, pA, left out over
-the 0.3 us).
+PFD's measured delay (the transistor run's FB to DN), delivering Icp for the model's own cut: the Kpd deck's
+held DN charge over Icp (the event model delivers Kpd for that charge over Kpd: the same charge, a pulse
+shorter by Kpd / Icp, 1.05 to 1.14, which the CK/4 average does not see), then nothing (the pump's currents
+both steered off, as the limiter does; the filter's leakage, pA, left out over KICK_S). The transistor run's
+held charge is printed beside it, never fed to the model.
 
 Figures: band, ic_code, kvco_ghz_per_v, vctrl_lock_v, icp_ua, filter_r_kohm, filter_c1_pf, filter_c2_pf,
 reg_pole_mhz; f_lock_ghz (the ring over the LOCK_COUNT REF periods before REF's last edge), pre_drift_pct (the
@@ -41,10 +46,12 @@ ring's frequency over the last of those periods against the first, a check that 
 dn_delay_ps (FB's rise to DN's, on the held pulse), dnl_delay_ns (DN's rise to DNL's), cut_after_dn_ns (DN's
 rise to cp_en's fall, the rule above), cut_ns (REF's last edge to cp_en's fall: the model bench prints the
 event model's as hold_cut_ns), held_ns (the held DN's charge into the filter over Icp, to cp_en's fall: the
-limiter's one-sided time), kick_pct (the largest |deviation| of the ring's frequency averaged over each CK/4
-period, 4 CK cycles from the first CK rise after REF's last edge, from f_lock, over the first 300 ns),
-kick_signed_pct, kick_model_pct (the model's, the same measure), kick_model_error_pct (|model - transistors|
-over the transistors'), refloss_cpu_s.
+limiter's one-sided time), held_fc (that charge), held_model_fc (the model's cut: the Kpd deck's held DN
+charge), held_model_ns (over Icp), held_model_error_pct (the model's charge against the transistor run's),
+kick_pct (the largest |deviation| of the ring's frequency averaged over each CK/4 period, 4 CK cycles from
+the first CK rise after REF's last edge, from f_lock, over the first KICK_S), kick_signed_pct,
+kick_model_pct (the model's, the same measure), kick_model_error_pct (|model - transistors| over the
+transistors'), refloss_cpu_s.
 """
 
 import math
@@ -70,7 +77,11 @@ POINT_STEP = 0.04             # the band's gain from two VCTRL points this far e
 STOP_AFTER = 6                # about six REF edges in lock, then REF stops: the ring and regulator, started from
                               # rest, settle within 50 ns (0.27 % then 0.02 % a REF period at tt, scratch run)
 LOCK_COUNT = 2                # f_lock: the ring over the last two REF periods before REF's last edge
-KICK_S = 300e-9               # the kick: CK/4 periods within the first 300 ns after REF's last edge
+KICK_S = 120e-9               # the kick: CK/4 periods within the first 120 ns after REF's last edge. The kick
+                              # peaks about 29 ns after that edge (FB's next rise, the held DN, the filter's
+                              # R C1 C2 / (C1 + C2) of 13 ns and the regulator's pole); by 100 ns it has fallen
+                              # to -0.046 % against -0.586 % at its peak and stays within -0.035 to -0.045 % to
+                              # 300 ns (this bench at tt on 1c808da, then over 300 ns: hold.raw's CK/4 periods)
 KILL_CK4_PERIODS = 3          # the fast path's worst: DNL through two synchroniser flops and the kill flop
 EN_AFTER = 3e-9               # the pump on this long after REF's first edge (the PFD reset by then)
 STEP = 20e-12                 # the hold run's largest time step (50 a ring cycle)
@@ -245,8 +256,28 @@ def ck4_deviation(ck_rises, t_from, t_to, f_lock):
     return groups[1:], f / f_lock - 1
 
 
+def model_cut(folder, header, netlist, vdd, ch):
+    """The model's own cut, as the model bench gives it to the event model: the held DN's charge into VCTRL
+    in the model bench's Kpd deck (blocks.kpd_decks, the DN-alone one of its held pulses: FB 3 ns ahead of
+    REF, the limiter armed, VCTRL held) at this bench's 1 GHz point and code, counted as held_results
+    counts it (C, > 0). Only that deck is run: the event model delivers Kpd for held / Kpd, the same charge."""
+    import blocks
+    decks = blocks.kpd_decks(dict(header=header, netlist=netlist), vdd, ch["v_lock"], ch["code"], "held")
+    deck, name = decks[len(blocks.KPD_OFFSETS_PS) + 1]        # the offsets, then UP alone, then DN alone
+    try:
+        where = blocks.run(deck, name, folder)
+    except blocks.SimulationError as error:
+        fail(str(error))
+    wave = blocks.raw.read(where / f"{name}.raw")
+    q = -blocks.period_charge(wave["time"], wave["i(vkc)"], blocks.KPD_EDGES_NS[-1])
+    if not q > 0:
+        fail(f"the Kpd deck's held DN gave no charge out of VCTRL ({q * 1e15:.3f} fC)")
+    return q
+
+
 def model_kick(ch, fig, v0, d_dn, held):
-    """The event model's analogue part for the same case: returns the CK/4-averaged deviations over KICK_S."""
+    """The event model's analogue part for the same case: returns the CK/4-averaged deviations over KICK_S.
+    held: the DN pulse's length at Icp (the model's cut charge over Icp)."""
     import event
     fig = dict(fig, window=window(fig["vdd"]))
     an = event.Analog(fig, v0)
@@ -260,8 +291,10 @@ def model_kick(ch, fig, v0, d_dn, held):
     while t < KICK_S + 20e-9:
         if t_dn is None and phase >= N_RATIO:          # FB's next rise, 20 cycles after REF's (and FB's) last
             t_dn = t + d_dn
-        on = t_dn is not None and t_dn <= t < t_dn + held
-        an.advance(dt, -fig["icp"] if on else 0.0, False, v0)
+        # the DN pulse's share of this step, so that the charge is Icp * held exactly (a whole step on or
+        # off would round the pulse to 5 ps: 1 % of a 0.5 ns cut)
+        on = 0.0 if t_dn is None else max(0.0, min(t + dt, t_dn + held) - max(t, t_dn)) / dt
+        an.advance(dt, -fig["icp"] * on, False, v0)
         f = ring.freq(0, an.vreg)
         phase += 0.5 * (f + f_prev) * dt
         f_prev = f
@@ -327,7 +360,7 @@ def main():
     q = float(np.sum(0.5 * (wave["i(vm)"][keep][1:] + wave["i(vm)"][keep][:-1]) * np.diff(time[keep])))
     held = -q / fg["icp"]
     t_end, dev = ck4_deviation(ck, t_last, t_last + KICK_S, f_lock)
-    if dev.size < 60:
+    if dev.size < int(KICK_S * F_TARGET / 4 * 0.8):
         fail(f"only {dev.size} CK/4 periods in the {KICK_S * 1e9:.0f} ns after REF's last edge")
     kick = dev[np.argmax(np.abs(dev))]
     print(f"f_lock_ghz = {f_lock / 1e9:.5f}")
@@ -340,10 +373,16 @@ def main():
     print(f"kick_signed_pct = {kick * 100:.4f}")
     print(f"kick_pct = {abs(kick) * 100:.4f}")
 
-    # the model: VCTRL at REF's last edge, the bench's own figures
+    # the model: VCTRL at REF's last edge, the bench's own figures, and the model's own cut (the Kpd deck's
+    # held DN charge), with the transistor run's charge printed beside it
+    q_model = model_cut(folder, header, netlist_path, vdd, ch)
+    print(f"held_fc = {-q * 1e15:.3f}")
+    print(f"held_model_fc = {q_model * 1e15:.3f}")
+    print(f"held_model_ns = {q_model / fg['icp'] * 1e9:.4f}")
+    print(f"held_model_error_pct = {(q_model / -q - 1) * 100:.2f}")
     v0 = float(np.interp(t_last, time, wave["v(vctrl)"]))
     fig = dict(vdd=vdd, r=fg["r"], c1=fg["c1"], c2=fg["c2"], f_reg=fg["f_reg"], icp=fg["icp"])
-    mdev = model_kick(ch, fig, v0, t_dn - t_fb, held)
+    mdev = model_kick(ch, fig, v0, t_dn - t_fb, q_model / fg["icp"])
     mkick = mdev[np.argmax(np.abs(mdev))]
     print(f"kick_model_signed_pct = {mkick * 100:.4f}")
     print(f"kick_model_pct = {abs(mkick) * 100:.4f}")

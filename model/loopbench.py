@@ -7,17 +7,21 @@ transistor loop from the preset instead (benches/loop.py, main()). Otherwise the
 figures they need (CI's CPU budget). Each row's figure names its run: freq_error_ppm is the settling
 run's; correction_ok, model_error_pct, count_errors and power_mw are the transistor pair's.
 
-0. The ring run and the curve run (benches/loop.py, characterise): regulator + ring + restorer at
-   this corner, every band at VPRE as the band search counts it, the chosen band at the upper
-   preset level and at two VCTRL points; model/rules.py chooses the band and the IC code from those
-   counts as the controller does; the VCTRL of 1 GHz on that three-point curve (the start's first
-   guess) and the divider's latency from its reset.
+0. The ring run (benches/loop.py, ring_run): regulator + ring + restorer at this corner, every band
+   at VPRE as the band search counts it, and the bias's upper VPRE; model/rules.py chooses the band
+   from those counts as the controller does. Then (characterise) the chosen band's staircase
+   (blocks.band_deck, the model bench's deck) and the divider's latency from its reset
+   (blocks.divider_deck): rules.py chooses the IC code from the staircase at the two preset levels,
+   as the model bench does; the VCTRL of 1 GHz on the staircase (the start's first guess); quadratic
+   fits of the band's frequency and ring current against VREG through the staircase's points near
+   the span from VPRE to that point (the settling run's behavioural ring and the regulator's load).
+   make loop's curve run, which measured the chosen band a second time, is not run here.
    The operating-point deck (op): the pump's Icp at the chosen code (UP held, DN held, VCTRL at that
    guess, each on its own transistor bias), and the regulator with its bias loaded by the ring's
    supply current against VREG (the curve runs' fit) at VCTRL START_SPAN either side of the guess:
    VREG and every internal node of the regulator in that loaded state.
 1. The model's figures, with the model bench's own functions and decks (model/blocks.py): the chosen
-   band's staircase (band_deck; curve and lock_point: the PCHIP through its points, the VCTRL of 1 GHz
+   band's staircase (band_deck, run in step 0; curve and lock_point: the PCHIP through its points, the VCTRL of 1 GHz
    on it and Kvco there; ring_load: the ring's load there), the filter's and regulator's AC (ac_deck;
    fit_filter: R, C1, C2; fit_pole: the regulator's pole) and the PFD + pump's charge against phase
    with the held sides (kpd_decks, an offset a deck; kpd_results: Kpd and q0; held_results: the limiter's cut, as one-sided
@@ -50,8 +54,14 @@ run's; correction_ok, model_error_pct, count_errors and power_mw are the transis
    edge after the step, % of the step; half the pair's difference is the transistors' response) only
    while each side's one-sided time stays below the limiter's cut (the pair is linear; else no value,
    and why on stderr), model_error_ct_pct (the same against the continuous-time phase_step, for
-   comparison), count_errors (FB periods of both runs that are not exactly N CLK_OUT periods, of
-   fb_periods) and power_mw (mean supply power over both runs from the step to their end). The
+   comparison), wrong_<case>_error_pct (the same comparison for each one-figure-wrong model built from
+   this corner's fits, compare.wrong_models: Kvco, Kpd and R x0.7 and x1.3, C1 x0.5 and x2, C2 and the
+   regulator's pole x0.5 and x2 where that moves the margin by more than 2 deg, each one's shift
+   printed as wrong_<case>_margin_shift_deg), model_wrong_least_pct (the least of those) and
+   model_separation_pct (that less model_error_pct, points of the step; row model_match_sep), the
+   last two under the same condition as model_error_pct; one_sided_max_ps (the larger of
+   one_sided_up_ps and one_sided_dn_ps, row loop_one_sided), count_errors (FB periods of both runs
+   that are not exactly N CLK_OUT periods, of fb_periods) and power_mw (mean supply power over both runs from the step to their end). The
    response, per FB edge, goes to step_response.txt (benches/plot_step.py draws it).
 cpu_s is the bench's CPU time (this process and every ngspice run).
 """
@@ -154,10 +164,77 @@ def state_ic(state):
     return " ".join(f"v(xpll.xreg.{net})={value:.6f}" for net, value in state.items() if net != "vreg")
 
 
-# ---- 1. the model's figures: the model bench's decks and fits ----
+# ---- 0. the band and code: the ring run, then the model bench's staircase in place of a curve run ----
+
+CURVE_SPAN = 0.1          # the settling run's behavioural ring and the regulator's load: quadratic fits
+                          # through the staircase's points within this of the VCTRL span from VPRE to the
+                          # 1 GHz point (the settling run moves VCTRL over that span)
+
 
 def env_of(corner):
     return dict(header=corner.header, netlist=corner.netlist)
+
+
+def characterise(corner, folder):
+    """The ring run (loop.ring_run: every band at VPRE through the regulator's preset, as the band search
+    counts them, and the bias's upper VPRE) and the band rules.choose_band takes from it; then the chosen
+    band's staircase (blocks.band_deck, the model bench's deck, which also gives the pair's model its
+    Kvco) and the divider's latency from its reset (blocks.divider_deck, the model bench's deck, on an
+    ideal 1 GHz clock): the IC code from the staircase at the two preset levels (rules.choose_ic, as the
+    model bench takes it), the VCTRL of 1 GHz on the staircase's PCHIP, and the band's frequency and ring
+    current against VREG near the settling run's span. Returns the figures and the staircase's folder.
+    Replaces the curve run of benches/loop.py (make loop keeps it), which measured the chosen band a
+    second time."""
+    import rules
+    vdd = corner.vdd
+    at_vpre, vpre0, ibreg, vpre1 = loop.ring_run(corner, folder)
+    f_vpre = [f for f, _, _, _ in at_vpre]
+    band = int(rules.choose_band(list(f_vpre), F_TARGET))
+    if not 0 <= band <= 7 or math.isnan(f_vpre[band]):
+        fail(f"rules.choose_band chose band {band}, which does not run at the preset level")
+    if vpre1 - vpre0 < 0.05:
+        fail(f"the bias's PHI = 1 gives VPRE = {vpre1:.4f} V against {vpre0:.4f} V at PHI = 0: no upper preset level")
+    env = env_of(corner)
+    band_folder, divider_folder = run_jobs([lambda: blocks_run(blocks.band_deck(env, [band], vdd), "band", folder),
+                                            lambda: blocks_run(blocks.divider_deck(env, vdd), "divider", folder)])
+    points = blocks.bands(band_folder, [band], vdd)[band]
+    good, fit = blocks.curve(points)
+    f_lo, f_hi = blocks.at(fit, good, vpre0), blocks.at(fit, good, vpre1)
+    if math.isnan(f_lo) or math.isnan(f_hi):
+        fail(f"band {band}'s staircase does not hold both preset levels ({vpre0:.4f}, {vpre1:.4f} V) in its valid span")
+    code = int(rules.choose_ic(f_lo, f_hi, loop.RATIO_CODE))   # rules takes the register code n (N = 2 * (8 + n))
+    locked = blocks.lock_point(fit, good, F_TARGET)
+    if locked is None:
+        fail(f"band {band}'s staircase does not reach {F_TARGET / 1e9:.3f} GHz inside the window")
+    v_lock = locked[0]
+    lo, hi = min(vpre0, v_lock) - CURVE_SPAN, max(vpre0, v_lock) + CURVE_SPAN
+    near = [(q["f"], q["vctrl"], q["vreg"], q["i_ring"]) for q in points if q["ok"] and lo <= q["vctrl"] <= hi]
+    if len(near) < 3:
+        fail(f"band {band}'s staircase has {len(near)} valid points within {lo:.3f} to {hi:.3f} V (3 needed for its curve)")
+    try:
+        latency = blocks.divider_latency(divider_folder, vdd)
+    except blocks.SimulationError as error:
+        fail(str(error))
+    _, _, vreg_lock = blocks.ring_load(points, v_lock)
+    fig = dict(band=band, code=code, vpre=(vpre0, vpre1), f_lo=f_lo, f_hi=f_hi, curve=loop.BandCurve(near),
+               v_lock=v_lock, latency=latency, ibreg=ibreg, f_at_vpre=f_vpre, vreg_lock=vreg_lock, points=len(near))
+    for b in range(8):
+        print(f"ring_band{b}_vpre_ghz = {f_vpre[b] / 1e9:.4f}")
+    print(f"vpre_v = {vpre0:.4f}")
+    print(f"vpre_phi1_v = {vpre1:.4f}")
+    print(f"band = {band}")
+    print(f"band_vpre_ghz = {f_lo / 1e9:.4f}")              # the staircase at the two preset levels
+    print(f"band_vpre_phi1_ghz = {f_hi / 1e9:.4f}")
+    print(f"ic_code = {code}")
+    print(f"vreg_minus_vctrl_lock_mv = {(vreg_lock - v_lock) * 1e3:.2f}")
+    print(f"band_curve_points = {len(near)}")
+    print(f"band_fit_error_pct = {fig['curve'].fit_error * 100:.4f}")
+    print(f"divider_latency_periods = {latency:.3f}")
+    print(f"ibreg_ua = {ibreg * 1e6:.3f}")
+    return fig, band_folder
+
+
+# ---- 1. the model's figures: the model bench's decks and fits ----
 
 
 def band_figures(band_folder, fig, vdd):
@@ -406,6 +483,9 @@ def pair_figures(corner, model, base, step_at, span, folder):
     index = np.round(t_after * F_REF).astype(int)
     model_error = compare.error_pct(t_after, measured, p, STEP)
     model_ct_error = compare.error_pct(t_after, measured, p, STEP, continuous=True)
+    # the one-figure-wrong models of this corner's fits, read against the same edges as the right one
+    kept, skipped = compare.wrong_models(p)
+    wrong = {name: (compare.error_pct(t_after, measured, pw, STEP), shift) for name, pw, shift in kept}
     sampled = compare.model_at(t_after, p, STEP)
     continuous = compare.model_at(t_after, p, STEP, continuous=True)
     fc, margin = linear.crossover(dict(p, kpd=None))          # with Icp, the pump's current
@@ -440,7 +520,8 @@ def pair_figures(corner, model, base, step_at, span, folder):
         power.append(-loop.mean(t[keep], w["i(vdd)"][keep]) * vdd)
     clk = rawfile.crossings(runs[0]["time"], runs[0]["v(clk_out)"], vdd / 2)
     clk = clk[clk > step_at]
-    return dict(model_error_pct=model_error, model_ct_error_pct=model_ct_error, correction_ok=correction,
+    return dict(model_error_pct=model_error, model_ct_error_pct=model_ct_error, wrong=wrong, skipped=skipped,
+                correction_ok=correction,
                 fc_kpd=fc_kpd, margin_kpd=margin_kpd, count_errors=bad, fb_periods=periods,
                 power_mw=float(np.mean(power)) * 1e3, pre_step_ps=pre_step * 1e12, net_pump_ps=net_half * 1e12,
                 dvctrl_mv=dv * 1e3, end_shift_ps=end_shift * 1e12, fc=fc, margin=margin,
@@ -455,15 +536,14 @@ def main():
     corner = loop.Corner()
     folder, vdd = corner.folder, corner.vdd
     cpu = {}
-    fig = loop.characterise(corner, folder)
+    fig, band_folder = characterise(corner, folder)
     cpu["characterise"] = loop.cpu_seconds()
     deck, reg_nets = op_deck(corner, fig)
     op = op_figures(loop.ngspice(deck, "op", folder), reg_nets)
     starts = start_decks(corner, fig, op)
-    band_folder, _, _ = run_jobs([lambda: blocks_run(blocks.band_deck(env_of(corner), [fig["band"]], vdd), "band", folder),
-                                  *(lambda job=job, share=share: loop.ngspice(job[0], f"start{share}", folder)
-                                    for share, job in enumerate(starts))])
-    cpu["band_start"] = loop.cpu_seconds()
+    run_jobs([lambda job=job, share=share: loop.ngspice(job[0], f"start{share}", folder)
+              for share, job in enumerate(starts)])
+    cpu["start"] = loop.cpu_seconds()
     band = band_figures(band_folder, fig, vdd)
     settle_deck, release, offset = settling_run(corner, fig, folder)
     ac_job, kpd_jobs = model_figures(corner, fig, band, folder)
@@ -531,7 +611,7 @@ def main():
     print(f"start_fb_period0_ns = {start['periods'][0] * 1e9:.5f}")
     print(f"start_fb_period1_ns = {start['periods'][1] * 1e9:.5f}")
     print(f"pair_vctrl_v = {start['vctrl']:.5f}")
-    print(f"pair_vctrl_from_curve_mv = {(start['vctrl'] - fig['v_lock']) * 1e3:.3f}")
+    print(f"pair_vctrl_from_lock_point_mv = {(start['vctrl'] - fig['v_lock']) * 1e3:.3f}")
     print(f"pair_vreg_v = {state_at(op, start['share'])['vreg']:.5f}")
     print(f"pair_first_fb_ns = {start['first'] * 1e9:.4f}")
     for k, error in enumerate(out["errors"]):
@@ -549,14 +629,35 @@ def main():
     print(f"one_sided_dn_ps = {out['dn_alone'] * 1e12:.1f}")
     print(f"one_sided_max_ps = {max(out['up_alone'], out['dn_alone']) * 1e12:.1f}")
     print(f"edges_compared = {out['edges_compared']}")
+    # the one-figure-wrong models against the transistors (compare.wrong_models): each reading, the margin
+    # shift that kept or skipped C2 and the regulator's pole, the least reading and its separation from
+    # the right model's (row model_match_sep)
+    for name, (reading, shift) in out["wrong"].items():
+        print(f"wrong_{name}_error_pct = {reading:.2f}")
+    for name, (reading, shift) in out["wrong"].items():
+        if not name.startswith(("c2", "freg")):
+            continue
+        print(f"wrong_{name}_margin_shift_deg = {shift:.2f}")
+    for name, shift in out["skipped"]:
+        print(f"wrong_{name}_margin_shift_deg = {shift:.2f}")
+    if out["skipped"]:
+        print(f"loop bench: wrong models left out (margin moved {compare.MARGIN_MOVE_DEG:g} deg or less): "
+              + ", ".join(f"{name} ({shift:+.2f} deg)" for name, shift in out["skipped"]), file=sys.stderr)
     linear_pair = out["up_alone"] < model["cut"][0] and out["dn_alone"] < model["cut"][1]
+    sep = compare.separation({name: reading for name, (reading, _) in out["wrong"].items()}, out["model_error_pct"])
     if linear_pair:
         print(f"model_error_pct = {out['model_error_pct']:.2f}")
+        if sep is None:
+            print("loop bench: model_separation_pct not printed: a wrong model's reading is not finite", file=sys.stderr)
+        else:
+            print(f"model_wrong_least_pct = {sep[1]:.2f}")
+            print(f"model_separation_pct = {sep[2]:.2f}")
+            print(f"loop bench: the least reading of a wrong model is {sep[0]}'s", file=sys.stderr)
     else:
-        print(f"loop bench: model_error_pct not valid: a REF period after the step has {out['up_alone'] * 1e12:.0f} ps "
-              f"of UP alone and {out['dn_alone'] * 1e12:.0f} ps of DN alone, against the limiter's cut of "
-              f"{model['cut'][0] * 1e12:.0f} and {model['cut'][1] * 1e12:.0f} ps: the pair is not linear "
-              f"(it read {out['model_error_pct']:.2f} %)", file=sys.stderr)
+        print(f"loop bench: model_error_pct and model_separation_pct not valid: a REF period after the step has "
+              f"{out['up_alone'] * 1e12:.0f} ps of UP alone and {out['dn_alone'] * 1e12:.0f} ps of DN alone, against "
+              f"the limiter's cut of {model['cut'][0] * 1e12:.0f} and {model['cut'][1] * 1e12:.0f} ps: the pair is "
+              f"not linear (it read {out['model_error_pct']:.2f} %)", file=sys.stderr)
     print(f"model_error_ct_pct = {out['model_ct_error_pct']:.2f}")
     print(f"count_errors = {out['count_errors']}")
     print(f"fb_periods = {out['fb_periods']}")

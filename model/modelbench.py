@@ -31,9 +31,11 @@ those figures alone:
    end of the lock run, over N = 16, 18, 20), and the hold at N = 20 (REF stopped 2 us after the lock
    flag): drift_pct (the largest deviation of the ring's frequency averaged over each CK/4 period, over
    the 10 us after the last REF edge), hold_drift_end_pct (the last such period) and hold_kick_pct (the
-   largest over the first 300 ns).
+   largest over the first 300 ns). lock_us and lock_phase_ps are the worst over the ratios only when
+   every ratio locked (worst_over_ratios, lock_report): a ratio that never locks prints no figure, and
+   the bench prints the others and then exits 1 (the compare bench's case lock_reduction tries it).
 
-Prints "name = number" lines; exits non-zero when a simulation fails. Saves noise.npz in $SIGNOFF_DIR for
+Prints "name = number" lines; exits non-zero when a simulation fails or a lock or hold figure is missing. Saves noise.npz in $SIGNOFF_DIR for
 model/plot_phase_noise.py.
 """
 
@@ -275,13 +277,16 @@ def run(env, folder, vdd, corner, start):
 
     # ---- 5. the event model around the controller's RTL
     try:
-        event_model(curves, dc, ac, chosen, kpd, pfd, vdd, lo, hi, latency, folder)
+        event_ok = event_model(curves, dc, ac, chosen, kpd, pfd, vdd, lo, hi, latency, folder)
     except Exception as error:             # the event model's simulation (Icarus through cocotb) failed
         fail(f"the event model failed: {error!r}")
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"model_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
     print(f"model bench: {time.time() - start:.0f} s wall", file=sys.stderr)
+    if not event_ok:
+        print("model bench: fails: the event model's lock or hold has a ratio with no figure (above)", file=sys.stderr)
+        return 1
     return 0
 
 
@@ -328,11 +333,49 @@ def event_fig(base, c, k, pfd):
                 limit_ns=[k["held"][0] / kpd * 1e9, k["held"][1] / kpd * 1e9])
 
 
+def worst_over_ratios(results, key, ratios=RATIOS):
+    """The largest of one figure over the ratios (results: {N: dict}), or None when a ratio has no result
+    or no finite value there (a lock run that never locks gives nan). Python's max() is not used on its
+    own: it skips a nan that is not first (max([16.6, nan, nan]) = 16.6), so a ratio that never locks
+    would leave the others' figure standing."""
+    values = [results.get(n, {}).get(key, math.nan) for n in ratios]
+    if any(not isinstance(v, (int, float)) or not math.isfinite(v) for v in values):
+        return None
+    return max(values)
+
+
+def lock_report(results, ratios=RATIOS):
+    """The event model's lock figures over the ratios (results: {N: run_lock's dict}): (lines to print,
+    problems). lock_us and lock_phase_ps are printed only when every ratio locked and has its figure
+    (worst_over_ratios); otherwise each missing one is a problem, which fails the model bench. A
+    ratio's own figure is printed only where it is finite (a line "= nan" is no figure)."""
+    lines, problems = [], []
+    for n in ratios:
+        r = results.get(n, {})
+        for name, key in (("lock_us", "lock_us"), ("lock_phase_ps", "phase_err_max_ps_after_lock"),
+                          ("lock_phase_end_ps", "phase_err_end_ps")):
+            value = r.get(key, math.nan)
+            if isinstance(value, (int, float)) and math.isfinite(value):
+                lines.append(f"n{n}_{name} = {value:.3f}" if name == "lock_us" else f"n{n}_{name} = {value:.2f}")
+            elif name != "lock_phase_end_ps":
+                problems.append(f"N = {n}: no {name} (the event model's lock run {'never locked' if not r.get('locked') else 'has no phase error after its lock flag'})")
+    for name, key, form in (("lock_us", "lock_us", ".3f"), ("lock_phase_ps", "phase_err_max_ps_after_lock", ".2f")):
+        worst = worst_over_ratios(results, key, ratios)
+        if worst is None:
+            problems.append(f"{name} not printed: a ratio has no figure")
+        else:
+            lines.append(f"{name} = {worst:{form}}")
+    return lines, problems
+
+
 def event_model(curves, dc, ac, chosen, kpd, pfd, vdd, lo, hi, latency, folder):
+    """Runs the event model's lock at every ratio and the hold at N = 20, and prints their figures.
+    Returns False when a figure is missing (a ratio with no lock point, a lock run that never locks, a
+    hold with no drift figure): the model bench then fails."""
     import event
     if any(n not in chosen or n not in kpd for n in RATIOS):
         print("model bench: a ratio has no lock point: lock_us, lock_phase_ps and drift_pct not printed", file=sys.stderr)
-        return
+        return False
     j20 = RATIOS.index(20)
     band_curves = [[(p["vctrl"], p["f"]) for p in curves[b] if p["ok"]] for b in range(8)]
     vmid = chosen[20]["vctrl"]
@@ -344,7 +387,7 @@ def event_model(curves, dc, ac, chosen, kpd, pfd, vdd, lo, hi, latency, folder):
                 long_ns=[x * 1e9 for x in pfd["flag"]])
     figs = {n: event_fig(base, chosen[n], kpd[n], pfd) for n in RATIOS}
     (folder / "event_fig.json").write_text(json.dumps(figs, indent=1))    # what the event model was given
-    locks, phases = [], []
+    results = {}
     for n in RATIOS:
         f = figs[n]
         print(f"n{n}_event_offset_ps = {f['offset_ps']:.2f}")
@@ -352,18 +395,20 @@ def event_model(curves, dc, ac, chosen, kpd, pfd, vdd, lo, hi, latency, folder):
         print(f"n{n}_event_limit_dn_ns = {f['limit_ns'][1]:.4f}")
         work = folder / f"event_lock_{n}"
         work.mkdir(exist_ok=True)
-        result = event.run_lock(f, n=n, seed=1, workdir=work)
-        print(f"n{n}_lock_us = {result['lock_us']:.3f}")
-        print(f"n{n}_lock_phase_ps = {result['phase_err_max_ps_after_lock']:.2f}")
-        print(f"n{n}_lock_phase_end_ps = {result['phase_err_end_ps']:.2f}")
-        locks.append(result["lock_us"])
-        phases.append(result["phase_err_max_ps_after_lock"])
-    print(f"lock_us = {max(locks):.3f}")
-    print(f"lock_phase_ps = {max(phases):.2f}")
+        results[n] = event.run_lock(f, n=n, seed=1, workdir=work)
+    lines, problems = lock_report(results)
+    for line in lines:
+        print(line)
     work = folder / "event_hold"
     work.mkdir(exist_ok=True)
     hold = event.run_hold(figs[20], n=20, seed=1, workdir=work)
     for key, value in hold.items():
         if key not in ("drift_pct", "t_last_ref") and isinstance(value, (int, float)) and not isinstance(value, bool) and value == value:
             print(f"hold_{key} = {value:.4f}")
-    print(f"drift_pct = {hold['drift_pct']:.4f}")
+    if math.isfinite(hold["drift_pct"]):
+        print(f"drift_pct = {hold['drift_pct']:.4f}")
+    else:
+        problems.append("drift_pct not printed: the hold run did not lock, or its trace does not reach 10 us after REF's last edge")
+    for problem in problems:
+        print(f"model bench: {problem}", file=sys.stderr)
+    return not problems
