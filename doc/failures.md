@@ -544,3 +544,46 @@ before d318b99), merged; scratch runs of the pump bench's gain deck, then the pu
   four at once 36.5 s and one alone 35.5 s. Fix: `make test` runs signoff with at most five benches at
   once (SIGNOFF_JOBS); with six, the CI check of 6bdf52e took 204.2 core-minutes in 44 minutes, with
   five that of a528470 197.4 in 56.6 minutes.
+
+## Loop checks that could not fail (fourth review: model_match_bar, lock_us, refloss_model)
+Runs: `signoff sim signoff/unaring.toml loop --corner tt` on 1c808da (before) and fab84e6 (after), the
+refloss bench at tt on 1c808da and fab84e6, the model and compare benches at tt on fab84e6.
+- model_match_bar held the loop bench's model_error_pct to 7 %, the least reading of the compare bench's
+  known-answer test on fixed tt fits (8939757); on each corner's own fits a model with C1 doubled read
+  6.22 % at ss and 6.19 % at ss_cold against the right model (CI run of 2d9a275), under the bar, so a
+  model that wrong could have passed it there. Cause: the bar came from one corner and compared models
+  with each other, never a wrong model with the transistors. Fix: the loop bench reads the transistor
+  pair's response against each one-figure-wrong model of its own corner's fits (Kvco, Kpd, R x0.7 and
+  x1.3, C1 x0.5 and x2, C2 and the regulator's pole x0.5 and x2 where they move the margin by more than
+  2 deg) and row model_match_sep fails when the least of them reads less than 2 points of the step
+  above the right model. At tt: C2 x0.5 (+4.49 deg) the least, 7.79 % against 2.48 %, 5.30 points; the
+  others 8.16 (C2 x2) to 18.26 % (Kvco and Kpd x0.7). The compare bench still tests the comparison's code
+  on the fixed tt fits (least 7.93 %, C1 x2); there C2 x0.5 reads only 5.26 %, so the step response
+  tells C2 apart least of all. Not run at ss, ss_cold, ff or ff_hot: the review's figures leave room for
+  under 2 points at ss_cold.
+- The regulator's pole halved reads 1.13 % against the transistors at tt, less than the right model's
+  2.26 % (step_response.txt of the loop bench at tt on 1c808da, read with model/compare.py): the pair
+  sits nearer a pole of 37 MHz than the AC fit's 74.3 MHz (its -3 dB point is 125.9 MHz). Halving the
+  pole moves the margin 1.52 deg, so by the 2 deg rule it is no wrong model there; not mended.
+- lock_us and lock_phase_ps took max() over N = 16, 18 and 20, and Python's max() skips a nan that is not
+  first (max([16.6, nan, nan]) = 16.6): with N = 18 and 20 never locking the model bench printed
+  lock_us = 16.600 and both rows passed (review R4-M2). Fix: modelbench.lock_report prints neither
+  figure unless every ratio locked with a finite figure (worst_over_ratios), prints no "= nan" line, and
+  the model bench then exits 1; drift_pct likewise. The compare bench feeds stubbed never-locking runs
+  to lock_report (row lock_reduction_test).
+- refloss_model drove the event model's kick with the transistor run's own held DN charge, so an error
+  in the model's cut could not show (review R4-M3). Fix: the model's kick from the model's cut, the held
+  DN charge of the model bench's Kpd deck at this bench's lock point and code, with the transistor
+  run's charge printed beside it: 20.444 against 20.355 fC at tt (+0.44 %). Found with it: the model
+  rounded the DN pulse to its 5 ps step (1 % of a 0.5 ns cut), so that 0.44 % more charge gave the same
+  kick to four digits (0.6083 %); the pulse's share of each step is now counted: 0.6106 % against the
+  transistors' 0.5862 %, refloss_model 4.168 % (3.767 % before).
+- CPU. The loop bench's curve run measured the chosen band a second time beside the model's staircase:
+  the bench now takes the band's curve and the IC code from the staircase (as the model bench takes the
+  code) and the divider's latency from the model bench's divider deck; at tt that gave the same band and
+  code, a pair VCTRL 0.02 mV away (1.00490 against 1.00492 V) and model_error_pct 2.48 against 2.26 %.
+  The curve run took 21.6 s of wall time at tt, the divider deck 6.4 s; the whole bench read 738 s of
+  CPU before and 856 and 800 s after at tt, at a load of 2 to 6 and then 7 to 8 on this machine, so the
+  saving (about 2 % of the bench) is below what the load moves. The refloss bench's kick window went
+  from 300 to 120 ns (the kick peaks 29 ns after REF's last edge and is at -0.046 % of its -0.586 % by
+  100 ns, at tt): 108.6 s of CPU at tt against 151 s, beside the same other runs.
