@@ -62,8 +62,9 @@ SEPARATION_PTS = 2.0      # row model_match_sep: the least wrong model reads at 
                           # 3.05 / 2.16 / 4.71 % in the CI check of a528470: 0.39 points at most), and nine
                           # times the move that a new start of the pair alone gave at tt (2.26 % on 1c808da,
                           # 2.48 % with the loop bench's start from the staircase). At tt the least wrong
-                          # model is C2 x0.5: 7.79 % against the right model's 2.48 %, 5.30 points (loop bench
-                          # at tt, signoff sim, with this change). The review's figures at ss and ss_cold (C1
+                          # model is C2 x0.5: 7.79 % against the right model's 2.48 %, 5.30 points (signoff
+                          # sim signoff/unaring.toml loop --corner tt on fab84e6). The review's figures at ss
+                          # and ss_cold (C1
                           # x2 against the right model 6.22 and 6.19 %, the right model against the
                           # transistors 2.50 and 4.71 %) leave room for under 2 points there
 
