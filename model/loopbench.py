@@ -21,8 +21,8 @@ run's; correction_ok, model_error_pct, count_errors and power_mw are the transis
    supply current against VREG (the curve runs' fit) at VCTRL START_SPAN either side of the guess:
    VREG and every internal node of the regulator in that loaded state.
 1. The model's figures, with the model bench's own functions and decks (model/blocks.py): the chosen
-   band's staircase (band_deck, run in step 0; curve and lock_point: the PCHIP through its points, the VCTRL of 1 GHz
-   on it and Kvco there; ring_load: the ring's load there), the filter's and regulator's AC (ac_deck;
+   band's staircase (band_deck, run in step 0; curve and lock_point: the PCHIP through its points, the
+   VCTRL of 1 GHz on it and Kvco there; ring_load: the ring's load there), the filter's and regulator's AC (ac_deck;
    fit_filter: R, C1, C2; fit_pole: the regulator's pole) and the PFD + pump's charge against phase
    with the held sides (kpd_decks, an offset a deck; kpd_results: Kpd and q0; held_results: the limiter's cut, as one-sided
    time at Kpd, as the event model takes it). The pair's model is linear.py's sampled loop with these.
@@ -61,8 +61,8 @@ run's; correction_ok, model_error_pct, count_errors and power_mw are the transis
    model_separation_pct (that less model_error_pct, points of the step; row model_match_sep), the
    last two under the same condition as model_error_pct; one_sided_max_ps (the larger of
    one_sided_up_ps and one_sided_dn_ps, row loop_one_sided), count_errors (FB periods of both runs
-   that are not exactly N CLK_OUT periods, of fb_periods) and power_mw (mean supply power over both runs from the step to their end). The
-   response, per FB edge, goes to step_response.txt (benches/plot_step.py draws it).
+   that are not exactly N CLK_OUT periods, of fb_periods) and power_mw (mean supply power over both
+   runs from the step to their end). The response, per FB edge, goes to step_response.txt (benches/plot_step.py draws it).
 cpu_s is the bench's CPU time (this process and every ngspice run).
 """
 
