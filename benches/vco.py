@@ -16,9 +16,10 @@ Newton iterations and cost several times as much), one ngspice process at a time
 a short start run gives the ring's running current; the counted run then starts with that current
 drawn from VREG at the operating point and ramped off as the ring starts (so the regulator starts
 loaded and settles within T_SETTLE), and counts over T_COUNT (a slow ring: T_SETTLE_SLOW, T_COUNT_SLOW).
-The VCTRL points of a band: the window's floor and ceiling, VPRE, the upper preset level and one
-between the floor and VPRE (the widest gap); five points, within the CPU budget of about 4 minutes
-a corner.
+The VCTRL points of a band: the window's floor and ceiling (the band's edges, which the rows read) and
+VPRE and the upper preset level (where the band search counts); four points, within the plan's CPU
+line of 14 core-minutes over the five corners. A fifth point between the floor and VPRE shaped only
+the cubic (Kvco and the VCTRL of 1 GHz, printed, no row) and cost about a fifth of the bench.
 
 A case counts only where VREG tracks VCTRL within 10 mV (mean VREG over the counted periods) and the restorer
 toggles (CK crosses 10 % and 90 % of VDD on every counted cycle). A band's edges are its lowest and
@@ -218,9 +219,9 @@ def main():
 
     floor, ceiling = FLOOR, vdd - HEADROOM
     vpre, vup = vdd * 5 / 9, vdd * 11 / 18
-    # five VCTRL points a band: the window's floor and ceiling, the two preset levels, and one between the
-    # floor and VPRE (the widest gap); the curves are smooth (a cubic through them, for Kvco and 1 GHz)
-    grid = [round(v, 5) for v in (floor, (floor + vpre) / 2, vpre, vup, ceiling)]
+    # four VCTRL points a band: the window's floor and ceiling, and the two preset levels; the curves are
+    # smooth (a cubic through them, for Kvco and 1 GHz)
+    grid = [round(v, 5) for v in (floor, vpre, vup, ceiling)]
     cases = [(band, volts) for band in range(BANDS) for volts in grid] + [(0, vdd)]
     clamp = len(cases) - 1
 

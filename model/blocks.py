@@ -206,12 +206,17 @@ def dc_decks(env, vdd):
     EN low (pump with DN held as after a lost REF, LIM = 1; regulator with PRE = 0; filter) on its own
     bias, and the preset levels (bias with PHI = 0 and 1, regulator with PRE = 1 driving the filter),
     which depend on no code. Every point of these circuits needs ngspice's gmin stepping (even a copy
-    that the swept source does not touch), so each copy is swept only over what moves it."""
+    that the swept source does not touch), so each copy is swept only over what moves it: under the
+    kit's HSPICE compatibility (signoff's start-up file) a .dc sweep solves every point from scratch, so
+    the direct Newton attempt that fails first at each point is skipped (noopiter). Only "dc_node" reads
+    a leakage and takes a gmin of 1e-15 S; "dc" reads uA at the default gmin: at 1e-15 S under KLU six
+    of its 80 points at ff fell through gmin and source stepping to a transient operating point, which
+    read the currents wrong there (icp0_mismatch_pct 37.86, icp5_mismatch_pct 303.76, 4.3 to 4.5 % at
+    the other codes: the model bench at ff, signoff sim on 1c808da) and cost the most CPU of any deck."""
     lo, hi = window(vdd)
     head = [f"Vdd vdd 0 {vdd}", f"Vsw vsw 0 {lo}", "Vlo lo 0 0", "Vhi hi 0 {vdd}"]
-    tail = lambda vectors, sweep, raw: [
-        ".option gmin=1e-15",          # the default 1e-12 S across every junction reads as pA of leakage
-        f".save {' '.join(vectors)}", ".control", "set filetype=binary", sweep,
+    tail = lambda vectors, sweep, raw, options: [
+        f".option noopiter {options}", f".save {' '.join(vectors)}", ".control", "set filetype=binary", sweep,
         f"write {raw} {' '.join(vectors)}", ".endc", ".end"]
     pump = [preamble(env, "model bench: pump currents at every code"), *head, "Vcode code 0 0",
             *(f"Bic{bit} ic{bit} 0 v = {vdd} * (floor(v(code) / {2 ** bit} + 0.01) - 2 * floor(v(code) / {2 ** (bit + 1)} + 0.01))"
@@ -221,7 +226,7 @@ def dc_decks(env, vdd):
                  f"Xcp{side} {'hi' if up else 'lo'} {'lo' if up else 'hi'} {'hi' if dn else 'lo'} {'lo' if dn else 'hi'} "
                  f"hi lo ic0 ic1 ic2 ibcp{side} vc{side} vdd 0 cp",
                  f"Vm{side} vsw vc{side} 0"]
-    pump += tail(["i(vmu)", "i(vmd)"], f"dc vsw {lo:.4f} {hi + 1e-4:.4f} 0.05 vcode 0 7 1", "dc.raw")
+    pump += tail(["i(vmu)", "i(vmd)"], f"dc vsw {lo:.4f} {hi + 1e-4:.4f} 0.05 vcode 0 7 1", "dc.raw", "")
     # the whole VCTRL node with EN low (its code bits at 0)
     node = [preamble(env, "model bench: leakage of the VCTRL node, preset levels"), *head,
             "Xbl vdd 0 ibcpl ibrl vprel lo bias",
@@ -235,7 +240,8 @@ def dc_decks(env, vdd):
                  f"Xregp{phi} vcp{phi} vregp{phi} hi vprep{phi} ibrp{phi} vdd 0 reg", f"Iregp{phi} vregp{phi} 0 0.5m",
                  f"Xlpfp{phi} vcp{phi} 0 lpf"]
     node += tail(["i(vml)", "v(vcp0)", "v(vcp1)", "v(vprep0)", "v(vprep1)"],
-                 f"dc vsw {lo:.4f} {hi + 1e-4:.4f} 0.05", "dc_node.raw")
+                 f"dc vsw {lo:.4f} {hi + 1e-4:.4f} 0.05", "dc_node.raw",
+                 "gmin=1e-15")   # the default 1e-12 S across every junction reads as pA of leakage
     return [("\n".join(pump), "dc"), ("\n".join(node), "dc_node")]
 
 
