@@ -97,6 +97,7 @@ def main():
         print(f"logic bench: simulation failed: {exc}", file=sys.stderr)
         return 2
     results.append(("ctrl_pkg_generated", pkg_ok, "" if pkg_ok else "ctrl_pkg.sv is not what rules.py writes", None))
+    results.append(("band_check_known_answer",) + C.band_check_known_answer(nominal_fig))
     failures = 0
     refloss = []
     refloss_any = []
@@ -107,13 +108,15 @@ def main():
             print(f"logic bench: MISS {name}: {why}", file=sys.stderr)
         if extra and "refloss_periods" in extra:
             refloss.append(extra["refloss_periods"])
-        for key in ("refloss_periods", "acq_refloss_periods", "held_refloss_periods"):
+        for key in ("refloss_periods", "acq_refloss_periods", "held_refloss_periods", "start_refloss_periods"):
             if extra and key in extra:
                 refloss_any.append(extra[key])
     # the figures behind the cases (worst over the cases that give them)
     for key, unit, pick in (("lock_us", "us", max), ("pe_ps", "ps", max), ("cut_ns", "ns", max),
                             ("relock_us", "us", max), ("cut_periods", "periods", max),
-                            ("cut_margin_ns", "ns", min)):
+                            ("cut_margin_ns", "ns", min), ("start_refloss_periods", "periods", max),
+                            ("skip_relock_us", "us", max), ("skip_pe_ps", "ps", max),
+                            ("guard_cut_margin_ns", "ns", min)):
         vals = [e[key] for _, _, _, e in results if e and key in e and e[key] == e[key]]
         if vals:
             print(f"{key}_worst = {pick(vals):.3f}")
@@ -124,9 +127,12 @@ def main():
                 print(f"{key}_worst_N{n} = {pick(vals):.3f}")
     for name, ok, why, extra in results:
         for key in ("lock_us", "refloss_periods", "acq_refloss_periods", "held_refloss_periods", "cut_ns",
-                    "cut_margin_ns", "relock_us", "cut_periods"):
+                    "cut_margin_ns", "relock_us", "cut_periods", "start_refloss_periods", "skip_relock_us",
+                    "skip_pe_ps", "guard_cut_ns", "guard_cut_margin_ns", "band_pairs_accepted_worst"):
             if extra and key in extra and extra[key] == extra[key]:
                 print(f"{name}_{key} = {extra[key]:.3f}")
+        for key in sorted(k for k in (extra or {}) if k.startswith("skew_")):
+            print(f"{name}_{key} = {extra[key]:.3f}")
     print(f"failures = {failures}")
     print(f"cases = {len(results)}")
     if refloss and all(r == r for r in refloss):

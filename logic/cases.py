@@ -42,6 +42,7 @@ The cases ring_held_off_target_start (the first Acquire timeout case's stimulus)
 no_band_holds_target kept their stimulus: since calibration checks the band's gain and reach, what
 they must show is cal_error, not a timeout.
 """
+import itertools
 import math
 
 import event
@@ -132,8 +133,15 @@ def invariants(tr):
                     break
         prev = v
     for t, v in ch(tr, "n"):
-        if value_at(tr, "div_rst", t) != 1:
-            bad.append(f"n changed at {t * 1e6:.3f} us with the divider running")
+        # held by div_rst since an earlier REF edge, not set on the same one
+        if value_at(tr, "div_rst", t - 1e-12) != 1:
+            bad.append(f"n changed at {t * 1e6:.3f} us with the divider running (or on div_rst's own edge)")
+    refs = tr["ref"]
+    for t in rises(tr, "ref_lost"):
+        before = [x for x in refs if x <= t]
+        if before and t - before[-1] < 1.5 * T:
+            bad.append(f"ref_lost rose at {t * 1e6:.3f} us, {(t - before[-1]) / T:.2f} REF periods after a REF edge")
+            break
     for t in rises(tr, "gate_en"):
         if value_at(tr, "locked", t) != 1:
             bad.append(f"gate_en rose at {t * 1e6:.3f} us without the lock flag")
@@ -155,21 +163,39 @@ def expected_band_ic(fig, n, scale=1.0):
     return band, rules.choose_ic(f_lo, f_hi, n), counts, rules.count_of(f_lo), rules.count_of(f_hi)
 
 
-def band_ok(fig, n, scale, got_band, got_ic):
-    """The RTL's band and ic against rules.py; a difference is accepted only where the counts' own
-    resolution (+-2 counts of the CK/4 count: one at each end of the window) allows the other answer."""
-    band, ic, counts, c_lo, c_hi = expected_band_ic(fig, n, scale)
-    why = []
+def _whole(c):
+    """The integer counts the RTL can read for a real count c: CK/4 edges in a window of M REF periods,
+    floor(c) or ceil(c) by the ring's phase (a band that does not run: nan, kept)."""
+    return (c,) if not c == c else tuple(sorted({math.floor(c), math.ceil(c)}))
+
+
+def band_choices(fig, n, scale=1.0):
+    """The bands rules.py chooses from the integer counts the RTL can read at VPRE (each band's count
+    floor or ceil of its real count): one band, or two where a comparison is within one count."""
+    _, _, counts, _, _ = expected_band_ic(fig, n, scale)
     tc = rules.target_count(n)
-    if got_band != band:
-        near = abs(abs(counts[got_band] - tc) - abs(counts[band] - tc)) <= 2 or abs(counts[band] - tc) <= 2
-        if not near:
-            why.append(f"band {got_band}, rules.py {band}")
-    if got_ic != ic and got_band == band:
-        alts = {rules.choose_ic_counts(int(round(c_lo)) + a, int(round(c_hi)) + b, n) for a in (-2, 0, 2)
-                for b in (-2, 0, 2)}
-        if got_ic not in alts:
-            why.append(f"ic {got_ic}, rules.py {ic}")
+    return {rules.choose_band(list(c), tc) for c in itertools.product(*(_whole(x) for x in counts))}
+
+
+def ic_choices(fig, n, scale, band):
+    """The codes rules.py gives from the integer counts the RTL can read for `band` at both preset levels."""
+    vlo, vhi = fig["vpre"]
+    ring = event.Ring(fig["band_curves"], fig["window"])
+    c_lo, c_hi = (rules.count_of(scale * ring._freq(band, v)) for v in (vlo, vhi))
+    return {rules.choose_ic_counts(a, b, n) for a in _whole(c_lo) for b in _whole(c_hi)}
+
+
+def band_ok(fig, n, scale, got_band, got_ic):
+    """The RTL's band and ic against rules.py, exactly: the band must be the one rules.py chooses from
+    the integer counts the RTL can read (floor or ceil of each real count; two bands only where a
+    comparison is within one count), and the code the one rules.py gives for the band the RTL chose."""
+    why = []
+    bands = band_choices(fig, n, scale)
+    if got_band not in bands:
+        why.append(f"band {got_band}, rules.py {sorted(bands)}")
+    codes = ic_choices(fig, n, scale, got_band)
+    if got_ic not in codes:
+        why.append(f"ic {got_ic}, rules.py {sorted(codes)} for band {got_band}")
     return why
 
 
@@ -607,6 +633,41 @@ def groups(nominal_fig):
                     ref_jitter_s=20e-12, ref_ppm=-150.0), check_nonint))
     cs.append((dict(name="nonint_ratio_jitter_start", seed=13, t_end=36e-6, ring_fixed=1.013e9, ref_jitter_s=20e-12,
                     ref_ppm=-150.0, after_output=cal_rd), check_cal_fail(rules.CAL_NO_BAND, None)))
+    # a reference absent at reset release, stopped in Reset (after the third REF rise of the release),
+    # and stopped 7 and 12 REF periods into Settle (before the ring domain's first used window); each
+    # back 1 us later, its lock and the status register read after
+    rd1 = [(0.3e-6, "read", 1)]
+    cs.append((dict(name="refloss_never_started", seed=60, t_end=24e-6, ref_off_at_start=True,
+                    actions=[(RR + 1e-6, "ref_start")], after_lock=rd1, end_after_lock=0.6e-6),
+               check_refloss_start("never")))
+    cs.append((dict(name="refloss_reset", seed=61, t_end=24e-6,
+                    actions=[(RR + 3.3e-9 + 2 * T + 0.37e-9, "ref_stop"), (RR + 1e-6, "ref_start")],
+                    after_lock=rd1, end_after_lock=0.6e-6), check_refloss_start("reset")))
+    for k in (7, 12):
+        cs.append((dict(name=f"refloss_settle_{k}", seed=62 + k, t_end=25e-6,
+                        after_output=[("gate_rst", 0, 0, [(k * T + 0.37e-9, "ref_stop"), (k * T + 1e-6, "ref_start")])],
+                        after_lock=rd1, end_after_lock=0.6e-6), check_refloss_start("settle")))
+    # FB - REF at the logic's pins about 0, +3, -3, +20 and -20 ps with 3 ps rms, 100 us each, locked at
+    # N = 16 (one lock, the stretches one after another)
+    cs.append((dict(name="fb_ref_skew", seed=70, t_end=540e-6, actions=[(RR + 0.2e-6, "write", 0, 0)],
+                    fb_skew=[[0.5e-6 + 100e-6 * i, m] for i, m in enumerate((0.0, 3e-12, -3e-12, 20e-12, -20e-12))],
+                    fb_skew_rms=3e-12, end_after_lock=501e-6), check_fb_skew))
+    # one and two REF edges skipped in Locked, REF back on its grid, at three phases (as the reference-loss
+    # cases move them), N = 20 and 16
+    for n, code in ((20, 2), (16, 0)):
+        for skipped in (1, 2):
+            for k in (0, 3, 6):
+                acts = [] if code == rules.RESET_N else [(RR + 0.2e-6, "write", 0, code)]
+                cs.append((dict(name=f"skip{skipped}_N{n}_phase{k}", seed=80 + 10 * skipped + k, t_end=32e-6,
+                                ref_offset_s=3.3e-9 + k * 0.55e-9, actions=acts, end_after_lock=6.5e-6,
+                                after_lock=[(2e-6 + 0.6 * T, "ref_stop"), (2e-6 + (1 + skipped) * T, "ref_start")]),
+                           check_skip(skipped)))
+    # the DN-held guard alone (DNL dead), reference lost in Locked at N = 20, two phases
+    for k in (0, 4):
+        cs.append((dict(name=f"refloss_dn_guard_phase{k}", seed=90 + k, t_end=24e-6, dnl_off=True,
+                        ref_offset_s=3.3e-9 + k * 0.61e-9, end_after_lock=3e-6,
+                        after_lock=[(2e-6 + k * T / 8 + 0.37e-9, "ref_stop"), (2.5e-6, "ref_start")]),
+                   check_dn_guard))
     out = [("all", fig, cs)]
     # the pump code computed out of range and clamped (mode 10, clamp first): bands whose gain is 1.0
     # of their frequency a volt (2.4 nominal) want code 9.6 at N = 20, clamped to 7, fc 0.80 of 2 MHz:
@@ -862,3 +923,180 @@ def check_ratio_search(tr, case, fig):
     f = tr["final"]
     probs += band_ok(fig, 1, 1.0, f["band"], f["ic"])
     return result(tr, probs)
+
+
+# ---- a reference absent at reset release, in Reset or early in Settle (the power-on count)
+def check_refloss_start(where):
+    """REF never started (from rst_n's release), stopped in Reset, or stopped in Settle before the ring
+    domain's first used window: ref_lost within 4 REF periods of the last REF edge (of rst_n's release
+    when REF never ran), held while REF is absent, cleared once it runs; then a lock with rules.py's band
+    and ic, and the sticky ref_lost bit read back from register 1."""
+    def check(tr, case, fig):
+        probs = []
+        backs = [t for t, w in tr["notes"] if w == "ref_start"]
+        if not backs:
+            return result(tr, ["REF was never started"])
+        t_back = backs[0]
+        if where == "never":
+            if [t for t in tr["ref"] if t < t_back]:
+                return result(tr, ["REF ran before it was started"])
+            t_last = RR
+        else:
+            stops = [t for t, w in tr["notes"] if w == "ref_stop"]
+            if not stops:
+                return result(tr, ["REF was never stopped"])
+            t_stop = stops[0]
+            reset = value_at(tr, "gate_rst", t_stop) == 1
+            settle = (not reset and value_at(tr, "pre", t_stop) == 1 and value_at(tr, "phi", t_stop) == 0
+                      and not [t for t, v in ch(tr, "band") if t < t_stop])
+            if (where == "reset" and not reset) or (where == "settle" and not settle):
+                return result(tr, [f"the loss did not fall in {where}"])
+            t_last = [t for t in tr["ref"] if t <= t_stop][-1]
+        extra = {}
+        rl = flag_periods(tr, t_last, probs, extra, "start_refloss_periods", before=t_back,
+                          none_msg="no ref_lost while REF was absent")
+        if rl:
+            if falls(tr, "ref_lost", rl[0], t_back):
+                probs.append("ref_lost fell while REF was still absent")
+            if not falls(tr, "ref_lost", t_back, t_back + 4 * T):
+                probs.append("ref_lost not cleared within 4 REF periods of REF's return")
+        lk = rises(tr, "locked", t_back)
+        if not lk:
+            probs.append("no lock after REF returned")
+        f = tr["final"]
+        probs += band_ok(fig, rules.RESET_N, 1.0, f["band"], f["ic"])
+        got = reads(tr, 1, lk[0] if lk else t_back)
+        if not got:
+            probs.append("no read of register 1 after the lock")
+        elif not got[-1][1] & 2:
+            probs.append("register 1 does not hold the sticky ref_lost bit")
+        return result(tr, probs, extra)
+    return check
+
+
+# ---- FB against REF at the logic's pins, jittered about several means, for 100 us each
+def check_fb_skew(tr, case, fig):
+    """From the lock flag on, the logic's FB - REF about each mean of case['fb_skew'] with
+    case['fb_skew_rms'] of jitter for 100 us each: the lock flag stays up, no fb_lost, no exit from
+    Locked; each stretch's FB - REF at the pins (the loop's own phase error plus the added skew) has
+    its mean within 1.5 ps of the stated one and an rms of 2.5 to 3.5 ps over at least 4950 FB rises."""
+    probs = []
+    lk = rises(tr, "locked")
+    if not lk:
+        return result(tr, ["no lock"])
+    t0 = lk[0]
+    for name in ("locked", "gate_en", "cp_en"):
+        f = falls(tr, name, t0)
+        if f:
+            probs.append(f"{name} fell at {(f[0] - t0) * 1e6:.2f} us after the lock flag")
+    if rises(tr, "fb_lost", t0):
+        probs.append("fb_lost")
+    if rises(tr, "pre", t0):
+        probs.append("left Locked for Reset")
+    ref = sorted(tr["ref"])
+    import numpy as np
+    r = np.array(ref)
+    starts = sorted((t0 + a, m) for a, m in case["fb_skew"])
+    extra = {}
+    skew = tr["skew"]
+    for i, (ts, m) in enumerate(starts):
+        te = starts[i + 1][0] if i + 1 < len(starts) else tr["t_end"]
+        d = []
+        for t, x in skew:
+            if ts <= t < te:
+                k = int(np.argmin(np.abs(r - t)))
+                d.append(t - r[k] + x)
+        d = np.array(d) * 1e12
+        key = f"{'m' if m < 0 else 'p'}{abs(m) * 1e12:.0f}"
+        if d.size < 4950:
+            probs.append(f"{d.size} FB rises at mean {m * 1e12:+.0f} ps, not 100 us")
+            continue
+        extra[f"skew_{key}_mean_ps"] = float(d.mean())
+        extra[f"skew_{key}_rms_ps"] = float(d.std())
+        if abs(d.mean() - m * 1e12) > 1.5 or not 2.5 <= d.std() <= 3.5:
+            probs.append(f"FB - REF at the pins {d.mean():.2f} ps mean, {d.std():.2f} ps rms, stated "
+                         f"{m * 1e12:+.0f} ps")
+    return result(tr, probs, extra)
+
+
+# ---- skipped REF edges in Locked
+def check_skip(skipped):
+    """One or two REF edges skipped in Locked (REF back on its grid): no band search and no Reset, band
+    and ic kept, a lock flag within 3 us of REF's return and the phase within 100 ps from it on; a
+    single skipped edge (a 2-period gap) raises no ref_lost."""
+    def check(tr, case, fig):
+        probs = []
+        lk = rises(tr, "locked")
+        if not lk:
+            return result(tr, ["no first lock"])
+        t_stop = [t for t, w in tr["notes"] if w == "ref_stop"][0]
+        t_back = [t for t, w in tr["notes"] if w == "ref_start"][0]
+        if value_at(tr, "locked", t_stop) != 1:
+            return result(tr, ["the skip did not fall in Locked"])
+        t_last = [t for t in tr["ref"] if t <= t_stop][-1]
+        gap = ([t for t in tr["ref"] if t > t_last] or [math.inf])[0] - t_last
+        if abs(gap - (skipped + 1) * T) > 1e-12:
+            probs.append(f"REF's gap {gap / T:.3f} periods, not {skipped + 1}")
+        extra = {}
+        if rises(tr, "pre", t_stop) or rises(tr, "gate_rst", t_stop):
+            probs.append("Reset and a band search after the skip")
+        for name in ("band", "ic"):
+            if value_at(tr, name, t_stop) != tr["final"][name]:
+                probs.append(f"{name} moved after the skip")
+        if skipped == 1 and rises(tr, "ref_lost", t_stop):
+            probs.append("ref_lost for a single skipped edge")
+        relock = rises(tr, "locked", t_back)
+        if not relock:
+            probs.append("no lock after REF returned")
+        else:
+            extra["skip_relock_us"] = (relock[0] - t_back) * 1e6
+            if extra["skip_relock_us"] > 3:
+                probs.append(f"relock {extra['skip_relock_us']:.2f} us after REF returned")
+            pe = event.phase_errors(tr, relock[0])
+            if pe:
+                extra["skip_pe_ps"] = max(abs(e) for _, e in pe) * 1e12
+                if extra["skip_pe_ps"] > event.LOCK_WINDOW_PS:
+                    probs.append(f"phase error {extra['skip_pe_ps']:.1f} ps after the relock flag")
+            if falls(tr, "locked", relock[0]):
+                probs.append("the relock flag fell")
+            if tr["t_end"] - relock[0] < 2e-6:
+                probs.append("the run ended less than 2 us after the relock flag")
+        return result(tr, probs, extra)
+    return check
+
+
+# ---- the fast path's second guard alone (DNL never rises)
+def check_dn_guard(tr, case, fig):
+    """Reference lost in Locked with the PFD side's DNL dead: the DN-held guard alone cuts cp_en and
+    gate_en before the next FB edge; ref_lost within 4 periods; no band search."""
+    probs = []
+    if not rises(tr, "locked"):
+        return result(tr, ["no first lock"])
+    t_stop = [t for t, w in tr["notes"] if w == "ref_stop"][0]
+    _, ex = refloss_common(tr, probs, t_stop)
+    extra = {"refloss_periods": ex.get("refloss_periods", math.nan)}
+    for a, b in (("cut_ns", "guard_cut_ns"), ("cut_margin_ns", "guard_cut_margin_ns")):
+        if a in ex:
+            extra[b] = ex[a]
+    if rises(tr, "pre", t_stop):
+        probs.append("band search after a short loss")
+    return result(tr, probs, extra)
+
+
+def band_check_known_answer(nominal_fig):
+    """The band check against every (band, code) pair at the nominal figures, N = 16, 18, 20, and each
+    band sweep's scale: it must accept only rules.py's band (two only where a comparison is within one
+    count) with its code (two codes at most, where the code's own compare is within a count), so at most
+    2 of the 64 pairs, 4 at a band tie. Returns (met, reason, figures)."""
+    fig = nominal_fig()
+    worst = 0
+    probs = []
+    scales = [1.0] + [1.08 ** (j / 12) for j in range(12)]
+    for code in (0, 1, 2):
+        for s in scales:
+            ok = [(b, k) for b in range(8) for k in range(8) if not band_ok(fig, code, s, b, k)]
+            bands = band_choices(fig, code, s)
+            worst = max(worst, len(ok))
+            if {b for b, _ in ok} != bands or len(ok) > 2 * len(bands):
+                probs.append(f"N = {rules.ratio(code)}, scale {s:.4f}: {len(ok)} pairs pass ({ok[:4]})")
+    return (not probs, "; ".join(probs[:3]), {"band_pairs_accepted_worst": float(worst)})

@@ -51,7 +51,12 @@ None for any change, k, actions); "read" drives bus_addr and records bus_rdata a
 rise (trace "reads"); ring_fixed_after_cal holds the ring at one frequency from the end of the
 calibration (pre falling) on; stop_at_clean = (count, back_s) stops REF after the REF rise that ends
 `count` consecutive periods with neither UPL nor DNL rising while the pump runs and the lock flag is
-low, and starts it again back_s later (a loss timed against the lock detector's run).
+low, and starts it again back_s later (a loss timed against the lock detector's run); ref_off_at_start:
+REF does not run until a ref_start action (a reference absent at reset release); dnl_off: the PFD
+side's DNL never rises (the fast path's second guard alone); fb_skew = [[t_after_lock, mean_s], ...]
+with fb_skew_rms: the logic's REF and FB pins follow the model's edges FB_SKEW_BASE later, and FB's
+rise from t_after_lock on also mean_s plus a Gaussian of fb_skew_rms (seeded), so the logic sees
+FB - REF as the loop's own phase error plus that (trace "skew": the added part at each FB rise).
 
 Entry points (shared interface with the model bench): run_lock(fig, n, seed, workdir) and
 run_hold(fig, n, seed, workdir); `n` is the ratio N (16, 18 or 20). simulate() is the cocotb
@@ -80,6 +85,7 @@ PRESET_TAU = 0.1e-6     # VCTRL to VPRE through the regulator's preset switch (t
                         # for the 0.1 V of a PHI step)
 CLOSED_CYCLES = 3       # gate: two synchroniser flops and the latch
 V_STOP_BELOW = 0.1      # V below the lowest point of a band's curve where the ring stops
+FB_SKEW_BASE = 50e-12   # fb_skew cases: the logic's REF and FB pins lag the model's edges this much
 BUS_PERIOD = 50e-9      # register bus clock
 RESET_RELEASE = 100e-9  # rst_n released here
 LOCK_WINDOW_PS = 100.0  # phase error bound from the lock flag on (architecture: Modes, 5)
@@ -207,7 +213,7 @@ class Sim:
         self.f_now = self.ring.freq(self.o["band"], self.an.vreg)
         # REF generator
         self.ref_level = 0
-        self.ref_running = True
+        self.ref_running = not case.get("ref_off_at_start", False)
         self.ref_next_rise = RESET_RELEASE + case.get("ref_offset_s", 3.3e-9)
         self.ref_next_fall = None
         # divider
@@ -338,7 +344,7 @@ class Sim:
             best = min(best, (self.pfd_reset_at, "reset"))
         if self.up and not self.upl:
             best = min(best, (self.up_t + self.long_up, "upl"))
-        if self.dn and not self.dnl:
+        if self.dn and not self.dnl and not self.case.get("dnl_off"):
             best = min(best, (self.dn_t + self.long_dn, "dnl"))
         if self.limit is not None and self.o["lim"]:
             if self.up_alone is not None and not self.up_cut:
@@ -386,6 +392,7 @@ async def simulate(dut, fig, case):
                 if not case.get("persist_miscount"):
                     sim.fb_extra = 0
                 pending["fb"] = 0
+                delayed[:] = [d for d in delayed if d[1] != "fb"]
             else:
                 lat = sim.lat20 + (sim.n_ratio() - 20)
                 sim.fb_next = sim.phase + lat
@@ -410,6 +417,8 @@ async def simulate(dut, fig, case):
             k = len(stop_set) - 1
             plan = case.get("on_lock") or ([case.get("after_lock", [])])
             todo = plan[k] if k < len(plan) else []
+            if k == 0 and skew_on:
+                skew_at.extend(sorted((t + float(a), float(m)) for a, m in case["fb_skew"]))
             if k == 0 and case.get("stop_after_lock") is not None:
                 sim.actions.append((t + float(case["stop_after_lock"]), "ref_stop"))
             for a in todo:
@@ -436,6 +445,11 @@ async def simulate(dut, fig, case):
 
     pending = {}   # pin -> value to write at the current time
     sim.pins = pending
+    skew_on = bool(case.get("fb_skew"))
+    delayed = []   # fb_skew: (time, pin, value) written later than the model's edge
+    skew_at = []   # fb_skew: (absolute start, mean), set at the first lock flag
+    skew_rng = random.Random(int(case.get("seed", 1)) + 7919)
+    sim.tr["skew"] = []
     stop_set = []
     out_seen = {}
     sim.o.setdefault("cal_error", 0)
@@ -477,6 +491,7 @@ async def simulate(dut, fig, case):
                  sim.pfd_next(),
                  (sim.closed_at if sim.closed_at is not None else math.inf, "closed"),
                  (sim.actions[0][0] if sim.actions else math.inf, "action"),
+                 (delayed[0][0] if delayed else math.inf, "pin"),
                  (RESET_RELEASE if not rst_released else math.inf, "rst"),
                  (t_end_box[0], "end")]
         t_time, kind = min(cands, key=lambda c: c[0])
@@ -502,19 +517,32 @@ async def simulate(dut, fig, case):
             rst_released = True
             pending["rst_n"] = 1
             clocked = ALL_OUTPUTS
+        elif kind == "pin":
+            _, pin, val = delayed.pop(0)
+            pending[pin] = val
+            if pin == "ref_clk" and val == 1:
+                clocked = OUTPUTS_REF
         elif kind == "ref_rise":
             sim.ref_level = 1
-            pending["ref_clk"] = 1
+            if skew_on:
+                delayed.append((sim.t + FB_SKEW_BASE, "ref_clk", 1))
+                delayed.sort()
+            else:
+                pending["ref_clk"] = 1
             sim.tr["ref"].append(sim.t)
             sim.tr["vsamp"].append((sim.t, sim.an.vctrl(), sim.f_now))
             sim.pfd_edge("up", sim.t)
             jit = sim.rng.gauss(0.0, sim.jitter) if sim.jitter else 0.0
             sim.ref_next_fall = sim.t + sim.t_ref / 2
             sim.ref_next_rise = sim.t + sim.t_ref + jit
-            clocked = OUTPUTS_REF
+            clocked = None if skew_on else OUTPUTS_REF
         elif kind == "ref_fall":
             sim.ref_level = 0
-            pending["ref_clk"] = 0
+            if skew_on:
+                delayed.append((sim.t + FB_SKEW_BASE, "ref_clk", 0))
+                delayed.sort()
+            else:
+                pending["ref_clk"] = 0
             sim.ref_next_fall = None
         elif kind == "bus":
             if sim.bus_level == 0:
@@ -575,7 +603,15 @@ async def simulate(dut, fig, case):
                     sim.tr["ck4"].append(sim.t)
         elif kind == "fb_rise":
             sim.fb_level = 1
-            pending["fb"] = 1
+            if skew_on:
+                seg = [m for t0, m in skew_at if t0 <= sim.t]
+                extra = seg[-1] + skew_rng.gauss(0.0, float(case.get("fb_skew_rms", 0.0))) if seg else 0.0
+                if seg:
+                    sim.tr["skew"].append((sim.t, extra))
+                delayed.append((sim.t + FB_SKEW_BASE + extra, "fb", 1))
+                delayed.sort()
+            else:
+                pending["fb"] = 1
             sim.tr["fb"].append(sim.t)
             sim.tr["fsamp"].append((sim.t, sim.f_now))
             n_in = sim.n_ratio() + sim.fb_extra
@@ -584,7 +620,11 @@ async def simulate(dut, fig, case):
             sim.pfd_edge("dn", sim.t)
         elif kind == "fb_fall":
             sim.fb_level = 0
-            pending["fb"] = 0
+            if skew_on:
+                delayed.append((sim.t + FB_SKEW_BASE, "fb", 0))
+                delayed.sort()
+            else:
+                pending["fb"] = 0
             sim.fb_fall = None
         elif kind == "action":
             _, what, *args = sim.actions.pop(0)

@@ -71,6 +71,7 @@ module ctrl import ctrl_pkg::*; (
 );
   logic ref_rst_n, ring_rst_n, ring_por_n, bus_rst_n, ring_arst_n;
   logic ring_clr, armed, watch, cnt_run, ref_tog, ack_tog, req_tog, fb_tog, upl_tog, dnl_tog;
+  logic [1:0] fb_cnt;
   logic kill, stall, gap_tog, done_tog, alive, cp_en_seq, gate_en_seq, locked_seq;
   logic [2:0] why;
   logic [1:0] cal_why;
@@ -85,16 +86,28 @@ module ctrl import ctrl_pkg::*; (
   reset_sync u_rs_bus  (.clk(bus_clk), .arst_n(rst_n),       .rst_n(bus_rst_n));
 
   toggle u_fb_tog  (.clk(fb),  .rst_n(rst_n), .q(fb_tog));
+  // REF's toggle for the ring domain, cleared by rst_n alone (not by the REF domain's reset_sync), so
+  // that it moves from the first REF edge after rst_n: the ring domain's REF synchroniser (u_ring.u_ref,
+  // reset by rst_n only) sees REF in Reset and at reset release, where the power-on count (ring_domain,
+  // function 4) flags a reference that never started or stopped there
+  toggle u_ref_tog (.clk(ref_clk), .rst_n(rst_n), .q(ref_tog));
+  // FB into the REF domain: one event every second FB rise (fb_cnt[1] toggles on every second one). In
+  // lock FB's rise sits on REF's sampling edge, so a toggle on every rise could be sampled late in one
+  // period and early in the next, and two toggles between two REF samples read as none; two FB periods
+  // apart, each toggle is seen once, on the REF edge it precedes or the next
+  always_ff @(posedge fb or negedge rst_n)
+    if (!rst_n) fb_cnt <= 2'd0;
+    else        fb_cnt <= fb_cnt + 2'd1;
   toggle u_upl_tog (.clk(upl), .rst_n(rst_n), .q(upl_tog));
   toggle u_dnl_tog (.clk(dnl), .rst_n(rst_n), .q(dnl_tog));
 
   ref_seq u_seq (
     .ref_clk(ref_clk), .rst_n(ref_rst_n), .kill_a(kill), .stall_a(stall), .gap_tog_a(gap_tog), .closed_a(closed),
-    .alive_a(alive), .fb_tog_a(fb_tog), .done_tog_a(done_tog), .cnt_hold_a(cnt_hold),
+    .alive_a(alive), .fb_tog_a(fb_cnt[1]), .done_tog_a(done_tog), .cnt_hold_a(cnt_hold),
     .upl_tog_a(upl_tog), .dnl_tog_a(dnl_tog), .req_tog_a(req_tog), .n_pend_a(n_pend),
     .band(band), .n(n), .ic(ic), .div_rst(div_rst), .pre(pre), .phi(phi), .cp_en_seq(cp_en_seq),
     .lim(lim), .gate_en_seq(gate_en_seq), .gate_rst(gate_rst), .armed(armed), .watch(watch), .cnt_run(cnt_run),
-    .ref_tog(ref_tog), .ring_clr(ring_clr), .ack_tog(ack_tog), .locked(locked_seq), .fb_lost(fb_lost),
+    .ring_clr(ring_clr), .ack_tog(ack_tog), .locked(locked_seq), .fb_lost(fb_lost),
     .timeout(timeout), .cal_error(cal_error), .why(why), .cal_why(cal_why));
 
   ring_domain u_ring (

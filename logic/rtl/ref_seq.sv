@@ -23,7 +23,7 @@ module ref_seq import ctrl_pkg::*; (
   input  logic       gap_tog_a,   // ring domain: toggles when it finds a REF edge missing
   input  logic       closed_a,    // gate: CLOSED
   input  logic       alive_a,     // ring domain: alive bit (toggles while CK/4 runs)
-  input  logic       fb_tog_a,    // FB domain toggle
+  input  logic       fb_tog_a,    // FB domain: toggles on every second FB rise (ctrl's fb_cnt[1])
   input  logic       done_tog_a,  // ring domain: cnt_hold loaded
   input  logic [9:0] cnt_hold_a,  // ring domain: the window's count
   input  logic       upl_tog_a,   // toggles when UP has been high over ~1 ns
@@ -43,7 +43,6 @@ module ref_seq import ctrl_pkg::*; (
   output logic       armed,       // to the ring domain: Locked
   output logic       watch,       // to the ring domain: Acquire or Locked
   output logic       cnt_run,     // to the ring domain: count window open
-  output logic       ref_tog,     // to the ring domain: toggles every REF edge
   output logic       ring_clr,    // asynchronous clear of the ring domain (held in Reset)
   output logic       ack_tog,     // to the bus domain: the ratio write was applied
   output logic       locked,
@@ -66,10 +65,6 @@ module ref_seq import ctrl_pkg::*; (
   event_sync u_dnl   (.clk(ref_clk), .rst_n(rst_n), .tog(dnl_tog_a),  .ev(dnl_ev));
   event_sync u_req   (.clk(ref_clk), .rst_n(rst_n), .tog(req_tog_a),  .ev(req_ev));
 
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) ref_tog <= 1'b0;
-    else        ref_tog <= ~ref_tog;
-
   typedef enum logic [3:0] {
     S_RESET, S_SETTLE, S_WAIT, S_COUNT, S_PHI_BACK, S_ALIGN, S_ALIGN2, S_ACQUIRE, S_LOCKED, S_CLOSE, S_RLOST
   } state_t;
@@ -77,7 +72,8 @@ module ref_seq import ctrl_pkg::*; (
 
   // ---- watchdogs and the lock detector's run of clean periods
   logic [4:0]  ring_wd;   // REF periods since the alive bit last moved (saturates)
-  logic [3:0]  fb_wd;     // REF periods since the last FB event (saturates)
+  logic [3:0]  fb_wd;     // REF periods since the last FB event (saturates); FB events, one every second
+                          // FB rise, come one to three REF periods apart, so FB_WATCHDOG (8) is over four
   logic [6:0]  consec;    // consecutive REF periods without a long UP or DN pulse (saturates)
   logic        long_ev, ring_dead, fb_dead;
   assign long_ev   = upl_ev | dnl_ev;
@@ -192,8 +188,8 @@ module ref_seq import ctrl_pkg::*; (
           band <= 3'(RESET_BAND); div_rst <= 1'b1; pre <= 1'b1; phi <= 1'b0; cp_en_seq <= 1'b0;
           lim <= 1'b0; gate_en_seq <= 1'b0; gate_rst <= 1'b1; armed <= 1'b0; watch <= 1'b0;
           ring_clr <= !(halt && 32'(tmr) >= RESET_PERIODS - 1); locked <= 1'b0;
-          if (req_pend && !req_ev) begin
-            n <= n_new; req_pend <= 1'b0; ack_tog <= ~ack_tog;
+          if (req_pend && !req_ev && div_rst) begin    // div_rst already high: n never moves on
+            n <= n_new; req_pend <= 1'b0; ack_tog <= ~ack_tog;  // the REF edge that resets the divider
             halt <= 1'b0; tries <= 2'd0; cal_why <= 2'd0; cal_error <= 1'b0;
           end
           if (!halt && 32'(tmr) >= RESET_PERIODS - 1 && !(req_pend || req_ev)) begin
@@ -305,12 +301,15 @@ module ref_seq import ctrl_pkg::*; (
         end
         // 5. Locked. Exits, in order of rank: reference lost or stalled divider (the ring domain has
         // already cut cp_en and gate_en), ring clock dead, loss of lock, FB stopped or miscounting,
-        // a ratio write. Every exit drops gate_en and waits for CLOSED (S_CLOSE). A cut with no REF
-        // gap and no stall is a phase jump with REF running (DNL): loss of lock.
+        // a ratio write. Every exit drops gate_en and waits for CLOSED (S_CLOSE). A cut with no stall
+        // goes back to Acquire with the same band and ic (S_RLOST), whether the ring domain's gap event
+        // has come or not: one or two skipped REF edges cut through DNL while the gap rule still waits
+        // for its second FB event (the last REF and FB events clear each other), and a phase jump with
+        // REF running leaves the calibration as good; Acquire's bound catches a loop that cannot relock.
         S_LOCKED: begin
           if (kill || gap) begin
             cp_en_seq <= 1'b0; gate_en_seq <= 1'b0; armed <= 1'b0; watch <= 1'b0; locked <= 1'b0;
-            to_rlost <= gap && !stall; fb_lost <= stall; st <= S_CLOSE; tmr <= '0;
+            to_rlost <= !stall; fb_lost <= stall; st <= S_CLOSE; tmr <= '0;
             close_why <= stall ? 3'(WHY_FB_LOST) : 3'(WHY_LOCK_LOST);
           end else if (ring_dead || long_ev || fb_dead || miscount || req_pend) begin
             gate_en_seq <= 1'b0; locked <= 1'b0; to_rlost <= 1'b0;

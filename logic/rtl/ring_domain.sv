@@ -49,7 +49,7 @@ module ring_domain import ctrl_pkg::*; (
   input  logic       watch_a,   // REF domain level: sequencer in Acquire or Locked
   input  logic       dn_a,      // PFD DN, asynchronous level
   input  logic       dnl_a,     // PFD side's DNL (DN held over about 1 ns), asynchronous level
-  input  logic       ref_tog_a, // REF domain: toggles on every REF edge
+  input  logic       ref_tog_a, // toggles on every REF edge (ctrl's u_ref_tog, cleared by rst_n only)
   input  logic       fb_tog_a,  // FB domain: toggles on every FB rising edge
   input  logic       run_a,     // REF domain level: count window open
   output logic       kill,      // 1: cp_en and gate_en forced low (ctrl's output AND)
@@ -66,7 +66,7 @@ module ring_domain import ctrl_pkg::*; (
   sync2      u_armed (.clk(ck4), .rst_n(rst_n), .d(armed_a),   .q(armed));
   sync2      u_watch (.clk(ck4), .rst_n(rst_n), .d(watch_a),   .q(watch));
   sync2      u_dn    (.clk(ck4), .rst_n(rst_n), .d(dn_a),      .q(dn_s));
-  event_sync u_ref   (.clk(ck4), .rst_n(rst_n), .tog(ref_tog_a), .ev(ref_ev), .s(ref_s));
+  event_sync u_ref   (.clk(ck4), .rst_n(por_n), .tog(ref_tog_a), .ev(ref_ev), .s(ref_s));
   event_sync u_fb    (.clk(ck4), .rst_n(rst_n), .tog(fb_tog_a),  .ev(fb_ev), .s());
   sync2      u_run   (.clk(ck4), .rst_n(rst_n), .d(run_a),     .q(run_s));
   // The REF event reaches about twenty registers here, and at the ring's clamp it has only a few
@@ -85,6 +85,10 @@ module ring_domain import ctrl_pkg::*; (
   logic       gap_lost;        // function 3's ref_lost
   logic       gap_on;          // function 3: a REF edge is missing now
   logic       fb_lost_d, gap_lost_d;   // their next states: ref_lost is a flop of its own, their OR
+  logic       po_lost_d;               // function 4's next state (ref_lost's third term)
+  logic       po_lost;                 // function 4's flag
+  logic [1:0] po_nev;                  // function 4: REF events since rst_n (saturates at 2)
+  logic [4:0] po_pc, po_pm, po_thr, po_pd;   // function 4's counts (below)
   logic [1:0] fb_since_ref;    // FB events since the last REF event (saturates at 3)
   logic [1:0] ref_since_fb;    // REF events since the last FB event (saturates at 3)
   localparam int HB = DN_HELD_SAMPLES - 1;
@@ -129,13 +133,13 @@ module ring_domain import ctrl_pkg::*; (
   // its own rather than an OR after two: the OR of the next states of fb_lost_ref and gap_lost.
   assign fb_lost_d = !clr && (fb_lost_ref || (fb_ev && !ref_ev_b && set_fb));
   always_ff @(posedge ck4 or negedge rst_n)
-    if (!rst_n) begin
-      fb_lost_ref <= 1'b0;
-      ref_lost    <= 1'b0;
-    end else begin
-      fb_lost_ref <= fb_lost_d;
-      ref_lost    <= fb_lost_d || gap_lost_d;   // ref_lost = fb_lost_ref | gap_lost, from one flop
-    end
+    if (!rst_n) fb_lost_ref <= 1'b0;
+    else        fb_lost_ref <= fb_lost_d;
+  // ref_lost = fb_lost_ref | gap_lost | po_lost, from one flop, reset by rst_n only (function 4 flags
+  // while this domain is held cleared; the other two next states are 0 then)
+  always_ff @(posedge ck4 or negedge por_n)
+    if (!por_n) ref_lost <= 1'b0;
+    else        ref_lost <= fb_lost_d || gap_lost_d || po_lost_d;
 
   // ---- 2. the counter read by handshake
   // The count runs at CK/4 of the ring at its clamp (a band-search count, or a runaway in Acquire), so
@@ -340,7 +344,7 @@ module ring_domain import ctrl_pkg::*; (
       if (ref_ev) ref_k <= k_last ? 3'd0 : ref_k + 3'd1;
       if (ref_ev) k_last <= !k_last && 32'(ref_k) == RING_AVG_PERIODS - 2;
       if (win_end) win_ok <= rst_n;
-      else if (over_gap || !rst_n) win_ok <= 1'b0;
+      else if (over_gap || po_lost || !rst_n) win_ok <= 1'b0;
       win_end_d  <= win_end;
       acc        <= win_end_d ? 7'd2 : acc_1;
       acc_sat    <= !win_end_d && (acc_sat || acc == 7'h7e);
@@ -377,7 +381,10 @@ module ring_domain import ctrl_pkg::*; (
 
   // ---- 3. the flags: gap_on and gap_lost say REF is missing now, and clear when a REF event arrives;
   // each gap is also one event for the REF domain (gap_tog, reset by rst_n only, so that clearing this
-  // domain makes no event), which it reads on the REF edges after the gap, however short the gap was
+  // domain makes no event), which it reads on the REF edges after the gap, however short the gap was.
+  // gap_tog also toggles when the count passes 1.75 periods on the very cycle of the REF event that ends
+  // the gap (gap_on, which cuts the pump, is not set then): with c7 / 4 floored, 2 T can hold just as
+  // many CK/4 cycles (at CK/4 = 315 MHz, 12 of 12.6), and a single missing edge was then never an event
   assign gap_lost_d = !ref_ev_b && (gap_lost || over_lost);
   always_ff @(posedge ck4 or negedge rst_n)
     if (!rst_n) begin
@@ -389,5 +396,50 @@ module ring_domain import ctrl_pkg::*; (
     end
   always_ff @(posedge ck4 or negedge por_n)
     if (!por_n)                              gap_tog <= 1'b0;
-    else if (over_gap && !gap_on && !ref_ev_b) gap_tog <= ~gap_tog;
+    else if ((over_gap && !gap_on) || (po_lost_d && !po_lost)) gap_tog <= ~gap_tog;
+
+  // ---- 4. reference loss by the power-on domain's count, where function 3 has no measurement (c7_ok
+  // low: this domain held cleared through Reset, or Settle before its first used window), so that a
+  // reference that never started, or stopped in Reset or early in Settle, is flagged too. Reset by rst_n
+  // only; REF through u_ref (reset by rst_n only, from a toggle cleared by rst_n only), so it runs through
+  // Reset and from the first REF edge after rst_n. The ring there runs at band 4 with VCTRL at VPRE
+  // (CK/4 134 to 328 MHz over the corners) or on its way there from where Reset found it, so:
+  //  - po_pc counts CK/4 cycles since the last REF event (0 on the event's edge, saturating); po_pm
+  //    keeps its value at each REF event (the period's count less 1);
+  //  - at each REF event po_pd loads the threshold and counts down to 0; the flag rises on the edge
+  //    after it reads 0 with no REF event, PO_ADD + 1 cycles after the period's length (so no flag while
+  //    the period grows by up to PO_ADD counts in two periods: a ring restarting from a preset);
+  //  - the threshold is po_pm + PO_ADD (registered, po_thr), the period before last's count, once two
+  //    whole periods have been counted (po_nev); before that PO_FIRST, which stands for the first REF
+  //    event after rst_n (at most 1 REF period and 3 cycles later) up to CK/4 = PO_FIRST / T = 350 MHz;
+  //  - flagged (worst phase) ceil(T * f) + 6 cycles after the last REF edge: 3.4 REF periods at 134 MHz,
+  //    2.4 at the nominal 231 MHz; with no REF after rst_n, PO_FIRST + 3 cycles after rst_n (3.7 periods
+  //    at 134 MHz). The flag clears on the next REF event, sets ref_lost, toggles gap_tog (so Settle
+  //    goes back to Reset when REF returns, as with function 3) and voids the window it falls in.
+  // Every compare is against a registered value (po_pd == 0 from flops); the REF event comes last.
+  localparam logic [4:0] PO_FIRST = 5'd7;
+  localparam logic [4:0] PO_ADD   = 5'd3;
+  always_ff @(posedge ck4 or negedge por_n)
+    if (!por_n) begin
+      po_nev  <= 2'd0;
+      po_pc   <= 5'd0;
+      po_pm   <= 5'd0;
+      po_thr  <= PO_FIRST;
+      po_pd   <= PO_FIRST;
+      po_lost <= 1'b0;
+    end else begin
+      po_thr  <= (po_pm > 5'd31 - PO_ADD) ? 5'd31 : po_pm + PO_ADD;
+      if (ref_ev) begin
+        po_nev <= (po_nev == 2'd2) ? 2'd2 : po_nev + 2'd1;
+        po_pc  <= 5'd0;
+        po_pm  <= po_pc;
+        po_pd  <= (po_nev == 2'd2) ? po_thr : PO_FIRST;
+      end else begin
+        po_pc  <= (po_pc == 5'd31) ? 5'd31 : po_pc + 5'd1;
+        po_pd  <= (po_pd == 5'd0) ? 5'd0 : po_pd - 5'd1;
+      end
+      po_lost <= po_lost_d;
+    end
+  assign po_lost_d = !ref_ev && !c7_ok && (po_lost || po_pd == 5'd0);
+
 endmodule
