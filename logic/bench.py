@@ -6,10 +6,13 @@ Prints one line per case ("case_NAME = 1" met, "= 0" a listed miss, its reason o
 figures behind the cases (NAME_lock_us, NAME_refloss_periods, NAME_cut_ns: cp_en cut after the held
 DN rose, NAME_relock_us after REF returned, and the worst of each as KEY_worst; cut_margin_ns_worst is
 the least time between that cut and the next FB rise, the latest the cut may come; cut_ns_worst_N<N> and
-cut_margin_ns_worst_N<N> the same at each ratio), then failures, cases, refloss_periods (the worst,
-over the reference-loss cases in Locked, of the time from the last REF rise to ref_lost, in REF
-periods), refloss_any_periods (the same over the reference-loss cases in every state: Settle, the
-band search, a count, Acquire and Locked), and logic_cpu_s. Exits non-zero when the
+cut_margin_ns_worst_N<N> the same at each ratio; start_refloss_periods for a reference absent at reset,
+in Reset or early in Settle; skip_relock_us and skip_pe_ps after skipped REF edges; guard_cut_ns and
+guard_cut_margin_ns for the DN-held guard alone; the FB - REF skew case's measured mean and rms at each
+stated mean; band_pairs_accepted_worst, the band check's known answer), then failures, cases,
+refloss_periods (the worst, over the reference-loss cases in Locked, of the time from the last REF
+rise to ref_lost, in REF periods), refloss_any_periods (the same over the reference-loss cases in every
+state: reset release, Reset, Settle, the band search, a count, Acquire and Locked), and logic_cpu_s. Exits non-zero when the
 simulator cannot run (no iverilog or cocotb, a crash, a case that did not finish): a check that
 cannot run fails. Cases that ran and missed are counted in failures; the exit code is then 0, so
 that signoff reads the figure.

@@ -8,7 +8,12 @@ or z) output, read during reset and after every clock edge; while the gate is op
 band, n, ic, pre, phi, div_rst changes and cp_en never rises; n changes only while div_rst holds the
 divider; gate_en rises only with the lock flag; after gate_en falls, none of band, n, ic, pre, phi,
 div_rst moves (nor cp_en rises) before CLOSED has risen and two REF rises have carried it through the
-synchroniser.
+synchroniser; n changes only with div_rst high since an earlier REF edge (not on the edge that raises
+it); ref_lost never rises less than 1.5 REF periods after a REF rise (no flag with REF running).
+The band and code checks are exact: the band rules.py chooses from the integer counts the RTL can read
+(each band's real count floored or ceiled: two bands only where a comparison is within one count), and
+the code rules.py gives for the band the RTL chose (band_ok); band_check_known_answer runs that check
+over all 64 (band, code) pairs at N = 16, 18, 20 and the sweep's scales and counts those it accepts.
 Cases:
 - reset (also the flow bench's, on the routed netlist: ports only): the release, gate_rst falling
   within 5 to 7 REF rises of rst_n's, band, n and ic at their reset values, and both registers read
@@ -38,6 +43,16 @@ Cases:
 - the band search's target swept across a band step in 12 steps at N = 20 and N = 16;
 - REF jittered and off frequency; REF and FB at a non-integer ratio, jittered (the ring held from the
   start: cal_error; and from the end of the calibration: never locks, times out).
+- a reference never started, stopped in Reset, and stopped 7 and 12 REF periods into Settle (before
+  the ring domain's first used window): ref_lost within 4 periods (the power-on count), held until
+  REF returns, then a lock and the sticky status bit read back;
+- FB - REF at the logic's pins jittered by 3 ps rms about 0, +3, -3, +20 and -20 ps, 100 us each in
+  lock at N = 16: no exit from Locked, no fb_lost;
+- one and two REF edges skipped in Locked at three phases, N = 20 and 16: back to Acquire with the same
+  band and ic, relock within 3 us of REF's return, the phase within 100 ps from the relock flag on, no
+  ref_lost for one skipped edge;
+- reference lost in Locked with DNL dead, N = 20, two phases: the DN-held guard alone cuts before the
+  next FB edge.
 The cases ring_held_off_target_start (the first Acquire timeout case's stimulus) and
 no_band_holds_target kept their stimulus: since calibration checks the band's gain and reach, what
 they must show is cal_error, not a timeout.

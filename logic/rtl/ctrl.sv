@@ -4,11 +4,14 @@
 //   ring  (ck4, the ring's CK/4 from the never-reset ckdiv4): ring_domain: reference-loss fast path,
 //         stall rule, ref_lost, the reference-loss count where FB is held, the CK/4 counter read by
 //         handshake; cleared asynchronously by the REF domain (ring_clr, held in Reset) and
-//         released synchronously when CK/4 runs; the reference-loss count's measurement has a reset
-//         of its own, from rst_n only;
+//         released synchronously when CK/4 runs; the reference-loss count's measurement, REF's
+//         synchroniser into this domain, the power-on count of REF absence and ref_lost's flop have a
+//         reset of their own, from rst_n only;
 //   bus   (bus_clk): regs.
-// Sources that are edges of their own (FB, and the PFD side's long-pulse flags) drive one toggle flop
-// each, which event_sync brings into the domain that needs it. REF and FB never sample each other.
+// Sources that are edges of their own (REF, FB, and the PFD side's long-pulse flags) drive a toggle
+// flop each, cleared by rst_n alone, which event_sync brings into the domain that needs it; FB reaches
+// the REF domain as one event every second FB rise (fb_cnt[1]), the ring domain as one every rise. REF
+// and FB never sample each other.
 // Crossings: levels by sync2, events by toggle + event_sync, the ring domain's count and the bus
 // domain's ratio code by a handshake (read on the handshake's event; the count's read has a timeout).
 //

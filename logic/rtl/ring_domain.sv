@@ -1,5 +1,5 @@
 // ring_domain: the part of ctrl clocked by the ring's CK/4 (ckdiv4, never reset, so a stalled divider
-// cannot stop it). Three functions:
+// cannot stop it). Four functions (the fourth, the power-on count of REF absence, at the end):
 //  1. Reference-loss fast path and stall rule, acting only while the sequencer is in Acquire or
 //     Locked (`watch`) and held cleared otherwise, so a ring at its clamp during the band search
 //     cannot upset it:
@@ -55,8 +55,10 @@ module ring_domain import ctrl_pkg::*; (
   output logic       kill,      // 1: cp_en and gate_en forced low (ctrl's output AND)
   output logic       stall,     // 1: kill came from the stall rule
   output logic       ref_lost,  // 1: reference lost (live: the FB rule's flag, cleared when the sequencer
-                                //    leaves Acquire and Locked, or function 3's, cleared by a REF event)
-  output logic       gap_tog,   // toggles when function 3 finds a REF edge missing (an event)
+                                //    leaves Acquire and Locked, or function 3's or 4's, cleared by a REF
+                                //    event); reset by rst_n only, so it may hold its last value while
+                                //    CK/4 is stopped, until CK/4 runs again
+  output logic       gap_tog,   // toggles when function 3 or 4 finds a REF edge missing (an event)
   output logic [9:0] cnt_hold,  // last window's count (stable between done events)
   output logic       done_tog,  // toggles when cnt_hold has been loaded
   output logic       alive      // top bit of a free counter: toggles every 2^(ALIVE_BITS-1) cycles

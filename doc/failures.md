@@ -544,3 +544,46 @@ before d318b99), merged; scratch runs of the pump bench's gain deck, then the pu
   four at once 36.5 s and one alone 35.5 s. Fix: `make test` runs signoff with at most five benches at
   once (SIGNOFF_JOBS); with six, the CI check of 6bdf52e took 204.2 core-minutes in 44 minutes, with
   five that of a528470 197.4 in 56.6 minutes.
+
+## The controller at its edges (fourth review, logic)
+Figures from `signoff sim signoff/unaring.toml logic --corner tt` on aefc531 (103 cases, all met,
+160.4 CPU s), and from the same cases run around the RTL of 1c808da (the logic bench's cases and event
+model of aefc531, logic/rtl of 1c808da).
+- A reference absent at reset release, stopped in Reset, or stopped 7 or 12 REF periods into Settle
+  raised no ref_lost while it lasted (1c808da: all four cases "no ref_lost while REF was absent").
+  Cause: the ring domain is held cleared through Reset, and its seven-period count needs a used window
+  first; with REF never started the REF domain is never released, so ring_clr stays high. Fix: REF's
+  toggle cleared by rst_n alone, REF's synchroniser into CK/4 (u_ring.u_ref) reset by rst_n only, and
+  a power-on count (ring_domain, function 4) where the ring's count has no measurement: the CK/4
+  cycles since the last REF event against the period before last's count plus 3 (7 before two whole
+  periods are counted); ref_lost's flop reset by rst_n only. Flagged at 2.14 (never started, from
+  rst_n's release), 1.92 (Reset), 2.08 (Settle 7) and 3.56 REF periods (Settle 12, where the ring's
+  own count already held its window). At the corners' CK/4 in Reset (134 to 328 MHz) the worst phase
+  gives 3.4 periods at 134 MHz and no flag at power-up up to 350 MHz (arithmetic in ring_domain.sv).
+- Moving u_ref to the power-on reset moved the ring count's windows (they now also count REF events in
+  Reset), and refloss_phi_count_edge (one REF edge missing in the count at PHI = 1) then missed: no
+  gap event. Cause: the gap rule flags 1.75 periods from the event with c7 / 4 floored, and at CK/4 =
+  315 MHz (c7 = 44, threshold 14) the flag came on the very cycle of the returning REF event, which
+  suppressed it (12 cycles of a 12.6-cycle 2 T); on 1c808da the window's alignment happened to give a
+  threshold of 13. Fix: gap_tog (the sequencer's event, not the pump's cut) also toggles on that cycle.
+  A late-read rule at the returning event against the last period's count was tried first and not
+  taken: a faster ring (band 4 to 3 with PHI's step) read as a missing edge in the band search.
+- FB's toggle crossed into REF once a period: fb_ref_skew (FB - REF at the pins 3 ps rms about 0, +3,
+  -3, +20, -20 ps, 100 us each, N = 16) left Locked 9.32 us after the lock flag in its 0 ps stretch on
+  1c808da. Fix: one FB event every second FB rise (fb_cnt[1]); FB_WATCHDOG stays 8 (events 1 to 3
+  periods apart). aefc531: no exit in 500 us; measured means -19.52, -2.56, +0.53, +3.48, +20.52 ps,
+  rms 2.98 to 3.02 ps.
+- One skipped REF edge in Locked went to Reset and a band search (1c808da: skip1 cases at N = 20 and
+  16, every phase); two skipped edges already went back to Acquire. Fix: a cut in Locked without a
+  stall goes back to Acquire with the same band and ic (the lock detector's run restarts at Align).
+  aefc531: relock 1.86 to 1.88 us after REF's return, phase within 0.90 ps from the relock flag.
+- The band check accepted any band when the expected band's count was within 2 of the target. Fix:
+  exact (floor or ceil of each count); 3 of 64 (band, code) pairs pass at the worst sweep point (a band
+  tie), 1 or 2 elsewhere.
+- n moved on the REF edge that raised div_rst (ratio_change, 17.443 and 34.803 us on 1c808da, caught by
+  the tightened invariant). Fix: n applied only with div_rst already high.
+- Not mended (the fast path's cut is being re-timed for the cold corner): with DNL dead the DN-held
+  guard alone cuts 0.595 ns after the next FB edge at N = 16 (REF offset 3.3 + 5 x 0.55 ns; margins
+  -0.595 to 3.78 ns over eight phases, 0.043 ns at the next phase; one Icarus run of the eight cases on
+  aefc531). At N = 20 it cuts 14.4 ns after DN with 5.0 ns to spare (refloss_dn_guard cases), and
+  without the guard those cases cut 36 to 38 ns after DN, after the next FB edge.
