@@ -91,6 +91,7 @@ module ring_domain import ctrl_pkg::*; (
   logic       po_lost;                 // function 4's flag
   logic [1:0] po_nev;                  // function 4: REF events since rst_n (saturates at 2)
   logic [4:0] po_pc, po_pm, po_thr, po_pd;   // function 4's counts (below)
+  logic       ref_last_p, ref_ev_p;    // function 4's own copy of the REF event (below)
   logic [1:0] fb_since_ref;    // FB events since the last REF event (saturates at 3)
   logic [1:0] ref_since_fb;    // REF events since the last FB event (saturates at 3)
   localparam int HB = DN_HELD_SAMPLES - 1;
@@ -418,7 +419,14 @@ module ring_domain import ctrl_pkg::*; (
   //    2.4 at the nominal 231 MHz; with no REF after rst_n, PO_FIRST + 3 cycles after rst_n (3.7 periods
   //    at 134 MHz). The flag clears on the next REF event, sets ref_lost, toggles gap_tog (so Settle
   //    goes back to Reset when REF returns, as with function 3) and voids the window it falls in.
-  // Every compare is against a registered value (po_pd == 0 from flops); the REF event comes last.
+  // Every compare is against a registered value (po_pd == 0 from flops); the REF event comes last, from
+  // a third copy of u_ref's last sample (ref_ev_p, equal to ref_ev on every cycle, as ref_ev_b is), so
+  // that function 3's event keeps its own load (with function 4 on ref_ev, the slow corner's setup
+  // missed by 0.219 ns at u_ring.win_ok, through ref_ev's buffers).
+  always_ff @(posedge ck4 or negedge por_n)
+    if (!por_n) ref_last_p <= 1'b0;
+    else        ref_last_p <= ref_s && por_n;     // the AND keeps synthesis from merging the copy
+  assign ref_ev_p = ref_s ^ ref_last_p;
   localparam logic [4:0] PO_FIRST = 5'd7;
   localparam logic [4:0] PO_ADD   = 5'd3;
   always_ff @(posedge ck4 or negedge por_n)
@@ -431,7 +439,7 @@ module ring_domain import ctrl_pkg::*; (
       po_lost <= 1'b0;
     end else begin
       po_thr  <= (po_pm > 5'd31 - PO_ADD) ? 5'd31 : po_pm + PO_ADD;
-      if (ref_ev) begin
+      if (ref_ev_p) begin
         po_nev <= (po_nev == 2'd2) ? 2'd2 : po_nev + 2'd1;
         po_pc  <= 5'd0;
         po_pm  <= po_pc;
@@ -442,6 +450,6 @@ module ring_domain import ctrl_pkg::*; (
       end
       po_lost <= po_lost_d;
     end
-  assign po_lost_d = !ref_ev && !c7_ok && (po_lost || po_pd == 5'd0);
+  assign po_lost_d = !ref_ev_p && !c7_ok && (po_lost || po_pd == 5'd0);
 
 endmodule
