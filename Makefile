@@ -4,10 +4,11 @@
 #   make test    the whole sign-off (every bench at every corner), then what stays pending
 #   make safety  the logic bench around the model, then the gate and divider benches on transistors
 #   make layout  the drawn divider front (layout/*.tcl in Magic), then its sign-off (signoff/divfront.toml)
-#   make flow    the controller's RTL through the kit's OpenROAD flow (flow/), then its slack, DRC and area
+#   make flow    the controller's RTL through the kit's OpenROAD flow (flow/), judged: slack, DRC, power, reset
 #   make port    the divider's figures for the port report (doc/port_figures.md)
 #   make crossings  each block's shortest bench at the crossings of the specification's ranges (outside CI)
 #   make datasheet RUN="CI check of X"  doc/datasheet.md from doc/datasheet.in.md and that run's folders
+#   make help    every target, a line each
 
 PYTHON ?= python3
 CONFIG := signoff/unaring.toml
@@ -15,7 +16,24 @@ CORNERS := tt ss ff ff_hot ss_cold
 # How many corners run at once (one ngspice thread each).
 JOBS ?= 5
 
-.PHONY: setup loop test safety plots clean gds layout flow crossings port
+.PHONY: setup loop test safety plots clean gds layout flow crossings port help
+
+# Every target, one line each (make help).
+help:
+	@echo "make setup          check the tools and PDK_ROOT, install the Python packages of requirements.txt"
+	@echo "make gds            the drawn blocks' GDS (layout/*.tcl in Magic) into build/gds"
+	@echo "make layout         the drawn divider front, then its sign-off (signoff/divfront.toml)"
+	@echo "make flow           ctrl through the kit's OpenROAD flow, judged by the flow bench's rows; fails on a miss"
+	@echo "make loop           the whole transistor loop from the preset at every corner; fails on a miss"
+	@echo "make test           the whole sign-off (every bench at every corner), then signoff/pending"
+	@echo "make safety         the logic bench, then the gate and divider benches at every corner; fails on a miss"
+	@echo "make crossings      each block's shortest bench at the specification's crossings (outside CI)"
+	@echo "make plots RUN=..   the lock transients of the last make loop and the drawn front into doc/plots"
+	@echo "make plots-signoff RUN=..  the tuning curves and phase noise into doc/plots from the last make test"
+	@echo "make port           the divider's port figures into doc/port_figures.md (runs in build/port)"
+	@echo "make datasheet RUN=..  doc/datasheet.md from doc/datasheet.in.md and the last sign-off's folders"
+	@echo "make clean          remove build/"
+	@echo "make help           this list"
 
 # The drawn blocks: one Magic Tcl script each (the kit's device generators, wires drawn by hand) that
 # writes build/gds/CELL.gds. No GDS is committed; every sign-off builds them first.
@@ -43,11 +61,26 @@ setup:
 	@$(PYTHON) -c "import numpy, matplotlib, scipy, cocotb" || { echo "setup: the Python packages did not install"; exit 1; }
 
 # The controller's flow: logic/rtl through the kit's stock OpenROAD-flow-scripts on sky130hd (flow/config.mk,
-# flow/ctrl.sdc), every output in build/flow/orfs, then the flow bench's figures (flow/bench.py: slack at
-# the slow and fast corners, DRC, area, the routed netlist's reset case), also in build/flow/figures.txt.
+# flow/ctrl.sdc), then the flow bench's figures (flow/bench.py: slack at the slow, fast and cold timing
+# corners, DRC, area, ctrl's power, the routed netlist's reset case), all through `signoff sim` of the
+# flow bench, which judges its rows (flow_setup, flow_hold, flow_drc, flow_gl_reset, ctrl_power and the
+# area): the run in build/flow/spec/flow/tt (the flow's outputs in its orfs/), signoff's output in
+# build/flow/signoff.log, the figures in build/flow/figures.txt. It fails when signoff sim exits
+# non-zero, when a row is missed or not measured (negative slack, a DRC violation, gl_reset_ok = 0,
+# too much power), or when the bench printed no figures.
+FLOW_RUN := build/flow/spec/flow/tt
 flow: setup
-	@mkdir -p build/flow
-	@$(PYTHON) flow/bench.py > build/flow/figures.txt; status=$$?; cat build/flow/figures.txt; exit $$status
+	@rm -rf build/flow && mkdir -p build/flow
+	@signoff sim $(CONFIG) flow --corner tt --out build/flow > build/flow/signoff.log 2>&1; echo $$? > build/flow/rc
+	@grep -E "^[a-z0-9_]+ = " $(FLOW_RUN)/command.log > build/flow/figures.txt 2>/dev/null; cat build/flow/figures.txt
+	@grep -h "^flow bench: " $(FLOW_RUN)/command.log 2>/dev/null | grep -v "Magic DRC: " || true
+	@grep "^row " build/flow/signoff.log | tee build/flow/rows.txt
+	@rc=$$(cat build/flow/rc); fail=0; \
+	  test -s build/flow/figures.txt || { echo "flow: the bench printed no figures (see build/flow/signoff.log)"; fail=1; }; \
+	  test -s build/flow/rows.txt || { echo "flow: no row was judged (see build/flow/signoff.log)"; fail=1; }; \
+	  ! grep -E "missed|not measured" build/flow/rows.txt > /dev/null || { echo "flow: the rows above were missed or not measured"; fail=1; }; \
+	  test $$rc = 0 || { echo "flow: signoff sim exited $$rc (see build/flow/signoff.log)"; fail=1; }; \
+	  test $$fail = 0 || exit 1; echo "flow: every row above is met"
 
 # Use case 1: the whole transistor loop (every block on transistors) from the preset with a phase
 # error of at least 2 ns, at every corner, each through `signoff sim` with make loop's own

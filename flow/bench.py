@@ -9,20 +9,27 @@ Steps, each of which must run (else the bench exits non-zero and prints no figur
      fails as installed (the kit's notes), so it is not run; `make drc` (the platform's KLayout deck)
      is not run either: the kit's Magic deck below judges the GDS.
   2. Timing of the routed block, each corner alone in its own OpenROAD session, as sign-off does: the
-     kit's slow Liberty (ss_100C_1v60) with the kit's max RC rules and its fast Liberty (ff_n40C_1v95)
-     with its min RC rules (the *.calibre OpenRCX rules of $PDK_ROOT/sky130A/libs.tech/openlane),
+     kit's slow Liberty (ss_100C_1v60) with the kit's max RC rules, its fast Liberty (ff_n40C_1v95)
+     with its min RC rules, and its slow Liberty at -40 C (ss_n40C_1v60, the cold corner) with the
+     min RC rules (the *.calibre OpenRCX rules of $PDK_ROOT/sky130A/libs.tech/openlane),
      parasitics extracted from 6_final.odb's routing, then flow/ctrl.sdc (clocks propagated, 5 %
      derate) read with the tree built and ::liberty_corner naming the corner, so that ck4 and FB run
      at that corner's ring clamp, the same periods the flow repaired to (flow/scenes.tcl);
      ck4_period_<corner>_ns prints the period read. setup_slack_ns and hold_slack_ns are the worst
-     over the two (every check: setup and recovery, hold and removal, and the SDC's max delays), each
-     corner's too. check_setup must find no unconstrained port or endpoint beyond those listed in
+     over the three (every check: setup and recovery, hold and removal, and the SDC's max delays),
+     each corner's too; each corner's worst setup endpoints go to stderr. check_setup must find no unconstrained port or endpoint beyond those listed in
      UNCONSTRAINED below, each with its reason; any other stops the bench with its name.
   3. DRC: the router's final count (its log's last DRT-0199, or 5_route_drc.rpt if that holds more;
      the report is empty when clean) and Magic's full DRC with the kit's
      sky130A.tech on 6_final.gds (Magic reads the pins on datatype 16 as metal, so no copy to 20 is
      needed, as it is for KLayout); drc_violations is their sum.
   4. Area: the die's (area_um2) and the cells' without fillers (cell_area_um2), from 6_final.odb.
+  4b. ctrl's power (ctrl_power_mw, with ctrl_power_<group>_mw for the register, logic and clock-tree
+     groups): OpenROAD's report_power on the routed block with the kit's typical Liberty
+     (tt_025C_1v80) and nominal RC rules, flow/ctrl.sdc read at its corner 'power': REF at 50 MHz,
+     CK/4 at the ring's lock rate at the top of the output range (1 GHz / 4 = 250 MHz), FB at 50 MHz,
+     the bus clock at its 100 MHz limit, UPL's and DNL's clocks at 50 MHz (a rate they reach only when
+     both flags rise every period), every other input at OpenSTA's default activity, propagated.
   5. The routed netlist 6_final.v with the kit's Verilog models (primitives.v, sky130_fd_sc_hd.v,
      -DFUNCTIONAL -DUNIT_DELAY=#1) through the logic bench's case "reset" (logic/cases.py,
      check_reset) in the same cocotb test (logic/test_ctrl.py, model/event.py run_job):
@@ -37,18 +44,25 @@ import resource
 import shutil
 import subprocess
 import sys
+import tempfile
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+# The kit and signoff's constraint helper come from the environment: PDK_ROOT (the kit's root, which
+# holds sky130A) and SIGNOFF_SDC_TCL (signoff's sdc.tcl, which flow/ctrl.sdc sources; when unset, the
+# sdc.tcl of the signoff install on PATH, beside its bin/). main() stops with a message when either
+# cannot be found.
+PDK = Path(os.environ.get("PDK_ROOT") or "PDK_ROOT is unset") / "sky130A"
 LIB = PDK / "libs.ref" / "sky130_fd_sc_hd" / "lib"
 RCX = PDK / "libs.tech" / "openlane"
-CORNERS = {   # name: (Liberty, OpenRCX rules), as flow/config.mk's SLOW_LIB_FILES and FAST_LIB_FILES
+CORNERS = {   # name: (Liberty, OpenRCX rules), as flow/config.mk's SLOW_, FAST_ and COLD_LIB_FILES
     "slow": (LIB / "sky130_fd_sc_hd__ss_100C_1v60.lib", RCX / "rules.openrcx.sky130A.max.calibre"),
     "fast": (LIB / "sky130_fd_sc_hd__ff_n40C_1v95.lib", RCX / "rules.openrcx.sky130A.min.calibre"),
+    "cold": (LIB / "sky130_fd_sc_hd__ss_n40C_1v60.lib", RCX / "rules.openrcx.sky130A.min.calibre"),
 }
+POWER = (LIB / "sky130_fd_sc_hd__tt_025C_1v80.lib", RCX / "rules.openrcx.sky130A.nom.calibre")
 VMODELS = PDK / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
 
 # What check_setup may report unconstrained, by its kind of warning: name (a pattern: Yosys suffixes
@@ -60,7 +74,7 @@ UNCONSTRAINED = {
         "closed": "the gate's CLOSED, an asynchronous level into the two-flop synchroniser u_seq.u_clsd",
     },
     "output ports missing set_output_delay": {
-        "cp_en": "combinational from the REF domain's flops and the ring domain's kill flop: a max delay"
+        "cp_en": "combinational from the REF domain's flops and the ring domain's kill flops: a max delay"
                  " from each source in place of an output delay",
         "gate_en": "as cp_en",
         "locked": "as cp_en: locked_seq & ~kill, the lock flag dropped with the pump",
@@ -86,6 +100,9 @@ check_setup -verbose
 puts "FLOW check_setup end"
 report_checks -path_delay max -digits 3 -format full_clock_expanded
 report_checks -path_delay min -digits 3 -format full_clock_expanded
+foreach path [find_timing_paths -path_delay max -group_path_count 12 -endpoint_path_count 1 -sort_by_slack] {
+  puts "FLOW endpoint [format %.3f [expr {[get_property $path slack] * 1e9}]] [get_full_name [get_property $path startpoint]] -> [get_full_name [get_property $path endpoint]]"
+}
 set block [ord::get_db_block]
 set dbu [$block getDbUnitsPerMicron]
 set die [$block getDieArea]
@@ -99,6 +116,21 @@ puts "FLOW setup_ns [expr {[sta::worst_slack_cmd max] * 1e9}]"
 puts "FLOW hold_ns [expr {[sta::worst_slack_cmd min] * 1e9}]"
 puts "FLOW die_um2 [expr {double([$die dx]) * [$die dy] / $dbu / $dbu}]"
 puts "FLOW cell_um2 $cells"
+"""
+
+POWER_TCL = r"""# ctrl's power on the routed block (written by flow/bench.py)
+read_db $::env(FLOW_ODB)
+read_liberty $::env(FLOW_LIB)
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(FLOW_RCX)
+set ::clock_tree_built 1
+set ::liberty_corner power
+read_sdc $::env(FLOW_SDC)
+set_propagated_clock [all_clocks]
+foreach clk [all_clocks] {
+  puts "FLOW clock_period [get_property $clk name] [get_property $clk period]"
+}
+report_power -digits 6
 """
 
 MAGIC_TCL = r"""# the kit's Magic DRC on the routed GDS (written by flow/bench.py)
@@ -195,10 +227,28 @@ def main():
     if not flow_home or not Path(flow_home, "Makefile").exists():
         print("flow bench: cannot run: FLOW_HOME holds no OpenROAD-flow-scripts", file=sys.stderr)
         return 2
+    if not os.environ.get("PDK_ROOT") or not PDK.is_dir():
+        print(f"flow bench: cannot run: PDK_ROOT is unset or holds no sky130A ({PDK})", file=sys.stderr)
+        return 2
+    helper = os.environ.get("SIGNOFF_SDC_TCL")
+    if not helper:
+        found = shutil.which("signoff")
+        helper = str(Path(found).resolve().parent.parent / "sdc.tcl") if found else ""
+    if not helper or not Path(helper).is_file():
+        print("flow bench: cannot run: signoff's sdc.tcl (which flow/ctrl.sdc sources) was not found: set"
+              f" SIGNOFF_SDC_TCL to it (looked for '{helper or 'no signoff on PATH'}')", file=sys.stderr)
+        return 2
+    # Yosys's abc hangs under a long TMPDIR: the flow takes the environment's, which must be short
+    tmp = tempfile.gettempdir()
+    if len(tmp) > 32:
+        print(f"flow bench: cannot run: TMPDIR '{tmp}' is long (Yosys's abc hangs under a long one);"
+              " set TMPDIR to a short folder", file=sys.stderr)
+        return 2
+    base_env = dict(os.environ, SIGNOFF_SDC_TCL=helper, TMPDIR=tmp)
     figs = []
     try:
-        # ---- 1. the flow (TMPDIR short: Yosys's abc hangs under a long one)
-        env = dict(os.environ, TMPDIR="/tmp")
+        # ---- 1. the flow
+        env = base_env
         run(["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}"],
             out / "flow.log", env=env, cwd=work)
         res = work / "results" / "sky130hd" / "ctrl" / "base"
@@ -214,9 +264,10 @@ def main():
         (out / "sta.tcl").write_text(STA_TCL)
         for corner, (lib, rcx) in CORNERS.items():
             log = out / f"sta_{corner}.log"
-            e = dict(os.environ, FLOW_ODB=str(res / "6_final.odb"), FLOW_LIB=str(lib), FLOW_RCX=str(rcx),
+            e = dict(base_env, FLOW_ODB=str(res / "6_final.odb"), FLOW_LIB=str(lib), FLOW_RCX=str(rcx),
                      FLOW_SDC=str(FLOW / "ctrl.sdc"), FLOW_CORNER=corner)
-            text = run(["openroad", "-exit", "-no_init", "-no_splash", str(out / "sta.tcl")], log, env=e, cwd=out)
+            text = run(["openroad", "-threads", "1", "-exit", "-no_init", "-no_splash", str(out / "sta.tcl")],
+                       log, env=e, cwd=out)
             if re.search(r"^\[ERROR|^Error", text, re.M):
                 raise CannotRun(f"the timing session at {corner} reported an error: see {log}")
             # a name in flow/ctrl.sdc that matches nothing drops its constraint without an error (the
@@ -228,6 +279,9 @@ def main():
             period[corner] = flow_value(text, "ck4_period_ns", log)
             slack[corner] = (flow_value(text, "setup_ns", log), flow_value(text, "hold_ns", log))
             area[corner] = (flow_value(text, "die_um2", log), flow_value(text, "cell_um2", log))
+            for line in re.findall(r"^FLOW endpoint (.*)$", text, re.M):
+                if float(line.split()[0]) < 0.1:
+                    print(f"flow bench: setup at {corner}: {line}", file=sys.stderr)
         for corner, (s, h) in slack.items():
             figs += [(f"ck4_period_{corner}_ns", period[corner]),
                      (f"setup_slack_{corner}_ns", s), (f"hold_slack_{corner}_ns", h)]
@@ -256,6 +310,27 @@ def main():
 
         die, cells = area["slow"]
         figs += [("area_um2", die), ("cell_area_um2", cells)]
+
+        # ---- 4b. ctrl's power at the lock's rates, typical Liberty and RC
+        (out / "power.tcl").write_text(POWER_TCL)
+        log = out / "power.log"
+        e = dict(base_env, FLOW_ODB=str(res / "6_final.odb"), FLOW_LIB=str(POWER[0]), FLOW_RCX=str(POWER[1]),
+                 FLOW_SDC=str(FLOW / "ctrl.sdc"))
+        text = run(["openroad", "-threads", "1", "-exit", "-no_init", "-no_splash", str(out / "power.tcl")],
+                   log, env=e, cwd=out)
+        if re.search(r"^\[ERROR|^Error", text, re.M):
+            raise CannotRun(f"the power session reported an error: see {log}")
+        periods = dict(re.findall(r"^FLOW clock_period (\S+) (\S+)$", text, re.M))
+        if periods.get("ck4") != "4.000000" or periods.get("ref_clk") != "20.000000":
+            raise CannotRun(f"the power session read ck4 and REF at {periods} ns, not 4 and 20 (see {log})")
+        power = {}
+        for group in ("Sequential", "Combinational", "Clock", "Total"):
+            m = re.search(rf"^{group}\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", text, re.M)
+            if not m:
+                raise CannotRun(f"no '{group}' line in report_power (see {log})")
+            power[group] = float(m.group(4)) * 1e3
+        figs += [("ctrl_power_mw", power["Total"]), ("ctrl_power_registers_mw", power["Sequential"]),
+                 ("ctrl_power_logic_mw", power["Combinational"]), ("ctrl_power_clock_tree_mw", power["Clock"])]
 
         # ---- 5. the routed netlist through the logic bench's reset case
         sys.path.insert(0, str(ROOT / "model"))

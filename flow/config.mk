@@ -41,15 +41,20 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__or2_* sky130_fd_sc_hd__or3_* sky130_fd
 # Synthesis keeps the platform's typical LIB_FILES.
 # ck4 and FB run at the ring's clamp, which differs by corner (flow/ctrl.sdc), and a clock's period
 # belongs to a mode: ORFS's CORNERS would put both corners in one mode with one period, so it is left
-# unset. Every step reads both Liberty files before the design (PLATFORM_TCL, flow/corners.tcl), then
+# unset. Every step reads each corner's Liberty before the design (PLATFORM_TCL, flow/corners.tcl), then
 # gives each corner a mode of its own with the SDC read for that corner and a scene with its Liberty
 # (LAYER_PARASITICS_FILE, flow/scenes.tcl, which ends with the platform's setRC.tcl). ORFS's metrics
 # reports ask for CORNERS to report power with several scenes, so they are skipped
 # (SKIP_REPORT_METRICS); flow/bench.py times the routed block itself.
 LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-export UNARING_CORNERS = slow fast
+# The third, cold: the kit's slow Liberty at -40 C (ss_n40C_1v60; sky130's cells are slower there than
+# at 100 C at 1.60 V), against the ring's clamp with slow devices at -40 C and low R and C (flow/ctrl.sdc),
+# where the fastest ring meets the slowest logic. Not one of sign-off's two; the flow bench times it
+# as it times them.
+export UNARING_CORNERS = slow fast cold
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export COLD_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export PLATFORM_TCL = $(FLOW_DIR)corners.tcl
 export LAYER_PARASITICS_FILE = $(FLOW_DIR)scenes.tcl
 export SKIP_REPORT_METRICS = 1

@@ -3,27 +3,42 @@
 # reads the layout flat, so every name below is a port or a leaf instance's pin; instance names are
 # Yosys's flattened names (module instance path joined by '.', then the register's name).
 #
-# The ring's clocks depend on the corner being timed: ::liberty_corner names it (slow or fast, the kit's
-# Liberty corners of flow/config.mk), and flow/scenes.tcl reads this file once per corner, each into a
-# mode of its own, so that one session times and repairs each corner at its own period. A session that
-# names no corner (ORFS's own reads of the constraints, with the typical Liberty) takes the fast
-# corner's figures, the shortest periods.
+# The ring's clocks depend on the corner being timed: ::liberty_corner names it (slow, fast or cold,
+# the kit's Liberty corners of flow/config.mk), and flow/scenes.tcl reads this file once per corner,
+# each into a mode of its own, so that one session times and repairs each corner at its own period. A
+# session that names no corner (ORFS's own reads of the constraints, with the typical Liberty) takes
+# the fast corner's figures, the shortest periods. The corner 'power' (flow/bench.py's power session,
+# typical Liberty) runs the clocks at the lock's rates instead: see ck4 and FB below.
 #
 # Port budgets count from the mean clock arrival at each domain's registers (at_mean_arrival, from
 # signoff's sdc.tcl: '-clock CLK' before the clock tree, '-clock CLK -reference_pin PIN' once
 # ::clock_tree_built is 1, which flow/scenes.tcl and flow/bench.py set after the tree is built).
-source /opt/signoff/sdc.tcl
+# Its path comes from the environment (SIGNOFF_SDC_TCL: flow/bench.py sets it from signoff's install).
+if {![info exists ::env(SIGNOFF_SDC_TCL)] || $::env(SIGNOFF_SDC_TCL) eq ""} {
+  error "ctrl.sdc: SIGNOFF_SDC_TCL is not set: it names signoff's sdc.tcl (flow/bench.py sets it)"
+}
+if {![file readable $::env(SIGNOFF_SDC_TCL)]} {
+  error "ctrl.sdc: SIGNOFF_SDC_TCL names no readable file: $::env(SIGNOFF_SDC_TCL)"
+}
+source $::env(SIGNOFF_SDC_TCL)
 
 # The ring's clamp (GHz): the top of its range, band 0 at VCTRL = VDD, where a runaway in Acquire
 # takes it and where the band search's counts can find it. Taken from the vco bench's clamp_ghz at the
 # SPICE corner nearest each Liberty corner, in the CI check of 5ba298c (the README's results): ss
 # (1.71 V, 125 C) for the slow Liberty ss_100C_1v60, ff (1.89 V, -40 C) for the fast ff_n40C_1v95.
-set ring_clamp_ghz [dict create slow 1.51 fast 2.92]
+# The cold corner: the kit's slow Liberty at -40 C (ss_n40C_1v60) against the ring where it is fastest
+# with slow devices, the crossing ss devices, 1.71 V, -40 C, R and C low (the divider bench's
+# ceiling_ghz at ss_rc_low_cold, make crossings on 401cbe1: 1.816 GHz); sky130's cells are slower cold
+# than hot at 1.60 V, so this corner pairs the slowest logic with a fast ring.
+set ring_clamp_ghz [dict create slow 1.51 fast 2.92 cold 1.816]
 set corner [expr {[info exists ::liberty_corner] ? $::liberty_corner : "fast"}]
-if {![dict exists $ring_clamp_ghz $corner]} {
-  error "ctrl.sdc: no ring clamp for the corner '$corner' (known: [dict keys $ring_clamp_ghz])"
+if {$corner ne "power" && ![dict exists $ring_clamp_ghz $corner]} {
+  error "ctrl.sdc: no ring clamp for the corner '$corner' (known: [dict keys $ring_clamp_ghz] and power)"
 }
-set clamp_ghz [dict get $ring_clamp_ghz $corner]
+# The power corner: the ring at the top of the output range in lock, 1 GHz (CK/4 250 MHz, FB at
+# 1 GHz / 20 = REF's 50 MHz), the highest rate at which the ring domain runs from Settle on.
+set lock_ghz 1.0
+set clamp_ghz [expr {$corner eq "power" ? $lock_ghz : [dict get $ring_clamp_ghz $corner]}]
 
 # ---- clocks (unaring: architecture, Blocks: ctrl works in three clock domains)
 # REF: the 50 MHz reference (specification). The sequencer, band search, lock detector, watchdogs.
@@ -44,8 +59,9 @@ create_clock -name ck4 -period $ck4_period [get_ports ck4]
 create_clock -name bus_clk -period 10.0 [get_ports bus_clk]
 # FB clocks one toggle flop (toggle u_fb_tog). The divider is held in reset (div_rst) from Reset through
 # the band search and Align; FB runs in Acquire and Locked only. Its fastest rate is the ring at its
-# clamp (a runaway in Acquire) over the least ratio, N = 16: 10.6 ns slow, 5.48 ns fast.
-create_clock -name fb -period [expr {16.0 / $clamp_ghz}] [get_ports fb]
+# clamp (a runaway in Acquire) over the least ratio, N = 16: 10.6 ns slow, 5.48 ns fast, 8.81 ns cold.
+# At the power corner FB runs at REF's rate, as in lock (N = 20 at 1 GHz).
+create_clock -name fb -period [expr {$corner eq "power" ? 20.0 : 16.0 / $clamp_ghz}] [get_ports fb]
 # UPL and DNL (the PFD side's long-pulse flags) clock one toggle flop each (u_upl_tog, u_dnl_tog): at
 # most one rise per REF period, since each rises only while UP (DN) is held after a REF (FB) edge.
 create_clock -name upl -period 20.0 [get_ports upl]
@@ -153,7 +169,7 @@ set_max_delay 20.0 -ignore_clock_latency -from [get_cells {u_regs.n_pend*}] -to 
 set_false_path -hold -from [get_cells {u_regs.n_pend*}] -to [get_cells {u_seq.n_new*}]
 
 # cp_en, gate_en and locked leave two domains: cp_en = cp_en_seq & ~kill, gate_en = gate_en_seq & ~kill
-# and locked = locked_seq & ~kill, combinational from the REF flops and from the ring domain's kill flop
+# and locked = locked_seq & ~kill, combinational from the REF flops and from the ring domain's kill flops
 # to the pins (the fast path, which needs no REF edge). cp_en and gate_en go to the pump's enable and
 # the gate's synchroniser, locked to the chip, all as asynchronous levels, so each source gets a bound
 # from its flop instead of an output delay (flow/bench.py expects them among check_setup's output
@@ -166,7 +182,9 @@ set_max_delay 10.0 -ignore_clock_latency -from [get_clocks ref_clk] -to $en_outs
 set_false_path -hold -from [get_clocks ref_clk] -to $en_outs
 #   From kill: once reference loss is seen, the pump must stop within a fraction of a REF period, and
 #   the pump's own limiter bounds the one-sided pulse meanwhile. The ring domain's synchroniser and
-#   its samples take most of that time; 2 ns from the kill flop's clock pin to the pins is a small
-#   part of it. locked drops with them.
-set_max_delay 2.0 -ignore_clock_latency -from [get_cells {u_ring.kill*}] -to $en_outs
-set_false_path -hold -from [get_cells {u_ring.kill*}] -to $en_outs
+#   its samples take most of that time; 2 ns from a kill flop's clock pin to the pins is a small
+#   part of it. locked drops with them. kill is the OR of three flops of the ring domain (ring_domain:
+#   kill_q, the fast path's; stall, the stall rule's; fb_lost_ref, the FB rule's), each bounded so.
+set kill_flops [get_cells {u_ring.kill_q* u_ring.stall* u_ring.fb_lost_ref*}]
+set_max_delay 2.0 -ignore_clock_latency -from $kill_flops -to $en_outs
+set_false_path -hold -from $kill_flops -to $en_outs

@@ -97,30 +97,41 @@ module ring_domain import ctrl_pkg::*; (
   logic [1:0] fsr_inc, rsf_inc;
   logic       set_stall;       // with a REF event alone: the stall rule fires
   logic       set_fb;          // with an FB event alone: the FB rule fires
-  logic       kill_base;       // kill held or set without an event
+  logic       kill_base;       // kill_q held or set without an event
+  logic       kill_q;          // the fast path's flop (DNL's second stage), with DN held and gap_on
   assign clr       = !watch && !armed;
   assign fsr_inc   = (fb_since_ref == 2'd3) ? 2'd3 : fb_since_ref + 2'd1;
   assign rsf_inc   = (ref_since_fb == 2'd3) ? 2'd3 : ref_since_fb + 2'd1;
   assign set_stall = armed && !kill && 32'(ref_since_fb) == STALL_REF_EVENTS - 1;
   assign set_fb    = 32'(fb_since_ref) == REFLOSS_FB_EVENTS - 1;
-  assign kill_base = kill
+  assign kill_base = kill_q
                      || (armed && dnl_meta)    // DNL through its synchroniser: the fast path
                      || (armed && dn_held)     // DN held: its second guard
                      || (watch && gap_on);     // a REF edge missing: the pump stops at once
+  // kill is the OR of three flops, each set and cleared by !clr on the same edges: kill_q (the rules
+  // without an event), stall (the stall rule, with a REF event) and fb_lost_ref (the FB rule, with an
+  // FB event). One kill flop with all of them (kill <= !clr && (kill || kill_base's terms || the stall
+  // rule || the FB rule)) would hold the same value on every cycle, but its input would take the
+  // events' XOR and their choice after a flop's clock-to-output; at the ring's clamp with the slow
+  // cells at -40 C (flow/ctrl.sdc, the cold corner) that missed setup by 0.737 ns. kill_q's input is
+  // a few gates of registered terms; the events stay on stall's and fb_lost_ref's own inputs, where
+  // they were already. Each of the three only rises until the rules are cleared, when all three fall
+  // on one edge, so the OR makes no pulse into ctrl's outputs or the REF domain's synchroniser.
+  assign kill = kill_q || stall || fb_lost_ref;
   always_ff @(posedge ck4 or negedge rst_n)
     if (!rst_n) begin
       dn_prev      <= '0;
       dnl_meta     <= 1'b0;
       fb_since_ref <= 2'd0;
       ref_since_fb <= 2'd0;
-      kill         <= 1'b0;
+      kill_q       <= 1'b0;
       stall        <= 1'b0;
     end else begin
       dn_prev      <= clr ? '0 : HB'({dn_prev, dn_s});
       dnl_meta     <= !clr && dnl_a;
       fb_since_ref <= (clr || ref_ev_b) ? 2'd0 : fb_ev ? fsr_inc : fb_since_ref;   // a REF and an FB event
       ref_since_fb <= (clr || fb_ev)  ? 2'd0 : ref_ev_b ? rsf_inc : ref_since_fb;  // together clear both
-      kill         <= !clr && (kill_base || (ref_ev_b ? !fb_ev && set_stall : fb_ev && set_fb));
+      kill_q       <= !clr && kill_base;
       stall        <= !clr && (stall || (ref_ev_b && !fb_ev && set_stall));
     end
 
