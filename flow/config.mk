@@ -24,11 +24,13 @@ export SYNTH_ARGS = -noabc
 # block showed an or3_4 of 0.96 ns, an or2_4 of 0.43 ns and ha_4 cells of 0.36 to 0.49 ns. So no OR
 # cell is mapped, and the platform's adder map (ha and fa cells) is not used: ABC maps the adders.
 # With both, the same RTL's worst slow setup went from -0.008 to +0.029 ns and the cells' area from
-# 14609 to 14042 um2 (routed and timed as flow/bench.py does; ring domain of this commit's parent).
+# 14609 to 14042 um2 (the flow bench, `signoff sim signoff/unaring.toml flow --corner tt`, on ea354d2
+# without them and on 7c0b5cd with them, the same RTL).
 # Nor is mux2 mapped: synthesis makes a register's enable a mux before a flop without one, and at
 # ss_100C_1v60 sky130's mux2 takes 0.5 to 0.76 ns there, its inverting mux2i about 0.3 ns. With the
-# ring domain of 18c7f15, routed and timed as flow/bench.py does, the worst slow setup was -0.002 ns
-# with mux2 cells (a mux2_4 of 0.59 ns on the path to le_acq) and +0.048 ns without them.
+# ring domain of 18c7f15, the worst slow setup was -0.002 ns with mux2 cells (a mux2_4 of 0.59 ns on
+# the path to le_acq) and +0.048 ns without them (the flow bench, `signoff sim signoff/unaring.toml flow
+# --corner tt`, on 18c7f15 and on e1fa3b5, the same RTL).
 export ADDER_MAP_FILE =
 export DONT_USE_CELLS += sky130_fd_sc_hd__or2_* sky130_fd_sc_hd__or3_* sky130_fd_sc_hd__or4_* \
                          sky130_fd_sc_hd__mux2_*
@@ -63,7 +65,9 @@ export HOLD_SLACK_MARGIN = 0.10
 # layer RC) is not the bench's extraction (the kit's max RC at the slow corner), and at the ring's
 # clamp it cannot reach that margin ("Unable to repair all setup violations" in 4_1_cts and 5_1_grt):
 # the margin makes it work on every near-critical path. (At 1.3 GHz / 4 the routed block kept
-# 0.01 ns with no margin, 0.07 ns with 0.2 and -0.01 ns with 0.3: seed 7, CORE_UTILIZATION 40.)
+# 0.01 ns with no margin, 0.07 ns with 0.2 and -0.01 ns with 0.3: seed 7, CORE_UTILIZATION 40; the
+# flow bench, `signoff sim signoff/unaring.toml flow --corner tt`, with each margin on the work
+# committed as e015c3c, ck4 then at 3.08 ns.)
 export SETUP_SLACK_MARGIN = 0.20
 
 # Port budgets follow the tree ('signoff help closing'): no repair inside CTS; flow/post_cts.tcl reads

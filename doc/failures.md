@@ -249,7 +249,7 @@ A few lines each: symptom, cause, fix. The block and the run where it was met co
   RST track (0.135 um): the RST and CKB metal3 risers moved.
 - Extracted, div23_dcvsl fails in its MO flip-flop first (MO missing, or a swallow cycle counting 4),
   at 1.13 GHz at ss; the schematic comment had said that flip-flop had a whole period of slack.
-  Not changed (the rows need 0.625 GHz, the target 0.9): a scratch run at ss with XD1 to XD4 at 2.0 um
+  Not changed (the rows need 0.625 GHz, the target 0.9): a front-bench deck at ss outside the benches (not committed; recorded with 39264a5) with XD1 to XD4 at 2.0 um
   and XMp1/XMp2 at 1.0 um held MO to 1.32 GHz, the O flip-flop then failing near 1.39 GHz.
 - The front bench's first load for div23_dcvsl was the next cell itself (a div23_c2mos, not drawn):
   signoff then judged both rows "met on the schematic" and failed them, since a deck that holds a
@@ -394,7 +394,7 @@ and C low (ss_rc_low_cold); both listed in signoff/pending, neither mended yet.
   ss_cold; the resistor left in the reset path adds 14 to 20 ps with rc's own load).
 - pfd: with junction areas the PFD + pump gain near lock rose from 1.179 to 1.193 Icp at ff_hot and
   from 1.150 to 1.176 at ss (pump bench; pump_gain allows 1.2). Cause: the drains of the output
-  NANDs' two 4 um PMOS slowed nu's rise, which ends the pulse (scratch gain decks: without those
+  NANDs' two 4 um PMOS slowed nu's rise, which ends the pulse (the pump bench's gain deck, copied and edited outside the benches, not committed; recorded with 208d730: without those
   junction areas 1.183, without the NMOS ones 1.190). Fix: the PMOS on rcd 6 um, the one on qu,
   which only holds nu between pulses, 1 um, and the rcd driver scaled to its load: 1.168 and 1.153.
   Both PMOS at 5 or 6 um gave only 1.192 and 1.189.
@@ -405,7 +405,7 @@ and C low (ss_rc_low_cold); both listed in signoff/pending, neither mended yet.
 - bias: the start-up could not re-arm. With the core held stopped through a 1 us dip to 1.0 V, the
   core stayed stopped after VDD returned (IBREG 0 at the run's end, tt and ss_cold): XCX kept X at
   VDD and XST off. A plain 1.0 V dip did not show it: the core keeps 80 nA (ss_cold) to 0.95 uA (tt)
-  there and restarts from it (scratch runs, also with 1 us edges and dips to 0 V at ss_cold). Fix: a
+  there and restarts from it (start-up bench decks edited outside the benches, not committed; recorded with 7d13e8b; also with 1 us edges and dips to 0 V at ss_cold). Fix: a
   long NMOS sink on X (gate on the divider's 8/18 tap, 81 to 296 nA) that empties XCX once the core's
   copy XSP stops; the startup bench holds the core stopped through its dip and requires the restart.
 - bias: a 5 um XSP (to outweigh the sink) made the preset settle in 167 REF periods at ss_cold (the
@@ -417,13 +417,13 @@ and C low (ss_rc_low_cold); both listed in signoff/pending, neither mended yet.
 - pwflag bench: with the PFD's REF as a PULSE delayed 4.975 ns beside the bench's PWL trains, ngspice
   stopped at 42 ns (timestep too small) at every corner but tt, also without the PFD. Fix: the PULSE
   starts at 5 ns.
-- Comments against the kit's values at tt (scratch operating points): the beta multiplier's resistor
+- Comments against the kit's values at tt (operating points of decks outside the benches, not committed; recorded with 7d13e8b): the beta multiplier's resistor
   is 5.44 kOhm (written 4.3), the PFD's 1.96 kOhm (written 3), the regulator's Rs 520 Ohm (written
   450); VK is 0.718 VDD, not 18/25, as each leg has one 0.7 kOhm head; VK's pole is 7.4 MHz (written
   near 4 MHz), the pair's gates on VK counting with XCK. Fixed in the comments.
 
 ## The hold: the pump's one-sided limiter, the model bench's hold and lock figures, the reference-loss bench
-Scratch runs of the PFD and pump into a held VCTRL (code 7, offsets of one side 0.05 to 5 ns, limiter
+Decks outside the benches (not committed; recorded with 2b211eb) of the PFD and pump into a held VCTRL (code 7, offsets of one side 0.05 to 5 ns, limiter
 armed and not), then the pump bench; commit 3423450 and the runs named in the report rows.
 - The 2.5 ns cut gave a kick of 2.75 % at tt in the event model's hold, read per CK/4 period (model bench at
   tt, 6a90390; hold_drift 2 %). Cause: the kick grows with the one-sided time (about 1.1 % a ns). Fix: a
@@ -443,7 +443,7 @@ armed and not), then the pump bench; commit 3423450 and the runs named in the re
   Fix: an NMOS-skewed detector near Vtn.
 - Four-input drivers (each side's own detector and the other's) and then the junction areas on every FET
   raised the gain near lock: 1.24 at ss, code 0 (pump bench; limit 1.2), the same with the old limiter
-  and junction areas alone (scratch run: 24.0 against 22.2 uA of slope). Cause: xp and xn carry their
+  and junction areas alone (the gain deck outside the benches, not committed; recorded with 2b211eb: 24.0 against 22.2 uA of slope). Cause: xp and xn carry their
   current sources' junctions now, which change the lagging side's short overlap pulse. Fix: three-input
   drivers again and the weak edges at the pulse's end resized (snv's pull-down 0.42 / 0.45 um, snd's
   stack 2.5 um, spv's pull-up 0.6 um): 1.00 to 1.19 over the corners and both codes (ss_cold, code 0,
@@ -457,7 +457,7 @@ armed and not), then the pump bench; commit 3423450 and the runs named in the re
 
 ## The merged PFD and pump: the gain near lock
 The PFD of d318b99 (tuned with the pump before the limiter) and the pump of a598ad7 (tuned with the PFD
-before d318b99), merged; scratch runs of the pump bench's gain deck, then the pump bench at every corner.
+before d318b99), merged; the pump bench's gain deck run outside the benches (not committed; recorded with f36653d), then the pump bench at every corner.
 - The gain near lock read 1.2074 at ss (code 7) and 1.2948 at ss_cold (code 0), over the pump_gain row's
   1.2. Cause: the new PFD's reset overlap is 25 ps shorter (266 against 292 ps at ss_cold), so the
   lagging side's pulse ends sooner, while the sink is still settling: snv, pulled up through three 9 um
@@ -504,7 +504,7 @@ before d318b99), merged; scratch runs of the pump bench's gain deck, then the pu
   capacitor put about 30 fC on VCTRL with the pump off, which then settled through the filter's R C2.
   Fix: the loop deck holds only VCTRL, the filter's inner node and the ring's node; the dummy node and
   VREG come from the operating point, and the figures come from REF periods 5 to 7 (the ring's spur there
-  within 0.3 dB of its figure from 140 ns on in a 210 ns scratch run). The reference-loss bench's hold
+  within 0.3 dB of its figure from 140 ns on in a 210 ns run of that deck outside the benches, not committed; recorded with 07deff9). The reference-loss bench's hold
   run holds the dummy node and VREG the same way.
 - Its ring decks first fed the bias block's IBCP from a short to VDD and stepped VCTRL 12 ns apart: the
   lock point read 8.6 mV high and the loop's ring ran 2.8 % fast. Cause: VREG still creeping 20 ns after
