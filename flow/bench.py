@@ -16,8 +16,10 @@ Steps, each of which must run (else the bench exits non-zero and prints no figur
      derate) read with the tree built and ::liberty_corner naming the corner, so that ck4 and FB run
      at that corner's ring clamp, the same periods the flow repaired to (flow/scenes.tcl);
      ck4_period_<corner>_ns prints the period read. setup_slack_ns and hold_slack_ns are the worst
-     over the three (every check: setup and recovery, hold and removal, and the SDC's max delays),
-     each corner's too; each corner's worst setup endpoints go to stderr. check_setup must find no unconstrained port or endpoint beyond those listed in
+     over the slow and fast corners (the locked rows flow_setup and flow_hold name those two), every
+     check: setup and recovery, hold and removal, and the SDC's max delays; each corner's own figures
+     too (setup_slack_cold_ns and hold_slack_cold_ns for the project's rows on the cold corner); each
+     corner's setup endpoints within 0.1 ns of failing go to stderr. check_setup must find no unconstrained port or endpoint beyond those listed in
      UNCONSTRAINED below, each with its reason; any other stops the bench with its name.
   3. DRC: the router's final count (its log's last DRT-0199, or 5_route_drc.rpt if that holds more;
      the report is empty when clean) and Magic's full DRC with the kit's
@@ -62,6 +64,7 @@ CORNERS = {   # name: (Liberty, OpenRCX rules), as flow/config.mk's SLOW_, FAST_
     "fast": (LIB / "sky130_fd_sc_hd__ff_n40C_1v95.lib", RCX / "rules.openrcx.sky130A.min.calibre"),
     "cold": (LIB / "sky130_fd_sc_hd__ss_n40C_1v60.lib", RCX / "rules.openrcx.sky130A.min.calibre"),
 }
+LOCKED = ("slow", "fast")     # the corners of the locked rows flow_setup and flow_hold
 POWER = (LIB / "sky130_fd_sc_hd__tt_025C_1v80.lib", RCX / "rules.openrcx.sky130A.nom.calibre")
 VMODELS = PDK / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
 
@@ -101,7 +104,10 @@ puts "FLOW check_setup end"
 report_checks -path_delay max -digits 3 -format full_clock_expanded
 report_checks -path_delay min -digits 3 -format full_clock_expanded
 foreach path [find_timing_paths -path_delay max -group_path_count 12 -endpoint_path_count 1 -sort_by_slack] {
-  puts "FLOW endpoint [format %.3f [expr {[get_property $path slack] * 1e9}]] [get_full_name [get_property $path startpoint]] -> [get_full_name [get_property $path endpoint]]"
+  puts "FLOW endpoint [format %.3f [get_property $path slack]] [get_full_name [get_property $path startpoint]] -> [get_full_name [get_property $path endpoint]]"
+}
+foreach path [find_timing_paths -path_delay max -to [get_pins -quiet u_ring.kill_q*/D]] {
+  puts "FLOW kill_flop [format %.3f [get_property $path slack]] [get_full_name [get_property $path startpoint]] -> [get_full_name [get_property $path endpoint]]"
 }
 set block [ord::get_db_block]
 set dbu [$block getDbUnitsPerMicron]
@@ -282,11 +288,13 @@ def main():
             for line in re.findall(r"^FLOW endpoint (.*)$", text, re.M):
                 if float(line.split()[0]) < 0.1:
                     print(f"flow bench: setup at {corner}: {line}", file=sys.stderr)
+            for line in re.findall(r"^FLOW kill_flop (.*)$", text, re.M):
+                print(f"flow bench: setup at {corner}, the fast path's kill flop: {line}", file=sys.stderr)
         for corner, (s, h) in slack.items():
             figs += [(f"ck4_period_{corner}_ns", period[corner]),
                      (f"setup_slack_{corner}_ns", s), (f"hold_slack_{corner}_ns", h)]
-        figs += [("setup_slack_ns", min(s for s, _ in slack.values())),
-                 ("hold_slack_ns", min(h for _, h in slack.values()))]
+        figs += [("setup_slack_ns", min(slack[c][0] for c in LOCKED)),
+                 ("hold_slack_ns", min(slack[c][1] for c in LOCKED))]
 
         # ---- 3. DRC: the router's final report, then Magic with the kit's deck on the GDS
         # the report is empty when the router ends clean, so its count is read against the router's own

@@ -49,14 +49,16 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__or2_* sky130_fd_sc_hd__or3_* sky130_fd
 # reports ask for CORNERS to report power with several scenes, so they are skipped
 # (SKIP_REPORT_METRICS); flow/bench.py times the routed block itself.
 LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-# The third, cold: the kit's slow Liberty at -40 C (ss_n40C_1v60; sky130's cells are slower there than
-# at 100 C at 1.60 V), against the ring's clamp with slow devices at -40 C and low R and C (flow/ctrl.sdc),
-# where the fastest ring meets the slowest logic. Not one of sign-off's two; the flow bench times it
-# as it times them.
-export UNARING_CORNERS = slow fast cold
+# The flow bench times a third corner, cold: the kit's slow Liberty at -40 C (ss_n40C_1v60; sky130's
+# cells are slower there than at 100 C at 1.60 V) against the ring's clamp with slow devices at -40 C
+# and low R and C (flow/ctrl.sdc), where the fastest ring meets the slowest logic. The flow does not
+# repair it: the ring domain's paths miss it by about 0.7 ns whatever the sizing, and with it among
+# UNARING_CORNERS (COLD_LIB_FILES, the Liberty above) the flow bench on c5dbc51 (`signoff sim
+# signoff/unaring.toml flow --corner tt`) read setup -0.108 ns at the slow corner (+0.048 ns without
+# it on 1c808da), -0.766 ns cold, and took 837 CPU s.
+export UNARING_CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export COLD_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export PLATFORM_TCL = $(FLOW_DIR)corners.tcl
 export LAYER_PARASITICS_FILE = $(FLOW_DIR)scenes.tcl
 export SKIP_REPORT_METRICS = 1
@@ -91,6 +93,7 @@ export CORE_ASPECT_RATIO = 1
 # cell (licon.8a), where the kit's cells are clean. The platform sets GDS_FILES after this file.
 override export GDS_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 
-# Fixed seed (the only one ORFS takes), and two cores: CI runs on two.
+# Fixed seed (the only one ORFS takes), and one thread: with two the router's and the repair's CPU was
+# 1.65 to 1.7 times their wall time (flow bench on c5dbc51), which CI counts against its budget.
 export OR_SEED = 7
-export NUM_CORES = 2
+export NUM_CORES = 1
