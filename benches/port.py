@@ -174,7 +174,9 @@ def figures_of(text, bench):
 def front_run(corner, schematic):
     view = "schematic" if schematic else "extracted"
     out = OUT / f"front_{corner}_{view}"
-    args = ["signoff/divfront.toml", "front", "--corner", corner] + (["--schematic"] if schematic else [])
+    # nominal devices only (--samples 0): the table gives nominal figures, and the drawn front's sign-off
+    # judges the mismatch samples (8 of them took 372 CPU s of the 376 at tt, extracted, on 805bfa3)
+    args = ["signoff/divfront.toml", "front", "--corner", corner, "--samples", "0"] + (["--schematic"] if schematic else [])
     cmd, text, code, cpu = signoff_sim(args, out)
     fig = figures_of(text, "front")
     result = dict(corner=corner, view=view, cmd=cmd, cpu=cpu, code=code, ok=False)
@@ -191,7 +193,7 @@ def front_run(corner, schematic):
 def power_run(corner, schematic, n, fin_ghz):
     view = "schematic" if schematic else "extracted"
     out = OUT / f"power_{corner}_{view}_n{n}"
-    args = ["sweeps/port.toml", "power", "--corner", corner] + (["--schematic"] if schematic else [])
+    args = ["sweeps/port.toml", "power", "--corner", corner, "--samples", "0"] + (["--schematic"] if schematic else [])
     cmd, text, code, cpu = signoff_sim(args, out, {"PORT_N": str(n), "PORT_FIN_GHZ": f"{fin_ghz:.4f}"})
     fig = figures_of(text, "power")
     result = dict(corner=corner, view=view, n=n, fin=fin_ghz, cmd=cmd, cpu=cpu, code=code, ok=False,
@@ -337,6 +339,7 @@ def main():
              "(capacitance only); 'schematic' is the bare schematic: the drawn cells' schematics carry no wire loads",
              "(a drawn block loses them), so it is the speed of the devices alone, not a design figure.",
              "A figure marked >= is the chirp's top: no period counted wrong, so it is a lower bound.",
+             "Nominal devices only (--samples 0); the drawn front's sign-off (make layout) judges its mismatch samples.",
              "",
              "| corner | view | div2 GHz | div23_dcvsl GHz | front GHz | CPU s | command |",
              "|---|---|---|---|---|---|---|"]
