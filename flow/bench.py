@@ -250,7 +250,8 @@ def main():
         print(f"flow bench: cannot run: TMPDIR '{tmp}' is long (Yosys's abc hangs under a long one);"
               " set TMPDIR to a short folder", file=sys.stderr)
         return 2
-    base_env = dict(os.environ, SIGNOFF_SDC_TCL=helper, TMPDIR=tmp)
+    # OpenROAD's idle OpenMP threads sleep rather than spin: spinning counts as CPU (flow/config.mk)
+    base_env = dict(os.environ, SIGNOFF_SDC_TCL=helper, TMPDIR=tmp, OMP_WAIT_POLICY="PASSIVE")
     figs = []
     try:
         # ---- 1. the flow

@@ -93,7 +93,9 @@ export CORE_ASPECT_RATIO = 1
 # cell (licon.8a), where the kit's cells are clean. The platform sets GDS_FILES after this file.
 override export GDS_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 
-# Fixed seed (the only one ORFS takes), and one thread: with two the router's and the repair's CPU was
-# 1.65 to 1.7 times their wall time (flow bench on c5dbc51), which CI counts against its budget.
+# Fixed seed (the only one ORFS takes), and two threads; flow/bench.py runs the flow with
+# OMP_WAIT_POLICY=PASSIVE, so an idle thread sleeps: with spinning threads the global routing step's
+# repair read 225 CPU s in 131 s of wall time (flow bench on c5dbc51), with one thread 143 CPU s
+# (35b7abd), which CI counts against its budget.
 export OR_SEED = 7
-export NUM_CORES = 1
+export NUM_CORES = 2

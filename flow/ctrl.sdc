@@ -44,14 +44,15 @@ set clamp_ghz [expr {$corner eq "power" ? $lock_ghz : [dict get $ring_clamp_ghz 
 # REF: the 50 MHz reference (specification). The sequencer, band search, lock detector, watchdogs.
 create_clock -name ref_clk -period 20.0 [get_ports ref_clk]
 # CK/4 of the ring, from the never-reset ckdiv4: the ring's clamp over 4 at the corner being timed
-# (2.65 ns slow, 1.37 ns fast). The counter read by handshake runs in every count of the band search,
-# and the ring reaches its clamp there and in a runaway in Acquire, so the ring domain must work at
-# the clamp, not only near the output frequency. At these periods the routed block of e1fa3b5 met
-# setup by 0.048 ns at the slow corner (REF event to u_ring.fb_since_ref, and thr_new to
-# u_ring.le_lost) and 0.244 ns at the fast (ref_lost's pin), hold by 0.190 and 0.050 ns (u_rs_ring's
-# release at the ring domain's flops) (flow bench). The slow Liberty at -40 C (ss_n40C_1v60, not one of
-# the flow's corners) at the clamp of the crossing ss, 1.71 V, -40 C, R and C low (1.816 GHz, 2.20 ns),
-# timed alone on the same block with the kit's min RC rules, missed setup by 0.737 ns (u_ring.kill).
+# (2.65 ns slow, 1.37 ns fast, 2.20 ns cold). The counter read by handshake runs in every count of the
+# band search, and the ring reaches its clamp there and in a runaway in Acquire, so the ring domain
+# must work at the clamp, not only near the output frequency. At these periods the routed block of
+# 35b7abd met setup by 0.084 ns at the slow corner (the REF event to u_ring.k_last) and 0.251 ns at
+# the fast, hold by 0.181 and 0.048 ns, and missed setup by 0.706 ns cold (the REF event to
+# u_ring.k_last; the worst twelve endpoints, all in the ring domain, below -0.44 ns: the REF and FB
+# events' and thr_new's paths), where the kill flop met by 0.018 ns (the flow bench, `signoff sim
+# signoff/unaring.toml flow --corner tt` on 35b7abd). On 1c808da, with one kill flop that took the
+# events, the cold corner missed by 0.737 ns on that flop.
 set ck4_period [expr {4.0 / $clamp_ghz}]
 create_clock -name ck4 -period $ck4_period [get_ports ck4]
 # The register bus: the specification gives it no rate, so it is timed at

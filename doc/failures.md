@@ -342,6 +342,29 @@ A few lines each: symptom, cause, fix. The block and the run where it was met co
   1.71 V, -40 C, R and C low (1.816 GHz, ck4 2.20 ns) misses setup by 0.737 ns on the block of
   e1fa3b5 (one OpenROAD session as the flow bench times a corner, min RC rules; u_ring.kill; -0.67 ns
   on the previous RTL). The flow times the slow Liberty at 100 C with the ss corner's clamp only.
+- The cold corner in the flow bench (the slow Liberty at -40 C, min RC rules, ck4 at 2.20 ns; rows
+  flow_setup_cold and flow_hold_cold). On 1c808da it missed setup on 30 endpoints, all in the ring
+  domain, from -0.737 ns (u_ring.kill) to -0.416 ns. Cause: at ss_n40C_1v60 a dfrtp's clock-to-output
+  reads about 1.0 ns and its setup 0.37 ns, so with the clock's 0.1 ns uncertainty and the tree's skew
+  a CK/4 cycle of 2.20 ns leaves about 0.6 ns of logic; the events (each synchroniser's XOR, 0.48 ns
+  there) and thr_new reach registers through three or four more cells. Fix, for the kill flop only:
+  kill is the OR of three flops set on the same edges as the one flop was (kill_q for the rules without
+  an event, stall for the stall rule, fb_lost_ref for the FB rule), so no event reaches kill_q's input
+  (logic/rtl/ring_domain.sv; the logic bench gives every one of its 220 figures as on 1c808da, the
+  cut times too: N = 16 11.237 ns, 18 9.715 ns, 20 9.243 ns; `signoff sim signoff/unaring.toml logic
+  --corner tt` on 1c808da and on c5dbc51). kill_q then met by +0.018 ns cold; the corner still misses
+  by 0.706 ns on the other paths (flow bench on 35b7abd), which need their events or thr_new registered
+  a cycle earlier: not mended (signoff/pending, flow_setup_cold).
+- With the cold corner also repaired by the flow (a third mode and scene, UNARING_CORNERS), the flow
+  bench on c5dbc51 read setup -0.108 ns at the slow corner (thr_new to eq5_lost; +0.048 ns on
+  1c808da without it), -0.766 ns cold, and 837 CPU s: the repair cannot close paths that miss by
+  0.7 ns, and its moves for them cost the slow corner. Fix: the flow repairs slow and fast only; the
+  bench times cold (flow/config.mk).
+- ctrl's power (row ctrl_power, at most 1 mW) reads 3.97 mW at REF 50 MHz and CK/4 250 MHz (typical
+  Liberty; flow bench on 35b7abd): registers 1.99 mW, clock tree 1.89, logic 0.09. Cause: the ring
+  domain's 146 flops and their tree run at 250 MHz from Settle on, about 10 uW a flop for its clock
+  pin alone (1.50 mW for those flops on the block of 1c808da). Not mended (signoff/pending,
+  ctrl_power): the ring domain's clock gated where its functions idle, or fewer flops there.
 
 ## The crossings outside CI (make crossings)
 Each block's shortest bench at six crossings of the specification's ranges that CI does not run
