@@ -64,14 +64,14 @@ setup:
 # flow/ctrl.sdc), then the flow bench's figures (flow/bench.py: slack at the slow, fast and cold timing
 # corners, DRC, area, ctrl's power, the routed netlist's reset case), all through `signoff sim` of the
 # flow bench, which judges its rows (flow_setup, flow_hold, flow_drc, flow_gl_reset, ctrl_power and the
-# area): the run in build/flow/spec/flow/tt (the flow's outputs in its orfs/), signoff's output in
+# area): the run in build/flow/run/spec/flow/tt (the flow's outputs in its orfs/), signoff's output in
 # build/flow/signoff.log, the figures in build/flow/figures.txt. It fails when signoff sim exits
 # non-zero, when a row is missed or not measured (negative slack, a DRC violation, gl_reset_ok = 0,
 # too much power), or when the bench printed no figures.
-FLOW_RUN := build/flow/spec/flow/tt
+FLOW_RUN := build/flow/run/spec/flow/tt
 flow: setup
 	@rm -rf build/flow && mkdir -p build/flow
-	@signoff sim $(CONFIG) flow --corner tt --out build/flow > build/flow/signoff.log 2>&1; echo $$? > build/flow/rc
+	@signoff sim $(CONFIG) flow --corner tt --out build/flow/run > build/flow/signoff.log 2>&1; echo $$? > build/flow/rc
 	@grep -E "^[a-z0-9_]+ = " $(FLOW_RUN)/command.log > build/flow/figures.txt 2>/dev/null; cat build/flow/figures.txt
 	@grep -h "^flow bench: " $(FLOW_RUN)/command.log 2>/dev/null | grep -v "Magic DRC: " || true
 	@grep "^row " build/flow/signoff.log | tee build/flow/rows.txt
