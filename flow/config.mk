@@ -93,9 +93,10 @@ export CORE_ASPECT_RATIO = 1
 # cell (licon.8a), where the kit's cells are clean. The platform sets GDS_FILES after this file.
 override export GDS_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 
-# Fixed seed (the only one ORFS takes), and two threads; flow/bench.py runs the flow with
-# OMP_WAIT_POLICY=PASSIVE, so an idle thread sleeps: with spinning threads the global routing step's
-# repair read 225 CPU s in 131 s of wall time (flow bench on c5dbc51), with one thread 143 CPU s
-# (35b7abd), which CI counts against its budget.
+# Fixed seed (the only one ORFS takes), and one thread, for the CPU that CI counts against its budget:
+# with two the flow bench read 837 CPU s on c5dbc51 (the global routing step's repair 225 CPU s in
+# 131 s of wall time) and 799 s on 09403a4 with idle threads sleeping (OMP_WAIT_POLICY=PASSIVE, which
+# flow/bench.py sets), with one 761 s on 35b7abd (that step 143 s), the same routed block; each
+# `signoff sim signoff/unaring.toml flow --corner tt` (make flow on 09403a4) with the machine loaded.
 export OR_SEED = 7
-export NUM_CORES = 2
+export NUM_CORES = 1
