@@ -24,11 +24,13 @@ export SYNTH_ARGS = -noabc
 # block showed an or3_4 of 0.96 ns, an or2_4 of 0.43 ns and ha_4 cells of 0.36 to 0.49 ns. So no OR
 # cell is mapped, and the platform's adder map (ha and fa cells) is not used: ABC maps the adders.
 # With both, the same RTL's worst slow setup went from -0.008 to +0.029 ns and the cells' area from
-# 14609 to 14042 um2 (routed and timed as flow/bench.py does; ring domain of this commit's parent).
+# 14609 to 14042 um2 (the flow bench, `signoff sim signoff/unaring.toml flow --corner tt`, on ea354d2
+# without them and on 7c0b5cd with them, the same RTL).
 # Nor is mux2 mapped: synthesis makes a register's enable a mux before a flop without one, and at
 # ss_100C_1v60 sky130's mux2 takes 0.5 to 0.76 ns there, its inverting mux2i about 0.3 ns. With the
-# ring domain of 18c7f15, routed and timed as flow/bench.py does, the worst slow setup was -0.002 ns
-# with mux2 cells (a mux2_4 of 0.59 ns on the path to le_acq) and +0.048 ns without them.
+# ring domain of 18c7f15, the worst slow setup was -0.002 ns with mux2 cells (a mux2_4 of 0.59 ns on
+# the path to le_acq) and +0.048 ns without them (the flow bench, `signoff sim signoff/unaring.toml flow
+# --corner tt`, on 18c7f15 and on e1fa3b5, the same RTL).
 export ADDER_MAP_FILE =
 export DONT_USE_CELLS += sky130_fd_sc_hd__or2_* sky130_fd_sc_hd__or3_* sky130_fd_sc_hd__or4_* \
                          sky130_fd_sc_hd__mux2_*
@@ -41,12 +43,19 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__or2_* sky130_fd_sc_hd__or3_* sky130_fd
 # Synthesis keeps the platform's typical LIB_FILES.
 # ck4 and FB run at the ring's clamp, which differs by corner (flow/ctrl.sdc), and a clock's period
 # belongs to a mode: ORFS's CORNERS would put both corners in one mode with one period, so it is left
-# unset. Every step reads both Liberty files before the design (PLATFORM_TCL, flow/corners.tcl), then
+# unset. Every step reads each corner's Liberty before the design (PLATFORM_TCL, flow/corners.tcl), then
 # gives each corner a mode of its own with the SDC read for that corner and a scene with its Liberty
 # (LAYER_PARASITICS_FILE, flow/scenes.tcl, which ends with the platform's setRC.tcl). ORFS's metrics
 # reports ask for CORNERS to report power with several scenes, so they are skipped
 # (SKIP_REPORT_METRICS); flow/bench.py times the routed block itself.
 LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+# The flow bench times a third corner, cold: the kit's slow Liberty at -40 C (ss_n40C_1v60; sky130's
+# cells are slower there than at 100 C at 1.60 V) against the ring's clamp with slow devices at -40 C
+# and low R and C (flow/ctrl.sdc), where the fastest ring meets the slowest logic. The flow does not
+# repair it: the ring domain's paths miss it by about 0.7 ns whatever the sizing, and with it among
+# UNARING_CORNERS (COLD_LIB_FILES, the Liberty above) the flow bench on c5dbc51 (`signoff sim
+# signoff/unaring.toml flow --corner tt`) read setup -0.108 ns at the slow corner (+0.048 ns without
+# it on 1c808da), -0.766 ns cold, and took 837 CPU s.
 export UNARING_CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
@@ -58,7 +67,9 @@ export HOLD_SLACK_MARGIN = 0.10
 # layer RC) is not the bench's extraction (the kit's max RC at the slow corner), and at the ring's
 # clamp it cannot reach that margin ("Unable to repair all setup violations" in 4_1_cts and 5_1_grt):
 # the margin makes it work on every near-critical path. (At 1.3 GHz / 4 the routed block kept
-# 0.01 ns with no margin, 0.07 ns with 0.2 and -0.01 ns with 0.3: seed 7, CORE_UTILIZATION 40.)
+# 0.01 ns with no margin, 0.07 ns with 0.2 and -0.01 ns with 0.3: seed 7, CORE_UTILIZATION 40; the
+# flow bench, `signoff sim signoff/unaring.toml flow --corner tt`, with each margin on the work
+# committed as e015c3c, ck4 then at 3.08 ns.)
 export SETUP_SLACK_MARGIN = 0.20
 
 # Port budgets follow the tree ('signoff help closing'): no repair inside CTS; flow/post_cts.tcl reads
@@ -82,6 +93,10 @@ export CORE_ASPECT_RATIO = 1
 # cell (licon.8a), where the kit's cells are clean. The platform sets GDS_FILES after this file.
 override export GDS_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 
-# Fixed seed (the only one ORFS takes), and two cores: CI runs on two.
+# Fixed seed (the only one ORFS takes), and one thread, for the CPU that CI counts against its budget:
+# with two the flow bench read 837 CPU s on c5dbc51 (the global routing step's repair 225 CPU s in
+# 131 s of wall time) and 799 s on 09403a4 with idle threads sleeping (OMP_WAIT_POLICY=PASSIVE, which
+# flow/bench.py sets), with one 761 s on 35b7abd (that step 143 s), the same routed block; each
+# `signoff sim signoff/unaring.toml flow --corner tt` (make flow on 09403a4) with the machine loaded.
 export OR_SEED = 7
-export NUM_CORES = 2
+export NUM_CORES = 1
