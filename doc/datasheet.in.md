@@ -469,6 +469,17 @@ builds from layout/div2.tcl and layout/div23_dcvsl.tcl): div2 left, div23_dcvsl 
   fed with the corner's block measurements; the routed netlist passes the reset case only (row
   flow_gl_reset). The transistor loop (loop bench, `make loop`) starts from a preset that
   model/rules.py computes as the RTL would, with no controller in it.
+- **Three controller edges, by reading logic/rtl (no bench case).** Pulling rst_n low while the
+  PLL runs moves band, ic, n and PRE to their reset values at once, while gate_rst shuts the gate (the
+  pulse in progress and at most one more complete): that last pulse may come from a ring whose band is
+  already moving, and pulse_width does not judge it; where the ADC needs a clean last pulse, stop the
+  clock by a ratio write, which closes the gate before anything else moves. With the ring dead (the
+  ring watchdog's exit) the sequencer goes to Reset without waiting for CLOSED, so band and preset move
+  before CLOSED; no CK runs then, so no pulse can be cut. The ring domain's flops reset by rst_n only
+  (the power-on count and the ring's own count's measurement) read that domain's clearing reset as
+  data, and its assertion comes asynchronously from the REF domain: on that one CK/4 edge they may take
+  either value, so a count restarts one CK/4 cycle (about 4 ns) earlier or later, while the domain is
+  being cleared and its measurement is not used.
 - **Power-up**: the start-up bench holds the bias, the regulator and the filter only; the
   controller, the ring, the divider and the gate were not simulated through a VDD ramp or a dip, and
   there is no power-on reset inside.
