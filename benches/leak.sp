@@ -46,8 +46,10 @@ Xreg2 n2 vreg2 lo vpre2 ibr2 vdd 0 reg
 Ir2 vreg2 0 0.5m
 Vm2 vc n2 0
 
-* the default gmin (1e-12 S across every junction) would read as pA of leakage of its own
-.option gmin=1e-15
+* ngspice's default gmin (1e-12 S across every junction) stays: it reads as 1.0 to 1.4 pA at tt, ss_cold
+* and ff and 25 pA at ss and ff_hot (signoff sim ... leak at each corner), far below the row's 60 nA;
+* with gmin at 1e-15 the ss_cold sweep's point at 0.924 V solved to another operating point once
+* dynamic gmin stepping failed there (7.32 uA onto VCTRL, where a continued sweep reads fA)
 .dc Vc 0.8 {vdd-0.6+1e-4} {(vdd-1.4)/5}
 
 .meas dc lk1_hi MAX par('-i(vm1)')

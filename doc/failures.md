@@ -682,3 +682,12 @@ model of aefc531, logic/rtl of 1c808da).
   -0.595 to 3.78 ns over eight phases, 0.043 ns at the next phase; one Icarus run of the eight cases on
   aefc531). At N = 20 it cuts 14.4 ns after DN with 5.0 ns to spare (refloss_dn_guard cases), and
   without the guard those cases cut 36 to 38 ns after DN, after the next FB edge.
+
+## The leak bench at ss_cold (benches/leak.sp)
+- vctrl_leak read 7320.9 nA at ss_cold, at the sweep's point VCTRL = 0.924 V only (fA at the other five;
+  `signoff sim signoff/unaring.toml leak --corner ss_cold` on b636539). Cause: under signoff's HSPICE
+  compatibility each .dc point is solved from scratch; with gmin at 1e-15 S dynamic gmin stepping failed
+  at that point and true gmin stepping settled on another operating point. The same deck swept in 10 mV
+  steps from one point to the next reads below 2 fA everywhere. Fix: ngspice's default gmin (1e-12 S),
+  whose own current is 1.0 to 1.4 pA at tt, ss_cold and ff and 25 pA at ss and ff_hot, against the
+  row's 60 nA: every corner then solves at all six points (same command at each corner on the fix).
