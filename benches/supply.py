@@ -2,9 +2,10 @@
 """The supply bench: what VDD does to CLK_OUT, path by path, at the N = 20 lock point of one corner.
 
 Run by signoff as a command bench (signoff sim signoff/unaring.toml supply --corner tt); it reads
-$SIGNOFF_HEADER (the corner's models, .temp and vdd), $SIGNOFF_NETLIST (bias, pfd, cp, lpf, reg, ring,
-lvl, the divider's cells, the drawn ones extracted, and gate) and works in $SIGNOFF_DIR. Every figure
-comes from this run's own simulations and the loop model's equations (model/linear.py) fed with them.
+$SIGNOFF_HEADER (the corner's models, .temp and vdd), $SIGNOFF_NETLIST (bias, pfd, pwflag, cp, lpf,
+reg, ring, lvl, the divider's cells, the drawn ones extracted, gate and ckdiv4) and works in
+$SIGNOFF_DIR. Every figure comes from this run's own simulations and the loop model's equations
+(model/linear.py) fed with them.
 
 One VDD feeds the bias, pump, regulator, restorer, divider, gate and buffer (and the ADC beside the
 PLL). It reaches CLK_OUT by five paths (the architecture's supply budget):
@@ -47,6 +48,19 @@ The runs (one ngspice process at a time, one thread, each oscillator in decks of
    floating plates' creep, the same in both, cancels): the ring's frequency, the restorer's delay
    (ring OUT at VREG / 2 to CK at VDD / 2), the divider's (CK to FB) and the gate's and buffer's (CK
    to CLK_OUT), each at its own supply's half. The slopes are the chords of those steps.
+5. reset_pre.sp, reset.sp: the supply current in Reset. reset_pre.sp: bias, regulator with PRE = 1,
+   filter, the ring in the reset band and the restorer (CK and CKB loaded as in the pair decks), 60 ns
+   from the ring's start: the regulator's levels with the ring running (VREG, its pass gate and the
+   lag network's node; that network takes about 50 ns to settle from an operating point). reset.sp:
+   the analog top (blocks/unaring_pll.spice, every block on transistors, the drawn cells extracted)
+   with the controller's reset values on its pins (PRE = 1, PHI = 0, CP_EN = 0, LIM = 0, DIV_RST = 1,
+   GATE_EN = 0, GATE_RST = 1, band, n and ic from model/rules.py, the RTL's source), REF at 50 MHz,
+   CLK_OUT into 100 fF and the logic's pins on CK4, FB, UP, DN, UPL and DNL as in the loop bench;
+   VCTRL from the operating point (the preset drives it to VPRE), VREG and the regulator's two slow
+   nodes started at reset_pre's levels, the ring from OUT = 0; 43 ns, 20 ps steps at most. Read over
+   two whole REF periods from 3 ns (REF's first edge at 1 ns): the run fails unless VCTRL and VREG
+   (each REF period's mean) move less than 0.5 mV and the ring's frequency less than 0.1 % between
+   the two, and unless UP stays high, DN, FB and CLK_OUT low and CK4 runs at CK / 4.
 
 Printed:
 - pushing_ps_per_mv: |x| per mV of sinusoidal VDD ripple, the worst over 0.3 to 30 MHz (every path
@@ -60,7 +74,14 @@ Printed:
 - the figures they came from: band, ic, lock_vreg_v, f_lock_ghz, kvco_ghz_per_v, ring_ma,
   ring_ms, kbits_mhz_per_v, d_lvl_ps_per_mv, d_div_ps_per_mv, d_gate_ps_per_mv, klvl_mhz_per_v,
   vreg_db_1mhz, _3mhz, _10mhz, _30mhz, vreg_bias_db_3mhz, icp_ua, filter R C1 C2, reg_pole_mhz,
-  fc_mhz, phase_margin_deg; cpu_s (the simulations' CPU time).
+  fc_mhz, phase_margin_deg;
+- reset_ma: the mean current from VDD in Reset over the two REF periods (every block of the top:
+  bias, the regulator and its preset, the ring, restorer, ckdiv4 into 10 fF, the divider held,
+  the PFD, lock flags, the pump's bias and the shut gate), reset_mw = reset_ma x the corner's VDD,
+  reset_ring_ghz (from CK's rising edges) and reset_ck4_mhz (CK4's, the controller's clock in Reset),
+  reset_vctrl_v, reset_vreg_v and how far they and the ring moved between the two periods
+  (reset_vctrl_moves_mv, reset_vreg_moves_mv, reset_ring_moves_pct), reset_cpu_s (run 5's CPU time);
+- cpu_s (the simulations' CPU time).
 
 With the argument `ripple` (the supply_ripple bench, make supply-ripple; outside CI, about 10 to 12
 CPU-minutes a corner) the bench goes on to a long transient that checks it: the oscillator open loop at
@@ -586,6 +607,129 @@ def ripple(folder, preamble, vdd, corner, m):
                 print(f"long_ripple_{tag}_bench_steady_ps_per_mv = {steady * 1e9:.4f}")
 
 
+# ---------------------------------------------------------------- the top in Reset (reset_ma)
+
+T_REF = 1 / rules.F_REF       # 20 ns
+REF_FIRST = 1e-9              # the reset deck: REF's first rising edge (mid-rise), then one every T_REF
+RESET_START = 3e-9            # the window's start: the ring runs and UP has risen (REF's first edge)
+RESET_COUNT = 2               # the window: this many whole REF periods
+RESET_STEP = 20e-12           # the reset deck's largest time step (50 a 1 GHz period, as the loop bench's)
+PRE_STOP = 60e-9              # the regulator's start-up run: from an operating point its lag network brings
+                              # VREG within 0.3 mV of its level in about 50 ns (tt)
+PRE_STEP = 50e-12             # its largest time step (only its DC levels are read, not the ring's frequency)
+PRE_MEAN = 10e-9              # its levels: the mean over its last 10 ns
+SETTLED_V = 0.5e-3            # VCTRL's and VREG's means over the window's REF periods agree within this
+SETTLED_F = 1e-3              # and the ring's frequency over them within this fraction
+CK4_TOL = 1e-2                # CK4's rate times 4 against CK's over the window (edges at its two ends)
+RESET_PINS = {"div_rst": 1, "pre": 1, "phi": 0, "cp_en": 0, "lim": 0, "gate_en": 0, "gate_rst": 1}
+
+
+def reset_pre_deck(preamble, vdd):
+    """Bias, regulator (PRE = 1), filter, the ring at the reset band and the restorer with CK's and CKB's
+    loads as in the pair decks: the regulator's start-up, for its levels with the ring running (VREG,
+    the pass gate and the lag network's capacitor node), which the reset deck starts from."""
+    lines = [preamble, "* the regulator's start-up in Reset", f"Vdd vdd 0 {vdd}", f"Vpre pre 0 {vdd}",
+             "Vphi phi 0 0", *bits("b", rules.RESET_BAND, vdd),
+             "Xbias vdd 0 vdd ibreg vpre phi bias", "Xreg vctrl vreg pre vpre ibreg vdd 0 reg", "Xlpf vctrl 0 lpf",
+             "Xring vreg ro b0 b1 b2 0 ring", "Xlvl ro ck ckb vdd 0 lvl",
+             f"Cck ck 0 {LOAD_CK_PAIR:.4g}", f"Cckb ckb 0 {LOAD_CKB:.4g}", ".ic v(ro)=0"]
+    return "\n".join(lines + tran(["v(vreg)", "v(xreg.gate)", "v(xreg.ns)"], PRE_STOP, PRE_STEP, "reset_pre"))
+
+
+def reset_deck(preamble, vdd, start):
+    """The analog top (blocks/unaring_pll.spice) with its pins at the controller's reset values (the
+    datasheet's pin table, logic/rtl): RESET_PINS, band RESET_BAND, n RESET_N, ic RESET_IC (model/rules.py,
+    the RTL's source); REF at 50 MHz; CLK_OUT into 100 fF, the logic's pins on CK4, FB, UP, DN, UPL and DNL
+    as in the loop bench. VCTRL from the operating point (the regulator's preset drives it to VPRE); VREG,
+    the pass gate and the lag network's node from `start` (the regulator's start-up run); the ring
+    started from OUT = 0."""
+    edge = 50e-12
+    lines = [preamble, "* the analog top held in Reset", (ROOT / "blocks" / "unaring_pll.spice").read_text(),
+             f"Vdd vdd 0 {vdd}",
+             f"Vref ref 0 pulse(0 {vdd} {REF_FIRST - edge / 2:.4g} {edge:.3g} {edge:.3g} {T_REF / 2 - edge:.4g} {T_REF:.4g})",
+             *bits("b", rules.RESET_BAND, vdd), *bits("n", rules.RESET_N, vdd), *bits("ic", rules.RESET_IC, vdd),
+             *(f"V{name} {name} 0 {vdd * value:g}" for name, value in RESET_PINS.items()),
+             "Xpll ref clk_out b0 b1 b2 n0 n1 n2 ic0 ic1 ic2 div_rst pre phi cp_en lim gate_en gate_rst closed fb up dn ck4"
+             " upl dnl vctrl vreg vdd 0 unaring_pll",
+             f"Cload clk_out 0 {C_OUT:.4g}",               # the ADC's clock input
+             "Cck4 ck4 0 10f",                             # the logic's ring-domain clock tree (as the loop bench)
+             "Cfbl fb 0 5f", "Cupl up 0 5f", "Cdnl dn 0 5f", "Cupf upl 0 5f", "Cdnf dnl 0 5f",   # the logic's inputs
+             f".ic v(xpll.ro)=0 v(vreg)={start['vreg']:.5f} v(xpll.xreg.gate)={start['gate']:.5f}"
+             f" v(xpll.xreg.ns)={start['ns']:.5f}"]
+    # The operating point with the .ic held, as the loop bench's: at ss_cold gmin and source stepping both
+    # failed without them and ngspice's transient fallback ran for 17 CPU-minutes (doc/failures.md); a
+    # 1 TOhm shunt on every node (1 pA at 1 V against the top's 2 mA) lets dynamic gmin stepping complete.
+    lines += [".option itl1=1000 rshunt=1e12"]
+    probes = ["v(xpll.ck)", "v(vctrl)", "v(vreg)", "v(clk_out)", "v(fb)", "v(ck4)", "v(up)", "v(dn)", "i(vdd)"]
+    return "\n".join(lines + tran(probes, RESET_START + RESET_COUNT * T_REF, RESET_STEP, "reset"))
+
+
+def reset(folder, preamble, vdd):
+    """The analog top in Reset: its mean supply current over RESET_COUNT whole REF periods from
+    RESET_START, the ring's frequency there from CK's rising edges (and CK4's), VCTRL and VREG; the
+    run fails unless VCTRL, VREG and the ring's frequency, each averaged over each REF period of the
+    window, agree within SETTLED_V, SETTLED_V and SETTLED_F, and unless the pins hold the Reset state
+    there (UP high, DN, FB and CLK_OUT low, CK4 at CK / 4)."""
+    pre = run(reset_pre_deck(preamble, vdd), "reset_pre", folder)
+    last = pre["time"] >= pre["time"][-1] - PRE_MEAN
+    start = {key: float(np.mean(pre[f"v({node})"][last])) for key, node in
+             (("vreg", "vreg"), ("gate", "xreg.gate"), ("ns", "xreg.ns"))}
+    wave = run(reset_deck(preamble, vdd, start), "reset", folder)
+    time = wave["time"]
+    stop = RESET_START + RESET_COUNT * T_REF
+    if time[-1] < stop:
+        fail(f"the reset run ends at {time[-1] * 1e9:.3f} ns, before its window's end")
+    inside = (time >= RESET_START) & (time <= stop)
+    bounds = RESET_START + T_REF * np.arange(RESET_COUNT + 1)
+
+    def average(key, lo, hi):
+        """The time average from lo to hi (trapezoids, the ends interpolated)."""
+        tt = np.concatenate([[lo], time[(time > lo) & (time < hi)], [hi]])
+        yy = np.interp(tt, time, wave[key])
+        return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)) / (hi - lo))
+
+    def frequency(key, lo, hi, least):
+        rises = rawfile.crossings(time, wave[key], vdd / 2)
+        rises = rises[(rises >= lo) & (rises <= hi)]
+        if rises.size < least:
+            fail(f"{key} does not run in Reset ({rises.size} rises from {lo * 1e9:.1f} to {hi * 1e9:.1f} ns)")
+        return (rises.size - 1) / (rises[-1] - rises[0])
+
+    for key, high in (("v(up)", True), ("v(dn)", False), ("v(fb)", False), ("v(clk_out)", False)):
+        level = wave[key][inside]
+        if (np.min(level) < vdd / 2) if high else (np.max(level) > vdd / 2):
+            fail(f"{key} leaves its Reset level ({'high' if high else 'low'}) in the reset run's window "
+                 f"({np.min(level):.3f} to {np.max(level):.3f} V)")
+    parts = list(zip(bounds[:-1], bounds[1:]))
+    vctrl = [average("v(vctrl)", lo, hi) for lo, hi in parts]
+    vreg = [average("v(vreg)", lo, hi) for lo, hi in parts]
+    ring = [frequency("v(xpll.ck)", lo, hi, 5) for lo, hi in parts]
+    found = dict(i=-average("i(vdd)", bounds[0], bounds[-1]), f=frequency("v(xpll.ck)", bounds[0], bounds[-1], 5),
+                 f4=frequency("v(ck4)", bounds[0], bounds[-1], 3), vctrl=float(np.mean(vctrl)), vreg=float(np.mean(vreg)),
+                 d_vctrl=max(vctrl) - min(vctrl), d_vreg=max(vreg) - min(vreg), d_f=max(ring) / min(ring) - 1,
+                 start=start)
+    if abs(found["f4"] * 4 / found["f"] - 1) > CK4_TOL:
+        fail(f"CK4 runs at {found['f4'] / 1e6:.2f} MHz in Reset, not CK / 4 ({found['f'] / 4e6:.2f} MHz)")
+    for key, bound, unit, scale in (("d_vctrl", SETTLED_V, "mV", 1e3), ("d_vreg", SETTLED_V, "mV", 1e3),
+                                    ("d_f", SETTLED_F, "%", 1e2)):
+        if not found[key] <= bound:
+            fail(f"the reset run has not settled: {key[2:]} moves {found[key] * scale:.3f} {unit} between the window's "
+                 f"REF periods (at most {bound * scale:.3g})")
+    return found
+
+
+def report_reset(r, vdd):
+    print(f"reset_ma = {r['i'] * 1e3:.4f}")
+    print(f"reset_mw = {r['i'] * vdd * 1e3:.4f}")
+    print(f"reset_ring_ghz = {r['f'] / 1e9:.4f}")
+    print(f"reset_ck4_mhz = {r['f4'] / 1e6:.2f}")
+    print(f"reset_vctrl_v = {r['vctrl']:.4f}")
+    print(f"reset_vreg_v = {r['vreg']:.4f}")
+    print(f"reset_vctrl_moves_mv = {r['d_vctrl'] * 1e3:.4f}")
+    print(f"reset_vreg_moves_mv = {r['d_vreg'] * 1e3:.4f}")
+    print(f"reset_ring_moves_pct = {r['d_f'] * 1e2:.4f}")
+
+
 def main():
     header, netlist, folder = need("SIGNOFF_HEADER"), need("SIGNOFF_NETLIST"), Path(need("SIGNOFF_DIR"))
     vdd = float(need("SIGNOFF_VDD"))
@@ -598,6 +742,10 @@ def main():
     preamble = "\n".join(parts + [(ROOT / "blocks" / "divider.spice").read_text()])
     m = measure(folder, preamble, vdd, corner)
     report(m)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report_reset(reset(folder, preamble, vdd), vdd)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"reset_cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
     if sys.argv[1:] == ["ripple"]:
         ripple(folder, preamble, vdd, corner, m)
     elif sys.argv[1:]:
