@@ -691,3 +691,21 @@ model of aefc531, logic/rtl of 1c808da).
   steps from one point to the next reads below 2 fA everywhere. Fix: ngspice's default gmin (1e-12 S),
   whose own current is 1.0 to 1.4 pA at tt, ss_cold and ff and 25 pA at ss and ff_hot, against the
   row's 60 nA: every corner then solves at all six points (same command at each corner on the fix).
+
+## The supply bench's Reset deck at ss_cold (benches/supply.py, run 5)
+- The first version of reset.sp (the analog top in Reset, with .ic on the ring's OUT, VREG, the
+  regulator's pass gate and its lag network's node) found no operating point at ss_cold: dynamic and
+  true gmin stepping and source stepping all failed, and ngspice's transient fallback ran for 17
+  CPU-minutes before it was stopped (`signoff sim signoff/unaring.toml supply --corner ss_cold` on
+  36e317e with that first version, not committed; tt had passed). Cause not isolated: the loop bench's
+  whole deck, the same top with its .ic held, fails the same way there. Fix: the loop bench's options,
+  itl1=1000 and a
+  1 TOhm shunt on every node (1 pA at 1 V against the top's 1.9 to 4.0 mA): dynamic gmin stepping
+  completes at ss_cold; reset_ma and reset_ring_ghz at tt read the same to the printed digits with
+  and without them (2.8310 mA, 0.8896 GHz).
+- Started from an operating point alone (the ring held at OUT = 0), the regulator's lag network
+  (520 Ohm, 16.2 pF) took about 50 ns to bring VREG within 0.3 mV of its level (27 mV high at the
+  start at tt), which would have cost about 15 more CPU-seconds of the whole top (its deck run for 93
+  against 43 ns: 32.9 against 17.7 s at tt). The deck now starts VREG, the pass gate and that node from
+  a 60 ns start-up of the regulator and ring alone (1.7 CPU-seconds at tt); the window's VREG then
+  moves 0.02 to 0.09 mV between its two REF periods (7917b71, tt, ss_cold, ff_hot).
