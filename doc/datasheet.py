@@ -860,11 +860,37 @@ def supply_section(run, conf, corners):
                                                              for c in corners) + " |",
                 "| VDD, V | " + " | ".join(f"{vdd[c]:.2f}" for c in corners) + " |",
                 "| current, mA | " + " | ".join(num(amps[c]) if c in amps else "–" for c in corners) + " |", "",
-                f"The largest: {num(amps[wc])} mA at {wc}. The current in Reset (ring running at band "
-                f"{rules.RESET_BAND} on VPRE, divider held, gate shut, pump off) is not measured: see the limitations."]
+                f"The largest: {num(amps[wc])} mA at {wc}."]
     else:
         out += ["", "The loop bench's power_mw is not in this run's out folder (spec/loop/CORNER/command.log): "
                     "the supply current is not in this sheet."]
+    rst = {c: v for c, v in bench_figures(run, "supply", corners).items() if "reset_ma" in v}
+    if rst:
+        out += ["", f"Supply current in Reset (the supply bench's run of the analog top with the controller's "
+                    f"reset values on its pins: VCTRL preset to VPRE, the pump off with its bias on, the divider "
+                    f"held, the gate shut into 100 fF, band {rules.RESET_BAND}, REF at 50 MHz; the mean over two REF "
+                    f"periods with VCTRL and VREG settled; every analog block, not ctrl):", "",
+                "| | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners),
+                "| current, mA (`supply.reset_ma`) | " + " | ".join(as_read(f"{rst[c]['reset_ma']:g}") if c in rst
+                                                                  else "–" for c in corners) + " |",
+                "| power, mW (`supply.reset_mw`) | " + " | ".join(as_read(f"{rst[c]['reset_mw']:g}") if c in rst
+                                                                 else "–" for c in corners) + " |",
+                "| the ring there, GHz (`supply.reset_ring_ghz`) | " + " | ".join(
+                    as_read(f"{rst[c]['reset_ring_ghz']:g}") if c in rst and "reset_ring_ghz" in rst[c] else "–"
+                    for c in corners) + " |"]
+    else:
+        out += ["", "The supply bench's reset_ma is not in this run's out folder (spec/supply/CORNER/command.log): "
+                    "the current in Reset is not in this sheet."]
+    ctrl = bench_figures(run, "flow", ["tt"]).get("tt", {})
+    if "ctrl_power_mw" in ctrl:
+        p_ctrl = as_read(f"{ctrl['ctrl_power_mw']:g}")
+        out += ["", f"ctrl's power on the routed block, at the lock's rates (REF 50 MHz, CK/4 250 MHz, the bus "
+                    f"clock at 100 MHz): {p_ctrl} mW (`flow.ctrl_power_mw`, "
+                    f"OpenROAD's report_power at the typical Liberty and RC; an estimate from the flow's activity "
+                    f"settings, not a simulation), to be added to the analog blocks' figures above."]
+    else:
+        out += ["", "The flow bench's ctrl_power_mw is not in this run's out folder (spec/flow/tt/command.log): "
+                    "ctrl's power is not in this sheet."]
     return "\n".join(out)
 
 

@@ -483,10 +483,11 @@ builds from layout/div2.tcl and layout/div23_dcvsl.tcl): div2 left, div23_dcvsl 
 - **Power-up**: the start-up bench holds the bias, the regulator and the filter only; the
   controller, the ring, the divider and the gate were not simulated through a VDD ramp or a dip, and
   there is no power-on reset inside.
-- **Not measured**: the supply current in Reset (no bench runs the PLL in Reset); ctrl's supply current
-  on transistors: the loop bench's power holds the analog blocks only, and ctrl's is OpenROAD's
-  estimate on the routed block (row ctrl_power: the flow bench's report_power, typical Liberty, REF at
-  50 MHz, CK/4 at 250 MHz, the ring's lock rate at 1 GHz), to be added to it;
+- **Not measured**: ctrl's supply current on transistors or in a simulation of its netlist: the loop
+  bench's and the supply bench's currents (locked, and in Reset) hold the analog blocks only, and ctrl's
+  is OpenROAD's estimate on the routed block (row ctrl_power: the flow bench's report_power, typical
+  Liberty, REF at 50 MHz, CK/4 at 250 MHz, the ring's lock rate at 1 GHz), to be added to them; ctrl's
+  power in Reset;
   CLK_OUT's rise and fall times (no bench prints them); the power at N = 16 and 18 (the loop bench's
   transistor pair runs N = 20).
 - **Open items**: every line of signoff/pending, in the next section.
