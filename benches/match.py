@@ -3,12 +3,22 @@
 corner (signoff sim signoff/unaring.toml match --corner ss_cold; signoff runs it once a mismatch sample, 8
 fixed-seed samples at ss_cold for the row ref_spur_mismatch).
 
-What it runs and measures: this sample's ring chooses its band and pump code as the controller does; its
-own bias, PFD, lock flags and pump, VCTRL held at the ring's 1 GHz point, give the charge per period against
-the REF - FB offset, whose zero is the static offset (the loop locks there); then the whole analogue loop
-on transistors (bias, PFD, flags, pump, filter, regulator, ring, restorer; FB the ring's CK divided by 20
-in XSPICE, REF the same edge leading FB by that offset) runs seven REF periods from the lock point, and the
-last three give the ripple on VCTRL and VREG and the ring's own phase modulation at f_ref: the spur.
+What it runs and measures, at the worst of the pump's six lock points (the pump bench's pump_offset
+points: VCTRL at the window's floor, at VPRE and at its ceiling, codes 0 and 7), found on this sample's own
+devices: a short offset run at each point gives the REF - FB offset that nulls the PFD + pump's charge
+per period (the static offset: the loop locks there), and the point whose null is largest, of those where
+a band of this sample's ring runs within 0.9 to 1.1 GHz, is the worst (at ss_cold no band reaches 0.9 GHz
+at the floor, 0.8 V); there the ring chooses the band nearest 1 GHz, and an offset deck on the null's own
+side gives the static offset;
+then the whole analogue loop on transistors (bias, PFD, flags, pump, filter, regulator, ring, restorer; FB
+the ring's CK divided by 20 in XSPICE, REF the same edge leading FB by that offset) runs seven REF periods
+from that point at that code, and the last two give the ripple on VCTRL and VREG and the ring's own phase
+modulation at f_ref: the spur. The loop runs at the ring's own frequency with VCTRL at the point (the band
+nearest 1 GHz there: f_band_ghz, f_ring_ghz), not exactly at 1 GHz.
+
+The window is the design's, 0.8 V to VDD - 0.6 V: the pump bench measures it at each corner (the regulator's
+DC tracking and the restorer) and read all of it at tt and ss_cold; here the loop run's VREG - VCTRL at the
+point (vreg_minus_vctrl_mv) shows that the regulator tracks there on this sample.
 
 It reads $SIGNOFF_HEADER (the corner's models, .temp, vdd and, for a sample, the kit's mismatch switch and
 the sample's seed) and $SIGNOFF_NETLIST (bias reg ring lvl pfd pwflag cp lpf) and works in $SIGNOFF_DIR.
@@ -19,38 +29,41 @@ order give those blocks the same devices (a scratch check at ss_cold, seeds 1 an
 and DN currents were equal to the last digit with other sources, XSPICE devices and later instances added
 or moved, and changed with a block instance put before it). Every deck here places its blocks in one
 order: bias, regulator, ring, restorer, then PFD, lock flags, pump, then filter (RING_ORDER, PUMP_ORDER,
-FILTER_ORDER). Four decks, run one after another:
+FILTER_ORDER). The decks, run one after another:
 
-1. Bands (bands.sp): bias, regulator, ring and restorer (the first four), VCTRL from a source at the lower
-   preset level (10/18 VDD), the eight bands in turn in one transient (BAND_SETTINGS); model/rules.py
-   chooses the band from these frequencies as the controller does.
-2. Points (points.sp): the same four, the chosen band at two VCTRL points POINT_STEP either side of its
-   1 GHz estimate, then at the upper preset level (11/18 VDD; rules.py chooses the IC code from the two
-   levels), in one transient (POINT_SETTINGS): Kvco (at CK), the VCTRL of 1 GHz (the lock point) and VREG.
-3. The offset (offset.sp): the first seven, the ring's supply grounded (a still ring), the chosen code,
-   LIM = 1 (Locked), VCTRL held at the lock point by a source; REF and FB every OFFSET_PERIOD with 30 ps
-   edges, a period at zero offset, then REF ahead of FB by each of OFFSETS; the charge of each period into
-   the source. Its zero, linear between the two offsets that bracket it, is the static offset; the slope
-   there is the PFD + pump's gain, kpd. A second run (offset_wide.sp) only if OFFSETS do not bracket it.
-4. The loop (loop.sp): all eight, N = 20, the chosen band and code, LIM = 1. FB and REF are both the ring's
+1. The search (search.sp, one run, a transient a point, VCTRL and the code altered between them): the
+   first seven blocks, the ring's supply grounded (a still ring), LIM = 1 (Locked), the code of the point,
+   VCTRL held at the point's level by a source from the operating point on; REF and FB every OFFSET_PERIOD
+   with 30 ps edges, REF ahead of FB by -50 and +50 ps (SEARCH_OFFSETS); the charge of each period into
+   the source, and the null on the line through the two.
+2. Bands (bands_hi.sp, bands_lo.sp or bands_pre.sp): bias, regulator, ring and restorer (the first four),
+   VCTRL from a source at the worst point's level, the eight bands in turn in one transient
+   (BAND_SETTINGS); model/rules.py chooses the band nearest 1 GHz from these frequencies as the controller
+   does at VPRE. If it runs outside 0.9 to 1.1 GHz, the next worst point's level is tried.
+3. The offset (offset.sp): as the search at the worst point, a period at zero offset, then REF ahead by
+   the search's null +-25 ps (FINE_SPAN): the null on their line is the static offset, the slope the PFD +
+   pump's gain, kpd.
+4. The loop (loop.sp): all eight, N = 20, the chosen band, the worst point's code, LIM = 1. FB and REF are both the ring's
    own CK divided by 20 (an XSPICE divider; its input bridge moves both by the same time step), REF through
    DELAY_BASE and FB through DELAY_BASE plus the static offset, so REF leads FB by the static offset at
    every edge and the loop runs in lock at its own frequency with no net charge. VCTRL and the filter's inner
    node start at the lock point, the ring from rest, the pump off until EN_AFTER after REF's first edge.
    LOOP_PERIODS REF periods; the figures come from the last RIPPLE_PERIODS.
 
-Figures: band, ic_code, f_lo_ghz and f_hi_ghz (the band at the two preset levels), kvco_ghz_per_v,
-vctrl_lock_v, vreg_lock_v; q_<offset>ps_fc (the offset deck's charge per period, m for REF behind),
-q_zero_fc (at zero offset), kpd_ua (the charge per second of offset at the zero: Icp times the gain
-ratio), static_offset_ps (REF ahead of FB at which the net charge per period is zero; positive: REF
-leads, so FB lags REF in lock); from the loop: f_ring_ghz (CK over the measured periods), f_ref_mhz,
-loop_residual_ps (the loop's mean net charge per period into the filter over kpd: the offset the loop
-still leaves unbalanced), drift_mv_per_us (VCTRL's linear drift), ripple_mv (VCTRL's peak to peak, the
-drift removed), ripple_fref_uv and vreg_fref_uv (VCTRL's and VREG's components at f_ref), spur_vctrl_dbc
-(20 log10(beta / 2), beta = Kvco V(f_ref) / f_ref: the pump bench's figure, from VCTRL), spur_vreg_dbc (the
-same from VREG), phase_fref_ps (the amplitude at f_ref of the deviation of CK's rises from a quadratic in
-their count), spur_dbc (20 log10(beta / 2), beta that phase modulation in radians at the carrier: the spur
-of the ring on transistors, with all that VCTRL and VREG carry into it); <deck>_cpu_s (each deck's
+Figures: search_<L>_k<K>_ps (the search's null at each point, L = lo, pre, hi, K = 0, 7), reach_<L>_ghz
+(a worse point's band nearest 1 GHz, outside 0.9 to 1.1 GHz), worst_point (0 floor, 1 VPRE, 2 ceiling),
+band, ic_code (the worst point's code), vctrl_lock_v (its level), f_band_ghz and vreg_lock_v (the band
+there, from 2);
+q_<offset>ps_fc (the offset deck's charge per period, m for REF behind), kpd_ua (the charge per second of
+offset at the zero: Icp times the gain ratio), static_offset_ps (REF ahead of FB at which the net charge
+per period is zero; positive: REF leads, so FB lags REF in lock); from the loop: f_ring_ghz (CK over the
+measured periods), f_ref_mhz, loop_residual_ps (the loop's mean net charge per period into the filter over
+kpd: the offset the loop still leaves unbalanced), drift_mv_per_us (VCTRL's linear drift), ripple_mv
+(VCTRL's peak to peak, the drift removed), ripple_fref_uv and vreg_fref_uv (VCTRL's and VREG's components
+at f_ref), vreg_minus_vctrl_mv (mean VREG - VCTRL over the same periods), phase_fref_ps (the amplitude at
+f_ref of the deviation of CK's rises from a quadratic in their count), spur_dbc (20 log10(beta / 2), beta
+that phase modulation in radians at the carrier: the spur of the ring on transistors, with all that VCTRL
+and VREG carry into it); <deck>_cpu_s (each deck's
 ngspice CPU) and cpu_s (this process and every ngspice run).
 """
 
@@ -86,31 +99,36 @@ def ngspice(deck, name, folder):
 
 F_REF = 50e6
 N_RATIO = 20
-RATIO_CODE = 2                # the register code of N = 20
 F_TARGET = F_REF * N_RATIO
 BAND_SETTINGS = (60e-9, 12e-9, 8e-9)    # the bands run: the first band this long (the ring starts from rest and
                               # the regulator takes about 50 ns to settle), each further band the second, CK
                               # counted over each band's last 8 ns (VREG moves under 1.5 mV at a band change)
-POINT_SETTINGS = (60e-9, 30e-9, 10e-9)  # the points run: the same, longer after each VCTRL step (40 mV, then to the
-                              # upper preset level), after which VREG creeps for about 20 ns
-POINT_STEP = 0.02             # the band's gain from two VCTRL points this far either side of its 1 GHz estimate
+SEARCH_CODES = (0, 7)         # the six points: VCTRL at the window's floor, VPRE and ceiling, codes 0 and 7
+SEARCH_OFFSETS = (-50e-12, 50e-12)   # REF leads of the search (no warm period): the null on their line, to rank
+                              # the six points; the offset deck then reads the worst one's null from two leads on
+                              # its own side (the charge jumps at zero offset: at ss_cold, the ceiling, code 0, the
+                              # search's line read 150 ps, the offset deck 244 ps). At 39.7 ps steps the search's
+                              # nulls moved 40 to 50 ps against 19.7 ps and swapped the worst point: 9.7 ps here
+SEARCH_STEP = 9.7e-12
+BAND_REACH = (0.9e9, 1.1e9)   # a point counts if a band runs within this there (the loop divides CK by 20: REF
+                              # within 10 % of 50 MHz); at ss_cold the fastest band runs 0.41 GHz at 0.8 V
+FINE_SPAN = 25e-12            # the offset deck at the worst point: the search's null +-25 ps, 9.7 ps steps
 OFFSET_PERIOD = 6e-9          # the offset deck's REF period: the pump's nodes settle within 2 ns after a pulse
-OFFSETS = (-100e-12, -50e-12, 0.0, 50e-12, 100e-12)   # REF ahead of FB by this (the charge is within 7 % of a
-                              # line over +-100 ps at ss_cold, so the zero read between two of them is within 1 ps)
-WIDE_OFFSETS = (-400e-12, -300e-12, -200e-12, -150e-12, 150e-12, 200e-12, 300e-12, 400e-12)
-                              # a second offset run, only if the zero lies outside OFFSETS
-OFFSET_T0 = 5e-9              # the offset deck's first edge
+OFFSET_T0 = 2e-9              # the offset runs' first edge (LIM high from the operating point on, as in the pump
+                              # bench's offset decks: 5 ns with LIM rising at 2 ns cost 18 % more)
 OFFSET_EDGE = 30e-12          # REF and FB edges there, as the loop's dac_bridge gives them
 DELAY_BASE = 500e-12          # REF's delay after the divider's edge; FB's is this plus the static offset (> -500 ps)
-LOOP_PERIODS = 7              # REF periods in the loop run: VREG, with the ring started from rest, settles over
+LOOP_PERIODS = 6              # REF periods in the loop run: VREG, with the ring started from rest, settles over
                               # about 60 ns (the ring's spur over 3 periods from 80 ns read within 0.3 dB of its
-                              # figure from 140 ns in a 210 ns run at ss_cold)
-RIPPLE_PERIODS = 3            # the last of them, for the figures
+                              # figure from 140 ns in a 210 ns run at ss_cold); 5 left 3 REF edges, too few
+RIPPLE_PERIODS = 2            # the last of them, for the figures
 EN_AFTER = 3e-9               # the pump on this long after REF's first edge (the PFD reset by then)
 STEP = 20e-12                 # the loop run's largest time step (50 a ring cycle)
 
 # The blocks in one order in every deck (the mismatch draws follow it): the ring's decks hold the first four,
-# the offset deck the first seven (the ring's supply there grounded: a still ring), the loop all eight.
+# the offset decks the first seven (the ring's supply there grounded: a still ring), the loop all eight. (With
+# the pump's blocks first, the offset decks held four and cost 30 % less, but the bands deck, the pump idle in
+# it, cost 27 s at ss_cold against 8 s.)
 RING_ORDER = ["Xb vdd 0 ibcp ibreg vpre 0 bias",
               "Xreg {vctrl} {vreg} pre vpre ibreg vdd 0 reg",
               "Xring {ring} ro b0 b1 b2 0 ring",
@@ -185,34 +203,47 @@ def ring_settings(folder, preamble, vdd, name, cases, settings):
     return out
 
 
-def characterise(folder, preamble, vdd):
-    """Band and code as the controller chooses them (rules.py) on this sample's ring, the VCTRL of 1 GHz,
-    Kvco and VREG there."""
+def search(folder, preamble, vdd):
+    """The six points (VCTRL at the window's floor, VPRE and ceiling; codes 0 and 7) on this sample's
+    devices, in one run (search.sp, a transient a point, VCTRL and the code altered between them):
+    {(level tag, code): (VCTRL, null, slope)}."""
+    lo, hi = window(vdd)
+    points = [(tag, level, code) for code in SEARCH_CODES
+              for tag, level in (("lo", lo), ("pre", vdd * 10 / 18), ("hi", hi))]
+    waves = offset_run(folder, preamble, vdd, [(level, code) for _, level, code in points], SEARCH_OFFSETS,
+                       "search", SEARCH_STEP, warm=0)
+    found = {}
+    for (tag, level, code), (off, q) in zip(points, waves):
+        zero, slope = line_zero(off, q, f"search.sp at {level:.3f} V, code {code}")
+        found[(tag, code)] = (level, zero, slope)
+    return found
+
+
+def band_at(folder, preamble, vdd, level, name):
+    """The band nearest 1 GHz with VCTRL at level (rules.py's choice from the eight bands' frequencies there,
+    as the controller makes it at VPRE), on this sample's ring: (band, its frequency, VREG)."""
     import rules
-    vpre = (vdd * 10 / 18, vdd * 11 / 18)
-    at_vpre = ring_settings(folder, preamble, vdd, "bands", [(b, vpre[0]) for b in range(8)], BAND_SETTINGS)
-    freqs = [f for f, _ in at_vpre]
+    found = ring_settings(folder, preamble, vdd, name, [(b, level) for b in range(8)], BAND_SETTINGS)
+    freqs = [f for f, _ in found]
     band = int(rules.choose_band(freqs, F_TARGET))
     if not 0 <= band <= 7 or math.isnan(freqs[band]):
-        fail(f"rules.choose_band chose band {band}, which does not run at the preset level")
-    f_lo = freqs[band]
-    guess = vpre[0] + (F_TARGET - f_lo) / 2.5e9     # a first gain of 2.5 GHz/V, then measured
-    lo, hi = window(vdd)
-    guess = min(max(guess, lo + POINT_STEP), hi - POINT_STEP)
-    pts = [guess - POINT_STEP, guess + POINT_STEP]
-    found = ring_settings(folder, preamble, vdd, "points", [(band, pts[0]), (band, pts[1]), (band, vpre[1])],
-                          POINT_SETTINGS)
-    f_hi = found[2][0]
-    code = int(rules.choose_ic(f_lo, f_hi, RATIO_CODE))
-    (fa, va), (fb, vb) = found[0], found[1]
-    if math.isnan(fa) or math.isnan(fb) or fb <= fa:
-        fail(f"band {band} does not run, or its frequency does not rise, between {pts[0]:.3f} and {pts[1]:.3f} V")
-    kvco = (fb - fa) / (pts[1] - pts[0])
-    v_lock = pts[0] + (F_TARGET - fa) / kvco
-    if not pts[0] - 2 * POINT_STEP <= v_lock <= pts[1] + 2 * POINT_STEP:
-        fail(f"band {band}'s 1 GHz point, {v_lock:.3f} V, is far from the points measured")
-    share = (v_lock - pts[0]) / (pts[1] - pts[0])
-    return dict(band=band, code=code, kvco=kvco, v_lock=v_lock, vreg=va + share * (vb - va), f_lo=f_lo, f_hi=f_hi)
+        fail(f"rules.choose_band chose band {band}, which does not run at {level:.3f} V")
+    return band, freqs[band], found[band][1]
+
+
+def line_zero(off, q, deck):
+    """The zero of the charge on the line through the two neighbouring offsets that bracket it (beyond the
+    outermost, the outer two on its side): (zero, slope). The charge jumps at zero offset, where the leading
+    side changes from DN to UP (their fixed charges differ), so a line across it misreads a far null: at
+    ss_cold, the ceiling, code 0, the line through -50 and +50 ps read 150 ps, the offset deck 244 ps."""
+    order = np.argsort(off)
+    off, q = off[order], q[order]
+    if np.any(np.diff(q) <= 0):
+        fail(f"{deck}: the charge per period does not rise with REF's lead: "
+             + ", ".join(f"{o * 1e12:.0f} ps {c * 1e15:.2f} fC" for o, c in zip(off, q)))
+    a = int(np.clip(np.searchsorted(q, 0.0) - 1, 0, off.size - 2))
+    slope = (q[a + 1] - q[a]) / (off[a + 1] - off[a])
+    return off[a] - q[a] / slope, slope
 
 
 def edges(times, vdd, width=2e-9):
@@ -224,54 +255,53 @@ def edges(times, vdd, width=2e-9):
     return "pwl(" + " ".join(pts) + ")"
 
 
-def static_offset(folder, preamble, vdd, ch):
-    """The charge per period against REF - FB (this sample's bias, PFD, flags and pump, VCTRL held at the lock
-    point): (the offset of zero charge, the slope there, the charge at zero offset, offsets, charges)."""
-    off, q = offset_run(folder, preamble, vdd, ch, OFFSETS, "offset")
-    q_zero = float(q[off == 0.0][0])
-    if not q[0] < 0 < q[-1]:
-        wide_off, wide_q = offset_run(folder, preamble, vdd, ch, WIDE_OFFSETS, "offset_wide")
-        off, q = np.concatenate([off, wide_off]), np.concatenate([q, wide_q])
-        order = np.argsort(off)
-        off, q = off[order], q[order]
-    if np.any(np.diff(q) <= 0):
-        fail("offset.sp: the charge per period does not rise with REF's lead: "
-             + ", ".join(f"{o * 1e12:.0f} ps {c * 1e15:.2f} fC" for o, c in zip(off, q)))
-    if not q[0] < 0 < q[-1]:
-        fail(f"offset.sp: no zero of the charge within {off[0] * 1e12:.0f} .. {off[-1] * 1e12:.0f} ps "
-             f"({q[0] * 1e15:.2f} .. {q[-1] * 1e15:.2f} fC)")
-    j = int(np.nonzero(q >= 0)[0][0])                # first offset at or past the zero
-    slope = (q[j] - q[j - 1]) / (off[j] - off[j - 1])
-    zero = off[j - 1] - q[j - 1] / slope
-    return zero, slope, q_zero, off, q
+def static_offset(folder, preamble, vdd, ch, estimate):
+    """The charge per period against REF - FB at the worst point (this sample's bias, PFD, flags and pump,
+    VCTRL held there), at the search's null +-FINE_SPAN: (the offset of zero charge on their line, the slope,
+    offsets, charges)."""
+    (off, q), = offset_run(folder, preamble, vdd, [(ch["v_lock"], ch["code"])],
+                           (estimate - FINE_SPAN, estimate + FINE_SPAN), "offset")
+    zero, slope = line_zero(off, q, "offset.sp")
+    return zero, slope, off, q
 
 
-def offset_run(folder, preamble, vdd, ch, offsets_run, name):
-    """One offset deck: a period at zero offset, then one a REF lead; (offsets, charge of each period)."""
-    v = ch["v_lock"]
-    offsets = [0.0] + list(offsets_run)
+def offset_run(folder, preamble, vdd, points, offsets_run, name, tmax=9.7e-12, warm=1):
+    """The first seven blocks (bias, regulator, ring and restorer, the ring still; PFD, flags, pump), LIM = 1,
+    VCTRL held by a source from the operating point on, in one run: a transient for each point (VCTRL, code), the source and the code altered between
+    them (each transient from its own operating point); warm periods at zero offset, then one a REF lead.
+    [(offsets, charge of each period)] a point."""
+    offsets = [0.0] * warm + list(offsets_run)
     ref = [OFFSET_T0 + n * OFFSET_PERIOD for n in range(len(offsets))]
     fb = [t + off for t, off in zip(ref, offsets)]
     stop = OFFSET_T0 + len(offsets) * OFFSET_PERIOD - 1e-9
-    lines = [preamble, f"Vdd vdd 0 {vdd:g}", *bit_sources("i", ch["code"], vdd),
+    level, code = points[0]
+    lines = [preamble, f"Vdd vdd 0 {vdd:g}", *bit_sources("i", code, vdd),
              f"Vref ref 0 {edges(ref, vdd)}", f"Vfb fb 0 {edges(fb, vdd)}", f"Ven en 0 {vdd:g}",
-             f"Vlim lim 0 pwl(0 0 2n 0 2.05n {vdd:g})",     # LIM after the operating point, before the first edge
+             f"Vlim lim 0 {vdd:g}",
              *blocks(7, vctrl="vc", vreg="vregx", ring="0", ref="ref", fb="fb", en="en", out="vc"),
-             f"Vg vc 0 {v:.5f}",                             # VCTRL held at the lock point
+             f"Vg vc 0 {level:.5f}",                         # VCTRL held at the point
              "Ir vregx 0 0.5m", "Vb0 b0 0 0", "Vb1 b1 0 0", "Vb2 b2 0 0", "Vpre pre 0 0",   # the ring still
              "Cfb fb 0 5f", "Cref ref 0 5f", "Cupl upl 0 5f", "Cdnl dnl 0 5f",   # the controller's inputs
-             f".ic v(xcp.vd)={v:.5f}", ".option method=trap", ".save i(vg)",
-             ".control", "set num_threads=1", "set filetype=binary",
-             f"tran 5p {stop + 7e-12:.6g} 0 9.7p", f"write {name}.raw i(vg)", ".endc", ".end"]
+             ".option method=trap", ".save i(vg)",
+             ".control", "set num_threads=1", "set filetype=binary"]
+    runs = [name] if len(points) == 1 else [f"{name}{j}" for j in range(len(points))]
+    for j, (level, code) in enumerate(points):
+        if j:
+            lines += [f"alter vg dc={level:.5f}", *(f"alter vi{b} dc={vdd * ((code >> b) & 1):g}" for b in range(3))]
+        lines += [f"tran 5p {stop + 7e-12:.6g} 0 {tmax:.4g}", f"write {runs[j]}.raw i(vg)"]
+    lines += [".endc", ".end"]
     ngspice("\n".join(lines), name, folder)
-    wave = rawfile.read(folder / f"{name}.raw")
-    time, current = wave["time"], wave["i(vg)"]      # i(vg): from vc through the source, the pump's output
-    charge = []
-    for n in range(1, len(offsets)):
-        begin = OFFSET_T0 + n * OFFSET_PERIOD - 1.5e-9
-        keep = (time >= begin) & (time <= begin + OFFSET_PERIOD)
-        charge.append(integral(time[keep], current[keep]))
-    return np.array(offsets_run), np.array(charge)
+    out = []
+    for run in runs:
+        wave = rawfile.read(folder / f"{run}.raw")
+        time, current = wave["time"], wave["i(vg)"]      # i(vg): from vc through the source, the pump's output
+        charge = []
+        for n in range(warm, len(offsets)):
+            begin = OFFSET_T0 + n * OFFSET_PERIOD - 1.5e-9
+            keep = (time >= begin) & (time <= begin + OFFSET_PERIOD)
+            charge.append(integral(time[keep], current[keep]))
+        out.append((np.array(offsets_run), np.array(charge)))
+    return out
 
 
 def loop_run(folder, preamble, vdd, ch, offset):
@@ -335,21 +365,37 @@ def main():
     (folder / "kit_cells.spice").write_text(kit_cells([netlist]))
     preamble = "\n".join(["* unaring match bench", f'.include "{header}"', f'.include "{netlist_path}"',
                           '.include "kit_cells.spice"'])
-    ch = characterise(folder, preamble, vdd)
-    print(f"band = {ch['band']}")
-    print(f"ic_code = {ch['code']}")
-    print(f"f_lo_ghz = {ch['f_lo'] / 1e9:.5f}")
-    print(f"f_hi_ghz = {ch['f_hi'] / 1e9:.5f}")
-    print(f"kvco_ghz_per_v = {ch['kvco'] / 1e9:.4f}")
-    print(f"vctrl_lock_v = {ch['v_lock']:.4f}")
-    print(f"vreg_lock_v = {ch['vreg']:.4f}")
+    found = search(folder, preamble, vdd)
+    for (tag, code), (_, zero, _) in found.items():
+        print(f"search_{tag}_k{code}_ps = {zero * 1e12:.2f}")
+    # the worst point at which a band runs near 1 GHz: the bands at its level, else the next worst level's
+    tried = {}
+    for key in sorted(found, key=lambda key: -abs(found[key][1])):
+        level = found[key][0]
+        if level not in tried:
+            tried[level] = band_at(folder, preamble, vdd, level, f"bands_{key[0]}")
+            if not BAND_REACH[0] <= tried[level][1] <= BAND_REACH[1]:
+                print(f"reach_{key[0]}_ghz = {tried[level][1] / 1e9:.4f}")
+        band, f_band, vreg = tried[level]
+        if BAND_REACH[0] <= f_band <= BAND_REACH[1]:
+            worst = key
+            break
+    else:
+        fail("no band runs within 0.9 to 1.1 GHz at any of the window's three levels")
+    level, estimate, _ = found[worst]
+    ch = dict(band=band, code=worst[1], v_lock=level)
+    print(f"worst_point = {['lo', 'pre', 'hi'].index(worst[0])}")
+    print(f"band = {band}")
+    print(f"ic_code = {worst[1]}")
+    print(f"vctrl_lock_v = {level:.4f}")
+    print(f"f_band_ghz = {f_band / 1e9:.5f}")
+    print(f"vreg_lock_v = {vreg:.4f}")
 
-    zero, kpd, q0, off, q = static_offset(folder, preamble, vdd, ch)
+    zero, kpd, off, q = static_offset(folder, preamble, vdd, ch, estimate)
     if zero + DELAY_BASE <= 1e-12:
         fail(f"the static offset {zero * 1e12:.1f} ps is beyond the loop deck's delay base")
     for o, c in zip(off, q):
         print(f"q_{'m' if o < 0 else ''}{abs(o) * 1e12:.0f}ps_fc = {c * 1e15:.4f}")
-    print(f"q_zero_fc = {q0 * 1e15:.4f}")
     print(f"kpd_ua = {kpd * 1e6:.3f}")
     print(f"static_offset_ps = {zero * 1e12:.2f}")
 
@@ -379,9 +425,8 @@ def main():
     phasor = np.mean(err * np.exp(-2j * np.pi * f_ref * rises)) * 2
     phase_amp = abs(phasor)                          # s
     beta = 2 * np.pi * phase_amp / period_ck         # rad at the carrier
-    kvco = ch["kvco"]
-    spur_v = 20 * math.log10(kvco * v_fref / f_ref / 2)
-    spur_r = 20 * math.log10(kvco * r_fref / f_ref / 2)
+    keep = (time >= start) & (time <= stop)
+    track = mean(time[keep], wave["v(vreg)"][keep]) - mean(time[keep], wave["v(vctrl)"][keep])
     print(f"f_ring_ghz = {1 / period_ck / 1e9:.5f}")
     print(f"f_ref_mhz = {f_ref / 1e6:.4f}")
     print(f"loop_residual_ps = {residual * 1e12:.2f}")
@@ -389,8 +434,7 @@ def main():
     print(f"ripple_mv = {ripple * 1e3:.4f}")
     print(f"ripple_fref_uv = {v_fref * 1e6:.4f}")
     print(f"vreg_fref_uv = {r_fref * 1e6:.4f}")
-    print(f"spur_vctrl_dbc = {spur_v:.3f}")
-    print(f"spur_vreg_dbc = {spur_r:.3f}")
+    print(f"vreg_minus_vctrl_mv = {track * 1e3:.2f}")
     print(f"phase_fref_ps = {phase_amp * 1e12:.4f}")
     print(f"spur_dbc = {20 * math.log10(beta / 2):.3f}")
     for name, seconds in DECK_CPU.items():

@@ -544,3 +544,31 @@ before d318b99), merged; scratch runs of the pump bench's gain deck, then the pu
   four at once 36.5 s and one alone 35.5 s. Fix: `make test` runs signoff with at most five benches at
   once (SIGNOFF_JOBS); with six, the CI check of 6bdf52e took 204.2 core-minutes in 44 minutes, with
   five that of a528470 197.4 in 56.6 minutes.
+
+## The pump across the window (pump bench's six lock points, the limiter's twelve pairs, the match bench)
+- The held VCTRL first stepped from VPRE to the window's floor and ceiling inside one offset run (two
+  periods at zero offset after a 1 ns or 2 ns ramp): the gain near lock at VPRE read 1.229 against 1.097
+  from an operating point there, and the nulls moved by up to 50 ps (tt, code 7). Cause: a step of VCTRL
+  moves the pump's switch nodes, and through them its bias lines (long, slow mirrors fed by 8 uA), which
+  settle over tens of ns: the current between pulses was still -25 to -160 nA 12 ns after the step. Fix:
+  an offset deck for each VCTRL level, each from its own operating point (the loop sits still in lock).
+- At code 0 the limiter's 0.15 ns pair with DN ahead read -11.2 % of its charge against the twin without
+  the limiter (tt); run after another pair it read -1.8 %, at code 7 -2.3 % against -0.06 %. Cause: the
+  pair followed the held 3 ns UP pulse, whose recovery (the same slow bias lines, the limiter's ramps)
+  reached into the next 8 ns period. Fix: the held pulses last in each limiter run.
+- The null first came from a line through -50 and +50 ps: at ss_cold, the ceiling, code 0, it read
+  150 ps where the match bench's deck on the null's own side read 244 ps, and the line's slope was 1.84
+  times Icp. Cause: the charge per period jumps at zero offset, where the leading side changes from DN to
+  UP (their switches' fixed charges differ), so a line across zero is steep. Fix: the pump bench reads
+  the null between neighbouring leads on its own side (-100, -40, +40, +100 ps at the floor and ceiling;
+  beyond 100 ps the outer line's estimate, which reads low: 222 against 246 ps there), the match bench
+  from two leads 50 ps apart around the search's null.
+- The match bench's search first ran at 39.7 ps steps (to save CPU): its nulls moved 40 to 50 ps against
+  19.7 ps and the worst point changed from the ceiling to the floor. Fix: 9.7 ps, as every offset deck.
+- At ss_cold no band reaches 0.9 GHz with VCTRL at the window's floor (the fastest band runs 0.41 GHz
+  there), so the loop cannot lock at 1 GHz there; the match bench takes the worst of the six points at
+  which a band runs within 0.9 to 1.1 GHz (pump_offset still judges all six).
+- The six points' spur from REF and FB together (the net charge per period left in, as the pump bench's
+  transient took it at one point) reads -38.6 dBc at ss_cold (ceiling, code 7) where the same point's
+  spur at its null reads -55.3 dBc, and the match bench's closed loop -59.0 dBc at its worst point. ref_spur
+  keeps the larger figure; the transistor loop in lock sits at the null.
