@@ -42,7 +42,8 @@ FILTER_ORDER). The decks, run one after another:
    does at VPRE. If it runs outside 0.9 to 1.1 GHz, the next worst point's level is tried.
 3. The offset (offset.sp): as the search at the worst point, a period at zero offset, then REF ahead by
    the search's null +-25 ps (FINE_SPAN): the null on their line is the static offset, the slope the PFD +
-   pump's gain, kpd.
+   pump's gain, kpd; if that null lies more than 37.5 ps from the search's, again around it (offset2.sp,
+   offset3.sp).
 4. The loop (loop.sp): all eight, N = 20, the chosen band, the worst point's code, LIM = 1. FB and REF are both the ring's
    own CK divided by 20 (an XSPICE divider; its input bridge moves both by the same time step), REF through
    DELAY_BASE and FB through DELAY_BASE plus the static offset, so REF leads FB by the static offset at
@@ -54,7 +55,8 @@ Figures: search_<L>_k<K>_ps (the search's null at each point, L = lo, pre, hi, K
 (a worse point's band nearest 1 GHz, outside 0.9 to 1.1 GHz), worst_point (0 floor, 1 VPRE, 2 ceiling),
 band, ic_code (the worst point's code), vctrl_lock_v (its level), f_band_ghz and vreg_lock_v (the band
 there, from 2);
-q_<offset>ps_fc (the offset deck's charge per period, m for REF behind), kpd_ua (the charge per second of
+offset_runs (offset decks run), lead_lo_ps, lead_hi_ps, q_lo_fc, q_hi_fc (the last one's two REF leads
+and charges per period), kpd_ua (the charge per second of
 offset at the zero: Icp times the gain ratio), static_offset_ps (REF ahead of FB at which the net charge
 per period is zero; positive: REF leads, so FB lags REF in lock); from the loop: f_ring_ghz (CK over the
 measured periods), f_ref_mhz, loop_residual_ps (the loop's mean net charge per period into the filter over
@@ -113,6 +115,7 @@ SEARCH_STEP = 9.7e-12
 BAND_REACH = (0.9e9, 1.1e9)   # a point counts if a band runs within this there (the loop divides CK by 20: REF
                               # within 10 % of 50 MHz); at ss_cold the fastest band runs 0.41 GHz at 0.8 V
 FINE_SPAN = 25e-12            # the offset deck at the worst point: the search's null +-25 ps, 9.7 ps steps
+FINE_RUNS = 3                 # at most this many offset decks, each around the last one's null
 OFFSET_PERIOD = 6e-9          # the offset deck's REF period: the pump's nodes settle within 2 ns after a pulse
 OFFSET_T0 = 2e-9              # the offset runs' first edge (LIM high from the operating point on, as in the pump
                               # bench's offset decks: 5 ns with LIM rising at 2 ns cost 18 % more)
@@ -257,12 +260,20 @@ def edges(times, vdd, width=2e-9):
 
 def static_offset(folder, preamble, vdd, ch, estimate):
     """The charge per period against REF - FB at the worst point (this sample's bias, PFD, flags and pump,
-    VCTRL held there), at the search's null +-FINE_SPAN: (the offset of zero charge on their line, the slope,
-    offsets, charges)."""
-    (off, q), = offset_run(folder, preamble, vdd, [(ch["v_lock"], ch["code"])],
-                           (estimate - FINE_SPAN, estimate + FINE_SPAN), "offset")
-    zero, slope = line_zero(off, q, "offset.sp")
-    return zero, slope, off, q
+    VCTRL held there), at the search's null +-FINE_SPAN; while the null on their line lies more than
+    1.5 FINE_SPAN from their middle, again around it (offset.sp, offset2.sp, at most FINE_RUNS): (the offset of
+    zero charge, the slope, offsets, charges, runs). With mismatch the search's line read up to 140 ps short
+    of the null at ss_cold, and a line extrapolated that far left the loop run 555 ps of net charge a
+    period (loop_residual_ps)."""
+    for run in range(1, FINE_RUNS + 1):
+        name = "offset" if run == 1 else f"offset{run}"
+        (off, q), = offset_run(folder, preamble, vdd, [(ch["v_lock"], ch["code"])],
+                               (estimate - FINE_SPAN, estimate + FINE_SPAN), name)
+        zero, slope = line_zero(off, q, f"{name}.sp")
+        if abs(zero - estimate) <= 1.5 * FINE_SPAN:
+            break
+        estimate = zero
+    return zero, slope, off, q, run
 
 
 def offset_run(folder, preamble, vdd, points, offsets_run, name, tmax=9.7e-12, warm=1):
@@ -391,11 +402,13 @@ def main():
     print(f"f_band_ghz = {f_band / 1e9:.5f}")
     print(f"vreg_lock_v = {vreg:.4f}")
 
-    zero, kpd, off, q = static_offset(folder, preamble, vdd, ch, estimate)
+    zero, kpd, off, q, runs = static_offset(folder, preamble, vdd, ch, estimate)
+    print(f"offset_runs = {runs}")
     if zero + DELAY_BASE <= 1e-12:
         fail(f"the static offset {zero * 1e12:.1f} ps is beyond the loop deck's delay base")
-    for o, c in zip(off, q):
-        print(f"q_{'m' if o < 0 else ''}{abs(o) * 1e12:.0f}ps_fc = {c * 1e15:.4f}")
+    for side, o, c in zip(("lo", "hi"), off, q):     # the last offset deck's two leads and charges
+        print(f"lead_{side}_ps = {o * 1e12:.1f}")
+        print(f"q_{side}_fc = {c * 1e15:.4f}")
     print(f"kpd_ua = {kpd * 1e6:.3f}")
     print(f"static_offset_ps = {zero * 1e12:.2f}")
 

@@ -97,9 +97,9 @@ and FB edges are together: the pump's net charge per period is left in, and the 
 removed before the Fourier component is taken. In lock the loop sits at the null, where the net
 charge is zero and what is left at f_ref is the two sides' charges a little apart in time: the spur
 there (spur_null_*) is the lock's own and reads lower (at ss_cold the match bench's closed loop at its
-lock point, code 1, read -59.5 dBc and this bench's spur_lock_dbc -46.0, signoff sim ... match --corner
-ss_cold --samples 0 on 1c808da and this bench at ss_cold with this change); spur_dbc keeps the net charge
-in, the larger.
+lock point, code 1, read -59.5 dBc and this bench's spur_lock_dbc -46.0: signoff sim signoff/unaring.toml
+match --corner ss_cold --samples 0 on 1c808da, and pump --corner ss_cold on bdd8462); spur_dbc keeps the
+net charge in, the larger.
 """
 
 import math
@@ -148,8 +148,8 @@ GAIN_CODES = (0, 7)         # pump codes of the gain run: both ends of the range
 GAIN_PERIOD = 6e-9          # REF period of the gain run: the pump's nodes settle within 2 ns after a pulse
 GAIN_WARM = 1               # a period at zero offset first (the replica and the dummy node settle)
 GAIN_OFFSETS = (0.0, -100e-12, -50e-12, -25e-12, 25e-12, 50e-12, 100e-12)   # REF ahead of FB by this
-LIMIT_CODE = 7              # the limiter run's code: the largest Icp (the cut's time is the gates' and the ramp's,
-                            # its charge over Icp the same at each code within a few ps: scratch runs at tt)
+LIMIT_CODE = 7              # the code of the cut's run (held pulses, cut_min_ns, cut_max_ns): the largest Icp; the
+                            # pairs run at codes 0 and 7 (PASS_CODES), where the limiter's pass differs
 LIMIT_OFFSETS = (150e-12, 200e-12, 250e-12)   # one side ahead by this (code 7 and code 0)
 LIMIT_HELD = 3e-9           # a held one-sided pulse (the pump settles within 2 ns after it, in an 8 ns period)
 LIMIT_PERIOD = 6e-9         # a pair's period in the limiter run (a held pulse's: LIMIT_HELD_PERIOD)
@@ -162,7 +162,8 @@ NULL_OFFSETS = (-100e-12, -40e-12, 40e-12, 100e-12)   # REF leads at the window'
                             # line through the two that bracket it (or the two on its side beyond them). The
                             # charge jumps between FB ahead and REF ahead (UP's and DN's fixed charges differ:
                             # at ss_cold, ceiling, code 0 the line through -50 and +50 ps rose 1.84 times Icp)
-                            # so a line across zero read 150 ps where the null is about 240 ps (match bench)
+                            # so a line across zero read 150 ps where the null is 246 ps (match bench at
+                            # ss_cold, no mismatch, on bdd8462)
 NULL_T_REF = 1 / F_REF      # the loop's REF period, for the charge's component at f_ref in lock
 TRACK_MV = 10.0             # the window: VREG within 10 mV of VCTRL (as the vco bench counts a point)
 TRACK_STEP = 0.01           # the window's DC sweep step (V)
