@@ -6,10 +6,13 @@ Prints one line per case ("case_NAME = 1" met, "= 0" a listed miss, its reason o
 figures behind the cases (NAME_lock_us, NAME_refloss_periods, NAME_cut_ns: cp_en cut after the held
 DN rose, NAME_relock_us after REF returned, and the worst of each as KEY_worst; cut_margin_ns_worst is
 the least time between that cut and the next FB rise, the latest the cut may come; cut_ns_worst_N<N> and
-cut_margin_ns_worst_N<N> the same at each ratio), then failures, cases, refloss_periods (the worst,
-over the reference-loss cases in Locked, of the time from the last REF rise to ref_lost, in REF
-periods), refloss_any_periods (the same over the reference-loss cases in every state: Settle, the
-band search, a count, Acquire and Locked), and logic_cpu_s. Exits non-zero when the
+cut_margin_ns_worst_N<N> the same at each ratio; start_refloss_periods for a reference absent at reset,
+in Reset or early in Settle; skip_relock_us and skip_pe_ps after skipped REF edges; guard_cut_ns and
+guard_cut_margin_ns for the DN-held guard alone; the FB - REF skew case's measured mean and rms at each
+stated mean; band_pairs_accepted_worst, the band check's known answer), then failures, cases,
+refloss_periods (the worst, over the reference-loss cases in Locked, of the time from the last REF
+rise to ref_lost, in REF periods), refloss_any_periods (the same over the reference-loss cases in every
+state: reset release, Reset, Settle, the band search, a count, Acquire and Locked), and logic_cpu_s. Exits non-zero when the
 simulator cannot run (no iverilog or cocotb, a crash, a case that did not finish): a check that
 cannot run fails. Cases that ran and missed are counted in failures; the exit code is then 0, so
 that signoff reads the figure.
@@ -97,6 +100,7 @@ def main():
         print(f"logic bench: simulation failed: {exc}", file=sys.stderr)
         return 2
     results.append(("ctrl_pkg_generated", pkg_ok, "" if pkg_ok else "ctrl_pkg.sv is not what rules.py writes", None))
+    results.append(("band_check_known_answer",) + C.band_check_known_answer(nominal_fig))
     failures = 0
     refloss = []
     refloss_any = []
@@ -107,13 +111,15 @@ def main():
             print(f"logic bench: MISS {name}: {why}", file=sys.stderr)
         if extra and "refloss_periods" in extra:
             refloss.append(extra["refloss_periods"])
-        for key in ("refloss_periods", "acq_refloss_periods", "held_refloss_periods"):
+        for key in ("refloss_periods", "acq_refloss_periods", "held_refloss_periods", "start_refloss_periods"):
             if extra and key in extra:
                 refloss_any.append(extra[key])
     # the figures behind the cases (worst over the cases that give them)
     for key, unit, pick in (("lock_us", "us", max), ("pe_ps", "ps", max), ("cut_ns", "ns", max),
                             ("relock_us", "us", max), ("cut_periods", "periods", max),
-                            ("cut_margin_ns", "ns", min)):
+                            ("cut_margin_ns", "ns", min), ("start_refloss_periods", "periods", max),
+                            ("skip_relock_us", "us", max), ("skip_pe_ps", "ps", max),
+                            ("guard_cut_margin_ns", "ns", min)):
         vals = [e[key] for _, _, _, e in results if e and key in e and e[key] == e[key]]
         if vals:
             print(f"{key}_worst = {pick(vals):.3f}")
@@ -124,9 +130,12 @@ def main():
                 print(f"{key}_worst_N{n} = {pick(vals):.3f}")
     for name, ok, why, extra in results:
         for key in ("lock_us", "refloss_periods", "acq_refloss_periods", "held_refloss_periods", "cut_ns",
-                    "cut_margin_ns", "relock_us", "cut_periods"):
+                    "cut_margin_ns", "relock_us", "cut_periods", "start_refloss_periods", "skip_relock_us",
+                    "skip_pe_ps", "guard_cut_ns", "guard_cut_margin_ns", "band_pairs_accepted_worst"):
             if extra and key in extra and extra[key] == extra[key]:
                 print(f"{name}_{key} = {extra[key]:.3f}")
+        for key in sorted(k for k in (extra or {}) if k.startswith("skew_")):
+            print(f"{name}_{key} = {extra[key]:.3f}")
     print(f"failures = {failures}")
     print(f"cases = {len(results)}")
     if refloss and all(r == r for r in refloss):

@@ -249,7 +249,7 @@ A few lines each: symptom, cause, fix. The block and the run where it was met co
   RST track (0.135 um): the RST and CKB metal3 risers moved.
 - Extracted, div23_dcvsl fails in its MO flip-flop first (MO missing, or a swallow cycle counting 4),
   at 1.13 GHz at ss; the schematic comment had said that flip-flop had a whole period of slack.
-  Not changed (the rows need 0.625 GHz, the target 0.9): a scratch run at ss with XD1 to XD4 at 2.0 um
+  Not changed (the rows need 0.625 GHz, the target 0.9): a front-bench deck at ss outside the benches (not committed; recorded with 39264a5) with XD1 to XD4 at 2.0 um
   and XMp1/XMp2 at 1.0 um held MO to 1.32 GHz, the O flip-flop then failing near 1.39 GHz.
 - The front bench's first load for div23_dcvsl was the next cell itself (a div23_c2mos, not drawn):
   signoff then judged both rows "met on the schematic" and failed them, since a deck that holds a
@@ -342,6 +342,29 @@ A few lines each: symptom, cause, fix. The block and the run where it was met co
   1.71 V, -40 C, R and C low (1.816 GHz, ck4 2.20 ns) misses setup by 0.737 ns on the block of
   e1fa3b5 (one OpenROAD session as the flow bench times a corner, min RC rules; u_ring.kill; -0.67 ns
   on the previous RTL). The flow times the slow Liberty at 100 C with the ss corner's clamp only.
+- The cold corner in the flow bench (the slow Liberty at -40 C, min RC rules, ck4 at 2.20 ns; rows
+  flow_setup_cold and flow_hold_cold). On 1c808da it missed setup on 30 endpoints, all in the ring
+  domain, from -0.737 ns (u_ring.kill) to -0.416 ns. Cause: at ss_n40C_1v60 a dfrtp's clock-to-output
+  reads about 1.0 ns and its setup 0.37 ns, so with the clock's 0.1 ns uncertainty and the tree's skew
+  a CK/4 cycle of 2.20 ns leaves about 0.6 ns of logic; the events (each synchroniser's XOR, 0.48 ns
+  there) and thr_new reach registers through three or four more cells. Fix, for the kill flop only:
+  kill is the OR of three flops set on the same edges as the one flop was (kill_q for the rules without
+  an event, stall for the stall rule, fb_lost_ref for the FB rule), so no event reaches kill_q's input
+  (logic/rtl/ring_domain.sv; the logic bench gives every one of its 220 figures as on 1c808da, the
+  cut times too: N = 16 11.237 ns, 18 9.715 ns, 20 9.243 ns; `signoff sim signoff/unaring.toml logic
+  --corner tt` on 1c808da and on c5dbc51). kill_q then met by +0.018 ns cold; the corner still misses
+  by 0.706 ns on the other paths (flow bench on 35b7abd), which need their events or thr_new registered
+  a cycle earlier: not mended (signoff/pending, flow_setup_cold).
+- With the cold corner also repaired by the flow (a third mode and scene, UNARING_CORNERS), the flow
+  bench on c5dbc51 read setup -0.108 ns at the slow corner (thr_new to eq5_lost; +0.048 ns on
+  1c808da without it), -0.766 ns cold, and 837 CPU s: the repair cannot close paths that miss by
+  0.7 ns, and its moves for them cost the slow corner. Fix: the flow repairs slow and fast only; the
+  bench times cold (flow/config.mk).
+- ctrl's power (row ctrl_power, at most 1 mW) reads 3.97 mW at REF 50 MHz and CK/4 250 MHz (typical
+  Liberty; flow bench on 35b7abd): registers 1.99 mW, clock tree 1.89, logic 0.09. Cause: the ring
+  domain's 146 flops and their tree run at 250 MHz from Settle on, about 10 uW a flop for its clock
+  pin alone (1.50 mW for those flops on the block of 1c808da). Not mended (signoff/pending,
+  ctrl_power): the ring domain's clock gated where its functions idle, or fewer flops there.
 
 ## The crossings outside CI (make crossings)
 Each block's shortest bench at six crossings of the specification's ranges that CI does not run
@@ -394,7 +417,7 @@ and C low (ss_rc_low_cold); both listed in signoff/pending, neither mended yet.
   ss_cold; the resistor left in the reset path adds 14 to 20 ps with rc's own load).
 - pfd: with junction areas the PFD + pump gain near lock rose from 1.179 to 1.193 Icp at ff_hot and
   from 1.150 to 1.176 at ss (pump bench; pump_gain allows 1.2). Cause: the drains of the output
-  NANDs' two 4 um PMOS slowed nu's rise, which ends the pulse (scratch gain decks: without those
+  NANDs' two 4 um PMOS slowed nu's rise, which ends the pulse (the pump bench's gain deck, copied and edited outside the benches, not committed; recorded with 208d730: without those
   junction areas 1.183, without the NMOS ones 1.190). Fix: the PMOS on rcd 6 um, the one on qu,
   which only holds nu between pulses, 1 um, and the rcd driver scaled to its load: 1.168 and 1.153.
   Both PMOS at 5 or 6 um gave only 1.192 and 1.189.
@@ -405,7 +428,7 @@ and C low (ss_rc_low_cold); both listed in signoff/pending, neither mended yet.
 - bias: the start-up could not re-arm. With the core held stopped through a 1 us dip to 1.0 V, the
   core stayed stopped after VDD returned (IBREG 0 at the run's end, tt and ss_cold): XCX kept X at
   VDD and XST off. A plain 1.0 V dip did not show it: the core keeps 80 nA (ss_cold) to 0.95 uA (tt)
-  there and restarts from it (scratch runs, also with 1 us edges and dips to 0 V at ss_cold). Fix: a
+  there and restarts from it (start-up bench decks edited outside the benches, not committed; recorded with 7d13e8b; also with 1 us edges and dips to 0 V at ss_cold). Fix: a
   long NMOS sink on X (gate on the divider's 8/18 tap, 81 to 296 nA) that empties XCX once the core's
   copy XSP stops; the startup bench holds the core stopped through its dip and requires the restart.
 - bias: a 5 um XSP (to outweigh the sink) made the preset settle in 167 REF periods at ss_cold (the
@@ -417,13 +440,13 @@ and C low (ss_rc_low_cold); both listed in signoff/pending, neither mended yet.
 - pwflag bench: with the PFD's REF as a PULSE delayed 4.975 ns beside the bench's PWL trains, ngspice
   stopped at 42 ns (timestep too small) at every corner but tt, also without the PFD. Fix: the PULSE
   starts at 5 ns.
-- Comments against the kit's values at tt (scratch operating points): the beta multiplier's resistor
+- Comments against the kit's values at tt (operating points of decks outside the benches, not committed; recorded with 7d13e8b): the beta multiplier's resistor
   is 5.44 kOhm (written 4.3), the PFD's 1.96 kOhm (written 3), the regulator's Rs 520 Ohm (written
   450); VK is 0.718 VDD, not 18/25, as each leg has one 0.7 kOhm head; VK's pole is 7.4 MHz (written
   near 4 MHz), the pair's gates on VK counting with XCK. Fixed in the comments.
 
 ## The hold: the pump's one-sided limiter, the model bench's hold and lock figures, the reference-loss bench
-Scratch runs of the PFD and pump into a held VCTRL (code 7, offsets of one side 0.05 to 5 ns, limiter
+Decks outside the benches (not committed; recorded with 2b211eb) of the PFD and pump into a held VCTRL (code 7, offsets of one side 0.05 to 5 ns, limiter
 armed and not), then the pump bench; commit 3423450 and the runs named in the report rows.
 - The 2.5 ns cut gave a kick of 2.75 % at tt in the event model's hold, read per CK/4 period (model bench at
   tt, 6a90390; hold_drift 2 %). Cause: the kick grows with the one-sided time (about 1.1 % a ns). Fix: a
@@ -443,7 +466,7 @@ armed and not), then the pump bench; commit 3423450 and the runs named in the re
   Fix: an NMOS-skewed detector near Vtn.
 - Four-input drivers (each side's own detector and the other's) and then the junction areas on every FET
   raised the gain near lock: 1.24 at ss, code 0 (pump bench; limit 1.2), the same with the old limiter
-  and junction areas alone (scratch run: 24.0 against 22.2 uA of slope). Cause: xp and xn carry their
+  and junction areas alone (the gain deck outside the benches, not committed; recorded with 2b211eb: 24.0 against 22.2 uA of slope). Cause: xp and xn carry their
   current sources' junctions now, which change the lagging side's short overlap pulse. Fix: three-input
   drivers again and the weak edges at the pulse's end resized (snv's pull-down 0.42 / 0.45 um, snd's
   stack 2.5 um, spv's pull-up 0.6 um): 1.00 to 1.19 over the corners and both codes (ss_cold, code 0,
@@ -457,7 +480,7 @@ armed and not), then the pump bench; commit 3423450 and the runs named in the re
 
 ## The merged PFD and pump: the gain near lock
 The PFD of d318b99 (tuned with the pump before the limiter) and the pump of a598ad7 (tuned with the PFD
-before d318b99), merged; scratch runs of the pump bench's gain deck, then the pump bench at every corner.
+before d318b99), merged; the pump bench's gain deck run outside the benches (not committed; recorded with f36653d), then the pump bench at every corner.
 - The gain near lock read 1.2074 at ss (code 7) and 1.2948 at ss_cold (code 0), over the pump_gain row's
   1.2. Cause: the new PFD's reset overlap is 25 ps shorter (266 against 292 ps at ss_cold), so the
   lagging side's pulse ends sooner, while the sink is still settling: snv, pulled up through three 9 um
@@ -504,7 +527,7 @@ before d318b99), merged; scratch runs of the pump bench's gain deck, then the pu
   capacitor put about 30 fC on VCTRL with the pump off, which then settled through the filter's R C2.
   Fix: the loop deck holds only VCTRL, the filter's inner node and the ring's node; the dummy node and
   VREG come from the operating point, and the figures come from REF periods 5 to 7 (the ring's spur there
-  within 0.3 dB of its figure from 140 ns on in a 210 ns scratch run). The reference-loss bench's hold
+  within 0.3 dB of its figure from 140 ns on in a 210 ns run of that deck outside the benches, not committed; recorded with 07deff9). The reference-loss bench's hold
   run holds the dummy node and VREG the same way.
 - Its ring decks first fed the bias block's IBCP from a short to VDD and stepped VCTRL 12 ns apart: the
   lock point read 8.6 mV high and the loop's ring ran 2.8 % fast. Cause: VREG still creeping 20 ns after
@@ -572,3 +595,118 @@ before d318b99), merged; scratch runs of the pump bench's gain deck, then the pu
   transient took it at one point) reads -38.6 dBc at ss_cold (ceiling, code 7) where the same point's
   spur at its null reads -55.3 dBc, and the match bench's closed loop -59.0 dBc at its worst point. ref_spur
   keeps the larger figure; the transistor loop in lock sits at the null.
+
+## The supply bench (benches/supply.py) and its long transient (make supply-ripple)
+
+- supply_pushing and supply_step are not met at any corner run: 3.52, 5.54 and 2.69 ps/mV at tt,
+  ss_cold and ff_hot (worst over 0.3 to 30 MHz, near 3 to 5 MHz), and 142.1, 227.4 and 110.4 ps after
+  a 50 mV step (`signoff sim signoff/unaring.toml supply --corner C` on 928a07a). Cause: the VREG path
+  is most of both. The regulator rejects VDD by only 33 to 36 dB at 3 MHz and about 20 dB from 30 to
+  100 MHz (its pass device's own gain, about 11, with the loop's gain gone), and Kvco is 1.75 to
+  3.52 GHz/V; near the PLL's bandwidth the loop does not take the ring's frequency error out. A step's
+  1 ns edge reaches VREG through the pass device before the regulator's loop answers, so CLK_OUT's
+  largest shift comes 24 to 29 ns after the step and stays until the PLL takes it out over
+  microseconds. Next after it: the restorer (0.27 to 0.83 ps/mV of delay, inside the loop), the
+  divider (0.21 to 0.60 ps/mV, a lasting shift) and the gate and buffer (0.16 to 0.44 ps/mV, outside
+  the loop); the band bits drive the bank's switches from VDD (-8.8 MHz/V at tt, band 3; -9.6 at
+  ff_hot, band 6; nothing in band 0). Not mended here: the regulator's redesign is the next analog
+  order (the architecture's per-path budget); signoff/pending holds the figures and shares.
+- The bench's first cut paired the chain runs' edges by their index: at tt, with VDD 50 mV low, the
+  clock gate opened one CK period later than at VDD, so every CLK_OUT edge was read against the next
+  period's: d_gate read -20.3 ps/mV and step_fall 1141 ps (signoff sim ... supply --corner tt on the
+  uncommitted first cut). Fix: each edge of the moved run is the one nearest its partner in the run at
+  VDD (the moves are tens of ps, the period 1 ns), and an edge with none within a quarter period is left
+  out (the gate's first pulse); the long transient, whose runs are the same up to the disturbance,
+  pairs by index and fails if they part before it.
+- The long transient costs more than planned: 721 and 556 CPU-s at tt and ss_cold (the supply bench
+  itself included, about 45 and 40 s), 21 CPU-minutes for make supply-ripple, at about 2.7 ns of
+  simulated time a CPU-second for the whole open-loop oscillator. Its runs were cut to fit: the three
+  tones at once in one 0.6 µs run (a fit per tone), the steps 0.3 µs each; so the tones' figures
+  include the onset and are compared with the bench's paths over the same window, not with its
+  steady-state figures.
+
+## Loop checks that could not fail (fourth review: model_match_bar, lock_us, refloss_model)
+Runs: `signoff sim signoff/unaring.toml loop --corner tt` on 1c808da (before) and fab84e6 (after), the
+refloss bench at tt on 1c808da and fab84e6, the model and compare benches at tt on fab84e6.
+- model_match_bar held the loop bench's model_error_pct to 7 %, the least reading of the compare bench's
+  known-answer test on fixed tt fits (8939757); on each corner's own fits a model with C1 doubled read
+  6.22 % at ss and 6.19 % at ss_cold against the right model (CI run of 2d9a275), under the bar, so a
+  model that wrong could have passed it there. Cause: the bar came from one corner and compared models
+  with each other, never a wrong model with the transistors. Fix: the loop bench reads the transistor
+  pair's response against each one-figure-wrong model of its own corner's fits (Kvco, Kpd, R x0.7 and
+  x1.3, C1 x0.5 and x2, C2 and the regulator's pole x0.5 and x2 where they move the margin by more than
+  2 deg) and row model_match_sep fails when the least of them reads less than 2 points of the step
+  above the right model. At tt: C2 x0.5 (+4.49 deg) the least, 7.79 % against 2.48 %, 5.30 points; the
+  others 8.16 (C2 x2) to 18.26 % (Kvco and Kpd x0.7). The compare bench still tests the comparison's code
+  on the fixed tt fits (least 7.93 %, C1 x2); there C2 x0.5 reads only 5.26 %, so the step response
+  tells C2 apart least of all. Not run at ss, ss_cold, ff or ff_hot: the review's figures leave room for
+  under 2 points at ss_cold.
+- The regulator's pole halved reads 1.13 % against the transistors at tt, less than the right model's
+  2.26 % (step_response.txt of the loop bench at tt on 1c808da, read with model/compare.py): the pair
+  sits nearer a pole of 37 MHz than the AC fit's 74.3 MHz (its -3 dB point is 125.9 MHz). Halving the
+  pole moves the margin 1.52 deg, so by the 2 deg rule it is no wrong model there; not mended.
+- lock_us and lock_phase_ps took max() over N = 16, 18 and 20, and Python's max() skips a nan that is not
+  first (max([16.6, nan, nan]) = 16.6): with N = 18 and 20 never locking the model bench printed
+  lock_us = 16.600 and both rows passed (review R4-M2). Fix: modelbench.lock_report prints neither
+  figure unless every ratio locked with a finite figure (worst_over_ratios), prints no "= nan" line, and
+  the model bench then exits 1; drift_pct likewise. The compare bench feeds stubbed never-locking runs
+  to lock_report (row lock_reduction_test).
+- refloss_model drove the event model's kick with the transistor run's own held DN charge, so an error
+  in the model's cut could not show (review R4-M3). Fix: the model's kick from the model's cut, the held
+  DN charge of the model bench's Kpd deck at this bench's lock point and code, with the transistor
+  run's charge printed beside it: 20.444 against 20.355 fC at tt (+0.44 %). Found with it: the model
+  rounded the DN pulse to its 5 ps step (1 % of a 0.5 ns cut), so that 0.44 % more charge gave the same
+  kick to four digits (0.6083 %); the pulse's share of each step is now counted: 0.6106 % against the
+  transistors' 0.5862 %, refloss_model 4.168 % (3.767 % before).
+- CPU. The loop bench's curve run measured the chosen band a second time beside the model's staircase:
+  the bench now takes the band's curve and the IC code from the staircase (as the model bench takes the
+  code) and the divider's latency from the model bench's divider deck; at tt that gave the same band and
+  code, a pair VCTRL 0.02 mV away (1.00490 against 1.00492 V) and model_error_pct 2.48 against 2.26 %.
+  The curve run took 21.6 s of wall time at tt, the divider deck 6.4 s; the whole bench read 738 s of
+  CPU before and 856 and 800 s after at tt, at a load of 2 to 6 and then 7 to 8 on this machine, so the
+  saving (about 2 % of the bench) is below what the load moves. The refloss bench's kick window went
+  from 300 to 120 ns (the kick peaks 29 ns after REF's last edge and is at -0.046 % of its -0.586 % by
+  100 ns, at tt): 108.6 s of CPU at tt against 151 s, beside the same other runs.
+
+## The controller at its edges (fourth review, logic)
+Figures from `signoff sim signoff/unaring.toml logic --corner tt` on aefc531 (103 cases, all met,
+160.4 CPU s), and from the same cases run around the RTL of 1c808da (the logic bench's cases and event
+model of aefc531, logic/rtl of 1c808da).
+- A reference absent at reset release, stopped in Reset, or stopped 7 or 12 REF periods into Settle
+  raised no ref_lost while it lasted (1c808da: all four cases "no ref_lost while REF was absent").
+  Cause: the ring domain is held cleared through Reset, and its seven-period count needs a used window
+  first; with REF never started the REF domain is never released, so ring_clr stays high. Fix: REF's
+  toggle cleared by rst_n alone, REF's synchroniser into CK/4 (u_ring.u_ref) reset by rst_n only, and
+  a power-on count (ring_domain, function 4) where the ring's count has no measurement: the CK/4
+  cycles since the last REF event against the period before last's count plus 3 (7 before two whole
+  periods are counted); ref_lost's flop reset by rst_n only. Flagged at 2.14 (never started, from
+  rst_n's release), 1.92 (Reset), 2.08 (Settle 7) and 3.56 REF periods (Settle 12, where the ring's
+  own count already held its window). At the corners' CK/4 in Reset (134 to 328 MHz) the worst phase
+  gives 3.4 periods at 134 MHz and no flag at power-up up to 350 MHz (arithmetic in ring_domain.sv).
+- Moving u_ref to the power-on reset moved the ring count's windows (they now also count REF events in
+  Reset), and refloss_phi_count_edge (one REF edge missing in the count at PHI = 1) then missed: no
+  gap event. Cause: the gap rule flags 1.75 periods from the event with c7 / 4 floored, and at CK/4 =
+  315 MHz (c7 = 44, threshold 14) the flag came on the very cycle of the returning REF event, which
+  suppressed it (12 cycles of a 12.6-cycle 2 T); on 1c808da the window's alignment happened to give a
+  threshold of 13. Fix: gap_tog (the sequencer's event, not the pump's cut) also toggles on that cycle.
+  A late-read rule at the returning event against the last period's count was tried first and not
+  taken: a faster ring (band 4 to 3 with PHI's step) read as a missing edge in the band search.
+- FB's toggle crossed into REF once a period: fb_ref_skew (FB - REF at the pins 3 ps rms about 0, +3,
+  -3, +20, -20 ps, 100 us each, N = 16) left Locked 9.32 us after the lock flag in its 0 ps stretch on
+  1c808da. Fix: one FB event every second FB rise (fb_cnt[1]); FB_WATCHDOG stays 8 (events 1 to 3
+  periods apart). aefc531: no exit in 500 us; measured means -19.52, -2.56, +0.53, +3.48, +20.52 ps,
+  rms 2.98 to 3.02 ps.
+- One skipped REF edge in Locked went to Reset and a band search (1c808da: skip1 cases at N = 20 and
+  16, every phase); two skipped edges already went back to Acquire. Fix: a cut in Locked without a
+  stall goes back to Acquire with the same band and ic (the lock detector's run restarts at Align).
+  aefc531: relock 1.86 to 1.88 us after REF's return, phase within 0.90 ps from the relock flag.
+- The band check accepted any band when the expected band's count was within 2 of the target. Fix:
+  exact (floor or ceil of each count); 3 of 64 (band, code) pairs pass at the worst sweep point (a band
+  tie), 1 or 2 elsewhere.
+- n moved on the REF edge that raised div_rst (ratio_change, 17.443 and 34.803 us on 1c808da, caught by
+  the tightened invariant). Fix: n applied only with div_rst already high.
+- Not mended (the fast path's cut is being re-timed for the cold corner): with DNL dead the DN-held
+  guard alone cuts 0.595 ns after the next FB edge at N = 16 (REF offset 3.3 + 5 x 0.55 ns; margins
+  -0.595 to 3.78 ns over eight phases, 0.043 ns at the next phase; one Icarus run of the eight cases on
+  aefc531). At N = 20 it cuts 14.4 ns after DN with 5.0 ns to spare (refloss_dn_guard cases), and
+  without the guard those cases cut 36 to 38 ns after DN, after the next FB edge.
