@@ -459,7 +459,7 @@ def offset_deck(folder, preamble, vdd, code, level, offsets_run, name):
              ".option method=trap", ".save i(vg)",
              ".control", "set num_threads=1", "set filetype=binary",
              # a 9.7 ps step: the slopes moved 0.003 against a 1.97 ps step (scratch runs at tt, 20 ps: 0.04)
-             f"tran 5p {stop + 7e-12:.6g} 0 1.97p", f"write {name}.raw i(vg)", ".endc", ".end"]
+             f"tran 5p {stop + 7e-12:.6g} 0 9.7p", f"write {name}.raw i(vg)", ".endc", ".end"]
     ngspice("\n".join(lines), name, folder)
     wave = rawfile.read(folder / f"{name}.raw")
     time = wave["time"]
@@ -512,7 +512,7 @@ def limit_step(folder, preamble, vdd, code, pairs, name, held):
     vctrl = vdd * 10 / 18
     # the pairs first, UP then DN ahead, the held pulses last: at code 0 a pair run after a held UP read 10 %
     # less charge with the limiter armed (-11.2 % against -1.8 % after a pair, DN ahead by 0.15 ns, tt)
-    offsets = [0.0] + list(pairs) + ([LIMIT_HELD] if held else []) + [-x for x in pairs] + ([-LIMIT_HELD] if held else [])
+    offsets = [0.0] + list(pairs) + [-x for x in pairs] + ([LIMIT_HELD, -LIMIT_HELD] if held else [])
     lengths = [LIMIT_HELD_PERIOD if abs(off) >= LIMIT_HELD else LIMIT_PERIOD for off in offsets]
     starts = list(T0 + np.concatenate([[0.0], np.cumsum(lengths[:-1])]))
     ref = [t + max(-off, 0.0) for t, off in zip(starts, offsets)]
@@ -715,9 +715,9 @@ def main():
     # charge's monotony (code 7)
     cuts, passes, drop = {}, {}, 0.0
     for code in PASS_CODES:
-        held = True                   # variant: held pulses at both codes, each side's after its pairs
-        pairs = LIMIT_OFFSETS if code == LIMIT_CODE else PASS_OFFSETS
-        name = "limit" if code == LIMIT_CODE else f"limit_k{code}"
+        held = code == LIMIT_CODE     # the cut (held pulses) and the monotony at code 7 only
+        pairs = LIMIT_OFFSETS if held else PASS_OFFSETS
+        name = "limit" if held else f"limit_k{code}"
         icp = dc_icp(code, vpre)
         offsets, charge = limit_step(folder, preamble, vdd, code, pairs, name, held)
         for side, sign in (("up", 1), ("dn", -1)):
@@ -729,13 +729,13 @@ def main():
             for a, q in zip(ahead, q_lim):
                 if a < LIMIT_HELD:
                     print(f"q_{side}_{a * 1e12:.0f}ps_k{code}_ns = {q * 1e9:.4f}")
-            if code == LIMIT_CODE:
+            if held:
                 cuts[side] = q_lim[-1]
             for t_one in PASS_OFFSETS:
                 j = int(np.argmin(np.abs(ahead - t_one)))
                 passes[(side, t_one, code)] = (q_lim[j] / q_open[j] - 1) * 100
                 print(f"pass_{side}_{t_one * 1e12:.0f}ps_k{code}_pct = {passes[(side, t_one, code)]:.3f}")
-            if code == LIMIT_CODE:
+            if held:
                 drop = max(drop, float(np.max(q_lim[:-1] - q_lim[1:])))
     print(f"cut_up_ns = {cuts['up'] * 1e9:.4f}")
     print(f"cut_dn_ns = {cuts['dn'] * 1e9:.4f}")
