@@ -3,33 +3,33 @@
 corner (signoff sim signoff/unaring.toml match --corner ss_cold; signoff runs it once a mismatch sample, 8
 fixed-seed samples at ss_cold for the row ref_spur_mismatch).
 
-What it runs and measures, at the worst of the pump's six lock points (the pump bench's pump_offset
-points: VCTRL at the window's floor, at VPRE and at its ceiling, codes 0 and 7), found on this sample's own
-devices: a short offset run at each point gives the REF - FB offset that nulls the PFD + pump's charge
-per period (the static offset: the loop locks there), and the point whose null is largest, of those where
-a band of this sample's ring runs within 0.9 to 1.1 GHz, is the worst (at ss_cold no band reaches 0.9 GHz
-at the floor, 0.8 V); there the ring chooses the band nearest 1 GHz, and an offset deck on the null's own
-side gives the static offset;
-then the whole analogue loop on transistors (bias, PFD, flags, pump, filter, regulator, ring, restorer; FB
-the ring's CK divided by 20 in XSPICE, REF the same edge leading FB by that offset) runs seven REF periods
-from that point at that code, and the last two give the ripple on VCTRL and VREG and the ring's own phase
-modulation at f_ref: the spur. The loop runs at the ring's own frequency with VCTRL at the point (the band
-nearest 1 GHz there: f_band_ghz, f_ring_ghz), not exactly at 1 GHz.
+What it runs and measures, at the worst of the pump's six lock points (the pump bench's pump_offset points:
+VCTRL at the window's floor, at VPRE and at its ceiling, codes 0 and 7), found on this sample's own devices:
+a short offset run at each point gives the REF - FB offset that nulls the PFD + pump's charge per period
+(the static offset: the loop locks there), and the point whose null is largest, of those where a band of
+this sample's ring runs within 0.9 to 1.1 GHz, is the worst (a point where no band runs near 1 GHz is no
+lock point); there the ring chooses the band nearest 1 GHz, and offset decks whose leads bracket the null
+give the static offset; then the whole analogue loop on transistors (bias, PFD, flags, pump, filter,
+regulator, ring, restorer; FB the ring's CK divided by 20 in XSPICE, REF the same edge leading FB by that
+offset) runs LOOP_PERIODS REF periods from that point at that code, and the last two give the ripple on
+VCTRL and VREG and the ring's own phase modulation at f_ref: the spur. The loop runs at the ring's own
+frequency with VCTRL at the point (the band nearest 1 GHz there: f_band_ghz, f_ring_ghz), not exactly at 1
+GHz.
 
 The window is the design's, 0.8 V to VDD - 0.6 V: the pump bench measures it at each corner (the regulator's
-DC tracking and the restorer) and read all of it at tt and ss_cold; here the loop run's VREG - VCTRL at the
-point (vreg_minus_vctrl_mv) shows that the regulator tracks there on this sample.
+DC tracking and the restorer) and found all of it at each of the five corners (window_lo_v 0.800 V,
+window_hi_v VDD - 0.6 V: signoff sim signoff/unaring.toml pump --corner C, one corner a run, on 0cb7a32);
+here the loop run's VREG - VCTRL at the point (vreg_minus_vctrl_mv) shows that the regulator tracks there on
+this sample.
 
 It reads $SIGNOFF_HEADER (the corner's models, .temp, vdd and, for a sample, the kit's mismatch switch and
 the sample's seed) and $SIGNOFF_NETLIST (bias reg ring lvl pfd pwflag cp lpf) and works in $SIGNOFF_DIR.
 
-One sample's mismatch in every deck: ngspice draws a device's mismatch as it expands the netlist, one draw
-after another in the order of the instances, so decks whose block instances come first and in the same
-order give those blocks the same devices (a scratch check at ss_cold, seeds 1 and 2: the pump's held UP
-and DN currents were equal to the last digit with other sources, XSPICE devices and later instances added
-or moved, and changed with a block instance put before it). Every deck here places its blocks in one
-order: bias, regulator, ring, restorer, then PFD, lock flags, pump, then filter (RING_ORDER, PUMP_ORDER,
-FILTER_ORDER). The decks, run one after another:
+One sample's mismatch in every deck: the bench relies on ngspice drawing a device's mismatch as it expands
+the netlist, one draw after another in the order of the instances, so that decks whose block instances come
+first and in the same order give those blocks the same devices (no committed run of this bench checks it).
+Every deck here places its blocks in one order: bias, regulator, ring, restorer, then PFD, lock flags, pump,
+then filter (RING_ORDER, PUMP_ORDER, FILTER_ORDER). The decks, run one after another:
 
 1. The search (search.sp, one run, a transient a point, VCTRL and the code altered between them): the
    first seven blocks, the ring's supply grounded (a still ring), LIM = 1 (Locked), the code of the point,
@@ -40,10 +40,12 @@ FILTER_ORDER). The decks, run one after another:
    VCTRL from a source at the worst point's level, the eight bands in turn in one transient
    (BAND_SETTINGS); model/rules.py chooses the band nearest 1 GHz from these frequencies as the controller
    does at VPRE. If it runs outside 0.9 to 1.1 GHz, the next worst point's level is tried.
-3. The offset (offset.sp): as the search at the worst point, a period at zero offset, then REF ahead by
-   the search's null +-25 ps (FINE_SPAN): the null on their line is the static offset, the slope the PFD +
-   pump's gain, kpd; if that null lies more than 37.5 ps from the search's, again around it (offset2.sp,
-   offset3.sp).
+3. The offset (offset.sp, then offset2.sp and offset3.sp if needed, and offset_fine.sp): as the search at
+   the worst point, a period at zero offset, then REF ahead by the search's null plus COARSE_LEADS (-50 to
+   +150 ps, 50 ps apart, away from zero), moved by 200 ps towards the zero until two neighbouring leads
+   bracket it; then the leads between those two, FINE_STEP apart: the zero on the line through the two
+   that bracket it is the static offset, that line's slope kpd. No bracket within COARSE_RUNS decks, or
+   none in the fine deck, fails the bench: the null is never read off a line extrapolated beyond its leads.
 4. The loop (loop.sp): all eight, N = 20, the chosen band, the worst point's code, LIM = 1. FB and REF are both the ring's
    own CK divided by 20 (an XSPICE divider; its input bridge moves both by the same time step), REF through
    DELAY_BASE and FB through DELAY_BASE plus the static offset, so REF leads FB by the static offset at
@@ -55,9 +57,10 @@ Figures: search_<L>_k<K>_ps (the search's null at each point, L = lo, pre, hi, K
 (a worse point's band nearest 1 GHz, outside 0.9 to 1.1 GHz), worst_point (0 floor, 1 VPRE, 2 ceiling),
 band, ic_code (the worst point's code), vctrl_lock_v (its level), f_band_ghz and vreg_lock_v (the band
 there, from 2);
-offset_runs (offset decks run), lead_lo_ps, lead_hi_ps, q_lo_fc, q_hi_fc (the last one's two REF leads
-and charges per period), kpd_ua (the charge per second of
-offset at the zero: Icp times the gain ratio), static_offset_ps (REF ahead of FB at which the net charge
+offset_runs (offset decks run, the fine one included), lead_lo_ps, lead_hi_ps, q_lo_fc, q_hi_fc (the two
+leads of the fine deck that bracket the zero and their charges per period), kpd_ua (the charge per second of
+offset between them: Icp times the gain ratio where the charge is linear; larger where the limiter starts to
+act), static_offset_ps (REF ahead of FB at which the net charge
 per period is zero; positive: REF leads, so FB lags REF in lock); from the loop: f_ring_ghz (CK over the
 measured periods), f_ref_mhz, loop_residual_ps (the loop's mean net charge per period into the filter over
 kpd: the offset the loop still leaves unbalanced), drift_mv_per_us (VCTRL's linear drift), ripple_mv
@@ -107,31 +110,29 @@ BAND_SETTINGS = (60e-9, 12e-9, 8e-9)    # the bands run: the first band this lon
                               # counted over each band's last 8 ns (VREG moves under 1.5 mV at a band change)
 SEARCH_CODES = (0, 7)         # the six points: VCTRL at the window's floor, VPRE and ceiling, codes 0 and 7
 SEARCH_OFFSETS = (-50e-12, 50e-12)   # REF leads of the search (no warm period): the null on their line, to rank
-                              # the six points; the offset deck then reads the worst one's null from two leads on
-                              # its own side (the charge jumps at zero offset: at ss_cold, the ceiling, code 0, the
-                              # search's line read 150 ps, the offset deck 244 ps). At 39.7 ps steps the search's
-                              # nulls moved 40 to 50 ps against 19.7 ps and swapped the worst point: 9.7 ps here
+                              # the six points; the offset decks then bracket the worst one's null with leads on
+                              # its own side (the charge jumps at zero offset, so the line across it reads a far
+                              # null short). 9.7 ps largest steps, as every offset deck
 SEARCH_STEP = 9.7e-12
 BAND_REACH = (0.9e9, 1.1e9)   # a point counts if a band runs within this there (the loop divides CK by 20: REF
-                              # within 10 % of 50 MHz); at ss_cold the fastest band runs 0.41 GHz at 0.8 V
-FINE_SPAN = 25e-12            # the offset deck at the worst point: the search's null +-25 ps, 9.7 ps steps
-FINE_RUNS = 3                 # at most this many offset decks, each around the last one's null
+                              # within 10 % of 50 MHz)
+COARSE_LEADS = (-50e-12, 0.0, 50e-12, 100e-12, 150e-12)   # the first offset deck: the search's null plus these
+                              # (away from zero: the search's line across zero reads a far null short)
+COARSE_RUNS = 3               # at most this many coarse decks, each moved by its width towards the zero
+FINE_STEP = 10e-12            # the fine deck: leads this far apart between the coarse pair that brackets the zero
 OFFSET_PERIOD = 6e-9          # the offset deck's REF period: the pump's nodes settle within 2 ns after a pulse
 OFFSET_T0 = 2e-9              # the offset runs' first edge (LIM high from the operating point on, as in the pump
-                              # bench's offset decks: 5 ns with LIM rising at 2 ns cost 18 % more)
+                              # bench's offset decks)
 OFFSET_EDGE = 30e-12          # REF and FB edges there, as the loop's dac_bridge gives them
 DELAY_BASE = 500e-12          # REF's delay after the divider's edge; FB's is this plus the static offset (> -500 ps)
-LOOP_PERIODS = 6              # REF periods in the loop run: VREG, with the ring started from rest, settles over
-                              # about 60 ns (the ring's spur over 3 periods from 80 ns read within 0.3 dB of its
-                              # figure from 140 ns in a 210 ns run at ss_cold); 5 left 3 REF edges, too few
+LOOP_PERIODS = 6              # REF periods in the loop run (VREG settles after the ring starts from rest; the
+                              # figures come from the last RIPPLE_PERIODS); 5 leave 3 REF edges, too few
 RIPPLE_PERIODS = 2            # the last of them, for the figures
 EN_AFTER = 3e-9               # the pump on this long after REF's first edge (the PFD reset by then)
 STEP = 20e-12                 # the loop run's largest time step (50 a ring cycle)
 
 # The blocks in one order in every deck (the mismatch draws follow it): the ring's decks hold the first four,
-# the offset decks the first seven (the ring's supply there grounded: a still ring), the loop all eight. (With
-# the pump's blocks first, the offset decks held four and cost 30 % less, but the bands deck, the pump idle in
-# it, cost 27 s at ss_cold against 8 s.)
+# the offset decks the first seven (the ring's supply there grounded: a still ring), the loop all eight.
 RING_ORDER = ["Xb vdd 0 ibcp ibreg vpre 0 bias",
               "Xreg {vctrl} {vreg} pre vpre ibreg vdd 0 reg",
               "Xring {ring} ro b0 b1 b2 0 ring",
@@ -184,9 +185,8 @@ def ring_settings(folder, preamble, vdd, name, cases, settings):
     vc_pwl, stop = steps([volts for _, volts in cases], first, seg, 1e-9)
     lines = [preamble, f"Vdd vdd 0 {vdd:g}", *band_pwl, f"Vc vc 0 {vc_pwl}", "Vpre pre 0 0",
              *blocks(4, vctrl="vc", vreg="vreg", ring="vreg"),
-             # the pump's reference input, as the pump's own IB diode loads it (a short to VDD there moved
-             # VREG 10 mV lower at ss_cold: the loop's ring then ran 2.8 % fast); after the blocks, so it
-             # takes no draw from them
+             # the pump's reference input, as the pump's own IB diode loads it in the loop deck; after the
+             # blocks, so it takes no draw from them
              "Xibd ibcp ibcp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58",
              "Cck ck 0 30f", "Cckb ckb 0 30f",           # the divider's, the gate's and ckdiv4's inputs and wire
              f".ic v(ro)=0 v(vreg)={cases[0][1]:.5f}", ".option method=trap", ".save v(ck) v(vreg)",
@@ -236,9 +236,9 @@ def band_at(folder, preamble, vdd, level, name):
 
 def line_zero(off, q, deck):
     """The zero of the charge on the line through the two neighbouring offsets that bracket it (beyond the
-    outermost, the outer two on its side): (zero, slope). The charge jumps at zero offset, where the leading
-    side changes from DN to UP (their fixed charges differ), so a line across it misreads a far null: at
-    ss_cold, the ceiling, code 0, the line through -50 and +50 ps read 150 ps, the offset deck 244 ps."""
+    outermost, the outer two on its side): (zero, slope); the search's estimate. The charge jumps at zero
+    offset, where the leading side changes from DN to UP (their fixed charges differ), so a line across it
+    reads a far null short: it ranks the points, and static_offset brackets the worst one's null."""
     order = np.argsort(off)
     off, q = off[order], q[order]
     if np.any(np.diff(q) <= 0):
@@ -259,21 +259,50 @@ def edges(times, vdd, width=2e-9):
 
 
 def static_offset(folder, preamble, vdd, ch, estimate):
-    """The charge per period against REF - FB at the worst point (this sample's bias, PFD, flags and pump,
-    VCTRL held there), at the search's null +-FINE_SPAN; while the null on their line lies more than
-    1.5 FINE_SPAN from their middle, again around it (offset.sp, offset2.sp, at most FINE_RUNS): (the offset of
-    zero charge, the slope, offsets, charges, runs). With mismatch the search's line read up to 140 ps short
-    of the null at ss_cold, and a line extrapolated that far left the loop run 555 ps of net charge a
-    period (loop_residual_ps)."""
-    for run in range(1, FINE_RUNS + 1):
+    """The REF - FB offset of zero net charge per period at the worst point (this sample's bias, PFD, flags and
+    pump, VCTRL held there), bracketed by the charges themselves: a coarse deck at the search's null plus
+    COARSE_LEADS (away from zero), moved by its own width towards the zero until one lead's charge is at or
+    below zero and the next one's at or above (offset.sp, offset2.sp, at most COARSE_RUNS), then a fine deck
+    at FINE_STEP between those two (offset_fine.sp); the zero on the line through the two fine leads that
+    bracket it. Fails if no coarse deck brackets it or the fine deck does not. Returns (zero, the slope
+    between those two leads, the two leads, their charges, decks run)."""
+    sign = 1.0 if estimate >= 0 else -1.0
+    leads = np.sort(estimate + sign * np.array(COARSE_LEADS))
+    moved = 0.0
+    for run in range(1, COARSE_RUNS + 1):
         name = "offset" if run == 1 else f"offset{run}"
-        (off, q), = offset_run(folder, preamble, vdd, [(ch["v_lock"], ch["code"])],
-                               (estimate - FINE_SPAN, estimate + FINE_SPAN), name)
-        zero, slope = line_zero(off, q, f"{name}.sp")
-        if abs(zero - estimate) <= 1.5 * FINE_SPAN:
+        (off, q), = offset_run(folder, preamble, vdd, [(ch["v_lock"], ch["code"])], leads, name)
+        rising(off, q, f"{name}.sp")
+        if q[0] <= 0 <= q[-1]:
             break
-        estimate = zero
-    return zero, slope, off, q, run
+        step = (leads[-1] - leads[0]) * (1.0 if q[-1] < 0 else -1.0)
+        if moved * step < 0:
+            fail(f"{name}.sp: the charge per period changes sign between offset decks (leads "
+                 + ", ".join(f"{o * 1e12:.1f} ps {c * 1e15:.3f} fC" for o, c in zip(off, q)) + ")")
+        moved = step
+        leads = leads + step
+    else:
+        fail(f"no REF lead of zero charge per period within {COARSE_RUNS} offset decks (the last: "
+             + ", ".join(f"{o * 1e12:.1f} ps {c * 1e15:.3f} fC" for o, c in zip(off, q)) + ")")
+    j = int(np.nonzero(q >= 0)[0][0])
+    if j == 0:
+        return float(off[0]), float((q[1] - q[0]) / (off[1] - off[0])), off[:2], q[:2], run
+    fine = off[j - 1] + FINE_STEP * np.arange(int(round((off[j] - off[j - 1]) / FINE_STEP)) + 1)
+    (off, q), = offset_run(folder, preamble, vdd, [(ch["v_lock"], ch["code"])], fine, "offset_fine")
+    rising(off, q, "offset_fine.sp")
+    if not q[0] <= 0 <= q[-1]:
+        fail("offset_fine.sp: the fine leads do not bracket the coarse deck's zero ("
+             + ", ".join(f"{o * 1e12:.1f} ps {c * 1e15:.3f} fC" for o, c in zip(off, q)) + ")")
+    j = max(int(np.nonzero(q >= 0)[0][0]), 1)
+    slope = (q[j] - q[j - 1]) / (off[j] - off[j - 1])
+    return float(off[j - 1] - q[j - 1] / slope), float(slope), off[j - 1:j + 1], q[j - 1:j + 1], run + 1
+
+
+def rising(off, q, deck):
+    """Fails unless the charge per period rises with REF's lead."""
+    if np.any(np.diff(q) <= 0):
+        fail(f"{deck}: the charge per period does not rise with REF's lead: "
+             + ", ".join(f"{o * 1e12:.1f} ps {c * 1e15:.3f} fC" for o, c in zip(off, q)))
 
 
 def offset_run(folder, preamble, vdd, points, offsets_run, name, tmax=9.7e-12, warm=1):
@@ -345,8 +374,7 @@ def loop_run(folder, preamble, vdd, ch, offset):
              "Ada [fbx refd onq] [fb ref en] dac",
              f".model dac dac_bridge(out_low=0 out_high={vdd:g} t_rise=30e-12 t_fall=30e-12)",
              # the filter's two nodes at the lock point; VREG and the pump's dummy node from the operating point
-             # (held there too, their release kicked VCTRL by 2.5 mV through the replica's g-to-VCTRL capacitor
-             # and VREG by 25 mV, both settling over 60 ns with the filter's R C2 and the regulator)
+             # (not held: a held node's release would kick VCTRL through the replica's g-to-VCTRL capacitor)
              f".ic v(vctrl)={v:.5f} v(xlpf.nz)={v:.5f} v(ro)=0",
              ".option method=trap itl1=1000 rshunt=1e12",
              ".save v(ck) v(ref) v(fb) v(vctrl) v(vreg) i(vm)",
