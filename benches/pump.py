@@ -436,15 +436,14 @@ def tran_step(folder, preamble, vdd, vctrl, ring_a):
     return wave, dict(t_end_lock=t_end_lock, up10=up10, dn10=dn10, held_up=held_up, held_dn=held_dn, stop=stop)
 
 
-def offset_deck(folder, preamble, vdd, code, level, offsets_run, name, start=None):
+def offset_deck(folder, preamble, vdd, code, level, offsets_run, name):
     """One PFD + pump (+ bias block) at this code, LIM = 1, into VCTRL held at level from the operating
     point on (a step of the held VCTRL inside a run left the pump's bias lines settling for tens of ns: the
     gain near lock at VPRE read 1.23 against 1.10 two periods after a 0.2 V step, tt). REF and FB every
     GAIN_PERIOD: GAIN_WARM periods at zero offset, then REF ahead of FB by each of offsets_run. Returns
     (offsets, charge of each period into VCTRL, phasor of each period: the integral of the current times
     exp(-j 2 pi f_ref (t - REF's edge)), its component at f_ref as the loop's REF period repeats it)."""
-    warm = GAIN_WARM if start is None else 2      # variant: two periods at zero offset after the step
-    offsets = [0.0] * warm + list(offsets_run)
+    offsets = [0.0] * GAIN_WARM + list(offsets_run)
     ref = [T0 + n * GAIN_PERIOD for n in range(len(offsets))]
     fb = [t + off for t, off in zip(ref, offsets)]
     stop = T0 + len(offsets) * GAIN_PERIOD - 1e-9
@@ -455,9 +454,8 @@ def offset_deck(folder, preamble, vdd, code, level, offsets_run, name, start=Non
              "Xb vdd 0 ibcp ibreg vpre 0 bias", f"Vibr ibreg 0 {vpre:.4f}",
              "Xpfd ref fb up upb dn dnb vdd 0 pfd",
              f"Xcp up upb dn dnb en lim {' '.join(bits)} ibcp vc vdd 0 cp",
-             (f"Vg vc 0 {level:.5f}" if start is None else       # variant: VCTRL stepped from start, 2-3 ns
-              f"Vg vc 0 pwl(0 {start:.5f} 2n {start:.5f} 3n {level:.5f})"),
-             f".ic v(xcp.vd)={level if start is None else start:.5f}",
+             f"Vg vc 0 {level:.5f}",
+             f".ic v(xcp.vd)={level:.5f}",
              ".option method=trap", ".save i(vg)",
              ".control", "set num_threads=1", "set filetype=binary",
              # a 9.7 ps step: the slopes moved 0.003 against a 1.97 ps step (scratch runs at tt, 20 ps: 0.04)
@@ -467,7 +465,7 @@ def offset_deck(folder, preamble, vdd, code, level, offsets_run, name, start=Non
     time = wave["time"]
     current = wave["i(vg)"]          # from vc through the source to ground: the pump's output current into VCTRL
     charge, phasor = [], []
-    for n in range(warm, len(offsets)):
+    for n in range(GAIN_WARM, len(offsets)):
         edge = T0 + n * GAIN_PERIOD
         keep = (time >= edge - 1.5e-9) & (time <= edge - 1.5e-9 + GAIN_PERIOD)
         charge.append(float(integral(time[keep], current[keep])))
@@ -486,8 +484,7 @@ def gain_step(folder, preamble, vdd, floor, ceiling):
     for k in GAIN_CODES:
         result[k] = {"pre": (vpre, *offset_deck(folder, preamble, vdd, k, vpre, GAIN_OFFSETS, f"gain_k{k}"))}
         for tag, level in (("lo", floor), ("hi", ceiling)):
-            result[k][tag] = (level, *offset_deck(folder, preamble, vdd, k, level, NULL_OFFSETS, f"null_{tag}_k{k}",
-                                                  start=vpre))   # variant: from VPRE's operating point
+            result[k][tag] = (level, *offset_deck(folder, preamble, vdd, k, level, NULL_OFFSETS, f"null_{tag}_k{k}"))
     return result
 
 
