@@ -44,8 +44,9 @@ then filter (RING_ORDER, PUMP_ORDER, FILTER_ORDER). The decks, run one after ano
    the worst point, a period at zero offset, then REF ahead by the search's null plus COARSE_LEADS (-50 to
    +150 ps, 50 ps apart, away from zero), moved by 200 ps towards the zero until two neighbouring leads
    bracket it; then the leads between those two, FINE_STEP apart: the zero on the line through the two
-   that bracket it is the static offset, that line's slope kpd. No bracket within COARSE_RUNS decks, or
-   none in the fine deck, fails the bench: the null is never read off a line extrapolated beyond its leads.
+   that bracket it is the static offset, that line's slope kpd. No bracket within COARSE_RUNS decks, none
+   in the fine deck, or a charge that changes sign more than once along a deck's leads fails the bench: the
+   null is never read off a line extrapolated beyond its leads.
 4. The loop (loop.sp): all eight, N = 20, the chosen band, the worst point's code, LIM = 1. FB and REF are both the ring's
    own CK divided by 20 (an XSPICE divider; its input bridge moves both by the same time step), REF through
    DELAY_BASE and FB through DELAY_BASE plus the static offset, so REF leads FB by the static offset at
@@ -264,7 +265,8 @@ def static_offset(folder, preamble, vdd, ch, estimate):
     COARSE_LEADS (away from zero), moved by its own width towards the zero until one lead's charge is at or
     below zero and the next one's at or above (offset.sp, offset2.sp, at most COARSE_RUNS), then a fine deck
     at FINE_STEP between those two (offset_fine.sp); the zero on the line through the two fine leads that
-    bracket it. Fails if no coarse deck brackets it or the fine deck does not. Returns (zero, the slope
+    bracket it. Fails if no coarse deck brackets it, the fine deck does not, or the charge changes sign more
+    than once along a deck. Returns (zero, the slope
     between those two leads, the two leads, their charges, decks run)."""
     sign = 1.0 if estimate >= 0 else -1.0
     leads = np.sort(estimate + sign * np.array(COARSE_LEADS))
@@ -299,9 +301,13 @@ def static_offset(folder, preamble, vdd, ch, estimate):
 
 
 def rising(off, q, deck):
-    """Fails unless the charge per period rises with REF's lead."""
-    if np.any(np.diff(q) <= 0):
-        fail(f"{deck}: the charge per period does not rise with REF's lead: "
+    """Fails unless the charge per period changes sign at most once, from below zero to above it, as REF's
+    lead grows: one null. Just below the limiter's onset the charge can stay flat (at ss_cold, the ceiling,
+    code 0, sample 7: -0.275 fC at 284.9 ps, -0.303 fC at 294.9 ps, +0.351 fC at 304.9 ps, signoff sim
+    signoff/unaring.toml match --corner ss_cold on 32fb4b7), which moves no zero."""
+    above = q >= 0
+    if np.any(above[:-1] & ~above[1:]):
+        fail(f"{deck}: the charge per period changes sign more than once as REF's lead grows: "
              + ", ".join(f"{o * 1e12:.1f} ps {c * 1e15:.3f} fC" for o, c in zip(off, q)))
 
 
