@@ -113,7 +113,9 @@ SEARCH_CODES = (0, 7)         # the six points: VCTRL at the window's floor, VPR
 SEARCH_OFFSETS = (-50e-12, 50e-12)   # REF leads of the search (no warm period): the null on their line, to rank
                               # the six points; the offset decks then bracket the worst one's null with leads on
                               # its own side (the charge jumps at zero offset, so the line across it reads a far
-                              # null short). 9.7 ps largest steps, as every offset deck
+                              # null short: at ss_cold, the ceiling, code 0, 144.5 to 197.6 ps over the 8 samples
+                              # against the bracketed 240.3 to 302.0 ps, signoff sim signoff/unaring.toml match
+                              # --corner ss_cold on 406d46d). 9.7 ps largest steps, as every offset deck
 SEARCH_STEP = 9.7e-12
 BAND_REACH = (0.9e9, 1.1e9)   # a point counts if a band runs within this there (the loop divides CK by 20: REF
                               # within 10 % of 50 MHz)

@@ -6,7 +6,7 @@ $SIGNOFF_HEADER (the corner's models, .temp and vdd), $SIGNOFF_NETLIST (bias pfd
 and works in $SIGNOFF_DIR. Every block is on transistors and the pump's reference is the bias block's
 own IBCP. Every simulation is in this run (benches share no results), in this order:
 
-1. The ring (bands0.sp to bands7.sp, a deck a band; points.sp): regulator + ring + restorer, every band
+1. The ring (bands.sp, one run, a transient a band: bands0.raw to bands7.raw; points.sp): regulator + ring + restorer, every band
    at the design window's middle; the band nearest 1 GHz there at two VCTRL points 80 mV apart: its gain
    (Kvco, Hz/V at the ring's output), the VCTRL of 1 GHz and the ring's mean supply current there. The
    largest band current at the middle is the ring's load in 2 and 4.
@@ -31,13 +31,15 @@ own IBCP. Every simulation is in this run (benches share no results), in this or
    at VPRE (10/18 VDD, where the DC step's Icp is taken; gain_k0.sp, gain_k7.sp) REF and FB every 6 ns,
    a period at zero offset, then REF ahead of FB by 0, -100, -50, -25, +25, +50, +100 ps; at the window's
    floor and ceiling (null_lo_k0.sp ... null_hi_k7.sp) a period at zero offset, then -100, -40, +40 and
-   +100 ps. The
-   charge each period into the source and its component at f_ref. At VPRE its slope (a line fitted over
+   +100 ps, and where that deck's null lies beyond 100 ps a second deck on its side (far_lo_k0.sp ...)
+   at 125 to 350 ps, 25 ps apart. The charge each period into the source and its component at f_ref. At VPRE its slope (a line fitted over
    |offset| <= 50 ps and <= 100 ps) over the DC Icp of the same code is the PFD + pump gain per unit of
    Icp, the number that the loop model and the controller's calibration take as 1. At each of the six
    points (floor, VPRE, ceiling; codes 0 and 7) the line through the charges at the two neighbouring
    offsets that bracket zero charge (beyond the outermost, the outer two on that side) gives the null: the
-   REF lead at which the net charge per period is zero, where the loop locks (its static offset). The filter's impedance at f_ref at each level (zfilter.sp: an AC current into VCTRL with
+   REF lead at which the net charge per period is zero, where the loop locks (its static offset); a
+   charge that changes sign more than once along a point's leads fails the bench. The filter's
+   impedance at f_ref at each level (zfilter.sp: an AC current into VCTRL with
    the filter, the pump's output, the regulator's input and its ring load) times the current's f_ref
    component with REF and FB together (the net charge per period left in, as in 3; at the floor and
    ceiling on the line through the two periods' components), as the 20 ns REF period repeats it,
@@ -85,21 +87,28 @@ Figures (each from the simulation named):
   at which each side is cut), cut_min_ns and cut_max_ns (the shorter and the longer of the two),
   cut_drop_ps (5, the largest fall of the code 7 LIM = 1 charge from one one-sided time to the next
   larger one, over Icp, either side: 0 when monotonic), offset_in_pass (1 if the worst null lies inside
-  the cut at code 7; 0: beyond it a pair is cut, the line's figure stands and fails pump_offset);
+  the held pulse's cut at code 7 and VPRE, cut_min_ns; 0: beyond it a pair is cut, the line's figure stands
+  and fails pump_offset; the limiter can act at shorter one-sided times at the null's own level and code:
+  at ss_cold, the ceiling, code 0, the match bench's charge rose 16 to 174 uA between the two leads 10 ps
+  apart that bracket each sample's null, against icp_ua_k0 20.8 uA: match --corner ss_cold on 406d46d,
+  pump --corner ss_cold on 0cb7a32);
   <deck>_cpu_s (each deck's ngspice CPU) and pump_cpu_s (every ngspice run).
 
 The null's line: on each side of zero the charge is close to a line (gain_ratio_50ps against
 gain_ratio_100ps), but it jumps at zero where the leading side changes from DN to UP (their fixed
 charges differ), so the null is read between neighbouring offsets on its own side; a null inside +-40 ps
 is read across the jump (its figure then is within that span, and the row's 50 ps is judged right), one
-beyond +-100 ps is the outer line's estimate, and fails the row either way. In 3, REF
+beyond +-100 ps between two leads of the far deck 25 ps apart (where the limiter starts to act the charge
+rises steeply, and the null is read within those 25 ps), one beyond +-350 ps is the outer line's
+estimate, and fails the row either way. In 3, REF
 and FB edges are together: the pump's net charge per period is left in, and the drift it causes is
 removed before the Fourier component is taken. In lock the loop sits at the null, where the net
 charge is zero and what is left at f_ref is the two sides' charges a little apart in time: the spur
-there (spur_null_*) is the lock's own and reads lower (at ss_cold the match bench's closed loop at its
-lock point, code 1, read -59.5 dBc and this bench's spur_lock_dbc -46.0: signoff sim signoff/unaring.toml
-match --corner ss_cold --samples 0 on 1c808da, and pump --corner ss_cold on bdd8462); spur_dbc keeps the
-net charge in, the larger.
+there (spur_null_*) is the lock's own and reads lower (at ss_cold this bench read spur_hi_k7_dbc -38.553
+and spur_null_hi_k7_dbc -55.314, spur_lock_dbc -46.002: signoff sim signoff/unaring.toml pump --corner
+ss_cold on 0cb7a32; the match bench's closed loop at the ceiling, code 0, -62.541 to -59.199 dBc over its
+8 samples: signoff sim signoff/unaring.toml match --corner ss_cold on 406d46d); spur_dbc keeps the net
+charge in, the larger.
 """
 
 import math
@@ -142,9 +151,9 @@ RING_STOP = 45e-9           # ring runs: 45 ns, counted after 20 ns
 RING_SETTLE = 20e-9
 T0 = 5e-9                   # first REF edge
 EDGE = 50e-12               # REF and FB rise and fall times
-GAIN_CODES = (0, 7)         # pump codes of the gain run: both ends of the range (24 and 80 uA at tt). A run
-                            # with code 2 too gave it within 0.01 of the worse end at tt and between the ends
-                            # at ss_cold; it cost 20 s a corner
+GAIN_CODES = (0, 7)         # pump codes of the gain run: both ends of the range (icp_ua_k0 24.2 and icp_ua_k7
+                            # 80.5 uA at tt: signoff sim signoff/unaring.toml pump --corner tt on 0cb7a32); the
+                            # codes between are not run in the offset decks
 GAIN_PERIOD = 6e-9          # REF period of the gain run: the pump's nodes settle within 2 ns after a pulse
 GAIN_WARM = 1               # a period at zero offset first (the replica and the dummy node settle)
 GAIN_OFFSETS = (0.0, -100e-12, -50e-12, -25e-12, 25e-12, 50e-12, 100e-12)   # REF ahead of FB by this
@@ -158,12 +167,15 @@ PASS_OFFSETS = (150e-12, 200e-12, 250e-12)   # the pairs that must pass whole, e
                             # locked pulse's one-sided time after a 100 ps step, its overshoot and the static
                             # offset reach 0.15 to 0.2 ns; the limiter is to pass 0.25 ns whole
 PASS_CODES = (0, 7)
+FAR_OFFSETS = tuple(x * 1e-12 for x in range(125, 351, 25))   # the far deck's leads on the null's side, when the
+                            # null deck's null lies beyond its outer lead
 NULL_OFFSETS = (-100e-12, -40e-12, 40e-12, 100e-12)   # REF leads at the window's floor and ceiling: the null on the
                             # line through the two that bracket it (or the two on its side beyond them). The
-                            # charge jumps between FB ahead and REF ahead (UP's and DN's fixed charges differ:
-                            # at ss_cold, ceiling, code 0 the line through -50 and +50 ps rose 1.84 times Icp)
-                            # so a line across zero read 150 ps where the null is 246 ps (match bench at
-                            # ss_cold, no mismatch, on bdd8462)
+                            # charge jumps between FB ahead and REF ahead (UP's and DN's fixed charges differ),
+                            # so a line across zero reads a far null short: at ss_cold, the ceiling, code 0, the
+                            # match bench's line through -50 and +50 ps read 144.5 to 197.6 ps over its 8
+                            # samples where its bracketed nulls lie at 240.3 to 302.0 ps (signoff sim
+                            # signoff/unaring.toml match --corner ss_cold on 406d46d)
 NULL_T_REF = 1 / F_REF      # the loop's REF period, for the charge's component at f_ref in lock
 TRACK_MV = 10.0             # the window: VREG within 10 mV of VCTRL (as the vco bench counts a point)
 TRACK_STEP = 0.01           # the window's DC sweep step (V)
@@ -242,8 +254,9 @@ def dc_step(folder, preamble, vdd, netlist):
 def window_step(folder, preamble, vdd, load):
     """The regulator's tracking across the design window (window.sp): bias and regulator, PRE = 0, the
     ring's running current (load: (A, V)) drawn from VREG, VCTRL swept from 0.8 V to VDD - 0.6 V in
-    TRACK_STEP: (VCTRL levels, VREG - VCTRL). A deck of its own: in dc.sp the current law cost 12 s of
-    gmin stepping at tt, here 0.7 s."""
+    TRACK_STEP: (VCTRL levels, VREG - VCTRL). A deck of its own, so that the ring's current law (a B source)
+    stays out of dc.sp's sweeps (window_cpu_s 2.0 to 4.2 s over the five corners: signoff sim
+    signoff/unaring.toml pump --corner C on 0cb7a32)."""
     top = vdd - 0.6
     lines = [preamble, f"Vdd vdd 0 {vdd:g}", "Xb vdd 0 ibcp ibreg vpre 0 bias", "Vibcp ibcp 0 0.9",
              f"Vc vc 0 {vdd * 10 / 18:.4f}", "Vpre pre 0 0", "Xreg vc vreg pre vpre ibreg vdd 0 reg", ring_load(*load),
@@ -370,9 +383,9 @@ def ring_step(folder, preamble, vdd):
     its Kvco, the VCTRL of 1 GHz and the ring's mean current there."""
     middle = (WINDOW_FLOOR + vdd - 0.6) / 2
     # every band at the middle, a transient a band (bands0.raw .. bands7.raw) in one run (bands.sp): the
-    # eight rings in one transient shared its time steps and cost 26 s at tt, eight decks 16 s, every band's
-    # frequency the same within one unit of its fourth decimal (GHz) (this bench at tt through signoff sim, on
-    # 4025a16 and with that change); one run saves the kit's loading, about 1.2 s a deck
+    # eight rings in one transient shared its time steps and cost 26 s at tt, eight decks 16 s (this bench at
+    # tt through signoff sim, on 4025a16 and on 90afb3e); one run of eight transients cost 12.4 s at tt
+    # (bands_cpu_s: signoff sim signoff/unaring.toml pump --corner tt on 0cb7a32)
     bands, currents = ring_run(folder, preamble, vdd, "bands", [(0, middle)], bands=range(8))
     running = [b for b in range(8) if not math.isnan(bands[b])]
     if not running:
@@ -438,8 +451,11 @@ def tran_step(folder, preamble, vdd, vctrl, ring_a):
 
 def offset_deck(folder, preamble, vdd, code, level, offsets_run, name):
     """One PFD + pump (+ bias block) at this code, LIM = 1, into VCTRL held at level from the operating
-    point on (a step of the held VCTRL inside a run left the pump's bias lines settling for tens of ns: the
-    gain near lock at VPRE read 1.23 against 1.10 two periods after a 0.2 V step, tt). REF and FB every
+    point on: a step of the held VCTRL inside a run leaves the pump's bias lines settling for tens of ns (with
+    the floor's and ceiling's decks started at VPRE and stepped 2 ns before the first edge, two periods at
+    zero offset, the nulls at tt moved from -150.93 to -217.65 ps at the floor, code 0, from -1.92 to -29.81
+    ps at code 7, and by 10 ps at the ceiling: signoff sim signoff/unaring.toml pump --corner tt on b235555,
+    a variant undone by the next commit, against 0cb7a32). REF and FB every
     GAIN_PERIOD: GAIN_WARM periods at zero offset, then REF ahead of FB by each of offsets_run. Returns
     (offsets, charge of each period into VCTRL, phasor of each period: the integral of the current times
     exp(-j 2 pi f_ref (t - REF's edge)), its component at f_ref as the loop's REF period repeats it)."""
@@ -458,7 +474,9 @@ def offset_deck(folder, preamble, vdd, code, level, offsets_run, name):
              f".ic v(xcp.vd)={level:.5f}",
              ".option method=trap", ".save i(vg)",
              ".control", "set num_threads=1", "set filetype=binary",
-             # a 9.7 ps step: the slopes moved 0.003 against a 1.97 ps step (scratch runs at tt, 20 ps: 0.04)
+             # a 9.7 ps largest step: at 1.97 ps gain_ratio_50ps read 1.0988 against 1.0974, each null within
+             # 2.2 ps, for 153 against 45 s of the six decks' CPU (signoff sim signoff/unaring.toml pump --corner
+             # tt on 2cadca7, a variant undone by the next commit, against 0cb7a32)
              f"tran 5p {stop + 7e-12:.6g} 0 9.7p", f"write {name}.raw i(vg)", ".endc", ".end"]
     ngspice("\n".join(lines), name, folder)
     wave = rawfile.read(folder / f"{name}.raw")
@@ -476,29 +494,42 @@ def offset_deck(folder, preamble, vdd, code, level, offsets_run, name):
 def gain_step(folder, preamble, vdd, floor, ceiling):
     """The charge per REF period against the REF - FB offset at codes 0 and 7, a deck each (code, level):
     at VPRE over GAIN_OFFSETS (gain_k0.sp, gain_k7.sp), at the window's floor and ceiling over NULL_OFFSETS
-    (null_lo_k0.sp ...). A deck a code and level: two copies in one deck cost 29 s at tt, two decks 22 s,
-    each slope the same within 0.0001 (this bench at tt through signoff sim, on 4025a16). Returns, by code,
-    {"lo", "pre", "hi": (level, offsets, charges, phasors)}."""
+    (null_lo_k0.sp ...), and where that deck's null lies beyond its outer lead over FAR_OFFSETS on the null's
+    side (far_lo_k0.sp ...). A deck a code and level: two copies in one deck cost 29 s at tt, two decks 22 s,
+    each slope the same within 0.0001 (this bench at tt through signoff sim, on 4025a16 and on 90afb3e).
+    Returns, by code, {"lo", "pre", "hi": (level, offsets, charges, phasors)}."""
     vpre = vdd * 10 / 18
     result = {}
     for k in GAIN_CODES:
         result[k] = {"pre": (vpre, *offset_deck(folder, preamble, vdd, k, vpre, GAIN_OFFSETS, f"gain_k{k}"))}
         for tag, level in (("lo", floor), ("hi", ceiling)):
-            result[k][tag] = (level, *offset_deck(folder, preamble, vdd, k, level, NULL_OFFSETS, f"null_{tag}_k{k}"))
+            deck = offset_deck(folder, preamble, vdd, k, level, NULL_OFFSETS, f"null_{tag}_k{k}")
+            zero = null_point(*deck)[0]
+            if abs(zero) > max(abs(x) for x in NULL_OFFSETS):     # beyond the outer lead: the far deck on its side
+                side = 1.0 if zero > 0 else -1.0
+                far = offset_deck(folder, preamble, vdd, k, level, [side * x for x in FAR_OFFSETS], f"far_{tag}_k{k}")
+                deck = tuple(np.concatenate(pair) for pair in zip(deck, far))
+            result[k][tag] = (level, *deck)
     return result
 
 
 def null_point(offsets, charge, phasor):
     """The REF lead of zero charge on the line through the two neighbouring offsets that bracket it (beyond
     the outermost, the outer two on its side), the slope there and the period's current phasor at that lead
-    (on the line through the same two periods' phasors)."""
+    (on the line through the same two periods' phasors). The charge may stay flat below the limiter's onset,
+    but it fails if it changes sign more than once as REF's lead grows."""
     order = np.argsort(offsets)
     off, q, x = offsets[order], charge[order], phasor[order]
-    if np.any(np.diff(q) <= 0):
-        fail("the charge per period does not rise with REF's lead: "
+    above = q >= 0
+    if np.any(above[:-1] & ~above[1:]):
+        fail("the charge per period changes sign more than once as REF's lead grows: "
              + ", ".join(f"{o * 1e12:.0f} ps {c * 1e15:.3f} fC" for o, c in zip(off, q)))
-    a = int(np.clip(np.searchsorted(q, 0.0) - 1, 0, off.size - 2))
+    first = int(np.argmax(above)) if np.any(above) else off.size
+    a = int(np.clip(first - 1, 0, off.size - 2))
     slope = (q[a + 1] - q[a]) / (off[a + 1] - off[a])
+    if slope <= 0:
+        fail(f"the charge per period does not rise between {off[a] * 1e12:.0f} and {off[a + 1] * 1e12:.0f} ps, "
+             "the two leads that give the null")
     zero = off[a] - q[a] / slope
     share = (zero - off[a]) / (off[a + 1] - off[a])
     return zero, slope, x[a] + share * (x[a + 1] - x[a])
@@ -510,8 +541,10 @@ def limit_step(folder, preamble, vdd, code, pairs, name, held):
     held, by LIMIT_HELD (a LIMIT_HELD_PERIOD), UP ahead, then DN ahead; returns (signed offsets, REF ahead
     > 0; charge per period by LIM)."""
     vctrl = vdd * 10 / 18
-    # the pairs first, UP then DN ahead, the held pulses last: at code 0 a pair run after a held UP read 10 %
-    # less charge with the limiter armed (-11.2 % against -1.8 % after a pair, DN ahead by 0.15 ns, tt)
+    # the pairs first, UP then DN ahead, the held pulses last: with each side's held pulse after its pairs, the
+    # DN pair of 0.15 ns after the held UP read -11.240 % against -1.820 % after a pair at code 0, -2.128
+    # against -0.056 % at code 7 (pass_dn_150ps_k0_pct, _k7_pct: signoff sim signoff/unaring.toml pump
+    # --corner tt on 2cadca7, a variant undone by the next commit, against 0cb7a32)
     offsets = [0.0] + list(pairs) + [-x for x in pairs] + ([LIMIT_HELD, -LIMIT_HELD] if held else [])
     lengths = [LIMIT_HELD_PERIOD if abs(off) >= LIMIT_HELD else LIMIT_PERIOD for off in offsets]
     starts = list(T0 + np.concatenate([[0.0], np.cumsum(lengths[:-1])]))
