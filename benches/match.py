@@ -107,8 +107,8 @@ F_REF = 50e6
 N_RATIO = 20
 F_TARGET = F_REF * N_RATIO
 BAND_SETTINGS = (60e-9, 12e-9, 8e-9)    # the bands run: the first band this long (the ring starts from rest and
-                              # the regulator takes about 50 ns to settle), each further band the second, CK
-                              # counted over each band's last 8 ns (VREG moves under 1.5 mV at a band change)
+                              # the regulator settles), each further band the second, CK counted over each band's
+                              # last 8 ns
 SEARCH_CODES = (0, 7)         # the six points: VCTRL at the window's floor, VPRE and ceiling, codes 0 and 7
 SEARCH_OFFSETS = (-50e-12, 50e-12)   # REF leads of the search (no warm period): the null on their line, to rank
                               # the six points; the offset decks then bracket the worst one's null with leads on
@@ -123,7 +123,7 @@ COARSE_LEADS = (-50e-12, 0.0, 50e-12, 100e-12, 150e-12)   # the first offset dec
                               # (away from zero: the search's line across zero reads a far null short)
 COARSE_RUNS = 3               # at most this many coarse decks, each moved by its width towards the zero
 FINE_STEP = 10e-12            # the fine deck: leads this far apart between the coarse pair that brackets the zero
-OFFSET_PERIOD = 6e-9          # the offset deck's REF period: the pump's nodes settle within 2 ns after a pulse
+OFFSET_PERIOD = 6e-9          # the offset deck's REF period, as the pump bench's
 OFFSET_T0 = 2e-9              # the offset runs' first edge (LIM high from the operating point on, as in the pump
                               # bench's offset decks)
 OFFSET_EDGE = 30e-12          # REF and FB edges there, as the loop's dac_bridge gives them

@@ -154,21 +154,27 @@ EDGE = 50e-12               # REF and FB rise and fall times
 GAIN_CODES = (0, 7)         # pump codes of the gain run: both ends of the range (icp_ua_k0 24.2 and icp_ua_k7
                             # 80.5 uA at tt: signoff sim signoff/unaring.toml pump --corner tt on 0cb7a32); the
                             # codes between are not run in the offset decks
-GAIN_PERIOD = 6e-9          # REF period of the gain run: the pump's nodes settle within 2 ns after a pulse
+GAIN_PERIOD = 6e-9          # REF period of the offset decks: each period's charge is read from 1.5 ns before its REF edge
 GAIN_WARM = 1               # a period at zero offset first (the replica and the dummy node settle)
 GAIN_OFFSETS = (0.0, -100e-12, -50e-12, -25e-12, 25e-12, 50e-12, 100e-12)   # REF ahead of FB by this
 LIMIT_CODE = 7              # the code of the cut's run (held pulses, cut_min_ns, cut_max_ns): the largest Icp; the
                             # pairs run at codes 0 and 7 (PASS_CODES), where the limiter's pass differs
 LIMIT_OFFSETS = (150e-12, 200e-12, 250e-12)   # one side ahead by this (code 7 and code 0)
-LIMIT_HELD = 3e-9           # a held one-sided pulse (the pump settles within 2 ns after it, in an 8 ns period)
+LIMIT_HELD = 3e-9           # a held one-sided pulse, in an 8 ns period; its recovery reaches into the next period,
+                            # so the held pulses come last (limit_step)
 LIMIT_PERIOD = 6e-9         # a pair's period in the limiter run (a held pulse's: LIMIT_HELD_PERIOD)
 LIMIT_HELD_PERIOD = 8e-9
 PASS_OFFSETS = (150e-12, 200e-12, 250e-12)   # the pairs that must pass whole, each side, codes PASS_CODES: a
                             # locked pulse's one-sided time after a 100 ps step, its overshoot and the static
-                            # offset reach 0.15 to 0.2 ns; the limiter is to pass 0.25 ns whole
+                            # offset reach 0.15 to 0.2 ns (shared design review, R4-A2); the limiter is to pass
+                            # 0.25 ns whole
 PASS_CODES = (0, 7)
 FAR_OFFSETS = tuple(x * 1e-12 for x in range(125, 351, 25))   # the far deck's leads on the null's side, when the
-                            # null deck's null lies beyond its outer lead
+                            # null deck's null lies beyond its outer lead: where the limiter starts to act the
+                            # charge's slope grows, and the outer line misreads the null (at ss_cold, ceiling,
+                            # code 0, 221.95 ps on the line against 262.00 ps between far leads, slope 2.32 times
+                            # Icp there; at ff_hot, floor, code 0, -227.19 against -192.16 ps, slope 2.86: signoff
+                            # sim signoff/unaring.toml pump --corner C on 0cb7a32 and on 95385ba)
 NULL_OFFSETS = (-100e-12, -40e-12, 40e-12, 100e-12)   # REF leads at the window's floor and ceiling: the null on the
                             # line through the two that bracket it (or the two on its side beyond them). The
                             # charge jumps between FB ahead and REF ahead (UP's and DN's fixed charges differ),

@@ -569,32 +569,59 @@ before d318b99), merged; the pump bench's gain deck run outside the benches (not
   five that of a528470 197.4 in 56.6 minutes.
 
 ## The pump across the window (pump bench's six lock points, the limiter's twelve pairs, the match bench)
-- The held VCTRL first stepped from VPRE to the window's floor and ceiling inside one offset run (two
-  periods at zero offset after a 1 ns or 2 ns ramp): the gain near lock at VPRE read 1.229 against 1.097
-  from an operating point there, and the nulls moved by up to 50 ps (tt, code 7). Cause: a step of VCTRL
-  moves the pump's switch nodes, and through them its bias lines (long, slow mirrors fed by 8 uA), which
-  settle over tens of ns: the current between pulses was still -25 to -160 nA 12 ns after the step. Fix:
-  an offset deck for each VCTRL level, each from its own operating point (the loop sits still in lock).
-- At code 0 the limiter's 0.15 ns pair with DN ahead read -11.2 % of its charge against the twin without
-  the limiter (tt); run after another pair it read -1.8 %, at code 7 -2.3 % against -0.06 %. Cause: the
-  pair followed the held 3 ns UP pulse, whose recovery (the same slow bias lines, the limiter's ramps)
-  reached into the next 8 ns period. Fix: the held pulses last in each limiter run.
-- The null first came from a line through -50 and +50 ps: at ss_cold, the ceiling, code 0, it read
-  150 ps where the match bench's deck on the null's own side read 244 ps, and the line's slope was 1.84
-  times Icp. Cause: the charge per period jumps at zero offset, where the leading side changes from DN to
-  UP (their switches' fixed charges differ), so a line across zero is steep. Fix: the pump bench reads
-  the null between neighbouring leads on its own side (-100, -40, +40, +100 ps at the floor and ceiling;
-  beyond 100 ps the outer line's estimate, which reads low: 222 against 246 ps there), the match bench
-  from two leads 50 ps apart around the search's null.
-- The match bench's search first ran at 39.7 ps steps (to save CPU): its nulls moved 40 to 50 ps against
-  19.7 ps and the worst point changed from the ceiling to the floor. Fix: 9.7 ps, as every offset deck.
-- At ss_cold no band reaches 0.9 GHz with VCTRL at the window's floor (the fastest band runs 0.41 GHz
-  there), so the loop cannot lock at 1 GHz there; the match bench takes the worst of the six points at
-  which a band runs within 0.9 to 1.1 GHz (pump_offset still judges all six).
-- The six points' spur from REF and FB together (the net charge per period left in, as the pump bench's
-  transient took it at one point) reads -38.6 dBc at ss_cold (ceiling, code 7) where the same point's
-  spur at its null reads -55.3 dBc, and the match bench's closed loop -59.0 dBc at its worst point. ref_spur
-  keeps the larger figure; the transistor loop in lock sits at the null.
+Runs: `signoff sim signoff/unaring.toml pump --corner C`, one corner a run, on 0cb7a32 and on 95385ba;
+the same at tt on 2cadca7 and b235555, two measuring variants each undone by the next commit;
+`signoff sim signoff/unaring.toml match --corner ss_cold` (its 8 samples) on 0cb7a32, 32fb4b7 and 406d46d.
+- Offset decks with the held VCTRL stepped inside the run: the bench's first cut started the floor's and
+  ceiling's decks at VPRE and stepped VCTRL to their level. Run so again (b235555: VPRE's operating point,
+  a 1 ns ramp ending 2 ns before the first edge, two periods at zero offset), the nulls at tt moved from
+  -150.93 to -217.65 ps at the floor, code 0, from -1.92 to -29.81 ps at code 7, and by 9.8 and 9.9 ps at
+  the ceiling (against 0cb7a32). Cause: what the step disturbs has not settled 14 ns later, when the first
+  lead comes (the pump's bias lines, long mirrors fed by 8 uA, are its slow nodes; not probed). Fix: a deck
+  for each VCTRL level, each from its own operating point, as the loop sits still in lock.
+- The limiter's pairs after a held pulse: with each side's held pulse right after its pairs (2cadca7, tt),
+  the 0.15 ns DN pair after the held UP read -11.240 % of its charge against the twin without the limiter
+  at code 0 and -2.128 % at code 7, against -1.820 % and -0.056 % with the held pulses last (0cb7a32);
+  limiter_pass read 11.240 % there, 8.056 % on 0cb7a32. Cause: the held 3 ns pulse's recovery reaches
+  into the next 8 ns period. Fix: the held pulses last in each limiter run.
+- The offset decks' 9.7 ps largest step: at 1.97 ps (2cadca7, tt) gain_ratio_50ps read 1.0988 against
+  1.0974 and every null lay within 2.2 ps of 0cb7a32's, for 153 against 45 s of the six decks' CPU. Kept.
+- A null read off a line across zero reads a far null short: the charge per period jumps at zero offset,
+  where the leading side changes from DN to UP (their switches' fixed charges differ). At ss_cold, the
+  ceiling, code 0, the match bench's search line through -50 and +50 ps read 144.5 to 197.6 ps over its
+  8 samples where its bracketed nulls lie at 240.3 to 302.0 ps (406d46d). Both benches read a null from
+  leads on its own side; the search's line only ranks the six points (it picks the ceiling, code 0, on
+  every sample).
+- The match bench's static offset off a line through two leads, moved around its own null at most three
+  times (bab4954's rule), lay outside its own leads at ss_cold (0cb7a32): sample 7's last deck read
+  +9.813 and +13.244 fC at 348.3 and 398.3 ps and gave 205.28 ps; sample 2's read -0.420 and -0.026 fC at
+  241.4 and 291.4 ps and gave 294.68 ps; the loop run at those offsets left -26.62 to +135.03 ps unbalanced
+  (loop_residual_ps) and read -59.052 to -54.968 dBc. Cause: at the ceiling, code 0, the charge per period
+  flattens and then rises steeply from about 0.25 to 0.3 ns, where the limiter starts to act (sample 4:
+  -1.306 fC at 287.9 ps, +8.545 fC at 337.9 ps), so a line through two leads extrapolates far off. Fix
+  (32fb4b7): the offset decks bracket the null by their own charges (five leads 50 ps apart, moved towards
+  the zero, then leads 10 ps apart between the pair that brackets it) and fail without a bracket. On
+  32fb4b7 sample 7 then failed: its fine deck read -0.275 fC at 284.9 ps and -0.303 fC at 294.9 ps (flat
+  below the onset) and the bench wanted a strictly rising charge; fix (406d46d): it fails only when the
+  charge changes sign more than once along a deck. On 406d46d the static offsets are 240.32 to 301.95 ps,
+  the loop leaves -4.73 to -0.51 ps unbalanced and reads -62.541 to -59.199 dBc; 592 CPU s for the 8
+  samples (71 to 77 s each).
+- The pump bench read a null beyond its outer lead (100 ps) off the outer line: at ss_cold, the ceiling,
+  code 0, 221.95 ps, at ff_hot, the floor, code 0, -227.19 ps (0cb7a32). Cause as above: the charge's
+  slope grows where the limiter starts to act. Fix (95385ba): a second deck on the null's side at 125 to
+  350 ps, 25 ps apart; the nulls there read 262.00 ps (slope 2.32 times Icp) and -192.16 ps (2.86 times),
+  and the other corners' worst moved by 2.9 to 5.9 ps (tt 150.93 to 148.01, ss 173.13 to 167.28, ff 121.97 to
+  118.94 ps). 10.8 to 12.9 s a far deck; the bench took 143.0 to 181.9 CPU s a corner.
+- Not mended (the pump's redesign is a later order): pump_offset misses at every corner, worst 262.00 ps
+  at ss_cold (95385ba; code 7 alone 21.21 to 89.85 ps); limiter_pass misses at ff (51.067 %, UP ahead by
+  0.25 ns, code 7) and ff_hot (59.478 %, DN ahead by 0.25 ns, code 0), where the armed pump's pair carries
+  more charge than its twin's: at ff, code 0, a 0.25 ns UP pair reads 0.3935 ns of Icp, the held pulse's
+  cut (0.3943 ns at code 7). The nulls of both benches lie where the limiter starts to act, and
+  offset_in_pass (the worst null against the held pulse's cut at VPRE, code 7) reads 1 at every corner.
+- The six points' spur with REF and FB together (the net charge per period left in) reads -38.553 dBc at
+  ss_cold (ceiling, code 7) where the same point's spur at its null reads -55.314 dBc (0cb7a32 and
+  95385ba), and the match bench's closed loop -62.541 to -59.199 dBc at its worst point (406d46d).
+  ref_spur keeps the larger figure; the transistor loop in lock sits at the null.
 
 ## The supply bench (benches/supply.py) and its long transient (make supply-ripple)
 
