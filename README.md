@@ -194,9 +194,13 @@ edge, each to the step plus 1.3 times the model's peak time at the corner's fc (
 Half their difference is the step response; model/compare.py compares it at every FB edge after the
 step with the sampled-loop model built from the model bench's own fits (band curve, the filter's and
 the regulator's AC fits, Kpd), and model_error_pct is printed only while no one-sided time after the
-step reaches the limiter's cut. Its known-answer test (the compare bench) reads 7.93 % or more for a
-model with one figure 30 % off or C1 halved or doubled, so the project row model_match_bar holds the
-pair within 7 %. The settling run (loop_lock) lasts 4 µs, and freq_error_ppm is printed only when its
+step reaches the limiter's cut. The same response is read against each one-figure-wrong model of the
+corner's own fits (Kvco, Kpd and R × 0.7 and × 1.3, C1 × 0.5 and × 2, C2 and the regulator's pole × 0.5
+and × 2 where they move the margin by more than 2°): the project row model_match_sep holds the least of
+those readings at least 2 points of the step above the right model's, so the comparison can tell a
+wrong model at that corner; the compare bench keeps the comparison's known-answer test on fixed tt
+figures (model_match_test) and the lock figures' reduction over the ratios (lock_reduction_test: a
+ratio that never locks prints no figure). The settling run (loop_lock) lasts 4 µs, and freq_error_ppm is printed only when its
 phase error has stayed within 100 ps from at least 1 µs before the end.
 
 ![step response at tt](doc/plots/step_tt.png)
