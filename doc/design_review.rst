@@ -4,9 +4,10 @@ unaring: the project's review table
 The project's one review table. It holds every finding of the plan's design review (shared design
 review page, first round, DR1 to DR11), every case of the second review of the plan (cases 1 to 4),
 every finding of the review of the revised plan (same page, DR12 to DR16), and every finding of the
-review of the built design (same page, section "Review of the built design", R3-M1 to R3-P6): the
-failing case in short, its severity, the fix or the reason for none, the test or run that covers it,
-and its status.
+review of the built design (same page, section "Review of the built design", R3-M1 to R3-P6), and
+every finding of the review across the operating space and of the plan revised for it (same page, R4
+rows, R4-A1 to R4-S1 and R4-P1 to R4-P5): the failing case in
+short, its severity, the fix or the reason for none, the test or run that covers it, and its status.
 
 Severity: **high**, the PLL can hand the ADC a wrong clock or fail a row of the specification;
 **medium**, a row is at risk or a check would not see a fault; **low**, cost or margin only.
@@ -279,6 +280,101 @@ says "pending" names the row of ``signoff/pending`` that holds it.
        tt); the largest one-sided time after the step 162 ps (up) against a 0.524 ns cut at ss_cold, and
        model_error_pct is printed only while no side reaches its cut (loop bench on 681b47a). The pair
        still drifts 2 to 14 ps a REF period before the step (failures note).
+   * - R4-A1
+     - The PFD + pump's static offset was judged at N = 20's lock point only; at ss_cold, code 1, the review's decks read +2.0 fC at 0.8 V, −2.33 fC at 1.0 V and −6.35 fC a period at 1.12 V: 74 ps to 232 ps across the window.
+     - high
+     - Measure first: the pump bench finds the window itself (the regulator's DC tracking, the restorer) and nulls the charge per period at the window's floor, VPRE and ceiling, codes 0 and 7, limiter armed, from short offset decks; a null beyond 100 ps is bracketed by a second deck (125 to 350 ps), and a charge that changes sign more than once fails. The pump's switches and drivers are redesigned in a later order, after the regulator.
+     - Pump bench, pump_offset (≤ 50 ps) and ref_spur (the worst of the six points) at every corner. Status: measured, not met (pending, unaring:spec:pump_offset): 148.01, 167.28, 118.94, 192.16 and 262.00 ps at tt, ss, ff, ff_hot and ss_cold (the floor, code 0, except ss_cold: the ceiling, code 0); ref_spur met, worst −38.55 dBc at ss_cold (pump bench at each corner on 95385ba).
+   * - R4-A2
+     - The limiter's pass was checked at 0.15 ns and code 7 only; at ff, code 0, the review saw 16 % of a 0.2 ns pair lost with UP ahead; the loop's pair reaches 0.15 to 0.2 ns one-sided after its step.
+     - medium
+     - Measure first: limiter_pass over twelve pairs (0.15, 0.20, 0.25 ns; UP and DN ahead; codes 0 and 7), the pairs before the held pulses; the loop bench prints the pair's largest one-sided time. The limiter's decision at 0.25 ns or more at every corner waits for the pump's redesign.
+     - Pump bench, limiter_pass; loop bench, loop_one_sided (≤ 250 ps). Status: measured; limiter_pass not met at ff (51.07 %, UP ahead 0.25 ns, code 7) and ff_hot (59.48 %, DN ahead 0.25 ns, code 0), met at tt, ss and ss_cold (8.06, 3.69, 3.79 %) (pump bench on 95385ba; pending, limiter_pass); loop_one_sided met: 104.4 ps at tt against a 484 ps cut (loop bench on fab84e6), 162.3 ps at ss_cold (edb5f7a).
+   * - R4-M1
+     - model_match_bar's 7 % came from a known-answer test at tt on fixed figures; on each corner's own fits a model with C1 doubled read 6.22 % at ss and 6.19 % at ss_cold, under the bar.
+     - medium
+     - The loop bench reads the transistor pair's response against each one-figure-wrong model of its own corner's fits (Kvco, Kpd, R × 0.7 and × 1.3, C1 × 0.5 and × 2, C2 and the regulator's pole × 0.5 and × 2 where they move the margin by more than 2°); row model_match_sep replaces model_match_bar.
+     - Loop bench, model_match_sep (the least wrong reading at least 2 points of the step above the right one) at every corner; the compare bench keeps the comparison's known-answer test. Status: fixed: at tt C2 × 0.5 the least, 7.79 % against 2.48 %, 5.30 points (loop bench at tt on fab84e6); at ss_cold 5.16 points, one-sided time 162.3 ps (loop bench at ss_cold on edb5f7a); every corner's figure in the README's table.
+   * - R4-M2
+     - lock_us and lock_phase_ps took max() over the ratios, which skips a NaN after the first: with N = 18 and 20 never locking the model bench printed lock_us = 16.600 and both rows passed.
+     - medium
+     - A ratio that never locks prints neither figure and the model bench exits 1.
+     - Compare bench, lock_reduction_test (stubbed lock runs). Status: fixed: lock_reduction_ok = 1 (compare bench at tt on fab84e6).
+   * - R4-M3
+     - refloss_model fed the event model the transistor run's own DN charge, so an error in the model's cut could not show.
+     - medium
+     - The model's kick from the model's own cut (the Kpd deck's held charge at the bench's lock point and code), the transistor charge printed beside it; the DN pulse's share of each 5 ps step counted.
+     - Refloss bench, refloss_model. Status: fixed: 20.444 against 20.355 fC, kick 0.6106 % against 0.5862 %, refloss_model 4.168 % (refloss bench at tt on fab84e6).
+   * - R4-M4
+     - The planted leak on VCTRL reran the whole model bench at every corner: about 1030 s of a clean CI run's wall time.
+     - low
+     - A leakage row on a bench of seconds (benches/leak.sp: everything on VCTRL, pump tristated, across the window, codes 0 and 7), the fault moved onto it.
+     - Leak bench, vctrl_leak (≤ 60 nA) and vctrl_leak_target (stretch, ≤ 10 nA); fault model_leak_vctrl fails vctrl_leak. Status: fixed: 0.026 nA at ff_hot, the worst corner, in about 7 s of CPU a corner (leak bench on 36e317e); CI's CPU by bench in the README.
+   * - R4-L1
+     - REF never started, stopped in Reset, or stopped 7 or 12 REF periods into Settle: no ref_lost while it lasted; the status read as a healthy Settle.
+     - high
+     - REF's toggle and its synchroniser into CK/4 reset by rst_n only; a power-on count of CK/4 cycles since the last REF event (ring_domain, function 4) where the ring's own count has no measurement; ref_lost's flop reset by rst_n only.
+     - Logic bench: the four start cases; refloss_any_flag. Status: fixed: flagged at 2.14, 1.92, 2.08 and 3.56 REF periods (logic bench at tt on aefc531); refloss_settle_start left signoff/pending.
+   * - R4-L2
+     - FB's toggle crossed into the REF domain once a period and in lock sat on REF's sampling edge: with FB − REF jittered 3 ps about 0 ps, FB events were lost and the FB watchdog tripped (an exit to Reset 9.32 µs after the lock flag on 1c808da).
+     - high
+     - One FB event every second FB rise into the REF domain (fb_cnt[1]), so two toggles never fall between two REF samples; the watchdog's rule counts those events.
+     - Logic bench: fb_ref_skew (FB − REF at 3 ps rms about 0, ±3 and ±20 ps, 100 µs each, N = 16). Status: fixed: no exit in 500 µs; measured means −19.52 to +20.52 ps, rms 2.98 to 3.02 ps (logic bench at tt on aefc531).
+   * - R4-L3
+     - One skipped REF edge in Locked: the fast path cut right, but the exit read as loss of lock and ran a whole band search (16 µs without a clock).
+     - medium
+     - A cut in Locked without a stall returns to Acquire with the same band and ic; the lock detector's run restarts at Align.
+     - Logic bench: one and two skipped edges at three phases, N = 16 and 20. Status: fixed: relock 1.86 to 1.88 µs after REF's return, phase within 0.90 ps from the relock flag (logic bench at tt on aefc531).
+   * - R4-L4
+     - cases.py accepted any band when the expected band's count was within 2 of the target (58 of 64 band and code pairs passed at N = 20 and 16), and checked the code only when the band matched.
+     - medium
+     - The band checked exactly (the floor or ceiling of each count), the code against the band chosen.
+     - Logic bench's band cases. Status: fixed: 3 of 64 (band, code) pairs pass at the worst sweep point (a band tie), 1 or 2 elsewhere (logic bench at tt on aefc531).
+   * - R4-L (lesser)
+     - The DN-held guard had no case that failed without it; n and div_rst changed on the same REF edge; ring_rst_n is sampled as data by the power-on flops; with the ring dead the band moves before CLOSED; rst_n moves band and preset while the gate may be open.
+     - low
+     - n applied only with div_rst already high; refloss_dn_guard cases (DNL dead, N = 20, two phases); the other three in the datasheet's controller notes.
+     - Logic bench: ratio_change under the tightened invariant, refloss_dn_guard. Status: fixed in part: with DNL dead the guard alone cuts 14.4 ns after DN with 5.0 ns to spare at N = 20, but 0.595 ns after the next FB edge at N = 16 (one Icarus run of eight phases on aefc531): pending, dn_guard_n16.
+   * - R4-S1
+     - One VDD feeds every block and nothing bounded what its noise does to CLK_OUT; the datasheet's estimate held the VREG path alone and said the loop does not see the restorer's delay.
+     - high
+     - Measure first: the supply bench, every VDD path on transistors at the N = 20 lock point through the corner's loop model; the datasheet's conditions of use; the regulator's redesign is the next analog order.
+     - Supply bench, supply_pushing (≤ 1.5 ps/mV), supply_pushing_stretch, supply_step (≤ 60 ps) at every corner; make supply-ripple outside CI. Status: measured, not met (pending): 5.54 ps/mV and 227.4 ps at ss_cold, 3.52 ps/mV and 142.1 ps at tt, 2.69 ps/mV and 110.4 ps at ff_hot (supply bench on 928a07a); the long transient reads 0.03 to 0.54 ps/mV below the bench at 1, 3 and 10 MHz and 3.1 to 11.2 ps below it on the step, at tt and ss_cold (make supply-ripple on 928a07a).
+   * - R4-P1
+     - The regulator's first target (−45 dB at 3 MHz) left the VREG path alone about 52 of supply_step's 60 ps at ss_cold.
+     - medium
+     - A per-path budget at ss_cold's Kvco (the plan); the bench prints each path's share.
+     - Supply bench's shares. Status: measured (pending, supply rows): VREG 3.91, restorer 1.11, gate and buffer 0.44, divider 0.28 ps/mV at ss_cold; the step's VREG peak 173.2 ps (supply bench at ss_cold on 928a07a).
+   * - R4-P2
+     - The supply estimate left out the divider, read the ring's .op midpoint, and had no step direction.
+     - medium
+     - The divider's and the restorer's slopes in the bench; the ring in the AC deck as a load fitted from two short transients at VREG ± 10 mV; a rise at the 1.71 V corners, a fall at 1.89 V, both at tt.
+     - Supply bench by path. Status: fixed: the divider's lasting share 34.8 ps of the step at ss_cold; at tt rise 139.7 ps, fall 142.1 ps (supply bench on 928a07a).
+   * - R4-P3
+     - pump_offset at its limit plus the mismatch measured left 6 ps of lock_phase's 100 ps; the match bench ran at one lock point and read its null off a line through two decks, outside the points it measured.
+     - medium
+     - The match bench runs at the worst of the six points found on each sample by its own decks, and brackets the null between two measured charges of opposite sign (a coarse deck 50 ps apart, then 10 ps leads); no bracket fails the bench.
+     - Match bench at ss_cold, 8 samples. Status: measured: the worst point is the ceiling (1.110 V), code 0, on every sample; static offset 240.32 to 301.95 ps, the loop at that offset left −4.73 to −0.51 ps unbalanced (−26.62 to +135.03 ps with the line, 0cb7a32); ref_spur_mismatch met, −62.54 to −59.20 dBc (match bench at ss_cold on 406d46d); pending, pump_static_offset.
+   * - R4-P4
+     - The plan's CPU lines summed to 203 core-minutes with no line for the new benches and faults.
+     - low
+     - Lines for each, closing at 190 core-minutes (head of signoff/unaring.toml); the leak fault on its short bench; the loop bench's curve run and the model bench's DC deck at ff cut.
+     - CI's CPU by bench. Status: see the README's table of CI's CPU by bench.
+   * - R4-P5
+     - Work orders bundled measurement and redesign, in an order where the pump would be proven across a window that the regulator's redesign then moves.
+     - low
+     - Measure first (the benches that judge the whole window and the model checks; the controller; the supply by path), then redesign (the regulator with the cold clamp; the pump's switches and limiter), then draw the ring.
+     - The order of the work. Status: followed: the measuring rows stand; their misses are pending for the redesigns.
+   * - R4-D2
+     - doc/port_figures.md came from an old commit with uncommitted changes; plots were said to come from the datasheet's run though the model and vco benches had changed; review figures named no run.
+     - low
+     - Port figures regenerated from a committed tree; plots redrawn from a named CI run; each figure here names its run.
+     - Reading. Status: fixed: doc/port_figures.md from db141bd with a clean tree (PORT_JOBS=1 make port: cp 116 devices, bias 59, pfd 37); the plots' titles name their run.
+   * - R4-D3
+     - flow/ctrl.sdc sourced signoff's helper by a fixed path and flow/bench.py defaulted PDK_ROOT to one; comments gave scratch-run figures; make flow exited 0 on a miss; make help listed few targets.
+     - low
+     - Both from the environment, failing clearly when unset; figures with commit and command; make flow judged by signoff sim (non-zero on negative slack, a DRC violation or gl_reset_ok = 0); make help lists every target.
+     - Reading; make flow. Status: fixed (c5dbc51, 805bfa3, 09403a4).
 
 The same review also found, outside its numbered rows: the lock flag could pulse when REF returned in
 Acquire with the consecutive count at K − 2 or K − 1 (fixed: the comparison is with K + LOCK_SYNC
