@@ -142,20 +142,23 @@ set_propagated_clock [all_clocks]
 foreach clk [all_clocks] {
   puts "FLOW clock_period [get_property $clk name] [get_property $clk period]"
 }
-# The lock's activity where it is known (flow/bench.py's docstring, 4b): each setting names pins that
-# must exist
-proc lock_activity {what density duty} {
+# The lock's activity where it is known (flow/bench.py's docstring, 4b), in transitions a second: each
+# setting names one pin or port that must exist, and is read back (set_power_activity's -density is in
+# the Liberty's time unit, here ns)
+proc lock_activity {what per_s duty} {
   set pins [get_pins -quiet $what]
   set ports [get_ports -quiet $what]
   if {[llength $pins] + [llength $ports] != 1} {
     error "power: '$what' names [llength $pins] pins and [llength $ports] ports, not one"
   }
-  if {[llength $ports]} {
-    set_power_activity -input_ports $ports -density $density -duty $duty
-  } else {
-    set_power_activity -pins $pins -density $density -duty $duty
+  set obj [expr {[llength $ports] ? $ports : $pins}]
+  set kind [expr {[llength $ports] ? "-input_ports" : "-pins"}]
+  set_power_activity $kind $obj -density [expr {$per_s * 1e-9}] -duty $duty
+  set got [lindex [get_property $obj activity] 0]
+  if {abs($got - $per_s) > 1e-6 * $per_s + 1e-3} {
+    error "power: '$what' reads $got transitions a second back, not $per_s"
   }
-  puts "FLOW activity $what $density $duty"
+  puts "FLOW activity $what $got $duty"
 }
 lock_activity rst_n 0 1
 lock_activity closed 0 0

@@ -14,8 +14,8 @@
 //     - in Locked and not already cut, STALL_REF_EVENTS REF events with no FB event between them set
 //       `kill` and `stall`; after a reference loss has cut (`kill`), a slowed ring's FB is not
 //       taken for a stalled divider when REF returns.
-//     REF and FB reach this domain as events (toggle + synchroniser, then a register of the event:
-//     rev_* and fev below); neither samples the other.
+//     REF and FB reach this domain as events (toggle + synchroniser; the stall rule and function 3
+//     take them from a register of the event, rev_* and fev below); neither samples the other.
 //     A REF and an FB event seen in the same CK/4 cycle clear both counts (order unknown).
 //  2. The CK/4 counter of the band search and of the divider's frequency check: counts while the
 //     sequencer's `cnt_run` (a level, synchronised here) is high; when it falls, the count is copied
@@ -42,7 +42,8 @@
 //  Also `alive`: the top bit of a free counter, which the REF-domain watchdog watches for this clock.
 //
 // Clock gating (the lock's power): functions 3 and 4 run on a gated copy of CK/4 (ck_m), stopped in
-// Locked once function 3 holds a measurement: there FB runs, and the fast path, the DN-held guard, the
+// Locked (function 3 holds a measurement by then: Settle alone spans 23 windows): there FB runs, and
+// the fast path, the DN-held guard, the
 // FB rule and the stall rule (function 1, never gated) cut and flag a reference loss, so function 3's
 // rules only repeat them, and function 4 idles whenever function 3 holds a measurement. Their registers
 // hold meanwhile; on the first edge after Locked (`resume`) function 3 restarts its count since the
@@ -51,15 +52,19 @@
 // thresholds flag later, never early); function 4 restarts as from por_n.
 // cnt_hold and done_tog run on a copy gated open only on the edge that publishes a window's count.
 // Every other register of the domain runs on a third copy, always open, so that each register sits
-// one gate from ck4 and the clock tree balances the three.
+// one gate from ck4 and the clock tree balances the three, but for the registers that make the
+// gates' enables (run_prev, en_p, shut_m, shut_d) and the synchronisers and event registers (armed,
+// watch, the count window, REF, FB, rev_*, fev), on ck4 itself: a gate samples its enable ahead of
+// the registers behind it, and the many loads of the synchronised levels and events sit behind it.
 //
 //  Every path here is one flop to the next through a small counter, a shift or a compare against a
 //  registered value (the domain is timed at the ring's clamp, and at the cold corner a kit flop's
 //  clock-to-output and setup take about 1.3 ns of the 2.20 ns cycle): the REF and FB events come from
 //  registers of their own (rev_*, fev, one cycle after the synchroniser's XOR, a copy for each group
-//  of loads) and come last on each path, except function 4's, whose event stays the XOR of its own
-//  copies of the synchroniser's last sample (a cycle later, a REF that never starts would be flagged
-//  after 4 REF periods at the slowest ring).
+//  of loads) and come last on each path, except the FB rule's (two XORs into fb_since_ref and the
+//  flag) and function 4's, whose event stays the XOR of its own copies of the synchroniser's last
+//  sample (a cycle later, a REF that never starts would be flagged after 4 REF periods at the slowest
+//  ring).
 module ring_domain import ctrl_pkg::*; (
   input  logic       ck4,       // ring CK/4 (ckdiv4), 200 to 325 MHz
   input  logic       rst_n,     // this domain's reset (reset_sync: async assert, sync release)
@@ -84,27 +89,31 @@ module ring_domain import ctrl_pkg::*; (
 );
   // ---- the three copies of CK/4
   logic ck_a, ck_m, ck_p;     // always open; functions 3 and 4; the count's publication
-  logic en_m, en_p;           // their enables (registers of this domain, below)
+  logic en_m, en_p;           // their enables (registers on ck4 itself, below)
   clk_gate u_cg_a (.clk(ck4), .en(1'b1), .gclk(ck_a));
   clk_gate u_cg_m (.clk(ck4), .en(en_m), .gclk(ck_m));
   clk_gate u_cg_p (.clk(ck4), .en(en_p), .gclk(ck_p));
 
   logic armed, watch, dn_s, ref_ev, fb_ev, run_s, run_prev;
   logic ref_s;
-  sync2      u_armed (.clk(ck_a), .rst_n(rst_n), .d(armed_a),   .q(armed));
-  sync2      u_watch (.clk(ck_a), .rst_n(rst_n), .d(watch_a),   .q(watch));
+  sync2      u_armed (.clk(ck4),  .rst_n(rst_n), .d(armed_a),   .q(armed));
+  sync2      u_watch (.clk(ck4),  .rst_n(rst_n), .d(watch_a),   .q(watch));
   sync2      u_dn    (.clk(ck_a), .rst_n(rst_n), .d(dn_a),      .q(dn_s));
-  event_sync u_ref   (.clk(ck_a), .rst_n(por_n), .tog(ref_tog_a), .ev(ref_ev), .s(ref_s));
-  event_sync u_fb    (.clk(ck_a), .rst_n(rst_n), .tog(fb_tog_a),  .ev(fb_ev), .s());
-  sync2      u_run   (.clk(ck_a), .rst_n(rst_n), .d(run_a),     .q(run_s));
-  // The events, registered: each is high for the one cycle after its synchroniser's XOR was, so every
-  // rule below sees REF and FB one CK/4 cycle later than the XOR, both alike. The REF event reaches
-  // about thirty registers here, so it has three copies: rev_1 for function 1's counts and flags,
+  event_sync u_ref   (.clk(ck4),  .rst_n(por_n), .tog(ref_tog_a), .ev(ref_ev), .s(ref_s));
+  event_sync u_fb    (.clk(ck4),  .rst_n(rst_n), .tog(fb_tog_a),  .ev(fb_ev), .s());
+  sync2      u_run   (.clk(ck4),  .rst_n(rst_n), .d(run_a),     .q(run_s));
+  // The events, registered: each is high for the one cycle after its synchroniser's XOR was, so the
+  // rules that take them see REF and FB one CK/4 cycle later than the XOR, both alike (the FB rule and
+  // its count take the XORs, below). The REF event reaches
+  // about thirty registers here, so it has three copies: rev_1 for the stall rule,
   // rev_w for function 3's window and thresholds, rev_f for function 3's count since and its flags.
   // Each copy's AND with its reset changes nothing (the flop is held reset while it is low); it keeps
   // synthesis from merging the copies.
+  // The synchronisers of armed, watch, REF, FB and the count window, and the events' registers, run
+  // on ck4 itself, ahead of the gates: their loads sit behind a gate and a branch of the tree (at the
+  // cold corner about 1 ns later), which leaves the many paths from them that much more of the cycle.
   logic rev_1, rev_w, rev_f, fev;
-  always_ff @(posedge ck_a or negedge rst_n)
+  always_ff @(posedge ck4 or negedge rst_n)
     if (!rst_n) begin
       rev_1 <= 1'b0;
       fev   <= 1'b0;
@@ -112,7 +121,7 @@ module ring_domain import ctrl_pkg::*; (
       rev_1 <= ref_ev;
       fev   <= fb_ev;
     end
-  always_ff @(posedge ck_a or negedge por_n)
+  always_ff @(posedge ck4 or negedge por_n)
     if (!por_n) begin
       rev_w <= 1'b0;
       rev_f <= 1'b0;
@@ -132,8 +141,10 @@ module ring_domain import ctrl_pkg::*; (
   logic [1:0] po_nev;                  // function 4: REF events since rst_n (saturates at 2)
   logic [4:0] po_pc, po_pm, po_thr, po_pd;   // function 4's counts (below)
   logic       po_z;                    // registered: po_pd == 0
-  logic       ref_last_p, ref_ev_p;    // function 4's own copies of the REF event (below)
-  logic       ref_last_q, ref_ev_q;
+  logic       ref_last_c, ref_ev_c;    // function 4's own copies of the REF event (below)
+  logic       ref_last_m, ref_ev_m;
+  logic       ref_last_d, ref_ev_d;
+  logic       ref_last_f, ref_ev_f;
   logic [1:0] fb_since_ref;    // FB events since the last REF event (saturates at 3)
   logic [1:0] ref_since_fb;    // REF events since the last FB event (saturates at 3)
   localparam int HB = DN_HELD_SAMPLES - 1;
@@ -178,8 +189,8 @@ module ring_domain import ctrl_pkg::*; (
     end else begin
       dn_prev      <= clr ? '0 : HB'({dn_prev, dn_s});
       dnl_meta     <= !clr && dnl_a;
-      fb_since_ref <= (clr || rev_1) ? 2'd0 : fev ? fsr_inc : fb_since_ref;   // a REF and an FB event
-      ref_since_fb <= (clr || fev)  ? 2'd0 : rev_1 ? rsf_inc : ref_since_fb;  // together clear both
+      fb_since_ref <= (clr || ref_ev) ? 2'd0 : fb_ev ? fsr_inc : fb_since_ref;  // a REF and an FB event
+      ref_since_fb <= (clr || fev)  ? 2'd0 : rev_1 ? rsf_inc : ref_since_fb;    // together clear both
       kill_q       <= !clr && kill_base;
       stall        <= !clr && (stall || (rev_1 && !fev && set_stall));
     end
@@ -187,12 +198,12 @@ module ring_domain import ctrl_pkg::*; (
   // the FB rule's flag: set with kill by the REFLOSS_FB_EVENTS-th FB event, cleared with the rules.
   // ref_lost leaves the block with half a CK/4 period to its pin (flow/ctrl.sdc), so it is a flop of
   // its own rather than an OR after two: the OR of the next states of fb_lost_ref and gap_lost.
-  // Its set takes the FB event from the synchroniser's XOR, not from fev: with fev the flag came one
-  // CK/4 cycle later, and in Locked at N = 16 the logic bench's loss at phase 6 then read ref_lost
-  // 4.002 REF periods after the last REF edge (at most 4). The counts it reads are the registered
-  // events', a cycle late, which the FB events' spacing (two cycles at least) leaves complete; a REF
-  // event on this cycle (ref_ev) or the last (rev_1, whose clear of the count is on this edge) blocks it.
-  assign fb_lost_d = !clr && (fb_lost_ref || (fb_ev && !ref_ev && !rev_1 && set_fb));
+  // The FB rule and its count (fb_since_ref, also read by function 3 as fb_two) take the events from
+  // the synchroniser's XOR, not from rev_1 and fev: from those the flag came one CK/4 cycle later, and
+  // the logic bench read ref_lost 4.002 REF periods after the last REF edge in Locked at N = 16 (phase
+  // 6, at most 4), and 3.989 in Acquire at N = 16 through fb_two (run on 52233a1). Only the stall
+  // rule's count and flag take the registered events.
+  assign fb_lost_d = !clr && (fb_lost_ref || (fb_ev && !ref_ev && set_fb));
   always_ff @(posedge ck_a or negedge rst_n)
     if (!rst_n) fb_lost_ref <= 1'b0;
     else        fb_lost_ref <= fb_lost_d;
@@ -226,14 +237,12 @@ module ring_domain import ctrl_pkg::*; (
   assign hi_full_next = hi_step ? cnt_hi == 5'h1e : hi_full;
   always_ff @(posedge ck_a or negedge rst_n)
     if (!rst_n) begin
-      run_prev <= 1'b0;
       cnt_lo   <= 5'd0;
       cnt_hi   <= 5'd0;
       lo_full  <= 1'b0;
       hi_full  <= 1'b0;
       cnt_sat  <= 1'b0;
     end else begin
-      run_prev <= run_s;
       if (run_s) begin                                           // window open: count
         cnt_lo  <= run_prev ? lo_next : 5'd1;                    // its first edge counts 1
         cnt_hi  <= run_prev ? hi_next : 5'd0;
@@ -242,8 +251,19 @@ module ring_domain import ctrl_pkg::*; (
         cnt_sat <= run_prev & lo_full_next & hi_full_next;
       end
     end
-  // the publication: ck_p is open on the edge after the window's last (run_s low, run_prev high)
-  assign en_p = !run_s && run_prev;
+  // the publication: ck_p is open on the second edge after the window's last (run_s low, run_prev
+  // high on the edge before), when the count still holds (it steps only while run_s is high, and the
+  // REF domain opens the next window only after reading this one). en_p is a register on ck4 itself,
+  // as are run_s and run_prev, so that the gate's enable leaves a flop clocked ahead of the gate
+  // (every register behind a gate is clocked about a gate and a branch of the tree later).
+  always_ff @(posedge ck4 or negedge rst_n)
+    if (!rst_n) begin
+      run_prev <= 1'b0;
+      en_p     <= 1'b0;
+    end else begin
+      run_prev <= run_s;
+      en_p     <= !run_s && run_prev;
+    end
   always_ff @(posedge ck_p or negedge rst_n)
     if (!rst_n) begin
       cnt_hold <= 10'd0;
@@ -261,14 +281,23 @@ module ring_domain import ctrl_pkg::*; (
   assign alive = alive_cnt[ALIVE_BITS-1];
 
   // ---- functions 3 and 4 on ck_m: stopped in Locked once function 3 holds a measurement
-  logic armed_d;               // armed on the last edge (ck_a)
+  // shut_m: ck_m is shut on the next edge (armed on the last); shut_d: shut_m on the last edge. Both
+  // are registers on ck4 itself, as the armed synchroniser is, so that the gate's enable leaves a flop
+  // clocked ahead of the gate. ck_m stops from the second edge after armed rises and runs again from
+  // the second after it falls; resume marks that first edge.
+  logic shut_m, shut_d;
   logic resume;                // ck_m's first edge after Locked
   logic c7_ok;                 // thresholds hold a measurement (ck_m, below)
-  assign en_m   = !(armed && c7_ok);
-  assign resume = armed_d && !armed && c7_ok;
-  always_ff @(posedge ck_a or negedge rst_n)
-    if (!rst_n) armed_d <= 1'b0;
-    else        armed_d <= armed;
+  assign en_m   = !shut_m;
+  assign resume = shut_d && !shut_m;
+  always_ff @(posedge ck4 or negedge rst_n)
+    if (!rst_n) begin
+      shut_m <= 1'b0;
+      shut_d <= 1'b0;
+    end else begin
+      shut_m <= armed;
+      shut_d <= shut_m;
+    end
 
   // ---- 3. reference loss by the ring's own count: the measurement (reset by rst_n only; a window
   // and the thresholds are dropped when this domain is cleared, since Reset's preset moves the ring)
@@ -339,8 +368,9 @@ module ring_domain import ctrl_pkg::*; (
   assign win_end     = rev_w && k_last;                         // the window's seventh period ends
   assign upd         = rev_w && w_rdy;                          // ... and its count gives the thresholds
   // the count since restarts at a REF event, waits while this domain is held cleared, and restarts
-  // on the first edge after Locked (the last REF edge was two or three cycles before: the sequencer
-  // leaves Locked on a REF edge, and armed crosses in two)
+  // on the first edge after Locked (the last REF edge was about four cycles before: the sequencer
+  // leaves Locked on a REF edge, armed crosses in two and shut_m takes one more; that edge's own
+  // event arrives on the same cycle or the next)
   assign restart     = rev_f || !rst_n || resume;
   assign e_lost      = restart_d ? ex_lost : restart_dd ? eq5_lost : eqm_lost;
   assign e_gap       = restart_d ? ex_gap  : restart_dd ? eq5_gap  : eqm_gap;
@@ -497,9 +527,8 @@ module ring_domain import ctrl_pkg::*; (
   //    at 134 MHz). The flag clears on the next REF event, sets ref_lost, toggles gap_tog (so Settle
   //    goes back to Reset when REF returns, as with function 3) and voids the window it falls in.
   // Every compare is against a registered value (po_z: po_pd == 0, registered); the REF event comes
-  // last, from two more copies of u_ref's last sample (ref_ev_p for the counts, ref_ev_q for the
-  // countdown and the flag, each equal to u_ref's XOR on every cycle of ck_m), so that no copy drives
-  // more than about ten registers. On ck_m it stops with function 3 in Locked, where it idles (c7_ok);
+  // last, from four more copies of u_ref's last sample (ref_ev_c, _m, _d, _f, each equal to u_ref's
+  // XOR on every cycle of ck_m), so that no copy drives more than about six registers. On ck_m it stops with function 3 in Locked, where it idles (c7_ok);
   // on the first edge after Locked (resume) it restarts as from por_n, since its counts are stale and
   // the sequencer may clear this domain one REF edge later (an exit to Reset drops armed with the
   // state; held, they flagged 0.35 REF periods after a REF edge in the logic bench's ratio change); the
@@ -507,14 +536,20 @@ module ring_domain import ctrl_pkg::*; (
   // PO_FIRST holds until two periods are counted again.
   always_ff @(posedge ck_m or negedge por_n)
     if (!por_n) begin
-      ref_last_p <= 1'b0;
-      ref_last_q <= 1'b0;
-    end else begin
-      ref_last_p <= ref_s && por_n;     // the AND keeps synthesis from merging the copies
-      ref_last_q <= ref_s;
+      ref_last_c <= 1'b0;
+      ref_last_m <= 1'b0;
+      ref_last_d <= 1'b0;
+      ref_last_f <= 1'b0;
+    end else begin                      // por_n's terms keep synthesis from merging the copies
+      ref_last_c <= ref_s;
+      ref_last_m <= ref_s && por_n;
+      ref_last_d <= ref_s || !por_n;
+      ref_last_f <= ref_s ^ !por_n;
     end
-  assign ref_ev_p = ref_s ^ ref_last_p;
-  assign ref_ev_q = ref_s ^ ref_last_q;
+  assign ref_ev_c = ref_s ^ ref_last_c;   // po_pc
+  assign ref_ev_m = ref_s ^ ref_last_m;   // po_pm
+  assign ref_ev_d = ref_s ^ ref_last_d;   // po_pd
+  assign ref_ev_f = ref_s ^ ref_last_f;   // po_nev, po_z, po_lost (and through it ref_lost, gt)
   localparam logic [4:0] PO_FIRST = 5'd7;
   localparam logic [4:0] PO_ADD   = 5'd3;
   always_ff @(posedge ck_m or negedge por_n)
@@ -536,18 +571,15 @@ module ring_domain import ctrl_pkg::*; (
       po_lost <= 1'b0;
     end else begin
       po_thr  <= (po_pm > 5'd31 - PO_ADD) ? 5'd31 : po_pm + PO_ADD;
-      if (ref_ev_p) begin
-        po_nev <= (po_nev == 2'd2) ? 2'd2 : po_nev + 2'd1;
-        po_pc  <= 5'd0;
-        po_pm  <= po_pc;
-      end else begin
-        po_pc  <= (po_pc == 5'd31) ? 5'd31 : po_pc + 5'd1;
-      end
-      if (ref_ev_q) po_pd <= (po_nev == 2'd2) ? po_thr : PO_FIRST;   // both nonzero
+      if (ref_ev_f) po_nev <= (po_nev == 2'd2) ? 2'd2 : po_nev + 2'd1;
+      if (ref_ev_c) po_pc  <= 5'd0;
+      else          po_pc  <= (po_pc == 5'd31) ? 5'd31 : po_pc + 5'd1;
+      if (ref_ev_m) po_pm  <= po_pc;
+      if (ref_ev_d) po_pd <= (po_nev == 2'd2) ? po_thr : PO_FIRST;   // both nonzero
       else          po_pd <= po_z ? 5'd0 : po_pd - 5'd1;
-      po_z    <= !ref_ev_q && po_pd[4:1] == 4'd0;
+      po_z    <= !ref_ev_f && po_pd[4:1] == 4'd0;
       po_lost <= po_lost_d;
     end
-  assign po_lost_d = !ref_ev_q && !c7_ok && (po_lost || po_z);
+  assign po_lost_d = !ref_ev_f && !c7_ok && (po_lost || po_z);
 
 endmodule
