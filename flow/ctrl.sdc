@@ -141,10 +141,11 @@ set_false_path -to [get_pins {u_regs.u_ack.meta*/D u_regs.u_lk.meta*/D u_regs.u_
 set_false_path -to [get_pins {u_ring.dnl_meta*/D}]
 # Events by toggle + event_sync: the toggle's flop (its own domain) into event_sync's first stage.
 #   FB (u_fb_tog) -> REF and -> CK/4; UPL, DNL (u_upl_tog, u_dnl_tog) -> REF
-#   REF (ref_tog) -> CK/4; CK/4 (done_tog, the alive bit, gap_tog) -> REF; bus (req_tog) -> REF
+#   REF (ref_tog) -> CK/4 (u_ring.u_ref, and u_ring.u_ref4 for the power-on count); CK/4 (done_tog,
+#   the alive bit, gap_tog) -> REF; bus (req_tog) -> REF
 set_false_path -to [get_pins {u_seq.u_fb.u_sync.meta*/D u_ring.u_fb.u_sync.meta*/D
                              u_seq.u_upl.u_sync.meta*/D u_seq.u_dnl.u_sync.meta*/D
-                             u_ring.u_ref.u_sync.meta*/D
+                             u_ring.u_ref.u_sync.meta*/D u_ring.u_ref4.u_sync.meta*/D
                              u_seq.u_done.u_sync.meta*/D u_seq.u_alive.u_sync.meta*/D
                              u_seq.u_gap.u_sync.meta*/D
                              u_seq.u_req.u_sync.meta*/D}]

@@ -52,10 +52,8 @@
 // thresholds flag later, never early); function 4 restarts as from por_n.
 // cnt_hold and done_tog run on a copy gated open only on the edge that publishes a window's count.
 // Every other register of the domain runs on a third copy, always open, so that each register sits
-// one gate from ck4 and the clock tree balances the three, but for the registers that make the
-// gates' enables (run_prev, en_p, shut_m, shut_d) and the synchronisers and event registers (armed,
-// watch, the count window, REF, FB, rev_*, fev), on ck4 itself: a gate samples its enable ahead of
-// the registers behind it, and the many loads of the synchronised levels and events sit behind it.
+// one gate from ck4 and the clock tree balances the three. The gates' enables are registers
+// (shut_m, en_p).
 //
 //  Every path here is one flop to the next through a small counter, a shift or a compare against a
 //  registered value (the domain is timed at the ring's clamp, and at the cold corner a kit flop's
@@ -89,19 +87,23 @@ module ring_domain import ctrl_pkg::*; (
 );
   // ---- the three copies of CK/4
   logic ck_a, ck_m, ck_p;     // always open; functions 3 and 4; the count's publication
-  logic en_m, en_p;           // their enables (registers on ck4 itself, below)
+  logic en_m, en_p;           // their enables (registers, below)
   clk_gate u_cg_a (.clk(ck4), .en(1'b1), .gclk(ck_a));
   clk_gate u_cg_m (.clk(ck4), .en(en_m), .gclk(ck_m));
   clk_gate u_cg_p (.clk(ck4), .en(en_p), .gclk(ck_p));
 
   logic armed, watch, dn_s, ref_ev, fb_ev, run_s, run_prev;
   logic ref_s;
-  sync2      u_armed (.clk(ck4),  .rst_n(rst_n), .d(armed_a),   .q(armed));
-  sync2      u_watch (.clk(ck4),  .rst_n(rst_n), .d(watch_a),   .q(watch));
+  sync2      u_armed (.clk(ck_a), .rst_n(rst_n), .d(armed_a),   .q(armed));
+  sync2      u_watch (.clk(ck_a), .rst_n(rst_n), .d(watch_a),   .q(watch));
   sync2      u_dn    (.clk(ck_a), .rst_n(rst_n), .d(dn_a),      .q(dn_s));
-  event_sync u_ref   (.clk(ck4),  .rst_n(por_n), .tog(ref_tog_a), .ev(ref_ev), .s(ref_s));
-  event_sync u_fb    (.clk(ck4),  .rst_n(rst_n), .tog(fb_tog_a),  .ev(fb_ev), .s());
-  sync2      u_run   (.clk(ck4),  .rst_n(rst_n), .d(run_a),     .q(run_s));
+  event_sync u_ref   (.clk(ck_a), .rst_n(por_n), .tog(ref_tog_a), .ev(ref_ev), .s(ref_s));
+  event_sync u_fb    (.clk(ck_a), .rst_n(rst_n), .tog(fb_tog_a),  .ev(fb_ev), .s());
+  // function 4's own synchroniser of REF's toggle (reset by rst_n only, as u_ref): its events may come
+  // a cycle apart from u_ref's, which function 4 never compares with them
+  logic ref4_s, ref4_ev;
+  event_sync u_ref4  (.clk(ck_m), .rst_n(por_n), .tog(ref_tog_a), .ev(ref4_ev), .s(ref4_s));
+  sync2      u_run   (.clk(ck_a), .rst_n(rst_n), .d(run_a),     .q(run_s));
   // The events, registered: each is high for the one cycle after its synchroniser's XOR was, so the
   // rules that take them see REF and FB one CK/4 cycle later than the XOR, both alike (the FB rule and
   // its count take the XORs, below). The REF event reaches
@@ -109,11 +111,8 @@ module ring_domain import ctrl_pkg::*; (
   // rev_w for function 3's window and thresholds, rev_f for function 3's count since and its flags.
   // Each copy's AND with its reset changes nothing (the flop is held reset while it is low); it keeps
   // synthesis from merging the copies.
-  // The synchronisers of armed, watch, REF, FB and the count window, and the events' registers, run
-  // on ck4 itself, ahead of the gates: their loads sit behind a gate and a branch of the tree (at the
-  // cold corner about 1 ns later), which leaves the many paths from them that much more of the cycle.
   logic rev_1, rev_w, rev_f, fev;
-  always_ff @(posedge ck4 or negedge rst_n)
+  always_ff @(posedge ck_a or negedge rst_n)
     if (!rst_n) begin
       rev_1 <= 1'b0;
       fev   <= 1'b0;
@@ -121,7 +120,7 @@ module ring_domain import ctrl_pkg::*; (
       rev_1 <= ref_ev;
       fev   <= fb_ev;
     end
-  always_ff @(posedge ck4 or negedge por_n)
+  always_ff @(posedge ck_a or negedge por_n)
     if (!por_n) begin
       rev_w <= 1'b0;
       rev_f <= 1'b0;
@@ -144,7 +143,7 @@ module ring_domain import ctrl_pkg::*; (
   logic       ref_last_c, ref_ev_c;    // function 4's own copies of the REF event (below)
   logic       ref_last_m, ref_ev_m;
   logic       ref_last_d, ref_ev_d;
-  logic       ref_last_f, ref_ev_f;
+  logic       ref_ev_f;
   logic [1:0] fb_since_ref;    // FB events since the last REF event (saturates at 3)
   logic [1:0] ref_since_fb;    // REF events since the last FB event (saturates at 3)
   localparam int HB = DN_HELD_SAMPLES - 1;
@@ -199,10 +198,10 @@ module ring_domain import ctrl_pkg::*; (
   // ref_lost leaves the block with half a CK/4 period to its pin (flow/ctrl.sdc), so it is a flop of
   // its own rather than an OR after two: the OR of the next states of fb_lost_ref and gap_lost.
   // The FB rule and its count (fb_since_ref, also read by function 3 as fb_two) take the events from
-  // the synchroniser's XOR, not from rev_1 and fev: from those the flag came one CK/4 cycle later, and
-  // the logic bench read ref_lost 4.002 REF periods after the last REF edge in Locked at N = 16 (phase
-  // 6, at most 4), and 3.989 in Acquire at N = 16 through fb_two (run on 52233a1). Only the stall
-  // rule's count and flag take the registered events.
+  // the synchroniser's XOR, not from rev_1 and fev: with fb_since_ref on those, fb_two came one CK/4
+  // cycle later, and the logic bench read ref_lost 3.989 REF periods after the last REF edge in
+  // Acquire at N = 16 (at most 4; `signoff sim signoff/unaring.toml logic --corner tt` on 52233a1),
+  // 3.651 with the XORs (d682258). Only the stall rule's count and flag take the registered events.
   assign fb_lost_d = !clr && (fb_lost_ref || (fb_ev && !ref_ev && set_fb));
   always_ff @(posedge ck_a or negedge rst_n)
     if (!rst_n) fb_lost_ref <= 1'b0;
@@ -253,10 +252,9 @@ module ring_domain import ctrl_pkg::*; (
     end
   // the publication: ck_p is open on the second edge after the window's last (run_s low, run_prev
   // high on the edge before), when the count still holds (it steps only while run_s is high, and the
-  // REF domain opens the next window only after reading this one). en_p is a register on ck4 itself,
-  // as are run_s and run_prev, so that the gate's enable leaves a flop clocked ahead of the gate
-  // (every register behind a gate is clocked about a gate and a branch of the tree later).
-  always_ff @(posedge ck4 or negedge rst_n)
+  // REF domain opens the next window only after reading this one); en_p is a register, so that the
+  // gate's enable is a flop's output.
+  always_ff @(posedge ck_a or negedge rst_n)
     if (!rst_n) begin
       run_prev <= 1'b0;
       en_p     <= 1'b0;
@@ -281,16 +279,15 @@ module ring_domain import ctrl_pkg::*; (
   assign alive = alive_cnt[ALIVE_BITS-1];
 
   // ---- functions 3 and 4 on ck_m: stopped in Locked once function 3 holds a measurement
-  // shut_m: ck_m is shut on the next edge (armed on the last); shut_d: shut_m on the last edge. Both
-  // are registers on ck4 itself, as the armed synchroniser is, so that the gate's enable leaves a flop
-  // clocked ahead of the gate. ck_m stops from the second edge after armed rises and runs again from
-  // the second after it falls; resume marks that first edge.
+  // shut_m: ck_m is shut on the next edge (armed on the last); shut_d: shut_m on the last edge. ck_m
+  // stops from the second edge after armed rises and runs again from the second after it falls;
+  // resume marks that first edge.
   logic shut_m, shut_d;
   logic resume;                // ck_m's first edge after Locked
   logic c7_ok;                 // thresholds hold a measurement (ck_m, below)
   assign en_m   = !shut_m;
   assign resume = shut_d && !shut_m;
-  always_ff @(posedge ck4 or negedge rst_n)
+  always_ff @(posedge ck_a or negedge rst_n)
     if (!rst_n) begin
       shut_m <= 1'b0;
       shut_d <= 1'b0;
@@ -527,11 +524,12 @@ module ring_domain import ctrl_pkg::*; (
   //    at 134 MHz). The flag clears on the next REF event, sets ref_lost, toggles gap_tog (so Settle
   //    goes back to Reset when REF returns, as with function 3) and voids the window it falls in.
   // Every compare is against a registered value (po_z: po_pd == 0, registered); the REF event comes
-  // last, from four more copies of u_ref's last sample (ref_ev_c, _m, _d, _f, each equal to u_ref's
-  // XOR on every cycle of ck_m), so that no copy drives more than about six registers. On ck_m it stops with function 3 in Locked, where it idles (c7_ok);
+  // last, from function 4's own synchroniser u_ref4 (on ck_m) and three more copies of its last
+  // sample (ref_ev_c, _m, _d, each equal to u_ref4's event ref_ev_f on every cycle), so that no copy
+  // drives more than about six registers. On ck_m it stops with function 3 in Locked, where it idles (c7_ok);
   // on the first edge after Locked (resume) it restarts as from por_n, since its counts are stale and
   // the sequencer may clear this domain one REF edge later (an exit to Reset drops armed with the
-  // state; held, they flagged 0.35 REF periods after a REF edge in the logic bench's ratio change); the
+  // state, and a stale countdown then flags with REF running); the
   // ring there runs at the lock's frequency or slower (a REF period is at most 5 CK/4 cycles), so
   // PO_FIRST holds until two periods are counted again.
   always_ff @(posedge ck_m or negedge por_n)
@@ -539,17 +537,15 @@ module ring_domain import ctrl_pkg::*; (
       ref_last_c <= 1'b0;
       ref_last_m <= 1'b0;
       ref_last_d <= 1'b0;
-      ref_last_f <= 1'b0;
     end else begin                      // por_n's terms keep synthesis from merging the copies
-      ref_last_c <= ref_s;
-      ref_last_m <= ref_s && por_n;
-      ref_last_d <= ref_s || !por_n;
-      ref_last_f <= ref_s ^ !por_n;
+      ref_last_c <= ref4_s && por_n;
+      ref_last_m <= ref4_s || !por_n;
+      ref_last_d <= ref4_s ^ !por_n;
     end
-  assign ref_ev_c = ref_s ^ ref_last_c;   // po_pc
-  assign ref_ev_m = ref_s ^ ref_last_m;   // po_pm
-  assign ref_ev_d = ref_s ^ ref_last_d;   // po_pd
-  assign ref_ev_f = ref_s ^ ref_last_f;   // po_nev, po_z, po_lost (and through it ref_lost, gt)
+  assign ref_ev_c = ref4_s ^ ref_last_c;  // po_pc
+  assign ref_ev_m = ref4_s ^ ref_last_m;  // po_pm
+  assign ref_ev_d = ref4_s ^ ref_last_d;  // po_pd
+  assign ref_ev_f = ref4_ev;              // po_nev, po_z, po_lost (and through it ref_lost, gt)
   localparam logic [4:0] PO_FIRST = 5'd7;
   localparam logic [4:0] PO_ADD   = 5'd3;
   always_ff @(posedge ck_m or negedge por_n)
