@@ -75,6 +75,7 @@ module ring_domain import ctrl_pkg::*; (
   input  logic       fb_tog_a,  // FB domain: toggles on every FB rising edge
   input  logic       run_a,     // REF domain level: count window open
   output logic       kill,      // 1: cp_en and gate_en forced low (ctrl's output AND)
+  output logic       kill_r,    // kill one CK/4 cycle later, a register: the REF domain's copy
   output logic       stall,     // 1: kill came from the stall rule
   output logic       ref_lost,  // 1: reference lost (live: the FB rule's flag, cleared when the sequencer
                                 //    leaves Acquire and Locked, or function 3's or 4's, cleared by a REF
@@ -177,6 +178,11 @@ module ring_domain import ctrl_pkg::*; (
   // they were already. Each of the three only rises until the rules are cleared, when all three fall
   // on one edge, so the OR makes no pulse into ctrl's outputs or the REF domain's synchroniser.
   assign kill = kill_q || stall || fb_lost_ref;
+  // the REF domain reads a register of kill, so that the OR before ctrl's three output gates drives
+  // them and the stall rule only (flow/ctrl.sdc bounds kill's flops to those pins by 2 ns)
+  always_ff @(posedge ck_a or negedge rst_n)
+    if (!rst_n) kill_r <= 1'b0;
+    else        kill_r <= kill;
   always_ff @(posedge ck_a or negedge rst_n)
     if (!rst_n) begin
       dn_prev      <= '0;
@@ -357,6 +363,14 @@ module ring_domain import ctrl_pkg::*; (
   logic       eq5_lost, eq5_gap, eq5_acq;   // thr_* == S0 + 1
   logic       e_lost, e_gap, e_acq;         // the count since equals its threshold this cycle
   logic       gt;                           // registered: gap_tog toggles on the next edge
+  // rst_m: this domain's reset as a register of ck_m, for function 3's terms that read it as data
+  // (cleared with rst_n, set on the first edge after rst_n's release): rst_n itself leaves reset_sync
+  // on ck4 and reaches every register's reset, and at the cold corner its path into le_* missed by
+  // 0.69 ns (flow bench on 25fe504). Function 3 so stays held cleared one edge longer.
+  logic       rst_m;
+  always_ff @(posedge ck_m or negedge rst_n)
+    if (!rst_n) rst_m <= 1'b0;
+    else        rst_m <= 1'b1;
   logic       w_rdy, win_end, upd, restart, fb_two, over_lost, over_gap;
   logic [6:0] acc_1;
   assign acc_1       = acc + 7'd1;   // the count on the next cycle (but where it restarts)
@@ -368,7 +382,7 @@ module ring_domain import ctrl_pkg::*; (
   // on the first edge after Locked (the last REF edge was about four cycles before: the sequencer
   // leaves Locked on a REF edge, armed crosses in two and shut_m takes one more; that edge's own
   // event arrives on the same cycle or the next)
-  assign restart     = rev_f || !rst_n || resume;
+  assign restart     = rev_f || !rst_m || resume;
   assign e_lost      = restart_d ? ex_lost : restart_dd ? eq5_lost : eqm_lost;
   assign e_gap       = restart_d ? ex_gap  : restart_dd ? eq5_gap  : eqm_gap;
   assign e_acq       = restart_d ? ex_acq  : restart_dd ? eq5_acq  : eqm_acq;
@@ -429,7 +443,7 @@ module ring_domain import ctrl_pkg::*; (
         le_lost  <= w_rdy ? g_lost : hx_lost;
         le_gap   <= w_rdy ? g_gap  : hx_gap;
         le_acq   <= w_rdy ? g_acq  : hx_acq;
-      end else if (!rst_n || resume) begin
+      end else if (!rst_m || resume) begin
         le_lost  <= hx_lost;
         le_gap   <= hx_gap;
         le_acq   <= hx_acq;
@@ -441,8 +455,8 @@ module ring_domain import ctrl_pkg::*; (
       // the window's count and what it gives, every cycle
       if (rev_w) ref_k <= k_last ? 3'd0 : ref_k + 3'd1;
       if (rev_w) k_last <= !k_last && 32'(ref_k) == RING_AVG_PERIODS - 2;
-      if (win_end) win_ok <= rst_n && !resume;
-      else if (over_gap || po_lost || !rst_n || resume) win_ok <= 1'b0;
+      if (win_end) win_ok <= rst_m && !resume;
+      else if (over_gap || po_lost || !rst_m || resume) win_ok <= 1'b0;
       win_end_d  <= win_end;
       acc        <= win_end_d ? 7'd2 : acc_1;
       acc_sat    <= !win_end_d && (acc_sat || acc == 7'h7e);
@@ -456,8 +470,8 @@ module ring_domain import ctrl_pkg::*; (
       e4_gap     <= gap_of(acc_1) == 6'(S0);
       e4_acq     <= acq_of(acc_1) == 6'(S0);
       // a used window's flags at its end, its thresholds on the cycle after
-      c7_on      <= (rst_n && c7_on) || upd;
-      c7_ok      <= rst_n && c7_on;
+      c7_on      <= (rst_m && c7_on) || upd;
+      c7_ok      <= rst_m && c7_on;
       thr_new    <= upd;
       thr_new_b  <= upd && por_n;   // the AND keeps synthesis from merging the copy
       if (upd) begin
