@@ -73,6 +73,7 @@ module ctrl import ctrl_pkg::*; (
   output logic       cal_error
 );
   logic ref_rst_n, ring_rst_n, ring_por_n, bus_rst_n, ring_arst_n;
+  logic ck_a;   // the ring domain's CK/4 through its always open clock gate (ring_domain)
   logic ring_clr, armed, watch, cnt_run, ref_tog, ack_tog, req_tog, fb_tog, upl_tog, dnl_tog;
   logic [1:0] fb_cnt;
   logic kill, kill_r, stall, gap_tog, done_tog, alive, cp_en_seq, gate_en_seq, locked_seq;
@@ -84,8 +85,8 @@ module ctrl import ctrl_pkg::*; (
   // ring domain: cleared by power-on reset or by the REF domain's ring_clr (both asynchronous)
   assign ring_arst_n = rst_n & ~ring_clr;
   reset_sync u_rs_ref  (.clk(ref_clk), .arst_n(rst_n),       .rst_n(ref_rst_n));
-  reset_sync u_rs_ring (.clk(ck4),     .arst_n(ring_arst_n), .rst_n(ring_rst_n));
-  reset_sync u_rs_ringp(.clk(ck4),     .arst_n(rst_n),       .rst_n(ring_por_n));
+  reset_sync u_rs_ring (.clk(ck_a),    .arst_n(ring_arst_n), .rst_n(ring_rst_n));
+  reset_sync u_rs_ringp(.clk(ck_a),    .arst_n(rst_n),       .rst_n(ring_por_n));
   reset_sync u_rs_bus  (.clk(bus_clk), .arst_n(rst_n),       .rst_n(bus_rst_n));
 
   toggle u_fb_tog  (.clk(fb),  .rst_n(rst_n), .q(fb_tog));
@@ -117,7 +118,7 @@ module ctrl import ctrl_pkg::*; (
     .ck4(ck4), .rst_n(ring_rst_n), .por_n(ring_por_n), .armed_a(armed), .watch_a(watch), .dn_a(dn), .dnl_a(dnl),
     .ref_tog_a(ref_tog), .fb_tog_a(fb_tog),
     .run_a(cnt_run), .kill(kill), .kill_r(kill_r), .stall(stall), .ref_lost(ref_lost), .gap_tog(gap_tog), .cnt_hold(cnt_hold),
-    .done_tog(done_tog), .alive(alive));
+    .done_tog(done_tog), .alive(alive), .ck_a(ck_a));
 
   regs u_regs (
     .bus_clk(bus_clk), .rst_n(bus_rst_n), .we(bus_we), .addr(bus_addr), .wdata(bus_wdata),

@@ -84,10 +84,14 @@ module ring_domain import ctrl_pkg::*; (
   output logic       gap_tog,   // toggles when function 3 or 4 finds a REF edge missing (an event)
   output logic [9:0] cnt_hold,  // last window's count (stable between done events)
   output logic       done_tog,  // toggles when cnt_hold has been loaded
-  output logic       alive      // top bit of a free counter: toggles every 2^(ALIVE_BITS-1) cycles
+  output logic       alive,     // top bit of a free counter: toggles every 2^(ALIVE_BITS-1) cycles
+  output logic       ck_a       // CK/4 through the always open gate: the clock of this domain's two
+                                // reset_syncs in ctrl, so that their releases reach the registers
+                                // behind the gates with the tree balanced (on ck4 itself, the removal
+                                // check to cnt_hold missed by 0.029 ns at the cold corner on c5f1ebd)
 );
   // ---- the three copies of CK/4
-  logic ck_a, ck_m, ck_p;     // always open; functions 3 and 4; the count's publication
+  logic ck_m, ck_p;           // functions 3 and 4; the count's publication (ck_a: always open)
   logic en_m, en_p;           // their enables (registers, below)
   clk_gate u_cg_a (.clk(ck4), .en(1'b1), .gclk(ck_a));
   clk_gate u_cg_m (.clk(ck4), .en(en_m), .gclk(ck_m));
