@@ -51,11 +51,13 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__or2_* sky130_fd_sc_hd__or3_* sky130_fd
 LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 # The flow bench times a third corner, cold: the kit's slow Liberty at -40 C (ss_n40C_1v60; sky130's
 # cells are slower there than at 100 C at 1.60 V) against the ring's clamp with slow devices at -40 C
-# and low R and C (flow/ctrl.sdc), where the fastest ring meets the slowest logic. The flow does not
-# repair it: the ring domain's paths miss it by about 0.7 ns whatever the sizing, and with it among
-# UNARING_CORNERS (COLD_LIB_FILES, the Liberty above) the flow bench on c5dbc51 (`signoff sim
-# signoff/unaring.toml flow --corner tt`) read setup -0.108 ns at the slow corner (+0.048 ns without
-# it on 1c808da), -0.766 ns cold, and took 837 CPU s.
+# and low R and C (flow/ctrl.sdc), where the fastest ring meets the slowest logic. The flow repairs
+# it too (COLD_LIB_FILES, the Liberty above). With the ring domain of c5dbc51, whose paths missed it
+# by about 0.7 ns, that cost the slow corner (the flow bench on c5dbc51, `signoff sim
+# signoff/unaring.toml flow --corner tt`: setup -0.108 ns slow, +0.048 ns without cold on 1c808da,
+# -0.766 ns cold), and it was left to the bench; with the ring domain's registered events and
+# thresholds (logic/rtl/ring_domain.sv) the same bench read +0.032 ns slow and -0.680 ns cold on
+# d57d8e0 with all three repaired, in 634 CPU s (doc/failures.md).
 export UNARING_CORNERS = slow fast cold
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib

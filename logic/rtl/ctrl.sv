@@ -82,7 +82,9 @@ module ctrl import ctrl_pkg::*; (
   logic [9:0] cnt_hold;
   logic [2:0] n_pend;
 
-  // ring domain: cleared by power-on reset or by the REF domain's ring_clr (both asynchronous)
+  // ring domain: cleared by power-on reset or by the REF domain's ring_clr (both asynchronous); its
+  // reset_syncs run on ck_a, the ring domain's CK/4 through its always open clock gate, as its
+  // registers do
   assign ring_arst_n = rst_n & ~ring_clr;
   reset_sync u_rs_ref  (.clk(ref_clk), .arst_n(rst_n),       .rst_n(ref_rst_n));
   reset_sync u_rs_ring (.clk(ck_a),    .arst_n(ring_arst_n), .rst_n(ring_rst_n));

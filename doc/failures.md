@@ -682,3 +682,83 @@ model of aefc531, logic/rtl of 1c808da).
   -0.595 to 3.78 ns over eight phases, 0.043 ns at the next phase; one Icarus run of the eight cases on
   aefc531). At N = 20 it cuts 14.4 ns after DN with 5.0 ns to spare (refloss_dn_guard cases), and
   without the guard those cases cut 36 to 38 ns after DN, after the next FB edge.
+
+## The ring domain at the cold corner and in Locked (fourth review: the cold corner, ctrl's power)
+Each figure from the flow bench, `signoff sim signoff/unaring.toml flow --corner tt`, and the logic bench,
+`signoff sim signoff/unaring.toml logic --corner tt`, on the commit named. Setup and hold in ns at the
+slow / fast / cold corners; power in mW at the lock's rates (flow/bench.py, 4b).
+- Met first on edb5f7a (the main line after the controller's edges and the power-on count were
+  merged): setup -0.218 / +0.240 / -1.044, so the locked row flow_setup was missed as well (slow: the
+  REF event to u_ring.k_last, and function 4's po_pd to gap_tog at -0.138); cold: 125 endpoints below
+  zero, the worst po_pd[2] to gap_tog, the REF event to k_last (-1.002), thr_new to the thresholds and
+  le_* (-0.88), function 4's counts (-0.84), the 7-bit window count acc (-0.53); hold 0.112 / 0.016 /
+  0.017; power 4.356 (registers 2.286, clock tree 1.864, logic 0.206), of which the ring domain's 170
+  flops 1.78 and its tree 1.28 (report_power per instance on that block); 820.6 CPU s. Cause: at
+  ss_n40C_1v60 a flop's clock-to-output (0.85 to 1.07 ns) and setup (0.35 ns) leave about 0.6 ns of a
+  2.20 ns cycle, and the events' XOR, the buffers of their fanout (0.25 to 0.33 ns each) and thr_new's
+  fanout took it; the cold corner was not repaired by the flow; every ring-domain flop ran at 250 MHz
+  in Locked.
+- Attempt 1 (52233a1): the REF and FB events registered (rev_1, rev_w, rev_f, fev: one cycle later,
+  the count since the REF event started at S0 = SYNC_CK4 + 1 so that every flag keeps its edge);
+  thr_new's choices replaced by registers loaded at the window's end (hx_*, ex_*, c7_on); function 4's
+  zero registered (po_z); gap_tog toggled from a registered pulse; functions 3 and 4 on a clock gated
+  shut in Locked (they only repeat the fast path, the DN-held guard and the FB rule there; on the first
+  edge after Locked function 3 restarts its count since and voids its window, function 4 restarts as
+  from por_n), cnt_hold and done_tog on a clock open only for the publishing edge, the rest behind an
+  always open gate (clk_gate: the kit's dlclkp_1); the flow repairs the cold corner too; the clock tree
+  balanced through the gates (-balance_levels) with clkbuf_4 and clkbuf_8; the power session set to
+  the lock's activity (rst_n high, CLOSED low, DN one pulse a period, the gates as in Locked). A first
+  draft with the FB rule on fev flagged ref_lost late in Locked at N = 16, and with function 4's counts
+  held through Locked flagged with REF running after an exit to Reset (which drops armed with the
+  state); both were mended before the commit. Logic bench: 103 cases met, refloss_any 3.989 (Acquire,
+  N = 16: fb_two a cycle later), fast_path_margin 8.151, 140.7 CPU s. Flow: -0.198 / +0.227 / -0.907
+  (107 endpoints below zero at cold: function 4's event -0.91 to -0.52, the gates' enables from
+  registers behind the gates -0.51 and -0.33, the count's run_s -0.47, acc and sp_x -0.35 to -0.03),
+  hold 0.125 / 0.020 / 0.007; power printed 9.367, since set_power_activity's -density is in the
+  Liberty's time unit (1e8 became 1e17 transitions a second); 1.79 on the same block with the
+  densities so read (report_power with flow/bench.py's settings of d682258); DRC 0, gl_reset_ok 1,
+  956.2 CPU s.
+- Attempt 2 (d682258): the FB rule and its count back on the synchroniser's XORs (refloss_any 3.752);
+  the synchronisers, event registers and the gates' enables on ck4 itself, ahead of the gates;
+  function 4's event from four copies. Flow: -0.418 / +0.243 / -1.108, hold 0.274 / 0.101 / 0.149,
+  power 1.971 (registers 0.912, clock tree 0.942, logic 0.118), 957.7 CPU s. Cause: the tree
+  balanced those registers later than the gated ones (1.48 ns against 1.32 ns at cold), and their
+  fanout took buffer chains; not kept.
+- Attempt 3 (25fe504): every register behind its gate again; function 4 from a synchroniser of its
+  own on the gated clock (u_ring.u_ref4). Logic bench 103 met, refloss_any 3.752, 128.4 CPU s. Flow:
+  -0.013 / +0.238 / -0.693, hold 0.243 / 0.081 / 0.125; power 1.850 (registers 0.813, clock tree
+  0.918, logic 0.119): the ring domain's 182 flops 0.317 (those behind the shut gate at zero), ck4's
+  tree up to the gates 0.304, the open gate's branch 0.120, the REF domain's 157 flops 0.328 and tree
+  0.159, the bus domain's 36 flops 0.153 and tree 0.076, logic 0.197 (report_power per instance);
+  633.2 CPU s. Slow missed on fb_lost_ref to cp_en (the 2 ns bound: kill's NOR drove the three output
+  gates, the REF domain's synchroniser and the stall rule through two buffers) and on this domain's
+  reset read as data by le_* (-0.007; -0.693 cold).
+- Attempt 4 (c5f1ebd): function 3 reads the reset as data from a register of its own clock (rst_m);
+  the REF domain reads a register of kill. Logic bench 103 met, 132.7 CPU s. Flow: +0.007 / +0.248 /
+  -0.703, hold 0.080 / 0.020 / -0.029; power 1.843 (registers 0.819, clock tree 0.916, logic 0.108);
+  die 49047 um2, cells 25162 um2; DRC 0, gl_reset_ok 1; 696.4 CPU s. Cold: function 4's synchroniser
+  into its counts (-0.70 to -0.60: its output drives eight loads through buffers) and po_pd's 5-bit
+  decrement (-0.675); the hold miss was the removal check of this domain's reset at cnt_hold, the
+  reset_sync on ck4 ahead of the gates.
+- Attempt 5 (d57d8e0): this domain's two reset_syncs on the always open gate's clock (ck_a). Logic
+  bench 103 met, refloss_any 3.752, fast_path_margin 8.151, 118.8 CPU s. Flow: +0.032 / +0.226 /
+  -0.680, hold 0.201 / 0.056 / 0.150; power 1.534 (registers 0.800, clock tree 0.628, logic 0.106):
+  the ring domain 0.59 (its 184 flops 0.303, ck4's tree up to the gates 0.158, the open branch 0.130,
+  the shut branch 0), the REF domain 0.49 (157 flops 0.329, tree 0.159), the bus domain 0.23 (36 flops
+  0.153, tree 0.073), logic 0.115 (report_power per instance on that block, flow/bench.py's settings);
+  die 49047 um2, cells 25243 um2; DRC 0; gl_reset_ok 1; 634.3 CPU s. The planted fault
+  logic_no_fast_path, redrawn on this ring domain, applied to a copy of d57d8e0: logic_failures 41,
+  fast_path_margin -34.982 ns (the FB rule cuts 48 to 50 ns after DN rose).
+- Not mended (signoff/pending): the cold corner misses by 0.680 ns on d57d8e0, 111 endpoints below
+  zero, all in the ring domain: function 4's countdown po_pd (its 5-bit decrement, -0.68) and its
+  synchroniser into its counts (-0.62), shut_m into function 4's registers (the resume's restart,
+  -0.61), the window count acc and the thresholds' adders (-0.56 to -0.04), the count's halves (-0.37),
+  the armed and watch levels into the rules (-0.53 to -0.19), the kill flop itself (-0.217 from
+  armed), the gate's enable (shut_m to u_cg_m, -0.358) and the kill flops to cp_en (-0.059 against the
+  2 ns bound). Each would need its own registered look-ahead (as thr_new's flags), the counts split as
+  the CK/4 count was, and the enables from registers clocked ahead of the gates (which the tree
+  balanced away in attempt 2). ctrl's power misses by 0.534 mW: with the ring domain's idle functions
+  stopped, the REF domain (at 50 MHz, 157 flops, most of them the band search's and calibration's,
+  idle in Locked) and the bus domain at its 100 MHz limit take 0.72 mW; their clocks would need the
+  same gating (the calibration's registers outside the band search, the bus's write path outside a
+  write), and the ring domain's open branch fewer flops (the DN-held guard, the count's halves).
