@@ -6,7 +6,7 @@ review page, first round, DR1 to DR11), every case of the second review of the p
 every finding of the review of the revised plan (same page, DR12 to DR16), and every finding of the
 review of the built design (same page, section "Review of the built design", R3-M1 to R3-P6), and
 every finding of the review across the operating space and of the plan revised for it (same page, R4
-rows, R4-A1 to R4-S1 and R4-P1 to R4-P5): the failing case in
+rows R4-A1 to R4-S1, and R4-P1 to R4-P5): the failing case in
 short, its severity, the fix or the reason for none, the test or run that covers it, and its status.
 
 Severity: **high**, the PLL can hand the ADC a wrong clock or fail a row of the specification;
@@ -335,6 +335,11 @@ says "pending" names the row of ``signoff/pending`` that holds it.
      - low
      - n applied only with div_rst already high; refloss_dn_guard cases (DNL dead, N = 20, two phases); the other three in the datasheet's controller notes.
      - Logic bench: ratio_change under the tightened invariant, refloss_dn_guard. Status: fixed in part: with DNL dead the guard alone cuts 14.4 ns after DN with 5.0 ns to spare at N = 20, but 0.595 ns after the next FB edge at N = 16 (one Icarus run of eight phases on aefc531): pending, dn_guard_n16.
+   * - R4-L5
+     - The flow timed the slow Liberty at 100 °C with ss's clamp only, while the ring is fastest cold (ss, 1.71 V, −40 °C, R and C low: clamp 1.816 GHz): the ring domain missed setup by 0.737 ns at −40 °C on the fast path's kill flop; the divider counts every ratio only to 1.676 GHz there.
+     - high
+     - A third timing corner in the flow bench (the slow Liberty at −40 °C, min RC, CK/4 at that clamp, repaired by the flow), rows flow_setup_cold and flow_hold_cold; the ring domain's events and thresholds registered, the power-on count on a synchroniser of its own, the kill flop fed by three flops; the fast path's cut unchanged. The divider's count at that crossing waits for the regulator's redesign, which sets the cold clamp.
+     - Flow bench at its three corners; logic bench's fast_path_margin. Status: in part: slow and fast met (setup +0.032 and +0.226 ns, hold 0.201 and 0.056 ns), cold hold met (0.150 ns), cold setup not met, −0.680 ns over 111 ring-domain endpoints (flow bench on d57d8e0; −1.044 ns on edb5f7a; pending, flow_setup_cold); fast_path_margin 8.151 ns unchanged (logic bench on d57d8e0); the divider at the cold crossing pending (crossing_divider_change_ss_rc_low_cold).
    * - R4-S1
      - One VDD feeds every block and nothing bounded what its noise does to CLK_OUT; the datasheet's estimate held the VREG path alone and said the loop does not see the restorer's delay.
      - high
@@ -365,6 +370,11 @@ says "pending" names the row of ``signoff/pending`` that holds it.
      - low
      - Measure first (the benches that judge the whole window and the model checks; the controller; the supply by path), then redesign (the regulator with the cold clamp; the pump's switches and limiter), then draw the ring.
      - The order of the work. Status: followed: the measuring rows stand; their misses are pending for the redesigns.
+   * - R4-D1
+     - The power row read the analog blocks only; ctrl (a ring domain at 250 MHz from Settle on) was never counted, and the current in Reset was not given.
+     - medium
+     - ctrl's power from the flow's report_power at the lock's activity (row ctrl_power, at most 1 mW); the ring domain's functions idle in Locked on a gated clock (the kit's dlclkp); the supply current in Reset from a run of the analog top in Reset in the supply bench; the datasheet gives the analog blocks and ctrl side by side.
+     - Flow bench, ctrl_power; supply bench, reset_ma. Status: in part: ctrl_power not met, 1.534 mW (registers 0.800, clock tree 0.628, logic 0.106; the REF and bus domains 0.72 of it) against 4.356 mW before the gating (flow bench on d57d8e0 and edb5f7a; pending, ctrl_power); in Reset the analog blocks draw 2.831 mA at tt, 1.928 at ss_cold and 3.996 at ff_hot (supply bench on 7917b71); ctrl's power in Reset not measured.
    * - R4-D2
      - doc/port_figures.md came from an old commit with uncommitted changes; plots were said to come from the datasheet's run though the model and vco benches had changed; review figures named no run.
      - low
