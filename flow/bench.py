@@ -31,13 +31,7 @@ Steps, each of which must run (else the bench exits non-zero and prints no figur
      (tt_025C_1v80) and nominal RC rules, flow/ctrl.sdc read at its corner 'power': REF at 50 MHz,
      CK/4 at the ring's lock rate at the top of the output range (1 GHz / 4 = 250 MHz), FB at 50 MHz,
      the bus clock at its 100 MHz limit, UPL's and DNL's clocks at 50 MHz (a rate they reach only when
-     both flags rise every period), and the inputs and gates whose level the lock sets: rst_n held high,
-     CLOSED low (the gate open), DN one pulse a REF period (1e8 transitions/s, high 1.8 % of the time:
-     the PFD's 0.36 ns reset overlap), the ring domain's gate of functions 3 and 4 shut (u_cg_m: shut
-     in Locked once function 3 holds a measurement, logic/rtl/ring_domain.sv) and its publication gate
-     open one CK/4 cycle a count window (u_cg_p: 64 + 3 REF periods a window in Locked, 1.5e6
-     transitions/s, duty 0.003); every other input (the bus's) at OpenSTA's default activity,
-     propagated. Each setting names one pin or port that must exist, or the bench stops.
+     both flags rise every period), every other input at OpenSTA's default activity, propagated.
   5. The routed netlist 6_final.v with the kit's Verilog models (primitives.v, sky130_fd_sc_hd.v,
      -DFUNCTIONAL -DUNIT_DELAY=#1) through the logic bench's case "reset" (logic/cases.py,
      check_reset) in the same cocotb test (logic/test_ctrl.py, model/event.py run_job):
@@ -142,29 +136,6 @@ set_propagated_clock [all_clocks]
 foreach clk [all_clocks] {
   puts "FLOW clock_period [get_property $clk name] [get_property $clk period]"
 }
-# The lock's activity where it is known (flow/bench.py's docstring, 4b), in transitions a second: each
-# setting names one pin or port that must exist, and is read back (set_power_activity's -density is in
-# the Liberty's time unit, here ns)
-proc lock_activity {what per_s duty} {
-  set pins [get_pins -quiet $what]
-  set ports [get_ports -quiet $what]
-  if {[llength $pins] + [llength $ports] != 1} {
-    error "power: '$what' names [llength $pins] pins and [llength $ports] ports, not one"
-  }
-  set obj [expr {[llength $ports] ? $ports : $pins}]
-  set kind [expr {[llength $ports] ? "-input_ports" : "-pins"}]
-  set_power_activity $kind $obj -density [expr {$per_s * 1e-9}] -duty $duty
-  set got [lindex [get_property $obj activity] 0]
-  if {abs($got - $per_s) > 1e-6 * $per_s + 1e-3} {
-    error "power: '$what' reads $got transitions a second back, not $per_s"
-  }
-  puts "FLOW activity $what $got $duty"
-}
-lock_activity rst_n 0 1
-lock_activity closed 0 0
-lock_activity dn 1e8 0.018
-lock_activity u_ring.u_cg_m.u_icg/GATE 0 0
-lock_activity u_ring.u_cg_p.u_icg/GATE 1.5e6 0.003
 report_power -digits 6
 """
 

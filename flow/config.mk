@@ -11,7 +11,7 @@ export PLATFORM    = sky130hd
 # every file at once, the package first.
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(addprefix $(RTL_DIR)/,ctrl_pkg.sv sync2.sv event_sync.sv toggle.sv \
-                         reset_sync.sv clk_gate.sv ring_domain.sv ref_seq.sv regs.sv ctrl.sv)
+                         reset_sync.sv ring_domain.sv ref_seq.sv regs.sv ctrl.sv)
 export SDC_FILE = $(FLOW_DIR)ctrl.sdc
 
 # Synthesis: flat, and without the generic ABC pass of Yosys's synth before the kit's mapping (the
@@ -51,17 +51,14 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__or2_* sky130_fd_sc_hd__or3_* sky130_fd
 LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 # The flow bench times a third corner, cold: the kit's slow Liberty at -40 C (ss_n40C_1v60; sky130's
 # cells are slower there than at 100 C at 1.60 V) against the ring's clamp with slow devices at -40 C
-# and low R and C (flow/ctrl.sdc), where the fastest ring meets the slowest logic. The flow repairs
-# it too (COLD_LIB_FILES, the Liberty above). With the ring domain of c5dbc51, whose paths missed it
-# by about 0.7 ns, that cost the slow corner (the flow bench on c5dbc51, `signoff sim
-# signoff/unaring.toml flow --corner tt`: setup -0.108 ns slow, +0.048 ns without cold on 1c808da,
-# -0.766 ns cold), and it was left to the bench; with the ring domain's registered events and
-# thresholds (logic/rtl/ring_domain.sv) the same bench read +0.032 ns slow and -0.680 ns cold on
-# d57d8e0 with all three repaired, in 634 CPU s (doc/failures.md).
-export UNARING_CORNERS = slow fast cold
+# and low R and C (flow/ctrl.sdc), where the fastest ring meets the slowest logic. The flow does not
+# repair it: the ring domain's paths miss it by about 0.7 ns whatever the sizing, and with it among
+# UNARING_CORNERS (COLD_LIB_FILES, the Liberty above) the flow bench on c5dbc51 (`signoff sim
+# signoff/unaring.toml flow --corner tt`) read setup -0.108 ns at the slow corner (+0.048 ns without
+# it on 1c808da), -0.766 ns cold, and took 837 CPU s.
+export UNARING_CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export COLD_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export PLATFORM_TCL = $(FLOW_DIR)corners.tcl
 export LAYER_PARASITICS_FILE = $(FLOW_DIR)scenes.tcl
 export SKIP_REPORT_METRICS = 1
@@ -79,14 +76,6 @@ export SETUP_SLACK_MARGIN = 0.20
 # the SDC again with the tree built, repairs timing and legalises. SDC_FILE is unset by then, so the
 # path goes under a name of this project's.
 export SKIP_CTS_REPAIR_TIMING = 1
-# The ring domain's clock passes a clock gate on each of its three branches (logic/rtl/ring_domain.sv:
-# functions 3 and 4 stopped in Locked, the count's publication, the rest always open), so the tree
-# balances its levels through the gates (-balance_levels; CTS_ARGS replaces ORFS's arguments, whose
-# other two it repeats). The tree's buffers are the kit's clkbuf_4 and clkbuf_8: at 250 MHz a
-# clkbuf_16 takes about four times a clkbuf_4's energy a cycle (typical Liberty), and the domain's
-# branches are small.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -balance_levels \
-                  -buf_list {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8}
 export UNARING_SDC := $(FLOW_DIR)ctrl.sdc
 export UNARING_FLOW_DIR = $(FLOW_DIR)
 export POST_CTS_TCL = $(FLOW_DIR)post_cts.tcl

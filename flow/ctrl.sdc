@@ -47,14 +47,12 @@ create_clock -name ref_clk -period 20.0 [get_ports ref_clk]
 # (2.65 ns slow, 1.37 ns fast, 2.20 ns cold). The counter read by handshake runs in every count of the
 # band search, and the ring reaches its clamp there and in a runaway in Acquire, so the ring domain
 # must work at the clamp, not only near the output frequency. At these periods the routed block of
-# d57d8e0 (the ring domain's events and thresholds registered, its functions 3 and 4 and its count's
-# publication behind clock gates, all three corners repaired by the flow) met setup by 0.032 ns at the
-# slow corner (the stall flop to gate_en) and 0.226 ns at the fast, hold by 0.201, 0.056 and 0.150 ns,
-# and missed setup by 0.680 ns cold (111 endpoints, all in the ring domain: function 4's countdown and
-# synchroniser, the window count's adders, the levels into the rules; doc/failures.md), where the kill
-# flop missed by 0.217 ns (the flow bench, `signoff sim signoff/unaring.toml flow --corner tt` on
-# d57d8e0). On edb5f7a the same bench read -0.218 ns at the slow corner and -1.044 ns cold; on
-# 35b7abd -0.706 ns cold.
+# 35b7abd met setup by 0.084 ns at the slow corner (the REF event to u_ring.k_last) and 0.251 ns at
+# the fast, hold by 0.181 and 0.048 ns, and missed setup by 0.706 ns cold (the REF event to
+# u_ring.k_last; the worst twelve endpoints, all in the ring domain, below -0.44 ns: the REF and FB
+# events' and thr_new's paths), where the kill flop met by 0.018 ns (the flow bench, `signoff sim
+# signoff/unaring.toml flow --corner tt` on 35b7abd). On 1c808da, with one kill flop that took the
+# events, the cold corner missed by 0.737 ns on that flop.
 set ck4_period [expr {4.0 / $clamp_ghz}]
 create_clock -name ck4 -period $ck4_period [get_ports ck4]
 # The register bus: the specification gives it no rate, so it is timed at
@@ -143,11 +141,10 @@ set_false_path -to [get_pins {u_regs.u_ack.meta*/D u_regs.u_lk.meta*/D u_regs.u_
 set_false_path -to [get_pins {u_ring.dnl_meta*/D}]
 # Events by toggle + event_sync: the toggle's flop (its own domain) into event_sync's first stage.
 #   FB (u_fb_tog) -> REF and -> CK/4; UPL, DNL (u_upl_tog, u_dnl_tog) -> REF
-#   REF (ref_tog) -> CK/4 (u_ring.u_ref, and u_ring.u_ref4 for the power-on count); CK/4 (done_tog,
-#   the alive bit, gap_tog) -> REF; bus (req_tog) -> REF
+#   REF (ref_tog) -> CK/4; CK/4 (done_tog, the alive bit, gap_tog) -> REF; bus (req_tog) -> REF
 set_false_path -to [get_pins {u_seq.u_fb.u_sync.meta*/D u_ring.u_fb.u_sync.meta*/D
                              u_seq.u_upl.u_sync.meta*/D u_seq.u_dnl.u_sync.meta*/D
-                             u_ring.u_ref.u_sync.meta*/D u_ring.u_ref4.u_sync.meta*/D
+                             u_ring.u_ref.u_sync.meta*/D
                              u_seq.u_done.u_sync.meta*/D u_seq.u_alive.u_sync.meta*/D
                              u_seq.u_gap.u_sync.meta*/D
                              u_seq.u_req.u_sync.meta*/D}]

@@ -90,7 +90,7 @@ BUS_PERIOD = 50e-9      # register bus clock
 RESET_RELEASE = 100e-9  # rst_n released here
 LOCK_WINDOW_PS = 100.0  # phase error bound from the lock flag on (architecture: Modes, 5)
 
-RTL_FILES = ["ctrl_pkg.sv", "sync2.sv", "event_sync.sv", "toggle.sv", "reset_sync.sv", "clk_gate.sv", "ring_domain.sv",
+RTL_FILES = ["ctrl_pkg.sv", "sync2.sv", "event_sync.sv", "toggle.sv", "reset_sync.sv", "ring_domain.sv",
              "ref_seq.sv", "regs.sv", "ctrl.sv"]
 OUTPUTS_REF = ["band", "n", "ic", "div_rst", "pre", "phi", "lim", "gate_rst", "locked", "fb_lost", "timeout",
                "cp_en", "gate_en", "cal_error"]

@@ -73,22 +73,19 @@ module ctrl import ctrl_pkg::*; (
   output logic       cal_error
 );
   logic ref_rst_n, ring_rst_n, ring_por_n, bus_rst_n, ring_arst_n;
-  logic ck_a;   // the ring domain's CK/4 through its always open clock gate (ring_domain)
   logic ring_clr, armed, watch, cnt_run, ref_tog, ack_tog, req_tog, fb_tog, upl_tog, dnl_tog;
   logic [1:0] fb_cnt;
-  logic kill, kill_r, stall, gap_tog, done_tog, alive, cp_en_seq, gate_en_seq, locked_seq;
+  logic kill, stall, gap_tog, done_tog, alive, cp_en_seq, gate_en_seq, locked_seq;
   logic [2:0] why;
   logic [1:0] cal_why;
   logic [9:0] cnt_hold;
   logic [2:0] n_pend;
 
-  // ring domain: cleared by power-on reset or by the REF domain's ring_clr (both asynchronous); its
-  // reset_syncs run on ck_a, the ring domain's CK/4 through its always open clock gate, as its
-  // registers do
+  // ring domain: cleared by power-on reset or by the REF domain's ring_clr (both asynchronous)
   assign ring_arst_n = rst_n & ~ring_clr;
   reset_sync u_rs_ref  (.clk(ref_clk), .arst_n(rst_n),       .rst_n(ref_rst_n));
-  reset_sync u_rs_ring (.clk(ck_a),    .arst_n(ring_arst_n), .rst_n(ring_rst_n));
-  reset_sync u_rs_ringp(.clk(ck_a),    .arst_n(rst_n),       .rst_n(ring_por_n));
+  reset_sync u_rs_ring (.clk(ck4),     .arst_n(ring_arst_n), .rst_n(ring_rst_n));
+  reset_sync u_rs_ringp(.clk(ck4),     .arst_n(rst_n),       .rst_n(ring_por_n));
   reset_sync u_rs_bus  (.clk(bus_clk), .arst_n(rst_n),       .rst_n(bus_rst_n));
 
   toggle u_fb_tog  (.clk(fb),  .rst_n(rst_n), .q(fb_tog));
@@ -108,7 +105,7 @@ module ctrl import ctrl_pkg::*; (
   toggle u_dnl_tog (.clk(dnl), .rst_n(rst_n), .q(dnl_tog));
 
   ref_seq u_seq (
-    .ref_clk(ref_clk), .rst_n(ref_rst_n), .kill_a(kill_r), .stall_a(stall), .gap_tog_a(gap_tog), .closed_a(closed),
+    .ref_clk(ref_clk), .rst_n(ref_rst_n), .kill_a(kill), .stall_a(stall), .gap_tog_a(gap_tog), .closed_a(closed),
     .alive_a(alive), .fb_tog_a(fb_cnt[1]), .done_tog_a(done_tog), .cnt_hold_a(cnt_hold),
     .upl_tog_a(upl_tog), .dnl_tog_a(dnl_tog), .req_tog_a(req_tog), .n_pend_a(n_pend),
     .band(band), .n(n), .ic(ic), .div_rst(div_rst), .pre(pre), .phi(phi), .cp_en_seq(cp_en_seq),
@@ -119,8 +116,8 @@ module ctrl import ctrl_pkg::*; (
   ring_domain u_ring (
     .ck4(ck4), .rst_n(ring_rst_n), .por_n(ring_por_n), .armed_a(armed), .watch_a(watch), .dn_a(dn), .dnl_a(dnl),
     .ref_tog_a(ref_tog), .fb_tog_a(fb_tog),
-    .run_a(cnt_run), .kill(kill), .kill_r(kill_r), .stall(stall), .ref_lost(ref_lost), .gap_tog(gap_tog), .cnt_hold(cnt_hold),
-    .done_tog(done_tog), .alive(alive), .ck_a(ck_a));
+    .run_a(cnt_run), .kill(kill), .stall(stall), .ref_lost(ref_lost), .gap_tog(gap_tog), .cnt_hold(cnt_hold),
+    .done_tog(done_tog), .alive(alive));
 
   regs u_regs (
     .bus_clk(bus_clk), .rst_n(bus_rst_n), .we(bus_we), .addr(bus_addr), .wdata(bus_wdata),

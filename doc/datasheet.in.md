@@ -126,7 +126,7 @@ leaves reset two of its own clock edges after rst_n rises (logic/rtl/reset_sync.
 | `gate_en` | out | REF level AND NOT the ring domain's cut | {{reset:gate_en}} | gate enable; drops at once on the fast path | top `GATE_EN` |
 | `gate_rst` | out | REF | {{reset:gate_rst}} | gate reset, high in Reset only | top `GATE_RST` |
 | `locked` | out | REF level AND NOT the ring domain's cut | {{reset:locked}} | 1 in Locked (the gate is open or opening); drops with the fast path | SoC status (also register 1, bit 0) |
-| `ref_lost` | out | ring | {{reset:ref_lost}} | reference lost; live: set by the FB rule until the sequencer leaves Acquire and Locked, and while REF is missing by the ring's own count (outside Locked) or the power-on count (before the ring's count has a window) | SoC status (sticky copy in register 1, bit 1) |
+| `ref_lost` | out | ring | {{reset:ref_lost}} | reference lost; live: set by the FB rule until the sequencer leaves Acquire and Locked, and while REF is missing by the ring's own count or the power-on count (before the ring's count has a window) | SoC status (sticky copy in register 1, bit 1) |
 | `fb_lost` | out | REF | {{reset:fb_lost}} | FB stopped, stalled or miscounting | SoC status (sticky copy in register 1, bit 2) |
 | `timeout` | out | REF | {{reset:timeout}} | Acquire or the wait for CLOSED ran out | SoC status (sticky copy in register 1, bit 3) |
 | `ratio_error` | out | bus | {{reset:ratio_error}} | a ratio write was refused (sticky until cleared) | SoC status (register 1, bit 4) |
@@ -212,12 +212,10 @@ given with their values. **The ADC sees no clock (CLK_OUT low) in every mode but
    {{rule:REFLOSS_FB_EVENTS}} FB events with no REF event between them set ref_lost; STALL_REF_EVENTS
    = {{rule:STALL_REF_EVENTS}} REF events with no FB event between them (a stalled divider), before
    any cut, cut the same way and set fb_lost. The FB rule acts in Acquire too, where the gate is
-   already shut. From Settle on, outside Locked, the ring domain also counts its own CK4 cycles over
+   already shut. In every state from Settle on the ring domain also counts its own CK4 cycles over
    RING_AVG_PERIODS = {{rule:RING_AVG_PERIODS}} REF periods: a REF edge missing for 1.75 periods is a
-   gap (and in Acquire, after two FB events, cuts the pump), 3.5 periods (2.625 in Acquire after a
-   gap) sets ref_lost. In Locked that count's clock is gated off (ctrl's power): there the fast path,
-   the DN-held guard, the FB rule and the stall rule cut and flag a reference loss, and the count
-   restarts on leaving Locked. Where the count has no window yet (at rst_n's release, in Reset and in
+   gap (and in Acquire and Locked, after two FB events, cuts the pump), 3.5 periods (2.625 in Acquire
+   after a gap) sets ref_lost. Where that count has no window yet (at rst_n's release, in Reset and in
    Settle's first periods) a power-on count of CK4 cycles since the last REF event, with its own REF
    synchroniser, flags a reference that never started or stopped (within 4 REF periods in the logic
    bench's cases). A gap from Settle to the end of the calibration discards the count or wait it falls

@@ -844,3 +844,20 @@ slow / fast / cold corners; power in mW at the lock's rates (flow/bench.py, 4b).
   idle in Locked) and the bus domain at its 100 MHz limit take 0.72 mW; their clocks would need the
   same gating (the calibration's registers outside the band search, the bus's write path outside a
   write), and the ring domain's open branch fewer flops (the DN-held guard, the count's halves).
+
+## The gated ring domain taken back out (CI check of 3f2d70c)
+- The CI check of 3f2d70c (the ring domain of d57d8e0: registered events, gated clocks) ended SIGNOFF
+  FAIL: at ss_cold the model bench's event model never locked at N = 16, 18 or 20 and printed no lock
+  or hold figure. The controller went back to Reset every 5 us with why = 6 (the reference lost from
+  Settle to the end of the calibration), 140 ns after the band search moved the band from 4 to 2. The
+  same job (the model bench's event_lock_20 at ss_cold) locks at 16.98 us on edb5f7a and on every
+  commit before 52233a1, and fails on 52233a1 and each later commit of that work. Cause: at ss_cold
+  band 4 runs 533 MHz at VPRE, so CK/4 gives about 2.7 cycles a REF period and the gap rule's
+  threshold (c7 / 4 + SYNC_CK4 - 1) holds a few cycles; after 52233a1 that rule flags one CK/4 cycle
+  earlier than before (with the threshold one higher the same job runs as on edb5f7a, a test on a
+  scratch copy, not taken), and the faster band after the step then reads as a missing REF edge. The
+  logic bench runs its cases at the nominal figures (CK/4 at 200 MHz or more) and did not see it.
+  Fix: the ring domain, ctrl, the flow's files, the event model's file list and the no-fast-path fault
+  as on edb5f7a; flow_setup_cold and ctrl_power back to that tree's figures (pending). The registering
+  and the gating are to be redone with the event model's lock run at every corner's figures beside the
+  logic bench.
