@@ -338,8 +338,8 @@ says "pending" names the row of ``signoff/pending`` that holds it.
    * - R4-L5
      - The flow timed the slow Liberty at 100 °C with ss's clamp only, while the ring is fastest cold (ss, 1.71 V, −40 °C, R and C low: clamp 1.816 GHz): the ring domain missed setup by 0.737 ns at −40 °C on the fast path's kill flop; the divider counts every ratio only to 1.676 GHz there.
      - high
-     - A third timing corner in the flow bench (the slow Liberty at −40 °C, min RC, CK/4 at that clamp, repaired by the flow), rows flow_setup_cold and flow_hold_cold; the ring domain's events and thresholds registered, the power-on count on a synchroniser of its own, the kill flop fed by three flops; the fast path's cut unchanged. The divider's count at that crossing waits for the regulator's redesign, which sets the cold clamp.
-     - Flow bench at its three corners; logic bench's fast_path_margin. Status: in part: slow and fast met (setup +0.032 and +0.226 ns, hold 0.201 and 0.056 ns), cold hold met (0.150 ns), cold setup not met, −0.680 ns over 111 ring-domain endpoints (flow bench on d57d8e0; −1.044 ns on edb5f7a; pending, flow_setup_cold); fast_path_margin 8.151 ns unchanged (logic bench on d57d8e0); the divider at the cold crossing pending (crossing_divider_change_ss_rc_low_cold).
+     - A third timing corner in the flow bench (the slow Liberty at −40 °C, min RC, CK/4 at that clamp), rows flow_setup_cold and flow_hold_cold; the kill flop fed by three flops. Five attempts at registering the ring domain's events and thresholds reached −0.680 ns (d57d8e0) but made the event model at ss_cold stop locking, and were taken back out (doc/failures.md). The divider's count at that crossing waits for the regulator's redesign, which sets the cold clamp.
+     - Flow bench at its three corners. Status: open: cold setup −1.044 ns, slow setup −0.218 ns (row flow_setup, met at +0.048 ns in the CI check of a528470), fast +0.240 ns, hold met at all three (flow bench on the tree of 3f2d70c with logic/rtl, flow/ and model/event.py as on edb5f7a); pending, flow_setup_cold and flow_setup; fast_path_margin 8.151 ns (logic bench, same tree); the divider at the cold crossing pending (crossing_divider_change_ss_rc_low_cold).
    * - R4-S1
      - One VDD feeds every block and nothing bounded what its noise does to CLK_OUT; the datasheet's estimate held the VREG path alone and said the loop does not see the restorer's delay.
      - high
@@ -373,8 +373,8 @@ says "pending" names the row of ``signoff/pending`` that holds it.
    * - R4-D1
      - The power row read the analog blocks only; ctrl (a ring domain at 250 MHz from Settle on) was never counted, and the current in Reset was not given.
      - medium
-     - ctrl's power from the flow's report_power at the lock's activity (row ctrl_power, at most 1 mW); the ring domain's functions idle in Locked on a gated clock (the kit's dlclkp); the supply current in Reset from a run of the analog top in Reset in the supply bench; the datasheet gives the analog blocks and ctrl side by side.
-     - Flow bench, ctrl_power; supply bench, reset_ma. Status: in part: ctrl_power not met, 1.534 mW (registers 0.800, clock tree 0.628, logic 0.106; the REF and bus domains 0.72 of it) against 4.356 mW before the gating (flow bench on d57d8e0 and edb5f7a; pending, ctrl_power); in Reset the analog blocks draw 2.831 mA at tt, 1.928 at ss_cold and 3.996 at ff_hot (supply bench on 7917b71); ctrl's power in Reset not measured.
+     - ctrl's power from the flow's report_power at the lock's rates (row ctrl_power, at most 1 mW); the supply current in Reset from a run of the analog top in Reset in the supply bench; the datasheet gives the analog blocks and ctrl side by side. The ring domain's idle functions on a gated clock read 1.534 mW (d57d8e0) and went out with the cold corner's attempt.
+     - Flow bench, ctrl_power; supply bench, reset_ma. Status: in part: ctrl_power not met, 4.356 mW (registers 2.286, clock tree 1.864, logic 0.206; flow bench on the tree of 3f2d70c with logic/rtl, flow/ and model/event.py as on edb5f7a; pending, ctrl_power); in Reset the analog blocks draw 2.831 mA at tt, 1.928 at ss_cold and 3.996 at ff_hot (supply bench on 7917b71; every corner in the datasheet); ctrl's power in Reset not measured.
    * - R4-D2
      - doc/port_figures.md came from an old commit with uncommitted changes; plots were said to come from the datasheet's run though the model and vco benches had changed; review figures named no run.
      - low

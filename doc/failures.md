@@ -861,3 +861,9 @@ slow / fast / cold corners; power in mW at the lock's rates (flow/bench.py, 4b).
   as on edb5f7a; flow_setup_cold and ctrl_power back to that tree's figures (pending). The registering
   and the gating are to be redone with the event model's lock run at every corner's figures beside the
   logic bench.
+- Then tried for flow_setup at the slow corner (u_ring.u_ref's second stage to k_last, -0.218 ns): function
+  3's measurement took its REF event from a second stage of its own (a flop on u_ref's first stage,
+  reset by por_n). The logic bench met every case (103, fast_path_margin 8.151 ns) and every corner's
+  event-model lock job of the CI check of 3f2d70c locked at N = 16, 18 and 20, but the flow's detailed
+  router was still at 11 violations in its stubborn-tile iterations after 21 CPU-minutes and was
+  stopped (flow bench on a scratch copy of that change): not taken; flow_setup stays pending.
