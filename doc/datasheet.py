@@ -631,15 +631,21 @@ def rtl_const(text):
 
 
 def module_resets(name):
-    """{signal: constant} from every `if (!rst_n)` branch of logic/rtl/NAME.sv (a begin ... end block or
-    one statement); a signal reset to no constant is left out."""
+    """{signal: constant} from every `if (!rst_n)` or `if (!por_n)` branch of logic/rtl/NAME.sv (por_n: reset by rst_n alone) (a begin ... end block or
+    one statement), and each `assign X = A || B ...` of such signals; a signal reset to no constant is
+    left out."""
     text = re.sub(r"//.*", "", (RTL / f"{name}.sv").read_text())
     out = {}
-    for m in re.finditer(r"\bif\s*\(\s*!rst_n\s*\)\s*(begin\b(.*?)\bend\b|\w+\s*<=[^;]*;)", text, re.S):
+    for m in re.finditer(r"\bif\s*\(\s*!(?:rst_n|por_n)\s*\)\s*(begin\b(.*?)\bend\b|\w+\s*<=[^;]*;)", text, re.S):
         for sig, value in re.findall(r"(\w+)\s*<=\s*([^;]+);", m.group(2) or m.group(1)):
             v = rtl_const(value)
             if v is not None:
                 out[sig] = v
+    # an output that is the OR of reset flops (assign kill = kill_q || stall || fb_lost_ref;)
+    for lhs, rhs in re.findall(r"assign\s+(\w+)\s*=\s*(\w+(?:\s*\|\|\s*\w+)+)\s*;", text):
+        terms = re.findall(r"\w+", rhs)
+        if all(t in out for t in terms):
+            out[lhs] = int(any(out[t] for t in terms))
     return out
 
 

@@ -205,7 +205,7 @@ says "pending" names the row of ``signoff/pending`` that holds it.
      - REF lost in the band search was never flagged, and a gap inside the PHI count gave a wrong ic with nothing flagged.
      - high
      - Mode 9: from Settle on, the ring domain counts its own CK/4 over seven REF periods and flags ref_lost once the count since the last REF event passes 3.5 times a period's; a count or wait that spans a gap is discarded.
-     - Logic bench (refloss_settle, refloss_search, refloss_phi_count, refloss_phi_count_edge; refloss_any_periods). Status: fixed, one part pending. ref_lost within 3.75 REF periods in every state the cases cover (logic bench, CI check of fb1f886); no band or ic from a count that spans a gap. Pending: a loss in Reset or in Settle's first 8 to 14 periods, before the first seven-period count, raises no flag (refloss_settle_start; the pump and gate are off there).
+     - Logic bench (refloss_settle, refloss_search, refloss_phi_count, refloss_phi_count_edge; refloss_any_periods). Status: fixed. ref_lost within 3.75 REF periods in every state the cases cover (logic bench, CI check of fb1f886); no band or ic from a count that spans a gap. A loss in Reset or in Settle's first 8 to 14 periods, before the first seven-period count, raised no flag (refloss_settle_start) until the power-on count of R4-L1 (below), which flags it.
    * - R3-L3
      - A dead ring, or every band too slow, looped through Reset for ever with every status bit 0.
      - medium

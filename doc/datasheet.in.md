@@ -283,9 +283,9 @@ calibration) again, which is also how the SoC leaves the wait after failed calib
 | reference lost in Locked | the fast path cuts the pump and the gate at once, with no REF edge; it waits until REF has run REF_BACK_PERIODS = {{rule:REF_BACK_PERIODS}} periods, then Align and Acquire with the same band and pump code (no band search) | stops (the pulse in progress and at most one more), low until locked again | address 1: ref_lost (bit 1, sticky) within {{bound:refloss_flag}} REF periods, locked 0; address 0's why unchanged (no Reset) | nothing: it relocks by itself once REF is back; clear bit 1 |
 | reference lost in Acquire | the same, the gate already shut | low | ref_lost | nothing |
 | reference lost from Settle to the end of the calibration | the count or wait it falls in is discarded; Reset when REF is back | low | ref_lost; why = {{rule:WHY_REF_LOST}} | nothing |
-| reference lost in Reset or in Settle's first periods | nothing is flagged: the sequence waits for REF (signoff/pending, refloss_settle_start) | low | nothing | watch REF itself |
+| reference absent at rst_n's release, or lost in Reset or in Settle's first periods | the power-on count flags it (within 4 REF periods in the logic bench's four start cases); the sequence waits for REF | low | ref_lost | nothing |
 | the ring clock died during a long loss | Reset, whose preset restarts the ring | low | why = {{rule:WHY_RING_DEAD}} | nothing |
-| loss of lock in Locked (a long UP or DN pulse, a phase jump with REF running) | gate closed, then Reset and the whole sequence | stops, low until locked | why = {{rule:WHY_LOCK_LOST}}, locked 0 | nothing; if it repeats, look at REF and VDD |
+| loss of lock in Locked (a long UP pulse; a long DN pulse cuts through the fast path first and goes back to Acquire with the same band and ic, as a skipped REF edge does) | gate closed, then Reset and the whole sequence | stops, low until locked | why = {{rule:WHY_LOCK_LOST}}, locked 0 | nothing; if it repeats, look at REF and VDD |
 | FB stopped, stalled or miscounting | gate closed (a stall cuts at once), Reset | stops | fb_lost (bit 2); why = {{rule:WHY_FB_LOST}} | nothing; clear bit 2 |
 | Acquire past ACQUIRE_PERIODS, or no CLOSED within CLOSED_TIMEOUT | Reset | low | timeout (bit 3); why = {{rule:WHY_TIMEOUT}} | nothing; clear bit 3 |
 | a failed calibration (a dead ring, no band holds the target, fc out of range) | Reset and retry; after CAL_RETRIES = {{rule:CAL_RETRIES}} retries it waits in Reset, pump off and gate shut | low | cal_error (ctrl output); address 0: bits 4:3 the cause ({{rule:CAL_DEAD}} dead ring, {{rule:CAL_NO_BAND}} no band, {{rule:CAL_FC}} fc), why = {{rule:WHY_CAL_ERROR}} | write the ratio again (step 1) or pulse rst_n; a failure that stays means the ring does not reach the ratio at this supply and temperature |
