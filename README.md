@@ -257,10 +257,12 @@ divider benches on transistors at every corner, each through `signoff sim`; it f
 signoff prints as missed or not measured), `make plots RUN="make loop on
 1a2b3c4"` (the lock transient of the last `make loop` at tt and at the corner that settles last into
 `doc/plots/lock_tt.png` and `doc/plots/lock_CORNER.png`, and the layout plot `doc/plots/layout.png`
-from the GDS), `make flow` (the controller through the kit's OpenROAD flow:
-slack, DRC, area, the routed netlist's reset case; ORFS's own `make lvs` fails as installed and is not
+from the GDS), `make flow` (the controller through the kit's OpenROAD flow at its slow, fast and
+cold corners: slack, DRC, area, power, the routed netlist's reset case; it fails on a missed row; ORFS's own `make lvs` fails as installed and is not
 run), `make port` (the port report's figures), `make crossings` (each block's shortest bench at the
-crossings of the specification's ranges that CI does not run; outside CI), `make datasheet RUN="..."`.
+crossings of the specification's ranges that CI does not run; outside CI), `make supply-ripple` (the
+supply bench against a long open-loop transient with VDD rippled and stepped; outside CI), `make
+datasheet RUN="..."`; `make help` lists every target with a line each.
 One bench at one corner while
 designing: `signoff sim signoff/unaring.toml BENCH --corner tt`.
 
