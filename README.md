@@ -25,26 +25,30 @@ one short Tcl script a cell) and every bench that holds it simulates it extracte
 
 ## Results
 
-Every row of the specification at every corner, from the CI check of commit a528470 (`.ci/run` on a
-clean clone, HOME empty, nothing else running: `make test`, both sign-offs; each figure is the named
-bench's at that corner). That run ends **SIGNOFF PASS** for the PLL, every row met at every corner and
-sample, and **SIGNOFF PASS** for the drawn front (`signoff run signoff/divfront.toml`). The datasheet
-(doc/datasheet.md) is generated from the same run and has every row with its margin and view, the
-pins, registers, power-up and programming, the integration notes and the limitations in one place. signoff/pending still holds the project's own open items (architecture targets, the
-drawn ring not built yet, the pump's static offset, crossings outside CI). Source: **T** transistors (schematic with wire loads; **X**:
-with the drawn front, div2 and div23_dcvsl, extracted: the divider bench, the loop bench's transistor
-pair and the model bench), **M** the loop model fed by that corner's block measurements (for
-loop_lock: the settling run's behavioural ring, restorer and divider, fitted at the corner), **L** the RTL in Icarus around the event model,
-**R** the routed controller (flow/, OpenROAD on sky130hd). Corners: tt (1.80 V, 27 °C), ss (1.71 V,
-125 °C, high R and C), ff (1.89 V, −40 °C, low R and C), ff_hot (1.89 V, 125 °C), ss_cold (1.71 V,
-−40 °C, high R and C). A missed figure is in bold.
+Every row of the specification at every corner, from the CI check of commit 7b12272 (`.ci/run` on a
+clean clone, HOME empty: `make test`, both sign-offs; each figure is the named bench's at that corner).
+That run ends **SIGNOFF FAIL** for the PLL: not signed off. Its one failure outside the pending rows was
+signoff/pending's own line for the stretch row supply_pushing_stretch (a stretch row's miss is a note,
+not a failure), taken out in b81e58c, which was not run through CI again here. Every row it misses (bold below) stands in
+signoff/pending with its figure and reason: the pump's static offset across the window and its
+limiter's pass at ff and ff_hot (the pump's redesign), the supply rows (the regulator's redesign), and
+the controller's flow at the slow and cold corners and its power. The drawn front reads **SIGNOFF
+PASS** (`signoff run signoff/divfront.toml`). The datasheet (doc/datasheet.md) is generated from the
+same run and has every row with its margin and view, the pins, registers, power-up and programming,
+the integration notes and the limitations in one place. Source: **T** transistors (schematic with wire
+loads; **X**: with the drawn front, div2 and div23_dcvsl, extracted: the divider bench, the loop bench's
+transistor pair and the model bench), **M** the loop model fed by that corner's block measurements
+(for loop_lock: the settling run's behavioural ring, restorer and divider, fitted at the corner), **L**
+the RTL in Icarus around the event model, **R** the routed controller (flow/, OpenROAD on sky130hd).
+Corners: tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, high R and C), ff (1.89 V, −40 °C, low R and C),
+ff_hot (1.89 V, 125 °C), ss_cold (1.71 V, −40 °C, high R and C). A missed figure is in bold.
 
 | row (bench.figure) | limit | src | tt | ss | ff | ff_hot | ss_cold |
 |---|---|---|---|---|---|---|---|
 | band_cover (vco.cover_margin_pct) | ≥ 0 % | T | 47.96 | 40.46 | 25.63 | 29.52 | 43.57 |
 | band_overlap (vco.overlap_min_pct) | ≥ 20 % | T | 85.51 | 81.36 | 88.19 | 87.20 | 83.80 |
 | band_top (vco.top_ghz) | ≥ 1.05 GHz | T | 1.858 | 1.270 | 2.685 | 2.010 | 1.458 |
-| divider_ratios (divider.ratios_ok, 1.25 GHz) | 8 of 8 | X | — | 8 | — | — | — |
+| divider_ratios (divider.ratios_ok, 1.25 GHz) | 8 of 8 | X |  | 8 |  |  |  |
 | divider_overspeed (divider.overspeed_ok) | 8 of 8 | X | 8 | 8 | 8 | 8 | 8 |
 | divider_change (divider.bad_cycles) | ≤ 0 | X | 0 | 0 | 0 | 0 | 0 |
 | pulse_width (gate.min_pulse_ps) | ≥ 400 ps | T | 457.4 | 461.5 | 448.2 | 461.5 | 450.2 |
@@ -53,42 +57,52 @@ loop_lock: the settling run's behavioural ring, restorer and divider, fitted at 
 | lock_phase (model.lock_phase_ps, from the lock flag on) | ≤ 100 ps | M+L | 10.91 | 33.87 | 41.00 | 47.50 | 53.38 |
 | hold_drift (model.drift_pct, each CK/4 period over 10 µs, the kick included) | ≤ 2 % | M+L | 0.573 | 0.601 | 0.665 | 0.611 | 0.649 |
 | jitter (model.jitter_ps, estimate) | ≤ 12 ps (stretch 9) | M | 4.33 | 5.01 | 3.47 | 3.63 | 5.24 |
-| ref_spur (pump.spur_dbc) | ≤ −35 dBc | T | −54.4 | −52.5 | −53.4 | −64.8 | −46.0 |
-| ref_spur_mismatch (match.spur_dbc, 8 samples at ss_cold) | ≤ −35 dBc | T | | | | | −58.2 (worst; −61.2 to −58.2; a bound at the numerical floor of CK's edge times, doc/failures.md) |
-| loop_lock_typical, loop_lock (loop.freq_error_ppm, the loop bench's settling run: behavioural ring, restorer and divider fitted at the corner) | ≤ 100 ppm | T+M | 1.171 | 2.855 | 1.252 | 0.806 | 12.59 |
+| ref_spur (pump.spur_dbc, the worst of the six lock points) | ≤ −35 dBc | T | −42.9 | −45.9 | −41.7 | −44.2 | −38.6 |
+| pump_offset (pump.offset_worst_ps, the worst of the six lock points) | ≤ 50 ps | T | **148.0** | **167.3** | **118.9** | **192.2** | **262.0** |
+| ref_spur_mismatch (match.spur_dbc, 8 samples at ss_cold, at the worst of the six lock points) | ≤ −35 dBc | T | | | | | −59.2 (worst; −62.5 to −59.2) |
+| supply_pushing (supply.pushing_ps_per_mv, worst over 0.3 to 30 MHz; stretch 0.5) | ≤ 1.5 ps/mV | T+M | **3.52** | **3.18** | **3.92** | **2.69** | **5.54** |
+| supply_step (supply.step_ps, 50 mV with a 1 ns edge) | ≤ 60 ps | T+M | **142.1** | **133.5** | **158.4** | **110.4** | **227.4** |
+| loop_lock_typical, loop_lock (loop.freq_error_ppm, the loop bench's settling run: behavioural ring, restorer and divider fitted at the corner) | ≤ 100 ppm | T+M | 0.040 | 3.604 | 1.431 | 0.477 | 0.166 |
 | loop_count (loop.count_errors, transistor pair) | ≤ 0 | X | 0 | 0 | 0 | 0 | 0 |
 | loop_correction (loop.correction_ok) | ≥ 1 | X | 1 | 1 | 1 | 1 | 1 |
-| model_match (loop.model_error_pct, to 1.3 × the model's peak time) | ≤ 20 % | X vs M | 2.26 | 2.50 | 3.05 | 2.16 | 4.71 |
-| model_match_bar (project row: loop.model_error_pct below the known-answer test's least reading) | ≤ 7 % | X vs M | 2.26 | 2.50 | 3.05 | 2.16 | 4.71 |
-| model_match_test (project row: compare.least_error_pct, the comparison's known-answer test) | ≥ 7 % | M | 7.93 (one run) | | | | |
+| model_match (loop.model_error_pct, to 1.3 × the model's peak time) | ≤ 20 % | X vs M | 2.48 | 2.60 | 2.71 | 2.15 | 2.37 |
 | loop_bandwidth (model.fc_error_pct) | ≤ 30 % | M | 1.16 | 14.63 | 11.05 | 15.07 | 13.54 |
 | loop_margin (model.phase_margin_deg) | ≥ 50° | M | 58.2 | 56.6 | 56.2 | 56.4 | 57.1 |
-| power (loop.power_mw, transistor pair) | ≤ 16 mW | X | 6.11 | — | — | — | — |
+| power (loop.power_mw, transistor pair) | ≤ 16 mW | X | 6.11 |  |  |  |  |
 | refloss_flag (logic.refloss_periods, Locked) | ≤ 4 | L | 3.752 (one run) | | | | |
-| logic_failures (logic.failures, 83 cases) | ≤ 0 | L | 0 (one run) | | | | |
-| flow_setup (flow.setup_slack_ns; ck4 at the clamp: 2.649 ns slow, 1.370 ns fast; 5 % derate) | ≥ 0 ns | R | 0.048 slow, 0.244 fast (one run) | | | | |
-| flow_hold (flow.hold_slack_ns) | ≥ 0 ns | R | 0.190 slow, 0.050 fast (one run) | | | | |
+| logic_failures (logic.failures) | ≤ 0 | L | 0 (one run) | | | | |
+| flow_setup (flow.setup_slack_ns; ck4 at the clamp: 2.649 ns slow, 1.370 ns fast; 5 % derate) | ≥ 0 ns | R | **−0.218** slow, 0.240 fast (one run) | | | | |
+| flow_hold (flow.hold_slack_ns) | ≥ 0 ns | R | 0.112 slow, 0.016 fast (one run) | | | | |
 | flow_drc (flow.drc_violations: router + Magic on the GDS) | ≤ 0 | R | 0 (one run) | | | | |
-| logic_area (flow.area_um2, die) | reported | R | 46113.3 µm² (cells 22039.9) | | | | |
+| logic_area (flow.area_um2, die) | reported | R | 49706.7 µm² (cells 24343.3) | | | | |
 
 Project rows (signoff/unaring.toml), same check:
 
 | row (bench.figure) | limit | src | tt | ss | ff | ff_hot | ss_cold |
 |---|---|---|---|---|---|---|---|
 | flow_gl_reset (flow.gl_reset_ok: routed netlist, reset and release) | ≥ 1 | R | 1 (one run) | | | | |
-| refloss_any_flag (logic.refloss_any_periods: Settle, band search, a count, Acquire, Locked) | ≤ 4 | L | 3.752 (one run) | | | | |
+| flow_setup_cold (flow.setup_slack_cold_ns: the slow Liberty at −40 °C, ck4 2.203 ns) | ≥ 0 ns | R | **−1.044** (one run) | | | | |
+| flow_hold_cold (flow.hold_slack_cold_ns) | ≥ 0 ns | R | 0.017 (one run) | | | | |
+| ctrl_power (flow.ctrl_power_mw, report_power at the lock's rates) | ≤ 1 mW | R | **4.356** (registers 2.286, clock tree 1.864, logic 0.206; one run) | | | | |
+| refloss_any_flag (logic.refloss_any_periods: reset release, Reset, Settle, band search, a count, Acquire, Locked) | ≤ 4 | L | 3.752 (one run) | | | | |
 | fast_path_margin (logic.cut_margin_ns_worst: cut to the next FB edge, N = 16) | ≥ 0 ns | L | 8.151 (one run) | | | | |
+| model_match_test (compare.least_error_pct, the comparison's known-answer test) | ≥ 7 % | M | 7.93 (one run) | | | | |
+| lock_reduction_test (compare.lock_reduction_ok: a ratio that never locks prints no figure) | ≥ 1 | M | 1 (one run) | | | | |
+| model_match_sep (loop.model_separation_pct: the least one-figure-wrong model's reading less the right one's) | ≥ 2 points | X vs M | 5.30 | 5.20 | 2.65 | 4.67 | 5.16 |
+| loop_one_sided (loop.one_sided_max_ps: the pair's largest one-sided time after the step) | ≤ 250 ps | X | 104.4 | 127.3 | 115.4 | 118.8 | 162.3 |
 | settle_count (startup.settle_periods) | ≤ 162 | T | 107 | 141 | 81 | 79 | 162 |
 | startup_bias (startup.bias_ok, ramps and a 1 µs dip to 1.0 V) | ≥ 1 | T | 1 | 1 | 1 | 1 | 1 |
 | servo_margin (startup.servo_pm_deg: the bias servo's phase margin) | ≥ 60° | T | 84.1 | 86.1 | 82.4 | 85.1 | 84.0 |
 | lock_flag_up / _dn (pwflag delay) | 0.6 to 1.5 ns | T | 1.048 | 1.275 | 0.859 | 0.885 | 1.152 |
 | lock_flag_short (pwflag.short_peak_v) | ≤ 0.5 V | T | 0.007 | 0.008 | 0.006 | 0.009 | 0.005 |
 | pfd_overlap (pwflag.pfd_overlap_ps: the PFD's reset overlap in lock, driving the pump) | 150 to 300 ps | T | 203.4 | 256.0 | 164.5 | 173.5 | 269.6 |
-| pump_gain (pump.gain_ratio_50ps) | 0.8 to 1.2 | T | 1.096 | 1.140 | 1.068 | 1.122 | 1.105 |
-| limiter_cut_min / _max (pump.cut_min_ns, cut_max_ns: one-sided time the limiter passes, each side) | ≥ 0.15, ≤ 0.8 ns | T | 0.506, 0.508 | 0.654, 0.674 | 0.394, 0.401 | 0.457, 0.464 | 0.593, 0.607 |
-| limiter_pass (pump.pass_pct: a 0.15 ns pair's charge, armed against not) | ≤ 10 % | T | 2.22 | 4.42 | 2.64 | 2.83 | 2.30 |
+| pump_gain (pump.gain_ratio_50ps) | 0.8 to 1.2 | T | 1.097 | 1.143 | 1.068 | 1.123 | 1.106 |
+| limiter_cut_min (pump.cut_min_ns) | ≥ 0.15 ns | T | 0.501 | 0.653 | 0.394 | 0.454 | 0.589 |
+| limiter_cut_max (pump.cut_max_ns) | ≤ 0.8 ns | T | 0.509 | 0.673 | 0.396 | 0.464 | 0.607 |
+| limiter_pass (pump.pass_pct: the worst of twelve pairs, 0.15, 0.20 and 0.25 ns, both sides, codes 0 and 7) | ≤ 10 % | T | 8.06 | 3.69 | **51.07** | **59.48** | 3.79 |
 | refloss_kick (refloss.kick_pct: the last DN pulse's kick on transistors, per CK/4 period) | ≤ 2 % | T | 0.586 | 0.610 | 0.632 | 0.600 | 0.645 |
-| refloss_model (refloss.kick_model_error_pct: the event model's kick against the transistors') | ≤ 30 % | T vs M | 3.77 | 4.48 | 4.40 | 5.51 | 3.10 |
+| refloss_model (refloss.kick_model_error_pct: the event model's kick from its own cut against the transistors') | ≤ 30 % | T vs M | 4.17 | 4.60 | 5.33 | 5.10 | 3.02 |
+| vctrl_leak (leak.leak_na: everything on VCTRL across the window, pump tristated; stretch 10) | ≤ 60 nA | T | 0.0012 | 0.0254 | 0.0014 | 0.0258 | 0.0010 |
 
 The drawn front alone (`signoff run signoff/divfront.toml`, same CI check): **SIGNOFF PASS**; DRC clean
 in Magic and KLayout, LVS 27 and 60 devices, extracted wiring 40.5 and 110.5 fF, area 229.4 and
@@ -112,7 +126,7 @@ div23_dcvsl right (`make plots`):
 
 ![drawn divider front](doc/plots/layout.png)
 
-Behind the rows (same CI check): the controller's band at N = 20 (model bench) is 3 at tt, 0 at ss
+Behind the rows (the CI check of a528470): the controller's band at N = 20 (model bench) is 3 at tt, 0 at ss
 and ss_cold, 7 at ff and ff_hot; Kvco there 1.66 (ff_hot) to 3.46 GHz/V (ss_cold); the ring's clamp
 runs 1.51 (ss) to 2.92 GHz (ff) (vco bench); the divider's chirp at ss, with the front extracted,
 counts every cycle right below 1.86 GHz with the ratio stepped each cycle, and each ratio is seen
@@ -213,26 +227,20 @@ The step response above is the loop bench's tt run on 681b47a (`python3 benches/
 | ![ss](doc/plots/vco_ss.png) | ![ff](doc/plots/vco_ff.png) |
 
 The tuning curves and the phase-noise plot are drawn from the vco and model benches' runs in the CI
-check of 9553acd (`make plots-signoff RUN="CI check of 9553acd" PLOT_OUT=...`), the check before
-fb1f886, which changed only the pwflag bench and the logic bench's checks. The datasheet
-(doc/datasheet.md, generated by `make datasheet RUN="CI check of a528470"` from that check's out
+check of 7b12272 (`make plots-signoff RUN="CI check of 7b12272" PLOT_OUT=...`). The datasheet
+(doc/datasheet.md, generated by `make datasheet RUN="CI check of 7b12272"` from that check's out
 folders) has every row at every corner with its margin and view; the port report (doc/port_report.md,
 figures from `make port` in doc/port_figures.md) sets the divider against the published 28 nm FD-SOI
 divider.
 
-CPU time of CI (`.ci/run` on a clean clone, HOME empty, nothing else running on this 8-core machine,
-`/usr/bin/time`): the CI check of a528470 took 11846 s user + system, **197.4 core-minutes**, in 3395 s
-(56.6 minutes) of wall time, within the 200 core-minutes and the hour that CI has, with little to
-spare on either. `make test` runs signoff with at most five benches at once (SIGNOFF_JOBS), one ngspice
-process each: this machine's eight cores give the speed of about four, and the same tree read 223.5
-core-minutes in 39 minutes with eight at once (CI check of 1711801) and 204.2 in 44 with six (6bdf52e).
-Each bench's CPU in the CI check of a528470 (s, tt / ss / ff / ff_hot / ss_cold, its own figure with its
-ngspice runs): loop 657 / 619 / 736 / 636 / 662 (3310), model 181 / 198 / 335 / 247 / 250 (1210, and
-1184 again for the planted leak on VCTRL), pump 199 / 192 / 211 / 200 / 188 (991), vco 183 / 188 / 184 /
-173 / 206 (934), gate 54 / 54 / 68 / 55 / 57 and 437 for the 8 mismatch samples at ff (726, and 251 for
-its planted fault), divider 90 / 200 / 94 / 89 / 96 (568), refloss 117 / 87 / 141 / 116 / 117 (578),
-match 468 for its 8 samples at ss_cold, flow 693 (once), logic 92 (and 87 for its planted fault);
-pwflag, startup, compare and the drawn front's sign-off the rest.
+CPU time of CI (`.ci/run` on a clean clone, HOME empty, `/usr/bin/time`, on this 8-core machine):
+the CI check of 7b12272 took 9684 s user + 168 s system, **164.2 core-minutes**, in 42.9 minutes of
+wall time, within the 200 core-minutes and the hour that CI has; the CI check of 3f2d70c before it, on a
+quiet machine, 146.5 core-minutes in 37.8 minutes (a528470: 197.4 in 56.6; the planted leak on VCTRL
+then reran the whole model bench, and now runs the leak bench). `make test` runs signoff with at most
+five benches at once (SIGNOFF_JOBS), one ngspice process each. Each bench's CPU in the CI check of 7b12272
+(s, tt / ss / ff / ff_hot / ss_cold, its own figure with its ngspice runs): loop 557 / 502 / 626 / 536 / 543 (2764), model 149 / 171 / 253 / 214 / 191 (979), pump 171 / 163 / 202 / 172 / 197 (906), vco 142 / 148 / 148 / 138 / 157 (732), divider 89 / 176 / 92 / 88 / 92 (537), gate 44 / 43 / 49 / 43 / 42 and 469 for its 8 samples (691), refloss 79 / 65 / 88 / 81 / 78 (391), supply 75 / 50 / 69 / 57 / 51 (303), match 633 for its 8 samples (633), flow 747 (747), logic 129 (129); leak, pwflag,
+startup, compare and the drawn front's sign-off the rest.
 
 ## Commands
 
