@@ -399,7 +399,6 @@ def whole_deck(corner, fig, tstop, edges, vctrl0, preset, title, vreg0=None, lim
              # (Newton's limit 100, and 1000 alone), and the transient fallback would drop the .ic. A
              # 1 TOhm shunt on every node (1 pA at 1 V, far below the pump's tens of uA and the pA of
              # leakage that the model bench measures without it) lets dynamic gmin stepping complete
-             # (scratch runs of the pair's deck at ss_cold)
              ".option method=trap itl1=1000 rshunt=1e12", f".save {WHOLE_PROBES}", ".control", "set filetype=binary",
              RING_STEP.format(stop=tstop + 13e-12), f"write {raw} {WHOLE_PROBES}", ".endc"]
     return corner.deck(title, lines), release

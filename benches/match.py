@@ -41,11 +41,11 @@ then filter (RING_ORDER, PUMP_ORDER, FILTER_ORDER). The decks, run one after ano
    (BAND_SETTINGS); model/rules.py chooses the band nearest 1 GHz from these frequencies as the controller
    does at VPRE. If it runs outside 0.9 to 1.1 GHz, the next worst point's level is tried.
 3. The offset (offset.sp, then offset2.sp and offset3.sp if needed, and offset_fine.sp): as the search at
-   the worst point, a period at zero offset, then REF ahead by the search's null plus COARSE_LEADS (-50 to
-   +150 ps, 50 ps apart, away from zero), moved by 200 ps towards the zero until two neighbouring leads
-   bracket it; then the leads between those two, FINE_STEP apart: the zero on the line through the two
+   the worst point, a period at zero offset, then REF ahead by the search's null plus COARSE_OFFSETS (-50 to
+   +150 ps, 50 ps apart, away from zero), moved by 200 ps towards the zero until two neighbouring offsets
+   bracket it; then the offsets between those two, FINE_STEP apart: the zero on the line through the two
    that bracket it is the static offset, that line's slope kpd. No bracket within COARSE_RUNS decks, none
-   in the fine deck, or a charge that changes sign more than once along a deck's leads fails the bench: the
+   in the fine deck, or a charge that changes sign more than once along a deck's offsets fails the bench: the
    null is never read off a line extrapolated beyond its leads.
 4. The loop (loop.sp): all eight, N = 20, the chosen band, the worst point's code, LIM = 1. FB and REF are both the ring's
    own CK divided by 20 (an XSPICE divider; its input bridge moves both by the same time step), REF through
@@ -119,7 +119,7 @@ SEARCH_OFFSETS = (-50e-12, 50e-12)   # REF leads of the search (no warm period):
 SEARCH_STEP = 9.7e-12
 BAND_REACH = (0.9e9, 1.1e9)   # a point counts if a band runs within this there (the loop divides CK by 20: REF
                               # within 10 % of 50 MHz)
-COARSE_LEADS = (-50e-12, 0.0, 50e-12, 100e-12, 150e-12)   # the first offset deck: the search's null plus these
+COARSE_OFFSETS = (-50e-12, 0.0, 50e-12, 100e-12, 150e-12)   # the first offset deck: the search's null plus these
                               # (away from zero: the search's line across zero reads a far null short)
 COARSE_RUNS = 3               # at most this many coarse decks, each moved by its width towards the zero
 FINE_STEP = 10e-12            # the fine deck: leads this far apart between the coarse pair that brackets the zero
@@ -240,7 +240,7 @@ def band_at(folder, preamble, vdd, level, name):
 def line_zero(off, q, deck):
     """The zero of the charge on the line through the two neighbouring offsets that bracket it (beyond the
     outermost, the outer two on its side): (zero, slope); the search's estimate. The charge jumps at zero
-    offset, where the leading side changes from DN to UP (their fixed charges differ), so a line across it
+    offset, where the side ahead changes from DN to UP (their fixed charges differ), so a line across it
     reads a far null short: it ranks the points, and static_offset brackets the worst one's null."""
     order = np.argsort(off)
     off, q = off[order], q[order]
@@ -264,14 +264,14 @@ def edges(times, vdd, width=2e-9):
 def static_offset(folder, preamble, vdd, ch, estimate):
     """The REF - FB offset of zero net charge per period at the worst point (this sample's bias, PFD, flags and
     pump, VCTRL held there), bracketed by the charges themselves: a coarse deck at the search's null plus
-    COARSE_LEADS (away from zero), moved by its own width towards the zero until one lead's charge is at or
+    COARSE_OFFSETS (away from zero), moved by its own width towards the zero until one offset's charge is at or
     below zero and the next one's at or above (offset.sp, offset2.sp, at most COARSE_RUNS), then a fine deck
-    at FINE_STEP between those two (offset_fine.sp); the zero on the line through the two fine leads that
+    at FINE_STEP between those two (offset_fine.sp); the zero on the line through the two fine offsets that
     bracket it. Fails if no coarse deck brackets it, the fine deck does not, or the charge changes sign more
     than once along a deck. Returns (zero, the slope
     between those two leads, the two leads, their charges, decks run)."""
     sign = 1.0 if estimate >= 0 else -1.0
-    leads = np.sort(estimate + sign * np.array(COARSE_LEADS))
+    leads = np.sort(estimate + sign * np.array(COARSE_OFFSETS))
     moved = 0.0
     for run in range(1, COARSE_RUNS + 1):
         name = "offset" if run == 1 else f"offset{run}"
@@ -295,7 +295,7 @@ def static_offset(folder, preamble, vdd, ch, estimate):
     (off, q), = offset_run(folder, preamble, vdd, [(ch["v_lock"], ch["code"])], fine, "offset_fine")
     rising(off, q, "offset_fine.sp")
     if not q[0] <= 0 <= q[-1]:
-        fail("offset_fine.sp: the fine leads do not bracket the coarse deck's zero ("
+        fail("offset_fine.sp: the fine offsets do not bracket the coarse deck's zero ("
              + ", ".join(f"{o * 1e12:.1f} ps {c * 1e15:.3f} fC" for o, c in zip(off, q)) + ")")
     j = max(int(np.nonzero(q >= 0)[0][0]), 1)
     slope = (q[j] - q[j - 1]) / (off[j] - off[j - 1])

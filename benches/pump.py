@@ -95,7 +95,7 @@ Figures (each from the simulation named):
   <deck>_cpu_s (each deck's ngspice CPU) and pump_cpu_s (every ngspice run).
 
 The null's line: on each side of zero the charge is close to a line (gain_ratio_50ps against
-gain_ratio_100ps), but it jumps at zero where the leading side changes from DN to UP (their fixed
+gain_ratio_100ps), but it jumps at zero where the side ahead changes from DN to UP (their fixed
 charges differ), so the null is read between neighbouring offsets on its own side; a null inside +-40 ps
 is read across the jump (its figure then is within that span, and the row's 50 ps is judged right), one
 beyond +-100 ps between two leads of the far deck 25 ps apart (where the limiter starts to act the charge

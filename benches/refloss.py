@@ -75,7 +75,7 @@ RING_RUNS = {"bands": (40e-9, 25e-9), "points": (55e-9, 30e-9)}   # (stop, count
                               # from the ring's start; the band's choice needs the count within 1 %, its gain more
 POINT_STEP = 0.04             # the band's gain from two VCTRL points this far either side of its 1 GHz estimate
 STOP_AFTER = 6                # about six REF edges in lock, then REF stops: the ring and regulator, started from
-                              # rest, settle within 50 ns (0.27 % then 0.02 % a REF period at tt, scratch run)
+                              # rest, settle within 50 ns
 LOCK_COUNT = 2                # f_lock: the ring over the last two REF periods before REF's last edge
 KICK_S = 120e-9               # the kick: CK/4 periods within the first 120 ns after REF's last edge. The kick
                               # peaks about 29 ns after that edge (FB's next rise, the held DN, the filter's

@@ -63,30 +63,26 @@ FLOOR = 0.8                    # the VCTRL window: 0.8 V to VDD - 0.6 V
 HEADROOM = 0.6
 TRACK_MV = 10.0                # VREG must be within 10 mV of VCTRL for a point to count
 TARGETS = (0.8e9, 0.9e9, 1.0e9)
-# The restorer's loads in the PLL, as equal capacitors: a charge-per-edge run of div2 and gate at
-# tt (1.8 V, 30 ps edges, scratch deck) gave 12.3 fC on div2's CK, 12.4 fC on its CKB and 20.7 fC
-# on the gate's CK: 6.9 fF, 6.9 fF and 11.5 fF. ckdiv4 is the real block on every copy, with 10 fF
+# The restorer's loads in the PLL, as equal capacitors from the charge per edge of div2's and the
+# gate's clock pins at tt: 6.9 fF on div2's CK and CKB, 11.5 fF on the gate's CK. ckdiv4 is the real block on every copy, with 10 fF
 # of the logic's clock tree on its output.
 LOAD_CK = 26.1e-15             # div2 (6.9 fF pins + 2.7 drawn wiring) + gate (11.5 fF pins + 5 wiring)
 LOAD_CKB = 9.8e-15             # div2 (6.9 fF pins + 2.9 drawn wiring)
-T_SETTLE = 16e-9               # ring start-up and the regulator's settling from a loaded start (within
-                               # 0.5 mV by 8 ns at tt, 0.8 V, scratch run)
+T_SETTLE = 16e-9               # ring start-up and the regulator's settling from a loaded start
 T_COUNT = 20e-9                # counted span: 8 cycles at 0.4 GHz to 24 or more (COUNT_CYCLES); crossings interpolated, so
                                # the period resolves to about 1 ps over the span (< 0.01 %), not to a
-                               # whole cycle. Against 150 ns runs at a 2.5 ps step (scratch): band 0 at
-                               # 1.29 V, ff, 2.69 GHz, 0.07 % slow; band 3 at 1.2 V, tt, 0.05 % slow
+                               # whole cycle.
 SLOW_GHZ = 0.4                 # a ring under 0.4 GHz in its start run settles for T_SETTLE_SLOW and is
 T_SETTLE_SLOW = 60e-9          # counted over T_COUNT_SLOW: >= 6 cycles at 0.15 GHz (8 at 0.4 GHz over
 T_COUNT_SLOW = 40e-9           # T_COUNT). Its VREG settles slower: band 7 at 0.8 V, ss_cold, 0.18 GHz,
-                               # read 1.4 % slow counted from 30 ns, 0.1 % from 60 ns (150 ns scratch run)
+                               # so it is counted later
 COUNT_CYCLES = 24              # a fast ring is counted over 24 cycles, at least T_COUNT_MIN
 T_COUNT_MIN = 10e-9
 T_START = 6e-9                 # start run: ring current averaged over whole periods in its second half;
 T_START_SLOW = 18e-9           # a second, longer one where the first holds under two periods there
 CK4_RATIOS = (1.0, 1.1, 1.25, 1.5)  # ckdiv4 driven from a source at these multiples of the clamp frequency
 T_MAX = 19.7e-12               # largest time step, and at least STEPS_PER_PERIOD steps a ring period:
-STEPS_PER_PERIOD = 60          # band 0 at 1.2 V, tt, 1.85 GHz, read 0.29 % slow at 19.7 ps (29 steps),
-                               # 0.06 % at 9.7 ps, against 4.9 ps (scratch runs); 0.006 % at 0.69 GHz
+STEPS_PER_PERIOD = 60          # a fast ring with too few steps a period reads slow
 T_MAX_SLOW = 39.7e-12          # largest step for a slow ring (still >= 60 steps a period under 0.4 GHz)
 
 

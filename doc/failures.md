@@ -587,7 +587,7 @@ the same at tt on 2cadca7 and b235555, two measuring variants each undone by the
 - The offset decks' 9.7 ps largest step: at 1.97 ps (2cadca7, tt) gain_ratio_50ps read 1.0988 against
   1.0974 and every null lay within 2.2 ps of 0cb7a32's, for 153 against 45 s of the six decks' CPU. Kept.
 - A null read off a line across zero reads a far null short: the charge per period jumps at zero offset,
-  where the leading side changes from DN to UP (their switches' fixed charges differ). At ss_cold, the
+  where the side ahead changes from DN to UP (their switches' fixed charges differ). At ss_cold, the
   ceiling, code 0, the match bench's search line through -50 and +50 ps read 144.5 to 197.6 ps over its
   8 samples where its bracketed nulls lie at 240.3 to 302.0 ps (406d46d). Both benches read a null from
   leads on its own side; the search's line only ranks the six points (it picks the ceiling, code 0, on
