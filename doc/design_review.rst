@@ -6,7 +6,7 @@ review page, first round, DR1 to DR11), every case of the second review of the p
 every finding of the review of the revised plan (same page, DR12 to DR16), and every finding of the
 review of the built design (same page, section "Review of the built design", R3-M1 to R3-P6), and
 every finding of the review across the operating space and of the plan revised for it (same page, R4
-rows R4-A1 to R4-S1, and R4-P1 to R4-P5): the failing case in
+rows R4-A1 to R4-S1, and R4-P1 to R4-P5), and the project's own findings (O rows): the failing case in
 short, its severity, the fix or the reason for none, the test or run that covers it, and its status.
 
 Severity: **high**, the PLL can hand the ADC a wrong clock or fail a row of the specification;
@@ -385,6 +385,11 @@ says "pending" names the row of ``signoff/pending`` that holds it.
      - low
      - Both from the environment, failing clearly when unset; figures with commit and command; make flow judged by signoff sim (non-zero on negative slack, a DRC violation or gl_reset_ok = 0); make help lists every target.
      - Reading; make flow. Status: fixed (c5dbc51, 805bfa3, 09403a4).
+   * - O1
+     - CLK_OUT can follow VDD during the ramp, before CK runs: GATE_RST clears only the gate's first synchroniser stage.
+     - high
+     - None in the circuit; the datasheet says so.
+     - A whole-top ramp outside the benches. Status: open, in the datasheet.
 
 The same review also found, outside its numbered rows: the lock flag could pulse when REF returned in
 Acquire with the consecutive count at K − 2 or K − 1 (fixed: the comparison is with K + LOCK_SYNC

@@ -96,7 +96,7 @@ The column "in reset" gives each pin while rst_n is low, with ctrl's outputs at 
 | pin | dir | domain | level | in reset (rst_n low) | meaning | connects to |
 |---|---|---|---|---|---|---|
 | `REF` | in | its own (REF) | logic | must run: REF and bus_clk clock ctrl out of reset | the 50 MHz reference | SoC (also ctrl `ref_clk`) |
-| `CLK_OUT` | out | ring (gated CK) | logic, into 100 fF | low: GATE_RST = 1, GATE_EN = 0 | the gated ADC clock, N × REF; low while the gate is closed | SoC: the ADC's clock input |
+| `CLK_OUT` | out | ring (gated CK) | logic, into 100 fF | low once CK runs (GATE_RST = 1, GATE_EN = 0); it can be high while VDD ramps, before CK runs | the gated ADC clock, N × REF; low while the gate is closed | SoC: the ADC's clock input |
 | `VDD` `VSS` | supply | – | 1.80 V, ground | supplied | supply and ground (also the wells of the kit cells inside) | SoC |
 | `B0` `B1` `B2` | in | REF (ctrl) | logic | band 4 | ring band, B0 the least significant bit; code 0 is the fastest band | ctrl `band[2:0]` |
 | `N0` `N1` `N2` | in | REF (ctrl) | logic | n = 2 (N = 20) | divider ratio code n, N0 the least significant bit: N = 2·(8 + n); may change at any time (each output cycle is then 16 to 30 input periods, never a stall) | ctrl `n[2:0]` |
@@ -273,7 +273,12 @@ ctrl has no power-on reset of its own: rst_n is the SoC's, and it is to be low w
 rst_n is low every output of ctrl holds its reset value (the pin tables: pre = 1, cp_en =
 0, gate_en = 0 and gate_rst = 1, div_rst =
 1), with no clock needed, so the bias starts, the preset charges the filter and the
-ring runs at band 4 while the gate keeps CLK_OUT low. Release rst_n once VDD has crossed
+ring runs at band 4. The gate takes CLK_OUT low within the ring's first CK cycles (its
+second synchroniser stage clears at CK's first rising edge, the latch in the CK-low phase after it)
+and keeps it low while rst_n is low. Before then, while VDD ramps, CLK_OUT is not held low: GATE_RST
+clears only the gate's first synchroniser stage at once, and the latch keeps its power-up state
+while CK sits high, so CLK_OUT can follow VDD. An ADC that must see no edge should ignore its clock
+until VDD has crossed 95 % of its value and the ring runs. Release rst_n once VDD has crossed
 95 % of its value (and is within 1.71 to 1.89 V), with REF and
 bus_clk running: the REF and bus domains leave reset two of their own clock edges later, the ring
 domain once CK4 runs (it runs from the preset). From its release the sequencer counts Settle,
@@ -775,9 +780,13 @@ From this sheet's run:
   data, and its assertion comes asynchronously from the REF domain: on that one CK/4 edge they may take
   either value, so a count restarts one CK/4 cycle (about 4 ns) earlier or later, while the domain is
   being cleared and its measurement is not used.
-- **Power-up**: the start-up bench holds the bias, the regulator and the filter only; the
-  controller, the ring, the divider and the gate were not simulated through a VDD ramp or a dip, and
-  there is no power-on reset inside.
+- **Power-up**: CLK_OUT is not held low while VDD ramps, before CK runs: this is a failing case. A
+  ramp of VDD through the whole analog top on transistors at tt, with ctrl's reset values on its
+  pins (a run outside the project's benches), shows CLK_OUT high during the ramp before CK runs;
+  "Power-up and rst_n" gives the cause and what the ADC should do. No bench of the project
+  ramps the gate: the start-up bench holds the bias, the regulator and the filter only. The
+  controller was not simulated through a VDD ramp, nor the controller, the ring, the divider and
+  the gate through a dip, and there is no power-on reset inside.
 - **Not measured**: ctrl's supply current on transistors or in a simulation of its netlist: the loop
   bench's and the supply bench's currents (locked, and in Reset) hold the analog blocks only, and ctrl's
   is OpenROAD's estimate on the routed block (row ctrl_power: the flow bench's report_power, typical
