@@ -76,7 +76,7 @@ XA3 DA DA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XA4 O1 DA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; mirror output: O1
 XC2 GS O1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; second stage, the mirror's size at the same 2.5 uA: no systematic offset
 XL2 GS VPG VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; its load, 2.5 uA (a quarter of XM3)
-XRZ GS CZ VSS sky130_fd_pr__res_high_po_0p35 l=30  ; nulling resistor, 30.8 kOhm at tt, near 1 / gm(XC2) (32.5 kOhm at tt): the zero moves far out. Not larger: above unity gain the loop gain rests near gm(XA1) Rz (scratch AC runs at tt: 61 kOhm left it at 0.68 past unity gain, 91 kOhm above 1 up to 78 MHz)
+XRZ GS CZ VSS sky130_fd_pr__res_high_po_0p35 l=30  ; nulling resistor, 30.8 kOhm at tt, near 1 / gm(XC2) (32.5 kOhm at tt): the zero moves far out. Not larger: above unity gain the loop gain rests near gm(XA1) Rz (AC decks at tt outside the benches, not committed; recorded with 6652203: 61 kOhm left it at 0.68 past unity gain, 91 kOhm above 1 up to 78 MHz)
 XCC CZ O1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20  ; Miller capacitor, 0.81 pF: unity gain near gm(XA1) / 2 pi Cc (28 uS: 5.5 MHz, 3.7 MHz with the follower and the zero at tt), below GS's own pole
 XS IBCP GS VA VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; servo device, W/L = 10: weak inversion at 8 uA, saturated from Vds = 0.15 V
 * Rb: 15 units of the filter resistor's own device (res_high_po 1.41 x 9.64 um, 2.50 kOhm each at tt)

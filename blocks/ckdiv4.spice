@@ -3,11 +3,12 @@
 * own D, then a two-inverter buffer. No reset: a stalled divider or a held reset cannot stop it, and a
 * TSPC toggle has no state that fails to divide, so it starts by itself with the clock.
 * The kit flop (sky130_fd_sc_hd__dfxbp_1) of the first cut counted the clamp frequency at ss_cold
-* (1.79 GHz) but not 2.0 GHz (scratch runs from a source with 30 ps edges), too little margin; this
-* cell counts 0.05 to 2.5 GHz at ss_cold, 3.0 at ss, 3.5 at tt, 4.0 at ff and ff_hot (same runs, 10 fF
-* on OUT), against clamps of 1.51 (ss) to 2.92 GHz (ff) (vco bench). CK load about 4 fF (7 fC an edge).
-* In the vco bench it sits on every copy's CK and divides correctly in all of them, 0.18 to 2.92 GHz, at
-* every corner; from a source it counts 1.25 times the clamp at ss_cold and 1.5 times it elsewhere.
+* but not 2.0 GHz (decks from a source with 30 ps edges outside the benches, not committed; recorded
+* with 565b325), too little margin, so this cell of own toggles. CK load about 4 fF (7 fC an edge).
+* In the vco bench it sits on every copy's CK and divides correctly in all of them (ck4_failed_copies
+* 0), 0.18 to 2.92 GHz, at every corner; from a source with 30 ps edges it counts 1.25 times the clamp
+* at ss_cold (2.23 GHz) and 1.5 times it elsewhere (2.27 GHz at ss to 4.37 at ff), the highest ratio
+* the bench tries (ck4_fastest_counted_ghz, ck4_margin_pct; vco bench in the CI check of c911fa0).
 * CK   in  1.8 V clock from the level restorer (0.18 to 2.92 GHz over the corners; clamp 1.51 to 2.92 GHz)
 * OUT  out CK / 4, 1.8 V, drives the logic's clock tree (about 10 fF)
 * VDD VSS  1.8 V supply and ground
@@ -16,7 +17,7 @@
 * while the clock is high, held while low); D = q, so q toggles on each rising edge.
 .subckt ckdiv4 CK OUT VDD VSS
 * ---- stage 1, clocked by CK: q1 = CK / 2
-XP11 x1 q1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; p-latch data device, in series with XP12: 1 um each, the sizes that count 2.5 GHz at ss_cold (runs above)
+XP11 x1 q1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; p-latch data device, in series with XP12: 1 um each, the sizes that count 1.25 times the clamp at ss_cold (vco bench, above)
 XP12 a1 CK x1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; p-latch clock device, 1 um: the CK load (about 4 fF in all)
 XN13 a1 q1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; p-latch pull-down, alone (no stack), so half the PMOS stack's width
 XP14 b1 CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98  ; precharge of b1 while CK is low: a whole half period for it, so smaller than the stacks

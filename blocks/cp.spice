@@ -80,12 +80,13 @@ XN3 xn gn3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 p
 * PFD's reset, and a small feedback PMOS completes a crossing once begun (without it a ramp stopped at
 * the threshold held the drivers half way: -15 % of charge at 0.15 ns at ff). cut acts on both sides'
 * drivers, so a lagging side that rises after the cut is steered to vd too: the charge rises with the
-* one-sided time up to the cut and then stays. Other designs run (scratch runs of the PFD and this pump
-* into a held VCTRL, doc/failures.md): a cut released when the other side rose left the source split
-* between VCTRL and vd while the sink ran (0.06 to 0.08 x Icp ns less charge past the cut); each side's
-* own detector in four-input drivers raised the gain near lock by 11 % at ss (deeper stacks, more
-* drain on the switch gates). Ramps of 15 subunits each, 60 uA at tt: 18 cut at 0.38 ns of charge at ff,
-* where a 0.15 ns pair then read 12 % over its charge with the limiter off (it is within 0.2 % now).
+* one-sided time up to the cut and then stays. The designs tried before this one (a cut released when
+* the other side rose, four-input drivers) and why each was not kept are in doc/failures.md, the hold's
+* section. Ramps of 15 subunits each, 60 uA at tt: a faster ramp cuts earlier, into the short pairs
+* near lock. The cut falls at 0.39 ns of charge at ff and 0.67 at ss; a 0.15 ns pair reads within
+* 3.8 % of its charge with the limiter off (ss_cold, code 0; 1.7 % at ff), and at 0.25 ns the
+* limiter's pass row is not met at ff and ff_hot (pending, limiter_pass) (cut_min_ns, cut_max_ns,
+* pass_*_150ps_*: pump bench in the CI check of c911fa0).
 XLIn limb LIM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; limb = not LIM
 XLIp limb LIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XLUa ulb UP lua VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; ulb = NAND3(UP, DNB, LIM): low while UP runs alone, armed

@@ -46,7 +46,7 @@ XSp2 osb os  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 p
 XSr1 os  RST VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=3.0 ps=3.0       $ asynchronous reset of O
 * ===== end-of-cycle flip-flop (MO) =====
 * master mm/mmb, transparent while CK is low: set (mmb low) when os and MI and rstb
-XD1  mmb os  d1  VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6  $ 4-stack, 1.5 each: extracted, this flip-flop fails first (front bench, 1.13 GHz at ss against 0.625); 2.0 here and 1.0 loads held it to 1.32 GHz (scratch run at ss)
+XD1  mmb os  d1  VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6  $ 4-stack, 1.5 each: extracted, this flip-flop fails first (front bench, 1.13 GHz at ss against 0.625); the wider stack tried is in doc/failures.md
 XD2  d1  MI  d2  VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6  $
 XD3  d2  rstb d3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6  $ reset cut
 XD4  d3  CKB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6  $ footer

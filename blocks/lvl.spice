@@ -2,8 +2,8 @@
 * IN    ring node OUT (0..VREG, 0.18-2.92 GHz over the corners, the ring's clamp included). Loaded by
 *       the coupling capacitor in series with the first stage's input: 5.2 fF at 1 GHz (tt); no DC path.
 * CK    1.8 V clock, in phase with IN (CK rises 0.43 ns after IN rises, tt). Its load in the PLL, about
-*       22 fF of pins: div2 6.9 fF, gate 11.5 fF, ckdiv4 4 fF (charge-per-edge runs at tt, scratch
-*       decks), and their wiring inside the cells: 2.7 fF (div2, drawn), 5 and 3 fF (gate, ckdiv4).
+*       22 fF of pins: div2 6.9 fF, gate 11.5 fF, ckdiv4 4 fF (charge-per-edge decks at tt outside the
+*       benches, not committed; recorded with 565b325), and their wiring inside the cells: 2.7 fF (div2, drawn), 5 and 3 fF (gate, ckdiv4).
 * CKB   1.8 V clock, complement of CK (crossings within about 10 ps of CK's); drives div2's CKB, 6.9 fF
 *       of pins and 2.9 fF of its drawn wiring.
 * Duty at CK with those loads, ring + lvl (vco bench, every band and VCTRL point, five corners, CI

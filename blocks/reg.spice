@@ -6,13 +6,17 @@
 *             except at ss_cold at the window's ceiling (1.11 V), where it holds to about 1.6 mA only
 *             (-6.9 mV at 1.2 mA, -13.7 mV at 2 mA, -34 mV at 3 mA): the pass gate reaches the OTA's
 *             floor. The ring draws at most 0.69 mA there in the window and 0.95 mA at its clamp
-*             (vco bench), where the worst in-window error is -5.0 mV. A 240 um pass device (scratch run)
-*             still gave -12.2 mV at 3 mA and cost margin (48.5 deg at 0.8 V, 3 mA, ss_cold): not taken.
+*             (vco bench), where the worst in-window error is -5.1 mV (vreg_minus_vctrl_worst_mv, vco
+*             bench in the CI check of c911fa0). A 240 um pass device (a deck outside the benches, not
+*             committed; recorded with 565b325) still gave -12.2 mV at 3 mA and cost margin (48.5 deg at
+*             0.8 V, 3 mA, ss_cold): not taken.
 *             Clamped at VK = 0.718 VDD (a tail-steering pair hands the OTA from VCTRL to VK).
-*             Loop (scratch AC runs, broken at the OTA's VREG input, the ring as a current-source load at
-*             each band and VCTRL of the vco bench, all five corners): unity gain 70 to 153 MHz, phase
-*             margin 69.6 to 75.7 deg; closed-loop -3 dB 95 to 234 MHz (the pole the loop model carries;
-*             lowest 95 MHz at ff_hot, 100 MHz at ss, 102 at ss_cold, 112 at tt, 126 at ff).
+*             Loop (AC decks outside the benches, not committed; recorded with 565b325: broken at the
+*             OTA's VREG input, the ring as a current-source load at each band and VCTRL of the vco
+*             bench, all five corners): unity gain 70 to 153 MHz, phase margin 69.6 to 75.7 deg. At its lock
+*             point the loop bench fits the one pole the loop model carries to VREG's response up to
+*             30 MHz: 68.6 MHz at ff_hot to 78.7 at ff; the response itself is 3 dB down at 100 to
+*             141 MHz (reg_pole_mhz, reg_3db_mhz: loop bench in the CI check of c911fa0).
 *             Decap about 15 pF (nfet gate, 2000 um2) plus a fixed bleed of 50x the bias current (0.5 mA at 10 uA).
 * PRE    in : 1.8 V logic, 1 = preset: an internal follower drives VCTRL to VPRE (300 uA slew current);
 *             0 = follower off, its switch isolated by a T-switch whose middle node is held at VREG.
@@ -29,7 +33,7 @@ XNB NBD NBD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8
 * lengths are 7 : 18, but each leg has one 0.7 kOhm head, so the ratio is 155.0 / 215.8, not 18 / 25.
 XRK1 VDD VK VSS sky130_fd_pr__res_high_po_0p35 l=60.2  ; upper leg, 60.9 kOhm at tt
 XRK2 VK VSS VSS sky130_fd_pr__res_high_po_0p35 l=154.8  ; lower leg, 155.0 kOhm at tt: VK = 0.718 VDD (1.292 V at 1.80 V)
-XCK VSS VK VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; 0.19 pF of gate, beside the gates of XS2 and XB2 (0.18 and 0.20 pF): with the legs' 43.7 kOhm in parallel, VK's pole is at 7.4 MHz at tt (7.4 to 7.7 MHz for VCTRL 0.8 to 1.2 V; scratch AC runs on commit 7d13e8b)
+XCK VSS VK VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; 0.19 pF of gate, beside the gates of XS2 and XB2 (0.18 and 0.20 pF): with the legs' 43.7 kOhm in parallel, VK's pole is at 7.4 MHz at tt (7.4 to 7.7 MHz for VCTRL 0.8 to 1.2 V; AC decks outside the benches on commit 7d13e8b, not committed)
 * ---- tail steering: VCTRL against VK. Below VK the tail goes to pair A (VREG follows VCTRL), above it to
 * pair B (VREG held at VK). A 17.5 uA offset on each side cuts the losing pair's tail to zero well
 * before the crossover, so pair B adds no error inside the window.

@@ -597,7 +597,8 @@ KPD_EDGES_NS = (5.0, 25.0)         # REF edges; the first clears the flip-flops'
                                    # second's charge is counted (a third edge gave the same charge within 0.01 fC at tt)
 KPD_STEP = "9.87p"                 # the transient's largest step. One copy a deck: the seven copies of one deck at
                                    # 20 ps took 67 s at tt and read Kpd 1.1 % low against one copy a deck at 9.87 ps
-                                   # (model bench at tt, 4025a16 and a scratch copy); seven decks of one copy at
+                                   # (model bench at tt on 4025a16 and on an uncommitted
+                                   # copy of it; recorded with 1fac91d); seven decks of one copy at
                                    # 9.87 ps share no time steps and cost less in all
 KPD_LIM_NS = 2.0                   # LIM rises here, after the operating point (as in the loop bench's pair)
 

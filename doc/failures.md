@@ -854,8 +854,8 @@ slow / fast / cold corners; power in mW at the lock's rates (flow/bench.py, 4b).
   commit before 52233a1, and fails on 52233a1 and each later commit of that work. Cause: at ss_cold
   band 4 runs 533 MHz at VPRE, so CK/4 gives about 2.7 cycles a REF period and the gap rule's
   threshold (c7 / 4 + SYNC_CK4 - 1) holds a few cycles; after 52233a1 that rule flags one CK/4 cycle
-  earlier than before (with the threshold one higher the same job runs as on edb5f7a, a test on a
-  scratch copy, not taken), and the faster band after the step then reads as a missing REF edge. The
+  earlier than before (with the threshold one higher the same job ran as on edb5f7a: a test on that
+  work's tree, not committed and not taken), and the faster band after the step then reads as a missing REF edge. The
   logic bench runs its cases at the nominal figures (CK/4 at 200 MHz or more) and did not see it.
   Fix: the ring domain, ctrl, the flow's files, the event model's file list and the no-fast-path fault
   as on edb5f7a; flow_setup_cold and ctrl_power back to that tree's figures (pending). The registering
@@ -866,4 +866,4 @@ slow / fast / cold corners; power in mW at the lock's rates (flow/bench.py, 4b).
   reset by por_n). The logic bench met every case (103, fast_path_margin 8.151 ns) and every corner's
   event-model lock job of the CI check of 3f2d70c locked at N = 16, 18 and 20, but the flow's detailed
   router was still at 11 violations in its stubborn-tile iterations after 21 CPU-minutes and was
-  stopped (flow bench on a scratch copy of that change): not taken; flow_setup stays pending.
+  stopped (flow bench on an uncommitted copy of that change; recorded with 3375398): not taken; flow_setup stays pending.
